@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the specification and the plan and working
+concrete cases through them by hand and with small models of the plan's own equations. Nothing was simulated at
+that stage. Each fault below was shown with a failing case, and the plan was changed as the table says. A second
+reading of the plan later added the cases R1 to R6.
+
+Status is one of: covered (the named test or run exists and passes), partly covered (the part that exists is
+tested, the rest is on the pending list), or pending (not built yet, listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - A 64-cycle band search window counts about 67 divider edges, so one count is 1.5 % of frequency against
+       bands about 0.9 % apart. The search can stop 1.45 % off and the control voltage rails.
+     - high
+     - Gated 512-cycle windows (0.2 %), then a comparison of the chosen band with its neighbour. The varactor covers
+       at least 1.6 bands at every corner.
+     - Logic bench sweep of N from 14.40 to 15.12 in steps of 0.01 against the band tables of the oscillator bench,
+       and the cold-start row.
+     - pending (band search not built)
+   * - 2
+     - A 60 degree phase margin peaks 1.7 dB at the centre and up to 2.3 dB with the oscillator gain 25 % low and
+       the passives at their corner.
+     - high
+     - The loop is designed for peaking. The zero is at a seventh of the crossover and the third pole at ten times
+       it or more, for 1.3 dB worst case with about 90 pF at 200 uA.
+     - Model rows bandwidth and peaking at every corner, and the crossings run.
+     - pending (model not built)
+   * - 3
+     - Two 4096-cycle monitor windows already take 8192 cycles, and the synchronisers add about six, so the
+       verdict came late.
+     - high
+     - 128 blanked and 3960 correlated cycles in each window, with the verdict posted before the second offset
+       ends.
+     - Row monitor_cycles, and a logic bench assertion from the register write to the status bit.
+     - pending (monitor not built)
+   * - 4
+     - The pump's static phase offset (7.5 ps at the slow corner with 5 % mismatch) leaves the bang-bang sign
+       constant for gain errors below 2.8 %, so LMS stops there and 1/256 gives a -31 dBc spur.
+     - high
+     - A 5-bit delay trim of plus or minus 12 ps on the detector's reference input, set by a sign loop. Up and
+       down currents matched within 2 %. Correlations taken as covariances.
+     - Row frac_spur_mismatch, a model run at each corner with the measured pump mismatch, and a logic bench case
+       with a 5 ps static offset.
+     - partly covered (detector trim in the circuit and its bench, pump matching in its bench; logic and model
+       pending)
+   * - 5
+     - The regressor sign(residue - 1/2) is neither zero-mean nor in phase. At an integer channel it is always -1,
+       at 2/5 it averages -1/5, and at 1/256 the loop tracks the residue so LMS drifts.
+     - high
+     - The regressor is the residue less its running mean through a second-order replica of the loop's error
+       transfer, with a dead zone. A window with too few active cycles gives no verdict.
+     - Logic bench cases at 2^-16, 1/256, 2/5, 1/2 and N = 15.12, a case where calibration cannot succeed, and the
+       rows frac_spur, coldstart, monitor_missed and monitor_false.
+     - pending (LMS and monitor not built)
+   * - 6
+     - The divider clock read the bang-bang decision while it resolved, so LMS paired a decision with the wrong
+       residue at some corners.
+     - high
+     - The detector holds early in a latch that opens on the falling edge of the reference. The logic pairs each
+       decision with the residue of the edge that produced it. The flow's SDC gives early its input delay.
+     - The ten-cycle transistor run prints each decision with its residue index. Logic bench pipeline check and
+       flow slack row.
+     - partly covered (ten-cycle print; logic and flow pending)
+   * - 7
+     - A thin-oxide varactor at a coupling ratio of 0.85 sees 1.43 V (1.47 V at 1.26 V supply), above the 1.32 V
+       allowed.
+     - medium
+     - A thick-oxide varactor, or a thin-oxide one at a coupling ratio of 0.65 or less.
+     - Project rows osc_stress_lv and osc_stress_hv on the oscillator bench, both modes, every corner.
+     - covered
+   * - 8
+     - Keeping the ADC drivers as transistors in the settling run held the step at 5 ps, so CI would have taken 70
+       to 100 minutes.
+     - medium
+     - The settling run uses a behavioural chain from the tank to the divider output, and the phase step follows
+       settling in the same run. The ADC drivers are exercised in the ten-cycle run and the power bench.
+     - CPU time of each bench in the README's results table.
+     - covered
+   * - R1
+     - A band chosen at -40 C on a channel midway between bands runs out of varactor range when the die warms to
+       125 C, because the band stays fixed after start-up.
+     - high
+     - Size the varactor for the band selection error plus the full drift from -40 to 125 C, and add a bench that
+       selects the band at one extreme and checks the control voltage at the other, in both directions.
+     - Oscillator drift bench (band chosen cold, control voltage checked hot, and the reverse).
+     - pending (not built yet)
+   * - R2
+     - The lock detector reports lock while the loop slips at 0.3 % frequency error, because each 256-cycle
+       window reads at most one count of error.
+     - high
+     - Carry the count difference from window to window, so any lasting frequency error reaches two counts.
+     - Logic bench case with a 0.1 % frequency error.
+     - pending (lock detector not built)
+   * - R3
+     - The monitor uses a detector trim taken at start-up, so after drift the static offset blinds it and its
+       covariance sign is arbitrary.
+     - high
+     - Keep the trim loop running after the gain freezes, and hold it only while the monitor correlates.
+     - Monitor cases in which the static offset has moved since calibration.
+     - pending (monitor not built)
+   * - R4
+     - On near-integer channels (N = 15 + 1/4096) LMS sees one or two wraps, ready is set with the gain 25 % off,
+       and the monitor gives no verdict that firmware can tell from a pass.
+     - high
+     - Calibrate and monitor at a temporary fraction about 1/64 away, then return. Status bits for failed
+       calibration and for no monitor verdict, and ready withheld when calibration fails.
+     - Logic bench case at N = 15 + 1/4096 with a 25 % initial gain error.
+     - pending (LMS, monitor and registers not built)
+   * - R5
+     - At N = 14.5 with the gain 25 % off and a 10 ps detector offset, a trim set before LMS finds nothing, and
+       LMS freezes the gain 7 % wrong.
+     - high
+     - Run the trim loop together with LMS, and check the frozen gain against the DTC's true gain.
+     - Logic bench cases at fractions 1/2 and 1/3 with an initial offset.
+     - pending (LMS not built)
+   * - R6
+     - The DTC code may change while the divider output is still high, and a bit turned off with its plate at 0 V
+       can load the next edge, so the delay depends on the previous code.
+     - high
+     - The divider's high time is specified, the code arrives before the DTC's next active edge, and the DTC is
+       run with the latest code arrival and with codes out of order.
+     - DTC bench figure history_ps (codes out of order, latest arrival).
+     - see the DTC bench

@@ -1,0 +1,29 @@
+module dsm (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  nint,
+    input  logic [15:0] fraction,
+    output logic [15:0] accumulator,
+    output logic [1:0]  swallow
+);
+
+    // what is issued at div_clk edge j serves divider edge j+1, since the divider takes
+    // swallow at its own edge for the period that begins there. after edge j the
+    // accumulator holds the residue of edge j+2 and swallow the carry into it.
+    logic [16:0] sum;
+    logic [1:0]  base;
+
+    assign sum  = {1'b0, accumulator} + {1'b0, fraction};
+    assign base = (nint > 4'd14) ? 2'd1 : 2'd0;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            accumulator <= fraction;
+            swallow     <= base;
+        end else begin
+            accumulator <= sum[15:0];
+            swallow     <= base + {1'b0, sum[16]};
+        end
+    end
+
+endmodule

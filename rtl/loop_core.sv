@@ -1,0 +1,30 @@
+module loop_core (
+    input  logic        div_clk,
+    input  logic        rst_n,
+    input  logic [3:0]  nint,
+    input  logic [15:0] fraction,
+    input  logic [15:0] gain,
+    output logic [7:0]  code,
+    output logic [1:0]  swallow
+);
+
+    logic [15:0] accumulator;
+
+    dsm modulator (
+        .clk         (div_clk),
+        .rst_n       (rst_n),
+        .nint        (nint),
+        .fraction    (fraction),
+        .accumulator (accumulator),
+        .swallow     (swallow)
+    );
+
+    dtc_code converter (
+        .clk     (div_clk),
+        .rst_n   (rst_n),
+        .residue (accumulator),
+        .gain    (gain),
+        .code    (code)
+    );
+
+endmodule

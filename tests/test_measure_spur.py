@@ -1,0 +1,70 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.spur import SpurError, fm_spur_dbc, phase_spectrum_dbc, tone_amplitude, worst_spur
+
+REF = 125e6
+
+
+def test_tone_amplitude_on_uneven_samples():
+    time = np.sort(np.random.default_rng(11).uniform(0, 200e-9, 30000))
+    values = 0.6 + 2e-3 * np.sin(2 * np.pi * REF * time + 0.4) + 5e-3 * np.sin(2 * np.pi * 3 * REF * time)
+    assert tone_amplitude(time, values, REF) == pytest.approx(2e-3, rel=1e-3)
+    assert tone_amplitude(time, values, 3 * REF) == pytest.approx(5e-3, rel=1e-3)
+    assert tone_amplitude(time, values, REF, start=100e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fm_spur_level():
+    # 1 mV at 125 MHz on 90 MHz/V gives beta = 7.2e-4 at the oscillator, half that after the divide by two
+    assert fm_spur_dbc(1e-3, 90e6, REF) == pytest.approx(20 * math.log10(3.6e-4), abs=1e-9)
+    assert fm_spur_dbc(1e-3, 90e6, REF, division=2) == pytest.approx(20 * math.log10(1.8e-4), abs=1e-9)
+    assert fm_spur_dbc(2e-3, 90e6, REF) - fm_spur_dbc(1e-3, 90e6, REF) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [1.3e6, 1.3e6 + REF / 8192, 7.77e6])
+def test_phase_tone_level(offset):
+    time = np.arange(4096) / REF
+    phase = 0.01 * np.sin(2 * np.pi * offset * time + 0.3)
+    found, level = worst_spur(phase, REF, 0.5e6)
+    assert found == pytest.approx(offset, abs=REF / 4096)
+    assert level == pytest.approx(20 * math.log10(0.005), abs=0.02)
+
+
+def test_worst_spur_in_both_orders():
+    time = np.arange(8192) / REF
+    for small, large in ((2e6, 9e6), (9e6, 2e6)):
+        phase = 0.002 * np.sin(2 * np.pi * small * time) + 0.02 * np.sin(2 * np.pi * large * time)
+        found, level = worst_spur(phase, REF, 0.5e6)
+        assert found == pytest.approx(large, abs=REF / 8192)
+        assert level == pytest.approx(20 * math.log10(0.01), abs=0.02)
+
+
+def test_band_limits():
+    time = np.arange(8192) / REF
+    phase = 0.002 * np.sin(2 * np.pi * 2e6 * time) + 0.02 * np.sin(2 * np.pi * 9e6 * time)
+    found, level = worst_spur(phase, REF, 0.5e6, max_offset=5e6)
+    assert found == pytest.approx(2e6, abs=REF / 8192)
+    assert level == pytest.approx(20 * math.log10(0.001), abs=0.02)
+
+
+def test_bad_inputs_fail():
+    time = np.arange(4096) / REF
+    phase = 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(SpurError):
+        worst_spur(phase[:32], REF, 0.5e6)
+    with pytest.raises(SpurError):
+        worst_spur(phase, REF, 10e3)
+    with pytest.raises(SpurError):
+        worst_spur(phase, REF, 70e6)
+    broken = phase.copy()
+    broken[100] = np.nan
+    with pytest.raises(SpurError):
+        phase_spectrum_dbc(broken, REF)
+    with pytest.raises(SpurError):
+        tone_amplitude(time, phase, REF / 4096 * 1.5)
+    with pytest.raises(SpurError):
+        tone_amplitude(time, phase[:-1], 1e6)
+    with pytest.raises(SpurError):
+        fm_spur_dbc(-1e-3, 90e6, REF)
