@@ -3,18 +3,22 @@ PYTHON ?= python3
 CONFIG := signoff/icefield.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb whole-settle pending clean
+.PHONY: setup check test signoff loop sizing tb cosim whole-settle clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-check: setup test signoff
+check: setup test cosim signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 tb:
 	$(MAKE) -C tb
+
+# logic of the power bench, at the channel that the loop bench locks (N = 14.8)
+cosim:
+	benches/cosim/build.sh build/cosim -Ploop_cosim.NINT=14 -Ploop_cosim.FRACTION=52429 -Ploop_cosim.GAIN=43185
 
 signoff:
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \

@@ -3,8 +3,8 @@ bbpd decision threshold, trim range, resolve time and output hold
 .include ../circuits/bbpd.spice
 .include sg13g2_stdcell.spice
 
-.param code=16 o1=0 o2=0 o3=0 o4=0
-.param t0=1n per=8n tr=40p
+.param code=16 start=0 step=0
+.param t0=1n per=8n tr=40p div_high={per/2}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
@@ -13,11 +13,7 @@ vhalf half 0 {vdd/2}
 
 * reference and divider edges through kit buffers
 vref_source ref_source 0 pulse(0 {vdd} {t0-tr/2} {tr} {tr} {per/2-tr} {per})
-vdiv_source div_source 0 pwl(0 0
-+ {t0+o1-tr/2} 0 {t0+o1+tr/2} {vdd} {t0+o1+per/2-tr/2} {vdd} {t0+o1+per/2+tr/2} 0
-+ {t0+per+o2-tr/2} 0 {t0+per+o2+tr/2} {vdd} {t0+per+o2+per/2-tr/2} {vdd} {t0+per+o2+per/2+tr/2} 0
-+ {t0+2*per+o3-tr/2} 0 {t0+2*per+o3+tr/2} {vdd} {t0+2*per+o3+per/2-tr/2} {vdd} {t0+2*per+o3+per/2+tr/2} 0
-+ {t0+3*per+o4-tr/2} 0 {t0+3*per+o4+tr/2} {vdd} {t0+3*per+o4+per/2-tr/2} {vdd} {t0+3*per+o4+per/2+tr/2} 0)
+vdiv_source div_source 0 pulse(0 {vdd} {t0+start-tr/2} {tr} {tr} {div_high-tr} {per+step})
 xref_drive ref ref_source vddd 0 sg13g2_buf_4
 xdiv_drive div div_source vddd 0 sg13g2_buf_4
 
@@ -34,28 +30,62 @@ xtrim3 trim3 trim_source3 vddd 0 sg13g2_buf_1
 xtrim4 trim4 trim_source4 vddd 0 sg13g2_buf_1
 
 xdut ref div early trim0 trim1 trim2 trim3 trim4 vddd 0 bbpd
-xearly_load early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
-cw_early early 0 5f ; route to the logic
 
-.option method=trap
+* logic input that samples early on the divider edge
+xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
+
+.option method=trap trtol=1 noinit
 
 .control
 set num_threads=1
 
-* threshold at trims 16, 0 and 31 by bisection
+* coarse sweep in 1 ps steps, the divider period 1 ps longer than the reference
+let sweep_errors = 0
 foreach code 16 0 31
   setplot const
-  let low = -60e-12
-  let high = 60e-12
+  let center = ($code - 16)*0.8e-12
+  let first = center - 21e-12
   alterparam code=$code
-  repeat 15
+  alterparam start=$&first
+  alterparam step=1e-12
+  reset
+  tran 10p 330n 0 30p
+  let ones = 0
+  let turns = 0
+  let previous = -1
+  let k = 1
+  repeat 41
+    let at = 1n + k*8n + 0.9n
+    meas tran verdict find v(xdut.decision) at=$&at
+    meas tran supply find v(vddd) at=$&at
+    let got = verdict gt supply/2
+    let ones = ones + got
+    if previous ge 0
+      let turns = turns + (got ne previous)
+    end
+    let previous = got
+    let k = k + 1
+  end
+  set ones = $&ones
+  set turns = $&turns
+  destroy all
+  setplot const
+  let sweep_errors = sweep_errors + abs($turns - 1)
+
+* bisection between two-cycle runs, the first cycle setting the sampler history
+  let low = center - 20.5e-12 + $ones*1e-12 - 1.5e-12
+  let high = low + 3e-12
+  let bracket_low = low
+  let bracket_high = high
+  alterparam step=0
+  repeat 9
     setplot const
     let middle = (low + high)/2
-    alterparam o1=$&middle
+    alterparam start=$&middle
     reset
-    tran 10p 2n
-    meas tran verdict find v(xdut.decision) at=1.9n
-    meas tran supply find v(vddd) at=1.9n
+    tran 10p 9.9n 0 30p
+    meas tran verdict find v(xdut.decision) at=9.9n
+    meas tran supply find v(vddd) at=9.9n
     let ratio = verdict/supply
     set ratio = $&ratio
     destroy all
@@ -67,48 +97,21 @@ foreach code 16 0 31
     end
   end
   let threshold_$code = (low + high)/2
+  let sweep_errors = sweep_errors + (high - bracket_low lt 0.02e-12) + (bracket_high - low lt 0.02e-12)
 end
 
-* every offset of the sweep on the right side
-let sweep_errors = 0
-foreach code 16 0 31
-  alterparam code=$code
-  let offset = -20e-12
-  repeat 41
-    setplot const
-    alterparam o1=$&offset
-    reset
-    tran 10p 2n
-    meas tran verdict find v(xdut.decision) at=1.9n
-    meas tran supply find v(vddd) at=1.9n
-    let ratio = verdict/supply
-    set ratio = $&ratio
-    destroy all
-    setplot const
-    let expected = offset lt threshold_$code
-    if $ratio > 0.5
-      let got = 1
-    else
-      let got = 0
-    end
-    if got ne expected
-      let sweep_errors = sweep_errors + 1
-    end
-    let offset = offset + 1e-12
-  end
-end
-
-* resolve time one picosecond from the threshold
+* resolve time one picosecond either side of the threshold
 alterparam code=16
 let resolve = 0
 foreach side 1 -1
   setplot const
   let first = -40e-12*$side
   let second = threshold_16 + 1e-12*$side
-  alterparam o1=$&first
-  alterparam o2=$&second
+  let change = second - first
+  alterparam start=$&first
+  alterparam step=$&change
   reset
-  tran 10p 10n
+  tran 10p 10n 0 30p
   meas tran ref_edge when v(ref)=v(half) rise=2
   meas tran decided when v(xdut.decision)=v(half) cross=1 td=8.5n
   let took = decided - ref_edge
@@ -120,26 +123,57 @@ foreach side 1 -1
   end
 end
 
-* output held across the next divider edge
-setplot const
-let late = threshold_16 + 10e-12
-let early_by = threshold_16 - 10e-12
-alterparam o1=$&late
-alterparam o2=$&early_by
-alterparam o3=$&late
-alterparam o4=$&early_by
-reset
-tran 10p 34n
-meas tran div2 when v(div)=v(half) rise=2
-meas tran div3 when v(div)=v(half) rise=3
-meas tran div4 when v(div)=v(half) rise=4
-meas tran turn2 when v(early)=v(half) rise=1 td=10n
-meas tran turn3 when v(early)=v(half) fall=1 td=18n
-meas tran turn4 when v(early)=v(half) rise=1 td=26n
-meas tran captured3 find v(early_q) at={div3+0.5n}
-let margin_hold = min(min(turn2 - div2, turn3 - div3), turn4 - div4)
-let margin_setup = min(turn2 - div3, turn3 - div4)
-print turn2 div2
+* early held across the next divider edge, for a rising and a falling decision
+let hold_least = 1
+let setup_least = 1
+let held = 1
+foreach side 1 -1
+  setplot const
+  let first = threshold_16 + 10e-12*$side
+  let change = -20e-12*$side
+  alterparam start=$&first
+  alterparam step=$&change
+  reset
+  tran 10p 26n 0 30p
+  meas tran div2 when v(div)=v(half) rise=2
+  meas tran div3 when v(div)=v(half) rise=3
+  meas tran turn when v(early)=v(half) cross=1 td=10n
+  let at = div2 + 0.5n
+  meas tran before find v(early_q) at=$&at
+  let at = div3 + 0.5n
+  meas tran after find v(early_q) at=$&at
+  meas tran supply find v(vddd) at=20n
+  let hold = turn - div2
+  let setup = div3 - turn
+  let right = (abs(before - supply*(1 - $side)/2) lt supply/4) and (abs(after - supply*(1 + $side)/2) lt supply/4)
+  set hold = $&hold
+  set setup = $&setup
+  set right = $&right
+  destroy all
+  setplot const
+  if $hold < hold_least
+    let hold_least = $hold
+  end
+  if $setup < setup_least
+    let setup_least = $setup
+  end
+  if $right < 0.5
+    let held = 0
+  end
+end
+
+* figures
+let offset_ps = threshold_16*1e12
+let threshold_trim0_ps = threshold_0*1e12
+let threshold_trim31_ps = threshold_31*1e12
+let trim_range_ps = (threshold_0 - threshold_31)*1e12
+let trim_step_ps = abs(trim_range_ps)/31
+let resolve_ps = resolve*1e12
+let early_hold_ns = hold_least*1e9
+let early_setup_ns = setup_least*1e9
+let early_holds = held
+print offset_ps threshold_trim0_ps threshold_trim31_ps trim_range_ps trim_step_ps sweep_errors
+print resolve_ps early_hold_ns early_setup_ns early_holds
 .endc
 
 .end

@@ -2,13 +2,12 @@ dtc delay against code, counting order and bit-reversed order
 .include circuits/dtc.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The code is applied 2 ns after each input edge in counting order, 0.3 ns after the
-* slowest output edge while in is still high. In bit-reversed order it is applied 7.2 ns
-* after the input edge, 6.5 ns after an output edge of 0.7 ns, while in is low.
+* The code is applied 2 ns after each input edge in counting order, after the slowest
+* output edge while in is still high. In bit-reversed order it is applied 7.2 ns after
+* the input edge, 6.5 ns after an output edge of 0.7 ns, while in is low.
 .param period=8n first=4n
-.param early=2n late=7.2n
 .param order=0
-.param change={order == 0 ? early : late}
+.param change=2n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -46,11 +45,13 @@ xload_bbpd load_bbpd out vddd 0 sg13g2_inv_1
 
 .control
 set noaskquit
+setplot const
 let seq = vector(256)
 let rev = vector(256)
 
 * counting order
-tran 2p 2048n 0 10p
+save in out vdda
+tran 2p 2048n 0 20p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256
@@ -63,8 +64,10 @@ end
 
 * bit-reversed order
 alterparam order=1
+alterparam change=7.2n
 reset
-tran 2p 2048n 0 10p
+save in out vdda
+tran 2p 2048n 0 20p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256
@@ -92,12 +95,19 @@ while k < 256
   let delay = seq[k]
   echo "$&k $&delay" >> dtc_delay.txt
   let inl = abs(seq[k] - seq[0] - k * step) / step
-  let inl_worst = max(inl_worst, inl)
+  if inl > inl_worst
+    let inl_worst = inl
+  end
   if k > 0
     let dnl = abs(seq[k] - seq[k - 1] - step) / step
-    let dnl_worst = max(dnl_worst, dnl)
+    if dnl > dnl_worst
+      let dnl_worst = dnl
+    end
   end
-  let history_worst = max(history_worst, abs(seq[k] - rev[k]))
+  let history = abs(seq[k] - rev[k])
+  if history > history_worst
+    let history_worst = history
+  end
   let k = k + 1
 end
 let full_scale_ps = (seq[255] - seq[0]) * 1e12

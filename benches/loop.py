@@ -6,9 +6,9 @@ import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -28,13 +28,13 @@ SETTLE_START_ERROR = 200e-12
 PHASE_STEP = 50e-12
 TEN_CYCLE_ERROR = 30e-12
 
-SETTLE_STEP_AT = 1.6e-6
-SETTLE_STOP = 3.2e-6
+SETTLE_STEP_AT = 1.2e-6
+SETTLE_STOP = 2.4e-6
 LAST_CYCLES = 32
 
-CP_TRIM = (0, 1, 0)
+CP_TRIM = (1, 1, 0)
 BB_TRIM = (0, 0, 0, 0, 1)
-IDAC = (1, 0, 1, 0, 0, 1)
+IDAC = (0, 0, 0, 1, 0, 1)
 
 
 class BenchError(Exception):
@@ -42,21 +42,20 @@ class BenchError(Exception):
 
 
 def ngspice(folder, name, text, minutes=40):
+    """Run one deck; returns its log and the CPU seconds it took."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    started = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=minutes * 60)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    children = os.times()
-    seconds = children.children_user + children.children_system
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}")
-    del started
-    return log, seconds
+    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def figures(log):
@@ -85,8 +84,10 @@ class Bench:
         return "\n".join([
             title,
             f".include {self.header}",
+            f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+            ".option reltol=2e-3",
             f".include {self.netlist}",
-            f".include {ROOT}/benches/coil.spice",
+            *([f".include {ROOT}/benches/coil.spice"] if (ROOT / "benches/coil.spice").exists() else []),
             ".option method=trap",
             body,
             extra,
@@ -114,7 +115,7 @@ class Bench:
 
     def run(self, name, text):
         log, seconds = ngspice(self.folder, name, text)
-        self.cpu[name] = seconds - sum(self.cpu.values())
+        self.cpu[name] = seconds
         return log
 
     # oscillator measurements
@@ -129,42 +130,48 @@ class Bench:
             "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
             "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
             "xen en vddd 0 sg13g2_tiehi",
-            "mload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
-            "mload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
             "cw_divp div_p 0 6f",
             "cw_divn div_n 0 6f",
             "vctrl vctrl 0 0.6",
-            ".ic v(tank_p)=0.9 v(tank_n)=0.5",
         ]
-        control = [".control", "set noaskquit"]
+        control = [".control"]
         for index, volts in enumerate(controls):
             control += [
                 f"alter vctrl dc={volts}",
-                "tran 4p 14n uic",
-                f"meas tran first when v(tank_p,tank_n)=0 rise=10",
-                f"meas tran last when v(tank_p,tank_n)=0 rise=40",
-                f"let hz{index} = 30/(last-first)",
-                f"echo osc_hz_{index} = $&hz{index}",
+                "tran 4p 12n",
+                f"write osc_band{band}_{index}.raw v(tank_p) v(tank_n)",
             ]
         control += [".endc"]
-        body = "\n".join(lines)
-        log = self.run(f"osc_band{band}", self.deck(f"oscillator band {band}", body, "\n".join(control)))
-        found = figures(log)
-        return np.array([found[f"osc_hz_{index}"] / 2 for index in range(len(controls))])
+        self.run(f"osc_band{band}", self.deck(f"oscillator band {band}", "\n".join(lines), "\n".join(control)))
+        found = []
+        for index in range(len(controls)):
+            run = raw.read_raw(self.folder / f"osc_band{band}_{index}.raw")
+            tank = run["v(tank_p)"] - run["v(tank_n)"]
+            found.append(edges.frequency(run["time"], tank, 0.0, start=7e-9, stop=12e-9) / 2)
+        return np.array(found)
 
-    def choose_band(self):
-        """Binary search of the band that holds the target at mid control, as band search does."""
+    def choose_band(self, controls):
+        """Binary search at mid control, as band search does, then the neighbour whose curve locks nearer mid range."""
         low, high = 0, 15
-        probes = {}
         while low < high:
             middle = (low + high) // 2
-            frequency = self.oscillator_frequency(middle, [0.6])[0]
-            probes[middle] = frequency
-            if frequency > TARGET_ADC_HZ:
+            if self.oscillator_frequency(middle, [0.6])[0] > TARGET_ADC_HZ:
                 low = middle + 1
             else:
                 high = middle
-        return low, probes
+        choices = []
+        for band in sorted({max(low - 1, 0), low}):
+            frequencies = self.oscillator_frequency(band, controls)
+            try:
+                choices.append((abs(locked_control(controls, frequencies, TARGET_ADC_HZ) - 0.6), band, frequencies))
+            except BenchError:
+                continue
+        if not choices:
+            raise BenchError(f"no band near {low} reaches {TARGET_ADC_HZ / 1e9:.4f} GHz at the ADC clock")
+        _, band, frequencies = min(choices)
+        return band, frequencies
 
     # dtc measurement
 
@@ -175,17 +182,17 @@ class Bench:
             body = "\n".join([
                 self.supplies(),
                 "vclock source 0 pulse(0 {vdd} 1n 40p 40p 4n 8n)",
-                "xdrive source in_b vddd 0 sg13g2_inv_4",
-                "xdrive2 in_b in vddd 0 sg13g2_inv_4",
+                "xdrive in_b source vddd 0 sg13g2_inv_4",
+                "xdrive2 in in_b vddd 0 sg13g2_inv_4",
                 self.ties("c", [f"code{index}" for index in range(8)], bits(code, 8)),
                 "xdtc in out code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
-                "xpfd_load out pfd_in vddd 0 sg13g2_inv_1",
-                "xbb_load out bb_in vddd 0 sg13g2_inv_1",
+                "xpfd_load pfd_in out vddd 0 sg13g2_inv_1",
+                "xbb_load bb_in out vddd 0 sg13g2_inv_1",
                 "cw_out out 0 12f",
             ])
             control = "\n".join([
                 ".control", "tran 2p 20n",
-                "meas tran delay trig v(in) val={vdd/2} rise=2 targ v(out) val={vdd/2} rise=2",
+                f"meas tran delay trig v(in) val={self.vdd / 2} rise=2 targ v(out) val={self.vdd / 2} rise=2",
                 "echo dtc_delay = $&delay", ".endc",
             ])
             log = self.run(f"dtc_code{code}", self.deck(f"dtc code {code}", body, control))
@@ -206,37 +213,35 @@ class Bench:
             raise BenchError(f"the logic did not compile: {done.stderr.strip()[:300]}")
         return built
 
-    def logic(self, vvp):
+    def logic(self, vvp, release):
+        """The modulator and code logic through d_cosim, reset across the first divider edges."""
+        outputs = [f"code{index}" for index in range(8)] + ["swallow0", "swallow1"]
         lines = [
-            "* loop logic",
-            "aclock [div_clk rst_level] [div_digital rst_digital] logic_in",
-            ".model logic_in adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1e-12 fall_delay=1e-12)",
-            "alogic [div_digital rst_digital] [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_swallow0 d_swallow1] logic_core",
-            f'.model logic_core d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
-            "aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_swallow0 d_swallow1]"
-            " [a_code0 a_code1 a_code2 a_code3 a_code4 a_code5 a_code6 a_code7 a_swallow0 a_swallow1] logic_out",
-            ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1e-15)",
-            "vrst rst_level 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+            "aclock [div_clk rst_n] [d_div_clk d_rst_n] to_logic",
+            ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+            "acore [d_div_clk d_rst_n] [" + " ".join(f"d_{name}" for name in outputs) + "] loop_logic",
+            f'.model loop_logic d_cosim simulation="ivlng" delay=0.5n sim_args=["{vvp}"]',
+            "adrive [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(f"raw_{name}" for name in outputs) + "] to_pins",
+            ".model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
+            f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {{vdd}})",
         ]
-        for index in range(8):
-            lines.append(f"xbuf_code{index} code{index} a_code{index} vddd 0 sg13g2_buf_1")
-        for index in range(2):
-            lines.append(f"xbuf_swallow{index} swallow{index} a_swallow{index} vddd 0 sg13g2_buf_1")
+        lines += [f"xbuf_{name} {name} raw_{name} vddd 0 sg13g2_buf_1" for name in outputs]
         return "\n".join(lines)
 
     # behavioural oscillator and dividers
 
-    def behavioural_chain(self, fit, centre, start_phase):
+    def behavioural_chain(self, curve, start_phase):
         """Phase of the divider output as a quadrature pair at the divider rate.
 
-        The modulus changes exactly at the rising edge, as the divider takes swallow there.
+        The tuning curve is the measured one, piecewise linear in the control voltage. The modulus
+        changes exactly at the rising edge, as the divider takes swallow there.
         """
-        a0, a1, a2 = fit
+        controls, frequencies = curve
+        points = ", ".join(f"{volts:.4f}, {hertz:.7e}" for volts, hertz in zip(controls, frequencies))
         x0, y0 = math.cos(start_phase), math.sin(start_phase)
         return "\n".join([
             "* behavioural oscillator and dividers",
-            f"bomega omega 0 v = 6.283185307e-9*({a0:.6e}+{a1:.6e}*(v(vctrl)-{centre})+{a2:.6e}*(v(vctrl)-{centre})^2)"
-            "/(14+v(modulus0)+2*v(modulus1))",
+            f"bomega omega 0 v = 6.283185307e-9*pwl(v(vctrl), {points})/(14+v(modulus0)+2*v(modulus1))",
             "cphase_x phase_x 0 1p",
             "cphase_y phase_y 0 1p",
             "bphase_x 0 phase_x i = 1e-3*(-v(omega)*v(phase_y) + 0.05*(1-v(phase_x)^2-v(phase_y)^2)*v(phase_x))",
@@ -247,7 +252,7 @@ class Bench:
             "cw_mmd mmd_out 0 5f",
             "aedge [edge] [edge_digital] edge_in",
             ".model edge_in adc_bridge(in_low={vdd/2-0.001} in_high={vdd/2+0.001} rise_delay=1e-12 fall_delay=1e-12)",
-            "aswallow [swallow0 swallow1] [swallow_digital0 swallow_digital1] logic_in",
+            "aswallow [swallow0 swallow1] [swallow_digital0 swallow_digital1] to_logic",
             "alatch0 swallow_digital0 edge_digital unused_set unused_reset modulus_digital0 unused_q0 latch",
             "alatch1 swallow_digital1 edge_digital unused_set unused_reset modulus_digital1 unused_q1 latch",
             ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
@@ -259,7 +264,10 @@ class Bench:
         ])
 
     def reference(self, delay, step_at=None):
-        """Sine of 0.8 V peak to peak from 50 ohm, its phase late by delay, plus a smooth step."""
+        """Sine of 0.8 V peak to peak from 50 ohm, its phase late by delay, plus a smooth step.
+
+        It starts at a falling zero crossing, so the coupling capacitor of the buffer starts centred.
+        """
         shift = f"{delay:.6e}"
         if step_at is not None:
             shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
@@ -268,11 +276,15 @@ class Bench:
             "rref ref_source ref_in 50",
         ])
 
-    def gated_reference(self, first_edge):
-        """The same source, quiet until half a period before its first rising zero crossing."""
-        start = first_edge - 0.5 / REFERENCE_HZ
+    def gated_reference(self, first_crossing):
+        """The same source, held 2 mV below its mean until a rising zero crossing.
+
+        The small offset keeps the buffer's output low before the first edge, and it is the source's
+        mean as well, so the coupling capacitor starts centred.
+        """
         return "\n".join([
-            f"bref ref_source 0 v = 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-{first_edge:.6e}))*(time > {start:.6e} ? 1 : 0)",
+            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-{first_crossing:.6e}))"
+            f"*(time > {first_crossing:.6e} ? 1 : 0)",
             "rref ref_source ref_in 50",
         ])
 
@@ -315,32 +327,43 @@ class Bench:
             nodes.update(word for word in words[1:3] if "=" not in word)
         return sorted(node for node in nodes if node.lower() not in {port.lower() for port in ports} and node != "0")
 
+    def filter_capacitors(self):
+        """cap_cmim instances of the loop filter; their series resistor carries the pump's charge."""
+        text = Path(self.netlist).read_text()
+        body = re.search(r"(?ims)^\.subckt\s+loop_filter\s+.*?$(.*?)^\.ends", text)[1]
+        return [line.split()[0].lower() for line in body.splitlines() if re.match(r"(?i)^x\S+\s+\S+\s+\S+\s+cap_cmim\b", line)]
+
     def initial_filter(self, volts, prefix=""):
         """.ic of the filter's ports and inner nodes at one voltage."""
         names = [f"{prefix}cp_out", f"{prefix}vctrl"] + [f"{prefix}xlf.{node}" for node in self.filter_nodes()]
         return ".ic " + " ".join(f"v({name})={volts:.5f}" for name in names)
 
-    def settle(self, fit, centre, control, gain_code, vvp, delay, stop, step_at=None, name="settle"):
+    def settle(self, curve, control, vvp, start_phase, stop, step_at=None, name="settle"):
         body = "\n".join([
             self.supplies(),
             self.core(),
-            "mload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
-            "mload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
-            self.behavioural_chain(fit, centre, -math.pi / 2),
-            self.logic(vvp),
-            self.reference(delay, step_at),
+            "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+            self.behavioural_chain(curve, start_phase),
+            self.logic(vvp, 4.5e-9),
+            self.reference(0.5 / REFERENCE_HZ, step_at),
             self.initial_filter(control),
         ])
         control_lines = "\n".join([
             ".control",
-            f"tran 5p {stop:.4e} 0 20p",
+            f"tran 5p {stop:.4e} 0 100p",
             f"write {name}.raw v(ref_clk) v(div_clk) v(vctrl) v(cp_out) v(early) v(mmd_out)",
             ".endc",
         ])
         self.run(name, self.deck(f"settling run with behavioural oscillator and dividers, {name}", body, control_lines))
         return raw.read_raw(self.folder / f"{name}.raw")
 
-    def transistors(self, band, control, vvp, reference, stop, name):
+    def divider_state(self, instance, out):
+        """A legal start state of the divider's flops, so the operating point needs no gmin stepping."""
+        high = {"q1_n": 1, "q2": 1, "j1": 0, "j2_n": 1, "j3": 0, "j4_n": 1, "slave0": 1, "slave1": 1, "out_n": 1}
+        return ".ic " + " ".join(f"v({instance}.{node})={level * self.vdd:g}" for node, level in high.items()) + f" v({out})=0"
+
+    def transistors(self, band, control, vvp, reference, stop, release, name):
         """Every block as transistors, ADC clock loads included, started at the settled control voltage."""
         ports = " ".join([
             "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early",
@@ -354,8 +377,8 @@ class Bench:
             self.supplies(),
             f"xtop {ports} icefield",
             "xcoil tank_p tank_n tank_ct coil",
-            "xadc_p clk_adc_p adc_in_p vddo 0 sg13g2_inv_16",
-            "xadc_n clk_adc_n adc_in_n vddo 0 sg13g2_inv_16",
+            "xadc_p adc_in_p clk_adc_p vddo 0 sg13g2_inv_16",
+            "xadc_n adc_in_n clk_adc_n vddo 0 sg13g2_inv_16",
             "cw_adc_p clk_adc_p 0 0.3p",
             "cw_adc_n clk_adc_n 0 0.3p",
             "cadc_in_p adc_in_p 0 20f",
@@ -365,14 +388,18 @@ class Bench:
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(5)], BB_TRIM),
-            self.logic(vvp),
+            self.logic(vvp, release),
             reference,
             self.initial_filter(control, "xtop.").replace(".ic ", ".ic v(tank_p)=0.9 v(tank_n)=0.5 ", 1),
+            ".nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5",
+            ".ic v(xtop.xdiv2.m_q)=1.1 v(xtop.xdiv2.m_qb)=0.8 v(xtop.div_p)=0.8 v(xtop.div_n)=1.1",
+            self.divider_state("xtop.xmmd", "xtop.mmd_out"),
         ])
-        saved = "v(xtop.ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1) v(xtop.vctrl)"
+        currents = " ".join(f"@r.xtop.xlf.{name}.r1[i]" for name in self.filter_capacitors())
+        saved = "v(xtop.ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1) v(xtop.vctrl) " + currents
         control_lines = "\n".join([
             ".control",
-            "set savecurrents",
+            f"save {saved}",
             f"tran 4p {stop:.4e}",
             f"write {name}.raw {saved}",
             ".endc",
@@ -381,91 +408,154 @@ class Bench:
         return raw.read_raw(self.folder / f"{name}.raw")
 
 
+
 def wrap(seconds, period=1 / REFERENCE_HZ):
     return (seconds + period / 2) % period - period / 2
 
 
-def locked_control(fit, centre, target):
-    a0, a1, a2 = fit
-    roots = np.roots([a2, a1, a0 - target])
-    real = [root.real + centre for root in roots if abs(root.imag) < 1e-9 and 0.2 <= root.real + centre <= 1.0]
-    if not real:
-        raise BenchError(f"the chosen band does not reach {target / 1e9:.4f} GHz at the ADC clock within 0.2 to 1.0 V")
-    return min(real, key=lambda volts: abs(volts - centre))
+def locked_control(controls, frequencies, target):
+    """Control voltage where the measured curve crosses the target, on a rising segment."""
+    for index in range(len(controls) - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if high > low and low <= target <= high:
+            return controls[index] + (target - low) / (high - low) * (controls[index + 1] - controls[index])
+    raise BenchError(f"the band does not reach {target / 1e9:.4f} GHz at the ADC clock over {controls[0]} to {controls[-1]} V")
 
 
-def errors_of(run, vdd):
-    time_axis = run["time"]
-    reference = edges.crossings(time_axis, run["v(ref_clk)"], vdd / 2, "rise")
-    divided = edges.crossings(time_axis, run["v(div_clk)"], vdd / 2, "rise")
-    return reference, lock.phase_errors(reference, divided)
+def local_gain(controls, frequencies, volts):
+    index = min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
+    return (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
+
+
+def edge_times(run, node, vdd):
+    return edges.crossings(run["time"], run[node], vdd / 2, "rise")
+
+
+def read_logic_log(path):
+    """Edge log of the co-simulated logic: (time, accumulator, code, swallow) a line."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 6:
+            raise BenchError(f"unreadable logic log line: {line!r}")
+        rows.append((float(words[1]) * 1e-12, int(words[3]), int(words[4]), int(words[5])))
+    if not rows:
+        raise BenchError("the logic log is empty")
+    return rows
+
+
+def ten_cycle_figures(run, vdd, capacitors, log):
+    """Counts, pump charge signs and detector decisions over ten reference cycles on transistors."""
+    reference = edge_times(run, "v(xtop.ref_clk)", vdd)
+    divided = edge_times(run, "v(div_clk)", vdd)
+    divider = edge_times(run, "v(xtop.mmd_out)", vdd)
+    tank = edges.crossings(run["time"], run["v(tank_p)"] - run["v(tank_n)"], 0.0, "rise")
+    if len(reference) < 11:
+        raise BenchError(f"only {len(reference)} reference edges in the transistor run")
+    reference = reference[:11]
+    errors = lock.phase_errors(reference[:10], divided)
+
+    # each reference edge's divider edge, and the divider output edge behind it
+    paired = np.array([divided[np.argmin(abs(divided - edge))] for edge in reference])
+    outputs = np.array([divider[divider < edge][-1] for edge in paired])
+    swallow = [int(np.interp(edge, run["time"], run["v(swallow0)"]) > vdd / 2)
+               + 2 * int(np.interp(edge, run["time"], run["v(swallow1)"]) > vdd / 2) for edge in outputs[:10]]
+    moduli = [2 * (14 + value) for value in swallow]
+    counts = lock.cycle_counts(tank, outputs)
+    count_error = lock.count_errors(tank, outputs, moduli)
+
+    current = sum(run[f"i(@r.xtop.xlf.{name}.r1[i])"] for name in capacitors)
+    charges = lock.cycle_charges(run["time"], current, reference)[:10]
+    wrong = lock.wrong_sign_cycles(charges, errors)
+
+    print("ten cycles on transistors (schematic): cycle, phase error, oscillator cycles, modulus issued, pump charge")
+    for index in range(10):
+        print(f"  cycle {index} error_ps {errors[index] * 1e12:.2f} counted {counts[index]} issued {moduli[index]}"
+              f" charge_fc {charges[index] * 1e15:.3f}")
+
+    # the decision taken at reference edge k is held through the next edge, where the logic reads it
+    print("bang-bang decisions (schematic): cycle, early, divider edge index in the logic log, residue of that edge")
+    times = np.array([row[0] for row in log])
+    for index in range(10):
+        early = int(np.interp(reference[index + 1] - 0.2e-9, run["time"], run["v(early)"]) > vdd / 2)
+        edge = int(np.argmin(abs(times - paired[index])))
+        residue = (log[edge - 1][1] - FRACTION) % 65536 if edge > 0 else None
+        print(f"  cycle {index} early {early} edge_index {edge} residue {residue}")
+    return errors, count_error, wrong
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.parse_args()
+    argparse.ArgumentParser().parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"])
 
     # oscillator and DTC at this corner
-    band, probes = bench.choose_band()
-    controls = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
-    centre = 0.6
-    frequencies = bench.oscillator_frequency(band, controls)
-    fit = np.polyfit(controls - centre, frequencies, 2)[::-1]
-    control = locked_control(fit, centre, TARGET_ADC_HZ)
-    gain_hz_per_v = fit[1] + 2 * fit[2] * (control - centre)
+    controls = np.array([0.25, 0.35, 0.45, 0.55, 0.65, 0.8, 0.95])
+    band, frequencies = bench.choose_band(controls)
+    curve = (controls, frequencies)
+    control = locked_control(controls, frequencies, TARGET_ADC_HZ)
+    slope = local_gain(controls, frequencies, control)
     full_scale, base_delay = bench.dtc_gain()
     gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(gain)
 
-    # settling run: 200 ps start error, then a 50 ps reference step
-    calibration = bench.settle(fit, centre, control, gain, vvp, 0.0, 26e-9, name="settle_calibration")
-    _, first_errors = errors_of(calibration, vdd)
-    delay = wrap(first_errors[1] - SETTLE_START_ERROR)
-    run = bench.settle(fit, centre, control, gain, vvp, delay, SETTLE_STOP, SETTLE_STEP_AT)
-    reference, errors = errors_of(run, vdd)
-    before_step = reference < SETTLE_STEP_AT
+    # settling run: the divider's start phase set for a 200 ps error, then a 50 ps reference step
+    divider_hz = TARGET_ADC_HZ / RATIO
+    calibration = bench.settle(curve, control, vvp, -math.pi / 2, 26e-9, name="settle_calibration")
+    reference = edge_times(calibration, "v(ref_clk)", vdd)
+    first_errors = lock.phase_errors(reference, edge_times(calibration, "v(div_clk)", vdd))
+    buffer_delay = float(np.median([wrap(edge - 0.5 / REFERENCE_HZ) for edge in reference]))
+    start_phase = -math.pi / 2 - 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first_errors[0])
+    run = bench.settle(curve, control, vvp, start_phase, SETTLE_STOP, SETTLE_STEP_AT)
+    reference = edge_times(run, "v(ref_clk)", vdd)
+    errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
     lock_error = lock.lock_error(errors, LAST_CYCLES)
-    settled_offset = float(np.mean(errors[before_step][-LAST_CYCLES:]))
+    before = errors[reference < SETTLE_STEP_AT]
+    offset = float(np.mean(errors[-LAST_CYCLES:]))
+    step_peak = float(np.max(abs(errors[reference >= SETTLE_STEP_AT] - np.mean(before[-LAST_CYCLES:]))))
     with open(folder / "step_response.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["time_s", "phase_error_s", "vctrl_v"])
-        vctrl = np.interp(reference, run["time"], run["v(vctrl)"])
-        table.writerows(zip(reference, errors, vctrl))
-    settled_control = float(run["v(vctrl)"][-1])
+        table.writerows(zip(reference, errors, np.interp(reference, run["time"], run["v(vctrl)"])))
+    settled = float(run["v(vctrl)"][-1])
 
-    # ten cycles on transistors: find the first divider edge, then place the reference 30 ps ahead of it
-    quiet = "\n".join(["vref_off ref_in 0 0"])
-    first = bench.transistors(band, settled_control, vvp, quiet, 30e-9, "ten_cycles_start")
-    divided = edges.crossings(first["time"], first["v(div_clk)"], vdd / 2, "rise")
-    if len(divided) < 2:
-        raise BenchError("the transistor divider gave fewer than two edges in 30 ns")
-    buffer_delay = bench.reference_delay if hasattr(bench, "reference_delay") else 0.0
-    anchor = divided[1] - TEN_CYCLE_ERROR - buffer_delay
-    ten = bench.transistors(band, settled_control, vvp, bench.gated_reference(anchor), divided[1] + 10.5 / REFERENCE_HZ, "ten_cycles")
-    report_ten_cycles(ten, vdd)
+    # ten cycles on transistors: find the first divider edge, then start the reference 30 ps ahead of it
+    release = 5e-9
+    start = bench.transistors(band, settled, vvp, "vref_off ref_in 0 0", 14e-9, release, "ten_cycles_start")
+    divided = edge_times(start, "v(div_clk)", vdd)
+    if len(divided) < 2 or not divided[0] < release - 0.5e-9 < divided[1]:
+        raise BenchError("the transistor divider's first two edges do not straddle the logic's reset release")
+    anchor = divided[0] - TEN_CYCLE_ERROR
+    ten = bench.transistors(band, settled, vvp, bench.gated_reference(anchor - buffer_delay), anchor + 10.6 / REFERENCE_HZ,
+                            release, "ten_cycles")
+    log = read_logic_log(folder / "loop_cosim.log")
+    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_capacitors(), log)
 
+    print("settling run (behavioural oscillator and dividers, every other block as transistors, schematic):")
     print(f"band = {band}")
     print(f"control_v = {control:.4f}")
-    print(f"kvco_adc_mhz_per_v = {gain_hz_per_v / 1e6:.3f}")
+    print(f"settled_control_v = {settled:.4f}")
+    print(f"kvco_adc_mhz_per_v = {slope / 1e6:.3f}")
     print(f"dtc_full_scale_ps = {full_scale * 1e12:.2f}")
     print(f"dtc_gain_code = {gain}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"static_offset_ps = {settled_offset * 1e12:.2f}")
+    print(f"step_peak_ps = {step_peak * 1e12:.2f}")
+    print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print("ten cycles on transistors (schematic):")
+    print(f"ten_start_error_ps = {ten_errors[0] * 1e12:.2f}")
+    print(f"count_error = {count_error}")
+    print(f"wrong_sign_cycles = {wrong}")
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-
-
-def report_ten_cycles(run, vdd):
-    pass
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

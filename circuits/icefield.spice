@@ -31,8 +31,5 @@ cw_dn dn vss 3f
 cw_dnb dn_b vss 3f
 cw_cp cp_out vss 8f
 cw_vctrl vctrl vss 10f
-cw_divp div_p vss 6f
-cw_divn div_n vss 6f
-cw_fb clk_fb vss 5f
 cw_mmd mmd_out vss 5f
 .ends

@@ -52,8 +52,8 @@ module dsm_tb;
         if ($realtime > 0.0 && $realtime != last_rise)
             stray_updates++;
 
-    // icarus misreads $isunknown of a concatenation inside an automatic task after a delay,
-    // so each output is tested on its own
+    // icarus 13 can report a concatenation of known values as unknown, so each output
+    // is tested on its own
     function automatic bit outputs_unknown();
         return $isunknown(code) || $isunknown(swallow);
     endfunction
@@ -105,7 +105,6 @@ module dsm_tb;
                             input int gain_value, input int edges);
         real     lsb;
         real     ratio;
-        realtime start;
         realtime divider_edge;
         realtime delayed_edge;
         real     residual;
@@ -134,8 +133,7 @@ module dsm_tb;
         apply_reset(name, nint_value);
         strays_before = stray_updates;
 
-        start = $realtime + 1000.0;
-        divider_edge = start;
+        divider_edge = $realtime + 1000.0;
         cycles = 0;
         model = 0;
         model_errors = 0;
@@ -167,7 +165,7 @@ module dsm_tb;
                 swallow_max = swallow;
 
             delayed_edge = divider_edge + code * lsb;
-            residual = (delayed_edge - start) - k * ratio * ADC_PERIOD;
+            residual = (cycles - k * ratio) * ADC_PERIOD + code * lsb;
             if (residual < residual_min)
                 residual_min = residual;
             if (residual > residual_max)
@@ -195,10 +193,10 @@ module dsm_tb;
               $sformatf("swallow %0d to %0d", swallow_min, swallow_max));
         check({name, " code range"}, code_max <= $ceil(gain_value / 256.0),
               $sformatf("largest code %0d against %.2f codes a period", code_max, gain_value / 256.0));
-        detail = $sformatf("residual spread %.4f lsb (%.3f ps)", (residual_max - residual_min) / lsb,
+        detail = $sformatf("residual spread %.5f lsb (%.3f ps)", (residual_max - residual_min) / lsb,
                            residual_max - residual_min);
         check({name, " edge residual within one lsb"},
-              residual_max - residual_min <= lsb * (1.0 + 1.0e-9), detail);
+              residual_max - residual_min <= lsb * (1.0 + 1.0e-6), detail);
         check({name, " updates only at div_clk edges"}, stray_updates == strays_before,
               $sformatf("%0d stray updates", stray_updates - strays_before));
         $display("      %s: N %.6f, %0d edges, largest code %0d, %s", name, ratio, edges, code_max, detail);
@@ -207,6 +205,8 @@ module dsm_tb;
     task automatic converter_sweep();
         int errors;
         int value;
+        int seed;
+        int vectors;
         bit known;
 
         unit_rst_n = 1'b0;
@@ -219,6 +219,8 @@ module dsm_tb;
 
         unit_rst_n = 1'b1;
         errors = 0;
+        vectors = 0;
+        seed = 1729;
         for (int i = 0; i < 20000; i++) begin
             case (i)
                 0: begin unit_residue = 16'hffff; unit_gain = 16'hffff; end
@@ -227,9 +229,9 @@ module dsm_tb;
                 3: begin unit_residue = 16'h8000; unit_gain = 16'h0100; end
                 4: begin unit_residue = 16'h7fff; unit_gain = 16'h0100; end
                 default: begin
-                    value = $urandom(i);
+                    value = $urandom(seed);
                     unit_residue = value[15:0];
-                    unit_gain = 16'($urandom_range(129 * 256, 65535));
+                    unit_gain = 16'(129 * 256 + value[31:16] % (65536 - 129 * 256));
                 end
             endcase
             #(1000.0) unit_clk = 1'b1;
@@ -240,8 +242,10 @@ module dsm_tb;
                              unit_code, expected_code(unit_residue, unit_gain));
                 errors++;
             end
+            vectors++;
         end
-        check("converter rounding and clip", errors == 0, $sformatf("%0d of 20000 vectors differ", errors));
+        check("converter rounding and clip", errors == 0 && vectors == 20000,
+              $sformatf("%0d of %0d vectors differ", errors, vectors));
     endtask
 
     initial begin

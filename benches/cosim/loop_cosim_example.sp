@@ -16,11 +16,11 @@ aclock [div_clk rst_n] [d_div_clk d_rst_n] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 acore [d_div_clk d_rst_n]
-+ [d_swallow1 d_swallow0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] loop_logic
++ [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_swallow0 d_swallow1] loop_logic
 .model loop_logic d_cosim simulation="ivlng" delay=0.5n sim_args=["$ROOT/build/cosim/loop_cosim.vvp"]
 
-adrive [d_swallow1 d_swallow0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [raw_swallow1 raw_swallow0 raw_code7 raw_code6 raw_code5 raw_code4 raw_code3 raw_code2 raw_code1 raw_code0]
+adrive [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_swallow0 d_swallow1]
++ [raw_code0 raw_code1 raw_code2 raw_code3 raw_code4 raw_code5 raw_code6 raw_code7 raw_swallow0 raw_swallow1]
 + to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 
@@ -73,7 +73,22 @@ foreach line swallow1 swallow0 code7 code6 code5 code4 code3 code2 code1 code0
   let update_min_ns = min(update_min_ns, vecmin(later * changed + (1 - changed)) * 1e9)
   let update_max_ns = max(update_max_ns, vecmax(later * changed) * 1e9)
 end
-print toggles update_min_ns update_max_ns
+
+* code and swallow read 4 ns after every edge, summed over the run, to compare with the edge log
+let step = time[1] - time[0]
+let middle = (since ge 4n) * (since lt 4n + step)
+let code_value = 0
+let weight = 1
+foreach line code0 code1 code2 code3 code4 code5 code6 code7
+  let code_value = code_value + weight * (v($line) gt half)
+  let weight = 2 * weight
+end
+let swallow_value = (v(swallow0) gt half) + 2 * (v(swallow1) gt half)
+let code_sum = mean(code_value * middle) * width
+let swallow_sum = mean(swallow_value * middle) * width
+let samples = mean(middle) * width
+
+print toggles update_min_ns update_max_ns code_sum swallow_sum samples
 rusage time
 .endc
 

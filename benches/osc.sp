@@ -1,0 +1,218 @@
+icefield-sampler oscillator range over every bank code and both ends of the control range
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.param lowpower=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 control=0.25
+
+.include ../circuits/vco.spice
+.include coil.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.option method=trap
+
+* supplies
+vsupply_a vdda 0 {vdd}
+vsupply_d vddd 0 {vdd}
+vground vss 0 0
+
+* control inputs
+vcontrol vctrl vss {control}
+vbit0 band0_in vss {bit0*vdd}
+vbit1 band1_in vss {bit1*vdd}
+vbit2 band2_in vss {bit2*vdd}
+vbit3 band3_in vss {bit3*vdd}
+vmode lowpower_in vss {lowpower*vdd}
+xdrive_band0 band0 band0_in vddd vss sg13g2_buf_1
+xdrive_band1 band1 band1_in vddd vss sg13g2_buf_1
+xdrive_band2 band2 band2_in vddd vss sg13g2_buf_1
+xdrive_band3 band3 band3_in vddd vss sg13g2_buf_1
+xdrive_mode lowpower lowpower_in vddd vss sg13g2_buf_1
+
+* preset current code 40
+xtie_idac0 idac0 vddd vss sg13g2_tielo
+xtie_idac1 idac1 vddd vss sg13g2_tielo
+xtie_idac2 idac2 vddd vss sg13g2_tielo
+xtie_idac3 idac3 vddd vss sg13g2_tiehi
+xtie_idac4 idac4 vddd vss sg13g2_tielo
+xtie_idac5 idac5 vddd vss sg13g2_tiehi
+
+xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda vss vco
+xcoil tank_p tank_n tank_ct coil
+
+* The cml_div2 input is its 84 ff coupling capacitor into about 35 ff of gate,
+* so 60 ff a side is placed here to keep the bench within its time.
+cdivider_p tank_p vss 60f
+cdivider_n tank_n vss 60f
+
+* A 0.3 pc kick, a bench stimulus outside the cell, starts each run at about
+* 0.15 v, below the settled amplitude, so a live tank grows and a dead one decays.
+ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
+
+.control
+* terminals of each thin- and thick-oxide device, drain gate source bulk
+set lv_drain = ( xvco.lowpower_b xvco.lowpower_b tank_ct tank_p tank_n xvco.pshift_enable xvco.pgate_p xvco.pgate_p xvco.pgate_n xvco.psource xvco.bias_full xvco.ref_full_enable xvco.bias_full xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 tank_ct tank_ct tank_ct tank_ct tank_ct tank_ct xvco.bias_low xvco.ref_low_enable xvco.bias_low xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.idac0_b xvco.idac0_b xvco.idac1_b xvco.idac1_b xvco.idac2_b xvco.idac2_b xvco.idac3_b xvco.idac3_b xvco.idac4_b xvco.idac4_b xvco.idac5_b xvco.idac5_b xvco.mode_on xvco.mode_on xvco.band0_b xvco.band0_b xvco.band0_on xvco.band0_on xvco.band1_b xvco.band1_b xvco.band1_on xvco.band1_on xvco.band2_b xvco.band2_b xvco.band2_on xvco.band2_on xvco.band3_b xvco.band3_b xvco.band3_on xvco.band3_on )
+set lv_gate = ( lowpower lowpower tank_ct xvco.pgate_p xvco.pgate_n lowpower lowpower lowpower lowpower lowpower xvco.bias_full xvco.lowpower_b xvco.lowpower_b xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b xvco.bias_low lowpower lowpower xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b idac0 idac0 idac1 idac1 idac2 idac2 idac3 idac3 idac4 idac4 idac5 idac5 xvco.lowpower_b xvco.lowpower_b band0 band0 xvco.band0_b xvco.band0_b band1 band1 xvco.band1_b xvco.band1_b band2 band2 xvco.band2_b xvco.band2_b band3 band3 xvco.band3_b xvco.band3_b )
+set lv_source = ( vss vdda xvco.ngate_bias xvco.psource xvco.psource vss xvco.pgate_n vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
+set lv_bulk = ( vss vdda xvco.ngate_bias xvco.psource xvco.psource vss vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
+set hv_drain = ( tank_p tank_n vctrl vctrl xvco.mode_p xvco.band0_p xvco.band1_p xvco.band2_p xvco.band3_p )
+set hv_gate = ( xvco.ngate_p xvco.ngate_n xvco.var_gate_p xvco.var_gate_n xvco.mode_on xvco.band0_on xvco.band1_on xvco.band2_on xvco.band3_on )
+set hv_source = ( vss vss vctrl vctrl xvco.mode_n xvco.band0_n xvco.band1_n xvco.band2_n xvco.band3_n )
+set hv_bulk = ( vss vss vss vss vss vss vss vss vss )
+
+let low = vector(16)*0
+let high = vector(16)*0
+let lv_stress = 0
+let hv_stress = 0
+let swing_min = 10
+let drop_min = 10
+let current_sum = 0
+let dead = 0
+
+let code = 0
+while code < 16
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam bit3 = $&b3
+  foreach level 0.25 0.95
+    alterparam control = $level
+    reset
+    tran 4.9p 9.8n 0 4.9p
+
+    * frequency from 16 periods of the differential zero crossings
+    let vdiff = v(tank_p) - v(tank_n)
+    meas tran swing_early pp vdiff from=6.2n to=8n
+    meas tran swing pp vdiff from=8n to=9.8n
+    if swing < 0.1 | swing < 0.97*swing_early
+      let dead = dead + 1
+      let freq = 0
+    else
+      meas tran first when vdiff=0 rise=1 td=4.5n
+      meas tran last when vdiff=0 rise=17 td=4.5n
+      let freq = 16/(last - first)/1e9
+    end
+    if $level = 0.25
+      let low[code] = freq
+    else
+      let high[code] = freq
+    end
+
+    * amplitude, dac drop and supply current
+    meas tran centre avg v(tank_ct) from=8n to=9.8n
+    meas tran supply avg i(vsupply_a) from=8n to=9.8n
+    let current_sum = current_sum - supply
+    if swing/2 < swing_min
+      let swing_min = swing/2
+    end
+    if vdda[0] - centre < drop_min
+      let drop_min = vdda[0] - centre
+    end
+
+    * largest voltage across any two terminals of each device
+    set count = $#lv_drain
+    let k = 1
+    while k <= $count
+      set nd = $lv_drain[$&k]
+      set ng = $lv_gate[$&k]
+      set ns = $lv_source[$&k]
+      set nb = $lv_bulk[$&k]
+      let vd = v($nd)
+      let vg = v($ng)
+      let vs = v($ns)
+      let vb = v($nb)
+      let worst = max(vecmax(abs(vd-vg)), vecmax(abs(vd-vs)))
+      let worst = max(worst, max(vecmax(abs(vd-vb)), vecmax(abs(vg-vs))))
+      let worst = max(worst, max(vecmax(abs(vg-vb)), vecmax(abs(vs-vb))))
+      let lv_stress = max(lv_stress, worst)
+      let k = k + 1
+    end
+
+    set count = $#hv_drain
+    let k = 1
+    while k <= $count
+      set nd = $hv_drain[$&k]
+      set ng = $hv_gate[$&k]
+      set ns = $hv_source[$&k]
+      set nb = $hv_bulk[$&k]
+      let vd = v($nd)
+      let vg = v($ng)
+      let vs = v($ns)
+      let vb = v($nb)
+      let worst = max(vecmax(abs(vd-vg)), vecmax(abs(vd-vs)))
+      let worst = max(worst, max(vecmax(abs(vd-vb)), vecmax(abs(vg-vs))))
+      let worst = max(worst, max(vecmax(abs(vg-vb)), vecmax(abs(vs-vb))))
+      let hv_stress = max(hv_stress, worst)
+      let k = k + 1
+    end
+
+    destroy
+  end
+  let code = code + 1
+end
+
+* figures
+let fmin = min(vecmin(low), vecmin(high))
+let fmax = max(vecmax(low), vecmax(high))
+let overlap = 1e6
+let k = 0
+while k < 15
+  let top = min(high[k], high[k+1])
+  let bottom = max(low[k], low[k+1])
+  let overlap = min(overlap, (top - bottom)*1000)
+  let k = k + 1
+end
+
+* gain of the band that holds 3.70 ghz nearest its middle
+let centre_band = -1
+let centre_error = 1
+let k = 0
+while k < 16
+  let middle = (low[k] + high[k])/2
+  if low[k] <= 3.7 & high[k] >= 3.7 & abs(middle - 3.7) < centre_error
+    let centre_band = k
+    let centre_error = abs(middle - 3.7)
+  end
+  let k = k + 1
+end
+let kvco = 0
+if centre_band >= 0
+  let kvco = (high[centre_band] - low[centre_band])*1000/0.7
+end
+
+* A dead run must fail every row, because a missing band is no coverage.
+if dead > 0
+  let fmin = 99
+  let fmax = 0
+  let overlap = -1e4
+end
+
+let supply_ma = current_sum/32*1000
+let k = 0
+while k < 16
+  let band_low = low[k]
+  let band_high = high[k]
+  echo "band_low_ghz_$&k = $&band_low"
+  echo "band_high_ghz_$&k = $&band_high"
+  let k = k + 1
+end
+echo "dead_runs = $&dead"
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "overlap_mhz = $&overlap"
+echo "kvco_mhz_per_v = $&kvco"
+echo "kvco_band = $&centre_band"
+echo "lv_stress_v = $&lv_stress"
+echo "hv_stress_v = $&hv_stress"
+echo "swing_min_v = $&swing_min"
+echo "dac_drop_min_v = $&drop_min"
+echo "supply_ma = $&supply_ma"
+.endc
+
+.end

@@ -1,0 +1,164 @@
+.subckt vco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda vss
+
+* mode select
+xlowpower_inv_n lowpower_b lowpower vss vss sg13_lv_nmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xlowpower_inv_p lowpower_b lowpower vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; static level
+
+* cross-coupled nmos pair
+xpair_n_p tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=200u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 5 ma a side near 1 v gate, wider loses more to its own capacitance at 3.7 ghz
+xpair_n_n tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=200u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 5 ma a side near 1 v gate, wider loses more to its own capacitance at 3.7 ghz
+xncouple_p tank_n ngate_p cap_cmim w=40u l=40u ; 2.4 pf, gate swing 0.9 of the tank
+xncouple_n tank_p ngate_n cap_cmim w=40u l=40u ; 2.4 pf, gate swing 0.9 of the tank
+xngate_bias_p ngate_p ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, gate level settles within 6 ns
+xngate_bias_n ngate_n ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, gate level settles within 6 ns
+
+* The nmos gates sit one pmos diode drop above the centre tap, so that the
+* current dac keeps its headroom at 1.14 v and the nmos and pmos thresholds
+* stack under the supply in low-power mode.
+xlift_diode tank_ct tank_ct ngate_bias ngate_bias sg13_lv_pmos l=0.5u w=80u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; weak inversion, lift near 0.3 v
+xlift_feed ngate_bias vdda vss rppd w=0.5u l=38u ; 20 kohm, about 15 ua through the diode
+
+* pmos pair, low-power mode
+xpair_p_p tank_p pgate_p psource psource sg13_lv_pmos l=0.13u w=128u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 1.25 ma with 0.1 v across it
+xpair_p_n tank_n pgate_n psource psource sg13_lv_pmos l=0.13u w=128u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 1.25 ma with 0.1 v across it
+xpcouple_p tank_n pgate_p cap_cmim w=18.3u l=18.3u ; 500 ff, gate swing half the tank in low-power mode
+xpcouple_n tank_p pgate_n cap_cmim w=18.3u l=18.3u ; 500 ff, gate swing half the tank in low-power mode
+xpgate_bias_p pgate_p pgate_bias vss rppd w=0.5u l=9.6u ; 5 kohm, corner far below the carrier
+xpgate_bias_n pgate_n pgate_bias vss rppd w=0.5u l=9.6u ; 5 kohm, corner far below the carrier
+xpshift_top tank_ct pgate_bias vss rppd w=0.5u l=38u ; 20 kohm, gates at 0.8 of the centre tap
+xpshift_bottom pgate_bias pshift_enable vss rppd w=0.5u l=154u ; 80 kohm
+xpshift_switch pshift_enable lowpower vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; opens the divider in full-resolution mode
+xpsource_decap psource vss cap_cmim w=25u l=25u ; 0.94 pf, common-source return
+
+* In full-resolution mode the pmos gates and common source are held at vdda,
+* and the small collapse resistance keeps the gate swing near 5 % of the tank.
+xcollapse pgate_p lowpower pgate_n vdda sg13_lv_pmos l=0.13u w=200u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 10 ohm across the gates, coupling path q near 25
+xgate_tie_p pgate_p lowpower vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dc level only
+xgate_tie_n pgate_n lowpower vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dc level only
+xsource_tie psource lowpower vdda vdda sg13_lv_pmos l=0.13u w=20u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; holds psource, no dc current
+
+* full-resolution current dac, 0.25 ma a unit
+xref_full_diode bias_full bias_full vdda vdda sg13_lv_pmos l=0.25u w=120u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; one unit
+xref_full_res bias_full ref_full_enable vss rppd w=2u l=22u ; sets 0.25 ma at the typical corner
+xref_full_switch ref_full_enable lowpower_b vss vss sg13_lv_nmos l=0.13u w=20u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 30 ohm in series with the reference
+xref_full_off bias_full lowpower_b vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the dac gates at vdda
+xref_full_decap bias_full vdda cap_cmim w=20u l=20u ; 0.6 pf, quiet dac gates
+xfull0 full0 bias_full vdda vdda sg13_lv_pmos l=0.25u w=120u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 1 unit, saturated down to 0.15 v
+xfull1 full1 bias_full vdda vdda sg13_lv_pmos l=0.25u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; 2 units, saturated down to 0.15 v
+xfull2 full2 bias_full vdda vdda sg13_lv_pmos l=0.25u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; 4 units, saturated down to 0.15 v
+xfull3 full3 bias_full vdda vdda sg13_lv_pmos l=0.25u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; 8 units, saturated down to 0.15 v
+xfull4 full4 bias_full vdda vdda sg13_lv_pmos l=0.25u w=1920u ng=192 as=367.8p ad=364.8p ps=2014u pd=1993u ; 16 units, saturated down to 0.15 v
+xfull5 full5 bias_full vdda vdda sg13_lv_pmos l=0.25u w=3840u ng=384 as=732.6p ad=729.6p ps=4007u pd=3986u ; 32 units, saturated down to 0.15 v
+xfull_switch0 tank_ct idac0_b full0 vdda sg13_lv_pmos l=0.13u w=30u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 25 mv at 1 unit
+xfull_switch1 tank_ct idac1_b full1 vdda sg13_lv_pmos l=0.13u w=60u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; 25 mv at 2 units
+xfull_switch2 tank_ct idac2_b full2 vdda sg13_lv_pmos l=0.13u w=120u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 25 mv at 4 units
+xfull_switch3 tank_ct idac3_b full3 vdda sg13_lv_pmos l=0.13u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; 25 mv at 8 units
+xfull_switch4 tank_ct idac4_b full4 vdda sg13_lv_pmos l=0.13u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; 25 mv at 16 units
+xfull_switch5 tank_ct idac5_b full5 vdda sg13_lv_pmos l=0.13u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; 25 mv at 32 units
+
+* low-power current dac, a quarter of the full unit
+xref_low_diode bias_low bias_low vdda vdda sg13_lv_pmos l=0.25u w=30u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; one unit
+xref_low_res bias_low ref_low_enable vss rppd w=1u l=44u ; sets 62.5 ua at the typical corner
+xref_low_switch ref_low_enable lowpower vss vss sg13_lv_nmos l=0.13u w=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 130 ohm in series with the reference
+xref_low_off bias_low lowpower vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the dac gates at vdda
+xref_low_decap bias_low vdda cap_cmim w=20u l=20u ; 0.6 pf, quiet dac gates
+xlow0 low0 bias_low vdda vdda sg13_lv_pmos l=0.25u w=30u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 1 unit, saturated down to 0.15 v
+xlow1 low1 bias_low vdda vdda sg13_lv_pmos l=0.25u w=60u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; 2 units, saturated down to 0.15 v
+xlow2 low2 bias_low vdda vdda sg13_lv_pmos l=0.25u w=120u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 4 units, saturated down to 0.15 v
+xlow3 low3 bias_low vdda vdda sg13_lv_pmos l=0.25u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; 8 units, saturated down to 0.15 v
+xlow4 low4 bias_low vdda vdda sg13_lv_pmos l=0.25u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; 16 units, saturated down to 0.15 v
+xlow5 low5 bias_low vdda vdda sg13_lv_pmos l=0.25u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; 32 units, saturated down to 0.15 v
+xlow_switch0 psource idac0_b low0 vdda sg13_lv_pmos l=0.13u w=2.6u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u ; 50 mv at 1 unit
+xlow_switch1 psource idac1_b low1 vdda sg13_lv_pmos l=0.13u w=5.2u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u ; 50 mv at 2 units
+xlow_switch2 psource idac2_b low2 vdda sg13_lv_pmos l=0.13u w=10.4u ng=1 as=3.536p ad=3.536p ps=21.48u pd=21.48u ; 50 mv at 4 units
+xlow_switch3 psource idac3_b low3 vdda sg13_lv_pmos l=0.13u w=20.8u ng=2 as=7.072p ad=3.952p ps=42.96u pd=21.56u ; 50 mv at 8 units
+xlow_switch4 psource idac4_b low4 vdda sg13_lv_pmos l=0.13u w=41.6u ng=4 as=11.02p ad=7.904p ps=64.52u pd=43.12u ; 50 mv at 16 units
+xlow_switch5 psource idac5_b low5 vdda sg13_lv_pmos l=0.13u w=83.2u ng=8 as=18.93p ad=15.81p ps=107.6u pd=86.24u ; 50 mv at 32 units
+
+* dac bit inverters
+xidac0_inv_n idac0_b idac0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xidac0_inv_p idac0_b idac0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac1_inv_n idac1_b idac1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xidac1_inv_p idac1_b idac1 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac2_inv_n idac2_b idac2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xidac2_inv_p idac2_b idac2 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac3_inv_n idac3_b idac3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xidac3_inv_p idac3_b idac3 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac4_inv_n idac4_b idac4 vss vss sg13_lv_nmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac4_inv_p idac4_b idac4 vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; static level
+xidac5_inv_n idac5_b idac5 vss vss sg13_lv_nmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xidac5_inv_p idac5_b idac5 vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; static level
+
+* centre tap decoupling
+xtap_decap tank_ct vss cap_cmim w=36u l=36u ; 1.9 pf, second-harmonic return
+
+* The varactor is split into small instances because the rf model gives each
+* instance its own gate resistance, and one wide device has a q of about 2.
+xvaractor_p0 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_p1 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_p2 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_p3 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_n0 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_n1 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_n2 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvaractor_n3 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
+xvar_couple_p tank_p var_gate_p cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio about 0.7
+xvar_couple_n tank_n var_gate_n cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio about 0.7
+xvar_bias_p var_gate_p vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
+xvar_bias_n var_gate_n vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
+
+* fixed tank capacitance
+xtank_cap tank_p tank_n cap_cmim w=13.4u l=13.4u ; places the top band
+
+* mode capacitor, on in low-power mode, takes the place of the coupling load
+* that the collapsed pmos gates put on the tank in full-resolution mode
+xmode_drv_n mode_on lowpower_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xmode_drv_p mode_on lowpower_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
+xmode_cap_p tank_p mode_p cap_cmim w=21u l=21u ; equals the full-resolution coupling load
+xmode_cap_n tank_n mode_n cap_cmim w=21u l=21u ; equals the full-resolution coupling load
+xmode_switch mode_p mode_on mode_n vss sg13_hv_nmos l=0.45u w=1040u ng=104 as=200.6p ad=197.6p ps=1100u pd=1080u ; q near 30 when on
+xmode_pull_p mode_p lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+xmode_pull_n mode_n lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+* switched bank, binary, code 0 is the highest frequency
+xband0_inv_n band0_b band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xband0_inv_p band0_b band0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xband0_drv_n band0_on band0_b vss vss sg13_lv_nmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the switch gate against tank coupling
+xband0_drv_p band0_on band0_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
+xband0_cap_p tank_p band0_p cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
+xband0_cap_n tank_n band0_n cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
+xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; q near 40 when on
+xband0_pull_p band0_p band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+xband0_pull_n band0_n band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+xband1_inv_n band1_b band1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xband1_inv_p band1_b band1 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xband1_drv_n band1_on band1_b vss vss sg13_lv_nmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the switch gate against tank coupling
+xband1_drv_p band1_on band1_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
+xband1_cap_p tank_p band1_p cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
+xband1_cap_n tank_n band1_n cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
+xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; q near 40 when on
+xband1_pull_p band1_p band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+xband1_pull_n band1_n band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+xband2_inv_n band2_b band2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xband2_inv_p band2_b band2 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xband2_drv_n band2_on band2_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xband2_drv_p band2_on band2_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
+xband2_cap_p tank_p band2_p cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
+xband2_cap_n tank_n band2_n cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
+xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; q near 40 when on
+xband2_pull_p band2_p band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+xband2_pull_n band2_n band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+xband3_inv_n band3_b band3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
+xband3_inv_p band3_b band3 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
+xband3_drv_n band3_on band3_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xband3_drv_p band3_on band3_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
+xband3_cap_p tank_p band3_p cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
+xband3_cap_n tank_n band3_n cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
+xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1920u ng=192 as=367.8p ad=364.8p ps=2014u pd=1993u ; q near 40 when on
+xband3_pull_p band3_p band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+xband3_pull_n band3_n band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+.ends vco
