@@ -33,8 +33,9 @@ loop: setup
 sizing:
 	for corner in tt slow fast; do $(PYTHON) sizing/sweep.py --corner $$corner --out sizing/tables; done
 
-whole-settle: setup
-	$(PYTHON) benches/whole_settle.py --corner $(CORNER)
+# every block as transistors through the settling run; WHOLE_STOP sets its length in seconds
+whole-settle: setup cosim
+	signoff sim $(CONFIG) whole_settle --corner $(CORNER)
 
 clean:
 	rm -rf build

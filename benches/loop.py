@@ -31,6 +31,7 @@ TEN_CYCLE_ERROR = 30e-12
 SETTLE_STEP_AT = 1.2e-6
 SETTLE_STOP = 2.4e-6
 LAST_CYCLES = 32
+CONTROLS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.8, 0.95)
 
 CP_TRIM = (1, 1, 0)
 BB_TRIM = (0, 0, 0, 0, 1)
@@ -213,17 +214,23 @@ class Bench:
             raise BenchError(f"the logic did not compile: {done.stderr.strip()[:300]}")
         return built
 
-    def logic(self, vvp, release):
-        """The modulator and code logic through d_cosim, reset across the first divider edges."""
+    def logic(self, vvp):
+        """The modulator and code logic through d_cosim.
+
+        A clock pulse of the bench resets the logic before the first divider edge, so that edge and every
+        later one carry a consistent modulus and code, as in a loop that has run for a while.
+        """
         outputs = [f"code{index}" for index in range(8)] + ["swallow0", "swallow1"]
         lines = [
-            "aclock [div_clk rst_n] [d_div_clk d_rst_n] to_logic",
+            "vreset_clock reset_clock 0 pwl(0 0 0.15n 0 0.2n {vdd} 0.35n {vdd} 0.4n 0)",
+            "vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+            "xlogic_clock logic_clock div_clk reset_clock vddd 0 sg13g2_or2_1",
+            "aclock [logic_clock rst_n] [d_div_clk d_rst_n] to_logic",
             ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
             "acore [d_div_clk d_rst_n] [" + " ".join(f"d_{name}" for name in outputs) + "] loop_logic",
             f'.model loop_logic d_cosim simulation="ivlng" delay=0.5n sim_args=["{vvp}"]',
             "adrive [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(f"raw_{name}" for name in outputs) + "] to_pins",
             ".model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
-            f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {{vdd}})",
         ]
         lines += [f"xbuf_{name} {name} raw_{name} vddd 0 sg13g2_buf_1" for name in outputs]
         return "\n".join(lines)
@@ -276,14 +283,17 @@ class Bench:
             "rref ref_source ref_in 50",
         ])
 
-    def gated_reference(self, first_crossing):
+    def gated_reference(self, first_crossing, step_at=None):
         """The same source, held 2 mV below its mean until a rising zero crossing.
 
         The small offset keeps the buffer's output low before the first edge, and it is the source's
         mean as well, so the coupling capacitor starts centred.
         """
+        shift = f"{first_crossing:.6e}"
+        if step_at is not None:
+            shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
         return "\n".join([
-            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-{first_crossing:.6e}))"
+            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({shift})))"
             f"*(time > {first_crossing:.6e} ? 1 : 0)",
             "rref ref_source ref_in 50",
         ])
@@ -345,7 +355,7 @@ class Bench:
             "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
             "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
             self.behavioural_chain(curve, start_phase),
-            self.logic(vvp, 4.5e-9),
+            self.logic(vvp),
             self.reference(0.5 / REFERENCE_HZ, step_at),
             self.initial_filter(control),
         ])
@@ -363,7 +373,7 @@ class Bench:
         high = {"q1_n": 1, "q2": 1, "j1": 0, "j2_n": 1, "j3": 0, "j4_n": 1, "slave0": 1, "slave1": 1, "out_n": 1}
         return ".ic " + " ".join(f"v({instance}.{node})={level * self.vdd:g}" for node, level in high.items()) + f" v({out})=0"
 
-    def transistors(self, band, control, vvp, reference, stop, release, name):
+    def transistors(self, band, control, vvp, reference, stop, name):
         """Every block as transistors, ADC clock loads included, started at the settled control voltage."""
         ports = " ".join([
             "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early",
@@ -388,7 +398,7 @@ class Bench:
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(5)], BB_TRIM),
-            self.logic(vvp, release),
+            self.logic(vvp),
             reference,
             self.initial_filter(control, "xtop.").replace(".ic ", ".ic v(tank_p)=0.9 v(tank_n)=0.5 ", 1),
             ".nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5",
@@ -425,6 +435,11 @@ def locked_control(controls, frequencies, target):
 def local_gain(controls, frequencies, volts):
     index = min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
     return (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
+
+
+def buffer_delay(run, vdd):
+    """Delay of the reference buffer, from the source's rising zero crossings to ref_clk."""
+    return float(np.median([wrap(edge - 0.5 / REFERENCE_HZ) for edge in edge_times(run, "v(ref_clk)", vdd)]))
 
 
 def edge_times(run, node, vdd):
@@ -467,7 +482,7 @@ def ten_cycle_figures(run, vdd, capacitors, log):
     count_error = lock.count_errors(tank, outputs, moduli)
 
     current = sum(run[f"i(@r.xtop.xlf.{name}.r1[i])"] for name in capacitors)
-    charges = lock.cycle_charges(run["time"], current, reference)[:10]
+    charges = lock.cycle_charges(run["time"], current, reference[:10], before=1e-9)
     wrong = lock.wrong_sign_cycles(charges, errors)
 
     print("ten cycles on transistors (schematic): cycle, phase error, oscillator cycles, modulus issued, pump charge")
@@ -486,29 +501,61 @@ def ten_cycle_figures(run, vdd, capacitors, log):
     return errors, count_error, wrong
 
 
+def whole_settling(bench, vdd, stop):
+    """The settling run with every block as transistors, for its CPU time; not part of sign-off."""
+    controls = np.array(CONTROLS)
+    band, frequencies = bench.choose_band(controls)
+    control = locked_control(controls, frequencies, TARGET_ADC_HZ)
+    full_scale, _ = bench.dtc_gain()
+    vvp = bench.compile_logic(round(256 * 255 / (full_scale * TARGET_ADC_HZ)))
+    start = bench.transistors(band, control, vvp, "vref_off ref_in 0 0", 14e-9, "whole_start")
+    divided = edge_times(start, "v(div_clk)", vdd)
+    step_at = SETTLE_STEP_AT if stop > SETTLE_STEP_AT else None
+    calibration = bench.settle((controls, frequencies), control, vvp, -math.pi / 2, 26e-9, name="whole_calibration")
+    reference = bench.gated_reference(divided[0] - SETTLE_START_ERROR - buffer_delay(calibration, vdd), step_at)
+    run = bench.transistors(band, control, vvp, reference, stop, "whole_settling")
+    errors = lock.phase_errors(edge_times(run, "v(xtop.ref_clk)", vdd), edge_times(run, "v(div_clk)", vdd))
+    with open(bench.folder / "whole_settling.csv", "w", newline="") as stream:
+        csv.writer(stream).writerows([["cycle", "phase_error_s"], *enumerate(errors)])
+    print("whole-transistor settling run (schematic), not a sign-off figure:")
+    print(f"whole_stop_us = {stop * 1e6:.3f}")
+    print(f"whole_cycles = {len(errors)}")
+    print(f"whole_start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"whole_last_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"whole_cpu_s = {bench.cpu['whole_settling']:.1f}")
+    print(f"whole_cpu_per_us_s = {bench.cpu['whole_settling'] / (stop * 1e6):.1f}")
+
+
 def main():
-    argparse.ArgumentParser().parse_args()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", type=float, metavar="SECONDS", help="run the whole-transistor settling run this long instead")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"])
+    if arguments.whole:
+        whole_settling(bench, vdd, arguments.whole)
+        return
 
     # oscillator and DTC at this corner
-    controls = np.array([0.25, 0.35, 0.45, 0.55, 0.65, 0.8, 0.95])
+    controls = np.array(CONTROLS)
     band, frequencies = bench.choose_band(controls)
     curve = (controls, frequencies)
     control = locked_control(controls, frequencies, TARGET_ADC_HZ)
     slope = local_gain(controls, frequencies, control)
-    full_scale, base_delay = bench.dtc_gain()
+    full_scale, _ = bench.dtc_gain()
     gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(gain)
 
     # settling run: the divider's start phase set for a 200 ps error, then a 50 ps reference step
     divider_hz = TARGET_ADC_HZ / RATIO
-    calibration = bench.settle(curve, control, vvp, -math.pi / 2, 26e-9, name="settle_calibration")
-    reference = edge_times(calibration, "v(ref_clk)", vdd)
-    first_errors = lock.phase_errors(reference, edge_times(calibration, "v(div_clk)", vdd))
-    buffer_delay = float(np.median([wrap(edge - 0.5 / REFERENCE_HZ) for edge in reference]))
-    start_phase = -math.pi / 2 - 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first_errors[0])
+    start_phase = -math.pi / 2
+    for attempt in range(2):
+        calibration = bench.settle(curve, control, vvp, start_phase, 26e-9, name=f"settle_calibration{attempt}")
+        reference = edge_times(calibration, "v(ref_clk)", vdd)
+        first_errors = lock.phase_errors(reference, edge_times(calibration, "v(div_clk)", vdd))
+        start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first_errors[0])
+    delay = buffer_delay(calibration, vdd)
     run = bench.settle(curve, control, vvp, start_phase, SETTLE_STOP, SETTLE_STEP_AT)
     reference = edge_times(run, "v(ref_clk)", vdd)
     errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
@@ -520,17 +567,18 @@ def main():
         table = csv.writer(stream)
         table.writerow(["time_s", "phase_error_s", "vctrl_v"])
         table.writerows(zip(reference, errors, np.interp(reference, run["time"], run["v(vctrl)"])))
-    settled = float(run["v(vctrl)"][-1])
+    settled = float(np.mean(np.interp(reference[-LAST_CYCLES:], run["time"], run["v(vctrl)"])))
 
-    # ten cycles on transistors: find the first divider edge, then start the reference 30 ps ahead of it
-    release = 5e-9
-    start = bench.transistors(band, settled, vvp, "vref_off ref_in 0 0", 14e-9, release, "ten_cycles_start")
+    # ten cycles on transistors: find the first divider edges, then start the reference so that the
+    # second edge is 30 ps late; the first period runs while the tank's amplitude still builds up
+    start = bench.transistors(band, settled, vvp, "vref_off ref_in 0 0", 14e-9, "ten_cycles_start")
     divided = edge_times(start, "v(div_clk)", vdd)
-    if len(divided) < 2 or not divided[0] < release - 0.5e-9 < divided[1]:
-        raise BenchError("the transistor divider's first two edges do not straddle the logic's reset release")
-    anchor = divided[0] - TEN_CYCLE_ERROR
-    ten = bench.transistors(band, settled, vvp, bench.gated_reference(anchor - buffer_delay), anchor + 10.6 / REFERENCE_HZ,
-                            release, "ten_cycles")
+    if len(divided) < 2 or divided[0] < 1e-9:
+        raise BenchError("the transistor divider gave no edge between the logic's reset and 14 ns")
+    anchor = divided[1] - 1 / REFERENCE_HZ - TEN_CYCLE_ERROR
+    if anchor - delay < 0.6e-9:
+        raise BenchError("the first divider edge comes too early for the reference to start before it")
+    ten = bench.transistors(band, settled, vvp, bench.gated_reference(anchor - delay), anchor + 10.6 / REFERENCE_HZ, "ten_cycles")
     log = read_logic_log(folder / "loop_cosim.log")
     ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_capacitors(), log)
 
@@ -546,7 +594,8 @@ def main():
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print("ten cycles on transistors (schematic):")
-    print(f"ten_start_error_ps = {ten_errors[0] * 1e12:.2f}")
+    print(f"ten_first_error_ps = {ten_errors[0] * 1e12:.2f}")
+    print(f"ten_start_error_ps = {ten_errors[1] * 1e12:.2f}")
     print(f"count_error = {count_error}")
     print(f"wrong_sign_cycles = {wrong}")
     for name, seconds in bench.cpu.items():

@@ -16,7 +16,7 @@ xngate_bias_n ngate_n ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, gate level se
 * current dac keeps its headroom at 1.14 v and the nmos and pmos thresholds
 * stack under the supply in low-power mode.
 xlift_diode tank_ct tank_ct ngate_bias ngate_bias sg13_lv_pmos l=0.5u w=80u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; weak inversion, lift near 0.3 v
-xlift_feed ngate_bias vdda vss rppd w=0.5u l=38u ; 20 kohm, about 15 ua through the diode
+xlift_feed ngate_bias vdda vss rppd w=0.5u l=38u ; 20 kohm, about 10 ua through the diode
 
 * pmos pair, low-power mode
 xpair_p_p tank_p pgate_p psource psource sg13_lv_pmos l=0.13u w=128u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 1.25 ma with 0.1 v across it

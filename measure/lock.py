@@ -62,9 +62,11 @@ def count_errors(clock_edges, div_edges, moduli):
     return int(np.count_nonzero(counts != moduli))
 
 
-def cycle_charges(time, current, ref_edges):
+def cycle_charges(time, current, ref_edges, before=None):
     """Charge of current in each reference cycle, taken from midway before each reference edge to
     midway after it, so that a pump pulse that starts before its edge (divider early) stays in its cycle.
+    With before, each window starts that long before its edge instead, for a waveform that begins
+    shortly before the first edge.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -78,8 +80,13 @@ def cycle_charges(time, current, ref_edges):
     if ref.size < 2:
         raise LockError("reference cycles need two reference edges")
 
-    middle = (ref[:-1] + ref[1:]) / 2
-    bounds = np.concatenate(([ref[0] - (middle[0] - ref[0])], middle, [ref[-1] + (ref[-1] - middle[-1])]))
+    if before is None:
+        middle = (ref[:-1] + ref[1:]) / 2
+        bounds = np.concatenate(([ref[0] - (middle[0] - ref[0])], middle, [ref[-1] + (ref[-1] - middle[-1])]))
+    else:
+        if not 0 < before < np.min(np.diff(ref)):
+            raise LockError("before must lie inside one reference period")
+        bounds = np.concatenate((ref - before, [2 * ref[-1] - ref[-2] - before]))
     if bounds[0] < time[0] or bounds[-1] > time[-1]:
         raise LockError("waveform does not cover the first and last reference cycles")
     cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))

@@ -128,3 +128,14 @@ def test_cycle_charges_bad_inputs_fail():
         cycle_charges(time[time < 4.2 * REF], np.zeros(np.count_nonzero(time < 4.2 * REF)), ref)
     with pytest.raises(LockError):
         cycle_charges(time, np.zeros(601), ref[:1])
+
+
+def test_cycle_charges_with_a_short_lead_keep_each_pulse():
+    ref = REF * np.arange(0.2, 8.2)
+    errors = np.array([-150e-12, 80e-12, 100e-12, -20e-12, 0.0, 30e-12, -60e-12, 10e-12])
+    time = np.arange(0, 9.5 * REF, 1e-12)
+    current = pump_current(ref, errors, 200e-6, time)
+    charges = cycle_charges(time, current, ref, before=1e-9)
+    assert charges == pytest.approx(200e-6 * errors, abs=1.5e-12 * 200e-6)
+    with pytest.raises(LockError):
+        cycle_charges(time, current, ref, before=2 * REF)

@@ -1,0 +1,483 @@
+Design notes
+============
+
+Each note records a failure met while the blocks were designed, with its cause and the fix taken.
+Figures come from schematic runs at the corner named.
+
+Oscillator
+----------
+
+Failures met while designing the oscillator (circuits/vco.spice, benches/osc.sp),
+each with its cause and the fix taken.
+
+One wide rf varactor had a q of about 2
+  Cause: with rfmode=1 the kit model gives each instance a fixed gate resistance
+  (rgo) and a bulk resistance that grows with ng/w, so one 400 um device is a
+  lossy capacitor at 3.7 GHz and held the tank to 0.5 V differential.
+  Fix: the varactor is split into repeated small instances (first twenty of
+  10 um, now four of 50 um a side for bench time, q near 8).
+
+The collapse network cost as much as the bank switches
+  Cause: the pmos coupling capacitors are a full tank load in full-resolution
+  mode, and two 50 ohm switches to vdda gave the path a q of about 5.
+  Fix: one 200 um switch across the two gates (10 ohm a side) plus two small
+  dc ties, as in the reference's differential switch.
+
+Low-power mode would not start
+  Cause: an sg13_hv nmos threshold (about 0.7 V) and an lv pmos threshold do
+  not stack under 1.2 V at 1.25 mA a side, so the pmos source dac sat in triode
+  and the pair delivered 0.5 mA with a conductance below the coil's.
+  Fix: the nmos gates are ac-coupled (2.4 pF) and lifted one pmos diode drop
+  above the centre tap, and the pmos gates sit at 0.8 of the centre tap. The
+  low-power dac then delivers 2.4 mA and the tank swings about 0.3 V a side.
+
+The modes were 6 % apart in frequency
+  Cause: the 500 fF pmos coupling capacitors load the tank fully when the
+  gates are collapsed, and only through the gate capacitance in low-power mode.
+  Fix: a mode capacitor with an hv switch, on in low-power mode, sized so the
+  two modes fall within 0.2 % of each other on every band.
+
+The start-up kick overstressed every device
+  Cause: .ic on the tank nodes forces them apart through the coil's 1 ohm
+  halves during the operating point, so 180 mA flowed in the inductors at
+  t = 0 and the first swing reached 3 V.
+  Fix: the bench kicks the tank with a 60 ps, 20 mA current pulse from a
+  bench source after a clean operating point.
+
+The bench called a decaying tank alive
+  Cause: with a 0.65 V kick larger than the settled amplitude, a tank with
+  a net loss still rang above 0.1 V at 9.8 ns, so the slow corner passed the
+  bench while bands 5 to 15 were dying (checked with 40 ns runs).
+  Fix: the kick is 0.15 V, below every settled amplitude, and a run counts as
+  live only if its swing over 8 to 9.8 ns is at least 0.97 of the swing over
+  6.2 to 8 ns and at least 0.1 V peak to peak.
+
+Frequency drifted for 15 ns after the kick
+  Cause: the 4 kohm nmos gate bias with 2 pF and the 20 kohm varactor bias
+  with 0.9 pF settled in 9 to 18 ns.
+  Fix: 2 kohm and 5 kohm; the frequency now settles within 0.2 MHz by 4 ns,
+  so each run is 9.8 ns long.
+
+Divider lift could not serve both the typical and the slow corner
+  Cause: a resistor divider from the centre tap to vdda lifts the nmos gates
+  by a share of the headroom, which multiplies the centre tap's shift between
+  corners by 1/(1 - share).
+  Fix: a weakly inverted pmos diode fed from vdda through 20 kohm gives a
+  near-constant lift of about 0.3 V.
+
+Not fixed: most bands do not oscillate at the slow corner
+  Cause: at ss, 125 C and 1.14 V the hv nmos pair at L = 0.45 um gives about
+  -5.5 mS of differential conductance at 3.6 GHz for 10 mA (about -7.7 mS at
+  100 MHz, the rest is lost to its own capacitance), and the resistor-set dac
+  delivers only 8.1 mA there. With the rest of the cell the conductance at
+  3.8 GHz (coil excluded) is -4.0 mS in band 0, -3.4 mS in band 8 and -2.9 mS
+  in band 15, against the 3.7 to 4.6 mS that the coil takes between 3.8 and
+  3.4 GHz. Low-power mode at 1.8 mA reaches -2.9 to -1.9 mS.
+  Tried: a dc-coupled pair (the dac runs out of headroom, 6 to 7 mA), a wider
+  pair (300 um and 450 um lose more to their capacitance than they gain), a
+  divider lift of the nmos gates (cannot serve the typical and slow corners
+  together), a lower-saturation dac, a larger collapse switch, larger nmos
+  coupling capacitors, and twice the bank switch width. Doubling the bank
+  switches does not help: the bank capacitor must grow with the switch's off
+  capacitance, and the on loss goes with the capacitance squared times the on
+  resistance, which is near its optimum at an off capacitance of 0.8 of the
+  bank capacitor.
+  Result: at the slow corner bands 0 to 3 run in full-resolution mode (3.76 to
+  3.96 GHz) and the lower bands die; low-power mode runs in no band.
+
+Not fixed: the gain curve flattens above 0.8 V
+  Cause: the hv varactor's gate sits at vdda, so its channel empties once
+  vctrl passes about 0.8 V. At the typical corner in band 8 the gain is about
+  140 MHz/V from 0.25 to 0.6 V and under 10 MHz/V from 0.78 to 0.95 V.
+
+CML divider and CML-to-CMOS buffer
+----------------------------------
+
+Divider stuck at its balanced point
+  The first transients showed both outputs equal for the whole run. The netlist and stimulus are
+  exactly symmetric and ngspice has no noise in a transient, so the balanced state never breaks.
+  Fixed in the benches with an initial condition on both latches that matches a legal state.
+
+Tail current starved under the clock pair
+  A version with an NMOS tail under each latch left the tail at 0.1 V at 1.2 V, and the latch
+  current fell to 0.75 mA of the 1.2 mA intended. Raising the clock bias to give the tail headroom
+  puts the clock gates above 1.32 V at the full tank swing. The clock pairs were made tail-less,
+  biased from the ibias diode through 20 kohm, which fits 1.14 V.
+
+Latch collapse at the low-power swing
+  The tail-less divider with 324 ohm loads divided at 0.78 V per side but settled to the balanced
+  point at 0.4 V per side, because the clock pairs only partly steer and the hold loop gain fell
+  below one. Loads were raised to 550 ohm and the coupling ratio to about 0.75.
+
+Low-power failure with ss devices on bcs resistors
+  The crossing run (ss, 125 C, 1.14 V, resistors and capacitors at bcs) divided with only 0.1 V of
+  output swing at 0.4 V per side. The 10 % lower load resistance took the hold gain below one.
+  Loads were raised to 680 ohm (w=2u l=5u). The same crossing now divides down to 0.3 V per side.
+
+Clock gate above 1.32 V at slow and cold
+  At ss, -40 C and 1.14 V the diode voltage is highest, and a tank amplitude of 0.86 V per side
+  put the clock gates at 1.35 V with 108 fF coupling capacitors. They were reduced to 84 fF
+  (ratio about 0.7), which gives 1.31 V there and keeps the low-power margin above.
+
+Slow self-biased inverter
+  The first self-biased inverter (1u/2u) saw only 0.38 V from the amplifier and slewed for 130 ps,
+  adding about 100 ps of delay and making its output a triangle. The amplifier swing was raised
+  to 0.65 V (1.35 kohm at 0.5 mA) and the inverter to 3u/6u.
+
+Duty cycle drifting within the run
+  With 50 kohm feedback and 100 fF coupling the bias of the inverter settles in about 5 ns, so an
+  8 ns run reported 55/45 % duty and a wrong frequency. The feedback was cut to 19 kohm with 54 fF,
+  and the bench measures after 12 ns.
+
+Model warnings from the bias resistors
+  At the fast corner the operating point printed r3_cmc vmax warnings for the clock bias resistors,
+  whose nodes float on the coupling capacitors. A nodeset on the clock gates and ibias removes them.
+
+Bench measurement hazards
+  In a control block, "let x = a > b" writes a file named b; comparisons use gt and lt. A measure
+  with fall=last and to= at an edge time missed the coincident edge, so the skew is measured from
+  a quarter period before the edge.
+
+Stale figures after a failed run
+  A transient that fails leaves the previous plot current, so every measure silently reads the last
+  case, and a failed measure keeps its old value. A run of the buffer bench with a real prescaler
+  load failed its operating point and still printed plausible worst-case figures. The benches now
+  clear all plots before each case, build each pass flag only from vectors of the new run, and
+  print the worst-case figures only when all cases were measured.
+
+Multi-modulus divider
+---------------------
+
+Failures met while designing circuits/mmd.spice and benches/mmd.sp, each with its cause and fix.
+
+Retiming setup at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 2u/1u inverter on the counter clock, j1 arrived 315 ps after the clk edge at the slow
+corner and 2.27 GHz, leaving little of the 441 ps cycle for the retiming flop. The inverter had to
+drive the clocks of four counter flops. The inverter was raised to 4u/2u and the evaluate and
+output devices of counter flop 1 were widened, which brought j1 to 285 ps. At the slow corner the
+divider now counts correctly up to 2.7 GHz and fails at 2.8 GHz, where j1 reaches the retiming
+flop at its clock edge (hand sweep, schematic).
+
+Swallow register droop at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first swallow register was two TSPC flops. Their output node floats while the register clock
+is low, which lasts most of an output period. At ff, 125 C and 1.26 V with a 1.8 GHz clock the
+stored high level of l1_n sagged to 0.59 V, close to the threshold of the decode (hand run,
+schematic). The register was replaced by a static master-slave flop with transmission gates and
+clocked keepers, after which l0 and l1 hold the rails. The other dynamic nodes hold for at most two
+clk periods, and the divider still counts correctly at 0.8 GHz at ff and 125 C.
+
+Operating point without initial conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The TSPC stages leave nodes held only by leakage at either clock level, so a deck without .ic on
+the divider's state nodes reports failed gmin stepping before the operating point converges by
+source stepping. The testbench sets .ic on q1_n, q2, j1, j2_n, j3, j4_n, slave0, slave1 and
+out_n of every divider, which also fixes the start state.
+
+Testbench control flow
+~~~~~~~~~~~~~~~~~~~~~~
+
+Vectors made with let belong to the current plot, so after reset and a second tran the loop
+counter of the first run was no longer visible. The pass counter is a shell variable (set pass)
+instead. A control-mode meas also cannot take an indexed vector as a from= value, so the edge
+times are copied to plain vectors first. A failed meas keeps its old value, so each measured time
+is set to -1 before its meas and a negative result counts as an error.
+
+DTC and reference buffer
+------------------------
+
+INL bow of the capacitor bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first bank (ramp resistor 500 ohm, unit capacitor 8.5 fF, restoring inverter
+at 0.26 um) gave an end-point INL of 5.6 LSB at tt, a smooth concave bow. The ramp
+itself was linear in the bank capacitance (crossing times at 0.3, 0.6 and 0.9 V
+within 0.9 LSB of a line); the bow came from the restoring inverter and the latch,
+whose delay is not linear in the inverse ramp slope, and the slope varied 7:1 over
+the codes. Tried and rejected: a CMOS Schmitt trigger (6.8 LSB, higher threshold
+on the slow part of the RC ramp), a PMOS positive-feedback device on the ramp
+(6.5 LSB), skewed restoring inverters (5.9 and 7.6 LSB), switches at a quarter
+and half width (4.4 and 4.7 LSB, so switch resistance is not the cause). Kept:
+restoring inverter at 0.13 um (4.6 LSB) and a fixed 0.3 pF cap_cmim on the ramp,
+which narrows the slope spread to about 3:1 (2.1 LSB on a nine-code check at tt)
+at the cost of about 280 ps more offset. The INL is still at or just above 2 LSB;
+a constant-slope ramp would be the next step.
+
+Bottom plate below ground
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With the bank on a falling ramp, a switch opened while the ramp is high leaves the
+capacitor charged, and the next active edge drives the floating bottom plate below
+ground so the switch conducts. Fix: the ramp rises on the active edge (one more
+inversion at the input), and every bottom plate is grounded by a reset NMOS while
+in is low, so each active edge starts with ramp and plates at 0 V whatever the
+previous code.
+
+Charge dump when a bit is switched in after the edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Switching a capacitor in while the ramp is high pulls the ramp down by up to half
+the supply, which would give a second output edge through a plain restoring
+inverter. Fix: an SR latch set by the restored ramp and cleared only by in going low.
+
+Bench
+~~~~~
+- ngspice's meas has no deriv in this build; the reference buffer slope is taken
+  from two crossings 20 mV apart.
+- max() of two control vectors is not element-wise; explicit if blocks are used.
+- Vectors made in one transient plot are lost after reset; they live in the const plot.
+- Two 2 us transients took 8.5 min CPU with every node saved and a 10 ps step;
+  saving in, out and vdda with a 20 ps step limit brings it to 2.7 min, and the
+  nine-code INL check moved by 0.1 LSB.
+
+PFD, charge pump and loop filter
+--------------------------------
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs at the corner named.
+
+PFD reset pulse of 410 ps (tt)
+  Four inverters of twice the minimum length in the reset path, on top of the flop and output delays.
+  Cut to a NOR and two minimum-length inverters; the overlap is now 209 ps at tt, 286 ps slow and 149 ps fast.
+
+up and up_b 16 ps apart (tt)
+  The transmission gate that stands in for an inverter was faster than the inverter.
+  Resized to 0.4/0.8 um; the skew is now 6 ps (tt).
+
+Single balance loop through the dummy node
+  A first pump held the dummy node only through the loop that sets the source bias. A 2 ns up pulse pulled the
+  dummy to 0.03 V, and the Miller capacitor between dummy and bias raised the up current to 380 uA during the pulse.
+  Split into a replica branch with its own balance amplifier (sets the source bias) and a unity-gain buffer that
+  holds the dummy node at out.
+
+Replica at a quarter scale
+  Quarter-size replica legs had narrower fingers than the main legs (1.25 um against 5 um), so the replica did not
+  match and the dummy buffer ran out of current 60 mV off out. The replica is now at half scale with the same
+  finger widths (one finger for every two).
+
+Resistor filter on the bias gate
+  A 49 kOhm and 2 pF filter on the sink gates added the resistor's own noise below its 1.6 MHz corner. Removed.
+
+No operating point for the locked-state noise run
+  With both output switches on and both dummy switches off, the dummy node floats and .noise fails. The noise run
+  holds the dummy switches on as well; at 1 MHz the dummy passes its current on to out, so the output noise is that
+  of the locked state.
+
+Static charge of +5 fC a cycle at zero phase error (tt, 0.6 V)
+  For equal up and down pulses the down switch delivered about 5 fC less than the up switch (25 ps of static phase
+  offset at 200 uA; 2.9 fC at 100 uA and 7.6 fC at 338 uA, so it behaves like a time). Skewing the output drivers
+  for make-before-break switching did not remove it. The down flop is now cleared by a weaker copy of the last reset
+  inverter, so the down pulse is 23 ps longer (tt). The remaining charge depends on the output voltage: at the slow
+  corner it runs from +3.0 fC at 0.25 V to -2.6 fC at 0.95 V, because the switch that is left without overdrive
+  (pmos at low output, nmos at high output) opens a short gap in which its source or sink node is pulled away.
+
+Trapezoidal ringing in the measured pump current
+  With the output held directly by a voltage source, trapezoidal integration rang from step to step, and the
+  average current over 1 ns came out 16 % high at ss, -40 C, 1.14 V (4.3 % false mismatch). Gear integration and a
+  10 ohm resistor in series with the hold source agree within 0.7 %; the benches keep trap and use the resistor.
+
+Amplifier offset of 7 to 11 mV
+  Both amplifiers had a gain of only about 40, and their natural output level (0.37 V) sat far from the 0.6 V
+  that the source bias needs, so the replica settled 7 mV (tt) to 11 mV (ff, 125 C, 1.14 V) above out. With the
+  source legs in triode at 0.95 V this gave 3.4 % mismatch at that crossing. The nmos mirror at the amplifier
+  output now has a gate near 0.55 V (1/2 um), so push and pull see equal drains; the offset is now below 1.2 mV
+  for the balance amplifier and below 2.5 mV for the dummy buffer over most of the range.
+
+pmos source in triode at 0.95 V
+  At the slow corner an 8 um up switch dropped 90 mV, leaving the source legs 0.11 V, and the up current fell 1.9 %
+  below the down current. The up switches are now 16 um (50 mV drop); the mismatch there is 1.3 %.
+
+Band search hold of 149 mV
+  The pre switch (4 and 8 um) let a 200 uA pulse lift out by 149 mV above pre_ref. Widened four times, the error is
+  now 51 mV (tt).
+
+Shared bench drivers
+  One kit inverter drove ref into five to ten detectors, so ref edges were slower than div edges and the up pulses
+  20 ps narrower. Every detector in the benches now has its own ref and div drivers.
+
+Ripple capacitor larger than C2
+  A 4 pF C3 behind R3 loaded the filter input, pulled the first ripple pole down to 3 MHz and left 63 degrees of
+  phase margin. C3 is now 0.5 pF in all and C2 0.6 pF in all.
+
+Bang-bang detector and bias
+---------------------------
+
+Bang-bang detector
+~~~~~~~~~~~~~~~~~~
+
+Trim step twice too large
+  With a 1.5 um pull-down driving the bank, one unit cap (minimum cap_cmim, about 2.1 fF) moved
+  the ref path by 2 ps. The pull-down was widened to 5.6 um, which gives 0.85 ps at tt.
+
+Threshold 50 ps off centre
+  The StrongARM decides about 100 ps after its clock crosses mid-rail, so with four inverters on
+  both paths the threshold sat near +50 ps. The ref path was cut to the bank stage and one clock
+  driver, and the div path keeps four stages, widened until the threshold at code 16 is within
+  about 5 ps of zero at every corner.
+
+Latch hanging near mid-rail
+  When the div edge arrived inside the evaluation, the side that started first lost its input
+  device and its discharge path, and one sense node stayed at 0.55 V for over 500 ps. End
+  switches from both integration nodes to the tail, driven a few gate delays after the clock,
+  let the latch finish.
+
+Floating plates in the trim bank
+  The first bank switched each cap's bottom plate to ground with an NMOS. When off, the plate
+  floated and clamped through the switch junction, so the first cycle after the operating point
+  and later cycles had thresholds 2 to 3 ps apart. The caps were moved behind CMOS pass gates
+  with their bottom plates on vss. The taps of unselected bits then floated, and the operating
+  point failed at ss and -40 C (slow process, cold, 1.14 V). An nmos now clamps each unselected
+  tap to vss, so an unselected cap carries no charge and every node has a DC path.
+
+Hysteresis from the nand latch
+  The nand set-reset latch loaded the sense nodes with a capacitance that depended on the held
+  state, and the threshold moved 3 ps with the previous decision. Inverters now isolate the sense
+  nodes (0.04 ps between the two histories at tt in the final design). The ratioed latch that
+  followed rose 60 ps slower than it fell, so a pmos pull-up driven from the sense node now works
+  alongside the opposite pull-down.
+
+Tail precharge set by the div duty
+  Without a tail reset the tail crept up through the input devices during the reset phase, and
+  the threshold depended on how long div had been low (2.5 ps between the first cycle and steady
+  state). A pmos resets the tail every cycle.
+
+Slow evaluation with reset integration nodes
+  Resetting the integration nodes to the supply gave 344 ps to resolve 1 ps at tt. Dropping that
+  reset gave about 300 ps. The integration nodes then rest at a level that the operating point
+  does not reproduce, so the testbench decides every threshold on the second of two cycles.
+
+Time step error in the threshold
+  With the default trtol and a 100 ps maximum step the threshold moved by 3 ps against 2 ps steps.
+  With trtol=1 and a 30 ps maximum step it agrees within 0.02 ps.
+
+Resolve time at the slow corner (open)
+  At 1 ps from the threshold the decision takes about 300 ps at tt, 430 ps at the slow corner and
+  520 ps slow and cold, against the plan's 300 ps. Wider tail, input pair, cross pair, end
+  switches and clock driver, and removing the tail reset, each changed it by 30 ps or less, most
+  of them for the worse. Even a 30 ps input takes 285 ps at the slow corner, and the cross pair
+  regenerates with a time constant of 35 to 45 ps there because its metastable point at 1.14 V
+  leaves little overdrive on either device. The output latch opens 4 ns after the edge, so the
+  held output is not affected.
+
+Bias
+~~~~
+
+No headroom for an nmos-input amplifier
+  At 1.14 V and -40 C the core sits near 0.8 V, too high for an nmos pair with a tail. The
+  amplifier has a pmos pair on taps at 0.4 of the core voltage.
+
+Systematic amplifier offset
+  With the amplifier driving the mirror gate line directly, the line sat 0.11 V above the
+  amplifier's own mirror diode once the mirror pmos were widened for headroom, and the taps
+  differed by 4.3 mV (8 % in current). A separate gate-line driver at the current density of the
+  amplifier load brought the offset to 0.2 mV.
+
+Current drawn while disabled
+  The pull-up on the gate line fed the amplifier tail backwards through an input device, 56 uA
+  in all. A footer switch on the amplifier's nmos now opens with en.
+
+Slow start-up
+  The first start-up pulled the gate line against the reference diode and left the core at
+  15 uA for 4 us. The start-up now lifts the amplifier output, and the currents settle within
+  1 % within 0.4 us after the supply ramp ends at every corner run.
+
+Loop logic and co-simulation
+----------------------------
+
+Product truncated to 16 bits
+   ``{1'b0, residue * gain}`` sizes the product inside the concatenation by its
+   operands, so it kept 16 bits. Fixed by assigning the product to a 32-bit net
+   before the rounding constant is added. Found by reading the RTL before the
+   first bench run.
+
+Icarus and ``$isunknown`` of a concatenation
+   Icarus 13 returned 1 for ``$isunknown({code, swallow})`` although both were
+   known, both in an automatic task after a delay and in a plain always block.
+   Every bench case but the first reported unknown outputs, and the wrapper's
+   reset warning fired on a clean run. Each output is now tested on its own.
+
+``$urandom(i)`` wrote the loop index
+   The seed argument is written back, so the converter sweep ran one vector and
+   passed. A separate seed variable is used, and the check asserts that all
+   20000 vectors ran.
+
+Residual from absolute time
+   Reconstructing the edge residual from simulation time lost precision once the
+   run was past half a millisecond, and the 2^-16 case read a spread of exactly
+   one LSB. The residual is now reconstructed from the integer sum of the issued
+   moduli and the codes, as the contract states. The limit has a tolerance of
+   1e-6 LSB for rounding in double precision.
+
+Plusargs in d_cosim sim_args
+   ``sim_args=["x.vvp" "+fraction=32768"]`` stops ngspice's parameter parser
+   (``Undefined parameter``). The settings are compile-time parameters only.
+
+Crossing count in the example deck
+   Counting samples in which any control line crossed gave 22 at tt and 39 at
+   fast, because bits of one update crossed in different samples. The deck now
+   counts crossings line by line (103 at every corner, equal to the bit changes
+   in the edge log).
+
+Double clocking through a banded adc_bridge
+   With in_low and in_high apart (0.4 and 0.6 of the supply), the bridge passes
+   div_clk through x, and Verilog counts 0 to x and x to 1 as two rising edges.
+   The edge log showed two edges 10 ps apart for every div_clk edge and the
+   accumulator advanced twice. The wrapper now reads an unknown input as low.
+
+Bit order of the d_cosim vectors
+   The Icarus shim puts the first node of a bracket on the leftmost bit of the
+   vector. With ``[9:0]`` vectors the bracket had to list swallow1 first, while
+   the loop bench lists code0 first. The wrapper's vectors are now ascending
+   (``[0:9]``), so the k-th node is bit k, and the example deck prints sums of
+   the code and swallow count that depend on the order (2244 and 9, equal to
+   the edge log). A permutation would not have shown in the crossing count.
+
+No reset edge
+   With rst_n released before the first div_clk edge the registers stay x and
+   the dac_bridge drives every control line to mid-supply. The wrapper prints
+   ``loop_cosim: outputs unknown after div_clk edge 0`` in that case.
+
+Timing
+~~~~~~
+
+A synthesis with yosys and abc against the kit's slow library at 1.08 V and
+125 C, timed by OpenSTA with an ideal clock and no wires, gives a worst
+register-to-register path of 6.09 ns plus 0.21 ns setup, through the 16 by 16
+multiplier into the code register. That is 1.70 ns of slack at 8 ns and about
+0.7 ns at 7 ns. Outside lock the div_clk period can be shorter than N ADC
+periods by the change in DTC delay from one edge to the next, so the flow's
+constraint should use the shortest period, about 7 ns, rather than 8 ns.
+
+Measurement library and sizing tables
+-------------------------------------
+
+Failures met on the way, each with its cause and fix.
+
+PSP gate capacitance
+~~~~~~~~~~~~~~~~~~~~
+The operating-point value ``cgg`` of the PSP model excludes the gate overlaps, which the model reports
+apart as ``cgsol`` and ``cgdol`` (at L = 0.13 um they are about three quarters of the total). The
+tables use cgg + cgsol + cgdol. Checked once against an AC run (sg13_lv_nmos, w 5 um, l 0.13 um,
+vgs 0.7 V, vds 0.6 V, tt): Im(i(vg)) / (2 pi f) gave 8.427 fF against 8.427 fF from the sum. The
+model's own ``fug`` equals gm / (2 pi (cgg + cgsol + cgdol)) as well.
+
+wrdata column order
+~~~~~~~~~~~~~~~~~~~
+``wrdata file all`` sorts the vectors by name and appends the sweep vector again as the last column.
+The sweep lists its vectors explicitly and the parser checks the header against that list.
+
+Truncated numbers still parse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A text output cut inside its last number ("2.1000000e+0") still parses as a float with the right
+field count. The sweep parser now requires every field to have the full numdgt=7 format, and the raw
+reader requires the newline that ngspice writes after every ascii value.
+
+Trailing blank line of ascii raw files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ngspice ends an ascii raw file with an empty line. Cutting that single byte leaves the data whole,
+so the truncation tests cut 2, 7 and 300 bytes (2 is the smallest cut that reaches a value).
+
+Raw test files
+~~~~~~~~~~~~~~
+Waveforms are not committed. The raw-file tests run tests/cases/rc_pulse.sp with ngspice into a
+temporary folder at test time (about 50 ms) instead of reading a committed .raw file.
