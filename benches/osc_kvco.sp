@@ -38,7 +38,7 @@ xtie_idac0 idac0 vddd vss sg13g2_tielo
 xtie_idac1 idac1 vddd vss sg13g2_tielo
 xtie_idac2 idac2 vddd vss sg13g2_tielo
 xtie_idac3 idac3 vddd vss sg13g2_tiehi
-xtie_idac4 idac4 vddd vss sg13g2_tielo
+xdrive_idac4 idac4 lowpower_in vddd vss sg13g2_buf_1
 xtie_idac5 idac5 vddd vss sg13g2_tiehi
 
 xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda vss vco

@@ -32,7 +32,7 @@ cadc_in_n adc_in_n 0 20f
 vref ref_source 0 sin(0 0.4 125meg)
 rref ref_source ref_in 50
 
-* static controls: band 8, dac code 40, pump trim 3, detector trim 16
+* static controls: band 8, dac code 40 (56 in low-power mode), pump trim 3, detector trim 16
 xband0 band0 vddd 0 sg13g2_tielo
 xband1 band1 vddd 0 sg13g2_tielo
 xband2 band2 vddd 0 sg13g2_tielo
@@ -41,7 +41,7 @@ xidac0 idac0 vddd 0 sg13g2_tielo
 xidac1 idac1 vddd 0 sg13g2_tielo
 xidac2 idac2 vddd 0 sg13g2_tielo
 xidac3 idac3 vddd 0 sg13g2_tiehi
-xidac4 idac4 vddd 0 sg13g2_tielo
+xidac4 idac4 mode_in vddd 0 sg13g2_buf_1
 xidac5 idac5 vddd 0 sg13g2_tiehi
 xcptrim0 cptrim0 vddd 0 sg13g2_tiehi
 xcptrim1 cptrim1 vddd 0 sg13g2_tiehi

@@ -5,12 +5,30 @@ xlowpower_inv_n lowpower_b lowpower vss vss sg13_lv_nmos l=0.13u w=2u ng=1 as=0.
 xlowpower_inv_p lowpower_b lowpower vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; static level
 
 * cross-coupled nmos pair
-xpair_n_p tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=200u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 5 ma a side near 1 v gate, wider loses more to its own capacitance at 3.7 ghz
-xpair_n_n tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=200u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 5 ma a side near 1 v gate, wider loses more to its own capacitance at 3.7 ghz
-xncouple_p tank_n ngate_p cap_cmim w=40u l=40u ; 2.4 pf, gate swing 0.9 of the tank
-xncouple_n tank_p ngate_n cap_cmim w=40u l=40u ; 2.4 pf, gate swing 0.9 of the tank
-xngate_bias_p ngate_p ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, gate level settles within 6 ns
-xngate_bias_n ngate_n ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, gate level settles within 6 ns
+* Each side is eight separate 50 um instances. The kit model puts its gate
+* and substrate loss on each instance whatever its finger count, and one
+* 200 um device gives 1.1 ms less negative conductance at 3.45 ghz than four
+* 50 um instances.
+xpair_n_p0 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p1 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p2 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p3 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p4 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p5 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p6 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_p7 tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n0 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n1 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n2 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n3 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n4 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n5 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n6 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xpair_n_n7 tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; one eighth of 400 um, starts every band at the slow corner
+xncouple_p tank_n ngate_p cap_cmim w=56.6u l=56.6u ; 4.8 pf, gate swing 0.9 of the tank
+xncouple_n tank_p ngate_n cap_cmim w=56.6u l=56.6u ; 4.8 pf, gate swing 0.9 of the tank
+xngate_bias_p ngate_p ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, within 1 mhz of the settled frequency by 5 ns
+xngate_bias_n ngate_n ngate_bias vss rppd w=0.5u l=3.85u ; 2 kohm, within 1 mhz of the settled frequency by 5 ns
 
 * The nmos gates sit one pmos diode drop above the centre tap, so that the
 * current dac keeps its headroom at 1.14 v and the nmos and pmos thresholds
@@ -106,9 +124,6 @@ xvar_couple_p tank_p var_gate_p cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio a
 xvar_couple_n tank_n var_gate_n cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio about 0.7
 xvar_bias_p var_gate_p vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
 xvar_bias_n var_gate_n vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
-
-* fixed tank capacitance
-xtank_cap tank_p tank_n cap_cmim w=13.4u l=13.4u ; places the top band
 
 * mode capacitor, on in low-power mode, takes the place of the coupling load
 * that the collapsed pmos gates put on the tank in full-resolution mode

@@ -65,25 +65,15 @@ Divider lift could not serve both the typical and the slow corner
   Fix: a weakly inverted pmos diode fed from vdda through 20 kohm gives a
   near-constant lift of about 0.3 V.
 
-Not fixed: most bands do not oscillate at the slow corner
-  Cause: at ss, 125 C and 1.14 V the hv nmos pair at L = 0.45 um gives about
-  -5.5 mS of differential conductance at 3.6 GHz for 10 mA (about -7.7 mS at
-  100 MHz, the rest is lost to its own capacitance), and the resistor-set dac
-  delivers only 8.1 mA there. With the rest of the cell the conductance at
-  3.8 GHz (coil excluded) is -4.0 mS in band 0, -3.4 mS in band 8 and -2.9 mS
-  in band 15, against the 3.7 to 4.6 mS that the coil takes between 3.8 and
-  3.4 GHz. Low-power mode at 1.8 mA reaches -2.9 to -1.9 mS.
-  Tried: a dc-coupled pair (the dac runs out of headroom, 6 to 7 mA), a wider
-  pair (300 um and 450 um lose more to their capacitance than they gain), a
-  divider lift of the nmos gates (cannot serve the typical and slow corners
-  together), a lower-saturation dac, a larger collapse switch, larger nmos
-  coupling capacitors, and twice the bank switch width. Doubling the bank
-  switches does not help: the bank capacitor must grow with the switch's off
-  capacitance, and the on loss goes with the capacitance squared times the on
-  resistance, which is near its optimum at an off capacitance of 0.8 of the
-  bank capacitor.
-  Result: at the slow corner bands 0 to 3 run in full-resolution mode (3.76 to
-  3.96 GHz) and the lower bands die; low-power mode runs in no band.
+Most bands did not oscillate at the slow corner
+  Cause: the kit's sg13_hv model puts its gate and substrate loss on each instance, whatever
+  its finger count, so one 200 um pair device gave about -4.9 mS at 3.7 GHz for 10 mA at ss,
+  125 C and 1.14 V, against 3.7 to 4.6 mS for the coil and about 1.8 mS for the rest of the
+  cell. Low-power mode at 1.8 mA reached only -1.9 to -2.9 mS.
+  Fix: the pair is eight separate 50 um instances a side with 4.8 pF coupling capacitors, the
+  fixed tank capacitor is removed, and low-power mode uses dac code 56 in place of 40 (idac4
+  follows the mode). Every bank code now starts at the slow corner in both modes. The three
+  attempts are recorded in doc/attempts/osc_slow_attempt1.rst to osc_slow_attempt3.rst.
 
 Not fixed: the gain curve flattens above 0.8 V
   Cause: the hv varactor's gate sits at vdda, so its channel empties once

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -43,23 +44,32 @@ def lock(folder):
 
 
 def tuning(folder):
-    path = newest(folder, "tuning.csv")
-    with open(path) as stream:
-        rows = list(csv.DictReader(stream))
+    """Range of every bank code at both ends of the control voltage, from the oscillator bench's logs."""
+    ranges = {}
+    for log in sorted(Path(folder).rglob("run.log")):
+        mode = re.search(r"lowpower[_=]([01])", str(log))
+        text = log.read_text()
+        found = {(kind, int(band)): float(value) for kind, band, value in
+                 re.findall(r"(?m)^band_(low|high)_ghz_(\d+)\s*=\s*([-+0-9.eE]+)", text)}
+        if mode and found:
+            ranges[mode[1]] = found
+    if not ranges:
+        sys.exit(f"plots: no oscillator bench log with band ranges below {folder}")
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for mode in sorted({row["lowpower"] for row in rows}):
-        for band in sorted({int(row["band"]) for row in rows}):
-            chosen = sorted(((float(row["vctrl_v"]), float(row["frequency_ghz"])) for row in rows
-                             if row["lowpower"] == mode and int(row["band"]) == band))
-            axis.plot(*zip(*chosen), "-" if mode == "0" else "--", color=f"C{band % 10}", linewidth=1)
+    for offset, (mode, found) in enumerate(sorted(ranges.items())):
+        bands = sorted({band for _, band in found})
+        for band in bands:
+            axis.plot([band + 0.15 * offset] * 2, [found[("low", band)], found[("high", band)]], color=f"C{offset}",
+                      linewidth=3, label=("full resolution" if mode == "0" else "low power") if band == bands[0] else None)
     axis.axhspan(3.60, 3.78, color="grey", alpha=0.2)
-    axis.set_xlabel("vctrl (V)")
-    axis.set_ylabel("oscillator frequency (GHz)")
-    axis.set_title("bank codes 0 to 15 at tt, full resolution (solid) and low power (dashed)")
+    axis.set_xlabel("bank code")
+    axis.set_ylabel("oscillator frequency (GHz), vctrl 0.25 to 0.95 V")
+    axis.set_title("oscillator bench at tt (schematic)")
+    axis.legend()
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / "tuning_curves.png")
-    print(f"wrote {DOC / 'tuning_curves.png'} from {path}")
+    print(f"wrote {DOC / 'tuning_curves.png'} from the oscillator bench logs below {folder}")
 
 
 def main():

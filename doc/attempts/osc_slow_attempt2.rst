@@ -4,8 +4,9 @@ Oscillator at the slow corner, attempt 2
 Loss budget
 -----------
 
-The design of attempt 1 was analysed with a small-signal .ac run of the cell at its operating point, driven
-differentially between tank_p and tank_n with the coil left out. Each element's share is the change in the real
+The design of attempt 1 was analysed with a hand-written small-signal .ac deck of the cell at its operating point,
+driven differentially between tank_p and tank_n with the coil left out. The deck is not one of the project's
+benches. Each element's share is the change in the real
 part of the admittance when that element's capacitors are removed. The figures below come from the schematic at
 the slow corner, in full-resolution mode, band 15, at 3.7 GHz.
 
@@ -24,10 +25,10 @@ the slow corner, in full-resolution mode, band 15, at 3.7 GHz.
      - 0.24
    * - mode capacitor, PMOS pair drains, fixed capacitor
      - below 0.02 each
-   * - coil, for comparison (3.6 GHz and 3.4 GHz)
+   * - coil at 3.6 GHz and 3.4 GHz, from its series resistance
      - 4.1 and 4.6
 
-The cml_div2 input (27 kohm a side) adds 0.02 mS. The pair and its gate network alone gave -6.6 mS at 1 GHz
+By hand, the 27 kohm a side of the cml_div2 input adds 0.02 mS. The pair and its gate network alone gave -6.6 mS at 1 GHz
 and -4.9 mS at 3.7 GHz, so the pair lost more with frequency than the whole passive tank did. In low-power mode
 the cell reached -2.0 mS in band 15, and the mode capacitor added 0.56 mS to the passive losses.
 

@@ -4,12 +4,13 @@ Oscillator at the slow corner, attempt 3
 Starting point
 --------------
 
-After attempt 2 the low-power mode reached -4.10 mS at the slow corner in band 15 at 3.45 GHz (small-signal,
-schematic, coil excluded), against 4.5 to 4.6 mS that the coil takes there. Its passive losses were the bank
-(0.93 mS), the mode capacitor (0.49 mS) and the varactor (0.22 mS).
+After attempt 2 the low-power mode reached -4.10 mS at the slow corner in band 15 at 3.45 GHz, against 4.5 to
+4.6 mS that the coil takes there. Its passive losses were the bank (0.93 mS), the mode capacitor (0.49 mS) and the
+varactor (0.22 mS). These figures come from the schematic, through the hand-written small-signal deck of attempt 2
+with the coil left out.
 
-Every structural change that was tried in the small-signal run bought low-power conductance with tank
-capacitance or with full-resolution conductance:
+Every structural change that was tried in that deck bought low-power conductance with tank capacitance or with
+full-resolution conductance:
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,7 @@ capacitance or with full-resolution conductance:
    * - PMOS coupling capacitors 730 fF instead of 500 fF
      - +0.38
      - -0.49
-     - +110 fF
+     - +110 fF in full resolution
    * - mode switch of twice the width
      - +0.24
      - 0
@@ -159,8 +160,12 @@ measured over 25 to 29 ns was 1.1 MHz below the one measured over 4.5 to 9 ns, a
 Result
 ------
 
-Every oscillator row is met at every corner in both modes. The circuit and the oscillator bench of this attempt
-were copied into the project.
+Every oscillator row is met at every corner in both modes. The sign-off tool's osc bench, run at the slow corner
+on a copy of the project with this attempt's circuit and bench, gave the same figures and met the five oscillator
+rows in both modes. The circuit and the oscillator bench of this attempt were copied into the project.
+
+The typical coarse range in full-resolution mode starts at 3.460 GHz, 10 MHz above the 3.45 GHz of the tuning
+range budget. The low-power mode reaches it (3.452 GHz).
 
 The low-power mode now draws a third of the full-resolution current at the typical corner (3.33 mA against
 10.28 mA), not the quarter that the architecture gives. The gain bench, the power bench and the loop bench still
