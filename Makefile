@@ -21,12 +21,13 @@ cosim:
 	benches/cosim/build.sh build/cosim -Ploop_cosim.NINT=14 -Ploop_cosim.FRACTION=52429 -Ploop_cosim.GAIN=43185
 
 signoff:
+	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
 
-loop: setup
+loop: setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots.py lock build/signoff/icefield.sim.loop
 

@@ -122,7 +122,10 @@ class Bench:
     # oscillator measurements
 
     def oscillator_frequency(self, band, controls):
-        """ADC clock frequency (oscillator over two) at each control voltage, on transistors."""
+        """ADC clock frequency (oscillator over two) at each control voltage, on transistors.
+
+        The window starts at 14 ns, once the coupled gates of the pair have settled to the swing.
+        """
         lines = [
             self.supplies(),
             self.oscillator_controls(band),
@@ -141,7 +144,7 @@ class Bench:
         for index, volts in enumerate(controls):
             control += [
                 f"alter vctrl dc={volts}",
-                "tran 4p 12n",
+                "tran 4p 24n",
                 f"write osc_band{band}_{index}.raw v(tank_p) v(tank_n)",
             ]
         control += [".endc"]
@@ -150,7 +153,7 @@ class Bench:
         for index in range(len(controls)):
             run = raw.read_raw(self.folder / f"osc_band{band}_{index}.raw")
             tank = run["v(tank_p)"] - run["v(tank_n)"]
-            found.append(edges.frequency(run["time"], tank, 0.0, start=7e-9, stop=12e-9) / 2)
+            found.append(edges.frequency(run["time"], tank, 0.0, start=14e-9, stop=24e-9) / 2)
         return np.array(found)
 
     def choose_band(self, controls):
@@ -461,8 +464,12 @@ def read_logic_log(path):
     return rows
 
 
-def ten_cycle_figures(run, vdd, capacitors, log):
-    """Counts, pump charge signs and detector decisions over ten reference cycles on transistors."""
+def ten_cycle_figures(run, vdd, capacitors, log, offset):
+    """Counts, pump charge signs and detector decisions over ten reference cycles on transistors.
+
+    Phase errors are taken from the lock point, the static phase offset that the settling run found at
+    the same corner, because the pump's net charge is zero there and not at zero error.
+    """
     reference = edge_times(run, "v(xtop.ref_clk)", vdd)
     divided = edge_times(run, "v(div_clk)", vdd)
     divider = edge_times(run, "v(xtop.mmd_out)", vdd)
@@ -470,7 +477,7 @@ def ten_cycle_figures(run, vdd, capacitors, log):
     if len(reference) < 11:
         raise BenchError(f"only {len(reference)} reference edges in the transistor run")
     reference = reference[:11]
-    errors = lock.phase_errors(reference[:10], divided)
+    errors = lock.phase_errors(reference[:10], divided) - offset
 
     # each reference edge's divider edge, and the divider output edge behind it
     paired = np.array([divided[np.argmin(abs(divided - edge))] for edge in reference])
@@ -485,7 +492,8 @@ def ten_cycle_figures(run, vdd, capacitors, log):
     charges = lock.cycle_charges(run["time"], current, reference[:10], before=1e-9)
     wrong = lock.wrong_sign_cycles(charges, errors)
 
-    print("ten cycles on transistors (schematic): cycle, phase error, oscillator cycles, modulus issued, pump charge")
+    print(f"ten cycles on transistors (schematic): cycle, phase error from the lock point ({offset * 1e12:.2f} ps),"
+          " oscillator cycles, modulus issued, pump charge")
     for index in range(10):
         print(f"  cycle {index} error_ps {errors[index] * 1e12:.2f} counted {counts[index]} issued {moduli[index]}"
               f" charge_fc {charges[index] * 1e15:.3f}")
@@ -575,12 +583,12 @@ def main():
     divided = edge_times(start, "v(div_clk)", vdd)
     if len(divided) < 2 or divided[0] < 1e-9:
         raise BenchError("the transistor divider gave no edge between the logic's reset and 14 ns")
-    anchor = divided[1] - 1 / REFERENCE_HZ - TEN_CYCLE_ERROR
+    anchor = divided[1] - 1 / REFERENCE_HZ - TEN_CYCLE_ERROR - offset
     if anchor - delay < 0.6e-9:
         raise BenchError("the first divider edge comes too early for the reference to start before it")
     ten = bench.transistors(band, settled, vvp, bench.gated_reference(anchor - delay), anchor + 10.6 / REFERENCE_HZ, "ten_cycles")
     log = read_logic_log(folder / "loop_cosim.log")
-    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_capacitors(), log)
+    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_capacitors(), log, offset)
 
     print("settling run (behavioural oscillator and dividers, every other block as transistors, schematic):")
     print(f"band = {band}")
@@ -596,6 +604,7 @@ def main():
     print("ten cycles on transistors (schematic):")
     print(f"ten_first_error_ps = {ten_errors[0] * 1e12:.2f}")
     print(f"ten_start_error_ps = {ten_errors[1] * 1e12:.2f}")
+    print(f"ten_drift_ps_per_cycle = {np.polyfit(np.arange(1, 10), ten_errors[1:], 1)[0] * 1e12:.2f}")
     print(f"count_error = {count_error}")
     print(f"wrong_sign_cycles = {wrong}")
     for name, seconds in bench.cpu.items():

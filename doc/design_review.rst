@@ -52,8 +52,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        down currents matched within 2 %. Correlations taken as covariances.
      - Row frac_spur_mismatch, a model run at each corner with the measured pump mismatch, and a logic bench case
        with a 5 ps static offset.
-     - partly covered (detector trim in the circuit and its bench, pump matching in its bench; logic and model
-       pending)
+     - partly covered (detector trim in the circuit and its bench, project row pump_matching; logic and model
+       pending). The pump's static offset at the slow corner with the output at 0.95 V is about -17 ps, beyond the
+       trim, which the model runs must show.
    * - 5
      - The regressor sign(residue - 1/2) is neither zero-mean nor in phase. At an integer channel it is always -1,
        at 2/5 it averages -1/5, and at 1/256 the loop tracks the residue so LMS drifts.
@@ -78,14 +79,15 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - medium
      - A thick-oxide varactor, or a thin-oxide one at a coupling ratio of 0.65 or less.
      - Project rows osc_stress_lv and osc_stress_hv on the oscillator bench, both modes, every corner.
-     - covered
+     - covered (thick-oxide varactor; 1.30 V thin oxide and 1.81 V thick oxide at fast)
    * - 8
      - Keeping the ADC drivers as transistors in the settling run held the step at 5 ps, so CI would have taken 70
        to 100 minutes.
      - medium
      - The settling run uses a behavioural chain from the tank to the divider output, and the phase step follows
        settling in the same run. The ADC drivers are exercised in the ten-cycle run and the power bench.
-     - CPU time of each bench in the README's results table.
+     - CPU time of each bench in the README's results table, and the whole-transistor settling run recorded in
+       doc/whole_settling.rst (about 118 CPU minutes a corner).
      - covered
    * - R1
      - A band chosen at -40 C on a channel midway between bands runs out of varactor range when the die warms to
@@ -130,5 +132,7 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - high
      - The divider's high time is specified, the code arrives before the DTC's next active edge, and the DTC is
        run with the latest code arrival and with codes out of order.
-     - DTC bench figure history_ps (codes out of order, latest arrival).
-     - see the DTC bench
+     - Project row dtc_code_history on the DTC bench (counting order against bit-reversed order, the code changing
+       7.2 ns after the input edge), the divider's high time of six clock periods (3.24 ns at tt) and the logic's
+       update window of 0.3 to 6.5 ns after the divider edge.
+     - covered (1.0 to 1.1 ps at every corner, limit 2.5 ps)

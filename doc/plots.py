@@ -15,10 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 DOC = Path(__file__).resolve().parent
 
 
-def newest(folder, name):
-    found = sorted(Path(folder).rglob(name), key=lambda path: path.stat().st_mtime)
+def newest(folder, name, corner="tt"):
+    found = sorted((path for path in Path(folder).rglob(name) if corner in path.parts),
+                   key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"plots: no {name} below {folder}")
+        sys.exit(f"plots: no {name} of corner {corner} below {folder}")
     return found[-1]
 
 
@@ -47,7 +48,7 @@ def tuning(folder):
     """Range of every bank code at both ends of the control voltage, from the oscillator bench's logs."""
     ranges = {}
     for log in sorted(Path(folder).rglob("run.log")):
-        mode = re.search(r"lowpower[_=]([01])", str(log))
+        mode = re.search(r"\btt_lowpower[_=]([01])", str(log))
         text = log.read_text()
         found = {(kind, int(band)): float(value) for kind, band, value in
                  re.findall(r"(?m)^band_(low|high)_ghz_(\d+)\s*=\s*([-+0-9.eE]+)", text)}

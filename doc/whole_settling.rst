@@ -7,7 +7,8 @@ curve. The same run was made once with every block as transistors, to decide whe
 
 The run is ``make whole-settle`` (bench ``whole_settle``, schematic, tt), which starts the transistor loop at the
 locked control voltage with a phase error of about 200 ps. It was run for 0.2 us (25 reference cycles) with
-``WHOLE_STOP=0.2e-6``.
+``WHOLE_STOP=0.2e-6``, before the oscillator's pair was split into separate instances (doc/attempts), so
+the figures are of that netlist.
 
 .. list-table::
    :header-rows: 1

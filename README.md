@@ -23,7 +23,67 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from a `signoff run` of this revision on
+`signoff/icefield.toml`; the loop rows come from `signoff sim signoff/icefield.toml loop --corner tt,slow,fast` of
+this revision. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C,
+passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner on one core.
+
+| Row | Limit | tt | slow | fast | Bench, CPU time a corner |
+|---|---|---|---|---|---|
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.460 / 3.452 | 3.419 / 3.399 | 3.504 / 3.494 | osc, 3 min a mode |
+| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.007 / 3.985 | 4.007 / 3.987 | 3.998 / 3.982 | osc |
+| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.1 / 31.1 | 19.0 / 22.8 | 40.2 / 39.5 | osc |
+| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.23 / 1.67 | 1.18 / 1.53 | 1.30 / 1.81 | osc |
+| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | dtc, 3 min |
+| DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | dtc |
+| power, full resolution (mW) | at most 90 | 21.1 | | | power, 7 min |
+| power, low power, stretch (mW) | at most 45 | 12.2 | | | power, 6 min |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 17.9 | 28.0 | 18.4 | loop, 21 min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 2 (missed) | 1 (missed) | 1 (missed) | loop |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | cml_div2, 10 s |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | mmd, 3 min |
+| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | charge_pump, 2 min |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | bbpd, 2 min |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 2 s |
+
+The loop bench makes two runs at each corner. The settling run keeps the reference buffer, PFD, pump, filter,
+detector, DTC and bias as transistors and the logic in d_cosim, and replaces the chain from the tank to the divider
+output by a behavioural phase integrator whose tuning curve the same bench measures on the oscillator's
+transistors at that corner. It starts about 200 ps from lock, settles, and takes a 50 ps reference step at 1.2 us
+(the step response is written to `step_response.csv` for the comparison with the model). The second run has every
+block as transistors, the ADC clock drivers and their loads included, for ten reference cycles from the settled
+control voltage, and its phase errors are taken from the lock point that the settling run found (the static phase
+offset, printed as `static_offset_ps`).
+
+The sign row is still missed. The ten-cycle run starts 85 to 140 ps from the lock point rather than 30 ps,
+because the first divider period after the oscillator's start-up is 60 to 90 ps shorter than in the run that
+places the reference. In the cycles where the error comes within about 40 ps of the lock point, the pump's own
+offset and the DTC's residual pattern decide the sign of one or two cycles' charge. A settling run with every block as transistors would take about 118 CPU
+minutes a corner (doc/whole_settling.rst), which is why the two runs are kept.
+
+![lock transient](doc/lock_transient.png)
+
+![tuning ranges](doc/tuning_curves.png)
+
+Not met or not built yet, each with its reason, is in `signoff/pending`: the phase-domain model and every row that
+rests on it (jitter, bandwidth, peaking, fractional spurs, cold start, monitor, model agreement), the reference spur
+bench and the drawn PFD and pump, LMS, band search, the monitor, lock detection, the sequencer, the register block,
+the OpenROAD flow, the datasheet and the four planted faults.
+
+Targets of the plan that the first-cut blocks do not meet yet, with no locked row on them:
+
+| Block | Plan | Now (schematic, block bench) |
+|---|---|---|
+| dtc | INL below 2 LSB | 2.2 (tt), 2.4 (slow), 2.3 (fast) LSB, end-point fit |
+| dtc | LSB 2.5 to 4.5 ps | 4.01 ps at slow |
+| bbpd | resolves 1 ps within 300 ps | 299 ps (tt), 429 ps (slow) |
+| ref_buffer | 0.25 ps rms an edge at 0.8 V pp | 0.30 ps at slow (estimate from .noise and slope) |
+| charge_pump | static offset within the detector's 12 ps trim | -17 ps at slow with the output at 0.95 V |
+| vco | low-power mode at a quarter of the current | 3.3 mA against 10.3 mA (dac code 56 against 40) |
+| vco | tank swing about 1.6 V differential | about 0.7 V peak differential at tt |
+| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 69 MHz/V (tt) |
+
 
 ## Set-up and use
 
