@@ -438,6 +438,40 @@ multiplier into the code register. That is 1.70 ns of slack at 8 ns and about
 periods by the change in DTC delay from one edge to the next, so the flow's
 constraint should use the shortest period, about 7 ns, rather than 8 ns.
 
+Loop bench
+----------
+
+Modulus change 52 ps late in the behavioural chain
+  The behavioural divider took its modulus from a latch clocked through the output buffer, so the
+  new modulus acted 52 ps after the edge and each change of modulus moved the next edge by 3.4 ps.
+  The latch is now clocked by the behavioural edge itself, before the buffer, and the periods agree
+  with the modulus within 0.6 ps (tt, open loop).
+
+Settling run at 3.3 CPU seconds a reference cycle
+  About 470 time points a cycle at 3.8 iterations each, with model evaluation taking nine tenths of
+  the time. A 100 ps step limit and reltol of 2e-3 bring it to about 1.9 s a cycle, and the run
+  was cut to 300 cycles (step at 1.2 us), about 9 CPU minutes a corner.
+
+Reference buffer still centring in the first cycles
+  The sine started at an arbitrary phase, so the AC-coupled buffer began 0.4 V off its threshold
+  and its delay drifted by over 1 ns through the first cycles. The source now starts at a falling
+  zero crossing (or held 2 mV below its mean in the transistor run), so the buffer starts centred.
+
+Phase jump of 500 ps after the logic's reset
+  The logic was reset by the first divider edge, so that edge carried the reset modulus and code
+  while the next one carried the running sequence. A bench clock pulse now resets the logic before
+  the first divider edge, and every edge carries a consistent modulus and code.
+
+Ten cycles started far from the lock point (open)
+  The reference is placed from a first run in which it is quiet. There the PFD pumps down after the
+  first divider edge, so the second edge comes 60 to 90 ps later than in the real run, and the real
+  run starts 85 to 140 ps from the lock point instead of 30 ps. Placing the reference from a short
+  trial run with the reference present brought the start to 28 ps at tt, but the count of cycles whose
+  pump charge opposed the error rose from 2 to 5. The charge is measured through the filter
+  capacitors, and part of each cycle's charge goes into the oscillator's control input network and
+  comes back in a later cycle, so that measurement is kept out until the pump's own output current
+  is measured instead. The power-up state of the PFD's flip-flops also pumps the first cycle.
+
 Measurement library and sizing tables
 -------------------------------------
 

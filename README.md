@@ -57,12 +57,18 @@ control voltage, and its phase errors are taken from the lock point that the set
 offset, printed as `static_offset_ps`).
 
 The sign row is still missed. The ten-cycle run starts 85 to 140 ps from the lock point rather than 30 ps,
-because the first divider period after the oscillator's start-up is 60 to 90 ps shorter than in the run that
-places the reference. In the cycles where the error comes within about 40 ps of the lock point, the pump's own
-offset and the DTC's residual pattern decide the sign of one or two cycles' charge. A settling run with every block as transistors would take about 118 CPU
+because the run that places the reference has the reference quiet, and there the PFD pumps down after the first
+divider edge, so the second edge comes 60 to 90 ps late. The pump charge is measured through the filter
+capacitors, and part of each cycle's charge goes into the oscillator's control input network and comes back in a
+later cycle, so in cycles within about 40 ps of the lock point the measured charge can take the wrong sign
+(doc/design_notes.rst, loop bench). A settling run with every block as transistors would take about 118 CPU
 minutes a corner (doc/whole_settling.rst), which is why the two runs are kept.
 
 ![lock transient](doc/lock_transient.png)
+
+The control voltage falls to about 0.16 V in the first nanoseconds of the settling run, although the filter starts at
+the preset voltage. The PFD's flip-flops power up in whatever state the operating point gives, and the first cycle
+pumps down before the first reference edge resets them. The loop then settles within about 0.3 us.
 
 ![tuning ranges](doc/tuning_curves.png)
 
