@@ -73,12 +73,11 @@ def bits(value, count):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, corner):
+    def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
-        self.corner = corner
         self.cpu = {}
 
     def deck(self, title, body, extra=""):
@@ -88,7 +87,7 @@ class Bench:
             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
             ".option reltol=2e-3",
             f".include {self.netlist}",
-            *([f".include {ROOT}/benches/coil.spice"] if (ROOT / "benches/coil.spice").exists() else []),
+            f".include {ROOT}/benches/coil.spice",
             ".option method=trap",
             body,
             extra,
@@ -540,7 +539,7 @@ def main():
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"])
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
     if arguments.whole:
         whole_settling(bench, vdd, arguments.whole)
         return
