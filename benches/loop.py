@@ -68,6 +68,14 @@ def figures(log):
     return found
 
 
+def phase_shift(delay, step_at):
+    """The reference's delay as an expression of time, with a smooth step of PHASE_STEP at step_at."""
+    shift = f"{delay:.6e}"
+    if step_at is not None:
+        shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
+    return shift
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -179,7 +187,7 @@ class Bench:
     # dtc measurement
 
     def dtc_gain(self):
-        """Codes per ADC period, from the DTC's delay at codes 0 and 255 at this corner."""
+        """Full scale of the DTC, its delay at code 255 less that at code 0, at this corner."""
         delays = []
         for code in (0, 255):
             body = "\n".join([
@@ -203,7 +211,7 @@ class Bench:
         full_scale = delays[1] - delays[0]
         if full_scale <= 0:
             raise BenchError("the DTC's delay does not grow with its code")
-        return full_scale, delays[0]
+        return full_scale
 
     # logic
 
@@ -277,11 +285,8 @@ class Bench:
 
         It starts at a falling zero crossing, so the coupling capacitor of the buffer starts centred.
         """
-        shift = f"{delay:.6e}"
-        if step_at is not None:
-            shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
         return "\n".join([
-            f"bref ref_source 0 v = 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({shift})))",
+            f"bref ref_source 0 v = 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({phase_shift(delay, step_at)})))",
             "rref ref_source ref_in 50",
         ])
 
@@ -291,11 +296,8 @@ class Bench:
         The small offset keeps the buffer's output low before the first edge, and it is the source's
         mean as well, so the coupling capacitor starts centred.
         """
-        shift = f"{first_crossing:.6e}"
-        if step_at is not None:
-            shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
         return "\n".join([
-            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({shift})))"
+            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({phase_shift(first_crossing, step_at)})))"
             f"*(time > {first_crossing:.6e} ? 1 : 0)",
             "rref ref_source ref_in 50",
         ])
@@ -513,7 +515,7 @@ def whole_settling(bench, vdd, stop):
     controls = np.array(CONTROLS)
     band, frequencies = bench.choose_band(controls)
     control = locked_control(controls, frequencies, TARGET_ADC_HZ)
-    full_scale, _ = bench.dtc_gain()
+    full_scale = bench.dtc_gain()
     vvp = bench.compile_logic(round(256 * 255 / (full_scale * TARGET_ADC_HZ)))
     start = bench.transistors(band, control, vvp, "vref_off ref_in 0 0", 14e-9, "whole_start")
     divided = edge_times(start, "v(div_clk)", vdd)
@@ -550,7 +552,7 @@ def main():
     curve = (controls, frequencies)
     control = locked_control(controls, frequencies, TARGET_ADC_HZ)
     slope = local_gain(controls, frequencies, control)
-    full_scale, _ = bench.dtc_gain()
+    full_scale = bench.dtc_gain()
     gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(gain)
 
