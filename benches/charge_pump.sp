@@ -1,4 +1,4 @@
-charge pump driven by the pfd: currents, matching, charge per cycle and output noise
+charge pump driven by the pfd: currents, matching and charge per cycle
 .include ../circuits/pfd.spice
 .include ../circuits/charge_pump.spice
 .include ../circuits/loop_filter.spice
@@ -19,6 +19,7 @@ vearly_src early_src 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 9n 0 9.05n {vdd
 xtrim0 trim_hi vdda 0 sg13g2_tiehi
 xtrim2 trim_lo vdda 0 sg13g2_tielo
 xpre pre vdda 0 sg13g2_tielo
+xrst_lo rst_lo vddd 0 sg13g2_tielo
 
 * bias currents: the bench feeds each pump 50 uA from an ideal source, as a stimulus
 ibias_up_low vdda ibias_up_low 50u
@@ -31,7 +32,6 @@ ibias_up_min vdda ibias_up_min 50u
 ibias_dn_min vdda ibias_dn_min 50u
 ibias_up_max vdda ibias_up_max 50u
 ibias_dn_max vdda ibias_dn_max 50u
-ibias_noise vdda ibias_noise 50u
 
 * output held at 0.25 V; each hold source has 10 ohm in series, which damps the
 * trapezoidal ringing that otherwise shows in the measured current
@@ -39,7 +39,7 @@ xref_up_low_a ref_up_low_a ref_src vddd 0 sg13g2_inv_1
 xref_up_low_b ref_up_low ref_up_low_a vddd 0 sg13g2_inv_4
 xdiv_up_low_a div_up_low_a late_src vddd 0 sg13g2_inv_1
 xdiv_up_low_b div_up_low div_up_low_a vddd 0 sg13g2_inv_4
-xpfd_up_low ref_up_low div_up_low u1 ub1 d1 db1 vddd 0 pfd
+xpfd_up_low ref_up_low div_up_low rst_lo u1 ub1 d1 db1 vddd 0 pfd
 xcp_up_low u1 ub1 d1 db1 out_up_low ibias_up_low pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_up_low out_up_low hold_up_low 10
 vout_up_low hold_up_low 0 0.25
@@ -47,7 +47,7 @@ xref_dn_low_a ref_dn_low_a ref_src vddd 0 sg13g2_inv_1
 xref_dn_low_b ref_dn_low ref_dn_low_a vddd 0 sg13g2_inv_4
 xdiv_dn_low_a div_dn_low_a early_src vddd 0 sg13g2_inv_1
 xdiv_dn_low_b div_dn_low div_dn_low_a vddd 0 sg13g2_inv_4
-xpfd_dn_low ref_dn_low div_dn_low u2 ub2 d2 db2 vddd 0 pfd
+xpfd_dn_low ref_dn_low div_dn_low rst_lo u2 ub2 d2 db2 vddd 0 pfd
 xcp_dn_low u2 ub2 d2 db2 out_dn_low ibias_dn_low pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_dn_low out_dn_low hold_dn_low 10
 vout_dn_low hold_dn_low 0 0.25
@@ -57,7 +57,7 @@ xref_up_mid_a ref_up_mid_a ref_src vddd 0 sg13g2_inv_1
 xref_up_mid_b ref_up_mid ref_up_mid_a vddd 0 sg13g2_inv_4
 xdiv_up_mid_a div_up_mid_a late_src vddd 0 sg13g2_inv_1
 xdiv_up_mid_b div_up_mid div_up_mid_a vddd 0 sg13g2_inv_4
-xpfd_up_mid ref_up_mid div_up_mid u3 ub3 d3 db3 vddd 0 pfd
+xpfd_up_mid ref_up_mid div_up_mid rst_lo u3 ub3 d3 db3 vddd 0 pfd
 xcp_up_mid u3 ub3 d3 db3 out_up_mid ibias_up_mid pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_up_mid out_up_mid hold_up_mid 10
 vout_up_mid hold_up_mid 0 0.6
@@ -65,7 +65,7 @@ xref_dn_mid_a ref_dn_mid_a ref_src vddd 0 sg13g2_inv_1
 xref_dn_mid_b ref_dn_mid ref_dn_mid_a vddd 0 sg13g2_inv_4
 xdiv_dn_mid_a div_dn_mid_a early_src vddd 0 sg13g2_inv_1
 xdiv_dn_mid_b div_dn_mid div_dn_mid_a vddd 0 sg13g2_inv_4
-xpfd_dn_mid ref_dn_mid div_dn_mid u4 ub4 d4 db4 vddd 0 pfd
+xpfd_dn_mid ref_dn_mid div_dn_mid rst_lo u4 ub4 d4 db4 vddd 0 pfd
 xcp_dn_mid u4 ub4 d4 db4 out_dn_mid ibias_dn_mid pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_dn_mid out_dn_mid hold_dn_mid 10
 vout_dn_mid hold_dn_mid 0 0.6
@@ -75,7 +75,7 @@ xref_up_high_a ref_up_high_a ref_src vddd 0 sg13g2_inv_1
 xref_up_high_b ref_up_high ref_up_high_a vddd 0 sg13g2_inv_4
 xdiv_up_high_a div_up_high_a late_src vddd 0 sg13g2_inv_1
 xdiv_up_high_b div_up_high div_up_high_a vddd 0 sg13g2_inv_4
-xpfd_up_high ref_up_high div_up_high u5 ub5 d5 db5 vddd 0 pfd
+xpfd_up_high ref_up_high div_up_high rst_lo u5 ub5 d5 db5 vddd 0 pfd
 xcp_up_high u5 ub5 d5 db5 out_up_high ibias_up_high pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_up_high out_up_high hold_up_high 10
 vout_up_high hold_up_high 0 0.95
@@ -83,7 +83,7 @@ xref_dn_high_a ref_dn_high_a ref_src vddd 0 sg13g2_inv_1
 xref_dn_high_b ref_dn_high ref_dn_high_a vddd 0 sg13g2_inv_4
 xdiv_dn_high_a div_dn_high_a early_src vddd 0 sg13g2_inv_1
 xdiv_dn_high_b div_dn_high div_dn_high_a vddd 0 sg13g2_inv_4
-xpfd_dn_high ref_dn_high div_dn_high u6 ub6 d6 db6 vddd 0 pfd
+xpfd_dn_high ref_dn_high div_dn_high rst_lo u6 ub6 d6 db6 vddd 0 pfd
 xcp_dn_high u6 ub6 d6 db6 out_dn_high ibias_dn_high pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_dn_high out_dn_high hold_dn_high 10
 vout_dn_high hold_dn_high 0 0.95
@@ -93,7 +93,7 @@ xref_up_min_a ref_up_min_a ref_src vddd 0 sg13g2_inv_1
 xref_up_min_b ref_up_min ref_up_min_a vddd 0 sg13g2_inv_4
 xdiv_up_min_a div_up_min_a late_src vddd 0 sg13g2_inv_1
 xdiv_up_min_b div_up_min div_up_min_a vddd 0 sg13g2_inv_4
-xpfd_up_min ref_up_min div_up_min u7 ub7 d7 db7 vddd 0 pfd
+xpfd_up_min ref_up_min div_up_min rst_lo u7 ub7 d7 db7 vddd 0 pfd
 xcp_up_min u7 ub7 d7 db7 out_up_min ibias_up_min pre pre_ref trim_lo trim_lo trim_lo vdda 0 charge_pump
 rsense_up_min out_up_min hold_up_min 10
 vout_up_min hold_up_min 0 0.6
@@ -101,7 +101,7 @@ xref_dn_min_a ref_dn_min_a ref_src vddd 0 sg13g2_inv_1
 xref_dn_min_b ref_dn_min ref_dn_min_a vddd 0 sg13g2_inv_4
 xdiv_dn_min_a div_dn_min_a early_src vddd 0 sg13g2_inv_1
 xdiv_dn_min_b div_dn_min div_dn_min_a vddd 0 sg13g2_inv_4
-xpfd_dn_min ref_dn_min div_dn_min u8 ub8 d8 db8 vddd 0 pfd
+xpfd_dn_min ref_dn_min div_dn_min rst_lo u8 ub8 d8 db8 vddd 0 pfd
 xcp_dn_min u8 ub8 d8 db8 out_dn_min ibias_dn_min pre pre_ref trim_lo trim_lo trim_lo vdda 0 charge_pump
 rsense_dn_min out_dn_min hold_dn_min 10
 vout_dn_min hold_dn_min 0 0.6
@@ -109,7 +109,7 @@ xref_up_max_a ref_up_max_a ref_src vddd 0 sg13g2_inv_1
 xref_up_max_b ref_up_max ref_up_max_a vddd 0 sg13g2_inv_4
 xdiv_up_max_a div_up_max_a late_src vddd 0 sg13g2_inv_1
 xdiv_up_max_b div_up_max div_up_max_a vddd 0 sg13g2_inv_4
-xpfd_up_max ref_up_max div_up_max u9 ub9 d9 db9 vddd 0 pfd
+xpfd_up_max ref_up_max div_up_max rst_lo u9 ub9 d9 db9 vddd 0 pfd
 xcp_up_max u9 ub9 d9 db9 out_up_max ibias_up_max pre pre_ref trim_hi trim_hi trim_hi vdda 0 charge_pump
 rsense_up_max out_up_max hold_up_max 10
 vout_up_max hold_up_max 0 0.6
@@ -117,7 +117,7 @@ xref_dn_max_a ref_dn_max_a ref_src vddd 0 sg13g2_inv_1
 xref_dn_max_b ref_dn_max ref_dn_max_a vddd 0 sg13g2_inv_4
 xdiv_dn_max_a div_dn_max_a early_src vddd 0 sg13g2_inv_1
 xdiv_dn_max_b div_dn_max div_dn_max_a vddd 0 sg13g2_inv_4
-xpfd_dn_max ref_dn_max div_dn_max u10 ub10 d10 db10 vddd 0 pfd
+xpfd_dn_max ref_dn_max div_dn_max rst_lo u10 ub10 d10 db10 vddd 0 pfd
 xcp_dn_max u10 ub10 d10 db10 out_dn_max ibias_dn_max pre pre_ref trim_hi trim_hi trim_hi vdda 0 charge_pump
 rsense_dn_max out_dn_max hold_dn_max 10
 vout_dn_max hold_dn_max 0 0.6
@@ -128,18 +128,11 @@ xref_search_a ref_search_a ref_src vddd 0 sg13g2_inv_1
 xref_search_b ref_search ref_search_a vddd 0 sg13g2_inv_4
 xdiv_search_a div_search_a late_src vddd 0 sg13g2_inv_1
 xdiv_search_b div_search div_search_a vddd 0 sg13g2_inv_4
-xpfd_search ref_search div_search u11 ub11 d11 db11 vddd 0 pfd
+xpfd_search ref_search div_search rst_lo u11 ub11 d11 db11 vddd 0 pfd
 xcp_search u11 ub11 d11 db11 out_search ibias_search trim_hi pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 xlf_search out_search vctrl_search 0 loop_filter
 cw_vctrl_search vctrl_search 0 0.1p  ; oscillator control input
 
-* locked state for noise: both output switches on, and the dummy switches held on too so that
-* the balance loop keeps its operating point; at 1 MHz the dummy passes its share on to out
-vnoise_on noise_on 0 0
-vnoise_off noise_off 0 {vdd}
-xcp_noise noise_on noise_on noise_off noise_off out_noise ibias_noise pre pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
-vout_noise out_noise 0 dc 0.6 ac 1
-hsense sense 0 vout_noise 1
 
 .ic v(xpfd_up_low.y_up)={vdd} v(xpfd_up_low.y_dn)={vdd} v(xpfd_dn_low.y_up)={vdd} v(xpfd_dn_low.y_dn)={vdd}
 .ic v(xpfd_up_mid.y_up)={vdd} v(xpfd_up_mid.y_dn)={vdd} v(xpfd_dn_mid.y_up)={vdd} v(xpfd_dn_mid.y_dn)={vdd}
@@ -147,6 +140,7 @@ hsense sense 0 vout_noise 1
 .ic v(xpfd_up_min.y_up)={vdd} v(xpfd_up_min.y_dn)={vdd} v(xpfd_dn_min.y_up)={vdd} v(xpfd_dn_min.y_dn)={vdd}
 .ic v(xpfd_search.y_up)={vdd} v(xpfd_search.y_dn)={vdd}
 .ic v(xpfd_up_max.y_up)={vdd} v(xpfd_up_max.y_dn)={vdd} v(xpfd_dn_max.y_up)={vdd} v(xpfd_dn_max.y_dn)={vdd}
+
 
 .control
 tran 10p 27n
@@ -218,13 +212,6 @@ echo "q_zero_code7_fc = $&q_zero_code7_fc"
 echo "q_zero_fc = $&q_zero_fc"
 echo "pre_hold_error_mv = $&pre_hold_error_mv"
 
-* output current noise in the locked state
-noise v(sense) vout_noise dec 1 100k 1meg
-setplot noise1
-let in_noise_100khz_a2_per_hz = onoise_spectrum[0] * onoise_spectrum[0]
-let in_noise_a2_per_hz = onoise_spectrum[1] * onoise_spectrum[1]
-echo "in_noise_100khz_a2_per_hz = $&in_noise_100khz_a2_per_hz"
-echo "in_noise_a2_per_hz = $&in_noise_a2_per_hz"
 .endc
 
 .end

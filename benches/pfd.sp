@@ -1,4 +1,4 @@
-pfd with the pump as its load: pulse widths, reset pulse and dead zone
+pfd with the pump as its load: pulse widths, reset pulse, dead zone and the held reset
 .include ../circuits/pfd.spice
 .include ../circuits/charge_pump.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,6 +10,7 @@ vddd vddd 0 {vdd}
 vpre_ref pre_ref 0 0.6
 xtrim_hi trim_hi vdda 0 sg13g2_tiehi
 xtrim_lo trim_lo vdda 0 sg13g2_tielo
+xrst_lo rst_lo vddd 0 sg13g2_tielo
 
 * reference source, buffered apart for each detector below; every pump output is held
 * at 0.6 V through 10 ohm, which damps trapezoidal ringing in the measured charge
@@ -21,7 +22,7 @@ xdiv_early200_a div_early200_a div_early200_src vddd 0 sg13g2_inv_1
 xdiv_early200_b div_early200 div_early200_a vddd 0 sg13g2_inv_4
 xref_early200_a ref_early200_a ref_src vddd 0 sg13g2_inv_1
 xref_early200_b ref_early200 ref_early200_a vddd 0 sg13g2_inv_4
-xpfd_early200 ref_early200 div_early200 up_early200 up_b_early200 dn_early200 dn_b_early200 vddd 0 pfd
+xpfd_early200 ref_early200 div_early200 rst_lo up_early200 up_b_early200 dn_early200 dn_b_early200 vddd 0 pfd
 ibias_early200 vdda ibias_early200 50u
 xcp_early200 up_early200 up_b_early200 dn_early200 dn_b_early200 out_early200 ibias_early200 trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_early200 out_early200 hold_early200 10
@@ -33,7 +34,7 @@ xdiv_early30_a div_early30_a div_early30_src vddd 0 sg13g2_inv_1
 xdiv_early30_b div_early30 div_early30_a vddd 0 sg13g2_inv_4
 xref_early30_a ref_early30_a ref_src vddd 0 sg13g2_inv_1
 xref_early30_b ref_early30 ref_early30_a vddd 0 sg13g2_inv_4
-xpfd_early30 ref_early30 div_early30 up_early30 up_b_early30 dn_early30 dn_b_early30 vddd 0 pfd
+xpfd_early30 ref_early30 div_early30 rst_lo up_early30 up_b_early30 dn_early30 dn_b_early30 vddd 0 pfd
 ibias_early30 vdda ibias_early30 50u
 xcp_early30 up_early30 up_b_early30 dn_early30 dn_b_early30 out_early30 ibias_early30 trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_early30 out_early30 hold_early30 10
@@ -45,7 +46,7 @@ xdiv_zero_a div_zero_a div_zero_src vddd 0 sg13g2_inv_1
 xdiv_zero_b div_zero div_zero_a vddd 0 sg13g2_inv_4
 xref_zero_a ref_zero_a ref_src vddd 0 sg13g2_inv_1
 xref_zero_b ref_zero ref_zero_a vddd 0 sg13g2_inv_4
-xpfd_zero ref_zero div_zero up_zero up_b_zero dn_zero dn_b_zero vddd 0 pfd
+xpfd_zero ref_zero div_zero rst_lo up_zero up_b_zero dn_zero dn_b_zero vddd 0 pfd
 ibias_zero vdda ibias_zero 50u
 xcp_zero up_zero up_b_zero dn_zero dn_b_zero out_zero ibias_zero trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_zero out_zero hold_zero 10
@@ -57,7 +58,7 @@ xdiv_late30_a div_late30_a div_late30_src vddd 0 sg13g2_inv_1
 xdiv_late30_b div_late30 div_late30_a vddd 0 sg13g2_inv_4
 xref_late30_a ref_late30_a ref_src vddd 0 sg13g2_inv_1
 xref_late30_b ref_late30 ref_late30_a vddd 0 sg13g2_inv_4
-xpfd_late30 ref_late30 div_late30 up_late30 up_b_late30 dn_late30 dn_b_late30 vddd 0 pfd
+xpfd_late30 ref_late30 div_late30 rst_lo up_late30 up_b_late30 dn_late30 dn_b_late30 vddd 0 pfd
 ibias_late30 vdda ibias_late30 50u
 xcp_late30 up_late30 up_b_late30 dn_late30 dn_b_late30 out_late30 ibias_late30 trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_late30 out_late30 hold_late30 10
@@ -69,11 +70,25 @@ xdiv_late200_a div_late200_a div_late200_src vddd 0 sg13g2_inv_1
 xdiv_late200_b div_late200 div_late200_a vddd 0 sg13g2_inv_4
 xref_late200_a ref_late200_a ref_src vddd 0 sg13g2_inv_1
 xref_late200_b ref_late200 ref_late200_a vddd 0 sg13g2_inv_4
-xpfd_late200 ref_late200 div_late200 up_late200 up_b_late200 dn_late200 dn_b_late200 vddd 0 pfd
+xpfd_late200 ref_late200 div_late200 rst_lo up_late200 up_b_late200 dn_late200 dn_b_late200 vddd 0 pfd
 ibias_late200 vdda ibias_late200 50u
 xcp_late200 up_late200 up_b_late200 dn_late200 dn_b_late200 out_late200 ibias_late200 trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 rsense_late200 out_late200 hold_late200 10
 vout_late200 hold_late200 0 0.6
+
+* div lags by 200 ps, rst held through two cycles and released 1 ns after the second reference edge
+vdiv_held_src div_held_src 0 pulse(0 {vdd} 1200p 50p 50p 3.95n 8n)
+xdiv_held_a div_held_a div_held_src vddd 0 sg13g2_inv_1
+xdiv_held_b div_held div_held_a vddd 0 sg13g2_inv_4
+xref_held_a ref_held_a ref_src vddd 0 sg13g2_inv_1
+xref_held_b ref_held ref_held_a vddd 0 sg13g2_inv_4
+vrst_held_src rst_held_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+xrst_held rst_held rst_held_src vddd 0 sg13g2_buf_1
+xpfd_held ref_held div_held rst_held up_held up_b_held dn_held dn_b_held vddd 0 pfd
+ibias_held vdda ibias_held 50u
+xcp_held up_held up_b_held dn_held dn_b_held out_held ibias_held trim_lo pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
+rsense_held out_held hold_held 10
+vout_held hold_held 0 0.6
 
 * both flops start cleared
 .ic v(xpfd_early200.y_up)={vdd} v(xpfd_early200.y_dn)={vdd}
@@ -81,6 +96,7 @@ vout_late200 hold_late200 0 0.6
 .ic v(xpfd_zero.y_up)={vdd} v(xpfd_zero.y_dn)={vdd}
 .ic v(xpfd_late30.y_up)={vdd} v(xpfd_late30.y_dn)={vdd}
 .ic v(xpfd_late200.y_up)={vdd} v(xpfd_late200.y_dn)={vdd}
+.ic v(xpfd_held.y_up)={vdd} v(xpfd_held.y_dn)={vdd}
 
 .control
 tran 5p 25n
@@ -113,6 +129,10 @@ meas tran up_fall_late200 when v(up_late200)=half fall=1 td=16.5n
 meas tran dn_rise_late200 when v(dn_late200)=half rise=1 td=16.5n
 meas tran dn_fall_late200 when v(dn_late200)=half fall=1 td=16.5n
 meas tran q_late200 integ i(vout_late200) from=16.5n to=24.5n
+meas tran up_held_peak max v(up_held) from=0.5n to=10.5n
+meas tran dn_held_peak max v(dn_held) from=0.5n to=10.5n
+meas tran q_held_early integ i(vout_held) from=0.5n to=10.5n
+meas tran q_held integ i(vout_held) from=16.5n to=24.5n
 meas tran up_b_fall_zero when v(up_b_zero)=half fall=1 td=16.5n
 meas tran dn_b_fall_zero when v(dn_b_zero)=half fall=1 td=16.5n
 meas tran up_peak_zero max v(up_zero) from=16.5n to=20n
@@ -140,6 +160,10 @@ let charge_gain_30 = (q_late30 - q_early30) / 60e-12
 let charge_gain_200 = (q_late200 - q_early200) / 400e-12
 let deadzone_ratio = charge_gain_30 / charge_gain_200
 let q_zero_fc = q_zero * 1e15
+let held_charge_fc = q_held_early * 1e15
+let held_peak_v = max(up_held_peak, dn_held_peak)
+let released_charge_pct = 100 * (q_held - q_late200) / q_late200
+let rst_ok = (held_peak_v lt half) and (abs(released_charge_pct) lt 5)
 let icp_from_charge_ua = charge_gain_200 * 1e6
 let icp_small_signal_ua = charge_gain_30 * 1e6
 
@@ -163,6 +187,10 @@ echo "icp_from_charge_ua = $&icp_from_charge_ua"
 echo "icp_small_signal_ua = $&icp_small_signal_ua"
 echo "deadzone_ratio = $&deadzone_ratio"
 echo "q_zero_fc = $&q_zero_fc"
+echo "held_charge_fc = $&held_charge_fc"
+echo "held_peak_v = $&held_peak_v"
+echo "released_charge_pct = $&released_charge_pct"
+echo "rst_ok = $&rst_ok"
 .endc
 
 .end

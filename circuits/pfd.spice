@@ -1,4 +1,4 @@
-.subckt pfd ref div up up_b dn dn_b vddd vss
+.subckt pfd ref div rst up up_b dn dn_b vddd vss
 
 * input buffers
 xn_ref1 ref_n ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; light load on ref_clk
@@ -12,8 +12,10 @@ xp_div2 clk_dn div_n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 
 * up flop
 xp_up_pre pre_up clk_up vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; precharges x_up while clk low
-xp_up_blk x_up rst_up pre_up vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; blocks precharge during reset
+xp_up_hold hold_up rst pre_up vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; blocks precharge while rst is held
+xp_up_blk x_up rst_up hold_up vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; blocks precharge during reset
 xn_up_clear x_up rst_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fast reset of x_up
+xn_up_hold x_up rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u  ; static hold, small load on x_up
 xp_up_clr y_up x_up vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; clears the flop, beats the keeper
 xn_up_clk y_up clk_up s_up vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair sets fast
 xn_up_set s_up x_up vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; series pair sets fast
@@ -24,8 +26,10 @@ xn_up_keep y_up q_up vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.10p as=0.10p p
 
 * down flop
 xp_dn_pre pre_dn clk_dn vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as up flop
-xp_dn_blk x_dn rst_dn pre_dn vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as up flop
+xp_dn_hold hold_dn rst pre_dn vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as up flop
+xp_dn_blk x_dn rst_dn hold_dn vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as up flop
 xn_dn_clear x_dn rst_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as up flop
+xn_dn_hold x_dn rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u  ; same as up flop
 xp_dn_clr y_dn x_dn vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; same as up flop
 xn_dn_clk y_dn clk_dn s_dn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; same as up flop
 xn_dn_set s_dn x_dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; same as up flop
