@@ -53,16 +53,61 @@ def _window(edges, start, stop):
     return edges
 
 
-def period(time, values, level, start=None, stop=None, direction="rise", min_edges=3):
-    """Mean period between the first and last crossing inside [start, stop]."""
+def period(time, values, level, start=None, stop=None, direction="rise", min_edges=3, *, swing):
+    """Mean period between the first and last crossing inside [start, stop].
+
+    Every cycle between the crossings used must swing at least swing (peak to peak), because the
+    crossings of numerical noise on a dead or dying oscillator give periods too.
+    """
     if min_edges < 2:
         raise EdgeError("a period needs at least two edges")
+    if not swing > 0:
+        raise EdgeError(f"the swing floor must be positive, not {swing!r}")
+    time, values = _waveform(time, values)
     edges = _window(crossings(time, values, level, direction), start, stop)
     if edges.size < min_edges:
         raise EdgeError(f"found {edges.size} {direction} crossings of {level} in the window, "
                         f"at least {min_edges} are needed")
+    bounds = np.searchsorted(time, edges)
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        cycle = values[first:last + 1]
+        if cycle.max() - cycle.min() < swing:
+            raise EdgeError(f"the cycle from {time[first]:.6g} s swings {cycle.max() - cycle.min():.3g}, "
+                            f"below the floor of {swing:g}")
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
-def frequency(time, values, level, start=None, stop=None, direction="rise", min_edges=3):
-    return 1.0 / period(time, values, level, start, stop, direction, min_edges)
+def frequency(time, values, level, start=None, stop=None, direction="rise", min_edges=3, *, swing):
+    return 1.0 / period(time, values, level, start, stop, direction, min_edges, swing=swing)
+
+
+
+def settling(time, values, level, start, stop, *, swing):
+    """Final frequency of an oscillator whose frequency settles exponentially.
+
+    Each cycle's frequency between start and stop is fitted by final + excess * exp(-(t - stop) / tau),
+    by least squares over a grid of time constants. Returns (final, excess, tau), the excess being that at
+    stop. A frequency that moves by less than 5 ppm over the window is taken as settled, with no excess;
+    one whose best time constant is four times the window or more does not settle within sight, and fails.
+    """
+    time, values = _waveform(time, values)
+    found = _window(crossings(time, values, level, "rise"), start, stop)
+    period(time, values, level, start, stop, min_edges=8, swing=swing)
+    middle = (found[1:] + found[:-1]) / 2 - stop
+    cycle = 1 / np.diff(found)
+    slope, mean = np.polyfit(middle, cycle, 1)
+    span = middle[-1] - middle[0]
+    if abs(slope * span) < 5e-6 * mean:
+        return float(np.mean(cycle)), 0.0, float("inf")
+    best = None
+    for tau in np.geomspace(span / 50, 4 * span, 400):
+        basis = np.column_stack((np.ones_like(middle), np.exp(-middle / tau)))
+        solution = np.linalg.lstsq(basis, cycle, rcond=None)[0]
+        error = float(np.sum((basis @ solution - cycle) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, solution)
+    _, tau, (final, excess) = best
+    if tau >= 3.9 * span:
+        raise EdgeError(f"the frequency does not settle within sight: it moves {slope * span / mean * 1e6:.0f} ppm "
+                        f"over the window with no sign of a final value")
+    return float(final), float(excess), float(tau)

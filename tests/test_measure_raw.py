@@ -27,7 +27,7 @@ def test_binary_transient_known_answers(raw_folder):
     assert waves.plotname == "Transient Analysis"
     time = waves["time"]
     assert time[0] == 0 and time[-1] == pytest.approx(10e-9)
-    assert edges.frequency(time, waves["v(in)"], 0.5) == pytest.approx(500e6, rel=1e-6)
+    assert edges.frequency(time, waves["v(in)"], 0.5, swing=0.5) == pytest.approx(500e6, rel=1e-6)
 
     # end of the first high phase is 9.5 time constants after the edge
     assert np.interp(1.2e-9, time, waves["v(out)"]) == pytest.approx(1.0, abs=1e-3)
