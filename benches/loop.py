@@ -19,19 +19,29 @@ sys.path.insert(0, str(ROOT))
 from measure import edges, lock, raw  # noqa: E402
 
 REFERENCE_HZ = 125e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
 NINT = 14
 FRACTION = 52429
 RATIO = NINT + FRACTION / 65536
 TARGET_ADC_HZ = RATIO * REFERENCE_HZ
 
-SETTLE_START_ERROR = 200e-12
-PHASE_STEP = 50e-12
-TEN_CYCLE_ERROR = 30e-12
+MID_CONTROL = 0.6
+CONTROL_RANGE = (0.25, 0.95)
+TANK_FLOOR = 0.3
 
-SETTLE_STEP_AT = 1.2e-6
-SETTLE_STOP = 2.4e-6
+SETTLE_START_ERROR = 200e-12
+SETTLE_STOP = 1.2e-6
 LAST_CYCLES = 32
-CONTROLS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.8, 0.95)
+RELEASE_AFTER = 1.5e-9
+
+TRIAL_FIT_START = 6e-9
+TRIAL_STOP = 24e-9
+TRIAL_SETTLED = 12e-9
+TEN_START_ERROR = 40e-12
+TEN_START_LIMIT = 60e-12
+TEN_MARGIN = 25e-12
+TEN_FLOOR = 15e-12
+SECOND_TRIAL_DRIFT = 6e-12
 
 CP_TRIM = (1, 1, 0)
 BB_TRIM = (0, 0, 0, 0, 1)
@@ -68,16 +78,18 @@ def figures(log):
     return found
 
 
-def phase_shift(delay, step_at):
-    """The reference's delay as an expression of time, with a smooth step of PHASE_STEP at step_at."""
-    shift = f"{delay:.6e}"
-    if step_at is not None:
-        shift += f"+{PHASE_STEP:.3e}*0.5*(1+tanh((time-{step_at:.6e})/0.3e-9))"
-    return shift
-
-
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
+
+
+def subcircuit(netlist, name):
+    """Ports and body lines of one subcircuit of the netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"no {name} subcircuit in the netlist")
+    lines = [line.split() for line in body[2].splitlines()]
+    return body[1].split(), [words for words in lines if words and words[0][0] not in "*.+"]
 
 
 class Bench:
@@ -87,6 +99,7 @@ class Bench:
         self.netlist = netlist
         self.vdd = vdd
         self.cpu = {}
+        self.tuning = {}
 
     def deck(self, title, body, extra=""):
         return "\n".join([
@@ -126,13 +139,18 @@ class Bench:
         self.cpu[name] = seconds
         return log
 
-    # oscillator measurements
+    # oscillator near the lock point
 
-    def oscillator_frequency(self, band, controls):
+    def measure_band(self, band, controls):
         """ADC clock frequency (oscillator over two) at each control voltage, on transistors.
 
-        The window starts at 14 ns, once the coupled gates of the pair have settled to the swing.
+        Each transient starts the tank with a small kick, as the osc bench does. The window starts at
+        8 ns, once the coupled gates of the pair have settled to the swing, and the frequency still
+        falls by tens of ppm a nanosecond there, which the whole deck's trial takes out.
         """
+        controls = [volts for volts in controls if (band, round(volts, 4)) not in self.tuning]
+        if not controls:
+            return
         lines = [
             self.supplies(),
             self.oscillator_controls(band),
@@ -145,44 +163,49 @@ class Bench:
             "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
             "cw_divp div_p 0 6f",
             "cw_divn div_n 0 6f",
-            "vctrl vctrl 0 0.6",
+            "ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)",
+            f"vctrl vctrl 0 {controls[0]:.4f}",
         ]
+        name = f"osc_band{band}_{len(self.tuning)}"
         control = [".control"]
         for index, volts in enumerate(controls):
             control += [
-                f"alter vctrl dc={volts}",
-                "tran 4p 24n",
-                f"write osc_band{band}_{index}.raw v(tank_p) v(tank_n)",
+                f"alter vctrl dc={volts:.4f}",
+                "tran 5p 14n",
+                f"write {name}_{index}.raw v(tank_p) v(tank_n)",
             ]
         control += [".endc"]
-        self.run(f"osc_band{band}", self.deck(f"oscillator band {band}", "\n".join(lines), "\n".join(control)))
-        found = []
-        for index in range(len(controls)):
-            run = raw.read_raw(self.folder / f"osc_band{band}_{index}.raw")
+        self.run(name, self.deck(f"oscillator band {band}", "\n".join(lines), "\n".join(control)))
+        for index, volts in enumerate(controls):
+            run = raw.read_raw(self.folder / f"{name}_{index}.raw")
             tank = run["v(tank_p)"] - run["v(tank_n)"]
-            found.append(edges.frequency(run["time"], tank, 0.0, start=14e-9, stop=24e-9) / 2)
-        return np.array(found)
+            hertz = edges.frequency(run["time"], tank, 0.0, start=8e-9, stop=14e-9, swing=TANK_FLOOR) / 2
+            self.tuning[(band, round(volts, 4))] = hertz
 
-    def choose_band(self, controls):
-        """Binary search at mid control, as band search does, then the neighbour whose curve locks nearer mid range."""
+    def frequency_at(self, band, volts):
+        self.measure_band(band, [volts])
+        return self.tuning[(band, round(volts, 4))]
+
+    def curve(self, band):
+        points = sorted((volts, hertz) for (code, volts), hertz in self.tuning.items() if code == band)
+        return np.array([volts for volts, _ in points]), np.array([hertz for _, hertz in points])
+
+    def choose_band(self):
+        """Binary search at mid control, then the nearer in frequency of that band and its faster
+        neighbour, as band search does; then points either side of the lock voltage."""
         low, high = 0, 15
         while low < high:
             middle = (low + high) // 2
-            if self.oscillator_frequency(middle, [0.6])[0] > TARGET_ADC_HZ:
+            if self.frequency_at(middle, MID_CONTROL) > TARGET_ADC_HZ:
                 low = middle + 1
             else:
                 high = middle
-        choices = []
-        for band in sorted({max(low - 1, 0), low}):
-            frequencies = self.oscillator_frequency(band, controls)
-            try:
-                choices.append((abs(locked_control(controls, frequencies, TARGET_ADC_HZ) - 0.6), band, frequencies))
-            except BenchError:
-                continue
-        if not choices:
-            raise BenchError(f"no band near {low} reaches {TARGET_ADC_HZ / 1e9:.4f} GHz at the ADC clock")
-        _, band, frequencies = min(choices)
-        return band, frequencies
+        band = min({max(low - 1, 0), low}, key=lambda code: abs(self.frequency_at(code, MID_CONTROL) - TARGET_ADC_HZ))
+        side = 0.45 if self.frequency_at(band, MID_CONTROL) > TARGET_ADC_HZ else 0.75
+        self.frequency_at(band, side)
+        estimate = locked_control(*self.curve(band), TARGET_ADC_HZ)
+        self.measure_band(band, [min(max(estimate + shift, CONTROL_RANGE[0]), CONTROL_RANGE[1]) for shift in (-0.05, 0.05)])
+        return band, self.curve(band)
 
     # dtc measurement
 
@@ -202,7 +225,7 @@ class Bench:
                 "cw_out out 0 12f",
             ])
             control = "\n".join([
-                ".control", "tran 2p 20n",
+                ".control", "tran 2p 12n",
                 f"meas tran delay trig v(in) val={self.vdd / 2} rise=2 targ v(out) val={self.vdd / 2} rise=2",
                 "echo dtc_delay = $&delay", ".endc",
             ])
@@ -245,13 +268,22 @@ class Bench:
         lines += [f"xbuf_{name} {name} raw_{name} vddd 0 sg13g2_buf_1" for name in outputs]
         return "\n".join(lines)
 
+    def release(self, at):
+        """The PFD's rst through a kit buffer, held high and released at a time, as the sequencer does
+        just after a reference edge; with no time it is held through the run."""
+        if at is None:
+            source = "vrelease release_in 0 {vdd}"
+        else:
+            source = f"vrelease release_in 0 pwl(0 {{vdd}} {at:.6e} {{vdd}} {at + 50e-12:.6e} 0)"
+        return "\n".join([source, "xrelease pfd_rst release_in vddd 0 sg13g2_buf_1"])
+
     # behavioural oscillator and dividers
 
     def behavioural_chain(self, curve, start_phase):
         """Phase of the divider output as a quadrature pair at the divider rate.
 
-        The tuning curve is the measured one, piecewise linear in the control voltage. The modulus
-        changes exactly at the rising edge, as the divider takes swallow there.
+        The tuning curve is the measured one, piecewise linear in the control voltage and extended by its
+        end segments. The modulus changes exactly at the rising edge, as the divider takes swallow there.
         """
         controls, frequencies = curve
         points = ", ".join(f"{volts:.4f}, {hertz:.7e}" for volts, hertz in zip(controls, frequencies))
@@ -280,25 +312,17 @@ class Bench:
             ".model modulus_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12 input_load=1e-15)",
         ])
 
-    def reference(self, delay, step_at=None):
-        """Sine of 0.8 V peak to peak from 50 ohm, its phase late by delay, plus a smooth step.
+    def reference(self, start=0.0):
+        """Sine of 0.8 V peak to peak from 50 ohm, at its mean until start and then falling through it,
+        so its rising zero crossings fall half a period after start and every period after that.
 
-        It starts at a falling zero crossing, so the coupling capacitor of the buffer starts centred.
+        Starting at a falling zero crossing keeps the buffer's coupling capacitor centred, and a source
+        that starts later gives every edge the delay that the settling run measured for it. With no
+        start the source stays at its mean through the run.
         """
+        start = 1.0 if start is None else start
         return "\n".join([
-            f"bref ref_source 0 v = 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({phase_shift(delay, step_at)})))",
-            "rref ref_source ref_in 50",
-        ])
-
-    def gated_reference(self, first_crossing, step_at=None):
-        """The same source, held 2 mV below its mean until a rising zero crossing.
-
-        The small offset keeps the buffer's output low before the first edge, and it is the source's
-        mean as well, so the coupling capacitor starts centred.
-        """
-        return "\n".join([
-            f"bref ref_source 0 v = -0.002 + 0.4*sin(6.283185307*{REFERENCE_HZ:.6e}*(time-({phase_shift(first_crossing, step_at)})))"
-            f"*(time > {first_crossing:.6e} ? 1 : 0)",
+            f"vref ref_source 0 sin(0 0.4 {REFERENCE_HZ:.6e} {start:.6e} 0 180)",
             "rref ref_source ref_in 50",
         ])
 
@@ -306,7 +330,7 @@ class Bench:
         """Reference path, pump, filter, DTC and bias as transistors, as in the top."""
         return "\n".join([
             "xref ref_in ref_clk vdda 0 ref_buffer",
-            "xpfd ref_clk div_clk up up_b dn dn_b vddd 0 pfd",
+            "xpfd ref_clk div_clk pfd_rst up up_b dn dn_b vddd 0 pfd",
             "xbbpd ref_clk div_clk early bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 vddd 0 bbpd",
             "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
             "xlf cp_out vctrl 0 loop_filter",
@@ -328,31 +352,43 @@ class Bench:
 
     def filter_nodes(self):
         """Inner nodes of the loop filter, read from its subcircuit, to start them at the locked voltage."""
-        text = Path(self.netlist).read_text()
-        body = re.search(r"(?ims)^\.subckt\s+loop_filter\s+(.*?)$(.*?)^\.ends", text)
-        if not body:
-            raise BenchError("no loop_filter subcircuit in the netlist")
-        ports = body[1].split()
+        ports, lines = subcircuit(self.netlist, "loop_filter")
         nodes = set()
-        for line in body[2].splitlines():
-            words = line.split()
-            if not words or words[0][0] in "*.+" or words[0][0].lower() not in "xrc":
-                continue
-            nodes.update(word for word in words[1:3] if "=" not in word)
+        for words in lines:
+            if words[0][0].lower() in "xrc":
+                nodes.update(word for word in words[1:3] if "=" not in word)
         return sorted(node for node in nodes if node.lower() not in {port.lower() for port in ports} and node != "0")
 
-    def filter_capacitors(self):
-        """cap_cmim instances of the loop filter; their series resistor carries the pump's charge."""
-        text = Path(self.netlist).read_text()
-        body = re.search(r"(?ims)^\.subckt\s+loop_filter\s+.*?$(.*?)^\.ends", text)[1]
-        return [line.split()[0].lower() for line in body.splitlines() if re.match(r"(?i)^x\S+\s+\S+\s+\S+\s+cap_cmim\b", line)]
+    def filter_branches(self, prefix):
+        """Vectors of the currents that leave the pump's node into the loop filter, with their signs.
+
+        A cap_cmim's current is that of its series resistor r1, positive into its first terminal; an
+        rppd's current from its first terminal to its second is minus its operating value ibody.
+        """
+        ports, lines = subcircuit(self.netlist, "loop_filter")
+        node = ports[0].lower()
+        branches = []
+        for words in lines:
+            name, first, second = words[0].lower(), words[1].lower(), words[2].lower()
+            if node not in (first, second):
+                continue
+            sign = 1 if first == node else -1
+            if "cap_cmim" in (word.lower() for word in words[3:5]):
+                branches.append((f"@r.{prefix}xlf.{name}.r1[i]", sign))
+            elif "rppd" in (word.lower() for word in words[3:5]):
+                branches.append((f"@n.{prefix}xlf.{name}.nr1[ibody]", -sign))
+            else:
+                raise BenchError(f"the loop filter's input branch {name} is neither cap_cmim nor rppd")
+        if len(branches) < 2:
+            raise BenchError("the loop filter's input has fewer than two branches")
+        return branches
 
     def initial_filter(self, volts, prefix=""):
         """.ic of the filter's ports and inner nodes at one voltage."""
         names = [f"{prefix}cp_out", f"{prefix}vctrl"] + [f"{prefix}xlf.{node}" for node in self.filter_nodes()]
         return ".ic " + " ".join(f"v({name})={volts:.5f}" for name in names)
 
-    def settle(self, curve, control, vvp, start_phase, stop, step_at=None, name="settle"):
+    def settle(self, curve, control, vvp, start_phase, stop, release, name):
         body = "\n".join([
             self.supplies(),
             self.core(),
@@ -360,7 +396,8 @@ class Bench:
             "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
             self.behavioural_chain(curve, start_phase),
             self.logic(vvp),
-            self.reference(0.5 / REFERENCE_HZ, step_at),
+            self.reference(),
+            self.release(release),
             self.initial_filter(control),
         ])
         control_lines = "\n".join([
@@ -377,14 +414,18 @@ class Bench:
         high = {"q1_n": 1, "q2": 1, "j1": 0, "j2_n": 1, "j3": 0, "j4_n": 1, "slave0": 1, "slave1": 1, "out_n": 1}
         return ".ic " + " ".join(f"v({instance}.{node})={level * self.vdd:g}" for node, level in high.items()) + f" v({out})=0"
 
-    def transistors(self, band, control, vvp, reference, stop, name):
-        """Every block as transistors, ADC clock loads included, started at the settled control voltage."""
+    def transistors(self, band, control, vvp, start, release, stop, name):
+        """Every block as transistors, ADC clock loads included, started at one control voltage.
+
+        Up to the release of the PFD's rst, a run is the same whatever its reference, since the PFD and
+        the pump are held and ideal supplies couple nothing.
+        """
         ports = " ".join([
             "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early",
             " ".join(f"code{index}" for index in range(8)), "swallow0 swallow1",
             " ".join(f"band{index}" for index in range(4)), "lowpower",
             " ".join(f"idac{index}" for index in range(6)),
-            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(5)), "pre en vdda vddd vddo 0",
+            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(5)), "pre pfd_rst en vdda vddd vddo 0",
         ])
         body = "\n".join([
             f".include {ROOT}/circuits/icefield.spice",
@@ -403,28 +444,38 @@ class Bench:
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(5)], BB_TRIM),
             self.logic(vvp),
-            reference,
+            self.reference(start),
+            self.release(release),
             self.initial_filter(control, "xtop.").replace(".ic ", ".ic v(tank_p)=0.9 v(tank_n)=0.5 ", 1),
             ".nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5",
             ".ic v(xtop.xdiv2.m_q)=1.1 v(xtop.xdiv2.m_qb)=0.8 v(xtop.div_p)=0.8 v(xtop.div_n)=1.1",
             self.divider_state("xtop.xmmd", "xtop.mmd_out"),
         ])
-        currents = " ".join(f"@r.xtop.xlf.{name}.r1[i]" for name in self.filter_capacitors())
-        saved = "v(xtop.ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1) v(xtop.vctrl) " + currents
+        branches = " ".join(vector for vector, _ in self.filter_branches("xtop."))
+        saved = ("v(xtop.ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1)"
+                 f" v(xtop.vctrl) {branches}")
         control_lines = "\n".join([
             ".control",
             f"save {saved}",
-            f"tran 4p {stop:.4e}",
+            f"tran 5p {stop:.4e}",
             f"write {name}.raw {saved}",
             ".endc",
         ])
         self.run(name, self.deck(f"every block as transistors, {name}", body, control_lines))
         return raw.read_raw(self.folder / f"{name}.raw")
 
+    def trial(self, band, control, vvp, name):
+        """The whole deck with the PFD held: its settled ADC clock frequency, how far above that it
+        still runs at the trial's end and with what time constant, and its divider edges.
 
-
-def wrap(seconds, period=1 / REFERENCE_HZ):
-    return (seconds + period / 2) % period - period / 2
+        The tank's swing pumps charge into the varactor network, which the filter's small capacitors and
+        then R1 replace, so the frequency settles for several reference cycles after start-up.
+        """
+        run = self.transistors(band, control, vvp, None, None, TRIAL_STOP, name)
+        tank = run["v(tank_p)"] - run["v(tank_n)"]
+        final, excess, time_constant = edges.settling(run["time"], tank, 0.0, TRIAL_FIT_START, TRIAL_STOP,
+                                                      swing=TANK_FLOOR)
+        return final / 2, excess / 2, time_constant, edge_times(run, "v(div_clk)", self.vdd)
 
 
 def locked_control(controls, frequencies, target):
@@ -441,9 +492,33 @@ def local_gain(controls, frequencies, volts):
     return (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
 
 
-def buffer_delay(run, vdd):
-    """Delay of the reference buffer, from the source's rising zero crossings to ref_clk."""
-    return float(np.median([wrap(edge - 0.5 / REFERENCE_HZ) for edge in edge_times(run, "v(ref_clk)", vdd)]))
+def curve_value(controls, frequencies, volts):
+    """The measured curve at a control voltage, extended by its end segments."""
+    index = min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
+    return frequencies[index] + local_gain(controls, frequencies, volts) * (volts - controls[index])
+
+
+def control_for(controls, frequencies, target):
+    """Control voltage at which the measured curve reaches a frequency, extended by its end segments."""
+    try:
+        return locked_control(controls, frequencies, target)
+    except BenchError:
+        end = 0 if target < frequencies[0] else len(controls) - 2
+        slope = (frequencies[end + 1] - frequencies[end]) / (controls[end + 1] - controls[end])
+        if slope <= 0:
+            raise BenchError(f"the curve's end segment does not rise toward {target / 1e9:.4f} GHz")
+        return controls[end] + (target - frequencies[end]) / slope
+
+
+def drift(adc_hz):
+    """Divider period less the reference period: how much later each divider edge falls, open loop."""
+    return RATIO / adc_hz - REFERENCE_PERIOD
+
+
+def buffer_delays(run, vdd):
+    """Delay of the reference buffer at each edge, from the source's rising zero crossings to ref_clk."""
+    found = edge_times(run, "v(ref_clk)", vdd)
+    return found - REFERENCE_PERIOD * (0.5 + np.arange(len(found)))
 
 
 def edge_times(run, node, vdd):
@@ -465,18 +540,21 @@ def read_logic_log(path):
     return rows
 
 
-def ten_cycle_figures(run, vdd, capacitors, log, offset):
-    """Counts, pump charge signs and detector decisions over ten reference cycles on transistors.
+def ten_cycle_figures(run, vdd, branches, log, offset, release):
+    """Counts, pump charge signs and detector decisions over the ten reference cycles after the release.
 
     Phase errors are taken from the lock point, the static phase offset that the settling run found at
-    the same corner, because the pump's net charge is zero there and not at zero error.
+    the same corner, because the pump's net charge is zero there and not at zero error. The charge is
+    the sum of the filter's input branches, so what the filter passes on to the oscillator's control
+    input and takes back later is counted where it leaves the pump.
     """
     reference = edge_times(run, "v(xtop.ref_clk)", vdd)
+    reference = reference[reference > release]
     divided = edge_times(run, "v(div_clk)", vdd)
     divider = edge_times(run, "v(xtop.mmd_out)", vdd)
     tank = edges.crossings(run["time"], run["v(tank_p)"] - run["v(tank_n)"], 0.0, "rise")
     if len(reference) < 11:
-        raise BenchError(f"only {len(reference)} reference edges in the transistor run")
+        raise BenchError(f"only {len(reference)} reference edges after the release in the transistor run")
     reference = reference[:11]
     errors = lock.phase_errors(reference[:10], divided) - offset
 
@@ -489,7 +567,8 @@ def ten_cycle_figures(run, vdd, capacitors, log, offset):
     counts = lock.cycle_counts(tank, outputs)
     count_error = lock.count_errors(tank, outputs, moduli)
 
-    current = sum(run[f"i(@r.xtop.xlf.{name}.r1[i])"] for name in capacitors)
+    # ngspice writes an internal vector as i(name)
+    current = sum(sign * run[f"i({vector.lower()})"] for vector, sign in branches)
     charges = lock.cycle_charges(run["time"], current, reference[:10], before=1e-9)
     wrong = lock.wrong_sign_cycles(charges, errors)
 
@@ -510,20 +589,80 @@ def ten_cycle_figures(run, vdd, capacitors, log, offset):
     return errors, count_error, wrong
 
 
+def whole_deck_control(bench, band, curve, control, vvp):
+    """Control voltage at which the whole transistor deck settles at the target, from held trials.
+
+    The first trial starts at the settling run's control voltage, and the oscillator's curve, shifted by
+    the whole deck's offset from it, gives the voltage for the target. Where that trial drifts more
+    than SECOND_TRIAL_DRIFT, a second trial at that voltage and a secant step through both refine it.
+    A change of frequency acts from the tank's start, so the divider edges of the chosen deck are the
+    last trial's scaled by the ratio of the two frequencies. Returns the voltage, the edges, and the
+    excess frequency (a fraction) at the last trial's end with its time constant, and the whole deck's
+    offset from the oscillator's curve.
+    """
+    final, excess, time_constant, divided = bench.trial(band, control, vvp, "trial")
+    chosen = control_for(*curve, TARGET_ADC_HZ - (final - curve_value(*curve, control)))
+    print(f"trial_control_v = {control:.5f}")
+    print(f"trial_final_adc_ghz = {final / 1e9:.6f}")
+    print(f"trial_drift_ps_per_cycle = {drift(final) * 1e12:.3f}")
+    print(f"trial_excess_ppm = {excess / final * 1e6:.1f}")
+    print(f"trial_time_constant_ns = {time_constant * 1e9:.2f}")
+    if abs(drift(final)) > SECOND_TRIAL_DRIFT:
+        second, excess, time_constant, divided = bench.trial(band, chosen, vvp, "trial_second")
+        print(f"trial_second_control_v = {chosen:.5f}")
+        print(f"trial_second_final_adc_ghz = {second / 1e9:.6f}")
+        print(f"trial_second_drift_ps_per_cycle = {drift(second) * 1e12:.3f}")
+        if second == final:
+            raise BenchError("the two trials run at the same frequency")
+        control, chosen, final = chosen, chosen + (TARGET_ADC_HZ - second) * (chosen - control) / (second - final), second
+    shift = final - curve_value(*curve, control)
+    return chosen, divided * final / TARGET_ADC_HZ, excess / final, time_constant, shift
+
+
+def settling_drift(times, excess, time_constant):
+    """Open-loop drift of each cycle at times, from the excess frequency (a fraction) at the trial's end."""
+    return -REFERENCE_PERIOD * excess * np.exp(-(np.asarray(times) - TRIAL_STOP) / time_constant)
+
+
+def compared_edge(divided, delays):
+    """Index of the first compared divider edge: the first one after the trial's settled time that
+    leaves room for the reference's edge before it."""
+    earliest = max(TRIAL_SETTLED, 1.5 * REFERENCE_PERIOD + delays[1] + 0.2e-9)
+    index = int(np.searchsorted(divided, earliest))
+    if index < 1 or index >= len(divided):
+        raise BenchError("the trial has no divider edge after its settled time")
+    return index
+
+
+def place_reference(divided, offset, delays, error):
+    """Start of the reference source and release of the PFD, for a first compared pair that error
+    (signed) from the lock point.
+
+    The reference edge before the first compared pair is the source's first, and the PFD is released
+    RELEASE_AFTER after the source's crossing, as in the settling run, so both edges of that earlier
+    pair have passed.
+    """
+    index = compared_edge(divided, delays)
+    compared = divided[index] - offset - error
+    start = compared - 1.5 * REFERENCE_PERIOD - delays[1]
+    release = start + 0.5 * REFERENCE_PERIOD + RELEASE_AFTER
+    if start < 0 or divided[index - 1] > release - 0.3e-9 or divided[index] < release + 1e-9:
+        raise BenchError("the divider edges leave no room to release the PFD between two pairs")
+    return start, release, compared
+
+
 def whole_settling(bench, vdd, stop):
     """The settling run with every block as transistors, for its CPU time; not part of sign-off."""
-    controls = np.array(CONTROLS)
-    band, frequencies = bench.choose_band(controls)
-    control = locked_control(controls, frequencies, TARGET_ADC_HZ)
+    band, curve = bench.choose_band()
+    control = locked_control(*curve, TARGET_ADC_HZ)
     full_scale = bench.dtc_gain()
     vvp = bench.compile_logic(round(256 * 255 / (full_scale * TARGET_ADC_HZ)))
-    start = bench.transistors(band, control, vvp, "vref_off ref_in 0 0", 14e-9, "whole_start")
-    divided = edge_times(start, "v(div_clk)", vdd)
-    step_at = SETTLE_STEP_AT if stop > SETTLE_STEP_AT else None
-    calibration = bench.settle((controls, frequencies), control, vvp, -math.pi / 2, 26e-9, name="whole_calibration")
-    reference = bench.gated_reference(divided[0] - SETTLE_START_ERROR - buffer_delay(calibration, vdd), step_at)
-    run = bench.transistors(band, control, vvp, reference, stop, "whole_settling")
-    errors = lock.phase_errors(edge_times(run, "v(xtop.ref_clk)", vdd), edge_times(run, "v(div_clk)", vdd))
+    *_, divided = bench.trial(band, control, vvp, "whole_trial")
+    calibration = bench.settle(curve, control, vvp, -math.pi / 2, 26e-9, None, "whole_calibration")
+    start, release, _ = place_reference(divided, 0.0, buffer_delays(calibration, vdd), SETTLE_START_ERROR)
+    run = bench.transistors(band, control, vvp, start, release, stop, "whole_settling")
+    reference = edge_times(run, "v(xtop.ref_clk)", vdd)
+    errors = lock.phase_errors(reference[reference > release], edge_times(run, "v(div_clk)", vdd))
     with open(bench.folder / "whole_settling.csv", "w", newline="") as stream:
         csv.writer(stream).writerows([["cycle", "phase_error_s"], *enumerate(errors)])
     print("whole-transistor settling run (schematic), not a sign-off figure:")
@@ -546,70 +685,88 @@ def main():
         whole_settling(bench, vdd, arguments.whole)
         return
 
-    # oscillator and DTC at this corner
-    controls = np.array(CONTROLS)
-    band, frequencies = bench.choose_band(controls)
-    curve = (controls, frequencies)
-    control = locked_control(controls, frequencies, TARGET_ADC_HZ)
-    slope = local_gain(controls, frequencies, control)
+    # oscillator near the lock point, and the DTC, at this corner
+    band, curve = bench.choose_band()
     full_scale = bench.dtc_gain()
-    gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
-    vvp = bench.compile_logic(gain)
+    code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
+    vvp = bench.compile_logic(code_gain)
 
-    # settling run: the divider's start phase set for a 200 ps error, then a 50 ps reference step
+    # the whole deck's own control voltage, from held trials; the behavioural chain takes the deck's
+    # offset from the oscillator's curve, so the settling run locks at the whole deck's control voltage
+    # and its static offset is the lock point of the whole deck's pump
+    control = locked_control(*curve, TARGET_ADC_HZ)
+    chosen, divided, excess, time_constant, shift = whole_deck_control(bench, band, curve, control, vvp)
+    fitted = (curve[0], curve[1] + shift)
+    gain = local_gain(*fitted, chosen)
+
+    # settling run: released just after the first reference edge, with the divider's phase set so the
+    # first compared pair is SETTLE_START_ERROR apart; the PFD is held in the runs that set that phase
     divider_hz = TARGET_ADC_HZ / RATIO
+    release = 0.5 * REFERENCE_PERIOD + RELEASE_AFTER
     start_phase = -math.pi / 2
     for attempt in range(2):
-        calibration = bench.settle(curve, control, vvp, start_phase, 26e-9, name=f"settle_calibration{attempt}")
+        calibration = bench.settle(fitted, chosen, vvp, start_phase, 26e-9, None, f"settle_calibration{attempt}")
         reference = edge_times(calibration, "v(ref_clk)", vdd)
-        first_errors = lock.phase_errors(reference, edge_times(calibration, "v(div_clk)", vdd))
-        start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first_errors[0])
-    delay = buffer_delay(calibration, vdd)
-    run = bench.settle(curve, control, vvp, start_phase, SETTLE_STOP, SETTLE_STEP_AT)
+        first = lock.phase_errors(reference[reference > release], edge_times(calibration, "v(div_clk)", vdd))[0]
+        start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first)
+    run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle")
+    delays = buffer_delays(run, vdd)
     reference = edge_times(run, "v(ref_clk)", vdd)
+    reference = reference[reference > release]
     errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
     lock_error = lock.lock_error(errors, LAST_CYCLES)
-    before = errors[reference < SETTLE_STEP_AT]
     offset = float(np.mean(errors[-LAST_CYCLES:]))
-    step_peak = float(np.max(abs(errors[reference >= SETTLE_STEP_AT] - np.mean(before[-LAST_CYCLES:]))))
+    controls = np.interp(reference, run["time"], run["v(vctrl)"])
+    settled = float(np.mean(controls[-LAST_CYCLES:]))
     with open(folder / "step_response.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["time_s", "phase_error_s", "vctrl_v"])
-        table.writerows(zip(reference, errors, np.interp(reference, run["time"], run["v(vctrl)"])))
-    settled = float(np.mean(np.interp(reference[-LAST_CYCLES:], run["time"], run["v(vctrl)"])))
+        table.writerows(zip(reference - reference[0], errors, controls))
 
-    # ten cycles on transistors: find the first divider edges, then start the reference so that the
-    # second edge is 30 ps late; the first period runs while the tank's amplitude still builds up
-    start = bench.transistors(band, settled, vvp, "vref_off ref_in 0 0", 14e-9, "ten_cycles_start")
-    divided = edge_times(start, "v(div_clk)", vdd)
-    if len(divided) < 2 or divided[0] < 1e-9:
-        raise BenchError("the transistor divider gave no edge between the logic's reset and 14 ns")
-    anchor = divided[1] - 1 / REFERENCE_HZ - TEN_CYCLE_ERROR - offset
-    if anchor - delay < 0.6e-9:
-        raise BenchError("the first divider edge comes too early for the reference to start before it")
-    ten = bench.transistors(band, settled, vvp, bench.gated_reference(anchor - delay), anchor + 10.6 / REFERENCE_HZ, "ten_cycles")
+    # ten cycles on transistors, released with the divider TEN_START_ERROR late of the lock point, or
+    # further where the settling run shows the loop pulling an error back faster, so that about
+    # TEN_MARGIN is left after ten cycles. A late divider is used at every corner: within ten cycles the
+    # whole deck pulls an early divider back four to eight times faster than a late one, which
+    # outweighs what the deck's settling frequency and the reference buffer's delay still move.
+    opening = divided[compared_edge(divided, delays)]
+    expected = (settling_drift(opening + REFERENCE_PERIOD * np.arange(10), excess, time_constant)
+                - np.diff(delays[1:12]))
+    kept = float(np.min(np.abs(errors[:10] / errors[0])))
+    planned = min(max(TEN_START_ERROR, TEN_MARGIN / kept), TEN_START_LIMIT)
+    start, release, compared = place_reference(divided, offset, delays, planned)
+    ten = bench.transistors(band, chosen, vvp, start, release, compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
     log = read_logic_log(folder / "loop_cosim.log")
-    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_capacitors(), log, offset)
+    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_branches("xtop."), log, offset, release)
+    smallest = float(np.min(abs(ten_errors)))
 
     print("settling run (behavioural oscillator and dividers, every other block as transistors, schematic):")
     print(f"band = {band}")
     print(f"control_v = {control:.4f}")
+    print(f"deck_offset_mhz = {shift / 1e6:.3f}")
     print(f"settled_control_v = {settled:.4f}")
-    print(f"kvco_adc_mhz_per_v = {slope / 1e6:.3f}")
+    print(f"kvco_adc_mhz_per_v = {gain / 1e6:.3f}")
     print(f"dtc_full_scale_ps = {full_scale * 1e12:.2f}")
-    print(f"dtc_gain_code = {gain}")
+    print(f"dtc_gain_code = {code_gain}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"step_peak_ps = {step_peak * 1e12:.2f}")
+    print(f"settle_window_us = {(reference[-1] - reference[0]) * 1e6:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print("ten cycles on transistors (schematic):")
-    print(f"ten_first_error_ps = {ten_errors[0] * 1e12:.2f}")
-    print(f"ten_start_error_ps = {ten_errors[1] * 1e12:.2f}")
-    print(f"ten_drift_ps_per_cycle = {np.polyfit(np.arange(1, 10), ten_errors[1:], 1)[0] * 1e12:.2f}")
+    print(f"ten_control_v = {chosen:.5f}")
+    print(f"ten_planned_start_ps = {planned * 1e12:.2f}")
+    print(f"ten_start_error_ps = {ten_errors[0] * 1e12:.2f}")
+    print(f"ten_drift_ps_per_cycle = {expected[0] * 1e12:.3f}")
+    print(f"ten_drift_total_ps = {np.sum(expected) * 1e12:.3f}")
+    print(f"ten_fitted_slope_ps_per_cycle = {np.polyfit(np.arange(10), ten_errors, 1)[0] * 1e12:.3f}")
+    print(f"ten_smallest_error_ps = {smallest * 1e12:.2f}")
     print(f"count_error = {count_error}")
     print(f"wrong_sign_cycles = {wrong}")
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(bench.cpu.values()):.1f}")
+    if smallest < TEN_FLOOR:
+        raise BenchError(f"the ten cycles come within {smallest * 1e12:.1f} ps of the lock point, closer than "
+                         f"{TEN_FLOOR * 1e12:.0f} ps, where the pump's offset and the DTC's error decide the sign")
 
 
 if __name__ == "__main__":

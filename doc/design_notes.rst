@@ -449,28 +449,76 @@ Modulus change 52 ps late in the behavioural chain
 
 Settling run at 3.3 CPU seconds a reference cycle
   About 470 time points a cycle at 3.8 iterations each, with model evaluation taking nine tenths of
-  the time. A 100 ps step limit and reltol of 2e-3 bring it to about 1.9 s a cycle, and the run
-  was cut to 300 cycles (step at 1.2 us), about 9 CPU minutes a corner.
+  the time. A 100 ps step limit and reltol of 2e-3 bring it to about 1.9 s a cycle on an idle
+  machine and 3.5 s with every core busy. The run now ends 1.2 us after the release, with no separate
+  reference step, since the start error is the step (about 8 to 9 CPU minutes a corner in CI).
 
 Reference buffer still centring in the first cycles
   The sine started at an arbitrary phase, so the AC-coupled buffer began 0.4 V off its threshold
   and its delay drifted by over 1 ns through the first cycles. The source now starts at a falling
-  zero crossing (or held 2 mV below its mean in the transistor run), so the buffer starts centred.
+  zero crossing, so the buffer starts centred.
 
 Phase jump of 500 ps after the logic's reset
   The logic was reset by the first divider edge, so that edge carried the reset modulus and code
   while the next one carried the running sequence. A bench clock pulse now resets the logic before
   the first divider edge, and every edge carries a consistent modulus and code.
 
-Ten cycles started far from the lock point (open)
-  The reference is placed from a first run in which it is quiet. There the PFD pumps down after the
-  first divider edge, so the second edge comes 60 to 90 ps later than in the real run, and the real
-  run starts 85 to 140 ps from the lock point instead of 30 ps. Placing the reference from a short
-  trial run with the reference present brought the start to 28 ps at tt, but the count of cycles whose
-  pump charge opposed the error rose from 2 to 5. The charge is measured through the filter
-  capacitors, and part of each cycle's charge goes into the oscillator's control input network and
-  comes back in a later cycle, so that measurement is kept out until the pump's own output current
-  is measured instead. The power-up state of the PFD's flip-flops also pumps the first cycle.
+Ten cycles started far from the lock point
+  The reference was placed from a first run in which it was quiet. There the PFD pumped down after the
+  first divider edge, and the control voltage, taken from the behavioural fit, left the whole deck about
+  0.2 % off frequency, so the run started 85 to 140 ps from the lock point and crossed it. The PFD now
+  has a rst input that holds both flops cleared until just after a reference edge, so the runs before
+  the release are the same whatever the reference does, and the control voltage comes from a held
+  trial of the whole deck.
+
+Whole deck still settling after 20 ns
+  With the PFD held, the whole deck's frequency fell by about 0.2 % between 4 and 24 ns, with a time
+  constant of 7 to 11 ns, at every corner. The tank's swing pumps charge into the varactor network, and
+  the filter's small capacitors and then R1 replace it. A trial's frequency averaged over a window was
+  therefore 0.05 to 0.1 % above the settled one. The trial now fits an exponential to each cycle's
+  frequency and takes the final value, and the same fit gives the drift that the ten cycles still see.
+
+Reference buffer not centred after a held start
+  Holding the source 2 mV below its mean until a rising crossing left the buffer's delay 91 ps longer at
+  the second edge than at the first, and it fell by 86 ps over the next ten edges, so the first compared
+  pair came 134 ps from the lock point instead of 40 ps. The transistor run now starts the source at a
+  falling zero crossing, as the settling run does, and takes each edge's delay from the settling run.
+
+Lock point taken at another control voltage
+  The settling run locked where the oscillator bench's curve meets the target, 65 mV above the whole
+  deck's own voltage at fast. The pump's static offset moves with its output voltage, so the ten
+  cycles at fast, measured from that offset, moved toward zero by about 4 ps a cycle and reached
+  8 ps although the deck's own drift was below 0.3 ps a cycle. The behavioural curve now takes the
+  whole deck's offset from the trial, so the settling run locks within about 11 mV of the whole deck's
+  voltage. The rest is the trapezoidal rule, which runs the behavioural oscillator 0.03 to 0.04 % slow
+  at the settling run's steps.
+
+Early divider pulled back within ten cycles
+  With the lock point right, the ten cycles still came within 0.04 ps (tt, band 8) and 14 ps (fast)
+  of it when started 48 and 52 ps early, as the errors moved toward zero by 5 to 6 ps a cycle with
+  the pump's charge proportional to the error throughout. Started 35 to 38 ps late, the same decks
+  moved by less than 1 ps a cycle (tt in band 9, slow). The settling run, whose oscillator has no
+  varactor, pulls both sides back alike at 3 to 6 % a cycle. The cause in the whole deck's
+  varactor network is not found yet. The ten cycles now start with the divider late at every corner,
+  and the start grows from 40 ps up to 60 ps where the settling run's own pull is faster.
+
+Pump charge read from the filter capacitors
+  Charge that the filter passes on to the varactor network returns in later cycles, so the charge of the
+  capacitors alone could take the wrong sign near the lock point. The charge is now the sum of the
+  currents that leave the pump's node into R1, C2 and R3 (the cap_cmim's series resistor and the rppd's
+  own current), which is what the pump delivers.
+
+A rst gate that lengthened the reset pulse
+  The first rst input made the reset driver a nor gate. Its series pmos and the larger load on the reset
+  node lengthened the reset pulse from 207 to 243 ps at tt, against the shorter pulse that the detector
+  trim needs. rst now gates each flop's precharge and pulls its internal node low, off the reset path,
+  and the pulse is 208 ps.
+
+Frequency from a dead tank
+  The loop bench's oscillator runs had no start-up kick, and at vctrl = 0.95 V in band 9 at tt the tank
+  never started. Zero crossings of its numerical noise read as 24.2 GHz. Every frequency measurement now
+  takes a swing floor and refuses a cycle that swings less, and the oscillator runs get the osc bench's
+  kick.
 
 Measurement library and sizing tables
 -------------------------------------

@@ -84,8 +84,8 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - Keeping the ADC drivers as transistors in the settling run held the step at 5 ps, so CI would have taken 70
        to 100 minutes.
      - medium
-     - The settling run uses a behavioural chain from the tank to the divider output, and the phase step follows
-       settling in the same run. The ADC drivers are exercised in the ten-cycle run and the power bench.
+     - The settling run uses a behavioural chain from the tank to the divider output, and its start error serves
+       as its phase step. The ADC drivers are exercised in the ten-cycle run and the power bench.
      - CPU time of each bench in the README's results table, and the whole-transistor settling run recorded in
        doc/whole_settling.rst (about 118 CPU minutes a corner).
      - covered
@@ -136,3 +136,83 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        7.2 ns after the input edge), the divider's high time of six clock periods (3.24 ns at tt) and the logic's
        update window of 0.3 to 6.5 ns after the divider edge.
      - covered (1.0 to 1.1 ps at every corner, limit 2.5 ps)
+
+Review of the first landing
+---------------------------
+
+The loop as first landed was read block by block and run on a clean clone, and a second reading of the changed
+plan added its own cases. The faults below were shown with a failing case, and the table keeps the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The ten-cycle transistor run was not started in lock. At slow its errors from the lock point ran +10.7,
+       -84.5, -77.3 ... +3.4, +16.2 and +24.8 ps, because the first divider edge set the PFD's down flop with no
+       reference edge to clear it, and the control voltage, fitted on an oscillator with other loads, left the whole
+       deck 0.19 % off frequency. The error crossed zero inside the run, and the cycle at +3.4 ps took the wrong
+       sign. The pump's charge, read from the filter capacitors alone, missed what the varactor network took and
+       returned.
+     - high
+     - The PFD has a rst input that holds both flops cleared, released just after a reference edge. The ten-cycle
+       run takes its control voltage from two held trials of the whole deck, and it is released so that the first
+       compared pair is 40 ps from the lock point on the side that the deck drifts to. The charge is the sum of the
+       filter's input branches (R1, C2 and R3).
+     - Rows lock_typical_sign and lock_sign, with the start error, the drift and the smallest error printed; the
+       loop bench fails when the smallest error is below 15 ps. Project row pfd_rst on the PFD bench.
+     - STATUS_L1
+   * - L2
+     - The filter was designed for 45 MHz/V at the ADC clock, and the oscillator measures 69 MHz/V at the lock
+       point at tt and 82 MHz/V at slow. Inside one band the gain runs from 140 down to 25 MHz/V at tt, and from
+       197 down to 0 MHz/V at slow above about 0.55 V.
+     - high
+     - A gain flat over the control range that lock points reach, a varactor covering 1.6 bands, the filter scaled
+       from the measured gains, and the pump current set from the gain at the lock point.
+     - Model rows bandwidth and peaking at every corner, at both ends of every band's share of the range.
+     - pending (oscillator, filter and model not changed yet)
+   * - L3
+     - The pump's static phase offset reaches -17 ps at slow with the output at 0.95 V, while the 5-bit detector
+       trim reaches 13.2 ps, so LMS is blind below about 1.4 %. The reset overlap is 286 ps at slow against
+       150 ps intended.
+     - high
+     - Six trim bits, or a shorter reset overlap at slow, or both.
+     - Row frac_spur_mismatch and the monitor rows with the offset at both ends of the pump's range; logic bench
+       cases at -17 and +17 ps.
+     - pending (detector and logic not changed yet)
+   * - L4
+     - The oscillator is voltage-limited in full-resolution mode (2.07 V peak to peak differential at tt with
+       10.3 mA), and low-power mode draws a third of the full current rather than a quarter.
+     - medium
+     - Each mode's current code at the edge of the voltage-limited region, with phase noise and FoM recorded in
+       both modes.
+     - The model's oscillator phase noise and FoM in both modes, and the osc rows.
+     - pending (model not built)
+   * - L5
+     - The oscillator bench loads the tank with two 60 fF capacitors in place of the CML divider.
+     - medium
+     - The tank loaded by cml_div2 itself.
+     - Osc rows at every corner.
+     - pending (the loop bench's oscillator measurement has the divider; the osc bench does not yet)
+   * - L6
+     - CI failed on a clean clone. The loop bench at tt had not finished after its 45 minutes, with the other
+       benches sharing the cores, and the whole run took 53 minutes and 251 core-minutes.
+     - high
+     - The start error of the settling run serves as its phase step, over a window of 1.2 us. The oscillator is
+       measured near the lock point only, and every command's time-out is at least twice its measured time.
+     - CI on a clean clone, and the CPU time of each bench in the README.
+     - STATUS_L6
+   * - L7
+     - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
+       24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.
+     - high
+     - Every frequency measurement takes a swing floor and refuses a cycle below it, and the tank is started
+       with a kick as in the osc bench.
+     - Tests of a dead and of a decaying tank, which must fail (tests/test_measure_edges.py).
+     - covered

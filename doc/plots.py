@@ -38,7 +38,7 @@ def lock(folder):
     control_axis.set_ylabel("vctrl (V)")
     control_axis.set_xlabel("time (us)")
     control_axis.grid(True, alpha=0.3)
-    figure.suptitle("settling run at tt, 50 ps reference step")
+    figure.suptitle("settling run at tt (schematic), released with a 200 ps phase error")
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png")
     print(f"wrote {DOC / 'lock_transient.png'} from {path}")

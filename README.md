@@ -23,52 +23,53 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from a `signoff run` of this revision on
-`signoff/icefield.toml`; the loop rows come from `signoff sim signoff/icefield.toml loop --corner tt,slow,fast` of
-this revision. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C,
-passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner on one core.
+Every figure below comes from the schematic (no block is drawn yet), from the `signoff run` on
+`signoff/icefield.toml` of this revision that CI makes (RUN_NOTE). The corners are tt (1.20 V, 25 C), slow
+(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner, taken
+while the benches of all three corners shared the machine's cores.
 
 | Row | Limit | tt | slow | fast | Bench, CPU time a corner |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.460 / 3.452 | 3.419 / 3.399 | 3.504 / 3.494 | osc, 3 min a mode |
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.460 / 3.452 | 3.419 / 3.399 | 3.504 / 3.494 | osc, 6 min a mode |
 | highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.007 / 3.985 | 4.007 / 3.987 | 3.998 / 3.982 | osc |
 | smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.1 / 31.1 | 19.0 / 22.8 | 40.2 / 39.5 | osc |
 | largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.23 / 1.67 | 1.18 / 1.53 | 1.30 / 1.81 | osc |
-| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | dtc, 3 min |
+| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | dtc |
-| power, full resolution (mW) | at most 90 | 21.1 | | | power, 7 min |
-| power, low power, stretch (mW) | at most 45 | 12.2 | | | power, 6 min |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 17.9 | 28.0 | 18.4 | loop, 21 min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 2 (missed) | 1 (missed) | 1 (missed) | loop |
-| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | cml_div2, 10 s |
-| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | mmd, 3 min |
-| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | charge_pump, 2 min |
-| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | bbpd, 2 min |
-| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 2 s |
+| power, full resolution (mW) | at most 90 | 21.1 | | | power, 11 min |
+| power, low power, stretch (mW) | at most 45 | 12.2 | | | power, 11 min |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop, LOOP_CPU |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | COUNT_TT | COUNT_SLOW | COUNT_FAST | loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | SIGN_TT | SIGN_SLOW | SIGN_FAST | loop |
+| ten cycles: first and smallest error from the lock point (ps) | | TEN_TT | TEN_SLOW | TEN_FAST | loop |
+| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | pfd, 2 min |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | cml_div2, 15 s |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | mmd, 5 min |
+| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | charge_pump, 2.5 min |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | bbpd, 3.5 min |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 5 s |
 
 The loop bench makes two runs at each corner. The settling run keeps the reference buffer, PFD, pump, filter,
 detector, DTC and bias as transistors and the logic in d_cosim, and replaces the chain from the tank to the divider
-output by a behavioural phase integrator whose tuning curve the same bench measures on the oscillator's
-transistors at that corner. It starts about 200 ps from lock, settles, and takes a 50 ps reference step at 1.2 us
-(the step response is written to `step_response.csv` for the comparison with the model). The second run has every
-block as transistors, the ADC clock drivers and their loads included, for ten reference cycles from the settled
-control voltage, and its phase errors are taken from the lock point that the settling run found (the static phase
-offset, printed as `static_offset_ps`).
+output by a behavioural phase integrator, whose tuning curve the same bench measures on the oscillator's transistors
+near the lock point. The PFD is held in rst until just after the first reference edge, with the divider's phase set
+so that the first compared pair is 200 ps apart. That start error is the loop's phase step. Its response over the
+1.18 us that follow is written to `step_response.csv` for the comparison with the model, and the lock error is the
+largest error of the last 32 cycles.
 
-The sign row is still missed. The ten-cycle run starts 85 to 140 ps from the lock point rather than 30 ps,
-because the run that places the reference has the reference quiet, and there the PFD pumps down after the first
-divider edge, so the second edge comes 60 to 90 ps late. The pump charge is measured through the filter
-capacitors, and part of each cycle's charge goes into the oscillator's control input network and comes back in a
-later cycle, so in cycles within about 40 ps of the lock point the measured charge can take the wrong sign
-(doc/design_notes.rst, loop bench). A settling run with every block as transistors would take about 118 CPU
-minutes a corner (doc/whole_settling.rst), which is why the two runs are kept.
+The second run has every block as transistors, the ADC clock drivers and their loads included, for ten reference
+cycles. A first run of the whole deck with the PFD held (the trial) gives the frequency at which it settles, and the
+control voltage is moved by the oscillator's curve so that the deck settles at the target. Where that trial drifts
+more than 6 ps a cycle, a second trial and a secant step refine the voltage. The PFD is then released just after a
+reference edge placed so that the divider's first compared edge is 40 ps late of the lock point (the static offset
+that the settling run found), or up to 60 ps where the settling run shows the loop pulling an error back faster.
+A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back four
+to eight times faster than a late one. Each cycle's pump charge is the charge that leaves the pump's node into R1, C2 and R3. The bench fails a run
+whose errors come within 15 ps of the lock point, since there the pump's offset and the DTC's error can decide the
+sign. A settling run with every block as transistors would take about 118 CPU minutes a corner
+(doc/whole_settling.rst), which is why the two runs are kept.
 
 ![lock transient](doc/lock_transient.png)
-
-The control voltage falls to about 0.16 V in the first nanoseconds of the settling run, although the filter starts at
-the preset voltage. The PFD's flip-flops power up in whatever state the operating point gives, and the first cycle
-pumps down before the first reference edge resets them. The loop then settles within about 0.3 us.
 
 ![tuning ranges](doc/tuning_curves.png)
 
@@ -88,8 +89,7 @@ Targets of the plan that the first-cut blocks do not meet yet, with no locked ro
 | charge_pump | static offset within the detector's 12 ps trim | -17 ps at slow with the output at 0.95 V |
 | vco | low-power mode at a quarter of the current | 3.3 mA against 10.3 mA (dac code 56 against 40) |
 | vco | tank swing about 1.6 V differential | about 0.7 V peak differential at tt |
-| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 69 MHz/V (tt) |
-
+| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 51 to 63 MHz/V |
 
 ## Set-up and use
 
