@@ -726,8 +726,8 @@ def main():
     # ten cycles on transistors, released with the divider TEN_START_ERROR late of the lock point, or
     # further where the settling run shows the loop pulling an error back faster, so that about
     # TEN_MARGIN is left after ten cycles. A late divider is used at every corner: within ten cycles the
-    # whole deck pulls an early divider back four to eight times faster than a late one, which
-    # outweighs what the deck's settling frequency and the reference buffer's delay still move.
+    # whole deck pulls an early divider back by 5 to 6 ps a cycle and a late one by 1.4 ps or less,
+    # which outweighs what the deck's settling frequency and the reference buffer's delay still move.
     opening = divided[compared_edge(divided, delays)]
     expected = (settling_drift(opening + REFERENCE_PERIOD * np.arange(10), excess, time_constant)
                 - np.diff(delays[1:12]))

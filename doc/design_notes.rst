@@ -450,8 +450,8 @@ Modulus change 52 ps late in the behavioural chain
 Settling run at 3.3 CPU seconds a reference cycle
   About 470 time points a cycle at 3.8 iterations each, with model evaluation taking nine tenths of
   the time. A 100 ps step limit and reltol of 2e-3 bring it to about 1.9 s a cycle on an idle
-  machine and 3.5 s with every core busy. The run now ends 1.2 us after the release, with no separate
-  reference step, since the start error is the step (about 8 to 9 CPU minutes a corner in CI).
+  machine and 3.5 to 5.8 s with every core busy. The run now ends 1.2 us after the release, with no
+  separate reference step, since the start error is the step (12 to 14 CPU minutes a corner in CI).
 
 Reference buffer still centring in the first cycles
   The sine started at an arbitrary phase, so the AC-coupled buffer began 0.4 V off its threshold
@@ -496,8 +496,8 @@ Lock point taken at another control voltage
 Early divider pulled back within ten cycles
   With the lock point right, the ten cycles still came within 0.04 ps (tt, band 8) and 14 ps (fast)
   of it when started 48 and 52 ps early, as the errors moved toward zero by 5 to 6 ps a cycle with
-  the pump's charge proportional to the error throughout. Started 35 to 38 ps late, the same decks
-  moved by less than 1 ps a cycle (tt in band 9, slow). The settling run, whose oscillator has no
+  the pump's charge proportional to the error throughout. Started 38 to 51 ps late, the decks of every
+  corner moved by 1.4 ps a cycle or less. The settling run, whose oscillator has no
   varactor, pulls both sides back alike at 3 to 6 % a cycle. The cause in the whole deck's
   varactor network is not found yet. The ten cycles now start with the divider late at every corner,
   and the start grows from 40 ps up to 60 ps where the settling run's own pull is faster.

@@ -162,12 +162,13 @@ plan added its own cases. The faults below were shown with a failing case, and t
        returned.
      - high
      - The PFD has a rst input that holds both flops cleared, released just after a reference edge. The ten-cycle
-       run takes its control voltage from two held trials of the whole deck, and it is released so that the first
-       compared pair is 40 ps from the lock point on the side that the deck drifts to. The charge is the sum of the
-       filter's input branches (R1, C2 and R3).
+       run takes its control voltage from one or two held trials of the whole deck, the settling run locks at that
+       voltage, and the PFD is released so that the first compared pair is 40 to 60 ps from the lock point with the
+       divider late, the side that the whole deck pulls back slowly. The charge is the sum of the filter's input
+       branches (R1, C2 and R3).
      - Rows lock_typical_sign and lock_sign, with the start error, the drift and the smallest error printed; the
        loop bench fails when the smallest error is below 15 ps. Project row pfd_rst on the PFD bench.
-     - STATUS_L1
+     - covered (lock_typical_sign and lock_sign met at tt, slow and fast, smallest errors 35.0, 28.0 and 32.6 ps)
    * - L2
      - The filter was designed for 45 MHz/V at the ADC clock, and the oscillator measures 69 MHz/V at the lock
        point at tt and 82 MHz/V at slow. Inside one band the gain runs from 140 down to 25 MHz/V at tt, and from
@@ -207,7 +208,9 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - The start error of the settling run serves as its phase step, over a window of 1.2 us. The oscillator is
        measured near the lock point only, and every command's time-out is at least twice its measured time.
      - CI on a clean clone, and the CPU time of each bench in the README.
-     - STATUS_L6
+     - partly covered (CI passes on a clean clone in 54 minutes and 261 core-minutes on 8 cores, above the 35
+       minutes and 240 core-minutes aimed at; the loop bench takes 31 to 48 CPU minutes a corner under CI's load,
+       against 25)
    * - L7
      - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
        24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.

@@ -25,5 +25,5 @@ the figures are of that netlist.
      - 169 ps, then -159 ps (still settling from the oscillator's start)
 
 The estimate is four times the 30 minutes that a corner may take, so the loop bench keeps the two runs: the
-settling run with the behavioural chain (1.2 us, 8 to 9 CPU minutes a corner in CI), and ten reference cycles with
-every block as transistors after a held trial of the whole deck (about 12 to 18 CPU minutes together).
+settling run with the behavioural chain (1.2 us, 12 to 14 CPU minutes a corner in CI), and ten reference cycles
+with every block as transistors after one or two held trials of the whole deck (16 to 30 CPU minutes together).

@@ -24,9 +24,9 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the `signoff run` on
-`signoff/icefield.toml` of this revision that CI makes (RUN_NOTE). The corners are tt (1.20 V, 25 C), slow
-(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner, taken
-while the benches of all three corners shared the machine's cores.
+`signoff/icefield.toml` that CI made on a clean clone of commit 9c5fc12. The corners are tt (1.20 V, 25 C), slow
+(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner: the loop
+bench's from that run, the others' from single runs at tt with four benches sharing the machine.
 
 | Row | Limit | tt | slow | fast | Bench, CPU time a corner |
 |---|---|---|---|---|---|
@@ -38,16 +38,22 @@ while the benches of all three corners shared the machine's cores.
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | dtc |
 | power, full resolution (mW) | at most 90 | 21.1 | | | power, 11 min |
 | power, low power, stretch (mW) | at most 45 | 12.2 | | | power, 11 min |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop, LOOP_CPU |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | COUNT_TT | COUNT_SLOW | COUNT_FAST | loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | SIGN_TT | SIGN_SLOW | SIGN_FAST | loop |
-| ten cycles: first and smallest error from the lock point (ps) | | TEN_TT | TEN_SLOW | TEN_FAST | loop |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 19.3 | 33.9 | 17.4 | loop, 31 to 48 min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
+| ten cycles: first and smallest error from the lock point (ps) | | 47.4, 35.0 | 38.3, 28.0 | 51.1, 32.6 | loop |
 | PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | pfd, 2 min |
 | CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | cml_div2, 15 s |
 | multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | mmd, 5 min |
 | up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | charge_pump, 2.5 min |
 | bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | bbpd, 3.5 min |
 | bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 5 s |
+
+CI (`.ci/run` on a clean clone of that commit, 8 cores) took 54 minutes of wall time and 261 core-minutes, above
+the 35 minutes and 240 core-minutes aimed at. The loop bench took 31 (slow), 42 (tt) and 48 (fast) CPU minutes,
+of which the settling run took 12 to 14, the held trials 3 to 10 and the ten cycles 13 to 20. The benches
+cml2cmos, ref_buffer, loop_filter and charge_pump_noise (the pump's output noise for the model) have no row, so CI
+does not run them.
 
 The loop bench makes two runs at each corner. The settling run keeps the reference buffer, PFD, pump, filter,
 detector, DTC and bias as transistors and the logic in d_cosim, and replaces the chain from the tank to the divider
@@ -63,10 +69,10 @@ control voltage is moved by the oscillator's curve so that the deck settles at t
 more than 6 ps a cycle, a second trial and a secant step refine the voltage. The PFD is then released just after a
 reference edge placed so that the divider's first compared edge is 40 ps late of the lock point (the static offset
 that the settling run found), or up to 60 ps where the settling run shows the loop pulling an error back faster.
-A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back four
-to eight times faster than a late one. Each cycle's pump charge is the charge that leaves the pump's node into R1, C2 and R3. The bench fails a run
-whose errors come within 15 ps of the lock point, since there the pump's offset and the DTC's error can decide the
-sign. A settling run with every block as transistors would take about 118 CPU minutes a corner
+A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back by 5 to
+6 ps a cycle and a late one by 1.4 ps or less. Each cycle's pump charge is the charge that leaves the pump's node
+into R1, C2 and R3. The bench fails a run whose errors come within 15 ps of the lock point, since there the pump's
+offset and the DTC's error can decide the sign. A settling run with every block as transistors would take about 118 CPU minutes a corner
 (doc/whole_settling.rst), which is why the two runs are kept.
 
 ![lock transient](doc/lock_transient.png)
@@ -89,7 +95,7 @@ Targets of the plan that the first-cut blocks do not meet yet, with no locked ro
 | charge_pump | static offset within the detector's 12 ps trim | -17 ps at slow with the output at 0.95 V |
 | vco | low-power mode at a quarter of the current | 3.3 mA against 10.3 mA (dac code 56 against 40) |
 | vco | tank swing about 1.6 V differential | about 0.7 V peak differential at tt |
-| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 51 to 63 MHz/V |
+| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 55 to 68 MHz/V |
 
 ## Set-up and use
 
