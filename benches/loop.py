@@ -592,8 +592,8 @@ def ten_cycle_figures(run, vdd, branches, log, offset, release):
 def whole_deck_control(bench, band, curve, control, vvp):
     """Control voltage at which the whole transistor deck settles at the target, from held trials.
 
-    The first trial starts at the settling run's control voltage, and the oscillator's curve, shifted by
-    the whole deck's offset from it, gives the voltage for the target. Where that trial drifts more
+    The first trial starts where the oscillator's curve meets the target, and the curve, shifted by the
+    whole deck's offset from it, gives the voltage for the target. Where that trial drifts more
     than SECOND_TRIAL_DRIFT, a second trial at that voltage and a secant step through both refine it.
     A change of frequency acts from the tank's start, so the divider edges of the chosen deck are the
     last trial's scaled by the ratio of the two frequencies. Returns the voltage, the edges, and the
