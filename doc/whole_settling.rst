@@ -19,11 +19,13 @@ the figures are of that netlist.
      - 589 s
    * - CPU time per microsecond of loop time
      - 2950 s
-   * - estimated CPU time of the 2.4 us settling run
+   * - estimated CPU time of the 2.4 us settling run that the loop bench then made
      - about 118 min a corner
+   * - estimated CPU time of the 1.2 us settling run that it makes now
+     - about 59 min a corner
    * - phase error at the first cycle, and after 25 cycles
      - 169 ps, then -159 ps (still settling from the oscillator's start)
 
-The estimate is four times the 30 minutes that a corner may take, so the loop bench keeps the two runs: the
+Both estimates are over the 30 minutes that a corner may take, so the loop bench keeps the two runs: the
 settling run with the behavioural chain (1.2 us, 12 to 14 CPU minutes a corner in CI), and ten reference cycles
 with every block as transistors after one or two held trials of the whole deck (16 to 30 CPU minutes together).

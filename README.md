@@ -72,7 +72,7 @@ that the settling run found), or up to 60 ps where the settling run shows the lo
 A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back by 5 to
 6 ps a cycle and a late one by 1.4 ps or less. Each cycle's pump charge is the charge that leaves the pump's node
 into R1, C2 and R3. The bench fails a run whose errors come within 15 ps of the lock point, since there the pump's
-offset and the DTC's error can decide the sign. A settling run with every block as transistors would take about 118 CPU minutes a corner
+offset and the DTC's error can decide the sign. The 1.2 us settling run with every block as transistors would take about 59 CPU minutes a corner
 (doc/whole_settling.rst), which is why the two runs are kept.
 
 ![lock transient](doc/lock_transient.png)
