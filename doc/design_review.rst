@@ -208,9 +208,9 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - The start error of the settling run serves as its phase step, over a window of 1.2 us. The oscillator is
        measured near the lock point only, and every command's time-out is at least twice its measured time.
      - CI on a clean clone, and the CPU time of each bench in the README.
-     - partly covered (CI passes on a clean clone in 54 minutes and 261 core-minutes on 8 cores, above the 35
-       minutes and 240 core-minutes aimed at; the loop bench takes 31 to 48 CPU minutes a corner under CI's load,
-       against 25)
+     - partly covered (CI passes on a clean clone in 45 to 54 minutes and 223 to 261 core-minutes on 8 cores,
+       above the 35 minutes aimed at; the loop bench takes 25 to 48 CPU minutes a corner under CI's load, against
+       25)
    * - L7
      - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
        24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.

@@ -50,7 +50,9 @@ bench's from that run, the others' from single runs at tt with four benches shar
 | bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 5 s |
 
 CI (`.ci/run` on a clean clone of that commit, 8 cores) took 54 minutes of wall time and 261 core-minutes, above
-the 35 minutes and 240 core-minutes aimed at. The loop bench took 31 (slow), 42 (tt) and 48 (fast) CPU minutes,
+the 35 minutes and 240 core-minutes aimed at. A second clean-clone run, of commit aebe407 (documents and the order
+of benches changed), gave the same figures in 45 minutes and 223 core-minutes, with the loop bench at 25 (slow),
+34 (tt) and 38 (fast) CPU minutes. The loop bench took 31 (slow), 42 (tt) and 48 (fast) CPU minutes,
 of which the settling run took 12 to 14, the held trials 3 to 10 and the ten cycles 13 to 20. The benches
 cml2cmos, ref_buffer, loop_filter and charge_pump_noise (the pump's output noise for the model) have no row, so CI
 does not run them.
