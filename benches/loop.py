@@ -487,15 +487,23 @@ def locked_control(controls, frequencies, target):
     raise BenchError(f"the band does not reach {target / 1e9:.4f} GHz at the ADC clock over {controls[0]} to {controls[-1]} V")
 
 
-def local_gain(controls, frequencies, volts):
-    index = min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
+def segment(controls, volts):
+    """Index of the curve's segment that holds a control voltage, or of the nearer end segment."""
+    return min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
+
+
+def slope(controls, frequencies, index):
     return (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
+
+
+def local_gain(controls, frequencies, volts):
+    return slope(controls, frequencies, segment(controls, volts))
 
 
 def curve_value(controls, frequencies, volts):
     """The measured curve at a control voltage, extended by its end segments."""
-    index = min(max(int(np.searchsorted(controls, volts)) - 1, 0), len(controls) - 2)
-    return frequencies[index] + local_gain(controls, frequencies, volts) * (volts - controls[index])
+    index = segment(controls, volts)
+    return frequencies[index] + slope(controls, frequencies, index) * (volts - controls[index])
 
 
 def control_for(controls, frequencies, target):
@@ -504,10 +512,10 @@ def control_for(controls, frequencies, target):
         return locked_control(controls, frequencies, target)
     except BenchError:
         end = 0 if target < frequencies[0] else len(controls) - 2
-        slope = (frequencies[end + 1] - frequencies[end]) / (controls[end + 1] - controls[end])
-        if slope <= 0:
+        rise = slope(controls, frequencies, end)
+        if rise <= 0:
             raise BenchError(f"the curve's end segment does not rise toward {target / 1e9:.4f} GHz")
-        return controls[end] + (target - frequencies[end]) / slope
+        return controls[end] + (target - frequencies[end]) / rise
 
 
 def drift(adc_hz):
