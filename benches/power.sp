@@ -1,4 +1,4 @@
-icefield-sampler power, every block as transistors for ten reference cycles
+icefield-sampler power, every block as transistors for five reference cycles
 
 .param lowpower=0
 .param control=0.55
@@ -87,17 +87,17 @@ xswallow1 swallow1 raw_swallow1 vddd 0 sg13g2_buf_1
 + v(xtop.xmmd.j4_n)={vdd} v(xtop.xmmd.slave0)={vdd} v(xtop.xmmd.slave1)={vdd} v(xtop.xmmd.out_n)={vdd} v(xtop.mmd_out)=0
 .nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5
 
-.tran 4p 100n
+.tran 4p 60n
 
-* ten reference cycles after start-up
-.meas tran analog_a avg i(vsupply_a) from=20n to=100n
-.meas tran digital_a avg i(vsupply_d) from=20n to=100n
-.meas tran output_a avg i(vsupply_o) from=20n to=100n
+* five reference cycles after start-up, one whole period of the modulator's pattern at 4/5
+.meas tran analog_a avg i(vsupply_a) from=20n to=60n
+.meas tran digital_a avg i(vsupply_d) from=20n to=60n
+.meas tran output_a avg i(vsupply_o) from=20n to=60n
 .meas tran analog_mw param='-analog_a*vdd*1000'
 .meas tran digital_mw param='-digital_a*vdd*1000'
 .meas tran output_mw param='-output_a*vdd*1000'
 .meas tran total_mw param='analog_mw+digital_mw+output_mw'
-.meas tran adc_cycles trig v(clk_adc_p) val={vdd/2} rise=20 targ v(clk_adc_p) val={vdd/2} rise=120
-.meas tran adc_ghz param='100/adc_cycles/1e9'
+.meas tran adc_cycles trig v(clk_adc_p) val={vdd/2} rise=20 targ v(clk_adc_p) val={vdd/2} rise=90
+.meas tran adc_ghz param='70/adc_cycles/1e9'
 
 .end
