@@ -41,7 +41,6 @@ TEN_START_ERROR = 40e-12
 TEN_START_LIMIT = 60e-12
 TEN_MARGIN = 25e-12
 TEN_FLOOR = 15e-12
-SECOND_TRIAL_DRIFT = 6e-12
 
 CP_TRIM = (1, 1, 0)
 BB_TRIM = (0, 0, 0, 0, 1)
@@ -598,32 +597,22 @@ def ten_cycle_figures(run, vdd, branches, log, offset, release):
 
 
 def whole_deck_control(bench, band, curve, control, vvp):
-    """Control voltage at which the whole transistor deck settles at the target, from held trials.
+    """Control voltage at which the whole transistor deck settles at the target, from one held trial.
 
-    The first trial starts where the oscillator's curve meets the target, and the curve, shifted by the
-    whole deck's offset from it, gives the voltage for the target. Where that trial drifts more
-    than SECOND_TRIAL_DRIFT, a second trial at that voltage and a secant step through both refine it.
-    A change of frequency acts from the tank's start, so the divider edges of the chosen deck are the
-    last trial's scaled by the ratio of the two frequencies. Returns the voltage, the edges, and the
-    excess frequency (a fraction) at the last trial's end with its time constant, and the whole deck's
-    offset from the oscillator's curve.
+    The trial starts where the oscillator's curve meets the target, and the curve, shifted by the
+    whole deck's offset from it, gives the voltage for the target. A change of frequency acts from the
+    tank's start, so the divider edges of the chosen deck are the trial's scaled by the ratio of the two
+    frequencies. Returns the voltage, the edges, and the excess frequency (a fraction) at the trial's end
+    with its time constant, and the whole deck's offset from the oscillator's curve.
     """
     final, excess, time_constant, divided = bench.trial(band, control, vvp, "trial")
-    chosen = control_for(*curve, TARGET_ADC_HZ - (final - curve_value(*curve, control)))
+    shift = final - curve_value(*curve, control)
+    chosen = control_for(*curve, TARGET_ADC_HZ - shift)
     print(f"trial_control_v = {control:.5f}")
     print(f"trial_final_adc_ghz = {final / 1e9:.6f}")
     print(f"trial_drift_ps_per_cycle = {drift(final) * 1e12:.3f}")
     print(f"trial_excess_ppm = {excess / final * 1e6:.1f}")
     print(f"trial_time_constant_ns = {time_constant * 1e9:.2f}")
-    if abs(drift(final)) > SECOND_TRIAL_DRIFT:
-        second, excess, time_constant, divided = bench.trial(band, chosen, vvp, "trial_second")
-        print(f"trial_second_control_v = {chosen:.5f}")
-        print(f"trial_second_final_adc_ghz = {second / 1e9:.6f}")
-        print(f"trial_second_drift_ps_per_cycle = {drift(second) * 1e12:.3f}")
-        if second == final:
-            raise BenchError("the two trials run at the same frequency")
-        control, chosen, final = chosen, chosen + (TARGET_ADC_HZ - second) * (chosen - control) / (second - final), second
-    shift = final - curve_value(*curve, control)
     return chosen, divided * final / TARGET_ADC_HZ, excess / final, time_constant, shift
 
 
