@@ -68,7 +68,7 @@ largest error of the last 32 cycles.
 The second run has every block as transistors, the ADC clock drivers and their loads included, for ten reference
 cycles. A first run of the whole deck with the PFD held (the trial) gives the frequency at which it settles, and the
 control voltage is moved by the oscillator's curve, shifted by the deck's offset from it, so that the deck settles
-at the target. In the CI run of 9c5fc12 a second trial at the moved voltage drifted 0.14 ps a cycle or less at every
+at the target. In the CI run of aebe407 a second trial at the moved voltage drifted 0.14 ps a cycle or less at every
 corner, so one trial serves. The PFD is then released just after a
 reference edge placed so that the divider's first compared edge is 40 ps late of the lock point (the static offset
 that the settling run found), or up to 60 ps where the settling run shows the loop pulling an error back faster.
