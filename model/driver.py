@@ -1,0 +1,128 @@
+"""The loop model closed by an ideal first-order modulator and a fixed DTC gain, without LMS."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.cycle import LoopModel
+
+FRACTION_BITS = 16
+FRACTION_ONE = 1 << FRACTION_BITS
+
+
+class DriverError(ValueError):
+    pass
+
+
+def modulator(nint, fraction, accumulator=0):
+    """Modulus and residue (0 to 1 of an ADC period) of each divider edge, as rtl dsm issues them."""
+    if not 0 <= fraction < FRACTION_ONE:
+        raise DriverError(f"fraction {fraction} outside 16 bits")
+    while True:
+        accumulator += fraction
+        carry = accumulator >> FRACTION_BITS
+        accumulator &= FRACTION_ONE - 1
+        yield nint + carry, accumulator / FRACTION_ONE
+
+
+def dtc_code(residue, gain_codes):
+    """Code for a residue, with gain_codes the DTC codes a whole ADC period takes."""
+    return min(max(int(math.floor(residue * gain_codes + 0.5)), 0), 255)
+
+
+def true_gain(parameters, adc_hz):
+    """Codes per ADC period of the DTC's end-point line, the value LMS settles to without errors."""
+    return 1 / (adc_hz * parameters.dtc_step_s)
+
+
+def channel(parameters, ratio):
+    """Band chosen as band search would (nearest at the mid hold voltage), and the lock voltage."""
+    target = ratio * parameters.reference_hz
+    best = None
+    for code, band in parameters.bands.items():
+        control = band.control(target)
+        if control is None:
+            continue
+        distance = abs(band.frequency(0.6) - target)
+        if best is None or distance < best[0]:
+            best = (distance, code, control)
+    if best is None:
+        raise DriverError(f"no band reaches {target / 1e9:.4f} GHz")
+    return best[1], best[2]
+
+
+@dataclass
+class Run:
+    reference_s: np.ndarray
+    error_s: np.ndarray
+    vctrl_v: np.ndarray
+    phase_cycles: np.ndarray
+    ratio: float
+
+
+def run(parameters, nint, fraction, cycles, gain_codes=None, start_error_s=0.0, band=None, control_v=None,
+        reference_step_s=0.0, step_edge=None, frequency_offset_hz=0.0, record=False):
+    """Lock the model at nint + fraction / 2^16 for cycles divider edges.
+
+    The loop starts at the lock voltage with the first DTC edge start_error_s after the first
+    reference edge, as the settling run does from its preset state.
+    """
+    ratio = nint + fraction / FRACTION_ONE
+    adc_hz = ratio * parameters.reference_hz
+    if band is None or control_v is None:
+        band, control_v = channel(parameters, ratio)
+    if gain_codes is None:
+        gain_codes = true_gain(parameters, adc_hz)
+    period = 1 / parameters.reference_hz
+
+    # divider phase that puts the first DTC edge at the first reference edge plus the start error
+    steps = modulator(nint, fraction)
+    modulus, residue = next(steps)
+    code = dtc_code(residue, gain_codes)
+    probe = LoopModel(parameters, band, control_v, frequency_offset_hz=frequency_offset_hz)
+    first_divider = period + start_error_s - float(parameters.dtc_delay_s[code])
+    start_phase = modulus - probe.adc_frequency() * first_divider
+    model = LoopModel(parameters, band, control_v, frequency_offset_hz=frequency_offset_hz,
+                      divider_phase=start_phase, reference_start_s=period)
+    if step_edge is not None:
+        model.reference_step(reference_step_s, step_edge)
+
+    errors = np.empty(cycles)
+    references = np.empty(cycles)
+    controls = np.empty(cycles)
+    for j in range(cycles):
+        if j:
+            modulus, residue = next(steps)
+            code = dtc_code(residue, gain_codes)
+        model.next_divider_edge(modulus, code)
+        errors[j] = model.phase_error()
+        references[j] = model.edge_reference
+        controls[j] = model.vctrl()
+    times, phases = model.recorded_phases() if record else (None, None)
+    return Run(references, errors, controls, phases, ratio)
+
+
+def step_response(parameters, nint=14, fraction=52429, start_error_s=200e-12, window_s=1.2e-6):
+    """Phase error after each reference edge, from the settling run's preset start error."""
+    cycles = int(round(window_s * parameters.reference_hz)) + 1
+    result = run(parameters, nint, fraction, cycles, start_error_s=start_error_s)
+    return result.reference_s - result.reference_s[0], result.error_s
+
+
+def fractional_phase(parameters, nint, fraction, gain_codes, settle=1536, record=4096):
+    """Phase of the ADC clock (rad) at each reference edge after settling, less the locked ramp."""
+    result = run(parameters, nint, fraction, settle + record, gain_codes=gain_codes, record=True)
+    phases = result.phase_cycles[-record:]
+    edges = np.arange(phases.size)
+    return 2 * np.pi * (phases - result.ratio * edges)
+
+
+def coldstart(parameters, logic):
+    """Cold start with the logic closing the loop; needs the RTL through cocotb."""
+    raise NotImplementedError("cold start runs the RTL through the cocotb logic bench, not this driver")
+
+
+def monitor(parameters, logic):
+    """Monitor verdicts with the logic; needs the RTL through cocotb."""
+    raise NotImplementedError("the monitor runs the RTL through the cocotb logic bench, not this driver")

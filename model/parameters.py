@@ -1,0 +1,265 @@
+"""Block figures of one corner, read from the model bench's parameters.json and checked."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model.filter import FilterError, LoopFilter, fit
+
+CODES = 256
+
+# starting point of the filter fit, the values drawn in the loop filter's netlist
+DRAWN_FILTER = LoopFilter(r1=11.63e3, c1=85.8e-12, c2=0.5e-12, r3=4.75e3, c3=0.4e-12)
+
+# worst relative error of the fitted filter against its .ac run before the fit is refused
+FIT_LIMIT = 0.05
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _get(section, key, where):
+    if not isinstance(section, dict):
+        raise ParameterError(f"{where} is not an object")
+    if key not in section:
+        raise ParameterError(f"{where}.{key} is missing")
+    return section[key]
+
+
+def _number(section, key, where, positive=False):
+    value = _get(section, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where}.{key} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise ParameterError(f"{where}.{key} must be positive: {value!r}")
+    return float(value)
+
+
+def _array(section, key, where, size=None, positive=False, increasing=False):
+    value = _get(section, key, where)
+    if not isinstance(value, list) or not value:
+        raise ParameterError(f"{where}.{key} is not a non-empty list")
+    if any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value):
+        raise ParameterError(f"{where}.{key} holds an entry that is not a number")
+    array = np.asarray(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{where}.{key} holds values that are not finite")
+    if size is not None and array.size != size:
+        raise ParameterError(f"{where}.{key} has {array.size} entries, {size} expected")
+    if positive and np.any(array <= 0):
+        raise ParameterError(f"{where}.{key} holds values that are not positive")
+    if increasing and np.any(np.diff(array) <= 0):
+        raise ParameterError(f"{where}.{key} is not strictly increasing")
+    return array
+
+
+@dataclass
+class Density:
+    """One-sided noise density against frequency."""
+    frequency: np.ndarray
+    values: np.ndarray
+
+    def at(self, frequency):
+        """Log-log interpolation, held flat beyond the measured ends."""
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(self.values)))
+
+
+def _density(section, frequency_key, values_key, where):
+    frequency = _array(section, frequency_key, where, positive=True, increasing=True)
+    values = _array(section, values_key, where, size=frequency.size, positive=True)
+    return Density(frequency, values)
+
+
+@dataclass
+class Band:
+    control_v: np.ndarray
+    adc_hz: np.ndarray
+    kvco_hz_per_v: np.ndarray
+
+    def frequency(self, control):
+        return float(np.interp(control, self.control_v, self.adc_hz))
+
+    def gain(self, control):
+        return float(np.interp(control, self.control_v, self.kvco_hz_per_v))
+
+    def control(self, frequency):
+        """Control voltage where the band's curve reaches frequency, or None outside it."""
+        if not self.adc_hz.min() <= frequency <= self.adc_hz.max():
+            return None
+        order = np.argsort(self.adc_hz)
+        return float(np.interp(frequency, self.adc_hz[order], self.control_v[order]))
+
+
+@dataclass
+class PhaseNoise:
+    offset_hz: np.ndarray
+    dbc_hz: np.ndarray
+    tank_hz: float
+    power_w: float
+    fom_db: float
+
+
+@dataclass
+class Parameters:
+    corner: str
+    reference_hz: float
+    pump_current_a: float
+    pump_up_a: float
+    pump_down_a: float
+    pump_output_v: np.ndarray
+    pump_static_offset_s: np.ndarray
+    pump_reset_s: float
+    pump_noise: Density
+    pump_noise_duty: float
+    filter: LoopFilter
+    filter_fit_error: float
+    filter_noise: Density
+    reference_noise: Density
+    detector_offset_s: float
+    detector_trim_step_s: float
+    detector_trim_bits: int
+    detector_jitter_s: float
+    divider_noise: Density | None
+    dtc_delay_s: np.ndarray
+    dtc_full_scale_s: float
+    dtc_step_s: float
+    dtc_inl_s: np.ndarray
+    dtc_noise: Density | None
+    lowpower: int
+    bands: dict
+    phase_noise: dict
+
+    def static_offset(self, output_v):
+        return float(np.interp(output_v, self.pump_output_v, self.pump_static_offset_s))
+
+
+def check(data):
+    """Parameters from the decoded JSON object; any missing or garbled key raises ParameterError."""
+    if not isinstance(data, dict):
+        raise ParameterError("parameters are not a JSON object")
+    corner = _get(data, "corner", "parameters")
+    if not isinstance(corner, str) or not corner:
+        raise ParameterError("parameters.corner is not a name")
+    reference_hz = _number(data, "reference_hz", "parameters", positive=True)
+
+    # pump and PFD
+    pump = _get(data, "pump", "parameters")
+    output_v = _array(pump, "output_v", "pump", increasing=True)
+    offsets = _array(pump, "static_offset_s", "pump", size=output_v.size)
+    noise = _get(pump, "noise", "pump")
+    duty = _number(noise, "duty", "pump.noise", positive=True)
+    if duty > 1:
+        raise ParameterError(f"pump.noise.duty is {duty}, above one")
+
+    # filter
+    section = _get(data, "filter", "parameters")
+    frequency = _array(section, "frequency_hz", "filter", positive=True, increasing=True)
+    real = _array(section, "transimpedance_re", "filter", size=frequency.size)
+    imaginary = _array(section, "transimpedance_im", "filter", size=frequency.size)
+    noise_v2 = _array(section, "noise_v2_hz", "filter", size=frequency.size, positive=True)
+    try:
+        fitted, fit_error = fit(frequency, real + 1j * imaginary, DRAWN_FILTER)
+    except FilterError as error:
+        raise ParameterError(f"filter: {error}") from error
+    if fit_error > FIT_LIMIT:
+        raise ParameterError(f"filter: the third-order fit misses the measured transimpedance by "
+                             f"{fit_error:.1%}, more than {FIT_LIMIT:.0%}")
+
+    # detector
+    detector = _get(data, "detector", "parameters")
+    bits = _get(detector, "trim_bits", "detector")
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 8:
+        raise ParameterError(f"detector.trim_bits is not a small whole number: {bits!r}")
+
+    # divider, measured or null
+    divider = _get(data, "divider", "parameters")
+    divider_noise = None if divider is None else _density(divider, "frequency_hz", "jitter_s2_hz", "divider")
+
+    # dtc
+    dtc = _get(data, "dtc", "parameters")
+    delay = _array(dtc, "delay_s", "dtc", size=CODES)
+    inl = _array(dtc, "inl_s", "dtc", size=CODES)
+    jitter = _get(dtc, "jitter_s2_hz", "dtc")
+    dtc_noise = None if jitter is None else _density(jitter, "frequency_hz", "values", "dtc.jitter_s2_hz")
+
+    # oscillator
+    oscillator = _get(data, "oscillator", "parameters")
+    lowpower = _get(oscillator, "lowpower", "oscillator")
+    if lowpower not in (0, 1) or isinstance(lowpower, bool):
+        raise ParameterError(f"oscillator.lowpower is {lowpower!r}, not 0 or 1")
+    curves = _get(oscillator, "bands", "oscillator")
+    gains = _get(oscillator, "kvco_adc_hz_per_v", "oscillator")
+    if not isinstance(curves, dict) or not curves:
+        raise ParameterError("oscillator.bands holds no band")
+    bands = {}
+    for code, curve in curves.items():
+        where = f"oscillator.bands.{code}"
+        if not code.isdigit() or not 0 <= int(code) <= 15:
+            raise ParameterError(f"{where} is not a band code 0 to 15")
+        control = _array(curve, "control_v", where, increasing=True)
+        if control.size < 2:
+            raise ParameterError(f"{where}.control_v needs at least two points")
+        adc_hz = _array(curve, "adc_hz", where, size=control.size, positive=True)
+        kvco = _array(gains, code, "oscillator.kvco_adc_hz_per_v", size=control.size)
+        bands[int(code)] = Band(control, adc_hz, kvco)
+    modes = _get(oscillator, "phase_noise", "oscillator")
+    if not isinstance(modes, dict) or not modes:
+        raise ParameterError("oscillator.phase_noise holds no mode")
+    phase_noise = {}
+    for mode, entry in modes.items():
+        where = f"oscillator.phase_noise.{mode}"
+        if mode not in ("0", "1"):
+            raise ParameterError(f"{where} is not mode 0 or 1")
+        offset = _array(entry, "offset_hz", where, positive=True, increasing=True)
+        phase_noise[int(mode)] = PhaseNoise(offset, _array(entry, "dbc_hz", where, size=offset.size),
+                                            _number(entry, "tank_hz", where, positive=True),
+                                            _number(entry, "power_w", where, positive=True),
+                                            _number(entry, "fom_db", where))
+
+    return Parameters(
+        corner=corner,
+        reference_hz=reference_hz,
+        pump_current_a=_number(pump, "current_a", "pump", positive=True),
+        pump_up_a=_number(pump, "up_a", "pump", positive=True),
+        pump_down_a=_number(pump, "down_a", "pump", positive=True),
+        pump_output_v=output_v,
+        pump_static_offset_s=offsets,
+        pump_reset_s=_number(pump, "reset_pulse_s", "pump", positive=True),
+        pump_noise=_density(noise, "frequency_hz", "current_a2_hz", "pump.noise"),
+        pump_noise_duty=duty,
+        filter=fitted,
+        filter_fit_error=fit_error,
+        filter_noise=Density(frequency, noise_v2),
+        reference_noise=_density(_get(data, "reference", "parameters"), "frequency_hz", "jitter_s2_hz", "reference"),
+        detector_offset_s=_number(detector, "offset_s", "detector"),
+        detector_trim_step_s=_number(detector, "trim_step_s", "detector", positive=True),
+        detector_trim_bits=bits,
+        detector_jitter_s=_number(detector, "jitter_rms_s", "detector"),
+        divider_noise=divider_noise,
+        dtc_delay_s=delay,
+        dtc_full_scale_s=_number(dtc, "full_scale_s", "dtc", positive=True),
+        dtc_step_s=_number(dtc, "step_s", "dtc", positive=True),
+        dtc_inl_s=inl,
+        dtc_noise=dtc_noise,
+        lowpower=lowpower,
+        bands=bands,
+        phase_noise=phase_noise,
+    )
+
+
+def load(path):
+    """Checked parameters from a parameters.json file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error}") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path} is not valid JSON: {error}") from error
+    return check(data)
