@@ -96,7 +96,9 @@ class LoopModel:
         if band not in self.curves:
             raise CycleError(f"band {band} has no tuning curve")
         self.delays = [float(delay) for delay in parameters.dtc_delay_s]
-        up, down = parameters.pump_up_a, parameters.pump_down_a
+        # up and down scaled to the charge curve's slope near lock, in their measured ratio
+        scale = parameters.pump_gain_a / parameters.pump_current_a
+        up, down = parameters.pump_up_a * scale, parameters.pump_down_a * scale
         self.up_current = up
         self.down_current = down
         self.reset_pulse = parameters.pump_reset_s

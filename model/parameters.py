@@ -14,6 +14,9 @@ CODES = 256
 # starting point of the filter fit, the values drawn in the loop filter's netlist
 DRAWN_FILTER = LoopFilter(r1=11.63e3, c1=85.8e-12, c2=0.5e-12, r3=4.75e3, c3=0.4e-12)
 
+# the pump's gain is the charge curve's slope over this much phase error either side of zero
+NEAR_LOCK_S = 30e-12
+
 # worst relative error of the fitted filter against its .ac run before the fit is refused
 FIT_LIMIT = 0.05
 
@@ -64,7 +67,11 @@ class Density:
     values: np.ndarray
 
     def at(self, frequency):
-        """Log-log interpolation, held flat beyond the measured ends."""
+        """Log-log interpolation inside the measured range."""
+        frequency = np.asarray(frequency, dtype=float)
+        if np.min(frequency) < self.frequency[0] * (1 - 1e-9) or np.max(frequency) > self.frequency[-1] * (1 + 1e-9):
+            raise ParameterError(f"noise asked for at {np.min(frequency):.4g} to {np.max(frequency):.4g} Hz, "
+                                 f"measured from {self.frequency[0]:.4g} to {self.frequency[-1]:.4g} Hz")
         return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(self.values)))
 
 
@@ -108,6 +115,7 @@ class Parameters:
     corner: str
     reference_hz: float
     pump_current_a: float
+    pump_gain_a: float
     pump_up_a: float
     pump_down_a: float
     pump_output_v: np.ndarray
@@ -150,6 +158,16 @@ def check(data):
     pump = _get(data, "pump", "parameters")
     output_v = _array(pump, "output_v", "pump", increasing=True)
     offsets = _array(pump, "static_offset_s", "pump", size=output_v.size)
+    charge = _get(pump, "charge_curve", "pump")
+    errors = _array(charge, "phase_error_s", "pump.charge_curve", increasing=True)
+    charges = _array(charge, "charge_c", "pump.charge_curve", size=errors.size)
+    near = np.abs(errors) <= NEAR_LOCK_S
+    if np.count_nonzero(near) < 3:
+        raise ParameterError(f"pump.charge_curve has {np.count_nonzero(near)} points within "
+                             f"{NEAR_LOCK_S * 1e12:.0f} ps of zero, at least three are needed")
+    pump_gain = float(np.polyfit(errors[near], charges[near], 1)[0])
+    if pump_gain <= 0:
+        raise ParameterError(f"pump.charge_curve falls with the phase error ({pump_gain:.3g} A)")
     noise = _get(pump, "noise", "pump")
     duty = _number(noise, "duty", "pump.noise", positive=True)
     if duty > 1:
@@ -224,6 +242,7 @@ def check(data):
         corner=corner,
         reference_hz=reference_hz,
         pump_current_a=_number(pump, "current_a", "pump", positive=True),
+        pump_gain_a=pump_gain,
         pump_up_a=_number(pump, "up_a", "pump", positive=True),
         pump_down_a=_number(pump, "down_a", "pump", positive=True),
         pump_output_v=output_v,

@@ -1,0 +1,163 @@
+"""Linear phase-domain loop: open and closed loop, bandwidth, peaking, noise and jitter by source.
+
+Phases are in radians, at the ADC clock unless said otherwise. The open loop is
+
+    G(s) = Icp / (2 pi) * Zt(s) * 2 pi Kvco / s / N
+
+with Icp in A per rad of reference phase error (the pump's charge-curve slope), Zt in ohm
+(vctrl per pump current), Kvco in Hz/V at the ADC clock and N the ADC clock over the reference.
+No sampling delay is added for the PFD. Its charge arrives at the start of each reference
+period rather than spread over it, so a sampled error of the cycle model matches the continuous
+response half a period later (within 1 % of a phase step on the hand-made test case), and a
+delay of half a period would double-count that.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.jitter import rms_jitter
+
+JITTER_BAND = (10e3, 100e6)
+TANK_TO_ADC_DB = 20 * math.log10(2)
+GRID = np.logspace(3, 9, 2401)
+
+
+class LinearError(ValueError):
+    pass
+
+
+@dataclass
+class Jitter:
+    offset_hz: np.ndarray
+    dbc_hz: dict
+    rms_s: dict
+    total_s: float
+
+
+class Loop:
+    def __init__(self, parameters, ratio, kvco_hz_per_v, pump_gain_a=None):
+        if not (ratio > 1 and kvco_hz_per_v > 0):
+            raise LinearError(f"ratio {ratio} and oscillator gain {kvco_hz_per_v} must be positive")
+        self.parameters = parameters
+        self.ratio = float(ratio)
+        self.kvco = float(kvco_hz_per_v)
+        self.pump = float(parameters.pump_gain_a if pump_gain_a is None else pump_gain_a)
+        self.period = 1 / parameters.reference_hz
+        self.adc_hz = self.ratio * parameters.reference_hz
+
+    # transfers
+
+    def open_loop(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        s = 2j * np.pi * frequency
+        zt = self.parameters.filter.impedance(frequency)
+        return self.pump / (2 * np.pi) * zt * 2 * np.pi * self.kvco / s / self.ratio
+
+    def closed_loop(self, frequency):
+        """Reference phase to divided phase, G / (1 + G); times N it is reference to ADC clock."""
+        g = self.open_loop(frequency)
+        return g / (1 + g)
+
+    def error_transfer(self, frequency):
+        """1 / (1 + G), the high-pass that the oscillator's own noise sees."""
+        return 1 / (1 + self.open_loop(frequency))
+
+    def bandwidth(self):
+        """-3 dB frequency of the closed loop, the highest where it crosses downwards."""
+        level = 20 * np.log10(np.abs(self.closed_loop(GRID)))
+        above = np.flatnonzero(level >= -10 * math.log10(2))
+        if above.size == 0 or above[-1] == GRID.size - 1:
+            raise LinearError("the closed loop does not cross -3 dB inside 1 kHz to 1 GHz")
+        low, high = GRID[above[-1]], GRID[above[-1] + 1]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if abs(self.closed_loop(middle)) ** 2 >= 0.5:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def peaking(self):
+        """Largest gain of the closed loop in dB, zero when it never rises above its DC gain."""
+        level = 20 * np.log10(np.abs(self.closed_loop(GRID)))
+        k = int(np.argmax(level))
+        if 0 < k < GRID.size - 1:
+            fine = np.logspace(math.log10(GRID[k - 1]), math.log10(GRID[k + 1]), 201)
+            level = 20 * np.log10(np.abs(self.closed_loop(fine)))
+        return max(float(np.max(level)), 0.0)
+
+    def crossover(self):
+        magnitude = np.abs(self.open_loop(GRID))
+        k = int(np.argmax(magnitude < 1))
+        if k == 0:
+            raise LinearError("the open loop does not cross unity inside 1 kHz to 1 GHz")
+        return float(GRID[k])
+
+    def phase_margin(self):
+        return 180 + float(np.degrees(np.angle(self.open_loop(self.crossover()))))
+
+    # step response
+
+    def step_error(self, time_s):
+        """Phase error after a reference phase step, as a share of the step (1 at t = 0).
+
+        Partial fractions of 1 / (s (1 + G)) with G = gain Zt / s and Zt = numerator / denominator.
+        """
+        numerator, top = self.parameters.filter.polynomials()
+        gain = self.pump * self.kvco / self.ratio
+        loop = np.polyadd(np.polymul([1.0, 0.0], top), gain * numerator)
+        loop = np.trim_zeros(loop, "f")
+        poles = np.roots(loop)
+        if np.any(poles.real >= 0):
+            raise LinearError("the closed loop has a pole in the right half plane")
+        slope = np.polyder(loop)
+        time_s = np.asarray(time_s, dtype=float)
+        response = np.zeros(time_s.shape, dtype=complex)
+        for pole in poles:
+            residue = np.polyval(top, pole) / np.polyval(slope, pole)
+            response += residue * np.exp(pole * time_s)
+        return response.real
+
+    # noise
+
+    def noise(self, offset_hz):
+        """Single-sideband phase noise L(f) in dBc/Hz at the ADC clock, one entry a source."""
+        parameters = self.parameters
+        f = np.asarray(offset_hz, dtype=float)
+        omega = 2 * np.pi * f
+        low_pass = np.abs(self.closed_loop(f)) ** 2
+        high_pass = np.abs(self.error_transfer(f)) ** 2
+        to_phase = (2 * np.pi * self.kvco / omega) ** 2
+        time_to_phase = (2 * np.pi * self.adc_hz) ** 2
+        nyquist = parameters.reference_hz / 2
+
+        # one-sided phase density in rad^2/Hz
+        density = {
+            "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,
+            "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * low_pass,
+            "pump": (parameters.pump_noise.at(f) * parameters.pump_noise_duty
+                     * np.abs(parameters.filter.impedance(f)) ** 2 * to_phase * high_pass),
+            "filter": parameters.filter_noise.at(f) * to_phase * high_pass,
+        }
+        if parameters.dtc_noise is not None:
+            density["dtc"] = time_to_phase * parameters.dtc_noise.at(f) * low_pass
+        if parameters.divider_noise is not None:
+            density["divider"] = time_to_phase * parameters.divider_noise.at(f) * low_pass
+        oscillator = parameters.phase_noise.get(parameters.lowpower)
+        if oscillator is None:
+            raise LinearError(f"no phase noise for mode {parameters.lowpower}")
+        if oscillator.offset_hz[0] > f.min() or oscillator.offset_hz[-1] < f.max():
+            raise LinearError("the oscillator's phase noise does not span the offsets asked for")
+        tank = np.interp(np.log10(f), np.log10(oscillator.offset_hz), oscillator.dbc_hz)
+        density["oscillator"] = 2 * 10 ** ((tank - TANK_TO_ADC_DB) / 10) * high_pass
+        return {name: 10 * np.log10(values / 2) for name, values in density.items()}
+
+    def jitter(self, band=JITTER_BAND, points=801):
+        """RMS jitter of each source and their root sum over band, at the ADC clock."""
+        offset = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+        levels = self.noise(offset)
+        rms = {name: rms_jitter(offset, level, band[0], band[1], self.adc_hz) for name, level in levels.items()}
+        total = math.sqrt(sum(value ** 2 for value in rms.values()))
+        return Jitter(offset, levels, rms, total)

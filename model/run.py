@@ -1,0 +1,168 @@
+"""Locked figures of one corner from its parameters.json, as name = value lines."""
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from fractions import Fraction
+
+import numpy as np
+
+from measure.spur import SpurError, worst_spur
+from model import driver
+from model.cycle import CycleError
+from model.filter import FilterError
+from model.linear import LinearError, Loop
+from model.parameters import ParameterError, load
+
+ADC_RANGE_HZ = (1.80e9, 1.89e9)
+RATIO_RANGE = (14.40, 15.12)
+BANDWIDTH_LIMITS_HZ = (1.0e6, 2.0e6)
+HOLD_V = 0.6
+
+# fractions of the spur sweep, 1/256 to 1/2; each is run on every side of an integer the range allows
+SPUR_FRACTIONS = tuple(Fraction(k, 256) for k in (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 19, 22, 25, 28, 32,
+                                                  40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 116, 120, 124, 127,
+                                                  128)) + (Fraction(1, 3), Fraction(1, 5), Fraction(2, 5))
+SPUR_SETTLE = 768
+SPUR_RECORD = 4096
+# spurs are searched from this offset up; a fraction of 1/256 puts its first at 488 kHz
+SPUR_MIN_OFFSET_HZ = 300e3
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Channel:
+    band: int
+    end: str
+    adc_hz: float
+    control_v: float
+    kvco: float
+    bandwidth: float
+    peaking: float
+    jitter: object
+
+
+def band_shares(parameters):
+    """Each band's share of the ADC clock range, split where band search switches to the neighbour."""
+    centres = sorted((band.frequency(HOLD_V), code) for code, band in parameters.bands.items())
+    shares = {}
+    for k, (centre, code) in enumerate(centres):
+        low = ADC_RANGE_HZ[0] if k == 0 else (centres[k - 1][0] + centre) / 2
+        high = ADC_RANGE_HZ[1] if k == len(centres) - 1 else (centre + centres[k + 1][0]) / 2
+        low, high = max(low, ADC_RANGE_HZ[0]), min(high, ADC_RANGE_HZ[1])
+        if low < high:
+            shares[code] = (low, high)
+    covered = sorted(shares.values())
+    if not covered or covered[0][0] > ADC_RANGE_HZ[0] or covered[-1][1] < ADC_RANGE_HZ[1]:
+        raise RunError("the bands' shares do not cover 1.80 to 1.89 GHz")
+    return shares
+
+
+def channels(parameters):
+    """Bandwidth, peaking and jitter at both ends of every band's share."""
+    found = []
+    for code, (low, high) in sorted(band_shares(parameters).items()):
+        band = parameters.bands[code]
+        for end, adc_hz in (("low", low), ("high", high)):
+            control = band.control(adc_hz)
+            if control is None:
+                raise RunError(f"band {code} does not reach {adc_hz / 1e9:.4f} GHz, the end of its share")
+            kvco = band.gain(control)
+            loop = Loop(parameters, adc_hz / parameters.reference_hz, kvco)
+            found.append(Channel(code, end, adc_hz, control, kvco, loop.bandwidth(), loop.peaking(), loop.jitter()))
+    return found
+
+
+def worst_bandwidth(values):
+    """The bandwidth nearest to either limit, or furthest beyond one."""
+    low, high = BANDWIDTH_LIMITS_HZ
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def spur_channels():
+    """(nint, fraction word) of every channel in range whose fraction from an integer is in the sweep."""
+    found = []
+    for fraction in SPUR_FRACTIONS:
+        for nint in (14, 15):
+            for ratio in (nint + fraction, nint + 1 - fraction):
+                if RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+                    whole = math.floor(ratio)
+                    word = round((ratio - whole) * driver.FRACTION_ONE)
+                    if (whole, word) not in found:
+                        found.append((whole, word))
+    return found
+
+
+def fractional_spurs(parameters, gain_error):
+    """Worst spur of every channel of the sweep, with the DTC gain off its true value by gain_error."""
+    levels = {}
+    for nint, word in spur_channels():
+        ratio = nint + word / driver.FRACTION_ONE
+        gain = driver.true_gain(parameters, ratio * parameters.reference_hz) * (1 + gain_error)
+        phase = driver.fractional_phase(parameters, nint, word, gain, SPUR_SETTLE, SPUR_RECORD)
+        levels[(nint, word)] = worst_spur(phase, parameters.reference_hz, SPUR_MIN_OFFSET_HZ)
+    return levels
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters")
+    parser.add_argument("--dtc-gain-error", type=float, required=True,
+                        help="DTC gain that LMS settles to, as a relative error from the true gain")
+    arguments = parser.parse_args(argv)
+    start = time.process_time()
+    parameters = load(arguments.parameters)
+    print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
+
+    # loop figures at both ends of every band's share
+    found = channels(parameters)
+    for channel in found:
+        name = f"band{channel.band}_{channel.end}"
+        print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.5f}")
+        print(f"{name}_control_v = {channel.control_v:.4f}")
+        print(f"{name}_kvco_mhz_per_v = {channel.kvco / 1e6:.3f}")
+        print(f"{name}_bandwidth_mhz = {channel.bandwidth / 1e6:.4f}")
+        print(f"{name}_peaking_db = {channel.peaking:.4f}")
+        print(f"{name}_jitter_ps = {channel.jitter.total_s * 1e12:.4f}")
+    bandwidths = [channel.bandwidth for channel in found]
+    noisiest = max(found, key=lambda channel: channel.jitter.total_s)
+    print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
+    print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
+    print(f"peaking_db = {max(channel.peaking for channel in found):.4f}")
+    for source, value in noisiest.jitter.rms_s.items():
+        print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+    print(f"jitter_worst_channel_ghz = {noisiest.adc_hz / 1e9:.5f}")
+    print(f"jitter_ps = {noisiest.jitter.total_s * 1e12:.4f}")
+
+    # oscillator figures as measured, each mode present
+    for mode, noise in sorted(parameters.phase_noise.items()):
+        at_1mhz = float(np.interp(6.0, np.log10(noise.offset_hz), noise.dbc_hz))
+        print(f"oscillator_mode{mode}_dbc_hz_1mhz = {at_1mhz:.2f}")
+        print(f"oscillator_mode{mode}_fom_db = {noise.fom_db:.2f}")
+        print(f"oscillator_mode{mode}_power_mw = {noise.power_w * 1e3:.3f}")
+
+    # fractional spurs with the gain LMS settles to
+    levels = fractional_spurs(parameters, arguments.dtc_gain_error)
+    for (nint, word), (offset, level) in levels.items():
+        ratio = nint + word / driver.FRACTION_ONE
+        print(f"frac_spur_n{ratio:.6f}_dbc = {level:.2f}".replace(".", "p", 1))
+    (nint, word), (offset, level) = max(levels.items(), key=lambda item: item[1][1])
+    print(f"frac_spur_worst_ratio = {nint + word / driver.FRACTION_ONE:.6f}")
+    print(f"frac_spur_worst_offset_mhz = {offset / 1e6:.4f}")
+    print(f"frac_spur_dtc_gain_error_pct = {arguments.dtc_gain_error * 100:.2f}")
+    print(f"frac_spur_dbc = {level:.2f}")
+    print(f"model_cpu_s = {time.process_time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ParameterError, FilterError, LinearError, CycleError, SpurError, RunError, driver.DriverError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
