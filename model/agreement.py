@@ -1,0 +1,88 @@
+"""Agreement of the model's and the transistor loop's responses to the settling run's phase step."""
+
+import argparse
+import dataclasses
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import driver
+from model.parameters import ParameterError, load
+
+SETTLED_CYCLES = 32
+RESPONSE_FLOOR = 0.3
+
+
+class AgreementError(ValueError):
+    pass
+
+
+@dataclass
+class Agreement:
+    share_of_step: float
+    share_of_response: float
+
+    @property
+    def mismatch_pct(self):
+        return 100 * max(self.share_of_step, self.share_of_response)
+
+
+def normalise(errors, settled_cycles=SETTLED_CYCLES):
+    """(e - e_settled) / (e_0 - e_settled), with e_settled the mean of the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * settled_cycles:
+        raise AgreementError(f"{errors.size} phase errors, at least {2 * settled_cycles} are needed")
+    if not np.all(np.isfinite(errors)):
+        raise AgreementError("phase errors hold values that are not finite")
+    settled = float(np.mean(errors[-settled_cycles:]))
+    step = errors[0] - settled
+    if abs(step) < 10 * float(np.std(errors[-settled_cycles:])) or step == 0:
+        raise AgreementError("the first error does not stand out of the settled errors; there is no step")
+    return (errors - settled) / step
+
+
+def compare(model, measured):
+    """Largest difference of two normalised responses over the window, as a share of the step, and
+    as a share of the model's response wherever that is at least RESPONSE_FLOOR of the step.
+
+    The first catches a wrong tail or offset. The second catches a loop gain 20 % off, which the
+    first alone does not (it moves the largest difference by only about 10 % of the step).
+    """
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.ndim != 1:
+        raise AgreementError("the two responses need the same number of cycles")
+    difference = np.abs(model - measured)
+    large = np.abs(model) >= RESPONSE_FLOOR
+    return Agreement(float(np.max(difference)), float(np.max(difference[large] / np.abs(model[large]))))
+
+
+def model_response(parameters, nint, fraction, start_error_s, cycles):
+    """Normalised phase errors of the cycle model from the settling run's preset start error."""
+    return normalise(driver.run(parameters, nint, fraction, cycles, start_error_s=start_error_s).error_s)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model response against itself with Icp Kvco moved")
+    parser.add_argument("parameters")
+    parser.add_argument("--window", type=float, default=1.2e-6)
+    arguments = parser.parse_args(argv)
+    parameters = load(arguments.parameters)
+    cycles = int(round(arguments.window * parameters.reference_hz)) + 1
+    nominal = model_response(parameters, 14, 52429, 200e-12, cycles)
+    for scale in (0.8, 0.9, 1.1, 1.2):
+        moved = dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale)
+        result = compare(nominal, model_response(moved, 14, 52429, 200e-12, cycles))
+        name = f"icp_kvco_{round(scale * 100)}pct"
+        print(f"{name}_share_of_step_pct = {result.share_of_step * 100:.2f}")
+        print(f"{name}_share_of_response_pct = {result.share_of_response * 100:.2f}")
+        print(f"{name}_mismatch_pct = {result.mismatch_pct:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ParameterError, AgreementError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        sys.exit(1)
