@@ -203,6 +203,7 @@ class LoopModel:
 
         A change earlier than the pending edge rolls the model back to the last edge taken and
         runs it forward again, so that the logic bench can compute each edge ahead of its simulator.
+        A change at or after the pending edge applies at that edge.
         """
         if self.snapshot is None:
             self._apply(name, value)

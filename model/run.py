@@ -84,6 +84,15 @@ def worst_bandwidth(values):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+def noisiest(found):
+    return max(found, key=lambda channel: channel.jitter.total_s)
+
+
+def worst_spur_of(levels):
+    """The channel and (offset, level) of the highest spur."""
+    return max(levels.items(), key=lambda item: item[1][1])
+
+
 def spur_channels():
     """(nint, fraction word) of every channel in range whose fraction from an integer is in the sweep."""
     found = []
@@ -130,15 +139,15 @@ def main(argv=None):
         print(f"{name}_peaking_db = {channel.peaking:.4f}")
         print(f"{name}_jitter_ps = {channel.jitter.total_s * 1e12:.4f}")
     bandwidths = [channel.bandwidth for channel in found]
-    noisiest = max(found, key=lambda channel: channel.jitter.total_s)
+    worst = noisiest(found)
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
     print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
     print(f"peaking_db = {max(channel.peaking for channel in found):.4f}")
-    for source, value in noisiest.jitter.rms_s.items():
+    for source, value in worst.jitter.rms_s.items():
         print(f"jitter_{source}_ps = {value * 1e12:.4f}")
-    print(f"jitter_worst_channel_ghz = {noisiest.adc_hz / 1e9:.5f}")
-    print(f"jitter_ps = {noisiest.jitter.total_s * 1e12:.4f}")
+    print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.5f}")
+    print(f"jitter_ps = {worst.jitter.total_s * 1e12:.4f}")
 
     # oscillator figures as measured, each mode present
     for mode, noise in sorted(parameters.phase_noise.items()):
@@ -152,7 +161,7 @@ def main(argv=None):
     for (nint, word), (offset, level) in levels.items():
         ratio = nint + word / driver.FRACTION_ONE
         print(f"frac_spur_n{ratio:.6f}_dbc = {level:.2f}".replace(".", "p", 1))
-    (nint, word), (offset, level) = max(levels.items(), key=lambda item: item[1][1])
+    (nint, word), (offset, level) = worst_spur_of(levels)
     print(f"frac_spur_worst_ratio = {nint + word / driver.FRACTION_ONE:.6f}")
     print(f"frac_spur_worst_offset_mhz = {offset / 1e6:.4f}")
     print(f"frac_spur_dtc_gain_error_pct = {arguments.dtc_gain_error * 100:.2f}")
