@@ -1,0 +1,59 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import agreement
+from model.agreement import AgreementError
+from model.parameters import load
+
+CASE = Path(__file__).parent / "cases" / "parameters_tt.json"
+
+
+def test_normalise():
+    k = np.arange(151)
+    errors = 200e-12 * np.exp(-k / 5) + 3e-12
+    assert agreement.normalise(errors) == pytest.approx(np.exp(-k / 5), abs=1e-6)
+    assert agreement.normalise(-errors) == pytest.approx(np.exp(-k / 5), abs=1e-6)
+
+
+def test_compare_known_case():
+    model = np.array([1.0, 0.5, 0.25, 0.1, 0.0])
+    measured = np.array([1.0, 0.6, 0.25, 0.05, 0.08])
+    result = agreement.compare(model, measured)
+    assert result.share_of_step == pytest.approx(0.1)
+    assert result.share_of_response == pytest.approx(0.2)
+    assert result.mismatch_pct == pytest.approx(20.0)
+    swapped = agreement.compare(measured, model)
+    assert swapped.share_of_step == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_twenty_percent_of_loop_gain_fails(scale):
+    parameters = load(CASE)
+    nominal = agreement.model_response(parameters, 14, 52429, 200e-12, 151)
+    moved = dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale)
+    result = agreement.compare(nominal, agreement.model_response(moved, 14, 52429, 200e-12, 151))
+    assert result.mismatch_pct > 20
+    assert result.share_of_step < 0.2
+
+
+def test_same_model_agrees():
+    parameters = load(CASE)
+    response = agreement.model_response(parameters, 14, 52429, 200e-12, 151)
+    assert agreement.compare(response, response).mismatch_pct == 0
+
+
+def test_bad_responses():
+    with pytest.raises(AgreementError):
+        agreement.normalise(np.full(40, 1e-12))
+    with pytest.raises(AgreementError):
+        agreement.normalise(np.ones(100) * 2e-12)
+    broken = 200e-12 * np.exp(-np.arange(151) / 10)
+    broken[50] = math.nan
+    with pytest.raises(AgreementError):
+        agreement.normalise(broken)
+    with pytest.raises(AgreementError):
+        agreement.compare(np.ones(10), np.ones(9))
