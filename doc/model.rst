@@ -1,0 +1,292 @@
+Phase-domain model
+==================
+
+The phase-domain model in ``model/`` gives the rows that the specification assigns to the model:
+integrated jitter, closed-loop bandwidth and peaking, and the worst fractional spur after
+calibration. Cold start and the monitor need the logic as well and are run by the logic bench,
+which closes its loops around the cycle part of this model. The model takes every figure from
+block benches run at the same corner (``parameters.json``, written by the model bench) and has
+two parts: a linear part in the frequency domain and an event-driven part that steps the loop one
+edge at a time.
+
+Phase noise and random jitter from this model are estimates from simulated sensitivities and
+device noise. ngspice has no periodic noise analysis and its devices are silent in a transient,
+so no noiseless transient is ever read as random jitter.
+
+Parameters
+----------
+
+``model/parameters.py`` reads ``parameters.json`` and refuses a file that is missing, truncated,
+not JSON, or has a missing, non-numeric, non-finite or wrongly sized entry. Every value is in SI
+units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Symbol in the model
+     - Source
+   * - pump gain near lock
+     - Icp
+     - slope of the PFD and pump's net charge per cycle against phase error within 30 ps of zero
+       (charge curve at the lock point's output voltage), because the PFD bench (schematic) shows
+       the gain near lock 9 to 14 % above its large-signal value
+   * - up and down currents, reset pulse, static offset at 0.25, 0.6 and 0.95 V
+     - Iup, Idn, t_rst, t_os(v)
+     - pump and PFD transient runs
+   * - pump output noise and its duty
+     - i_n^2, d
+     - pump ``.noise`` with both sources on, and the fraction of the cycle they conduct
+   * - filter
+     - R1, C1, C2, R3, C3
+     - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it; the fit is
+       refused when it misses any measured point by more than 5 %
+   * - filter noise at vctrl
+     - v_n^2
+     - ``.noise`` of the filter resistors
+   * - reference buffer, divider and DTC jitter
+     - S_ref, S_div, S_dtc (s^2/Hz, one-sided)
+     - ``.noise`` at the switching point divided by the slew rate
+   * - DTC delay of every code, step, INL
+     - t_dtc(code), t_lsb
+     - DTC transient through all 256 codes
+   * - tuning curve and gain of each band
+     - f(band, vctrl), Kvco
+     - oscillator bench near the lock point, ADC clock (half the tank)
+   * - oscillator phase noise, power, FoM in each mode
+     - L_osc
+     - impulse sensitivity and device noise (see Oscillator phase noise)
+   * - bang-bang detector offset, trim step and bits
+     - t_bb, t_trim
+     - detector offset sweep
+
+A divider or DTC noise entry may be null when its bench did not measure it. The source is then
+left out of the root sum, and the printed list of sources shows which were included.
+
+Linear model
+------------
+
+``model/linear.py`` works with phases in radians. The open loop at the ADC clock is
+
+.. math::
+
+   G(s) = \frac{I_{cp}}{2\pi} \, Z_t(s) \, \frac{2\pi K_{vco}}{s} \, \frac{1}{N}
+
+where Icp/2π (A/rad) is the pump's charge per cycle per radian of reference phase, Z_t (ohm) the
+filter's vctrl over its input current, 2πKvco/s (rad/V s) the oscillator with Kvco in Hz/V at the
+ADC clock, and 1/N the divider from the ADC clock to the reference. The closed loop from
+reference phase to ADC-clock phase is N G/(1 + G), and the oscillator's own noise sees the
+high-pass 1/(1 + G). The bandwidth is the highest frequency where G/(1 + G) crosses -3 dB and the
+peaking its largest gain in dB.
+
+No sampling delay is added for the PFD. The pump's charge arrives at the start of each reference
+period rather than spread across it, so the cycle model's sampled error follows the continuous
+response taken half a period later, within 0.7 % of a 20 ps step on the test case. Without that
+alignment the two differ by 3 % of the step, and with a delay of half a period in G by 6 %.
+
+Each source is referred to the ADC clock's phase as a one-sided density S_φ, and
+L(f) = S_φ/2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - S_φ at the ADC clock
+   * - reference buffer, DTC, divider (time noise at the PFD input)
+     - (2π f_adc)^2 S_x |G/(1+G)|^2
+   * - DTC quantization
+     - (2π f_adc)^2 (t_lsb^2 / 12) / (f_ref / 2) |G/(1+G)|^2
+   * - pump
+     - d i_n^2 |Z_t|^2 (2π Kvco / ω)^2 |1/(1+G)|^2
+   * - filter resistors
+     - v_n^2 (2π Kvco / ω)^2 |1/(1+G)|^2
+   * - oscillator
+     - 2 · 10^((L_osc - 6.02)/10) |1/(1+G)|^2
+
+The DTC quantization is the rounding of each code, uniform over one step and white over the
+reference's Nyquist band. The DTC's INL is periodic, not random, and its spurs are left to the
+cycle part. The bang-bang detector drives only the LMS sign, so its jitter does not enter the
+ADC clock. Each source is integrated from 10 kHz to 100 MHz by ``measure.jitter.rms_jitter``, and
+the sources are summed in power. A noise table that does not span the offsets asked for is
+refused rather than extended.
+
+Cycle model
+-----------
+
+``model/cycle.py`` holds ``LoopModel``, which follows the loop's state from one event to the next:
+
+- reference edge k at k/f_ref, with an optional phase step and seeded white jitter;
+- the oscillator's phase, which integrates f(band, vctrl) of the tuning curve plus an optional
+  offset. Inside one interval the curve is taken as its tangent at the interval's starting
+  voltage, so the phase is exact for a piecewise-linear curve;
+- the divider edge, when the phase has advanced by the modulus (14, 15 or 16 ADC cycles) from the
+  last divider edge, and the DTC output, delayed by t_dtc(code) of the code issued for that edge;
+- the tri-state PFD, whose first edge sets its flop and whose second starts a reset pulse of
+  t_rst, after which both clear. The pump drives Iup and Idn while the flops are set. To put the
+  zero of the net charge on the measured static offset, the pump sees the reference edge moved by
+  t_os(vctrl) less the offset that Iup, Idn and t_rst alone would give;
+- the filter, whose state x = (v_zero, v_in, v_out) advances exactly under the piecewise-constant
+  pump current, from the eigenvectors of its state matrix. The integral of vctrl over each
+  interval comes out of the same solution and gives the phase;
+- the pre switch, which ties the filter input through 1 kOhm to one of two hold voltages, and the
+  PFD reset, which holds both flops cleared;
+- the bang-bang decision, early = (t_dtc - t_ref) < t_bb + (trim - 32) t_trim.
+
+The logic bench runs ahead of its simulator by one divider period: after each divider edge it asks
+for the next one with the modulus and code that the logic issued. A control that changes later in
+that period rolls the model back to the last edge taken and runs it forward again, and the
+pending edge's time is returned anew.
+
+``model/driver.py`` closes the loop without LMS: an ideal first-order modulator, paired with the
+residue of each edge as the RTL does, and a fixed DTC gain in codes per ADC period. It serves for
+the step response, for the fractional spurs and for the comparison with the transistor loop.
+
+Locked figures
+--------------
+
+``python3 -m model.run PARAMETERS --dtc-gain-error E`` prints ``name = value`` lines. Band search
+chooses the band nearest the target at a hold voltage of 0.6 V, so each band's share of 1.80 to
+1.89 GHz ends half-way to its neighbours. At both ends of every share the model takes the lock
+voltage from the band's curve and the gain at that voltage from its table, and prints each
+channel's bandwidth, peaking and jitter. The pump current is the one measured value; a per-band
+pump trim is not modelled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken as
+   * - ``bandwidth_mhz``
+     - the channel's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one
+   * - ``peaking_db``
+     - the largest over the channels
+   * - ``jitter_ps``
+     - the largest root sum over the channels, with each source of that channel
+   * - ``frac_spur_dbc``
+     - the largest spur over the sweep of fractions
+
+The fractional sweep takes 35 fractions (32 multiples of 1/256 from 1/256 to 1/2, and 1/3, 1/5 and
+2/5), each at every channel of 14.40 to 15.12 that lies that far above or below an integer, 57
+channels in all. Each channel runs the cycle model with the DTC's delay table and a gain of
+(1 + E) times the end-point gain, which the caller gives as the value LMS settles to. After 768
+reference cycles the ADC clock's phase at each of 4096 reference edges, less the locked ramp,
+goes through ``measure.spur.worst_spur`` from 300 kHz up. A fraction of 1/256 puts its first spur
+at 488 kHz. The fractions that are not multiples of 1/256 (1/3, 1/5 and 2/5) repeat only every
+65536 cycles, and their spurs below 300 kHz are not searched.
+
+Cold start and the monitor (``driver.coldstart`` and ``driver.monitor``) raise until the logic
+bench supplies them, so no figure of theirs is printed here.
+
+Step-response agreement
+-----------------------
+
+The loop bench's settling run starts from a preset phase error of about 200 ps and records the
+phase error after each reference edge for about 1.2 us. The model's response is the cycle model's
+from the same start. Each response is normalised as (e - e_s)/(e_0 - e_s), with e_s the mean of
+its last 32 cycles. ``model/agreement.py`` then takes two differences:
+
+- the largest difference over the window, as a share of the step;
+- the largest difference as a share of the model's response, wherever that response is at least
+  0.3 of the step.
+
+The mismatch is the larger of the two, in percent. The first alone does not catch a loop gain
+20 % off, which moves it by only 8 to 10 % of the step. The second catches it. With the model
+against itself on the test case (``python3 -m model.agreement tests/cases/parameters_tt.json``,
+model, no transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Icp Kvco
+     - share of step (%)
+     - share of response (%)
+     - mismatch (%)
+   * - 0.8 times
+     - 9.99
+     - 30.80
+     - 30.80
+   * - 0.9 times
+     - 4.73
+     - 14.66
+     - 14.66
+   * - 1.1 times
+     - 4.29
+     - 13.30
+     - 13.30
+   * - 1.2 times
+     - 8.22
+     - 25.34
+     - 25.34
+
+Oscillator phase noise
+----------------------
+
+``model/oscillator.py`` follows the impulse sensitivity function of Hajimiri and Lee (A General
+Theory of Phase Noise in Electrical Oscillators, IEEE Journal of Solid-State Circuits, 1998). A
+kick of charge q at phase x of the cycle that shifts the phase by Δφ cycles gives
+
+.. math::
+
+   \Gamma(x) = 2\pi \, q_{max} \, \Delta\phi / q
+
+from 20 to 50 kicks, with q_max the tank's charge swing. The device noise is cyclostationary.
+Its density, taken at bias points across the cycle and interpolated onto the kicks, scales the
+ISF by α(x) = sqrt(i_n^2(x) / i_n,max^2), and the effective ISF Γα is used with the peak density.
+Each source gives
+
+.. math::
+
+   L(\Delta f) = 10 \log_{10} \frac{\Gamma_{rms}^2 \, \overline{i_n^2}}{2 \, q_{max}^2 \, (2\pi\Delta f)^2}
+
+and its flicker noise turns into a 1/f^3 region below the device's flicker corner times
+(Γ_dc/Γ_rms)^2. Sources are summed in power. The figure of merit is
+
+.. math::
+
+   \mathrm{FoM} = L(\Delta f) - 20 \log_{10}(f_0/\Delta f) + 10 \log_{10}(P / 1\,\mathrm{mW})
+
+which is the negative of equation 3 of A Power-Scalable DCO for Multi-Standard GSM/WCDMA
+Frequency Synthesizers (Section III), so a better oscillator has a more negative figure.
+
+Phase noise by source
+---------------------
+
+``python3 model/plots.py PARAMETERS --run RUN`` draws L(f) at the ADC clock for each source and
+their sum, at the noisiest channel, into ``doc/phase_noise.png``. The plot's title names the run
+that made the parameters and says that it is a model estimate. No such plot is committed yet,
+because no corner's parameters have been made.
+
+Test case
+---------
+
+``tests/cases/parameters_tt.json`` is a hand-made parameter set, not a measurement, written by
+``tests/cases/make_parameters.py``. It uses the drawn filter values (R1 11.63 kOhm, C1 85.8 pF,
+C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump of 200 uA, an oscillator gain of 69 MHz/V at the ADC
+clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart, and a DTC of 817 ps full scale
+with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (model,
+``python3 -m model.run tests/cases/parameters_tt.json --dtc-gain-error 0``, 56 CPU seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bandwidth over the channels
+     - 2.02 to 2.28 MHz
+   * - peaking, largest
+     - 0.63 dB
+   * - jitter at the noisiest channel (1.8008 GHz)
+     - 0.280 ps
+   * - of which DTC quantization, pump, filter, oscillator, reference, DTC, divider
+     - 0.208, 0.109, 0.097, 0.080, 0.061, 0.045, 0.040 ps
+   * - worst fractional spur, exact gain (N = 14.9961)
+     - -41.6 dBc at 488 kHz
+   * - worst fractional spur, gain 2 % high (N = 15.0039, ``--dtc-gain-error 0.02``, 56 CPU seconds)
+     - -30.8 dBc at 488 kHz
+
+At a fraction of 1/256 the residue's sawtooth lies inside the loop bandwidth, so the loop passes
+a gain error's residual almost whole. A gain 2 % off leaves a sawtooth of 10.8 ps peak to peak,
+whose fundamental alone gives -33.9 dBc, and the INL's own spur adds to it.
+
+The bandwidth lies above 2.0 MHz because the drawn filter was sized for 45 MHz/V and the case
+takes the 69 MHz/V that the oscillator measures, as the filter's rescaling rule predicts.
