@@ -40,7 +40,9 @@ units.
    * - filter
      - R1, C1, C2, R3, C3
      - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it; the fit is
-       refused when it misses any measured point by more than 5 %
+       refused when it misses any measured point by more than 5 %. The transimpedance fixes four
+       combinations of the five values, so the fit keeps the one left near the drawn values; the
+       loop's response does not depend on it, and only the pre hold's settling does
    * - filter noise at vctrl
      - v_n^2
      - ``.noise`` of the filter resistors

@@ -33,7 +33,10 @@ class _Modes:
         return self.vectors @ np.asarray(modes)
 
     def voltage(self, modes):
-        return sum(weight * mode for weight, mode in zip(self.output, modes))
+        total = 0.0
+        for weight, mode in zip(self.output, modes):
+            total += weight * mode
+        return total
 
     def evolve(self, modes, u, dt):
         """Modes after dt, and the integral of the output over dt."""
@@ -105,6 +108,8 @@ class LoopModel:
         # zero-charge error of an ideal tri-state PFD with these currents and reset pulse; the
         # pump is shifted so that its zero falls on the measured static offset instead
         mismatch = down - up
+        self.offset_table = ([float(v) for v in parameters.pump_output_v],
+                             [float(t) for t in parameters.pump_static_offset_s])
         self.ideal_offset = self.reset_pulse * mismatch / (up if mismatch >= 0 else down)
 
         self.state = {
@@ -270,8 +275,17 @@ class LoopModel:
         return self.up_current * state["up"] - self.down_current * state["down"]
 
     def _pump_time(self, k):
-        shift = self.parameters.static_offset(self.vctrl()) - self.ideal_offset
-        return self.reference_edge(k) + shift
+        control = self.vctrl()
+        voltages, offsets = self.offset_table
+        j = min(max(bisect.bisect_right(voltages, control) - 1, 0), len(voltages) - 2)
+        if len(voltages) == 1 or control <= voltages[0]:
+            offset = offsets[0]
+        elif control >= voltages[-1]:
+            offset = offsets[-1]
+        else:
+            share = (control - voltages[j]) / (voltages[j + 1] - voltages[j])
+            offset = offsets[j] + share * (offsets[j + 1] - offsets[j])
+        return self.reference_edge(k) + offset - self.ideal_offset
 
     def _save(self):
         saved = dict(self.state)

@@ -63,7 +63,10 @@ def fit(frequency, impedance, start, iterations=60):
     """Element values whose transimpedance matches the measured one, and the worst relative error.
 
     Levenberg-Marquardt on the logarithms of the five values, weighting every point by the
-    measured magnitude, from the start values (a LoopFilter).
+    measured magnitude, from the start values (a LoopFilter). The transimpedance fixes only four
+    combinations of the five values (its polynomial coefficients), so the fit settles on the member
+    of that family nearest the start; vctrl's response to the pump is the same for each, and only
+    the input impedance that the pre hold sees differs.
     """
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)

@@ -84,6 +84,10 @@ def worst_bandwidth(values):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+def highest_peaking(found):
+    return max(found, key=lambda channel: channel.peaking)
+
+
 def noisiest(found):
     return max(found, key=lambda channel: channel.jitter.total_s)
 
@@ -143,7 +147,7 @@ def main(argv=None):
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
     print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
-    print(f"peaking_db = {max(channel.peaking for channel in found):.4f}")
+    print(f"peaking_db = {highest_peaking(found).peaking:.4f}")
     for source, value in worst.jitter.rms_s.items():
         print(f"jitter_{source}_ps = {value * 1e12:.4f}")
     print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.5f}")

@@ -113,13 +113,16 @@ def test_worst_bandwidth_both_orders():
     assert run.worst_bandwidth([1.6e6, 1.95e6]) == 1.95e6
 
 
-def test_noisiest_channel_both_orders():
+def test_noisiest_and_most_peaked_channel_both_orders():
     class Channel:
-        def __init__(self, total):
+        def __init__(self, total, peaking):
             self.jitter = type("Jitter", (), {"total_s": total})()
-    quiet, loud = Channel(0.3e-12), Channel(0.9e-12)
+            self.peaking = peaking
+    quiet, loud = Channel(0.3e-12, 1.2), Channel(0.9e-12, 0.4)
     assert run.noisiest([quiet, loud]) is loud
     assert run.noisiest([loud, quiet]) is loud
+    assert run.highest_peaking([quiet, loud]) is quiet
+    assert run.highest_peaking([loud, quiet]) is quiet
 
 
 def test_band_shares_cover_the_range(parameters):
