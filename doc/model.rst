@@ -176,6 +176,13 @@ goes through ``measure.spur.worst_spur`` from 300 kHz up. A fraction of 1/256 pu
 at 488 kHz. The fractions that are not multiples of 1/256 (1/3, 1/5 and 2/5) repeat only every
 65536 cycles, and their spurs below 300 kHz are not searched.
 
+``loop_settling_us`` is the loop's own settling at N = 14.8 without LMS: the control starts at
+the 0.6 V hold voltage, the PFD is released 0.5 ns after a reference edge, and the time runs to
+the last edge after which the frequency stays within 1 ppm. The frequency is taken from the
+voltage on C1, which carries the loop's average control, because each pump pulse leaves a ripple
+on vctrl that alone moves the frequency by more than 1 ppm. The run takes 4000 divider edges and
+fails when the last 64 are not within 1 ppm.
+
 Cold start and the monitor (``driver.coldstart`` and ``driver.monitor``) raise until the logic
 bench supplies them, so no figure of theirs is printed here.
 

@@ -167,6 +167,13 @@ class LoopModel:
         frequency, _ = self._curve(self.vctrl())
         return frequency
 
+    def average_frequency(self):
+        """ADC clock frequency at the voltage on C1, which carries the loop's average control
+        without the ripple that each pump pulse leaves on vctrl."""
+        integrated = float(self._modes().to_state(self.state["modes"])[0])
+        frequency, _ = self._curve(integrated)
+        return frequency
+
     def phase_error(self):
         """t(DTC output) - t(reference) of the last divider edge and its nearest reference edge."""
         if self.edge_time is None:

@@ -118,6 +118,42 @@ def fractional_phase(parameters, nint, fraction, gain_codes, settle=1536, record
     return 2 * np.pi * (phases - result.ratio * edges)
 
 
+def settling(parameters, nint, fraction, hold_v=0.6, cycles=4000, ppm=1.0):
+    """Time from the PFD's release to the last edge after which the average frequency stays within
+    ppm of the channel, from the band's curve at the hold voltage as band search leaves it.
+    """
+    ratio = nint + fraction / FRACTION_ONE
+    target = ratio * parameters.reference_hz
+    band, _ = channel(parameters, ratio)
+    gain = true_gain(parameters, target)
+    model = LoopModel(parameters, band, control_v=hold_v)
+    model.reset_pfd(True)
+    steps = modulator(nint, fraction)
+    release = None
+    previous = 0.0
+    times = np.empty(cycles)
+    errors = np.empty(cycles)
+    for j in range(cycles):
+        modulus, residue = next(steps)
+        edge = model.next_divider_edge(modulus, dtc_code(residue, gain))
+        if release is None:
+            # released 0.5 ns after a reference edge inside this divider period, as the sequencer does
+            k = math.ceil((previous - 0.5e-9) / model.period)
+            if model.reference_edge(k) + 0.5e-9 < edge and j > 0:
+                release = model.reference_edge(k) + 0.5e-9
+                edge = model.reset_pfd(False, release)
+        times[j] = edge
+        errors[j] = abs(model.average_frequency() / target - 1) * 1e6
+        previous = edge
+    if release is None:
+        raise DriverError("the PFD was never released")
+    outside = np.flatnonzero(errors > ppm)
+    if outside.size and outside[-1] >= cycles - 64:
+        raise DriverError(f"the loop is not within {ppm} ppm for the last 64 of {cycles} cycles")
+    settled = times[outside[-1] + 1] if outside.size else times[0]
+    return max(settled - release, 0.0)
+
+
 def coldstart(parameters, logic):
     """Cold start with the logic closing the loop; needs the RTL through cocotb."""
     raise NotImplementedError("cold start runs the RTL through the cocotb logic bench, not this driver")

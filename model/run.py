@@ -160,6 +160,9 @@ def main(argv=None):
         print(f"oscillator_mode{mode}_fom_db = {noise.fom_db:.2f}")
         print(f"oscillator_mode{mode}_power_mw = {noise.power_w * 1e3:.3f}")
 
+    # loop settling alone, from band search's hold voltage, without LMS
+    print(f"loop_settling_us = {driver.settling(parameters, 14, 52429) * 1e6:.3f}")
+
     # fractional spurs with the gain LMS settles to
     levels = fractional_spurs(parameters, arguments.dtc_gain_error)
     for (nint, word), (offset, level) in levels.items():

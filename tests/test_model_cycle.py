@@ -152,3 +152,11 @@ def test_bad_inputs(parameters):
         model.next_divider_edge(15, 256)
     with pytest.raises(CycleError):
         model.phase_error()
+
+
+def test_settling_from_the_hold_voltage(parameters):
+    near = driver.settling(parameters, 14, 52429, hold_v=0.7)
+    far = driver.settling(parameters, 14, 52429, hold_v=0.45)
+    assert 1e-6 < near < far < 20e-6
+    with pytest.raises(driver.DriverError):
+        driver.settling(parameters, 14, 52429, hold_v=0.45, cycles=300)
