@@ -1,5 +1,7 @@
 """Linear phase-domain loop: open and closed loop, bandwidth, peaking, noise and jitter by source.
 
+Its phase noise and random jitter are estimates from simulated sensitivities and device noise.
+
 Phases are in radians, at the ADC clock unless said otherwise. The open loop is
 
     G(s) = Icp / (2 pi) * Zt(s) * 2 pi Kvco / s / N
@@ -123,7 +125,8 @@ class Loop:
     # noise
 
     def noise(self, offset_hz):
-        """Single-sideband phase noise L(f) in dBc/Hz at the ADC clock, one entry a source."""
+        """Single-sideband phase noise L(f) in dBc/Hz at the ADC clock, one entry a source; an
+        estimate from simulated sensitivities and device noise."""
         parameters = self.parameters
         f = np.asarray(offset_hz, dtype=float)
         omega = 2 * np.pi * f
@@ -155,7 +158,8 @@ class Loop:
         return {name: 10 * np.log10(values / 2) for name, values in density.items()}
 
     def jitter(self, band=JITTER_BAND, points=801):
-        """RMS jitter of each source and their root sum over band, at the ADC clock."""
+        """RMS jitter of each source and their root sum over band, at the ADC clock; an estimate
+        from simulated sensitivities and device noise."""
         offset = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
         levels = self.noise(offset)
         rms = {name: rms_jitter(offset, level, band[0], band[1], self.adc_hz) for name, level in levels.items()}

@@ -79,7 +79,8 @@ def effective(isf, noise_phase_cycles, noise_a2_hz):
 
 def phase_noise(offset_hz, isf, noise_a2_hz, q_max_c, flicker_corner_hz=0.0):
     """L(df) in dBc/Hz of one noise source: Gamma_rms^2 in2 / (2 q_max^2 (2 pi df)^2), with the
-    1/f^3 region from the device's flicker corner times (Gamma_dc / Gamma_rms)^2.
+    1/f^3 region from the device's flicker corner times (Gamma_dc / Gamma_rms)^2; an estimate from
+    simulated sensitivities and device noise.
     """
     offset = np.asarray(offset_hz, dtype=float)
     if np.any(offset <= 0) or not q_max_c > 0 or noise_a2_hz <= 0 or flicker_corner_hz < 0:

@@ -1,4 +1,7 @@
-"""Locked figures of one corner from its parameters.json, as name = value lines."""
+"""Locked figures of one corner from its parameters.json, as name = value lines.
+
+Jitter and phase noise are estimates from simulated sensitivities and device noise.
+"""
 
 import argparse
 import math
@@ -133,6 +136,7 @@ def main(argv=None):
     print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
 
     # loop figures at both ends of every band's share
+    print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
     found = channels(parameters)
     for channel in found:
         name = f"band{channel.band}_{channel.end}"
