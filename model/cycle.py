@@ -183,6 +183,8 @@ class LoopModel:
     def early(self, trim):
         """The bang-bang decision on the last divider edge, with the detector's offset and trim code."""
         detector = self.parameters
+        if detector.detector_trim_step_s is None:
+            raise CycleError("the parameters hold no detector trim step (a mismatch sample)")
         middle = 1 << (detector.detector_trim_bits - 1)
         if not 0 <= trim < 2 * middle:
             raise CycleError(f"trim code {trim} outside 0 to {2 * middle - 1}")

@@ -136,6 +136,9 @@ class Loop:
         time_to_phase = (2 * np.pi * self.adc_hz) ** 2
         nyquist = parameters.reference_hz / 2
 
+        if parameters.pump_noise is None or parameters.reference_noise is None:
+            raise LinearError("the parameters hold no pump or reference noise (a mismatch sample)")
+
         # one-sided phase density in rad^2/Hz
         density = {
             "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,

@@ -33,6 +33,16 @@ def _get(section, key, where):
     return section[key]
 
 
+def _optional(section, key, where, allowed):
+    """A section that may be null or absent where allowed, and must be there otherwise."""
+    if not isinstance(section, dict):
+        raise ParameterError(f"{where} is not an object")
+    value = section.get(key)
+    if value is None and not allowed:
+        raise ParameterError(f"{where}.{key} is missing")
+    return value
+
+
 def _number(section, key, where, positive=False):
     value = _get(section, key, where)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -113,6 +123,7 @@ class PhaseNoise:
 @dataclass
 class Parameters:
     corner: str
+    seed: int | None
     reference_hz: float
     pump_current_a: float
     pump_gain_a: float
@@ -121,16 +132,16 @@ class Parameters:
     pump_output_v: np.ndarray
     pump_static_offset_s: np.ndarray
     pump_reset_s: float
-    pump_noise: Density
-    pump_noise_duty: float
+    pump_noise: Density | None
+    pump_noise_duty: float | None
     filter: LoopFilter
     filter_fit_error: float
     filter_noise: Density
-    reference_noise: Density
+    reference_noise: Density | None
     detector_offset_s: float
-    detector_trim_step_s: float
+    detector_trim_step_s: float | None
     detector_trim_bits: int
-    detector_jitter_s: float
+    detector_jitter_s: float | None
     divider_noise: Density | None
     dtc_delay_s: np.ndarray
     dtc_full_scale_s: float
@@ -140,6 +151,11 @@ class Parameters:
     lowpower: int
     bands: dict
     phase_noise: dict
+
+    @property
+    def sample(self):
+        """A mismatch sample, which carries only what mismatch moves and the loop's own figures."""
+        return self.seed is not None
 
     def static_offset(self, output_v):
         return float(np.interp(output_v, self.pump_output_v, self.pump_static_offset_s))
@@ -153,6 +169,10 @@ def check(data):
     if not isinstance(corner, str) or not corner:
         raise ParameterError("parameters.corner is not a name")
     reference_hz = _number(data, "reference_hz", "parameters", positive=True)
+    seed = _get(data, "seed", "parameters")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int)):
+        raise ParameterError(f"parameters.seed is neither null nor a whole number: {seed!r}")
+    sample = seed is not None
 
     # pump and PFD
     pump = _get(data, "pump", "parameters")
@@ -168,10 +188,14 @@ def check(data):
     pump_gain = float(np.polyfit(errors[near], charges[near], 1)[0])
     if pump_gain <= 0:
         raise ParameterError(f"pump.charge_curve falls with the phase error ({pump_gain:.3g} A)")
-    noise = _get(pump, "noise", "pump")
-    duty = _number(noise, "duty", "pump.noise", positive=True)
-    if duty > 1:
-        raise ParameterError(f"pump.noise.duty is {duty}, above one")
+    noise = _optional(pump, "noise", "pump", sample)
+    duty = pump_noise = None
+    if noise is not None:
+        duty = _number(noise, "duty", "pump.noise", positive=True)
+        if duty > 1:
+            raise ParameterError(f"pump.noise.duty is {duty}, above one")
+        pump_noise = _density(noise, "frequency_hz", "current_a2_hz", "pump.noise")
+    reference = _optional(data, "reference", "parameters", sample)
 
     # filter
     section = _get(data, "filter", "parameters")
@@ -193,15 +217,15 @@ def check(data):
     if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 8:
         raise ParameterError(f"detector.trim_bits is not a small whole number: {bits!r}")
 
-    # divider, measured or null
-    divider = _get(data, "divider", "parameters")
+    # divider, measured, null or absent
+    divider = data.get("divider")
     divider_noise = None if divider is None else _density(divider, "frequency_hz", "jitter_s2_hz", "divider")
 
     # dtc
     dtc = _get(data, "dtc", "parameters")
     delay = _array(dtc, "delay_s", "dtc", size=CODES)
     inl = _array(dtc, "inl_s", "dtc", size=CODES)
-    jitter = _get(dtc, "jitter_s2_hz", "dtc")
+    jitter = _optional(dtc, "jitter_s2_hz", "dtc", True)
     dtc_noise = None if jitter is None else _density(jitter, "frequency_hz", "values", "dtc.jitter_s2_hz")
 
     # oscillator
@@ -240,6 +264,7 @@ def check(data):
 
     return Parameters(
         corner=corner,
+        seed=seed,
         reference_hz=reference_hz,
         pump_current_a=_number(pump, "current_a", "pump", positive=True),
         pump_gain_a=pump_gain,
@@ -248,16 +273,19 @@ def check(data):
         pump_output_v=output_v,
         pump_static_offset_s=offsets,
         pump_reset_s=_number(pump, "reset_pulse_s", "pump", positive=True),
-        pump_noise=_density(noise, "frequency_hz", "current_a2_hz", "pump.noise"),
+        pump_noise=pump_noise,
         pump_noise_duty=duty,
         filter=fitted,
         filter_fit_error=fit_error,
         filter_noise=Density(frequency, noise_v2),
-        reference_noise=_density(_get(data, "reference", "parameters"), "frequency_hz", "jitter_s2_hz", "reference"),
+        reference_noise=None if reference is None else _density(reference, "frequency_hz", "jitter_s2_hz",
+                                                                "reference"),
         detector_offset_s=_number(detector, "offset_s", "detector"),
-        detector_trim_step_s=_number(detector, "trim_step_s", "detector", positive=True),
+        detector_trim_step_s=(None if sample and detector.get("trim_step_s") is None
+                              else _number(detector, "trim_step_s", "detector", positive=True)),
         detector_trim_bits=bits,
-        detector_jitter_s=_number(detector, "jitter_rms_s", "detector"),
+        detector_jitter_s=(None if _optional(detector, "jitter_rms_s", "detector", True) is None
+                           else _number(detector, "jitter_rms_s", "detector")),
         divider_noise=divider_noise,
         dtc_delay_s=delay,
         dtc_full_scale_s=_number(dtc, "full_scale_s", "dtc", positive=True),

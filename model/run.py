@@ -125,17 +125,8 @@ def fractional_spurs(parameters, gain_error):
     return levels
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parameters")
-    parser.add_argument("--dtc-gain-error", type=float, required=True,
-                        help="DTC gain that LMS settles to, as a relative error from the true gain")
-    arguments = parser.parse_args(argv)
-    start = time.process_time()
-    parameters = load(arguments.parameters)
-    print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
-
-    # loop figures at both ends of every band's share
+def loop_figures(parameters):
+    """Bandwidth, peaking and jitter of every channel, the oscillator's figures and the loop's settling."""
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
     found = channels(parameters)
     for channel in found:
@@ -154,6 +145,9 @@ def main(argv=None):
     print(f"peaking_db = {highest_peaking(found).peaking:.4f}")
     for source, value in worst.jitter.rms_s.items():
         print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+    for source in ("dtc", "divider"):
+        if source not in worst.jitter.rms_s:
+            print(f"{source} jitter not measured at this corner, so not in the root sum")
     print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.5f}")
     print(f"jitter_ps = {worst.jitter.total_s * 1e12:.4f}")
 
@@ -166,6 +160,21 @@ def main(argv=None):
 
     # loop settling alone, from band search's hold voltage, without LMS
     print(f"loop_settling_us = {driver.settling(parameters, 14, 52429) * 1e6:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters")
+    parser.add_argument("--dtc-gain-error", type=float, required=True,
+                        help="DTC gain that LMS settles to, as a relative error from the true gain")
+    arguments = parser.parse_args(argv)
+    start = time.process_time()
+    parameters = load(arguments.parameters)
+    print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
+    if parameters.sample:
+        print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
+    else:
+        loop_figures(parameters)
 
     # fractional spurs with the gain LMS settles to
     levels = fractional_spurs(parameters, arguments.dtc_gain_error)

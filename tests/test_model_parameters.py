@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model.cycle import CycleError, LoopModel
+from model.linear import LinearError, Loop
 from model.parameters import ParameterError, check, load
 
 CASE = Path(__file__).parent / "cases" / "parameters_tt.json"
@@ -38,7 +40,8 @@ def test_truncated_file(tmp_path):
 
 
 @pytest.mark.parametrize("path", [("pump", "current_a"), ("dtc", "delay_s"), ("filter", "transimpedance_im"),
-                                  ("oscillator", "bands"), ("detector", "trim_step_s"), ("reference_hz",)])
+                                  ("oscillator", "bands"), ("detector", "trim_step_s"), ("reference_hz",),
+                                  ("pump", "noise"), ("reference",), ("seed",)])
 def test_missing_key(data, path):
     section = data
     for key in path[:-1]:
@@ -79,3 +82,30 @@ def test_noise_outside_its_range(data):
     parameters = check(data)
     with pytest.raises(ParameterError):
         parameters.reference_noise.at([1e2, 1e4])
+
+
+def test_mismatch_sample_carries_no_noise(data):
+    data["seed"] = 3
+    data["pump"]["noise"] = None
+    del data["reference"]
+    data["detector"]["trim_step_s"] = None
+    data["detector"]["jitter_rms_s"] = None
+    data["dtc"]["jitter_s2_hz"] = None
+    parameters = check(data)
+    assert parameters.sample
+    with pytest.raises(LinearError):
+        Loop(parameters, 14.8, 69e6).jitter()
+    model = LoopModel(parameters, 7)
+    model.next_divider_edge(15, 0)
+    with pytest.raises(CycleError):
+        model.early(32)
+
+
+def test_divider_noise_may_be_absent(data):
+    del data["divider"]
+    parameters = check(data)
+    assert parameters.divider_noise is None
+    assert "divider" not in Loop(parameters, 14.8, 69e6).jitter().rms_s
+    data["seed"] = "three"
+    with pytest.raises(ParameterError):
+        check(data)
