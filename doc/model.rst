@@ -62,8 +62,11 @@ units.
      - t_bb, t_trim
      - detector offset sweep
 
-A divider or DTC noise entry may be null when its bench did not measure it. The source is then
-left out of the root sum, and the printed list of sources shows which were included.
+A divider or DTC noise entry may be null or absent when its bench did not measure it. The
+source is then left out of the root sum, and the output says so. A mismatch sample (a file whose
+seed is set) carries only what mismatch moves, so its pump noise, reference noise and detector
+trim step may be missing, and the model computes only the fractional spur from it. Every noise
+table must span 10 kHz to 100 MHz, and the model refuses to extend one.
 
 Linear model
 ------------
