@@ -5,9 +5,6 @@ import math
 
 import numpy as np
 
-ADC = "adc"
-
-
 class CycleError(RuntimeError):
     pass
 
@@ -128,7 +125,6 @@ class LoopModel:
             "target": None,
             "code": 0,
             "divider_time": None,
-            "edges": 0,
         }
         self.records = []
         self.edge_time = None
@@ -390,7 +386,6 @@ class LoopModel:
                 self.edge_reference = nearest
                 state["target"] = None
                 state["divider_time"] = None
-                state["edges"] += 1
                 return dtc_time
             else:
                 return None

@@ -103,13 +103,6 @@ def run(parameters, nint, fraction, cycles, gain_codes=None, start_error_s=0.0, 
     return Run(references, errors, controls, phases, ratio)
 
 
-def step_response(parameters, nint=14, fraction=52429, start_error_s=200e-12, window_s=1.2e-6):
-    """Phase error after each reference edge, from the settling run's preset start error."""
-    cycles = int(round(window_s * parameters.reference_hz)) + 1
-    result = run(parameters, nint, fraction, cycles, start_error_s=start_error_s)
-    return result.reference_s - result.reference_s[0], result.error_s
-
-
 def fractional_phase(parameters, nint, fraction, gain_codes, settle=1536, record=4096):
     """Phase of the ADC clock (rad) at each reference edge after settling, less the locked ramp."""
     result = run(parameters, nint, fraction, settle + record, gain_codes=gain_codes, record=True)

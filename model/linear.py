@@ -90,16 +90,6 @@ class Loop:
             level = 20 * np.log10(np.abs(self.closed_loop(fine)))
         return max(float(np.max(level)), 0.0)
 
-    def crossover(self):
-        magnitude = np.abs(self.open_loop(GRID))
-        k = int(np.argmax(magnitude < 1))
-        if k == 0:
-            raise LinearError("the open loop does not cross unity inside 1 kHz to 1 GHz")
-        return float(GRID[k])
-
-    def phase_margin(self):
-        return 180 + float(np.degrees(np.angle(self.open_loop(self.crossover()))))
-
     # step response
 
     def step_error(self, time_s):
