@@ -102,11 +102,11 @@ class LoopModel:
         self.up_current = up
         self.down_current = down
         self.reset_pulse = parameters.pump_reset_s
+        self.offset_table = ([float(v) for v in parameters.pump_output_v],
+                             [float(t) for t in parameters.pump_static_offset_s])
         # zero-charge error of an ideal tri-state PFD with these currents and reset pulse; the
         # pump is shifted so that its zero falls on the measured static offset instead
         mismatch = down - up
-        self.offset_table = ([float(v) for v in parameters.pump_output_v],
-                             [float(t) for t in parameters.pump_static_offset_s])
         self.ideal_offset = self.reset_pulse * mismatch / (up if mismatch >= 0 else down)
 
         self.state = {

@@ -7,6 +7,7 @@ import pytest
 
 from model import driver, run
 from model.filter import LoopFilter
+from model.cycle import LoopModel
 from model.linear import Loop
 from model.parameters import load
 
@@ -130,3 +131,25 @@ def test_band_shares_cover_the_range(parameters):
     ends = sorted(shares.values())
     assert ends[0][0] == 1.80e9 and ends[-1][1] == 1.89e9
     assert all(a[1] == pytest.approx(b[0]) for a, b in zip(ends, ends[1:]))
+
+
+def test_reference_jitter_through_both_models(parameters):
+    # white reference jitter of 1 ps: the cycle model's ADC clock against the linear low-pass
+    ratio = 15.0
+    band, control = driver.channel(parameters, ratio)
+    frequency = parameters.bands[band].frequency(control)
+    sigma = 1e-12
+    model = LoopModel(parameters, band, control_v=control, reference_jitter_s=sigma, seed=5,
+                      reference_start_s=8e-9, divider_phase=15 - 8e-9 * frequency)
+    for _ in range(8192 + 512):
+        model.next_divider_edge(15, 0)
+    _, phases = model.recorded_phases()
+    adc_hz = ratio * parameters.reference_hz
+    timing = (phases - ratio * np.arange(phases.size)) / adc_hz - model.jitter[:phases.size]
+    measured = float(np.std(timing[512:]))
+
+    offsets = np.logspace(0, math.log10(62.5e6), 20001)
+    passed = np.abs(Loop(parameters, ratio, parameters.bands[band].gain(control)).closed_loop(offsets)) ** 2
+    expected = math.sqrt(2 * sigma ** 2 / parameters.reference_hz * np.trapezoid(passed, offsets))
+    assert measured == pytest.approx(expected, rel=0.1)
+    assert 0.1 < expected / sigma < 0.4
