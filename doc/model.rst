@@ -230,6 +230,31 @@ model, no transistors):
      - 25.34
      - 25.34
 
+Cross-checks
+------------
+
+The tests in ``tests/test_model_*.py`` hold the model against known answers and against itself.
+The figures below come from the model on the test case, with no transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - bandwidth and peaking of a loop with R1 and C1 alone, against the closed forms of a
+       second-order loop at damping 0.5 to 2
+     - within 0.01 % and 0.001 dB
+   * - white time noise through that loop, against its noise bandwidth
+     - within 1 %
+   * - cycle model's response to a 20 ps step, against the linear step response half a period
+       later
+     - largest difference 0.64 % of the step
+   * - 1 ps rms of white reference jitter (seed 5, 8192 cycles at N = 15), the cycle model's ADC
+       clock against the linear low-pass
+     - 0.221 ps against 0.218 ps
+   * - the worst spur at N = 15 + 1/256 with the INL of the case, doubled, and none
+     - -41.7, -35.6 and -65.7 dBc
+
 Oscillator phase noise
 ----------------------
 
