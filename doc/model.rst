@@ -301,7 +301,7 @@ Test case
 C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump of 200 uA, an oscillator gain of 69 MHz/V at the ADC
 clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart, and a DTC of 817 ps full scale
 with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (model,
-``python3 -m model.run tests/cases/parameters_tt.json --dtc-gain-error 0``, 56 CPU seconds):
+``python3 -m model.run tests/cases/parameters_tt.json --dtc-gain-error 0``, 44 CPU seconds):
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +316,11 @@ with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (m
      - 0.280 ps
    * - of which DTC quantization, pump, filter, oscillator, reference, DTC, divider
      - 0.208, 0.109, 0.097, 0.080, 0.061, 0.045, 0.040 ps
+   * - loop settling to 1 ppm from 0.6 V at N = 14.8, without LMS
+     - 7.78 us
    * - worst fractional spur, exact gain (N = 14.9961)
      - -41.6 dBc at 488 kHz
-   * - worst fractional spur, gain 2 % high (N = 15.0039, ``--dtc-gain-error 0.02``, 56 CPU seconds)
+   * - worst fractional spur, gain 2 % high (N = 15.0039, ``--dtc-gain-error 0.02``, 48 CPU seconds)
      - -30.8 dBc at 488 kHz
 
 At a fraction of 1/256 the residue's sawtooth lies inside the loop bandwidth, so the loop passes
