@@ -201,7 +201,11 @@ its last 32 cycles. ``model/agreement.py`` then takes two differences:
 - the largest difference as a share of the model's response, wherever that response is at least
   0.3 of the step.
 
-The mismatch is the larger of the two, in percent. The first alone does not catch a loop gain
+The mismatch is the larger of the two, in percent, and
+``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints it as
+``step_mismatch_pct`` for the settling run's file (N = 14.8 unless ``--nint`` and ``--fraction``
+say otherwise). A file that is missing, ends inside a line, lacks its header or holds a field that
+is not a number is refused. The first alone does not catch a loop gain
 20 % off, which moves it by only 8 to 10 % of the step. The second catches it. With the model
 against itself on the test case (``python3 -m model.agreement tests/cases/parameters_tt.json``,
 model, no transistors):

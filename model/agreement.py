@@ -1,6 +1,7 @@
 """Agreement of the model's and the transistor loop's responses to the settling run's phase step."""
 
 import argparse
+import csv
 import dataclasses
 import sys
 from dataclasses import dataclass
@@ -63,12 +64,54 @@ def model_response(parameters, nint, fraction, start_error_s, cycles):
     return normalise(driver.run(parameters, nint, fraction, cycles, start_error_s=start_error_s).error_s)
 
 
+def read_step_response(path):
+    """Phase errors of the loop bench's step_response.csv (time_s, phase_error_s, vctrl_v)."""
+    try:
+        with open(path, newline="") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise AgreementError(f"cannot read {path}: {error}") from error
+    if not text.endswith("\n"):
+        raise AgreementError(f"{path} ends inside a line: the file is truncated")
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0][:2] != ["time_s", "phase_error_s"]:
+        raise AgreementError(f"{path} does not start with the columns time_s, phase_error_s")
+    times, errors = [], []
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            times.append(float(row[0]))
+            errors.append(float(row[1]))
+        except (IndexError, ValueError) as error:
+            raise AgreementError(f"{path} line {number} is not two numbers: {row!r}") from error
+    times = np.asarray(times)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise AgreementError(f"{path} holds fewer than two cycles or times that do not rise")
+    return times, np.asarray(errors)
+
+
+def step_mismatch(parameters, nint, fraction, errors):
+    """Agreement of the cycle model with a measured response, from the same first error."""
+    measured = normalise(errors)
+    return compare(model_response(parameters, nint, fraction, float(errors[0]), len(errors)), measured)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model response against itself with Icp Kvco moved")
+    parser = argparse.ArgumentParser(description="model against a measured step response, or against itself "
+                                                 "with Icp Kvco moved")
     parser.add_argument("parameters")
+    parser.add_argument("--measured", help="the loop bench's step_response.csv")
+    parser.add_argument("--nint", type=int, default=14)
+    parser.add_argument("--fraction", type=int, default=52429)
     parser.add_argument("--window", type=float, default=1.2e-6)
     arguments = parser.parse_args(argv)
     parameters = load(arguments.parameters)
+    if arguments.measured:
+        _, errors = read_step_response(arguments.measured)
+        result = step_mismatch(parameters, arguments.nint, arguments.fraction, errors)
+        print(f"step_share_of_step_pct = {result.share_of_step * 100:.2f}")
+        print(f"step_share_of_response_pct = {result.share_of_response * 100:.2f}")
+        print(f"step_mismatch_pct = {result.mismatch_pct:.2f}")
+        return
     cycles = int(round(arguments.window * parameters.reference_hz)) + 1
     nominal = model_response(parameters, 14, 52429, 200e-12, cycles)
     for scale in (0.8, 0.9, 1.1, 1.2):

@@ -57,3 +57,38 @@ def test_bad_responses():
         agreement.normalise(broken)
     with pytest.raises(AgreementError):
         agreement.compare(np.ones(10), np.ones(9))
+
+
+def write_response(path, times, errors):
+    lines = ["time_s,phase_error_s,vctrl_v"] + [f"{float(t)!r},{float(e)!r},0.6" for t, e in zip(times, errors)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_measured_response_from_file(tmp_path):
+    parameters = load(CASE)
+    run = agreement.driver.run(parameters, 14, 52429, 151, start_error_s=200e-12)
+    path = tmp_path / "step_response.csv"
+    write_response(path, run.reference_s - run.reference_s[0], run.error_s)
+    times, errors = agreement.read_step_response(path)
+    assert agreement.step_mismatch(parameters, 14, 52429, errors).mismatch_pct < 1e-6
+
+    slow = agreement.driver.run(dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * 0.8),
+                                14, 52429, 151, start_error_s=200e-12)
+    assert agreement.step_mismatch(parameters, 14, 52429, slow.error_s).mismatch_pct > 20
+
+
+def test_bad_response_files(tmp_path):
+    path = tmp_path / "step_response.csv"
+    with pytest.raises(AgreementError):
+        agreement.read_step_response(path)
+    write_response(path, np.arange(100) * 8e-9, 200e-12 * np.exp(-np.arange(100) / 5))
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2 - 7])
+    with pytest.raises(AgreementError):
+        agreement.read_step_response(path)
+    path.write_text(text.replace("time_s", "t"))
+    with pytest.raises(AgreementError):
+        agreement.read_step_response(path)
+    path.write_text(text.replace("8e-09", "8e-09x", 1))
+    with pytest.raises(AgreementError):
+        agreement.read_step_response(path)
