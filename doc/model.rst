@@ -201,12 +201,8 @@ its last 32 cycles. ``model/agreement.py`` then takes two differences:
 - the largest difference as a share of the model's response, wherever that response is at least
   0.3 of the step.
 
-The mismatch is the larger of the two, in percent, and
-``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints it as
-``step_mismatch_pct`` for the settling run's file (N = 14.8 unless ``--nint`` and ``--fraction``
-say otherwise). A file that is missing, ends inside a line, lacks its header or holds a field that
-is not a number is refused. The first alone does not catch a loop gain
-20 % off, which moves it by only 8 to 10 % of the step. The second catches it. With the model
+The mismatch is the larger of the two, in percent. The first alone does not catch a loop gain
+20 % off, which moves it by only 8 to 10 % of the step, and the second catches it. With the model
 against itself on the test case (``python3 -m model.agreement tests/cases/parameters_tt.json``,
 model, no transistors):
 
@@ -234,6 +230,11 @@ model, no transistors):
      - 25.34
      - 25.34
 
+``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints the mismatch as
+``step_mismatch_pct`` for the settling run's file (N = 14.8 unless ``--nint`` and ``--fraction``
+say otherwise). A file that is missing, ends inside a line, lacks its header or holds a field that
+is not a number is refused.
+
 Cross-checks
 ------------
 
@@ -247,7 +248,7 @@ The figures below come from the model on the test case, with no transistors.
      - Result
    * - bandwidth and peaking of a loop with R1 and C1 alone, against the closed forms of a
        second-order loop at damping 0.5 to 2
-     - within 0.01 % and 0.001 dB
+     - within 0.01 % and 0.002 dB
    * - white time noise through that loop, against its noise bandwidth
      - within 1 %
    * - cycle model's response to a 20 ps step, against the linear step response half a period
@@ -331,5 +332,6 @@ At a fraction of 1/256 the residue's sawtooth lies inside the loop bandwidth, so
 a gain error's residual almost whole. A gain 2 % off leaves a sawtooth of 10.8 ps peak to peak,
 whose fundamental alone gives -33.9 dBc, and the INL's own spur adds to it.
 
-The bandwidth lies above 2.0 MHz because the drawn filter was sized for 45 MHz/V and the case
-takes the 69 MHz/V that the oscillator measures, as the filter's rescaling rule predicts.
+The bandwidth lies above 2.0 MHz because the drawn filter was sized for 45 MHz/V, while the case
+takes the 69 MHz/V that the loop bench measured at the lock point at tt (schematic). The filter's
+rescaling rule predicts this.
