@@ -1,0 +1,235 @@
+Logic
+=====
+
+The logic of icefield-sampler is synthesisable SystemVerilog in ``rtl/``, one module a
+file, with ``icefield_logic`` as its top. It runs in two clock domains. The ref_clk
+domain holds the register block, the sequencer, band search and lock detection. The
+div_clk domain, clocked by the DTC output that the PFD sees, holds the modulator, the
+DTC code, the regressor, LMS, the detector trim loop and the monitor. Every div_clk
+register changes right after an edge has passed, so neither the DTC code nor the swallow
+count changes while an edge is in flight.
+
+Ports
+-----
+
+=================  =====  =========  =====================================================
+Port               Width  Direction  Function
+=================  =====  =========  =====================================================
+ref_clk            1      in         reference from ref_buffer, 125 MHz
+div_clk            1      in         DTC output
+rst_n              1      in         reset, low active, synchronised into each domain
+early              1      in         bang-bang decision, held by the detector's output latch
+reg_write          1      in         register write strobe, taken on a ref_clk rising edge
+reg_address        5      in         register address
+reg_write_data     32     in         register write data
+reg_read_data      32     out        register read data, combinational from reg_address
+code               8      out        DTC code (div_clk)
+swallow            2      out        divider count less 14 (div_clk)
+band               4      out        oscillator bank code
+idac               6      out        oscillator current code of the running mode, 0 while off
+lowpower           1      out        low-power oscillator mode
+cp_trim            3      out        pump current trim
+bb_trim            6      out        detector delay trim, 32 adds no delay (div_clk)
+pre                1      out        pump output held at a hold voltage
+pre_level          2      out        hold voltage: 0 mid-rail, 1 low, 2 high
+pfd_rst            1      out        both PFD flip-flops held cleared
+bias_en            1      out        bias on
+ready              1      out        calibrated and in lock
+=================  =====  =========  =====================================================
+
+Modulator and DTC code
+----------------------
+
+``dsm`` accumulates the 16-bit fraction once per div_clk edge. Its carry is the swallow
+count and its residue the DTC code of the same edge, one cycle ahead of the divider.
+``dtc_code`` multiplies the residue by the gain, which is in DTC codes per ADC period with
+8 fractional bits, and rounds and clips the product to 0 to 255. While the sequencer holds
+the modulator, both are in reset, so swallow is Nint less 14 and the code is 0.
+
+Regressor, LMS and detector trim
+--------------------------------
+
+The detector's output latch opens on the falling edge of ref_clk, so div_clk reads each
+decision one edge after the edge that produced it. ``regressor`` therefore pairs the
+decision read at edge e with the residue of edge e-1, two accumulator values back. It
+subtracts a running mean of the residue (time constant 256 cycles) and passes the
+difference through a biquad replica of the loop's error transfer. The coefficients are
+registers with 14 fractional bits. A cycle whose filtered regressor lies within the dead
+zone is not active.
+
+``lms`` adds the step to the gain on every active cycle where the decision and the sign
+of the regressor agree (the edge is early and the residue above its mean), and subtracts
+it otherwise. The coarse step serves the first phase and the fine step the second. The
+gain saturates at 1 and 255 codes, which sets the clip flag. The gain counts as settled
+when it moved less than 1/64 of itself over the last 1024 cycles of the fine phase.
+
+``trim_loop`` moves bb_trim one code down after 16 more early than late decisions, and one
+code up after 16 more late ones, so early ends up high half the time. It runs from the end
+of lock acquisition onwards, through LMS and after the freeze, and is held only while the
+monitor correlates. A trim that would pass code 0 or 63 sets the end flag.
+
+Monitor
+-------
+
+On request, ``monitor`` offsets the frozen gain by +9/256 (3.5 %) for 4096 cycles, then by
+-9/256 for 4096 cycles. Each window blanks 128 cycles and correlates the next 3960. The
+covariance n·Σds - Σd·Σs of the decision d and the regressor sign s (both ±1, active cycles
+only) is kept by additions alone, one sample at a time. The flag is raised when the two
+covariances share a sign. A window with fewer active cycles than the minimum register
+gives no verdict and no flag. The verdict is taken with the last sample of the second
+correlation, while the -3.5 % offset still holds, and the done bit follows one cycle later.
+The gain is restored at the end of the second window, and both covariances stay readable.
+
+Band search and pump current
+----------------------------
+
+With pre asserted and the modulator held, the divider runs at Nint. A gray counter of
+div_clk edges crosses into the ref_clk domain, and a window of 512 reference cycles reads
+the number of edges that passed, to within one. The error count·Nint - 512·N decides each
+step of a binary search of the bank, from code 8 down, with a higher code taken as a lower
+frequency. The search ends with one more window on the neighbour of the result, and the
+nearer of the two bands is kept. Each window is preceded by 16 settling cycles.
+
+The pump current follows from two windows of 1024 cycles at the low and high hold
+voltages, each after 512 settling cycles, since the control voltage follows a new hold
+level with the filter's own time constant of about 1 us. Their count difference is
+proportional to the oscillator gain near the lock point. cp_trim is 7 less the number of
+thresholds in the pump table that the difference reaches, so a larger gain gets less
+current. The reset table is set for a difference of 19.6 at 200 uA (69 MHz/V at the ADC
+clock with 0.5 V between the hold levels). With the band override set, only the pump
+windows run.
+
+Lock detection
+--------------
+
+``lock_detect`` reads the same edge count every 256 reference cycles. The difference from
+256 is added to a carry, so a fractional channel whose count alternates reads as the
+phase it is. Lock is declared after four windows with the carry within one count. Before
+lock, a carry of two counts or more restarts the count. After lock it sets the loss of
+lock flag, which stays until the sequence is started again.
+
+Start-up sequence
+-----------------
+
+=================  =================================  ====================================
+State              Cycles of ref_clk                  Outputs and action
+=================  =================================  ====================================
+IDLE               until start                        bias off, pfd_rst, pre
+BIAS               625 (5 us)                         bias_en
+OSCILLATOR         125 (1 us)                         idac of the selected mode, lowpower
+BAND               2640 search, 3072 pump current     pfd_rst, pre, modulator held
+RELEASE            16                                 modulator runs, PFD still held
+LOCK               1280 or more                       pfd_rst and pre released together
+TRIM               625 (5 us)                         detector trim loop
+COARSE             1875 (15 us)                       LMS with the coarse step, trim loop
+FINE               3750 (30 us)                       LMS with the fine step, trim loop
+CHECK              8                                  status flags cross from div_clk
+RETURN             512, near-integer channels only    the channel's own fraction restored
+READY                                                 ready while in lock
+FAILED                                                cal_failed
+=================  =================================  ====================================
+
+pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A start
+from IDLE reaches READY in about 14,000 cycles (112 us) with band search, and about 11,400
+with the band override set. A change of the mode register runs the sequence again from
+BAND. Calibration fails, and ready is withheld, when the gain clips, the trim reaches an
+end code or the gain has not settled by the end of the fine phase. Ready also falls with
+loss of lock.
+
+A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the DTC almost
+nothing to cancel. It calibrates 1/64 further from the integer, then returns to its own
+fraction for 512 cycles before READY. Its monitor requests shift the same way, so they
+take 1024 cycles longer than the 8192 of other channels.
+
+Monitor timing
+--------------
+
+A monitor request written on ref_clk edge 0 starts the monitor about three div_clk edges
+later, through the request synchroniser. The verdict is registered 8185 edges after the
+start and done one edge after that, and the status synchroniser adds two ref_clk edges,
+so the status register shows the verdict at about cycle 8191 of a channel away from an
+integer.
+
+Clock domains and crossings
+---------------------------
+
+==================================  ==================  ====================================
+Signal                              Direction           Crossing
+==================================  ==================  ====================================
+rst_n                               into both           two-flop synchroniser each
+modulator run, LMS load, LMS run,   ref_clk to div_clk  two-flop synchroniser each
+fine phase, trim run, monitor
+request
+fraction                            ref_clk to div_clk  word held steady, taken on the
+                                                        synchronised edge of a toggle
+Nint, gain, steps, dead zone,       ref_clk to div_clk  quasi-static, written only while
+replica, minimum active, trim and                       the sequencer holds the modulator
+gain overrides
+edge count                          div_clk to ref_clk  gray code, two-flop synchroniser
+gain clip, gain settled, trim end,  div_clk to ref_clk  two-flop synchroniser each
+monitor busy, done, flag, no
+verdict
+gain, bb_trim, monitor sums         div_clk to ref_clk  read when static (after the freeze,
+                                                        after done)
+early                               detector to div_clk stable for 4 ns on either side of
+                                                        the div_clk edge, no synchroniser
+==================================  ==================  ====================================
+
+Registers
+---------
+
+Every register is 32 bits wide. Writes are taken on a ref_clk rising edge with reg_write
+high. Start and monitor request read as 0 and act once.
+
+=======  =============  ======  ===========================================================
+Address  Name           Access  Fields (reset value)
+=======  =============  ======  ===========================================================
+0x00     CONTROL        rw      [0] enable (0), [1] low-power mode (0), [2] start, [3]
+                                monitor request
+0x01     DIVIDER        rw      [3:0] Nint (14), [31:16] fraction (26214)
+0x02     BAND           rw      [3:0] band override value (8), [4] override (0); read
+                                [11:8] band in use
+0x03     IDAC           rw      [5:0] full-resolution current code (40), [13:8] low-power
+                                current code (56)
+0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (0); read
+                                [10:8] cp_trim in use, [27:16] gain count difference
+0x05     TRIM           rw      [5:0] bb_trim override value (32), [6] override (0); read
+                                [13:8] bb_trim in use
+0x06     GAIN           rw      [15:0] initial or override gain (43520, 170 codes), [16]
+                                override (0)
+0x07     GAIN_NOW       r       [15:0] gain in use, 8 fractional bits
+0x08     LMS            rw      [7:0] coarse step (48), [15:8] fine step (6), [31:16] dead
+                                zone (512, in 2^-16 of an ADC period)
+0x09     REPLICA_B      rw      [15:0] b0 (16384), [31:16] b1 (-32768)
+0x0a     REPLICA_BA     rw      [15:0] b2 (16384), [31:16] a1 (-31644)
+0x0b     REPLICA_A      rw      [15:0] a2 (15271), [27:16] minimum active cycles (1024)
+0x0c     PUMP_TABLE0    rw      [9:0] threshold 0 (12), [25:16] threshold 1 (13)
+0x0d     PUMP_TABLE1    rw      [9:0] threshold 2 (15), [25:16] threshold 3 (17)
+0x0e     PUMP_TABLE2    rw      [9:0] threshold 4 (21), [25:16] threshold 5 (26)
+0x0f     PUMP_TABLE3    rw      [9:0] threshold 6 (33)
+0x10     STATUS         r       see below
+0x11     MONITOR_PLUS   r       covariance of the +3.5 % window, signed
+0x12     MONITOR_MINUS  r       covariance of the -3.5 % window, signed
+=======  =============  ======  ===========================================================
+
+The reset coefficients are the error transfer of a loop with a crossover of 1.4 MHz and its
+zero at a seventh of it, sampled at 125 MHz. Firmware writes the coefficients of the
+channel's own loop.
+
+===  ===========================================================
+Bit  STATUS field
+===  ===========================================================
+0    lock
+1    loss of lock (sticky)
+2    ready
+3    calibration failed
+4    monitor busy
+5    monitor flag
+6    monitor gave no verdict
+7    monitor done
+8    gain clipped
+9    gain settled
+10   trim at an end code
+19:16  sequencer state (0 IDLE to 15 FAILED, in the order of the start-up table, with
+     MONITOR_SHIFT 12, MONITOR_RUN 13, MONITOR_RETURN 14)
+===  ===========================================================

@@ -1,0 +1,91 @@
+module regressor (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [15:0]        residue,
+    input  logic               early,
+    input  logic signed [15:0] b0,
+    input  logic signed [15:0] b1,
+    input  logic signed [15:0] b2,
+    input  logic signed [15:0] a1,
+    input  logic signed [15:0] a2,
+    input  logic [15:0]        dead_zone,
+    output logic               active,
+    output logic               negative,
+    output logic               decision
+);
+
+    // early sampled at edge e is the decision of edge e-1, whose delay was set by
+    // the residue that the accumulator held two edges earlier
+    logic [15:0] residue_next;
+    logic [15:0] residue_paired;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            residue_next   <= '0;
+            residue_paired <= '0;
+        end else begin
+            residue_next   <= residue;
+            residue_paired <= residue_next;
+        end
+    end
+
+    // running mean, 8 extra fractional bits, time constant 256 cycles
+    logic [23:0]        mean;
+    logic signed [24:0] mean_error;
+
+    assign mean_error = $signed({1'b0, residue_paired, 8'd0}) - $signed({1'b0, mean});
+
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            mean <= 24'h80_0000;
+        else
+            mean <= 24'(mean + 24'(mean_error >>> 8));
+    end
+
+    // replica of the loop's error transfer, coefficients with 14 fractional bits
+    localparam int YMAX = (1 << 20) - 1;
+
+    logic signed [17:0] x0;
+    logic signed [17:0] x1;
+    logic signed [17:0] x2;
+    logic signed [21:0] y1;
+    logic signed [21:0] y2;
+    logic signed [41:0] sum;
+    logic signed [27:0] shifted;
+    logic signed [21:0] y0;
+
+    assign x0 = 18'($signed({2'b00, residue_paired}) - $signed({2'b00, mean[23:8]}));
+
+    assign sum = 42'(b0 * x0) + 42'(b1 * x1) + 42'(b2 * x2) - 42'(a1 * y1) - 42'(a2 * y2);
+    assign shifted = 28'(sum >>> 14);
+
+    always_comb begin
+        if (shifted > YMAX)
+            y0 = 22'(YMAX);
+        else if (shifted < -YMAX)
+            y0 = -22'(YMAX);
+        else
+            y0 = 22'(shifted);
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            x1       <= '0;
+            x2       <= '0;
+            y1       <= '0;
+            y2       <= '0;
+            active   <= 1'b0;
+            negative <= 1'b0;
+            decision <= 1'b0;
+        end else begin
+            x1       <= x0;
+            x2       <= x1;
+            y1       <= y0;
+            y2       <= y1;
+            active   <= (y0 >= $signed({6'd0, dead_zone})) || (y0 <= -$signed({6'd0, dead_zone}));
+            negative <= y0 < 0;
+            decision <= early;
+        end
+    end
+
+endmodule

@@ -1,0 +1,235 @@
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        start,
+    input  logic        mode,
+    input  logic [15:0] fraction,
+    input  logic        band_override,
+    input  logic        gain_override,
+    input  logic        monitor_request,
+    input  logic        band_done,
+    input  logic        lock,
+    input  logic        loss,
+    input  logic        gain_clipped,
+    input  logic        gain_settled,
+    input  logic        trim_at_end,
+    input  logic        monitor_busy,
+    output logic        bias_en,
+    output logic        oscillator_on,
+    output logic        running_mode,
+    output logic        pfd_rst,
+    output logic        pre,
+    output logic        band_start,
+    output logic        pump_only,
+    output logic        modulator_run,
+    output logic        lock_run,
+    output logic        lms_load,
+    output logic        lms_run,
+    output logic        lms_fine,
+    output logic        trim_run,
+    output logic [15:0] fraction_active,
+    output logic        fraction_toggle,
+    output logic        monitor_start,
+    output logic        monitor_pending,
+    output logic        ready,
+    output logic        cal_failed,
+    output logic [3:0]  state_code
+);
+
+    localparam int BIAS_CYCLES = 625;
+    localparam int OSCILLATOR_CYCLES = 125;
+    localparam int RELEASE_CYCLES = 16;
+    localparam int TRIM_CYCLES = 625;
+    localparam int COARSE_CYCLES = 1875;
+    localparam int FINE_CYCLES = 3750;
+    localparam int CHECK_CYCLES = 8;
+    localparam int SHIFT_CYCLES = 512;
+    localparam logic [15:0] NEAR = 16'd1024;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        BIAS,
+        OSCILLATOR,
+        BAND,
+        RELEASE,
+        LOCK,
+        TRIM,
+        COARSE,
+        FINE,
+        CHECK,
+        RETURN,
+        READY,
+        MONITOR_SHIFT,
+        MONITOR_RUN,
+        MONITOR_RETURN,
+        FAILED
+    } state_t;
+
+    state_t      state;
+    logic [11:0] cycle;
+    logic        monitor_seen;
+
+    // channels within 1/64 of an integer calibrate and monitor 1/64 further in
+    logic        near_integer;
+    logic [15:0] shifted_fraction;
+
+    assign near_integer     = fraction <= NEAR || fraction >= 16'd0 - NEAR;
+    assign shifted_fraction = (fraction <= NEAR) ? fraction + NEAR : fraction - NEAR;
+
+    assign state_code      = state;
+    assign bias_en         = state != IDLE;
+    assign oscillator_on   = state != IDLE && state != BIAS;
+    assign pfd_rst         = state <= RELEASE;
+    assign pre             = pfd_rst;
+    assign band_start      = state == BAND;
+    assign pump_only       = band_override;
+    assign modulator_run   = state != IDLE && state != BIAS && state != OSCILLATOR && state != BAND;
+    assign lock_run        = modulator_run && state != RELEASE;
+    assign lms_load        = gain_override || state <= TRIM;
+    assign lms_run         = !gain_override && (state == COARSE || state == FINE);
+    assign lms_fine        = state == FINE;
+    assign trim_run        = modulator_run && state != RELEASE && state != LOCK;
+    assign monitor_start   = state == MONITOR_RUN || (state == READY && monitor_request && !near_integer);
+    assign monitor_pending = state >= MONITOR_SHIFT && state <= MONITOR_RETURN;
+    assign ready           = state == READY && lock && !loss;
+
+    task automatic load_fraction(input logic [15:0] value);
+        fraction_active <= value;
+        fraction_toggle <= !fraction_toggle;
+    endtask
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            cycle           <= '0;
+            running_mode    <= 1'b0;
+            fraction_active <= '0;
+            fraction_toggle <= 1'b0;
+            monitor_seen    <= 1'b0;
+            cal_failed      <= 1'b0;
+        end else if (!enable) begin
+            state <= IDLE;
+            cycle <= '0;
+        end else begin
+            cycle <= cycle + 1'b1;
+
+            case (state)
+                IDLE: if (start) begin
+                    state      <= BIAS;
+                    cycle      <= '0;
+                    cal_failed <= 1'b0;
+                end
+
+                BIAS: if (cycle == 12'(BIAS_CYCLES - 1)) begin
+                    state        <= OSCILLATOR;
+                    cycle        <= '0;
+                    running_mode <= mode;
+                end
+
+                OSCILLATOR: if (cycle == 12'(OSCILLATOR_CYCLES - 1)) begin
+                    state <= BAND;
+                    cycle <= '0;
+                    load_fraction(near_integer ? shifted_fraction : fraction);
+                end
+
+                BAND: if (band_done && cycle > 12'd4) begin
+                    state <= RELEASE;
+                    cycle <= '0;
+                end
+
+                RELEASE: if (cycle == 12'(RELEASE_CYCLES - 1)) begin
+                    state <= LOCK;
+                    cycle <= '0;
+                end
+
+                LOCK: if (lock) begin
+                    state <= TRIM;
+                    cycle <= '0;
+                end
+
+                TRIM: if (cycle == 12'(TRIM_CYCLES - 1)) begin
+                    state <= COARSE;
+                    cycle <= '0;
+                end
+
+                COARSE: if (cycle == 12'(COARSE_CYCLES - 1)) begin
+                    state <= FINE;
+                    cycle <= '0;
+                end
+
+                FINE: if (cycle == 12'(FINE_CYCLES - 1)) begin
+                    state <= CHECK;
+                    cycle <= '0;
+                end
+
+                // the flags cross from div_clk through two flops
+                CHECK: if (cycle == 12'(CHECK_CYCLES - 1)) begin
+                    cycle <= '0;
+                    if (gain_clipped || trim_at_end || (!gain_override && !gain_settled)) begin
+                        state      <= FAILED;
+                        cal_failed <= 1'b1;
+                    end else if (near_integer) begin
+                        state <= RETURN;
+                        load_fraction(fraction);
+                    end else begin
+                        state <= READY;
+                    end
+                end
+
+                RETURN: if (cycle == 12'(SHIFT_CYCLES - 1)) begin
+                    state <= READY;
+                    cycle <= '0;
+                end
+
+                READY: if (monitor_request) begin
+                    cycle        <= '0;
+                    monitor_seen <= 1'b0;
+                    if (near_integer) begin
+                        state <= MONITOR_SHIFT;
+                        load_fraction(shifted_fraction);
+                    end else begin
+                        state <= MONITOR_RUN;
+                    end
+                end
+
+                MONITOR_SHIFT: if (cycle == 12'(SHIFT_CYCLES - 1)) begin
+                    state <= MONITOR_RUN;
+                    cycle <= '0;
+                end
+
+                MONITOR_RUN: begin
+                    if (monitor_busy)
+                        monitor_seen <= 1'b1;
+                    if (monitor_seen && !monitor_busy) begin
+                        cycle <= '0;
+                        if (near_integer) begin
+                            state <= MONITOR_RETURN;
+                            load_fraction(fraction);
+                        end else begin
+                            state <= READY;
+                        end
+                    end
+                end
+
+                MONITOR_RETURN: if (cycle == 12'(SHIFT_CYCLES - 1)) begin
+                    state <= READY;
+                    cycle <= '0;
+                end
+
+                FAILED: ;
+
+                default: state <= IDLE;
+            endcase
+
+            // a mode change runs the sequence again from the band search
+            if (state >= BAND && !monitor_pending && mode != running_mode) begin
+                state        <= BAND;
+                cycle        <= '0;
+                running_mode <= mode;
+                cal_failed   <= 1'b0;
+            end
+        end
+    end
+
+endmodule
