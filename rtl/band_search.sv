@@ -173,12 +173,16 @@ module band_search (
                 FINISHED: begin
                     cp_trim <= trim_from_gain;
                     done    <= 1'b1;
-                    if (!start)
-                        state <= IDLE;
                 end
 
                 default: state <= IDLE;
             endcase
+
+            // the sequencer ends a search early by dropping start
+            if (!start && state != IDLE) begin
+                state     <= IDLE;
+                pre_level <= LEVEL_MIDDLE;
+            end
         end
     end
 

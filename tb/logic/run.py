@@ -1,0 +1,93 @@
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "tb" / "logic"
+BUILD = ROOT / "build" / "logic"
+
+SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "dtc_code", "regressor", "lms", "trim_loop",
+           "monitor", "band_search", "lock_detect", "sequencer", "regs", "icefield_logic"]
+
+CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
+         + ["lms_n15+2^-16", "lms_n15+2^-16_returns", "lms_n15+1/256", "lms_n14+2/5", "lms_n14+1/2", "lms_n15.12",
+            "offset_+5ps", "offset_-17ps", "offset_+17ps",
+            "gain_+25%_offset_10ps_n14+1/2", "gain_-25%_offset_10ps_n14+1/3",
+            "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
+            "monitor", "monitor_offset_moved_no_flag", "monitor_verdict_cycles", "monitor_restores_gain",
+            "monitor_gain_drift_8%_flag", "calibration_impossible", "lock_0.1%_error", "lock_no_error"])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_cocotb(only=None):
+    from cocotb_tools.runner import get_runner
+
+    results = BUILD / "results.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / f"{name}.sv" for name in SOURCES] + [BENCH / "logic_bench_top.sv"],
+                 hdl_toplevel="logic_bench_top", build_dir=BUILD, timescale=("1ps", "1fs"),
+                 build_args=["-g2012"], always=True)
+    path = os.pathsep.join(filter(None, [str(BENCH), str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner.test(hdl_toplevel="logic_bench_top", test_module="logic_bench", build_dir=BUILD, test_dir=BUILD,
+                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": path}, seed=1,
+                log_file=BUILD / "cocotb.log", test_filter=only)
+    if not results.exists():
+        raise BenchError("the cocotb bench wrote no results")
+    checks = {}
+    for line in results.read_text().splitlines():
+        entry = json.loads(line)
+        checks[entry["name"]] = entry
+    if only:
+        return list(checks.values())
+    missing = [name for name in CASES if name not in checks]
+    unknown = [name for name in checks if name not in CASES]
+    if missing or unknown:
+        raise BenchError(f"cases without a result: {missing}; results of no listed case: {unknown}")
+    return [checks[name] for name in CASES]
+
+
+def run_reset():
+    done = subprocess.run(["make", "-s", "-C", str(ROOT / "tb"), "reset", f"BUILD={BUILD / 'reset'}"],
+                          capture_output=True, text=True, timeout=600)
+    found = re.findall(r"^unknown_outputs = (\d+)$", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or len(found) != 1:
+        raise BenchError(f"reset test did not run: {done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return int(found[0])
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    only = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--only" else None
+    try:
+        checks = run_cocotb(only)
+        if only:
+            for check in checks:
+                print(f"{'pass' if check['passed'] else 'miss'}  {check['name']}: {check['detail']}")
+            print("a selection of the cases ran, so no totals are given")
+            return 1
+        unknown_outputs = run_reset()
+    except (BenchError, subprocess.SubprocessError, OSError, ValueError, ImportError) as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+
+    misses = [check for check in checks if not check["passed"]]
+    for check in checks:
+        print(f"{'pass' if check['passed'] else 'miss'}  {check['name']}: {check['detail']}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"misses = {' '.join(check['name'] for check in misses) or 'none'}")
+    print(f"failures = {len(misses)}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
