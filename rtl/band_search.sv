@@ -60,7 +60,10 @@ module band_search (
     logic [33:0]        magnitude_chosen;
     logic [33:0]        magnitude_neighbour;
 
-    assign error = $signed(34'({window_count, 16'd0}) * 34'(nint)) - $signed({5'd0, nint, fraction, 9'd0});
+    logic [15:0] scaled_count;
+
+    assign scaled_count = window_count * nint;
+    assign error        = $signed({2'b00, scaled_count, 16'd0}) - $signed({5'd0, nint, fraction, 9'd0});
     assign magnitude_chosen    = error_chosen < 0 ? -error_chosen : error_chosen;
     assign magnitude_neighbour = error_neighbour < 0 ? -error_neighbour : error_neighbour;
 

@@ -48,9 +48,6 @@ module icefield_logic (
     logic [7:0]         coarse_step;
     logic [7:0]         fine_step;
     logic [15:0]        dead_zone;
-    logic signed [15:0] b0;
-    logic signed [15:0] b1;
-    logic signed [15:0] b2;
     logic signed [15:0] a1;
     logic signed [15:0] a2;
     logic [11:0]        minimum_active;
@@ -130,9 +127,6 @@ module icefield_logic (
         .coarse_step      (coarse_step),
         .fine_step        (fine_step),
         .dead_zone        (dead_zone),
-        .b0               (b0),
-        .b1               (b1),
-        .b2               (b2),
         .a1               (a1),
         .a2               (a2),
         .minimum_active   (minimum_active),
@@ -330,9 +324,6 @@ module icefield_logic (
         .rst_n     (loop_rst_n),
         .residue   (accumulator),
         .early     (early),
-        .b0        (b0),
-        .b1        (b1),
-        .b2        (b2),
         .a1        (a1),
         .a2        (a2),
         .dead_zone (dead_zone),

@@ -3,9 +3,6 @@ module regressor (
     input  logic               rst_n,
     input  logic [15:0]        residue,
     input  logic               early,
-    input  logic signed [15:0] b0,
-    input  logic signed [15:0] b1,
-    input  logic signed [15:0] b2,
     input  logic signed [15:0] a1,
     input  logic signed [15:0] a2,
     input  logic [15:0]        dead_zone,
@@ -42,7 +39,9 @@ module regressor (
             mean <= 24'(mean + 24'(mean_error >>> 8));
     end
 
-    // replica of the loop's error transfer, coefficients with 14 fractional bits
+    // replica of the loop's error transfer. A type II loop's error transfer has a double
+    // zero at dc, so its numerator is fixed at (1 - 1/z)^2 and only the poles, with 14
+    // fractional bits, come from registers
     localparam int YMAX = (1 << 20) - 1;
 
     logic signed [17:0] x0;
@@ -50,14 +49,20 @@ module regressor (
     logic signed [17:0] x2;
     logic signed [21:0] y1;
     logic signed [21:0] y2;
-    logic signed [41:0] sum;
-    logic signed [27:0] shifted;
+    logic signed [19:0] difference;
+    logic signed [37:0] feedback1;
+    logic signed [37:0] feedback2;
+    logic signed [39:0] sum;
+    logic signed [25:0] shifted;
     logic signed [21:0] y0;
 
     assign x0 = 18'($signed({2'b00, residue_paired}) - $signed({2'b00, mean[23:8]}));
 
-    assign sum = 42'(b0 * x0) + 42'(b1 * x1) + 42'(b2 * x2) - 42'(a1 * y1) - 42'(a2 * y2);
-    assign shifted = 28'(sum >>> 14);
+    assign difference = 20'(x0) - 20'(x1) - 20'(x1) + 20'(x2);
+    assign feedback1  = a1 * y1;
+    assign feedback2  = a2 * y2;
+    assign sum        = 40'($signed({difference, 14'd0})) - 40'(feedback1) - 40'(feedback2);
+    assign shifted    = 26'(sum >>> 14);
 
     always_comb begin
         if (shifted > YMAX)

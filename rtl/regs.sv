@@ -25,9 +25,6 @@ module regs (
     output logic [7:0]         coarse_step,
     output logic [7:0]         fine_step,
     output logic [15:0]        dead_zone,
-    output logic signed [15:0] b0,
-    output logic signed [15:0] b1,
-    output logic signed [15:0] b2,
     output logic signed [15:0] a1,
     output logic signed [15:0] a2,
     output logic [11:0]        minimum_active,
@@ -53,18 +50,14 @@ module regs (
     localparam logic [4:0] GAIN = 5'h06;
     localparam logic [4:0] GAIN_NOW = 5'h07;
     localparam logic [4:0] LMS = 5'h08;
-    localparam logic [4:0] REPLICA_B = 5'h09;
-    localparam logic [4:0] REPLICA_BA = 5'h0a;
-    localparam logic [4:0] REPLICA_A = 5'h0b;
+    localparam logic [4:0] REPLICA = 5'h09;
+    localparam logic [4:0] MONITOR = 5'h0a;
     localparam logic [4:0] PUMP_TABLE = 5'h0c;
     localparam logic [4:0] STATUS = 5'h10;
     localparam logic [4:0] MONITOR_PLUS = 5'h11;
     localparam logic [4:0] MONITOR_MINUS = 5'h12;
 
-    // error transfer of the nominal loop, 14 fractional bits
-    localparam logic signed [15:0] B0_RESET = 16'sd16384;
-    localparam logic signed [15:0] B1_RESET = -16'sd32768;
-    localparam logic signed [15:0] B2_RESET = 16'sd16384;
+    // poles of the nominal loop's error transfer, 14 fractional bits
     localparam logic signed [15:0] A1_RESET = -16'sd31644;
     localparam logic signed [15:0] A2_RESET = 16'sd15271;
 
@@ -89,9 +82,6 @@ module regs (
             coarse_step     <= 8'd48;
             fine_step       <= 8'd6;
             dead_zone       <= 16'd512;
-            b0              <= B0_RESET;
-            b1              <= B1_RESET;
-            b2              <= B2_RESET;
             a1              <= A1_RESET;
             a2              <= A2_RESET;
             minimum_active  <= 12'd1024;
@@ -143,18 +133,11 @@ module regs (
                         fine_step   <= write_data[15:8];
                         dead_zone   <= write_data[31:16];
                     end
-                    REPLICA_B: begin
-                        b0 <= write_data[15:0];
-                        b1 <= write_data[31:16];
+                    REPLICA: begin
+                        a1 <= write_data[15:0];
+                        a2 <= write_data[31:16];
                     end
-                    REPLICA_BA: begin
-                        b2 <= write_data[15:0];
-                        a1 <= write_data[31:16];
-                    end
-                    REPLICA_A: begin
-                        a2             <= write_data[15:0];
-                        minimum_active <= write_data[27:16];
-                    end
+                    MONITOR: minimum_active <= write_data[11:0];
                     PUMP_TABLE: begin
                         pump_thresholds[0] <= write_data[9:0];
                         pump_thresholds[1] <= write_data[25:16];
@@ -185,9 +168,8 @@ module regs (
             GAIN:               read_data = {15'd0, gain_override, gain_value};
             GAIN_NOW:           read_data = {16'd0, gain};
             LMS:                read_data = {dead_zone, fine_step, coarse_step};
-            REPLICA_B:          read_data = {b1, b0};
-            REPLICA_BA:         read_data = {a1, b2};
-            REPLICA_A:          read_data = {4'd0, minimum_active, a2};
+            REPLICA:            read_data = {a2, a1};
+            MONITOR:            read_data = {20'd0, minimum_active};
             PUMP_TABLE:         read_data = {6'd0, pump_thresholds[1], 6'd0, pump_thresholds[0]};
             PUMP_TABLE + 5'd1:  read_data = {6'd0, pump_thresholds[3], 6'd0, pump_thresholds[2]};
             PUMP_TABLE + 5'd2:  read_data = {6'd0, pump_thresholds[5], 6'd0, pump_thresholds[4]};

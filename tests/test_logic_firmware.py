@@ -20,17 +20,16 @@ def as_number(word):
 def test_replica_of_a_known_loop():
     # s^2 + a s + b with poles at -1e6 and -6e6 rad/s
     a, b = 7e6, 6e12
-    words = fw.replica_coefficients(type_two(a, b), frequency_hz=1e5)
+    a1, a2 = fw.replica_coefficients(type_two(a, b), frequency_hz=1e5)
     poles = [math.exp(-1e6 * 8e-9), math.exp(-6e6 * 8e-9)]
-    assert [as_number(word) for word in words[:3]] == [1.0, -2.0, 1.0]
-    assert as_number(words[3]) == pytest.approx(-(poles[0] + poles[1]), abs=1e-4)
-    assert as_number(words[4]) == pytest.approx(poles[0] * poles[1], abs=1e-4)
+    assert as_number(a1) == pytest.approx(-(poles[0] + poles[1]), abs=1e-4)
+    assert as_number(a2) == pytest.approx(poles[0] * poles[1], abs=1e-4)
 
 
 def test_replica_tells_a_loop_twice_as_fast():
     slow = fw.replica_coefficients(type_two(7e6, 6e12), frequency_hz=1e5)
     fast = fw.replica_coefficients(type_two(14e6, 24e12), frequency_hz=1e5)
-    assert as_number(fast[4]) < as_number(slow[4]) - 0.04
+    assert as_number(fast[1]) < as_number(slow[1]) - 0.04
 
 
 def test_replica_refuses_a_loop_of_the_wrong_sign():
@@ -46,6 +45,10 @@ def test_crossover_of_an_integrator():
 def test_crossover_refuses_a_loop_that_never_crosses():
     with pytest.raises(ValueError):
         fw.crossover(lambda frequency: 0.5 + 0j)
+
+
+def test_replica_word_order():
+    assert fw.replica_word((0x8464, 0x3BA7)) == 0x3BA78464
 
 
 def test_coefficient_range():

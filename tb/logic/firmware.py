@@ -10,9 +10,8 @@ TRIM = 0x05
 GAIN = 0x06
 GAIN_NOW = 0x07
 LMS = 0x08
-REPLICA_B = 0x09
-REPLICA_BA = 0x0A
-REPLICA_A = 0x0B
+REPLICA = 0x09
+MONITOR = 0x0A
 PUMP_TABLE = 0x0C
 STATUS = 0x10
 MONITOR_PLUS = 0x11
@@ -52,12 +51,12 @@ def divider_word(nint, fraction):
 
 
 def replica_coefficients(open_loop, reference_hz=REFERENCE_HZ, frequency_hz=None):
-    """Biquad of the loop's error transfer, 1/(1 + G), as 16-bit words with 14 fractional bits.
+    """Poles a1 and a2 of the loop's error transfer, 1/(1 + G), as 16-bit words with 14 fractional bits.
 
     Far inside the crossover a type II loop's G(s) s^2 is close to a s + b, so the error
     transfer is s^2 / (s^2 + a s + b). a and b are read from G at frequency_hz (a tenth of
-    the crossover unless given), and the two poles are mapped by z = exp(s T). The zeros
-    stay at z = 1, which keeps the replica's response to a constant residue at zero.
+    the crossover unless given), and the two poles are mapped by z = exp(s T). The replica's
+    zeros are fixed at z = 1 in the logic.
     """
     if frequency_hz is None:
         frequency_hz = crossover(open_loop) / 10
@@ -72,7 +71,7 @@ def replica_coefficients(open_loop, reference_hz=REFERENCE_HZ, frequency_hz=None
     poles = [cmath.exp((-a + root) / 2 * period), cmath.exp((-a - root) / 2 * period)]
     a1 = -(poles[0] + poles[1]).real
     a2 = (poles[0] * poles[1]).real
-    return [fixed(1.0), fixed(-2.0), fixed(1.0), fixed(a1), fixed(a2)]
+    return fixed(a1), fixed(a2)
 
 
 def crossover(open_loop, low_hz=1e4, high_hz=1e8):
@@ -95,9 +94,9 @@ def fixed(number):
     return word & 0xFFFF
 
 
-def replica_words(coefficients):
-    b0, b1, b2, a1, a2 = coefficients
-    return [(REPLICA_B, b0 | (b1 << 16)), (REPLICA_BA, b2 | (a1 << 16)), (REPLICA_A, a2 | (1024 << 16))]
+def replica_word(coefficients):
+    a1, a2 = coefficients
+    return a1 | (a2 << 16)
 
 
 def signed(word, bits=32):

@@ -178,8 +178,7 @@ class Case:
         await write(dut, fw.DIVIDER, fw.divider_word(self.nint, self.fraction))
         await write(dut, fw.BAND, 0x10 | self.band)
         await write(dut, fw.GAIN, self.initial_gain)
-        for address, data in fw.replica_words(self.replica):
-            await write(dut, address, data)
+        await write(dut, fw.REPLICA, fw.replica_word(self.replica))
         await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
 
         model_ = LoopModel(self.parameters, self.band, control_v=HOLD_V[0], hold_v=HOLD_V, seed=1)
@@ -236,7 +235,18 @@ async def lms_fraction_1_256(dut):
 
 @cocotb.test()
 async def lms_fraction_2_5(dut):
-    await lms_case(dut, "lms_n14+2/5", 14, 26214)
+    case = await lms_case(dut, "lms_n14+2/5", 14, 26214)
+
+    # the count difference of the two pump windows against the band's own curve
+    band = case.parameters.bands[case.band]
+    expected = 1024 * (band.frequency(HOLD_V[2]) - band.frequency(HOLD_V[1])) / (14 * fw.REFERENCE_HZ)
+    pump = await read(dut, fw.PUMP)
+    count, trim = (pump >> 16) & 0xFFF, (pump >> 8) & 0x7
+    thresholds = [12, 13, 15, 17, 21, 26, 33]
+    chosen = 7 - sum(count >= threshold for threshold in thresholds)
+    record("pump_trim_from_gain", abs(count - expected) <= 1.5 and trim == chosen and value(dut.cp_trim) == trim,
+           f"count difference {count} against {expected:.1f} from the tuning curve, cp_trim {trim} "
+           f"(table gives {chosen})")
 
 
 @cocotb.test()
@@ -297,6 +307,26 @@ async def near_integer(dut):
     check_calibrated(case, status, f", calibrated at {sorted(case.fractions_seen)}, returned to {returned}")
     record("near_integer_n15+1/4096_returns", returned == 16 and case.fractions_seen == {1040},
            f"calibrated at {sorted(case.fractions_seen)}, returned to {returned}")
+
+    shifted = set()
+
+    class Shift:
+        def written(self, address, capture_ps):
+            pass
+
+        def edge(self, loop, time_ps):
+            if value(dut.dut.monitor_busy):
+                shifted.add(value(dut.dut.fraction_div))
+
+    case.loop.watchers = [Shift()]
+    case.loop.write(fw.CONTROL, fw.ENABLE | fw.MONITOR_REQUEST)
+    await case.loop.run(lambda loop: value(dut.dut.state_code) == fw.STATE_READY and len(shifted) > 0, limit=12000)
+    status = status_now(dut)
+    returned = value(dut.dut.fraction_div)
+    record("near_integer_n15+1/4096_monitor",
+           status & fw.MONITOR_DONE and not status & (fw.MONITOR_FLAG | fw.NO_VERDICT) and shifted == {1040}
+           and returned == 16,
+           f"monitor at fractions {sorted(shifted)}, status {status & 0xFFFF:#06x}, returned to {returned}")
 
 
 class MonitorWatch:
@@ -409,3 +439,15 @@ async def free_running_lock(dut, name, error, expect_lock):
 async def lock_frequency_error(dut):
     await free_running_lock(dut, "lock_0.1%_error", 0.001, expect_lock=False)
     await free_running_lock(dut, "lock_no_error", 0.0, expect_lock=True)
+
+    # a mode change after the release runs the sequence again from the band search
+    before = value(dut.dut.state_code)
+    await write(dut, fw.CONTROL, fw.ENABLE | fw.LOWPOWER)
+    for _ in range(4):
+        await RisingEdge(dut.ref_clk)
+    await Timer(1, "ps")
+    state = value(dut.dut.state_code)
+    record("mode_change_restarts_band_search",
+           before > fw.STATE_RELEASE and state == fw.STATE_BAND and value(dut.lowpower) == 1
+           and value(dut.idac) == 56 and value(dut.pfd_rst) == 1 and value(dut.pre) == 1,
+           f"state {before} before, {state} after, lowpower {value(dut.lowpower)}, idac {value(dut.idac)}")
