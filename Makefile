@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/icefield.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb cosim whole-settle clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,6 +15,10 @@ test:
 
 tb:
 	$(MAKE) -C tb
+
+# logic bench around the model and the reset test
+logic: setup
+	$(PYTHON) tb/logic/run.py
 
 # logic of the power bench, at the channel that the loop bench locks (N = 14.8)
 cosim:

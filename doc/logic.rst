@@ -53,9 +53,10 @@ The detector's output latch opens on the falling edge of ref_clk, so div_clk rea
 decision one edge after the edge that produced it. ``regressor`` therefore pairs the
 decision read at edge e with the residue of edge e-1, two accumulator values back. It
 subtracts a running mean of the residue (time constant 256 cycles) and passes the
-difference through a biquad replica of the loop's error transfer. The coefficients are
-registers with 14 fractional bits. A cycle whose filtered regressor lies within the dead
-zone is not active.
+difference through a second-order replica of the loop's error transfer. A type II loop's
+error transfer has a double zero at dc, so the numerator is fixed at (1 - 1/z)^2 and the
+two pole coefficients a1 and a2 are registers with 14 fractional bits. A cycle whose
+filtered regressor lies within the dead zone is not active.
 
 ``lms`` adds the step to the gain on every active cycle where the decision and the sign
 of the regressor agree (the edge is early and the residue above its mean), and subtracts
@@ -145,10 +146,10 @@ Monitor timing
 --------------
 
 A monitor request written on ref_clk edge 0 starts the monitor about three div_clk edges
-later, through the request synchroniser. The verdict is registered 8185 edges after the
-start and done one edge after that, and the status synchroniser adds two ref_clk edges,
-so the status register shows the verdict at about cycle 8191 of a channel away from an
-integer.
+later, through the request synchroniser. The verdict is registered 4096 + 4088 edges after
+the start and done one edge after that, and the status synchroniser adds two ref_clk
+edges. In the logic bench the status register showed the verdict 8189 and 8190 cycles
+after the write.
 
 Clock domains and crossings
 ---------------------------
@@ -200,9 +201,8 @@ Address  Name           Access  Fields (reset value)
 0x07     GAIN_NOW       r       [15:0] gain in use, 8 fractional bits
 0x08     LMS            rw      [7:0] coarse step (48), [15:8] fine step (6), [31:16] dead
                                 zone (512, in 2^-16 of an ADC period)
-0x09     REPLICA_B      rw      [15:0] b0 (16384), [31:16] b1 (-32768)
-0x0a     REPLICA_BA     rw      [15:0] b2 (16384), [31:16] a1 (-31644)
-0x0b     REPLICA_A      rw      [15:0] a2 (15271), [27:16] minimum active cycles (1024)
+0x09     REPLICA        rw      [15:0] a1 (-31644), [31:16] a2 (15271)
+0x0a     MONITOR        rw      [11:0] minimum active cycles of a monitor window (1024)
 0x0c     PUMP_TABLE0    rw      [9:0] threshold 0 (12), [25:16] threshold 1 (13)
 0x0d     PUMP_TABLE1    rw      [9:0] threshold 2 (15), [25:16] threshold 3 (17)
 0x0e     PUMP_TABLE2    rw      [9:0] threshold 4 (21), [25:16] threshold 5 (26)
@@ -212,9 +212,10 @@ Address  Name           Access  Fields (reset value)
 0x12     MONITOR_MINUS  r       covariance of the -3.5 % window, signed
 =======  =============  ======  ===========================================================
 
-The reset coefficients are the error transfer of a loop with a crossover of 1.4 MHz and its
-zero at a seventh of it, sampled at 125 MHz. Firmware writes the coefficients of the
-channel's own loop.
+The reset coefficients are the poles of the error transfer of a loop with a crossover of
+1.4 MHz and its zero at a seventh of it, sampled at 125 MHz. Firmware writes the poles of
+the channel's own loop. Far inside the crossover the open loop G(s) times s^2 is close to
+a·s + b, so the error transfer is s^2/(s^2 + a·s + b), and its poles map to z = exp(s·8 ns).
 
 ===  ===========================================================
 Bit  STATUS field
@@ -233,3 +234,69 @@ Bit  STATUS field
 19:16  sequencer state (0 IDLE to 15 FAILED, in the order of the start-up table, with
      MONITOR_SHIFT 12, MONITOR_RUN 13, MONITOR_RETURN 14)
 ===  ===========================================================
+
+Verification
+------------
+
+``python3 tb/logic/run.py`` runs the logic bench in cocotb and Icarus and then the reset
+test, and prints ``failures = N`` and ``unknown_outputs = M``. A failed check is printed
+by name as a miss and counted. A case that cannot run (a build error, a crash, a case
+without a result) makes the command exit non-zero with no totals. ``make -C tb synth``
+synthesises the logic in yosys and checks the netlist.
+
+The reset test (``make -C tb reset``) holds rst_n low for eight ref_clk and at least two
+div_clk edges with both clocks running, then counts every output bit that is neither 0
+nor 1, at every register address and for 64 cycles after the release.
+
+The closed-loop cases run the phase-domain model (``model.cycle``) edge by edge around the
+RTL. After every div_clk edge the bench reads swallow, code, bb_trim and the analog
+controls, hands them to the model, and drives the next div_clk edge at the time the model
+gives. The decision of each edge reaches early at the next falling edge of ref_clk. The
+model takes the hand-made parameter file of its own tests (tests/cases/parameters_tt.json,
+bands 4 to 10, DTC step 3.2 ps, detector trim step 0.65 ps), which is not a measurement.
+These cases set the band override from the model's band choice, so band search is
+checked on its own against the oscillator bench. Firmware's part is written by the bench:
+the channel, the band, the initial gain and the replica's poles computed from the model's
+linear loop at the channel.
+
+The band search case runs the divider from a free-running clock whose period follows the
+band and hold level in use, from the tank frequencies at 0.25 V and 0.95 V of the
+oscillator bench on the schematic at tt in full-resolution mode (``signoff sim
+signoff/icefield.toml osc --corner tt``), with a straight line between the two ends. A
+channel passes when the control voltage that reaches it in the chosen band lies within
+0.25 to 0.95 V.
+
+=========================================  ================================================
+Case                                       Passes when
+=========================================  ================================================
+band search, N = 14.40 to 15.12 by 0.01    lock voltage in the chosen band within 0.25 to
+(73 checks)                                0.95 V
+LMS at N = 15 + 2^-16, 15 + 1/256,         ready, no calibration failure, frozen gain within
+14 + 2/5, 14 + 1/2 and 15.12               2 % of the DTC's true gain
+static offsets of +5, -17 and +17 ps       as LMS
++25 % and -25 % initial gain with a        as LMS, at N = 14 + 1/2 and 14 + 1/3
+10 ps offset
+pump trim from the gain                    count difference within 1.5 of the model's
+                                           tuning curve, cp_trim as the table gives
+N = 15 + 1/4096                            as LMS, calibrated at fraction 1040 and returned
+                                           to 16, monitor at 1040 with a verdict
+monitor, offset moved 4 ps after           verdict without a flag, within 8192 cycles of the
+calibration                                request, gain restored
+monitor, DTC 8 % faster than calibrated    flag, within 8192 cycles
+DTC four times too fine                    cal_failed, ready withheld
+divider 0.1 % off the reference            lock not declared, or loss of lock
+divider on the reference                   lock, no loss of lock
+mode change after the release              sequence back at the band search in low-power
+                                           mode
+=========================================  ================================================
+
+In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters every check
+passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen gains lay 0.38 % to
+0.74 % below the DTC's true gain, the trims at 7 and 60 for the +17 ps and -17 ps offsets,
+and both monitor verdicts reached the status register 8189 and 8190 cycles after the
+request. These figures come from the model with the RTL, not from transistors.
+
+The model's detector is noiseless, so every active cycle of a monitor window agrees and
+the covariances take their largest values. No case yet checks that a gain error below 2 %
+is never flagged, and the replica's poles are always written by the bench, never left at
+their reset values.
