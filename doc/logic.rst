@@ -282,6 +282,7 @@ N = 15 + 1/4096                            as LMS, calibrated at fraction 1040 a
                                            to 16, monitor at 1040 with a verdict
 monitor, offset moved 4 ps after           verdict without a flag, within 8192 cycles of the
 calibration                                request, gain restored
+monitor, DTC 1.5 % faster than calibrated  verdict without a flag, within 8192 cycles
 monitor, DTC 8 % faster than calibrated    flag, within 8192 cycles
 DTC four times too fine                    cal_failed, ready withheld
 divider 0.1 % off the reference            lock not declared, or loss of lock
@@ -290,13 +291,13 @@ mode change after the release              sequence back at the band search in l
                                            mode
 =========================================  ================================================
 
-In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters every check
-passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen gains lay 0.38 % to
-0.74 % below the DTC's true gain, the trims at 7 and 60 for the +17 ps and -17 ps offsets,
-and both monitor verdicts reached the status register 8189 and 8190 cycles after the
-request. These figures come from the model with the RTL, not from transistors.
+In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters all 98
+checks passed (failures = 0, unknown_outputs = 0), in 109 s of CPU. The frozen gains lay
+0.38 % to 0.74 % below the DTC's true gain, the trims ended at 7 and 60 for the +17 ps and
+-17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
+the request. These figures come from the model with the RTL, not from transistors.
 
-The model's detector is noiseless, so every active cycle of a monitor window agrees and
-the covariances take their largest values. No case yet checks that a gain error below 2 %
-is never flagged, and the replica's poles are always written by the bench, never left at
-their reset values.
+The model's detector is noiseless, so nearly every active cycle of a monitor window
+agrees and the covariances come close to their largest values. The monitor's thresholds
+were checked at 1.5 % and 8 % only, and the replica's poles are always written by the
+bench, never left at their reset values.

@@ -52,7 +52,7 @@ def test_logic_bench_catches_planted_fault(tmp_path, patch):
     copy = tmp_path / "copy"
     for folder in ("rtl", "tb"):
         shutil.copytree(ROOT / folder, copy / folder)
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     done = run_bench_case(copy, "lms_fraction_2_5")
     assert "miss  lms_n14+2/5:" in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]

@@ -374,7 +374,7 @@ async def monitor_run(case, name):
 
 @cocotb.test()
 async def monitor_offset_moved(dut):
-    """A static offset that moved after calibration gives no flag; a DTC that drifted 8 % does."""
+    """A static offset that moved after calibration and a DTC 1.5 % faster give no flag; 8 % faster does."""
     case = Case(dut, "monitor", 14, 26214)
     status = await case.calibrate()
     check_calibrated(case, status)
@@ -391,14 +391,17 @@ async def monitor_offset_moved(dut):
            status & fw.MONITOR_DONE and case.gain() == frozen and value(dut.dut.gain_used) == frozen,
            f"gain {case.gain() / 256:.2f} codes after the monitor, {frozen / 256:.2f} before")
 
-    drifted = dataclasses.replace(moved, dtc_delay_s=np.asarray(moved.dtc_delay_s) / 1.08,
-                                  dtc_step_s=moved.dtc_step_s / 1.08)
-    case.loop.model.parameters = drifted
-    case.loop.model.delays = [float(delay) for delay in drifted.dtc_delay_s]
-    status, plus, minus, cycles = await monitor_run(case, "monitor_gain_drift")
-    record("monitor_gain_drift_8%_flag",
-           status & fw.MONITOR_DONE and status & fw.MONITOR_FLAG and cycles is not None and cycles <= MONITOR_LIMIT,
-           f"sums {plus} and {minus}, status {status & 0xFFFF:#06x}, verdict after {cycles} cycles")
+    # a DTC that became faster needs more codes than the frozen gain gives
+    for drift, flagged in ((1.015, False), (1.08, True)):
+        drifted = dataclasses.replace(moved, dtc_delay_s=np.asarray(moved.dtc_delay_s) / drift,
+                                      dtc_step_s=moved.dtc_step_s / drift)
+        case.loop.model.parameters = drifted
+        case.loop.model.delays = [float(delay) for delay in drifted.dtc_delay_s]
+        status, plus, minus, cycles = await monitor_run(case, "monitor_gain_drift")
+        passed = (status & fw.MONITOR_DONE and not status & fw.NO_VERDICT
+                  and bool(status & fw.MONITOR_FLAG) == flagged and cycles is not None and cycles <= MONITOR_LIMIT)
+        name = f"monitor_gain_drift_{(drift - 1) * 100:g}%_{'flag' if flagged else 'no_flag'}"
+        record(name, passed, f"sums {plus} and {minus}, status {status & 0xFFFF:#06x}, verdict after {cycles} cycles")
 
 
 @cocotb.test()

@@ -42,6 +42,13 @@ module logic_bench_top;
 
     assign div_clk = free_run ? free_clock : div_driven;
 
+    // one read a div_clk edge for the bench
+    logic [7:0]  analog_controls;
+    logic [15:0] loop_outputs;
+
+    assign analog_controls = {pfd_rst, pre, pre_level, band};
+    assign loop_outputs    = {bb_trim, swallow, code};
+
     icefield_logic dut (
         .ref_clk        (ref_clk),
         .div_clk        (div_clk),

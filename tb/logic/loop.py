@@ -64,8 +64,8 @@ class ClosedLoop:
         self.writes.append((address, data))
 
     def read_controls(self):
-        dut = self.dut
-        return (value(dut.pfd_rst), value(dut.pre), value(dut.pre_level), value(dut.band))
+        word = value(self.dut.analog_controls)
+        return (word >> 7, (word >> 6) & 1, (word >> 4) & 3, word & 15)
 
     def apply_controls(self, controls, time_s):
         previous = self.controls
@@ -121,11 +121,9 @@ class ClosedLoop:
         return False
 
     def after_edge(self, time_ps):
-        dut = self.dut
         self.edges += 1
-        code = value(dut.code)
-        swallow = value(dut.swallow)
-        trim = value(dut.bb_trim)
+        outputs = value(self.dut.loop_outputs)
+        code, swallow, trim = outputs & 255, (outputs >> 8) & 3, outputs >> 10
         controls = self.read_controls()
         if controls != self.controls:
             self.apply_controls(controls, self.model_time(time_ps))
