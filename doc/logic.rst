@@ -80,6 +80,7 @@ covariances share a sign. A window with fewer active cycles than the minimum reg
 gives no verdict and no flag. The verdict is taken with the last sample of the second
 correlation, while the -3.5 % offset still holds, and the done bit follows one cycle later.
 The gain is restored at the end of the second window, and both covariances stay readable.
+The sequencer passes a request on only in READY, and ignores it in any other state.
 
 Band search and pump current
 ----------------------------

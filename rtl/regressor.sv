@@ -39,8 +39,8 @@ module regressor (
             mean <= 24'(mean + 24'(mean_error >>> 8));
     end
 
-    // replica of the loop's error transfer. A type II loop's error transfer has a double
-    // zero at dc, so its numerator is fixed at (1 - 1/z)^2 and only the poles, with 14
+    // replica of the loop's error transfer. its double zero at dc, which every type II
+    // loop has, fixes the numerator at (1 - 1/z)^2, and only the poles, with 14
     // fractional bits, come from registers
     localparam int YMAX = (1 << 20) - 1;
 

@@ -70,7 +70,7 @@ module sequencer (
     logic [11:0] cycle;
     logic        monitor_seen;
 
-    // channels within 1/64 of an integer calibrate and monitor 1/64 further in
+    // channels within 1/64 of an integer calibrate and monitor 1/64 further away from it
     logic        near_integer;
     logic [15:0] shifted_fraction;
 
