@@ -286,14 +286,16 @@ calibration                                request, gain restored
 monitor, DTC 1.5 % faster than calibrated  verdict without a flag, within 8192 cycles
 monitor, DTC 8 % faster than calibrated    flag, within 8192 cycles
 DTC four times too fine                    cal_failed, ready withheld
+detector offset of +30 ps                  cal_failed with the trim at code 0, ready
+                                           withheld
 divider 0.1 % off the reference            lock not declared, or loss of lock
 divider on the reference                   lock, no loss of lock
 mode change after the release              sequence back at the band search in low-power
                                            mode
 =========================================  ================================================
 
-In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters all 98
-checks passed (failures = 0, unknown_outputs = 0), in 109 s of CPU. The frozen gains lay
+In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters all 99
+checks passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen gains lay
 0.38 % to 0.74 % below the DTC's true gain, the trims ended at 7 and 60 for the +17 ps and
 -17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
 the request. These figures come from the model with the RTL, not from transistors.

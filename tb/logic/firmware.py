@@ -32,6 +32,7 @@ MONITOR_BUSY = 1 << 4
 MONITOR_FLAG = 1 << 5
 NO_VERDICT = 1 << 6
 MONITOR_DONE = 1 << 7
+TRIM_END = 1 << 10
 
 # sequencer states in STATUS[19:16]
 STATE_BAND = 3

@@ -415,6 +415,17 @@ async def calibration_impossible(dut):
            f"against {case.true_gain / 256:.2f}")
 
 
+@cocotb.test()
+async def trim_out_of_range(dut):
+    """A detector offset of +30 ps lies beyond the 6-bit trim, so calibration must fail at its end code."""
+    case = Case(dut, "trim_out_of_range", 14, 26214, parameters=with_offset(30e-12))
+    status = await case.calibrate()
+    trim = value(dut.bb_trim)
+    passed = (state_of(status) == fw.STATE_FAILED and status & fw.CAL_FAILED and not status & fw.READY
+              and status & fw.TRIM_END and trim == 0)
+    record("trim_out_of_range", passed, f"state {state_of(status)}, status {status & 0xFFFF:#06x}, trim {trim}")
+
+
 # lock detection on a free-running divider
 
 async def free_running_lock(dut, name, error, expect_lock):

@@ -20,7 +20,7 @@ CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
             "pump_trim_from_gain", "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
             "near_integer_n15+1/4096_monitor",
             "monitor", "monitor_offset_moved_no_flag", "monitor_verdict_cycles", "monitor_restores_gain",
-            "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "calibration_impossible", "lock_0.1%_error", "lock_no_error",
+            "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "calibration_impossible", "trim_out_of_range", "lock_0.1%_error", "lock_no_error",
             "mode_change_restarts_band_search"])
 
 
