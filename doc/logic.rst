@@ -300,7 +300,9 @@ checks passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen g
 -17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
 the request. These figures come from the model with the RTL, not from transistors.
 
-The model's detector is noiseless, so nearly every active cycle of a monitor window
+The model's pump current does not follow cp_trim, so the pump case checks the count
+difference and the table's choice, not the bandwidth that results. The model's detector
+is noiseless, so nearly every active cycle of a monitor window
 agrees and the covariances come close to their largest values. The monitor's thresholds
 were checked at 1.5 % and 8 % only, and the replica's poles are always written by the
 bench, never left at their reset values.
