@@ -1,0 +1,102 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import model_oscillator as oscillator
+
+CONTROLS = np.array(oscillator.CONTROLS)
+
+
+def lc_frequency(fixed, varactor):
+    return 1 / (2 * math.pi * np.sqrt(1e-9 * (fixed + varactor)))
+
+
+def varactor(volts):
+    return 0.4e-12 - 0.3e-12 * np.tanh((volts - 0.5) / 0.3)
+
+
+def test_superposed_curve_is_exact_for_an_added_capacitance():
+    reference = lc_frequency(1.6e-12, varactor(CONTROLS))
+    band = lc_frequency(1.75e-12, varactor(CONTROLS))
+    found = oscillator.superposed(reference, band[oscillator.MID], oscillator.MID)
+    assert found == pytest.approx(band, rel=1e-12)
+
+
+def test_local_gain_of_a_parabola_is_exact_at_every_point():
+    hertz = 3.7e9 + 80e6 * CONTROLS - 30e6 * CONTROLS ** 2
+    assert oscillator.local_gain(CONTROLS, hertz) == pytest.approx(80e6 - 60e6 * CONTROLS, rel=1e-9)
+
+
+def test_local_gain_keeps_the_sign_and_order():
+    falling = 3.7e9 - 50e6 * CONTROLS
+    assert oscillator.local_gain(CONTROLS, falling) == pytest.approx(np.full(5, -50e6))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.local_gain(CONTROLS[::-1], falling[::-1])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.local_gain(CONTROLS[:2], falling[:2])
+
+
+def test_prediction_takes_the_inverse_square_linearly_in_the_code():
+    mids = {code: lc_frequency(1.6e-12 + code * 0.02e-12, varactor(0.6)) / 2 for code in (4, 6, 12)}
+    for band in (5, 9, 14, 2):
+        expected = lc_frequency(1.6e-12 + band * 0.02e-12, varactor(0.6)) / 2
+        assert oscillator.predicted_mid(band, mids) == pytest.approx(expected, rel=1e-9)
+    assert oscillator.predicted_mid(6, mids) == mids[6]
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.predicted_mid(9, {4: mids[4]})
+
+
+def test_modelled_curve_scales_the_change_from_the_reference_to_the_far_band():
+    reference = lc_frequency(1.6e-12, varactor(CONTROLS))
+    stretch = np.array([1.1, 1.1, 1.0, 0.8, 0.8])
+    far = lc_frequency(1.9e-12 + stretch * (varactor(CONTROLS) - varactor(0.6)) + varactor(0.6), 0.0)
+    scales = oscillator.end_scales(reference, far[[0, 2, 4]])
+    assert scales == pytest.approx([1.1, 0.8], rel=1e-9)
+    assert oscillator.modelled(reference, scales, far[2], 1.0) == pytest.approx(far, rel=1e-12)
+    assert oscillator.modelled(reference, scales, reference[2], 0.0) == pytest.approx(reference, rel=1e-12)
+    halfway = oscillator.modelled(reference, scales, reference[2], 0.5)
+    assert halfway[0] < reference[0] and halfway[-1] < reference[-1]
+
+
+def test_touching_the_range_at_either_end():
+    assert oscillator.touches([1.775e9, 1.805e9], 0.0)
+    assert oscillator.touches([1.885e9, 1.92e9], 0.0)
+    assert not oscillator.touches([1.75e9, 1.795e9], 0.0)
+    assert not oscillator.touches([1.895e9, 1.92e9], 0.0)
+    assert oscillator.touches([1.895e9, 1.92e9], 20e6)
+    assert oscillator.touches([1.92e9, 1.895e9], 20e6)
+
+
+def test_kick_schedule_pairs_opposite_kicks_at_every_phase():
+    period = 270e-12
+    times, signs = oscillator.kick_schedule(period)
+    assert times.size == 2 * oscillator.KICK_PAIRS
+    assert list(signs[0::2]) == [1] * oscillator.KICK_PAIRS
+    assert list(signs[1::2]) == [-1] * oscillator.KICK_PAIRS
+    slots = np.round((times - oscillator.KICK_START) / period * oscillator.KICK_PAIRS).astype(int) % oscillator.KICK_PAIRS
+    assert list(slots[0::2]) == list(slots[1::2])
+    assert sorted(slots[0::2]) == list(range(oscillator.KICK_PAIRS))
+    assert np.min(np.diff(times)) > (oscillator.KICK_SPACING - 1) * period
+
+
+def test_snapshot_devices_take_the_transistors_on_tank_p(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt vco tank_p tank_n vss",
+        "xpair_a tank_p ngate_p vss vss sg13_hv_nmos l=0.45u w=50u ng=5",
+        "xpair_b tank_n ngate_n vss vss sg13_hv_nmos l=0.45u w=50u ng=5",
+        "xcap tank_p ngate_n cap_cmim w=5u l=5u",
+        "xswitch band_p on tank_p vss sg13_hv_nmos l=0.45u w=5u ng=1 ; source on the tank",
+        ".ends vco",
+    ]))
+    devices = oscillator.snapshot_devices(netlist)
+    assert [name for name, _, _ in devices] == ["xpair_a", "xswitch"]
+    assert devices[0][1] == ["tank_p", "ngate_p", "vss", "vss"]
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.snapshot_devices(netlist)
+
+
+def test_coil_inductance_reads_the_coil_model():
+    assert oscillator.coil_inductance() == pytest.approx(1.0e-9)
