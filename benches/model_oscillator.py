@@ -34,11 +34,11 @@ SWING_FLOOR = 0.3
 # preset current codes of the two modes, as the osc and loop benches set them
 MODE_CODES = {0: 40, 1: 56}
 
-POINT_STEP = 5e-12
-POINT_STOP = 2.8e-9
-POINT_WINDOW = (1.6e-9, 2.8e-9)
+POINT_STEP = 5.3e-12
+POINT_STOP = 2.7e-9
+POINT_WINDOW = (1.6e-9, 2.7e-9)
 
-KICK_PAIRS = 12
+KICK_PAIRS = 10
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 8e-12
 KICK_SPACING = 3
@@ -96,7 +96,7 @@ def oscillator(bench, lowpower):
     for index in range(4):
         bands += [f"vband{index} band{index}_in 0 0", f"xband{index} band{index} band{index}_in vddd 0 sg13g2_buf_1"]
     # A 1.2 pC start kick brings the tank near its settled swing within 1.5 ns, so a point's frequency
-    # from 1.6 to 2.8 ns is as close to settled as from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
+    # from 1.6 to 2.7 ns is as close to settled as from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
     return "\n".join([
         "voscillator vosc 0 {vdd}",
         "vdda vdda 0 {vdd}",
@@ -125,12 +125,6 @@ def settings(bench, band, control):
 def cpu_of_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def run(bench, name, text):
-    """One deck through the bench's runner, which fails on any simulator error."""
-    bench.run(name, text)
-    return bench.folder
 
 
 def adc_frequency(path):
@@ -167,7 +161,7 @@ class Tuning:
         for index, (band, volts) in enumerate(wanted):
             control += settings(self.bench, band, volts)
             control += [f"tran {POINT_STEP:g} {POINT_STOP:g}", f"write {name}_{index}.raw v(tank_p) v(tank_n)", "destroy all"]
-        run(self.bench, name, deck(self.bench, f"oscillator tuning points {name}",
+        self.bench.run(name, deck(self.bench, f"oscillator tuning points {name}",
                                    oscillator(self.bench, self.lowpower), control))
         for index, point in enumerate(wanted):
             self.points[point] = adc_frequency(self.bench.folder / f"{name}_{index}.raw")
@@ -278,19 +272,20 @@ def superposed(shape, mid_hz, mid_index):
 
 
 def local_gain(controls, hertz):
-    """Slope at each point of the parabola through it and its neighbours (one-sided at the ends)."""
+    """Slope at each point: the central difference inside, the end segment's slope at either end.
+
+    A parabola through the last three points turns negative at 0.95 V, where the varactor's gain
+    collapses, so the ends take the plain slope of their segment instead.
+    """
     controls = np.asarray(controls, dtype=float)
     hertz = np.asarray(hertz, dtype=float)
     if controls.size < 3 or controls.shape != hertz.shape or np.any(np.diff(controls) <= 0):
         raise OscillatorError("a gain needs three or more points at increasing control voltages")
-    gains = []
-    for index in range(controls.size):
-        centre = min(max(index, 1), controls.size - 2)
-        x = controls[centre - 1:centre + 2]
-        y = hertz[centre - 1:centre + 2]
-        a, b, _ = np.polyfit(x, y, 2)
-        gains.append(2 * a * controls[index] + b)
-    return np.array(gains)
+    gains = np.empty(controls.size)
+    gains[1:-1] = (hertz[2:] - hertz[:-2]) / (controls[2:] - controls[:-2])
+    gains[0] = (hertz[1] - hertz[0]) / (controls[1] - controls[0])
+    gains[-1] = (hertz[-1] - hertz[-2]) / (controls[-1] - controls[-2])
+    return gains
 
 
 # phase noise
@@ -312,10 +307,11 @@ def coil_inductance():
 
 
 def kick_schedule(period):
-    """Kick times and signs: pairs of opposite kicks at the same phase, KICK_SPACING cycles apart."""
+    """Kick times and signs: pairs of opposite kicks at the same phase, KICK_SPACING cycles apart, for the
+    impulse sensitivity function behind the phase-noise estimate."""
     times, signs = [], []
     for pair in range(KICK_PAIRS):
-        phase = (pair * 5 % KICK_PAIRS) / KICK_PAIRS
+        phase = (pair * 3 % KICK_PAIRS) / KICK_PAIRS
         for sign in (1, -1):
             cycle = len(times) * KICK_SPACING
             times.append(KICK_START + (cycle + phase) * period)
@@ -389,7 +385,8 @@ def stationary_deck(bench, band, control, lowpower, tank_dc, tank_hz, name):
     mean levels, the centre tap being the differential mode's ground. The pair transistors on either
     tank node are left out, since the bias points take them. The difference gives the correlation of
     the sources that sit between the two tank nodes (bank and mode switches, the collapsed pmos gates).
-    A second copy holds the coil alone.
+    A second copy holds the coil alone. These densities feed the phase-noise estimate, which rests on
+    simulated sensitivities and device noise.
     """
     ports, lines = vco_body(bench.netlist)
     levels = {"vctrl": control, "lowpower": lowpower * bench.vdd}
@@ -433,6 +430,8 @@ def stationary_deck(bench, band, control, lowpower, tank_dc, tank_hz, name):
 
 def snapshot_deck(bench, devices, nets, name):
     """Each bias point as a copy of the tank_p devices with every terminal held at its transient value.
+    Their .noise densities feed the phase-noise estimate, which rests on simulated sensitivities and
+    device noise.
 
     The drain current's noise is copied by a current-controlled source with a gain of 1000 into 1 kohm,
     whose own noise is then 60 dB below any transistor's.
@@ -469,14 +468,14 @@ def phase_noise_mode(bench, band, control, period, lowpower):
     L(f) is an estimate from simulated sensitivities and device noise.
     """
     times, signs = kick_schedule(period)
-    stop = times[-1] + (KICK_SPACING + 1) * period
+    stop = times[-1] + (KICK_GUARD + 2) * period
     nodes = ["v(tank_p)", "v(tank_n)", "v(tank_ct)", "v(xvco.ngate_p)", "v(xvco.ngate_n)", "v(xvco.pgate_p)",
              "v(xvco.pgate_n)", "v(xvco.psource)", "i(voscillator)"]
     name = f"kicks{lowpower}"
     lines = settings(bench, band, control) + [f"save {' '.join(nodes)}", f"tran {POINT_STEP:g} {stop:.6e}",
                                               f"write {name}.raw {' '.join(nodes)}"]
     body = oscillator(bench, lowpower) + "\n" + kick_source(times, signs)
-    run(bench, name, deck(bench, f"oscillator kicks, lowpower {lowpower}", body, lines))
+    bench.run(name, deck(bench, f"oscillator kicks, lowpower {lowpower}", body, lines))
     waves = raw.read_raw(bench.folder / f"{name}.raw")
     time = waves["time"]
     tank = waves["v(tank_p)"] - waves["v(tank_n)"]
@@ -517,7 +516,7 @@ def phase_noise_mode(bench, band, control, period, lowpower):
         nets.append(values)
     devices = snapshot_devices(bench.netlist)
     noise_name = f"noise{lowpower}"
-    run(bench, noise_name, snapshot_deck(bench, devices, nets, noise_name))
+    bench.run(noise_name, snapshot_deck(bench, devices, nets, noise_name))
     white, flicker, spectra = [], [], []
     for point in range(BIAS_POINTS):
         spectrum = raw.read_raw(bench.folder / f"{noise_name}_{point}.raw")
@@ -531,7 +530,7 @@ def phase_noise_mode(bench, band, control, period, lowpower):
     # stationary sources at the tank frequency
     tank_dc = {net: float(np.mean(waves[f"v({net})"][window])) for net in ("tank_p", "tank_n", "tank_ct")}
     stationary_name = f"stationary{lowpower}"
-    run(bench, stationary_name, stationary_deck(bench, band, control, lowpower, tank_dc, tank_hz, stationary_name))
+    bench.run(stationary_name, stationary_deck(bench, band, control, lowpower, tank_dc, tank_hz, stationary_name))
     stationary = {}
     for copy, output in (("rest", "tank_p"), ("rest", "difference"), ("coil", "tank_p")):
         spectrum = raw.read_raw(bench.folder / f"{stationary_name}_{copy}_{output}.raw")
@@ -622,7 +621,7 @@ def measure(bench):
         "tuning_method": "reference band simulated at every control voltage, the far band at both ends and mid, "
                          "other bands at mid; a band's curve is its mid-control frequency with the reference's "
                          "change of 1/f^2, scaled in each half of the control range linearly in the code to the "
-                         "far band's; each point 1.6 to 2.8 ns after a kicked start, about 400 ppm above its "
+                         "far band's; each point 1.6 to 2.7 ns after a kicked start, about 400 ppm above its "
                          "settled frequency",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "

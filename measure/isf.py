@@ -177,7 +177,10 @@ def phase_noise(offsets, gamma, phases, white, flicker, stationary, q_max, sides
 
 
 def figure_of_merit(offset, dbc_hz, carrier, power):
-    """FoM in dBc/Hz (positive, larger is better): -L + 20 log10(f0 / df) - 10 log10(P / 1 mW)."""
+    """FoM in dBc/Hz (positive, larger is better): -L + 20 log10(f0 / df) - 10 log10(P / 1 mW).
+
+    With L from phase_noise it is an estimate from simulated sensitivities and device noise.
+    """
     if not (offset > 0 and carrier > 0 and power > 0) or not math.isfinite(dbc_hz):
         raise IsfError("offset, carrier and power must be positive and L finite")
     return -dbc_hz + 20 * math.log10(carrier / offset) - 10 * math.log10(power / 1e-3)

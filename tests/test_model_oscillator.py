@@ -23,9 +23,13 @@ def test_superposed_curve_is_exact_for_an_added_capacitance():
     assert found == pytest.approx(band, rel=1e-12)
 
 
-def test_local_gain_of_a_parabola_is_exact_at_every_point():
+def test_local_gain_of_a_parabola():
+    # exact inside; at the ends the slope of the end segment, that is the gain at its middle
     hertz = 3.7e9 + 80e6 * CONTROLS - 30e6 * CONTROLS ** 2
-    assert oscillator.local_gain(CONTROLS, hertz) == pytest.approx(80e6 - 60e6 * CONTROLS, rel=1e-9)
+    gains = oscillator.local_gain(CONTROLS, hertz)
+    assert gains[1:-1] == pytest.approx(80e6 - 60e6 * CONTROLS[1:-1], rel=1e-9)
+    assert gains[0] == pytest.approx(80e6 - 60e6 * (CONTROLS[0] + CONTROLS[1]) / 2, rel=1e-9)
+    assert gains[-1] == pytest.approx(80e6 - 60e6 * (CONTROLS[-1] + CONTROLS[-2]) / 2, rel=1e-9)
 
 
 def test_local_gain_keeps_the_sign_and_order():
