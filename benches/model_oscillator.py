@@ -155,7 +155,7 @@ class Tuning:
         wanted = [point for point in dict.fromkeys(wanted) if point not in self.points]
         if not wanted:
             return
-        name = f"tuning{self.lowpower}_{self.runs}"
+        name = f"osc_tuning{self.lowpower}_{self.runs}"
         self.runs += 1
         control = []
         for index, (band, volts) in enumerate(wanted):
@@ -471,7 +471,7 @@ def phase_noise_mode(bench, band, control, period, lowpower):
     stop = times[-1] + (KICK_GUARD + 2) * period
     nodes = ["v(tank_p)", "v(tank_n)", "v(tank_ct)", "v(xvco.ngate_p)", "v(xvco.ngate_n)", "v(xvco.pgate_p)",
              "v(xvco.pgate_n)", "v(xvco.psource)", "i(voscillator)"]
-    name = f"kicks{lowpower}"
+    name = f"osc_kicks{lowpower}"
     lines = settings(bench, band, control) + [f"save {' '.join(nodes)}", f"tran {POINT_STEP:g} {stop:.6e}",
                                               f"write {name}.raw {' '.join(nodes)}"]
     body = oscillator(bench, lowpower) + "\n" + kick_source(times, signs)
@@ -515,7 +515,7 @@ def phase_noise_mode(bench, band, control, period, lowpower):
                   for net in SNAPSHOT_NETS}
         nets.append(values)
     devices = snapshot_devices(bench.netlist)
-    noise_name = f"noise{lowpower}"
+    noise_name = f"osc_noise{lowpower}"
     bench.run(noise_name, snapshot_deck(bench, devices, nets, noise_name))
     white, flicker, spectra = [], [], []
     for point in range(BIAS_POINTS):
@@ -529,7 +529,7 @@ def phase_noise_mode(bench, band, control, period, lowpower):
 
     # stationary sources at the tank frequency
     tank_dc = {net: float(np.mean(waves[f"v({net})"][window])) for net in ("tank_p", "tank_n", "tank_ct")}
-    stationary_name = f"stationary{lowpower}"
+    stationary_name = f"osc_stationary{lowpower}"
     bench.run(stationary_name, stationary_deck(bench, band, control, lowpower, tank_dc, tank_hz, stationary_name))
     stationary = {}
     for copy, output in (("rest", "tank_p"), ("rest", "difference"), ("coil", "tank_p")):

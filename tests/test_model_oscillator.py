@@ -104,3 +104,29 @@ def test_snapshot_devices_take_the_transistors_on_tank_p(tmp_path):
 
 def test_coil_inductance_reads_the_coil_model():
     assert oscillator.coil_inductance() == pytest.approx(1.0e-9)
+
+
+def write_tank_raw(path, amplitude, count=None):
+    """An ascii raw file of a differential tank at 3.7 GHz, sampled every 5 ps for 3 ns."""
+    time = np.arange(0, 3e-9, 5e-12)
+    tank_p = 0.6 + amplitude / 2 * np.sin(2 * math.pi * 3.7e9 * time)
+    tank_n = 1.2 - tank_p
+    lines = ["Title: tank", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+             f"No. Points: {count or time.size}", "Variables:", "\t0\ttime\ttime", "\t1\tv(tank_p)\tvoltage",
+             "\t2\tv(tank_n)\tvoltage", "Values:"]
+    for index, values in enumerate(zip(time, tank_p, tank_n)):
+        lines.append(f" {index}\t{values[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_adc_frequency_is_half_the_tank(tmp_path):
+    assert oscillator.adc_frequency(write_tank_raw(tmp_path / "live.raw", 1.0)) == pytest.approx(1.85e9, rel=1e-5)
+
+
+def test_adc_frequency_refuses_a_dead_tank_and_a_short_file(tmp_path):
+    with pytest.raises(oscillator.edges.EdgeError):
+        oscillator.adc_frequency(write_tank_raw(tmp_path / "dead.raw", 0.01))
+    with pytest.raises(oscillator.raw.RawFileError):
+        oscillator.adc_frequency(write_tank_raw(tmp_path / "short.raw", 1.0, count=1000))
