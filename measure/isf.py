@@ -13,7 +13,6 @@ class IsfError(ValueError):
     pass
 
 
-
 def _vector(values, name):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size == 0:
@@ -27,9 +26,8 @@ def kick_steps(crossings, rising, kicks, before, guard):
     """Time shift of the zero crossings that each kick leaves behind.
 
     Around each kick, the crossings from the previous kick to the next (one median spacing at either
-    end of the series) are fitted by one line in the
-    crossing's index (the local half period), an offset between rising and falling crossings, and a
-    step at the kick. Crossings from before ahead of a kick to guard after it are left out, so each step
+    end of the series) are fitted by one line in the crossing's index (the local half period), an
+    offset between rising and falling crossings, and a step at the kick. Crossings from before ahead of a kick to guard after it are left out, so each step
     is the shift once the kick's fast transient has passed. Returns the shifts in seconds (negative for
     a phase advance) and the rms residual of the fits.
     """
@@ -41,11 +39,12 @@ def kick_steps(crossings, rising, kicks, before, guard):
     if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
         raise IsfError("crossing and kick times must increase")
 
+    if kicks.size < 2:
+        raise IsfError("at least two kicks are needed to set the fitting window")
+
     kept = np.ones(crossings.size, dtype=bool)
     for time in kicks:
         kept &= ~((crossings > time - before) & (crossings < time + guard))
-    if kicks.size < 2:
-        raise IsfError("at least two kicks are needed to set the fitting window")
     spacing = float(np.median(np.diff(kicks)))
     bounds = np.concatenate(([kicks[0] - spacing], kicks, [kicks[-1] + spacing]))
     index = np.arange(crossings.size, dtype=float)
@@ -164,6 +163,8 @@ def phase_noise(offsets, gamma, phases, white, flicker, stationary, q_max, sides
         raise IsfError("offsets must be positive and densities not negative")
     if not (q_max > 0 and sides >= 1):
         raise IsfError("q_max must be positive and sides at least one")
+    if sides == 1 and cross != 0:
+        raise IsfError("a cross-spectral density needs a second node")
     dense = np.linspace(0, 2 * math.pi, 720, endpoint=False)
     gamma_rms2 = float(np.mean(gamma(dense) ** 2))
     at_bias = gamma(phases)
