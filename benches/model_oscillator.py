@@ -28,15 +28,15 @@ TANK_HIGH = 3.78e9
 TANK_CENTRE = (TANK_LOW + TANK_HIGH) / 2
 CONTROLS = (0.25, 0.425, 0.6, 0.775, 0.95)
 MID = 2
-FIRST_LOOK = (5, 11)
+FIRST_LOOK = (6, 11)
 SWING_FLOOR = 0.3
 
 # preset current codes of the two modes, as the osc and loop benches set them
 MODE_CODES = {0: 40, 1: 56}
 
 POINT_STEP = 5.3e-12
-POINT_STOP = 2.7e-9
-POINT_WINDOW = (1.6e-9, 2.7e-9)
+POINT_STOP = 2.6e-9
+POINT_WINDOW = (1.6e-9, 2.6e-9)
 
 KICK_PAIRS = 10
 KICK_CHARGE = 10e-15
@@ -96,7 +96,7 @@ def oscillator(bench, lowpower):
     for index in range(4):
         bands += [f"vband{index} band{index}_in 0 0", f"xband{index} band{index} band{index}_in vddd 0 sg13g2_buf_1"]
     # A 1.2 pC start kick brings the tank near its settled swing within 1.5 ns, so a point's frequency
-    # from 1.6 to 2.7 ns is as close to settled as from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
+    # from 1.6 to 2.6 ns is as close to settled as from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
     return "\n".join([
         "voscillator vosc 0 {vdd}",
         "vdda vdda 0 {vdd}",
@@ -621,7 +621,7 @@ def measure(bench):
         "tuning_method": "reference band simulated at every control voltage, the far band at both ends and mid, "
                          "other bands at mid; a band's curve is its mid-control frequency with the reference's "
                          "change of 1/f^2, scaled in each half of the control range linearly in the code to the "
-                         "far band's; each point 1.6 to 2.7 ns after a kicked start, about 400 ppm above its "
+                         "far band's; each point 1.6 to 2.6 ns after a kicked start, about 400 ppm above its "
                          "settled frequency",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "
