@@ -96,7 +96,7 @@ def oscillator(bench, lowpower):
     for index in range(4):
         bands += [f"vband{index} band{index}_in 0 0", f"xband{index} band{index} band{index}_in vddd 0 sg13g2_buf_1"]
     # A 1.2 pC start kick brings the tank near its settled swing within 1.5 ns, so a point's frequency
-    # from 1.6 to 2.6 ns is as close to settled as from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
+    # from 1.6 to 2.6 ns is within 40 ppm of that from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
     return "\n".join([
         "voscillator vosc 0 {vdd}",
         "vdda vdda 0 {vdd}",
@@ -182,13 +182,17 @@ class Tuning:
         reference_curve = np.array([self.points[(reference, volts)] for volts in CONTROLS])
 
         # far band, the farthest that the first look and the reference's own span reach
-        near = [code for code in range(16) if touches(superposed(reference_curve, predicted_mid(code, self.mids()), MID), 0.0)]
+        near = [code for code in range(16)
+                if touches(superposed(reference_curve, predicted_mid(code, self.mids()), MID), 0.0)]
+        if not near:
+            raise OscillatorError("no band is predicted to reach the range")
         far = max(near, key=lambda code: (abs(code - reference), -code))
         if abs(far - reference) < 2:
             far = min(max(reference + (4 if reference <= 11 else -4), 0), 15)
         self.measure([(far, volts) for volts in (CONTROLS[0], CONTROLS[MID], CONTROLS[-1])])
         self.far = far
-        scales = end_scales(reference_curve, [self.points[(far, volts)] for volts in (CONTROLS[0], CONTROLS[MID], CONTROLS[-1])])
+        ends = [self.points[(far, volts)] for volts in (CONTROLS[0], CONTROLS[MID], CONTROLS[-1])]
+        scales = end_scales(reference_curve, ends)
 
         def curve(band, mid_hz):
             return modelled(reference_curve, scales, mid_hz, (band - reference) / (far - reference))
@@ -621,12 +625,13 @@ def measure(bench):
         "tuning_method": "reference band simulated at every control voltage, the far band at both ends and mid, "
                          "other bands at mid; a band's curve is its mid-control frequency with the reference's "
                          "change of 1/f^2, scaled in each half of the control range linearly in the code to the "
-                         "far band's; each point 1.6 to 2.6 ns after a kicked start, about 400 ppm above its "
-                         "settled frequency",
+                         "far band's; each point 1.6 to 2.6 ns after a kicked start, about 430 ppm above its "
+                         "frequency 6 to 8 ns after the start (tt, band 8)",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "
-                  "L(f) = sides (mean(gamma^2 white) + stationary gamma_rms^2 + mean(gamma sqrt(flicker))^2 / f) "
-                  "/ (2 q_max^2 (2 pi f)^2); an estimate from simulated sensitivities and device noise",
+                  "L(f) = sides (mean(gamma^2 white) + stationary gamma_rms^2 + cross mean(gamma(x) gamma(x + pi)) "
+                  "+ mean(gamma sqrt(flicker))^2 / f) / (2 q_max^2 (2 pi f)^2), sides 2; an estimate from "
+                  "simulated sensitivities and device noise",
         "cpu_s": cpu,
     }
 

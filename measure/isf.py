@@ -27,9 +27,10 @@ def kick_steps(crossings, rising, kicks, before, guard):
 
     Around each kick, the crossings from the previous kick to the next (one median spacing at either
     end of the series) are fitted by one line in the crossing's index (the local half period), an
-    offset between rising and falling crossings, and a step at the kick. Crossings from before ahead of a kick to guard after it are left out, so each step
-    is the shift once the kick's fast transient has passed. Returns the shifts in seconds (negative for
-    a phase advance) and the rms residual of the fits.
+    offset between rising and falling crossings, and a step at the kick. Crossings from before ahead
+    of a kick to guard after it are left out, so each step is the shift once the kick's fast transient
+    has passed. Returns the shifts in seconds (negative for a phase advance) and the rms residual of
+    the fits.
     """
     crossings = _vector(crossings, "crossing times")
     kicks = _vector(kicks, "kick times")
