@@ -34,15 +34,18 @@ SWING_FLOOR = 0.3
 # preset current codes of the two modes, as the osc and loop benches set them
 MODE_CODES = {0: 40, 1: 56}
 
-POINT_STEP = 5.3e-12
-POINT_STOP = 2.6e-9
-POINT_WINDOW = (1.6e-9, 2.6e-9)
+POINT_STEP = 5.4e-12
+POINT_STOP = 2.0e-9
+POINT_WINDOW = (1.0e-9, 2.0e-9)
+
+# start kick over 60 ps, about the settled differential swing of each mode at tt
+START_KICK = {0: 30e-3, 1: 21e-3}
 
 KICK_PAIRS = 10
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 8e-12
 KICK_SPACING = 3
-KICK_START = 2.5e-9
+KICK_START = 2.0e-9
 KICK_BEFORE = 40e-12
 KICK_GUARD = 1.0
 BIAS_POINTS = 12
@@ -95,8 +98,8 @@ def oscillator(bench, lowpower):
     bands = []
     for index in range(4):
         bands += [f"vband{index} band{index}_in 0 0", f"xband{index} band{index} band{index}_in vddd 0 sg13g2_buf_1"]
-    # A 1.2 pC start kick brings the tank near its settled swing within 1.5 ns, so a point's frequency
-    # from 1.6 to 2.6 ns is within 40 ppm of that from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
+    # The start kick sets the tank near its settled swing at once, so a point's frequency from 1 to 2 ns
+    # is closer to settled than from 2.2 to 4 ns after the osc bench's 0.3 pC kick.
     return "\n".join([
         "voscillator vosc 0 {vdd}",
         "vdda vdda 0 {vdd}",
@@ -113,7 +116,7 @@ def oscillator(bench, lowpower):
         "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
         "cw_divp div_p 0 6f",
         "cw_divn div_n 0 6f",
-        "ikick tank_n tank_p pulse(0 20m 0 10p 10p 50p 1)",
+        f"ikick tank_n tank_p pulse(0 {START_KICK[lowpower]:g} 0 10p 10p 50p 1)",
     ])
 
 
@@ -625,8 +628,8 @@ def measure(bench):
         "tuning_method": "reference band simulated at every control voltage, the far band at both ends and mid, "
                          "other bands at mid; a band's curve is its mid-control frequency with the reference's "
                          "change of 1/f^2, scaled in each half of the control range linearly in the code to the "
-                         "far band's; each point 1.6 to 2.6 ns after a kicked start, about 430 ppm above its "
-                         "frequency 6 to 8 ns after the start (tt, band 8)",
+                         "far band's; each point 1 to 2 ns after a start kick of about the settled swing, about 300 ppm "
+                         "above its frequency 6 to 8 ns after the start (tt, band 8)",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "
                   "L(f) = sides (mean(gamma^2 white) + stationary gamma_rms^2 + cross mean(gamma(x) gamma(x + pi)) "
