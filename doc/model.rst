@@ -285,10 +285,10 @@ and its flicker noise turns into a 1/f^3 region below the device's flicker corne
 
 .. math::
 
-   \mathrm{FoM} = L(\Delta f) - 20 \log_{10}(f_0/\Delta f) + 10 \log_{10}(P / 1\,\mathrm{mW})
+   \mathrm{FoM} = -L(\Delta f) + 20 \log_{10}(f_0/\Delta f) - 10 \log_{10}(P / 1\,\mathrm{mW})
 
-which is the negative of equation 3 of A Power-Scalable DCO for Multi-Standard GSM/WCDMA
-Frequency Synthesizers (Section III), so a better oscillator has a more negative figure.
+as in equation 3 of A Power-Scalable DCO for Multi-Standard GSM/WCDMA Frequency Synthesizers
+(Section III), so a better oscillator has a larger figure.
 
 Phase noise by source
 ---------------------

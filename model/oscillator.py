@@ -100,7 +100,7 @@ def total(levels):
 
 
 def figure_of_merit(level_dbc_hz, offset_hz, carrier_hz, power_w):
-    """FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), in dBc/Hz (lower is better)."""
+    """FoM = -L(df) + 20 log10(f0 / df) - 10 log10(P / 1 mW), in dBc/Hz (higher is better)."""
     if not (offset_hz > 0 and carrier_hz > 0 and power_w > 0):
         raise OscillatorError("offset, carrier and power must be positive")
-    return level_dbc_hz - 20 * math.log10(carrier_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)
+    return -level_dbc_hz + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)

@@ -62,8 +62,8 @@ def test_cyclostationary_noise():
 def test_figure_of_merit():
     # -120 dBc/Hz at 1 MHz from 3.7 GHz at 12 mW
     fom = oscillator.figure_of_merit(-120, 1e6, 3.7e9, 12e-3)
-    assert fom == pytest.approx(-120 - 20 * math.log10(3700) + 10 * math.log10(12), abs=1e-9)
-    assert oscillator.figure_of_merit(-120, 1e6, 3.7e9, 24e-3) == pytest.approx(fom + 3.0103, abs=1e-4)
+    assert fom == pytest.approx(120 + 20 * math.log10(3700) - 10 * math.log10(12), abs=1e-9)
+    assert oscillator.figure_of_merit(-120, 1e6, 3.7e9, 24e-3) == pytest.approx(fom - 3.0103, abs=1e-4)
 
 
 def test_total():
