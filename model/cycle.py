@@ -1,6 +1,7 @@
 """Event-driven loop model, one edge at a time, for the logic bench and the model's own runs."""
 
 import bisect
+import dataclasses
 import math
 
 import numpy as np
@@ -77,6 +78,7 @@ class LoopModel:
                  reference_jitter_s=0.0, seed=1, hold_v=(0.5, 0.7), hold_resistance_ohm=1e3,
                  reference_start_s=0.0):
         self.parameters = parameters
+        self.measured = parameters
         self.period = 1 / parameters.reference_hz
         self.frequency_offset = float(frequency_offset_hz)
         self.hold_v = tuple(hold_v)
@@ -248,6 +250,24 @@ class LoopModel:
         if name == "pfd_reset" and value:
             state["up"] = state["down"] = False
             state["reset_end"] = None
+
+    def scale_dtc(self, factor):
+        """Make every DTC step factor times that of the parameter file, from the next edge on.
+
+        The delay of code 0 stays, so a factor of 1.05 is a DTC 5 % slower a code, whose true
+        gain (codes per ADC period) falls by 1/1.05. The factor is taken against the DTC the
+        model was built with, not the last call, so scale_dtc(1) restores it. parameters
+        follows, so driver.true_gain(model.parameters, f) gives the new true gain.
+        """
+        if not factor > 0:
+            raise CycleError(f"DTC scale {factor} is not positive")
+        measured = self.measured
+        delay = measured.dtc_delay_s[0] + factor * (measured.dtc_delay_s - measured.dtc_delay_s[0])
+        self.parameters = dataclasses.replace(self.parameters, dtc_delay_s=delay,
+                                              dtc_full_scale_s=measured.dtc_full_scale_s * factor,
+                                              dtc_step_s=measured.dtc_step_s * factor,
+                                              dtc_inl_s=measured.dtc_inl_s * factor)
+        self.delays = [float(value) for value in delay]
 
     # divider
 

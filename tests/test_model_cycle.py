@@ -116,7 +116,8 @@ def test_rollback_without_change(parameters):
 
 def test_control_moves_the_pending_edge(parameters):
     plain, _ = run_with_controls(parameters, {})
-    moved, _ = run_with_controls(parameters, {50: lambda model, at: model.set_band(8, at)})
+    # band 6 runs faster than band 7, so the pending edge comes earlier
+    moved, _ = run_with_controls(parameters, {50: lambda model, at: model.set_band(6, at)})
     assert np.max(np.abs(plain[:50] - moved[:50])) < 1e-18
     assert moved[50] < plain[50]
 
@@ -160,3 +161,23 @@ def test_settling_from_the_hold_voltage(parameters):
     assert 1e-6 < near < far < 20e-6
     with pytest.raises(driver.DriverError):
         driver.settling(parameters, 14, 52429, hold_v=0.45, cycles=300)
+
+
+def test_scale_dtc_moves_the_steps_not_code_zero(parameters):
+    model = LoopModel(parameters, 7, control_v=0.6)
+    model.reset_pfd(True)
+    model.scale_dtc(1.05)
+    assert model.delays[0] == pytest.approx(parameters.dtc_delay_s[0], rel=1e-12)
+    assert model.delays[255] - model.delays[0] == pytest.approx(
+        1.05 * (parameters.dtc_delay_s[255] - parameters.dtc_delay_s[0]), rel=1e-12)
+    adc_hz = 1.85e9
+    assert driver.true_gain(model.parameters, adc_hz) == pytest.approx(
+        driver.true_gain(parameters, adc_hz) / 1.05, rel=1e-12)
+
+    # the factor is against the built DTC, so a second call does not compound
+    model.scale_dtc(0.9)
+    assert model.parameters.dtc_step_s == pytest.approx(0.9 * parameters.dtc_step_s, rel=1e-12)
+    model.scale_dtc(1)
+    assert model.delays == pytest.approx(list(parameters.dtc_delay_s), rel=1e-12)
+    with pytest.raises(CycleError):
+        model.scale_dtc(0)

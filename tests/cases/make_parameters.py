@@ -45,9 +45,10 @@ def main():
     inl = step * (1.2 * np.sin(np.pi * codes / 255) + 0.4 * np.sin(2 * np.pi * 8 * codes / 255))
     delay = DTC_INTRINSIC + codes * step + inl
 
+    # a higher code switches in more capacitance, so the ladder falls with the code
     bands, gains = {}, {}
     for code in range(4, 11):
-        center = 1.7925e9 + BAND_SPACING * (code - 4)
+        center = 1.7925e9 + BAND_SPACING * (10 - code)
         adc_hz, kvco = tuning(center, CONTROL)
         bands[str(code)] = {"control_v": CONTROL.tolist(), "adc_hz": adc_hz.tolist()}
         gains[str(code)] = kvco.tolist()
