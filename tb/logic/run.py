@@ -28,24 +28,31 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_cocotb(only=None):
-    from cocotb_tools.runner import get_runner
+def simulate(test_module, results, build=BUILD, extra_env=None, only=None):
+    """Build the logic with the bench's top in Icarus, run one cocotb module and return its result lines."""
+    from cocotb_tools.runner import get_results, get_runner
 
-    results = BUILD / "results.jsonl"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / f"{name}.sv" for name in SOURCES] + [BENCH / "logic_bench_top.sv"],
-                 hdl_toplevel="logic_bench_top", build_dir=BUILD, timescale=("1ps", "1fs"),
+                 hdl_toplevel="logic_bench_top", build_dir=build, timescale=("1ps", "1fs"),
                  build_args=["-g2012"], always=True)
     path = os.pathsep.join(filter(None, [str(BENCH), str(ROOT), os.environ.get("PYTHONPATH")]))
-    runner.test(hdl_toplevel="logic_bench_top", test_module="logic_bench", build_dir=BUILD, test_dir=BUILD,
-                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": path}, seed=1,
-                log_file=BUILD / "cocotb.log", test_filter=only)
+    environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": path, **(extra_env or {})}
+    summary = runner.test(hdl_toplevel="logic_bench_top", test_module=test_module, build_dir=build,
+                          test_dir=build, extra_env=environment, seed=1, log_file=build / "cocotb.log",
+                          test_filter=only)
     if not results.exists():
         raise BenchError("the cocotb bench wrote no results")
+    _, failed = get_results(summary)
+    if failed:
+        raise BenchError(f"{failed} cocotb tests ended in an error, see {build / 'cocotb.log'}")
+    return [json.loads(line) for line in results.read_text().splitlines()]
+
+
+def run_cocotb(only=None):
     checks = {}
-    for line in results.read_text().splitlines():
-        entry = json.loads(line)
+    for entry in simulate("logic_bench", BUILD / "results.jsonl", only=only):
         checks[entry["name"]] = entry
     if only:
         return list(checks.values())

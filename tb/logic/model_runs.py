@@ -1,0 +1,261 @@
+"""Cold start, LMS and monitor figures of one corner: the logic in Icarus closes its loops around the model.
+
+Run as python3 tb/logic/model_runs.py PARAMETERS_JSON. Prints name = value lines and exits 1 with
+"model runs: ..." on stderr when any part cannot run.
+"""
+
+import argparse
+import dataclasses
+import resource
+import sys
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parents[1]
+for folder in (ROOT, BENCH):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from model.parameters import Band, ParameterError, load  # noqa: E402
+from run import BenchError, simulate  # noqa: E402
+
+REFERENCE_HZ = 125e6
+FRACTION_ONE = 1 << 16
+
+# (nint, fraction word): both ends of 14.40 to 15.12, the middle, and one just below an integer
+CHANNELS = ((14, 26870), (14, 52429), (14, 60948), (15, 7209))
+REDUCED_CHANNELS = ((14, 52429),)
+
+# gain errors of the monitor cases, frozen gain against the DTC's true gain after the move
+MONITOR_ERRORS = (0.055, -0.055, 0.015, -0.015)
+FLAG_ABOVE = 0.05
+QUIET_BELOW = 0.02
+
+SETTLE_PPM = 1.0
+SETTLE_GAIN_SHARE = 0.02
+# edges run after READY to see the loop stay settled, and the tail in which a miss means it did not
+OBSERVE_EDGES = 2048
+OBSERVE_TAIL = 256
+CALIBRATION_EDGES = 30000
+MONITOR_EDGES = 12000
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def channel_name(nint, fraction):
+    return f"n{nint + fraction / FRACTION_ONE:.4f}".replace(".", "p")
+
+
+def error_name(error):
+    return f"{'plus' if error > 0 else 'minus'}{abs(error) * 100:g}".replace(".", "p")
+
+
+def search_ladder(parameters):
+    """Parameters with a tuning curve for every bank code 0 to 15, for band search.
+
+    The oscillator bench measures only the bands that reach the tank range, but band search
+    tries codes on either side. A missing code takes the curve of the nearest measured band,
+    moved by the spacing at 0.6 V of the two outermost measured bands on its side for each code.
+    """
+    codes = sorted(parameters.bands)
+    if len(codes) < 2:
+        raise RunError("band search needs at least two measured bands to extend the ladder")
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise RunError(f"the measured bands {codes} leave a gap in the ladder")
+
+    def spacing(inner, outer):
+        bands = parameters.bands
+        return (bands[outer].frequency(0.6) - bands[inner].frequency(0.6)) / (outer - inner)
+
+    ladder = dict(parameters.bands)
+    for code in range(16):
+        if code in ladder:
+            continue
+        if code < codes[0]:
+            nearest, step = codes[0], spacing(codes[1], codes[0])
+        else:
+            nearest, step = codes[-1], spacing(codes[-2], codes[-1])
+        band = parameters.bands[nearest]
+        moved = band.adc_hz + step * abs(code - nearest)
+        if moved.min() <= 0:
+            raise RunError(f"bank code {code} extends to a frequency below zero")
+        ladder[code] = Band(band.control_v, moved, band.kvco_hz_per_v)
+    return dataclasses.replace(parameters, bands=ladder)
+
+
+def dtc_factor(frozen_gain, true_gain, error):
+    """DTC step scale at which the frozen gain lies error above the true gain (scale_dtc divides it)."""
+    if not (frozen_gain > 0 and true_gain > 0):
+        raise RunError(f"gains {frozen_gain} and {true_gain} must be positive")
+    return true_gain * (1 + error) / frozen_gain
+
+
+def settling_time(times, frequency_errors, gains, settled_gain, ppm=SETTLE_PPM, share=SETTLE_GAIN_SHARE,
+                  tail=OBSERVE_TAIL):
+    """Time of the first edge from which every later edge is within ppm and the gain within share.
+
+    Returns None when the last miss falls within the final tail edges, where staying is not seen.
+    """
+    if not (len(times) == len(frequency_errors) == len(gains)) or len(times) <= tail:
+        raise RunError(f"settling needs more than {tail} edges of equal records, got "
+                       f"{len(times)}, {len(frequency_errors)} and {len(gains)}")
+    last_miss = None
+    for index, (error, gain) in enumerate(zip(frequency_errors, gains)):
+        if not (abs(error) <= ppm * 1e-6 and abs(gain / settled_gain - 1) <= share):
+            last_miss = index
+    if last_miss is None:
+        return times[0]
+    if last_miss >= len(times) - tail:
+        return None
+    return times[last_miss + 1]
+
+
+def largest_magnitude(values):
+    """The value furthest from zero, with its sign."""
+    if not values:
+        raise RunError("no values to pick from")
+    return max(values, key=abs)
+
+
+def monitor_counts(cases):
+    """Missed and false flags and the slowest verdict, from dicts with error, flag, no_verdict and cycles.
+
+    A case with no verdict at all within the run counts at the run's length, a lower bound.
+    """
+    missed = false = 0
+    slowest = 0
+    for case in cases:
+        flagged = case["flag"] and not case["no_verdict"] and case["cycles"] is not None
+        if abs(case["error"]) > FLAG_ABOVE and not flagged:
+            missed += 1
+        if abs(case["error"]) < QUIET_BELOW and flagged:
+            false += 1
+        slowest = max(slowest, MONITOR_EDGES if case["cycles"] is None else case["cycles"])
+    return missed, false, slowest
+
+
+def collect(entries, channels):
+    """Cold start and monitor records by channel; raises when a case has no result."""
+    starts, monitors, cpu = {}, {}, {}
+    for entry in entries:
+        kind = entry.get("kind")
+        if kind == "coldstart":
+            starts[entry["channel"]] = entry
+        elif kind == "monitor":
+            monitors[(entry["channel"], entry["error"])] = entry
+        elif kind == "cpu":
+            cpu[(entry["channel"], entry["part"])] = entry["seconds"]
+        elif kind != "note":
+            raise RunError(f"a result of unknown kind: {entry}")
+    missing = []
+    for nint, fraction in channels:
+        name = channel_name(nint, fraction)
+        if name not in starts:
+            missing.append(f"{name} cold start")
+        for error in MONITOR_ERRORS:
+            if (name, error) not in monitors:
+                missing.append(f"{name} monitor at {error:+.3f}")
+        for part in ("coldstart", "monitor"):
+            if (name, part) not in cpu:
+                missing.append(f"{name} {part} CPU time")
+    if missing:
+        raise RunError(f"cases without a result: {', '.join(missing)}")
+    return starts, monitors, cpu
+
+
+def report(starts, monitors, cpu, channels):
+    lines = []
+    worst_start = None
+    errors = []
+    unsettled = []
+    for nint, fraction in channels:
+        name = channel_name(nint, fraction)
+        start = starts[name]
+        lines.append(f"coldstart_{name}_band = {start['band']}")
+        if start["ready_s"] is None:
+            unsettled.append(f"{name} did not reach READY (sequencer state {start['state']})")
+            continue
+        lines.append(f"coldstart_{name}_ready_us = {start['ready_s'] * 1e6:.3f}")
+        if start["settled_s"] is None:
+            unsettled.append(f"{name} did not stay within {SETTLE_PPM:g} ppm and {SETTLE_GAIN_SHARE:.0%} of "
+                             f"the frozen gain over the last {OBSERVE_TAIL} edges")
+            continue
+        figure = max(start["ready_s"], start["settled_s"])
+        lines.append(f"coldstart_{name}_settled_us = {start['settled_s'] * 1e6:.3f}")
+        lines.append(f"coldstart_{name}_us = {figure * 1e6:.3f}")
+        lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
+        errors.append(start["gain_error"])
+        if worst_start is None or figure > worst_start[1]:
+            worst_start = (name, figure)
+
+    for (name, error), case in monitors.items():
+        label = f"monitor_{name}_{error_name(error)}"
+        verdict = "none" if case["cycles"] is None else ("no_verdict" if case["no_verdict"] else
+                                                         ("flag" if case["flag"] else "quiet"))
+        lines.append(f"{label}_flag = {int(bool(case['flag']))}")
+        lines.append(f"{label}_no_verdict = {int(bool(case['no_verdict']))}")
+        lines.append(f"{label}_cycles = {MONITOR_EDGES if case['cycles'] is None else case['cycles']}")
+        lines.append(f"{label}_verdict = {verdict}")
+
+    missed, false, slowest = monitor_counts(list(monitors.values()))
+    lines.append(f"monitor_cases = {len(monitors)}")
+    lines.append(f"monitor_missed = {missed}")
+    lines.append(f"monitor_false = {false}")
+    lines.append(f"monitor_cycles = {slowest}")
+
+    if worst_start is not None and not unsettled:
+        worst_error = largest_magnitude(errors)
+        lines.append(f"coldstart_worst_channel = {worst_start[0]}")
+        lines.append(f"coldstart_us = {worst_start[1] * 1e6:.3f}")
+        lines.append(f"lms_gain_error_pct = {worst_error * 100:+.3f}")
+        lines.append(f"dtc_gain_error = {worst_error:+.5f}")
+
+    coldstart_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "coldstart")
+    monitor_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "monitor")
+    lines.append(f"coldstart_cpu_s = {coldstart_cpu:.1f}")
+    lines.append(f"monitor_cpu_s = {monitor_cpu:.1f}")
+    return lines, unsettled
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("parameters")
+    parser.add_argument("--reduced", action="store_true",
+                        help="the middle channel alone, for tests; the rows need the full run")
+    parser.add_argument("--build", default=str(ROOT / "build" / "model_runs"),
+                        help="folder for the simulator build and its logs")
+    arguments = parser.parse_args(argv)
+    channels = REDUCED_CHANNELS if arguments.reduced else CHANNELS
+    build = Path(arguments.build).resolve()
+    parameters_path = Path(arguments.parameters).resolve()
+
+    try:
+        search_ladder(load(parameters_path))
+        build.mkdir(parents=True, exist_ok=True)
+        plan = ",".join(f"{nint}:{fraction}" for nint, fraction in channels)
+        entries = simulate("model_runs_bench", build / "results.jsonl", build=build,
+                           extra_env={"MODEL_PARAMETERS": str(parameters_path), "MODEL_RUNS_CHANNELS": plan})
+        starts, monitors, cpu = collect(entries, channels)
+        lines, unsettled = report(starts, monitors, cpu, channels)
+    except (ParameterError, RunError, BenchError, OSError, ValueError, KeyError, ImportError) as error:
+        print(f"model runs: {error}", file=sys.stderr)
+        return 1
+
+    if arguments.reduced:
+        print("model runs, reduced: one channel, so these figures are not the rows' figures")
+    print("model with the logic in Icarus, on the parameters of this corner:")
+    for line in lines:
+        print(line)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_runs_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    if unsettled:
+        for reason in unsettled:
+            print(f"model runs: cold start at {reason}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
