@@ -3,8 +3,8 @@ Phase-domain model
 
 The phase-domain model in ``model/`` gives the rows that the specification assigns to the model:
 integrated jitter, closed-loop bandwidth and peaking, and the worst fractional spur after
-calibration. Cold start and the monitor need the logic as well and are run by the logic bench,
-which closes its loops around the cycle part of this model. The model takes every figure from
+calibration. Cold start and the monitor need the logic as well and are run by the RTL around
+the cycle part of this model (see Cold start, LMS and the monitor). The model takes every figure from
 block benches run at the same corner (``parameters.json``, written by the model bench) and has
 two parts: a linear part in the frequency domain and an event-driven part that steps the loop one
 edge at a time.
@@ -135,7 +135,9 @@ Cycle model
   interval comes out of the same solution and gives the phase;
 - the pre switch, which ties the filter input through 1 kOhm to one of two hold voltages, and the
   PFD reset, which holds both flops cleared;
-- the bang-bang decision, early = (t_dtc - t_ref) < t_bb + (trim - 32) t_trim.
+- the bang-bang decision, early = (t_dtc - t_ref) < t_bb + (trim - 32) t_trim;
+- ``scale_dtc(factor)``, which makes every DTC step factor times the measured one from the next
+  edge on and keeps the delay of code 0, for a DTC that drifts after calibration.
 
 The logic bench runs ahead of its simulator by one divider period: after each divider edge it asks
 for the next one with the modulus and code that the logic issued. A control that changes later in
@@ -186,8 +188,99 @@ voltage on C1, which carries the loop's average control, because each pump pulse
 on vctrl that alone moves the frequency by more than 1 ppm. The run takes 4000 divider edges and
 fails when the last 64 are not within 1 ppm.
 
-Cold start and the monitor (``driver.coldstart`` and ``driver.monitor``) raise until the logic
-bench supplies them, so no figure of theirs is printed here.
+Cold start, LMS and the monitor
+-------------------------------
+
+``python3 tb/logic/model_runs.py PARAMETERS`` runs the RTL in Icarus under cocotb around the
+cycle model built from the corner's parameters, with the logic bench's closed loop and
+firmware code, and prints ``name = value`` lines. Nothing is preset. Each channel starts from
+reset with the control at 0.6 V. Firmware writes the channel and the replica's poles from the
+model's linear loop, then enable and start, and the logic runs band search, the pump-current
+windows, release, lock, detector trim, LMS and the freeze by itself. The gain starts from its
+reset value of 170 codes.
+
+The oscillator bench measures only the bands that reach the tank range, while band search
+tries codes on either side. A code that the parameters lack takes the curve of the nearest
+measured band, moved by the spacing at 0.6 V of the two outermost measured bands on that side
+for each code. Such a band lies outside the range, so it decides only the direction of the
+search.
+
+Four channels are run: N = 14.41 and 15.11 near the ends of the range, 14.80 in the middle and
+14.93 just below an integer. Every fraction lies at least 0.07 from an integer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken as
+   * - ``coldstart_us``
+     - the largest over the channels of the later of two times from the release of reset: the
+       sequencer reaching READY, and the divider edge from which the average frequency (from the
+       voltage on C1) stays within 1 ppm of the channel and the gain within 2 % of the frozen gain
+   * - ``lms_gain_error_pct``
+     - frozen gain against the DTC's true end-point gain, signed, the channel of the largest
+       magnitude, in percent
+   * - ``dtc_gain_error``
+     - the same as a fraction, which the model bench passes to ``model.run --dtc-gain-error``
+   * - ``monitor_missed``
+     - cases with a gain error above 5 % that ended without a flag, including no verdict
+   * - ``monitor_false``
+     - cases with a gain error below 2 % that ended with a flag
+   * - ``monitor_cycles``
+     - the most reference cycles from the request's register write to the first STATUS read that
+       shows done
+   * - ``coldstart_cpu_s``, ``monitor_cpu_s``, ``model_runs_cpu_s``
+     - CPU time of each part and of the whole command, the build included
+
+After READY the loop runs 2048 more divider edges. A start whose frequency or gain still misses
+in the last 256 of them has no figure, and the command fails. Each channel's own figures are
+printed as well (``coldstart_n14p8000_us``, ``lms_gain_error_n14p8000_pct`` and so on).
+
+The monitor reuses each channel's calibration. ``LoopModel.scale_dtc`` then scales every DTC step
+so that the frozen gain lies +5.5 %, -5.5 %, +1.5 % or -1.5 % from the new true gain, one case
+at a time. A positive error is a DTC that became slower a code. After each verdict the measured
+DTC is restored and the loop runs 256 edges before the next request. A request that brings no
+verdict within 12,000 divider edges counts as 12,000 cycles, and as missed where it should flag.
+The command fails with ``model runs: ...`` on stderr when the parameter file is missing or
+garbled, the build or a cocotb test fails, or a case has no result. ``--reduced`` runs the
+middle channel alone for the tests.
+
+On the hand-made test case (model with the RTL, no transistors, 110 CPU seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Band
+     - READY (us)
+     - Settled (us)
+     - Frozen gain against true (%)
+   * - 14.41
+     - 9
+     - 112.30
+     - 82.16
+     - -0.51
+   * - 14.80
+     - 7
+     - 112.32
+     - 108.50
+     - -1.02
+   * - 14.93
+     - 5
+     - 112.35
+     - 82.43
+     - -0.58
+   * - 15.11
+     - 4
+     - 112.34
+     - 81.59
+     - -0.69
+
+The cold start is therefore 112.35 us, set by the sequencer's fixed phases. All 16 monitor cases
+gave their verdict as expected, 8188 to 8190 cycles after the request. The model's detector is
+noiseless, so the covariances' magnitudes lie between 9.9 and 14.8 million, of at most 15.7
+million (3960 squared), and the verdicts do not show how much margin a noisy detector would
+leave.
 
 Step-response agreement
 -----------------------
@@ -304,7 +397,7 @@ Test case
 ``tests/cases/parameters_tt.json`` is a hand-made parameter set, not a measurement, written by
 ``tests/cases/make_parameters.py``. It uses the drawn filter values (R1 11.63 kOhm, C1 85.8 pF,
 C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump of 200 uA, an oscillator gain of 69 MHz/V at the ADC
-clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart, and a DTC of 817 ps full scale
+clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart that fall with the code as the bank's do, and a DTC of 817 ps full scale
 with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (model,
 ``python3 -m model.run tests/cases/parameters_tt.json --dtc-gain-error 0``, 44 CPU seconds):
 

@@ -146,12 +146,3 @@ def settling(parameters, nint, fraction, hold_v=0.6, cycles=4000, ppm=1.0):
     settled = times[outside[-1] + 1] if outside.size else times[0]
     return max(settled - release, 0.0)
 
-
-def coldstart(parameters, logic):
-    """Cold start with the logic closing the loop; needs the RTL through cocotb."""
-    raise NotImplementedError("cold start runs the RTL through the cocotb logic bench, not this driver")
-
-
-def monitor(parameters, logic):
-    """Monitor verdicts with the logic; needs the RTL through cocotb."""
-    raise NotImplementedError("the monitor runs the RTL through the cocotb logic bench, not this driver")

@@ -65,20 +65,20 @@ def search_ladder(parameters):
     if codes != list(range(codes[0], codes[-1] + 1)):
         raise RunError(f"the measured bands {codes} leave a gap in the ladder")
 
-    def spacing(inner, outer):
+    def rise_per_code(lower, upper):
         bands = parameters.bands
-        return (bands[outer].frequency(0.6) - bands[inner].frequency(0.6)) / (outer - inner)
+        return (bands[upper].frequency(0.6) - bands[lower].frequency(0.6)) / (upper - lower)
 
     ladder = dict(parameters.bands)
     for code in range(16):
         if code in ladder:
             continue
         if code < codes[0]:
-            nearest, step = codes[0], spacing(codes[1], codes[0])
+            nearest, rise = codes[0], rise_per_code(codes[0], codes[1])
         else:
-            nearest, step = codes[-1], spacing(codes[-2], codes[-1])
+            nearest, rise = codes[-1], rise_per_code(codes[-2], codes[-1])
         band = parameters.bands[nearest]
-        moved = band.adc_hz + step * abs(code - nearest)
+        moved = band.adc_hz + rise * (code - nearest)
         if moved.min() <= 0:
             raise RunError(f"bank code {code} extends to a frequency below zero")
         ladder[code] = Band(band.control_v, moved, band.kvco_hz_per_v)
@@ -188,26 +188,24 @@ def report(starts, monitors, cpu, channels):
         lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
         errors.append(start["gain_error"])
         if worst_start is None or figure > worst_start[1]:
-            worst_start = (name, figure)
+            worst_start = (nint + fraction / FRACTION_ONE, figure)
 
     for (name, error), case in monitors.items():
         label = f"monitor_{name}_{error_name(error)}"
-        verdict = "none" if case["cycles"] is None else ("no_verdict" if case["no_verdict"] else
-                                                         ("flag" if case["flag"] else "quiet"))
         lines.append(f"{label}_flag = {int(bool(case['flag']))}")
         lines.append(f"{label}_no_verdict = {int(bool(case['no_verdict']))}")
         lines.append(f"{label}_cycles = {MONITOR_EDGES if case['cycles'] is None else case['cycles']}")
-        lines.append(f"{label}_verdict = {verdict}")
 
     missed, false, slowest = monitor_counts(list(monitors.values()))
     lines.append(f"monitor_cases = {len(monitors)}")
+    lines.append(f"monitor_gain_not_restored = {sum(not case['restored'] for case in monitors.values())}")
     lines.append(f"monitor_missed = {missed}")
     lines.append(f"monitor_false = {false}")
     lines.append(f"monitor_cycles = {slowest}")
 
     if worst_start is not None and not unsettled:
         worst_error = largest_magnitude(errors)
-        lines.append(f"coldstart_worst_channel = {worst_start[0]}")
+        lines.append(f"coldstart_worst_ratio = {worst_start[0]:.6f}")
         lines.append(f"coldstart_us = {worst_start[1] * 1e6:.3f}")
         lines.append(f"lms_gain_error_pct = {worst_error * 100:+.3f}")
         lines.append(f"dtc_gain_error = {worst_error:+.5f}")
