@@ -300,6 +300,12 @@ checks passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen g
 -17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
 the request. These figures come from the model with the RTL, not from transistors.
 
+``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
+override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
+Cold start, LMS and the monitor). There firmware writes DIVIDER, then REPLICA, then CONTROL with
+enable and start, and nothing else. Band search and the pump trim then run in the model's loop,
+and LMS starts from the gain's reset value.
+
 The model's pump current does not follow cp_trim, so the pump case checks the count
 difference and the table's choice, not the bandwidth that results. The model's detector
 is noiseless, so nearly every active cycle of a monitor window

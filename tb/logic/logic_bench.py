@@ -5,7 +5,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Edge, Event, FallingEdge, First, RisingEdge, Timer
 
 import model
 from model import driver
@@ -113,14 +113,18 @@ async def band_search_sweep(dut):
         return
     await reset(dut)
 
+    # the follower ends by itself on the stop event, since a cancel that meets its pending
+    # wake-up on the same edge ends the test in an error
+    stop = Event()
+
     async def follow_oscillator():
-        while True:
+        while not stop.is_set():
             band = value(dut.band)
             level = value(dut.pre_level)
             nint = value(dut.dut.nint)
             adc_hz = band_frequency(band, HOLD_V[level])
             dut.free_half_ps.value = nint / adc_hz / 2 * 1e12
-            await First(Edge(dut.band), Edge(dut.pre_level), Edge(dut.dut.nint))
+            await First(Edge(dut.band), Edge(dut.pre_level), Edge(dut.dut.nint), stop.wait())
 
     follower = cocotb.start_soon(follow_oscillator())
     for step in range(73):
@@ -146,7 +150,8 @@ async def band_search_sweep(dut):
         passed = searching and value(dut.pre_level) == 1 and CONTROL_LOW_V <= control <= CONTROL_HIGH_V
         record(f"band_search_n{ratio:.2f}", passed,
                f"band {band} (nearest at 0.6 V: {nearest}), lock at {control:.3f} V")
-    follower.cancel()
+    stop.set()
+    await follower
 
 
 # closed-loop cases around the model

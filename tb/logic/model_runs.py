@@ -1,8 +1,4 @@
-"""Cold start, LMS and monitor figures of one corner: the logic in Icarus closes its loops around the model.
-
-Run as python3 tb/logic/model_runs.py PARAMETERS_JSON. Prints name = value lines and exits 1 with
-"model runs: ..." on stderr when any part cannot run.
-"""
+"""Cold start, LMS and monitor figures of one corner, with the logic in Icarus closing its loops around the model."""
 
 import argparse
 import dataclasses
