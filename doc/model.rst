@@ -245,7 +245,9 @@ The command fails with ``model runs: ...`` on stderr when the parameter file is 
 garbled, the build or a cocotb test fails, or a case has no result. ``--reduced`` runs the
 middle channel alone for the tests.
 
-On the hand-made test case (model with the RTL, no transistors, 110 CPU seconds):
+On the hand-made test case (model with the RTL, no transistors, ``python3 tb/logic/model_runs.py
+tests/cases/parameters_tt.json``, 103 CPU seconds, of which 39 for the cold starts and 62 for the
+monitor):
 
 .. list-table::
    :header-rows: 1

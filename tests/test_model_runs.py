@@ -159,6 +159,12 @@ def test_collect_refuses_a_missing_case_or_an_unknown_entry():
     with pytest.raises(runs.RunError):
         runs.collect(found + [{"kind": "other"}], channels)
 
+    # a start that never reached READY leaves its channel without a result
+    failed = [dict(entry, ready_s=None, state=15, status=0x0008) if entry["kind"] == "coldstart" else entry
+              for entry in found]
+    with pytest.raises(runs.RunError, match="state 15"):
+        runs.collect(failed, channels)
+
 
 def run_entry(path, *options):
     return subprocess.run([sys.executable, str(ENTRY), str(path), *options], capture_output=True, text=True,

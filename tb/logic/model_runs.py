@@ -15,7 +15,6 @@ for folder in (ROOT, BENCH):
 from model.parameters import Band, ParameterError, load  # noqa: E402
 from run import BenchError, simulate  # noqa: E402
 
-REFERENCE_HZ = 125e6
 FRACTION_ONE = 1 << 16
 
 # (nint, fraction word): both ends of 14.40 to 15.12, the middle, and one just below an integer
@@ -33,6 +32,7 @@ SETTLE_GAIN_SHARE = 0.02
 OBSERVE_EDGES = 2048
 OBSERVE_TAIL = 256
 CALIBRATION_EDGES = 30000
+# logic_bench.monitor_run gives up on a verdict after this many edges
 MONITOR_EDGES = 12000
 
 
@@ -150,6 +150,9 @@ def collect(entries, channels):
         name = channel_name(nint, fraction)
         if name not in starts:
             missing.append(f"{name} cold start")
+        elif starts[name]["ready_s"] is None:
+            missing.append(f"{name} cold start, which ended in sequencer state {starts[name]['state']} "
+                           f"with status {starts[name]['status']:#06x} and left no calibration for the monitor")
         for error in MONITOR_ERRORS:
             if (name, error) not in monitors:
                 missing.append(f"{name} monitor at {error:+.3f}")
