@@ -3,8 +3,8 @@ Phase-domain model
 
 The phase-domain model in ``model/`` gives the rows that the specification assigns to the model:
 integrated jitter, closed-loop bandwidth and peaking, and the worst fractional spur after
-calibration. Cold start and the monitor need the logic as well and are run by the RTL around
-the cycle part of this model (see Cold start, LMS and the monitor). The model takes every figure from
+calibration. Cold start and the monitor need the logic as well, and the RTL runs them around the
+cycle part of this model (see Cold start, LMS and the monitor). The model takes every figure from
 block benches run at the same corner (``parameters.json``, written by the model bench) and has
 two parts: a linear part in the frequency domain and an event-driven part that steps the loop one
 edge at a time.
@@ -221,7 +221,7 @@ Four channels are run: N = 14.41 and 15.11 near the ends of the range, 14.80 in 
      - frozen gain against the DTC's true end-point gain, signed, the channel of the largest
        magnitude, in percent
    * - ``dtc_gain_error``
-     - the same as a fraction, which the model bench passes to ``model.run --dtc-gain-error``
+     - the same as a fraction, the form that ``model.run --dtc-gain-error`` takes
    * - ``monitor_missed``
      - cases with a gain error above 5 % that ended without a flag, including no verdict
    * - ``monitor_false``
