@@ -197,7 +197,8 @@ firmware code, and prints ``name = value`` lines. Nothing is preset. Each channe
 reset with the control at 0.6 V. Firmware writes the channel and the replica's poles from the
 model's linear loop, then enable and start, and the logic runs band search, the pump-current
 windows, release, lock, detector trim, LMS and the freeze by itself. The gain starts from its
-reset value of 170 codes.
+reset value of 170 codes. The model's oscillator runs from the start, so its own start-up is
+taken to end within the sequencer's 1 us OSCILLATOR phase.
 
 The oscillator bench measures only the bands that reach the tank range, while band search
 tries codes on either side. A code that the parameters lack takes the curve of the nearest
