@@ -111,3 +111,26 @@ def settling(time, values, level, start, stop, *, swing):
         raise EdgeError(f"the frequency does not settle within sight: it moves {slope * span / mean * 1e6:.0f} ppm "
                         f"over the window with no sign of a final value")
     return float(final), float(excess), float(tau)
+
+
+def slopes(time, values, level, delta, direction="rise"):
+    """Slope at each crossing of level, over the span from level - delta to level + delta.
+
+    Every crossing of level must have its own crossings of both bounds within the same edge, so a
+    glitch or an edge that stops short of a bound fails rather than borrowing a neighbour's.
+    """
+    if direction not in ("rise", "fall"):
+        raise EdgeError(f"direction must be rise or fall, not {direction!r}")
+    if not delta > 0:
+        raise EdgeError(f"the span must be positive, not {delta!r}")
+    time, values = _waveform(time, values)
+    centre = crossings(time, values, level, direction)
+    low = crossings(time, values, level - delta, direction)
+    high = crossings(time, values, level + delta, direction)
+    if not (centre.size == low.size == high.size):
+        raise EdgeError(f"{centre.size} crossings of {level:g} against {low.size} and {high.size} of its bounds")
+    first, last = (low, high) if direction == "rise" else (high, low)
+    if np.any(first > centre) or np.any(last < centre) or np.any(first[1:] < centre[:-1]):
+        raise EdgeError("the crossings of the bounds do not bracket their edges")
+    sign = 1 if direction == "rise" else -1
+    return sign * 2 * delta / (last - first)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import EdgeError, crossings, frequency, period, settling
+from measure.edges import EdgeError, crossings, frequency, period, settling, slopes
 
 
 def square(duty, cycle, cycles, points_per_cycle=200, delay=0.0):
@@ -125,3 +125,21 @@ def test_settling_refuses_a_frequency_that_does_not_settle():
         settling(time, values, 0.0, 4e-9, 20e-9, swing=1.0)
     with pytest.raises(EdgeError):
         settling(time, values, 0.0, 4e-9, 5e-9, swing=1.0)
+
+
+def test_slopes_of_a_known_triangle():
+    time = np.linspace(0, 4e-9, 4001)
+    values = np.interp(time, [0, 1e-9, 2e-9, 4e-9], [0.0, 1.2, 1.2, 0.0])
+    assert slopes(time, values, 0.6, 0.05, "rise") == pytest.approx([1.2e9], rel=1e-3)
+    assert slopes(time, values, 0.6, 0.05, "fall") == pytest.approx([-0.6e9], rel=1e-3)
+
+
+def test_slopes_refuse_an_edge_short_of_a_bound():
+    time = np.linspace(0, 4e-9, 4001)
+    values = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 0.62, 0.0, 1.2, 0.0])
+    with pytest.raises(EdgeError, match="bounds"):
+        slopes(time, values, 0.6, 0.05, "rise")
+    with pytest.raises(EdgeError, match="positive"):
+        slopes(time, values, 0.6, 0.0, "rise")
+    with pytest.raises(EdgeError, match="direction"):
+        slopes(time, values, 0.6, 0.05, "both")
