@@ -1,0 +1,702 @@
+#!/usr/bin/env python3
+"""Block figures for the phase-domain model at one corner, and the model's figures from them."""
+
+import importlib
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from loop import BenchError  # noqa: E402
+from measure import dtc_inl, edges, lock, pump, raw, wrdata  # noqa: E402
+
+REFERENCE_HZ = loop.REFERENCE_HZ
+PERIOD = loop.REFERENCE_PERIOD
+OUTPUT_VOLTS = (0.25, 0.6, 0.95)
+LOCK_VOLTS = 0.6
+CP_TRIM = loop.CP_TRIM
+
+# pump sweeps: the whole curve at the lock point, the crossing alone at the range's ends
+CURVE_ERRORS = [step * 1e-12 for step in (-60, -40, -20, -10, 0, 10, 20, 40, 60)]
+CROSSING_ERRORS = [step * 1e-12 for step in (-20, -10, 0, 10, 20)]
+SETTLE_CYCLES = 1
+LONG_ERROR = 2e-9
+FIRST_EDGE = 1e-9
+EDGE = 50e-12
+
+NOISE_SWEEP = "dec 5 1k 1g"
+EDGE_NOISE_SWEEP = "dec 5 1k 20g"
+DETECTOR_BRACKET = 40e-12
+MIDDLE_BISECTIONS = 10
+END_BISECTIONS = 7
+DTC_CODES = 256
+
+# The gain that LMS leaves is the logic bench's to measure; until it is, the spurs are taken at the
+# largest gain error that the monitor must leave unflagged.
+DTC_GAIN_ERROR = 0.02
+DTC_PERIOD = 6e-9
+DTC_CHANGE = 4.2e-9
+DTC_NOISE_CODE = 255
+
+
+class ModelBench(loop.Bench):
+    """Decks of the block runs at one corner, each a separate ngspice run with its CPU time kept."""
+
+    def __init__(self, folder, header, netlist, vdd, seed=None, lowpower=0):
+        super().__init__(folder, header, netlist, vdd)
+        self.seed = seed
+        self.lowpower = lowpower
+        self.detector_step = 100e-12
+
+    @property
+    def mismatch(self):
+        return self.seed is not None
+
+    def deck(self, title, body, extra="", options=""):
+        return "\n".join([
+            title,
+            options,
+            f".include {self.header}",
+            f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+            f".include {self.netlist}",
+            f".include {ROOT}/benches/coil.spice",
+            ".option method=trap",
+            body,
+            extra,
+            ".end",
+            "",
+        ])
+
+    def simulate(self, name, body, control, options=""):
+        """Run one deck whose control block follows set num_threads=1."""
+        lines = [".control", "set num_threads=1", control, ".endc"]
+        return self.run(name, self.deck(f"model bench, {name}", body, "\n".join(lines), options))
+
+    def raw(self, name):
+        return raw.read_raw(self.folder / f"{name}.raw")
+
+    def bias(self):
+        """The bias block as in the top, its unused outputs loaded by a diode each."""
+        return "\n".join([
+            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xen en vddd 0 sg13g2_tiehi",
+            "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+        ])
+
+    def pump_controls(self):
+        return "\n".join([
+            "xpre pre vddd 0 sg13g2_tielo",
+            self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
+        ])
+
+    # pfd and pump
+
+    def bias_current(self):
+        """Current that the bias block gives the pump at this corner, into the pump's own input."""
+        body = "\n".join([
+            self.supplies(),
+            self.bias(),
+            self.pump_controls(),
+            "vmeter ibias_cp pump_bias 0",
+            "xcp 0 vdda 0 vdda out pump_bias pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            f"vout out 0 {LOCK_VOLTS}",
+        ])
+        log = self.simulate("bias", body, "op\nlet bias_a = i(vmeter)\necho bias_a = $&bias_a")
+        current = loop.figures(log).get("bias_a")
+        if current is None or not 10e-6 < current < 200e-6:
+            raise BenchError(f"the bias block gives the pump {current!r} A")
+        return current
+
+    def pump_sweep(self):
+        """Net charge per reference cycle against phase error, and the up and down currents, at each
+        output voltage, from one PFD and pump instance.
+
+        One instance serves every voltage, the output's hold source altered between transients, so in
+        a mismatch sample the currents and offsets all belong to the same devices. The bias block's
+        current at this corner feeds the pump from an ideal source, which halves the devices stepped.
+        The last two cycles hold long up and down pulses whose middles give the currents. The charge
+        needs reltol=1e-4: at the default the charge per cycle scatters by 2 fC, ten picoseconds' worth.
+        """
+        bias = self.bias_current()
+        plans = [[0.0] * SETTLE_CYCLES + (CURVE_ERRORS if volts == LOCK_VOLTS else CROSSING_ERRORS)
+                 + [LONG_ERROR, -LONG_ERROR] for volts in OUTPUT_VOLTS]
+        sources = []
+        for errors in plans:
+            points = ["0 0"]
+            for cycle, error in enumerate(errors):
+                start = FIRST_EDGE + cycle * PERIOD + error
+                points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {self.vdd}",
+                           f"{start + PERIOD / 4:.6e} {self.vdd}", f"{start + PERIOD / 4 + EDGE:.6e} 0"]
+            sources.append(" ".join(points))
+        saved = "v(ref) v(div) v(up) v(dn) i(vout)"
+        control = [f"save {saved}"]
+        for index, (volts, errors) in enumerate(zip(OUTPUT_VOLTS, plans)):
+            control += [
+                f"alter vout dc={volts}",
+                f"alter @vdiv_source[pwl] = [ {sources[index]} ]",
+                f"tran 5p {FIRST_EDGE + len(errors) * PERIOD:.6e} 0 100p",
+                f"write pump_{index}.raw {saved}",
+            ]
+        deck = "\n".join([
+            self.supplies(),
+            "xpre pre vddd 0 sg13g2_tielo",
+            f"vpre_ref pre_ref 0 {LOCK_VOLTS}",
+            self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
+            f"ibias vdda ibias_cp {bias:.6e}",
+            f"vref_source ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+            f"vdiv_source div_source 0 pwl({sources[0]})",
+            "xref_a ref_a ref_source vddd 0 sg13g2_inv_1",
+            "xref_b ref ref_a vddd 0 sg13g2_inv_4",
+            "xdiv_a div_a div_source vddd 0 sg13g2_inv_1",
+            "xdiv_b div div_a vddd 0 sg13g2_inv_4",
+            "xrst rst vddd 0 sg13g2_tielo",
+            "xpfd ref div rst up up_b dn dn_b vddd 0 pfd",
+            "xcp up up_b dn dn_b out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            "cw_up up 0 3f",
+            "cw_upb up_b 0 3f",
+            "cw_dn dn 0 3f",
+            "cw_dnb dn_b 0 3f",
+            "cw_cp out 0 8f",
+            "rsense out hold 10",
+            f"vout hold 0 {OUTPUT_VOLTS[0]}",
+            ".ic v(xpfd.y_up)={vdd} v(xpfd.y_dn)={vdd}",
+        ])
+        self.simulate("pump", deck, "\n".join(control), ".option reltol=1e-4")
+        return [self.pump_figures(self.raw(f"pump_{index}"), errors, volts)
+                for index, (volts, errors) in enumerate(zip(OUTPUT_VOLTS, plans))]
+
+    def pump_figures(self, run, programmed, volts):
+        time = run["time"]
+        level = self.vdd / 2
+        reference = edges.crossings(time, run["v(ref)"], level, "rise")
+        divided = edges.crossings(time, run["v(div)"], level, "rise")
+        if len(reference) != len(programmed) or len(divided) != len(programmed):
+            raise BenchError(f"the pump run at {volts} V has {len(reference)} reference and {len(divided)} "
+                             f"divider edges for {len(programmed)} cycles")
+        measured = divided - reference
+        if np.max(np.abs(measured - np.array(programmed))) > 2e-12:
+            raise BenchError(f"the pump run at {volts} V places its divider edges more than 2 ps from plan")
+
+        # currents in the middle of the long pulses
+        current = run["i(vout)"]
+        up_edge, down_edge = reference[-2], reference[-1]
+        up = float(np.mean(np.interp(np.linspace(up_edge + 0.6e-9, up_edge + 1.6e-9, 201), time, current)))
+        down = -float(np.mean(np.interp(np.linspace(down_edge - 1.6e-9, down_edge - 0.6e-9, 201), time, current)))
+        if not (up > 0 and down > 0):
+            raise BenchError(f"the pump at {volts} V gives up {up * 1e6:.1f} uA and down {down * 1e6:.1f} uA")
+
+        # charge and pulse widths of the sweep cycles; the first cycle has no window before it
+        sweep = slice(SETTLE_CYCLES, len(programmed) - 2)
+        charges = lock.cycle_charges(time, current, reference[1:], before=PERIOD / 2)[sweep.start - 1:sweep.stop - 1]
+        starts = reference[sweep] - PERIOD / 4
+        stops = reference[sweep] + PERIOD / 4
+        up_widths = pump.pulse_widths(time, run["v(up)"], level, starts, stops)
+        down_widths = pump.pulse_widths(time, run["v(dn)"], level, starts, stops)
+        errors = measured[sweep]
+        offset, slope = pump.zero_crossing(errors, charges)
+        order = np.argsort(errors)
+        nearest = int(np.argmin(np.abs(errors)))
+        return {
+            "output_v": volts, "up_a": up, "down_a": down,
+            "phase_error_s": errors[order].tolist(), "charge_c": charges[order].tolist(),
+            "static_offset_s": offset, "charge_slope_a": slope,
+            "reset_pulse_s": float(min(up_widths[nearest], down_widths[nearest])),
+            "on_time_s": 0.5 * (pump.value_at(errors, up_widths, offset) + pump.value_at(errors, down_widths, offset)),
+        }
+
+    def pump_noise(self):
+        """Output current noise of the pump with both sources on, its output held at the lock point."""
+        body = "\n".join([
+            self.supplies(),
+            self.bias(),
+            self.pump_controls(),
+            "vnoise_on noise_on 0 0",
+            "vnoise_off noise_off 0 {vdd}",
+            "xcp noise_on noise_on noise_off noise_off out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            f"vout out 0 dc {LOCK_VOLTS} ac 1",
+            "hsense sense 0 vout 1",
+        ])
+        control = "\n".join([
+            f"noise v(sense) vout {NOISE_SWEEP}",
+            "setplot noise1",
+            "let current_a2_hz = onoise_spectrum * onoise_spectrum",
+            "wrdata pump_noise.txt current_a2_hz",
+        ])
+        self.simulate("pump_noise", body, control)
+        frequency, density = read_columns(self.folder / "pump_noise.txt")
+        return {"frequency_hz": frequency.tolist(), "current_a2_hz": density.tolist()}
+
+    # loop filter
+
+    def loop_filter(self):
+        """Transimpedance from the pump's output current to vctrl with the idle pump and the oscillator
+        as the top loads the filter, and the noise of the filter's own resistors at vctrl.
+
+        The noise is taken from a copy of the filter whose loads are capacitors of the size the .ac
+        run measures at 1 MHz on the idle pump's output and on the oscillator's control input, so
+        that the devices of the pump and the oscillator, which are not resistors of the filter, add
+        nothing to it.
+        """
+        band = 8
+        nodes = [f"band{index}" for index in range(4)] + ["lowpower"] + [f"idac{index}" for index in range(6)]
+        body = "\n".join([
+            self.supplies(),
+            self.bias(),
+            self.pump_controls(),
+            "vup up 0 0",
+            "vup_b up_b 0 {vdd}",
+            "vdn dn 0 0",
+            "vdn_b dn_b 0 {vdd}",
+            self.ties("osc", nodes, loop.bits(band, 4) + [self.lowpower] + list(loop.IDAC)),
+
+            # whole load
+            "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            "xlf cp_out vctrl 0 loop_filter",
+            "xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda 0 vco",
+            "xcoil tank_p tank_n tank_ct coil",
+            "cw_cp cp_out 0 8f",
+            "cw_vctrl vctrl 0 10f",
+            "iin 0 cp_out dc 0 ac 1",
+            f"rhold cp_out hold 1g noisy=0",
+            f"vhold hold 0 {LOCK_VOLTS}",
+
+            # each load alone
+            "xbias_p en ibias_p ibias_div_p ibias_buf_p pre_ref_p vdda 0 bias",
+            "xload_div_p ibias_div_p ibias_div_p 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_buf_p ibias_buf_p ibias_buf_p 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xcp_p up up_b dn dn_b pump_out ibias_p pre pre_ref_p cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            "ipump 0 pump_out dc 0 ac 1",
+            "rpump pump_out pump_hold 1g noisy=0",
+            f"vpump pump_hold 0 {LOCK_VOLTS}",
+            "xvco_v tank_vp tank_vn tank_vct control band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda 0 vco",
+            "xcoil_v tank_vp tank_vn tank_vct coil",
+            "icontrol 0 control dc 0 ac 1",
+            "rcontrol control control_hold 1g noisy=0",
+            f"vcontrol control_hold 0 {LOCK_VOLTS}",
+
+            # resistors alone
+            "xlf_n noise_in noise_out 0 loop_filter",
+            "cpump_n noise_in 0 1f",
+            "cvco_n noise_out 0 1f",
+            "cw_cp_n noise_in 0 8f",
+            "cw_vctrl_n noise_out 0 10f",
+            "inoise 0 noise_in dc 0 ac 1",
+            "rnoise noise_in noise_hold 1g noisy=0",
+            f"vnoise noise_hold 0 {LOCK_VOLTS}",
+        ])
+        control = "\n".join([
+            f"ac {NOISE_SWEEP}",
+            "let transimpedance_re = real(v(vctrl))",
+            "let transimpedance_im = imag(v(vctrl))",
+            "wrdata filter_ac.txt transimpedance_re transimpedance_im",
+            "let pump_c = imag(1 / v(pump_out)) / (2 * pi * frequency)",
+            "let vco_c = imag(1 / v(control)) / (2 * pi * frequency)",
+            "meas ac pump_load_f find pump_c at=1meg",
+            "meas ac vco_load_f find vco_c at=1meg",
+            "echo pump_load_f = $&pump_load_f",
+            "echo vco_load_f = $&vco_load_f",
+            "alter @cpump_n[capacitance] = $&pump_load_f",
+            "alter @cvco_n[capacitance] = $&vco_load_f",
+            f"noise v(noise_out) inoise {NOISE_SWEEP}",
+            "setplot noise1",
+            "let noise_v2_hz = onoise_spectrum * onoise_spectrum",
+            "wrdata filter_noise.txt noise_v2_hz",
+        ])
+        log = self.simulate("filter", body, control)
+        loads = loop.figures(log)
+        for name in ("pump_load_f", "vco_load_f"):
+            if name not in loads or not loads[name] > 0:
+                raise BenchError(f"the filter run gives no positive {name}")
+        frequency, real, imaginary = read_columns(self.folder / "filter_ac.txt", 2)
+        noise_frequency, noise = read_columns(self.folder / "filter_noise.txt")
+        if not np.allclose(frequency, noise_frequency, rtol=1e-9):
+            raise BenchError("the filter's .ac and .noise runs differ in frequency")
+        return {
+            "frequency_hz": frequency.tolist(),
+            "transimpedance_re": real.tolist(), "transimpedance_im": imaginary.tolist(),
+            "noise_v2_hz": noise.tolist(),
+            "pump_load_f": loads["pump_load_f"], "vco_load_f": loads["vco_load_f"], "band": band,
+        }
+
+    # reference buffer
+
+    def reference_noise(self):
+        """Noise of the reference buffer's first stage referred to time through its slope.
+
+        The self-biased first stage sits at its own trip point in the operating point, so its .noise
+        there is the noise at the switching instant. The later stages switch far faster and are left
+        out. The 50 ohm source is kept noiseless, since its noise is the reference's own.
+        """
+        body = "\n".join([
+            self.supplies(),
+            "vsource source 0 dc 0 ac 1 sin(0 0.4 125meg)",
+            "rsource source ref_in 50 noisy=0",
+            "cw_pad ref_in 0 100f",
+            "xdut ref_in ref_clk vdda 0 ref_buffer",
+            "cw_out ref_clk 0 20f",
+            "xload_pfd load_pfd ref_clk vddd 0 sg13g2_inv_1",
+            "xload_bbpd load_bbpd ref_clk vddd 0 sg13g2_inv_1",
+        ])
+        control = "\n".join([
+            "op",
+            "let bias_v = v(xdut.stage1)",
+            "echo stage_bias_v = $&bias_v",
+            "tran 5p 48n 0 20p",
+            "write reference.raw v(xdut.stage1) v(ref_clk)",
+            f"noise v(xdut.stage1) vsource {EDGE_NOISE_SWEEP}",
+            "setplot noise1",
+            "let stage_v2_hz = onoise_spectrum * onoise_spectrum",
+            "wrdata reference_noise.txt stage_v2_hz",
+        ])
+        log = self.simulate("reference", body, control)
+        bias = loop.figures(log).get("stage_bias_v")
+        if bias is None:
+            raise BenchError("the reference run gives no bias of its first stage")
+        run = self.raw("reference")
+        slopes = {}
+        window = run["time"] >= 32e-9
+        for direction in ("rise", "fall"):
+            found = edges.slopes(run["time"][window], run["v(xdut.stage1)"][window], bias, 0.01, direction)
+            if not len(found):
+                raise BenchError(f"the reference buffer's first stage has no {direction} edge to take a slope from")
+            slopes[direction] = float(found[0])
+
+        # ref_clk rises on the first stage's falling edge, four inversions later
+        rising = edges.crossings(run["time"], run["v(ref_clk)"], self.vdd / 2, "rise")
+        falling_stage = edges.crossings(run["time"], run["v(xdut.stage1)"], bias, "fall")
+        falling_stage = falling_stage[falling_stage > 32e-9]
+        following = rising[rising > falling_stage[0]][0] - falling_stage[0]
+        if not 0 < following < PERIOD / 4:
+            raise BenchError("the reference buffer's rising output edge does not follow its first stage's falling edge")
+        frequency, density = read_columns(self.folder / "reference_noise.txt")
+        jitter = density / slopes["fall"] ** 2
+        return {
+            "frequency_hz": frequency.tolist(), "jitter_s2_hz": jitter.tolist(),
+            "edge": "rise", "slope_v_s": abs(slopes["fall"]),
+            "other_edge_jitter_s2_hz": (density / slopes["rise"] ** 2).tolist(),
+            "rms_s": float(np.sqrt(np.trapezoid(jitter, frequency))),
+        }
+
+    # bang-bang detector
+
+    def detector(self):
+        """Decision threshold of the detector (divider edge less reference edge at which early turns),
+        at the trim's middle code and, outside a mismatch sample, at both ends for the trim step.
+
+        Each threshold is bisected in two-cycle transients whose first cycle sets the sampler's
+        history, the divider edge moved by altering its source, so the instance and its mismatch stay.
+        """
+        ports, _ = loop.subcircuit(self.netlist, "bbpd")
+        trims = [port for port in ports if port.lower().startswith("trim")]
+        if not trims:
+            raise BenchError("the bbpd subcircuit has no trim ports")
+        middle = 1 << (len(trims) - 1)
+        codes = [middle] if self.mismatch else [middle, 0, (1 << len(trims)) - 1]
+        vdd = self.vdd
+        ramp = 40e-12
+        first = 1e-9
+        body = "\n".join([
+            "vddd vddd 0 {vdd}",
+            f"vref_source ref_source 0 pulse(0 {vdd} {first - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {PERIOD / 2 - ramp:.6e} {PERIOD:.6e})",
+            f"vdiv_source div_source 0 pulse(0 {vdd} {first - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {PERIOD / 2 - ramp:.6e} {PERIOD:.6e})",
+            "xref_drive ref ref_source vddd 0 sg13g2_buf_4",
+            "xdiv_drive div div_source vddd 0 sg13g2_buf_4",
+            "\n".join(f"vtrim{index} trim_source{index} 0 0" for index in range(len(trims))),
+            "\n".join(f"xtrim{index} trim{index} trim_source{index} vddd 0 sg13g2_buf_1" for index in range(len(trims))),
+            f"xdut ref div early {' '.join(f'trim{index}' for index in range(len(trims)))} vddd 0 bbpd",
+            "xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1",
+        ])
+        control = ["option noinit", "setplot const"]
+        for code in codes:
+            control += [f"alter vtrim{index} dc={vdd * ((code >> index) & 1)}" for index in range(len(trims))]
+            control += [
+                f"let low = {-DETECTOR_BRACKET}",
+                f"let high = {DETECTOR_BRACKET}",
+                f"repeat {MIDDLE_BISECTIONS if code == middle else END_BISECTIONS}",
+                "  let middle = (low + high) / 2",
+                f"  let start = {first - ramp / 2} + middle",
+                f"  alter @vdiv_source[pulse] = [ 0 {vdd} $&start {ramp} {ramp} {PERIOD / 2 - ramp} {PERIOD} ]",
+                f"  tran 10p 9.9n 0 {self.detector_step:.3e}",
+                "  meas tran verdict find v(xdut.decision) at=9.9n",
+                "  set verdict = $&verdict",
+                "  destroy all",
+                "  setplot const",
+                f"  if $verdict > {vdd / 2}",
+                "    let low = middle",
+                "  else",
+                "    let high = middle",
+                "  end",
+                "end",
+                "let threshold = (low + high) / 2",
+                f"echo threshold_{code} = $&threshold",
+            ]
+        log = self.simulate("detector", body, "\n".join(control), ".option trtol=1")
+        found = loop.figures(log)
+        thresholds = {}
+        for code in codes:
+            value = found.get(f"threshold_{code}")
+            if value is None:
+                raise BenchError(f"the detector run gives no threshold at trim code {code}")
+            if abs(value) > DETECTOR_BRACKET * (1 - 2 ** (1 - END_BISECTIONS)):
+                raise BenchError(f"the detector's threshold at trim code {code} sits at the end of the "
+                                 f"+-{DETECTOR_BRACKET * 1e12:.0f} ps bracket")
+            thresholds[code] = value
+        section = {"offset_s": thresholds[middle], "trim_bits": len(trims), "trim_code": middle,
+                   "trim_step_s": None, "jitter_rms_s": None}
+        if not self.mismatch:
+            top = (1 << len(trims)) - 1
+            section["trim_step_s"] = (thresholds[top] - thresholds[0]) / top
+            section["threshold_code0_s"] = thresholds[0]
+            section[f"threshold_code{top}_s"] = thresholds[top]
+        return section
+
+    # dtc
+
+    def dtc(self):
+        """Delay of every code in one transient, codes in counting order as the DTC bench applies them.
+
+        The edges come every 6 ns, which leaves the slowest corner's delay inside the 3 ns that in is
+        high (checked) and the ramp 3 ns to reset; the delays do not depend on the period within the
+        run's numerical scatter. Each code is applied 1.2 ns after the falling input edge, while every
+        bottom plate is held grounded, from bench sources, since it settles long before the next edge.
+        trtol=1 with a 100 ps step keeps the numerical scatter near 0.8 ps rms; the default tolerance
+        with a 50 ps step scatters by 2.3 ps, and a 20 ps step costs three times the CPU.
+        """
+        period, first, change = DTC_PERIOD, 4e-9, DTC_CHANGE
+        body = "\n".join([
+            self.supplies(),
+            f"vclk clk_b 0 pulse({{vdd}} 0 {first - 30e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+            "xclk in clk_b vddd 0 sg13g2_inv_2",
+            "\n".join(f"vcode{bit} code{bit} 0 pulse(0 {{vdd}} {first - period + change + (1 << bit) * period:.6e} 50p 50p "
+                      f"{(1 << bit) * period - 50e-12:.6e} {(2 << bit) * period:.6e})" for bit in range(8)),
+            "xdut in out code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
+            "cw_out out 0 20f",
+            "xload_pfd load_pfd out vddd 0 sg13g2_inv_1",
+            "xload_bbpd load_bbpd out vddd 0 sg13g2_inv_1",
+        ])
+        control = "\n".join([
+            "save in out xdut.set_b",
+            f"tran 2p {first + (DTC_CODES - 0.5) * period - 0.2e-9:.6e} 0 100p",
+            "write dtc.raw in out xdut.set_b",
+        ])
+        self.simulate("dtc", body, control, ".option trtol=1")
+        run = self.raw("dtc")
+        level = self.vdd / 2
+        inputs = edges.crossings(run["time"], run["v(in)"], level, "rise")
+        outputs = edges.crossings(run["time"], run["v(out)"], level, "rise")
+        if len(inputs) != DTC_CODES or len(outputs) != DTC_CODES:
+            raise BenchError(f"the DTC run has {len(inputs)} input and {len(outputs)} output edges for {DTC_CODES} codes")
+        latest = np.max(outputs - (first + np.arange(DTC_CODES) * period))
+        if latest > period / 2 - 0.3e-9:
+            raise BenchError(f"an output edge comes {latest * 1e9:.2f} ns after its input source's edge, within "
+                             f"0.3 ns of the falling input edge at {period / 2 * 1e9:.1f} ns")
+        table = self.folder / dtc_inl.TABLE_NAME
+        table.write_text("\n".join([" ".join(dtc_inl.HEADER)]
+                                   + [f"{code} {delay:.9e}" for code, delay in enumerate(outputs - inputs)]) + "\n")
+        codes, delays = dtc_inl.read_table(table)
+        linearity = dtc_inl.linearity(codes, delays)
+        slopes = edges.slopes(run["time"], run["v(xdut.set_b)"], level, 0.02, "fall")
+        if len(slopes) != DTC_CODES:
+            raise BenchError(f"the DTC run has {len(slopes)} restoring-inverter edges for {DTC_CODES} codes")
+        return {
+            "delay_s": delays.tolist(), "full_scale_s": linearity.full_scale, "step_s": linearity.lsb,
+            "inl_s": (linearity.inl * linearity.lsb).tolist(),
+            "inl_lsb_worst": linearity.worst_inl, "dnl_lsb_worst": linearity.worst_dnl,
+            "jitter_s2_hz": None,
+        }, slopes
+
+    def dtc_noise(self, slopes):
+        """Noise of the DTC referred to time at its switching point, at the slowest code.
+
+        With in held high the ramp sits at the supply; a bench current sink on the ramp node pulls it
+        down until the restoring inverter sits at its trip point, where .noise runs. An ideal sink is
+        noiseless and adds no conductance, so the noise there is that of the ramp resistor, the driver
+        and the restoring inverter. Dividing by the restoring inverter's falling slope from the
+        transient refers it to time. The ramp's noise is taken as stationary, which a charging ramp
+        is not, so this is an estimate; the input stages are left out.
+        """
+        code = DTC_NOISE_CODE
+        body = "\n".join([
+            self.supplies(),
+            "vin in 0 {vdd}",
+            self.ties("code", [f"code{bit}" for bit in range(8)], loop.bits(code, 8)),
+            "xdut in out code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
+            "cw_out out 0 20f",
+            "xload_pfd load_pfd out vddd 0 sg13g2_inv_1",
+            "xload_bbpd load_bbpd out vddd 0 sg13g2_inv_1",
+            "isink xdut.ramp 0 dc 0 ac 1",
+        ])
+        control = "\n".join([
+            "dc isink 0 2m 2u",
+            f"meas dc trip_a when v(xdut.set_b)={self.vdd / 2} cross=1",
+            "echo trip_a = $&trip_a",
+            "alter isink dc=$&trip_a",
+            "op",
+            "let ramp_v = v(xdut.ramp)",
+            "echo ramp_v = $&ramp_v",
+            f"noise v(xdut.set_b) isink {EDGE_NOISE_SWEEP}",
+            "setplot noise1",
+            "let set_v2_hz = onoise_spectrum * onoise_spectrum",
+            "wrdata dtc_noise.txt set_v2_hz",
+        ])
+        log = self.simulate("dtc_noise", body, control)
+        if "trip_a" not in loop.figures(log):
+            raise BenchError("the DTC noise run finds no trip point of its restoring inverter")
+        frequency, density = read_columns(self.folder / "dtc_noise.txt")
+        jitter = density / slopes[code] ** 2
+        return {"frequency_hz": frequency.tolist(), "values": jitter.tolist(), "code": code,
+                "slope_v_s": float(abs(slopes[code])), "rms_s": float(np.sqrt(np.trapezoid(jitter, frequency)))}
+
+
+def read_columns(path, vectors=1):
+    try:
+        return wrdata.read_columns(path, vectors)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from error
+
+
+def oscillator_measure():
+    """The oscillator section's function from benches/model_oscillator.py; a missing file or function fails."""
+    path = ROOT / "benches" / "model_oscillator.py"
+    if not path.exists():
+        raise BenchError(f"no oscillator section: {path.relative_to(ROOT)} does not exist")
+    function = getattr(importlib.import_module("model_oscillator"), "measure", None)
+    if not callable(function):
+        raise BenchError(f"no oscillator section: {path.relative_to(ROOT)} has no function measure(bench)")
+    return function
+
+
+def pump_section(sweeps, noise):
+    lock_index = OUTPUT_VOLTS.index(LOCK_VOLTS)
+    locked = sweeps[lock_index]
+    section = {
+        "current_a": 0.5 * (locked["up_a"] + locked["down_a"]),
+        "up_a": locked["up_a"], "down_a": locked["down_a"],
+        "output_v": list(OUTPUT_VOLTS),
+        "up_by_output_a": [sweep["up_a"] for sweep in sweeps],
+        "down_by_output_a": [sweep["down_a"] for sweep in sweeps],
+        "static_offset_s": [sweep["static_offset_s"] for sweep in sweeps],
+        "charge_curve": {"phase_error_s": locked["phase_error_s"], "charge_c": locked["charge_c"], "output_v": LOCK_VOLTS},
+        "reset_pulse_s": locked["reset_pulse_s"],
+        "trim_code": sum(bit << index for index, bit in enumerate(CP_TRIM)),
+        "noise": None,
+    }
+    if noise is not None:
+        section["noise"] = dict(noise, duty=locked["on_time_s"] / PERIOD)
+    return section
+
+
+def block_figures(parameters):
+    """Measured block figures as name = value lines; none is a locked model row's name."""
+    lines = []
+    pump_part = parameters["pump"]
+    for tag, volts, up, down, offset in zip(("low", "mid", "high"), pump_part["output_v"], pump_part["up_by_output_a"],
+                                            pump_part["down_by_output_a"], pump_part["static_offset_s"]):
+        lines += [
+            f"pump_up_{tag}_ua = {up * 1e6:.3f}",
+            f"pump_down_{tag}_ua = {down * 1e6:.3f}",
+            f"pump_mismatch_{tag}_pct = {200 * (up - down) / (up + down):.3f}",
+            f"pump_offset_{tag}_ps = {offset * 1e12:.3f}",
+        ]
+    lines += [f"pump_current_ua = {pump_part['current_a'] * 1e6:.3f}",
+              f"pump_reset_pulse_ps = {pump_part['reset_pulse_s'] * 1e12:.1f}"]
+    if pump_part["noise"] is not None:
+        noise = pump_part["noise"]
+        lines += [f"pump_duty_pct = {noise['duty'] * 100:.3f}",
+                  f"pump_noise_1mhz_pa_rthz = {np.sqrt(np.interp(1e6, noise['frequency_hz'], noise['current_a2_hz'])) * 1e12:.3f}"]
+    if "filter" in parameters:
+        part = parameters["filter"]
+        impedance = np.hypot(part["transimpedance_re"], part["transimpedance_im"])
+        lines += [f"filter_z_1mhz_kohm = {np.interp(1e6, part['frequency_hz'], impedance) / 1e3:.4f}",
+                  f"filter_noise_1mhz_nv_rthz = {np.sqrt(np.interp(1e6, part['frequency_hz'], part['noise_v2_hz'])) * 1e9:.3f}",
+                  f"filter_pump_load_ff = {part['pump_load_f'] * 1e15:.2f}",
+                  f"filter_vco_load_ff = {part['vco_load_f'] * 1e15:.2f}"]
+    if "reference" in parameters:
+        part = parameters["reference"]
+        lines += [f"reference_jitter_fs = {part['rms_s'] * 1e15:.2f}",
+                  f"reference_slope_v_per_ns = {part['slope_v_s'] * 1e-9:.4f}"]
+    part = parameters["detector"]
+    lines.append(f"detector_offset_ps = {part['offset_s'] * 1e12:.3f}")
+    if part["trim_step_s"] is not None:
+        lines.append(f"detector_trim_step_ps = {part['trim_step_s'] * 1e12:.4f}")
+    part = parameters["dtc"]
+    lines += [f"dtc_full_scale_ps = {part['full_scale_s'] * 1e12:.3f}",
+              f"dtc_lsb_ps = {part['step_s'] * 1e12:.4f}",
+              f"dtc_inl_lsb = {part['inl_lsb_worst']:.4f}",
+              f"dtc_dnl_lsb = {part['dnl_lsb_worst']:.4f}"]
+    if part["jitter_s2_hz"] is not None:
+        lines.append(f"dtc_jitter_fs = {part['jitter_s2_hz']['rms_s'] * 1e15:.2f}")
+    return lines
+
+
+def run_model(path):
+    """The phase-domain model on the parameter file; its output lines are printed as they come."""
+    command = [sys.executable, "-m", "model.run", str(path), "--dtc-gain-error", f"{DTC_GAIN_ERROR}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"the model failed: {done.stderr.strip()[-400:]}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    mode = os.environ.get("SIGNOFF_LOWPOWER") or "0"
+    if mode.strip() not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"SIGNOFF_LOWPOWER is {mode!r}, neither 0 nor 1")
+    lowpower = int(float(mode))
+    bench = ModelBench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                       None if seed is None else int(seed), lowpower)
+    parameters = {
+        "corner": os.environ.get("SIGNOFF_CORNER"), "vdd": vdd, "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": bench.seed, "lowpower": lowpower, "reference_hz": REFERENCE_HZ,
+    }
+
+    # what mismatch moves
+    sweeps = bench.pump_sweep()
+    parameters["detector"] = bench.detector()
+    parameters["dtc"], slopes = bench.dtc()
+
+    # the rest, outside a mismatch sample
+    parameters["filter"] = bench.loop_filter()
+    noise = None
+    if not bench.mismatch:
+        noise = bench.pump_noise()
+        parameters["reference"] = bench.reference_noise()
+        parameters["dtc"]["jitter_s2_hz"] = bench.dtc_noise(slopes)
+    parameters["pump"] = pump_section(sweeps, noise)
+
+    print("block figures (schematic, transistor runs at this corner):")
+    for line in block_figures(parameters):
+        print(line)
+    path = folder / "parameters.json"
+    try:
+        parameters["oscillator"] = oscillator_measure()(bench)
+    finally:
+        path.write_text(json.dumps(parameters, indent=1) + "\n")
+        for name, seconds in bench.cpu.items():
+            print(f"cpu_{name}_s = {seconds:.1f}")
+        print(f"cpu_total_s = {sum(bench.cpu.values()):.1f}")
+
+    if (ROOT / "model" / "run.py").exists():
+        run_model(path)
+    else:
+        print("the phase-domain model (model/run.py) is not in this tree; the figures above are the blocks' alone")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, ImportError, subprocess.TimeoutExpired) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
