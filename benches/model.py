@@ -35,16 +35,18 @@ EDGE = 50e-12
 NOISE_SWEEP = "dec 5 1k 1g"
 EDGE_NOISE_SWEEP = "dec 5 1k 20g"
 DETECTOR_BRACKET = 40e-12
+DETECTOR_STEP = 100e-12
 MIDDLE_BISECTIONS = 10
 END_BISECTIONS = 7
+FILTER_BAND = 8
 DTC_CODES = 256
+DTC_PERIOD = 6e-9
+DTC_CHANGE = 4.2e-9
+DTC_NOISE_CODE = 255
 
 # The gain that LMS leaves is the logic bench's to measure; until it is, the spurs are taken at the
 # largest gain error that the monitor must leave unflagged.
 DTC_GAIN_ERROR = 0.02
-DTC_PERIOD = 6e-9
-DTC_CHANGE = 4.2e-9
-DTC_NOISE_CODE = 255
 
 
 class ModelBench(loop.Bench):
@@ -54,7 +56,6 @@ class ModelBench(loop.Bench):
         super().__init__(folder, header, netlist, vdd)
         self.seed = seed
         self.lowpower = lowpower
-        self.detector_step = 100e-12
 
     @property
     def mismatch(self):
@@ -246,7 +247,7 @@ class ModelBench(loop.Bench):
         that the devices of the pump and the oscillator, which are not resistors of the filter, add
         nothing to it.
         """
-        band = 8
+        band = FILTER_BAND
         nodes = [f"band{index}" for index in range(4)] + ["lowpower"] + [f"idac{index}" for index in range(6)]
         body = "\n".join([
             self.supplies(),
@@ -266,7 +267,7 @@ class ModelBench(loop.Bench):
             "cw_cp cp_out 0 8f",
             "cw_vctrl vctrl 0 10f",
             "iin 0 cp_out dc 0 ac 1",
-            f"rhold cp_out hold 1g noisy=0",
+            "rhold cp_out hold 1g noisy=0",
             f"vhold hold 0 {LOCK_VOLTS}",
 
             # each load alone
@@ -425,7 +426,7 @@ class ModelBench(loop.Bench):
                 "  let middle = (low + high) / 2",
                 f"  let start = {first - ramp / 2} + middle",
                 f"  alter @vdiv_source[pulse] = [ 0 {vdd} $&start {ramp} {ramp} {PERIOD / 2 - ramp} {PERIOD} ]",
-                f"  tran 10p 9.9n 0 {self.detector_step:.3e}",
+                f"  tran 10p 9.9n 0 {DETECTOR_STEP:.3e}",
                 "  meas tran verdict find v(xdut.decision) at=9.9n",
                 "  set verdict = $&verdict",
                 "  destroy all",
