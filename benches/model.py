@@ -364,9 +364,12 @@ class ModelBench(loop.Bench):
             raise BenchError("the reference run gives no bias of its first stage")
         run = self.raw("reference")
         slopes = {}
-        window = run["time"] >= 32e-9
+        # the window opens and closes away from the bias, so it cuts no edge
+        stage = run["v(xdut.stage1)"]
+        away = np.flatnonzero((run["time"] >= 32e-9) & (np.abs(stage - bias) > 0.05))
+        window = slice(away[0], away[-1] + 1)
         for direction in ("rise", "fall"):
-            found = edges.slopes(run["time"][window], run["v(xdut.stage1)"][window], bias, 0.01, direction)
+            found = edges.slopes(run["time"][window], stage[window], bias, 0.01, direction)
             if not len(found):
                 raise BenchError(f"the reference buffer's first stage has no {direction} edge to take a slope from")
             slopes[direction] = float(found[0])
