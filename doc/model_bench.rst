@@ -1,0 +1,221 @@
+Model bench
+===========
+
+The model bench (``benches/model.py``, bench ``model``) measures every block that the phase-domain model
+needs on transistors at the run's corner, writes them to ``parameters.json`` in the run's folder, and then runs
+the model on that file. Every block run is a separate ngspice deck built from the corner's header and netlist,
+and each prints its CPU time as ``cpu_NAME_s``.
+
+Block runs
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Figures
+   * - ``bias``
+     - bias block into the pump's input, operating point
+     - the pump's bias current at the corner
+   * - ``pump``
+     - one PFD and pump, output held at 0.25, 0.6 and 0.95 V in turn, driven by kit inverters; one
+       reference cycle at each phase error, then a 2 ns late and a 2 ns early divider edge
+     - net charge per cycle against phase error, static offset, up and down currents, reset pulse, on time
+   * - ``pump_noise``
+     - pump with both sources on and its bias block, output held at 0.6 V, ``.noise``
+     - output current noise density
+   * - ``filter``
+     - loop filter with the idle pump and the oscillator (band 8, the run's mode) on it as in the top,
+       ``.ac`` and ``.noise``
+     - transimpedance from the pump current to vctrl, the loads' capacitance at 1 MHz, resistor noise
+   * - ``reference``
+     - reference buffer from 0.8 V peak to peak through 50 ohm, transient and ``.noise``
+     - first stage's noise at its trip point over its falling slope, for the rising edge of ref_clk
+   * - ``detector``
+     - bang-bang detector, threshold bisected in two-cycle transients at the middle trim code and both
+       ends
+     - untrimmed offset and trim step
+   * - ``dtc``
+     - DTC with every code in counting order in one transient
+     - delay of every code, full scale, end-point step and INL (measure/dtc_inl.py)
+   * - ``dtc_noise``
+     - DTC at code 255 with in high and a bench sink that holds the ramp at the restoring inverter's
+       trip point, ``.noise``
+     - noise over the restoring inverter's falling slope
+
+A phase error is the divider edge's time less the reference edge's, positive when the divider is late, and
+a late divider pumps up. The detector's offset is the phase error at which early turns, and early is high
+below it.
+
+The filter's noise is taken from a copy of the filter loaded by capacitors of the measured loads, so that it
+holds the filter's resistors alone. The oscillator's control input loads vctrl with 0.41 pF at 1 MHz at tt,
+about C3 itself, and the idle pump loads the filter's input with 0.11 pF. The oscillator's load is taken at
+its operating point, with the tank at rest.
+
+The reference buffer's and the DTC's noise are estimates: ``.noise`` at a fixed bias divided by the slope
+of the edge in a transient takes the noise as stationary through the edge, and the DTC's estimate integrates
+the restoring inverter's wideband noise beyond the bandwidth that a switching edge samples.
+
+Mismatch samples
+----------------
+
+In a mismatch sample only the fractional spur row asks, so the bench runs what mismatch moves (pump,
+detector at its middle code, DTC) and the filter, which the model needs for the loop, and leaves the noise
+runs out. The pump's currents and offsets all come from one instance, whose output voltage is changed between
+transients. Different blocks come from different decks and so from different draws of the same seed, which
+is a fair sample since the blocks' devices are independent.
+
+Numerical settings
+------------------
+
+The pump's charge per cycle is the small difference of large switching spikes. At ngspice's default
+tolerance it scatters by about 2 fC from cycle to cycle, ten picoseconds' worth, and the charge curve is not
+monotonic; the pump run therefore uses ``reltol=1e-4``, which makes it smooth.
+
+The DTC's delays depend on the time step by a common offset of a few picoseconds and a scatter from code to
+code. Against a run with a 20 ps step and ``reltol=1e-4`` (243 CPU s), the scatter is 0.52 ps rms with the
+DTC bench's own 20 ps step (257 CPU s), 2.3 ps with a 50 ps step, and 0.8 ps with ``trtol=1`` and a 100 ps
+step, which the bench uses. The codes come every 6 ns and change while in is low; at 4 ns and at 8 ns the
+delays agree within that scatter.
+
+Results
+-------
+
+Figures of ``signoff sim signoff/icefield.toml model --corner CORNER --samples 0`` (schematic) at each
+corner, full-resolution mode. The run in low-power mode gives the same block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - up and down current at 0.25 V, uA
+     - 180.5, 189.0
+     - 157.7, 165.1
+     - 203.3, 211.9
+   * - up and down current at 0.6 V, uA
+     - 199.2, 202.0
+     - 174.8, 179.8
+     - 229.0, 233.6
+   * - up and down current at 0.95 V, uA
+     - 202.5, 203.6
+     - 175.8, 181.3
+     - 234.4, 235.5
+   * - static offset at 0.25, 0.6 and 0.95 V, ps
+     - -0.37, -2.99, 7.16
+     - -10.65, -6.88, 12.55
+     - 1.07, -2.75, 4.36
+   * - reset pulse, ps
+     - 208
+     - 286
+     - 148
+   * - sources' duty at lock, %
+     - 2.76
+     - 3.79
+     - 1.98
+   * - pump noise at 1 MHz, pA/rtHz
+     - 17.1
+     - 16.8
+     - 17.8
+   * - filter transimpedance at 1 MHz, kohm
+     - 11.46
+     - 12.78
+     - 10.30
+   * - filter resistor noise at 1 MHz, nV/rtHz
+     - 16.1
+     - 19.6
+     - 13.4
+   * - idle pump's and oscillator's load, fF
+     - 111, 406
+     - 151, 408
+     - 109, 518
+   * - reference buffer jitter, rising edge, fs rms
+     - 197
+     - 268
+     - 156
+   * - detector offset at the middle code, ps
+     - 1.60
+     - 4.65
+     - 0.20
+   * - detector trim step, ps
+     - 0.867
+     - 1.311
+     - 0.645
+   * - DTC full scale, ps
+     - 817.6
+     - 1020.3
+     - 648.3
+   * - DTC step, ps
+     - 3.206
+     - 4.001
+     - 2.542
+   * - DTC INL and DNL, LSB
+     - 2.31, 1.24
+     - 2.60, 1.39
+     - 1.96, 0.88
+   * - DTC jitter estimate at code 255, fs rms
+     - 670
+     - 1101
+     - 444
+
+CPU time
+--------
+
+CPU seconds of the same runs, full-resolution mode. The oscillator section is benches/model_oscillator.py's,
+run in this tree for these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - bias
+     - 1.8
+     - 1.2
+     - 1.7
+   * - pump
+     - 56.4
+     - 46.0
+     - 54.3
+   * - detector
+     - 54.2
+     - 56.1
+     - 48.8
+   * - dtc
+     - 94.8
+     - 89.8
+     - 86.5
+   * - filter
+     - 11.5
+     - 14.4
+     - 15.0
+   * - pump_noise, reference, dtc_noise
+     - 6.9
+     - 5.7
+     - 4.9
+   * - block runs in all
+     - 225.6
+     - 213.2
+     - 211.2
+   * - oscillator section
+     - 202.5
+     - 180.0
+     - 194.4
+   * - total
+     - 428.1
+     - 393.2
+     - 405.6
+
+A mismatch sample (tt, seed 1, run by hand with the run's environment set as signoff sets it) took 187 CPU s
+for its block runs (pump 54.8, detector 26.1, DTC 92.7, filter 11.9, bias 1.7) and 178 s for the oscillator
+section, which does not yet shorten itself in a sample. It gave static offsets of -6.48, -9.49 and -0.40 ps,
+a detector offset of -1.91 ps and a DTC INL of 2.50 LSB.
+
+The times were taken with the machine's eight cores busy with other runs. The whole bench exceeds its
+target of 5 CPU minutes a corner and a mismatch sample its target of 2, mostly through the DTC's 256 codes and the pump's and detector's
+transients, and the run in low-power mode repeats every block run.
