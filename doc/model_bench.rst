@@ -216,6 +216,6 @@ for its block runs (pump 54.8, detector 26.1, DTC 92.7, filter 11.9, bias 1.7) a
 section, which does not yet shorten itself in a sample. It gave static offsets of -6.48, -9.49 and -0.40 ps,
 a detector offset of -1.91 ps and a DTC INL of 2.50 LSB.
 
-The times were taken with the machine's eight cores busy with other runs. The whole bench exceeds its
-target of 5 CPU minutes a corner and a mismatch sample its target of 2, mostly through the DTC's 256 codes and the pump's and detector's
-transients, and the run in low-power mode repeats every block run.
+The times were taken with the machine's eight cores busy with other runs. The whole bench takes more than
+CI's budget for it, 5 CPU minutes a corner and 2 a mismatch sample, mostly through the DTC's 256 codes and
+the pump's and detector's transients, and the run in low-power mode repeats every block run.
