@@ -123,7 +123,7 @@ class ModelBench(loop.Bench):
 
         One instance serves every voltage, the output's hold source altered between transients, so in
         a mismatch sample the currents and offsets all belong to the same devices. The bias block's
-        current at this corner feeds the pump from an ideal source, which halves the devices stepped.
+        current at this corner feeds the pump from an ideal source, which keeps its devices out of the transients.
         The last two cycles hold long up and down pulses whose middles give the currents. The charge
         needs reltol=1e-4: at the default the charge per cycle scatters by 2 fC, ten picoseconds' worth.
         """
