@@ -26,7 +26,7 @@ CP_TRIM = loop.CP_TRIM
 
 # pump sweeps: the whole curve at the lock point, the crossing alone at the range's ends
 CURVE_ERRORS = [step * 1e-12 for step in (-60, -40, -20, -10, 0, 10, 20, 40, 60)]
-CROSSING_ERRORS = [step * 1e-12 for step in (-20, -10, 0, 10, 20)]
+CROSSING_ERRORS = [step * 1e-12 for step in (-40, -20, -10, 0, 10, 20, 40)]
 SETTLE_CYCLES = 1
 LONG_ERROR = 2e-9
 FIRST_EDGE = 1e-9
