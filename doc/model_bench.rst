@@ -83,7 +83,9 @@ Results
 -------
 
 Figures of ``signoff sim signoff/icefield.toml model --corner CORNER --samples 0`` (schematic) at each
-corner, full-resolution mode. The run in low-power mode gives the same block figures.
+corner, full-resolution mode. The run in low-power mode gives the same block figures. These runs swept the
+pump's crossing at 0.25 and 0.95 V over +-20 ps; it now spans +-40 ps, which moved the fast corner's
+offsets there by less than 0.1 ps in a pump run alone and adds four cycles.
 
 .. list-table::
    :header-rows: 1
