@@ -83,9 +83,9 @@ Results
 -------
 
 Figures of ``signoff sim signoff/icefield.toml model --corner CORNER --samples 0`` (schematic) at each
-corner, full-resolution mode. The run in low-power mode gives the same block figures. These runs swept the
-pump's crossing at 0.25 and 0.95 V over +-20 ps; it now spans +-40 ps, which moved the fast corner's
-offsets there by less than 0.1 ps in a pump run alone and adds four cycles.
+corner, full-resolution mode. The run in low-power mode gives the same block figures. The slow and fast runs
+swept the pump's crossing at 0.25 and 0.95 V over +-20 ps; it now spans +-40 ps, as in the tt run, which
+moved tt's offsets there by 0.04 and 0.34 ps and the fast corner's by less than 0.1 ps in a pump run alone.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,11 @@ offsets there by less than 0.1 ps in a pump run alone and adds four cycles.
      - 174.8, 179.8
      - 229.0, 233.6
    * - up and down current at 0.95 V, uA
-     - 202.5, 203.6
+     - 202.4, 203.6
      - 175.8, 181.3
      - 234.4, 235.5
    * - static offset at 0.25, 0.6 and 0.95 V, ps
-     - -0.37, -2.99, 7.16
+     - -0.33, -2.99, 7.49
      - -10.65, -6.88, 12.55
      - 1.07, -2.75, 4.36
    * - reset pulse, ps
@@ -177,39 +177,39 @@ run in this tree for these figures.
      - slow
      - fast
    * - bias
-     - 1.8
+     - 1.9
      - 1.2
      - 1.7
    * - pump
-     - 56.4
+     - 55.8
      - 46.0
      - 54.3
    * - detector
-     - 54.2
+     - 52.8
      - 56.1
      - 48.8
    * - dtc
-     - 94.8
+     - 90.0
      - 89.8
      - 86.5
    * - filter
-     - 11.5
+     - 12.6
      - 14.4
      - 15.0
    * - pump_noise, reference, dtc_noise
-     - 6.9
+     - 6.2
      - 5.7
      - 4.9
    * - block runs in all
-     - 225.6
+     - 219.3
      - 213.2
      - 211.2
    * - oscillator section
-     - 202.5
+     - 172.4
      - 180.0
      - 194.4
    * - total
-     - 428.1
+     - 391.7
      - 393.2
      - 405.6
 
