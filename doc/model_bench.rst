@@ -74,10 +74,11 @@ tolerance it scatters by about 2 fC from cycle to cycle, ten picoseconds' worth,
 monotonic; the pump run therefore uses ``reltol=1e-4``, which makes it smooth.
 
 The DTC's delays depend on the time step by a common offset of a few picoseconds and a scatter from code to
-code. Against a run with a 20 ps step and ``reltol=1e-4`` (243 CPU s), the scatter is 0.52 ps rms with the
-DTC bench's own 20 ps step (257 CPU s), 2.3 ps with a 50 ps step, and 0.8 ps with ``trtol=1`` and a 100 ps
-step, which the bench uses. The codes come every 6 ns and change while in is low; at 4 ns and at 8 ns the
-delays agree within that scatter.
+code. These runs were made at tt on the schematic while the bench was designed. Against a run with a 20 ps
+step and ``reltol=1e-4`` (243 CPU s), the scatter is 0.52 ps rms for the counting order of the DTC bench's
+deck at its own 20 ps step (257 CPU s), 2.3 ps with a 50 ps step, and 0.8 ps with ``trtol=1`` and a 100 ps
+step, which the bench uses. The codes come every 6 ns and change while in is low; runs with edges every 4
+and every 8 ns agree within that scatter.
 
 Results
 -------
