@@ -39,8 +39,10 @@ units.
      - pump ``.noise`` with both sources on, and the fraction of the cycle they conduct
    * - filter
      - R1, C1, C2, R3, C3
-     - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it; the fit is
-       refused when it misses any measured point by more than 5 %. The transimpedance fixes four
+     - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it, up to 20 MHz
+       (ten times the widest bandwidth allowed), and refused when it misses any point there by more
+       than 5 %. Above 20 MHz the oscillator's coupling network adds a pole and a zero (25 to
+       40 MHz) that the third-order form does not follow. The transimpedance fixes four
        combinations of the five values, so the fit keeps the one left near the drawn values; the
        loop's response does not depend on it, and only the pre hold's settling does
    * - filter noise at vctrl

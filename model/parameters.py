@@ -20,6 +20,10 @@ NEAR_LOCK_S = 30e-12
 # worst relative error of the fitted filter against its .ac run before the fit is refused
 FIT_LIMIT = 0.05
 
+# the fit and its error stop at ten times the widest bandwidth allowed, since above that the oscillator's
+# coupling network adds a pole and zero (25 to 40 MHz) that the third-order form does not follow
+FIT_BAND_HZ = 20e6
+
 
 class ParameterError(ValueError):
     pass
@@ -204,7 +208,8 @@ def check(data):
     imaginary = _array(section, "transimpedance_im", "filter", size=frequency.size)
     noise_v2 = _array(section, "noise_v2_hz", "filter", size=frequency.size, positive=True)
     try:
-        fitted, fit_error = fit(frequency, real + 1j * imaginary, DRAWN_FILTER)
+        band = frequency <= FIT_BAND_HZ
+        fitted, fit_error = fit(frequency[band], real[band] + 1j * imaginary[band], DRAWN_FILTER)
     except FilterError as error:
         raise ParameterError(f"filter: {error}") from error
     if fit_error > FIT_LIMIT:
