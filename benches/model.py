@@ -44,10 +44,6 @@ DTC_PERIOD = 6e-9
 DTC_CHANGE = 4.2e-9
 DTC_NOISE_CODE = 255
 
-# The gain that LMS leaves is the logic bench's to measure; until it is, the spurs are taken at the
-# largest gain error that the monitor must leave unflagged.
-DTC_GAIN_ERROR = 0.02
-
 
 class ModelBench(loop.Bench):
     """Decks of the block runs at one corner, each a separate ngspice run with its CPU time kept."""
@@ -642,9 +638,26 @@ def block_figures(parameters):
     return lines
 
 
-def run_model(path):
+def run_logic(path, folder, reduced):
+    """Cold start, LMS and the monitor with the logic around the model; returns the gain error LMS leaves."""
+    command = [sys.executable, str(ROOT / "tb" / "logic" / "model_runs.py"), str(path), "--build", str(folder / "model_runs")]
+    if reduced:
+        command.append("--reduced")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"the logic around the model failed: {done.stderr.strip()[-400:]}")
+    found = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.startswith("dtc_gain_error =")]
+    if len(found) != 1:
+        raise BenchError("the logic around the model printed no single dtc_gain_error")
+    return float(found[0])
+
+
+def run_model(path, gain_error, jitter_only):
     """The phase-domain model on the parameter file; its output lines are printed as they come."""
-    command = [sys.executable, "-m", "model.run", str(path), "--dtc-gain-error", f"{DTC_GAIN_ERROR}"]
+    command = [sys.executable, "-m", "model.run", str(path), "--dtc-gain-error", f"{gain_error:.6f}"]
+    if jitter_only:
+        command.append("--jitter-only")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0:
@@ -692,10 +705,13 @@ def main():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_total_s = {sum(bench.cpu.values()):.1f}")
 
-    if (ROOT / "model" / "run.py").exists():
-        run_model(path)
-    else:
-        print("the phase-domain model (model/run.py) is not in this tree; the figures above are the blocks' alone")
+    # low-power mode is judged on its jitter alone; a mismatch sample on its fractional spur, with the gain
+    # that LMS leaves at the middle channel
+    if lowpower:
+        run_model(path, 0.0, jitter_only=True)
+        return
+    gain_error = run_logic(path, folder, reduced=bench.mismatch)
+    run_model(path, gain_error, jitter_only=False)
 
 
 if __name__ == "__main__":

@@ -602,7 +602,8 @@ def measure(bench):
     Phase noise and random jitter from these figures are estimates from simulated sensitivities and
     device noise. bench needs folder, header, netlist, vdd and run(name, text), as the loop bench's
     Bench has; the tuning curves are taken in the mode that SIGNOFF_LOWPOWER names (full resolution when
-    it is unset), and phase noise in both modes.
+    it is unset), and phase noise in both modes at full resolution, in low-power mode alone at low power,
+    and in neither in a mismatch sample.
     """
     lowpower = int(os.environ.get("SIGNOFF_LOWPOWER") or 0)
     cpu = {}
@@ -614,7 +615,14 @@ def measure(bench):
 
     started = cpu_of_children()
     period = 1 / (2 * tuning.points[(reference, CONTROLS[MID])])
-    noise = {str(mode): phase_noise_mode(bench, reference, CONTROLS[MID], period, mode) for mode in (0, 1)}
+    # a mismatch sample needs the tuning alone, and low-power mode its own phase noise alone
+    if getattr(bench, "mismatch", False):
+        modes = ()
+    elif lowpower:
+        modes = (1,)
+    else:
+        modes = (0, 1)
+    noise = {str(mode): phase_noise_mode(bench, reference, CONTROLS[MID], period, mode) for mode in modes}
     cpu["phase_noise"] = cpu_of_children() - started
 
     measured = sorted(f"{band}:{volts}" for band, volts in tuning.points)

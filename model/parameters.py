@@ -254,7 +254,7 @@ def check(data):
         kvco = _array(gains, code, "oscillator.kvco_adc_hz_per_v", size=control.size)
         bands[int(code)] = Band(control, adc_hz, kvco)
     modes = _get(oscillator, "phase_noise", "oscillator")
-    if not isinstance(modes, dict) or not modes:
+    if not isinstance(modes, dict) or (not modes and not sample):
         raise ParameterError("oscillator.phase_noise holds no mode")
     phase_noise = {}
     for mode, entry in modes.items():

@@ -154,7 +154,8 @@ def loop_figures(parameters):
     # oscillator figures as measured, each mode present
     for mode, noise in sorted(parameters.phase_noise.items()):
         at_1mhz = float(np.interp(6.0, np.log10(noise.offset_hz), noise.dbc_hz))
-        print(f"oscillator_mode{mode}_dbc_hz_1mhz = {at_1mhz:.2f}")
+        print(f"oscillator_mode{mode}_tank_dbc_hz_1mhz = {at_1mhz:.2f}")
+        print(f"oscillator_mode{mode}_adc_dbc_hz_1mhz = {at_1mhz - 20 * np.log10(2):.2f}")
         print(f"oscillator_mode{mode}_fom_db = {noise.fom_db:.2f}")
         print(f"oscillator_mode{mode}_power_mw = {noise.power_w * 1e3:.3f}")
 
@@ -167,6 +168,8 @@ def main(argv=None):
     parser.add_argument("parameters")
     parser.add_argument("--dtc-gain-error", type=float, required=True,
                         help="DTC gain that LMS settles to, as a relative error from the true gain")
+    parser.add_argument("--jitter-only", action="store_true",
+                        help="the linear loop's figures alone, without the fractional spurs")
     arguments = parser.parse_args(argv)
     start = time.process_time()
     parameters = load(arguments.parameters)
@@ -175,6 +178,10 @@ def main(argv=None):
         print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
     else:
         loop_figures(parameters)
+
+    if arguments.jitter_only:
+        print(f"model_cpu_s = {time.process_time() - start:.1f}")
+        return
 
     # fractional spurs with the gain LMS settles to
     levels = fractional_spurs(parameters, arguments.dtc_gain_error)
