@@ -3,6 +3,8 @@
 
 import argparse
 import csv
+import importlib.util
+import json
 import math
 import os
 import re
@@ -16,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, lock, raw  # noqa: E402
+from measure import edges, lock, raw, wrdata  # noqa: E402
 
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -408,6 +410,43 @@ class Bench:
         self.run(name, self.deck(f"settling run with behavioural oscillator and dividers, {name}", body, control_lines))
         return raw.read_raw(self.folder / f"{name}.raw")
 
+    def settle_filter(self):
+        """Transimpedance from the pump's current to vctrl with the idle pump and the wire loads of the
+        settling run, whose behavioural oscillator takes no current from vctrl."""
+        body = "\n".join([
+            self.supplies(),
+            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xen en vddd 0 sg13g2_tiehi",
+            "xpre pre vddd 0 sg13g2_tielo",
+            "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
+            "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+            self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
+            "vup up 0 0",
+            "vup_b up_b 0 {vdd}",
+            "vdn dn 0 0",
+            "vdn_b dn_b 0 {vdd}",
+            "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            "xlf cp_out vctrl 0 loop_filter",
+            "cw_cp cp_out 0 8f",
+            "cw_vctrl vctrl 0 10f",
+            "iin 0 cp_out dc 0 ac 1",
+            "rhold cp_out hold 1g",
+            f"vhold hold 0 {MID_CONTROL}",
+        ])
+        control = "\n".join([
+            ".control",
+            "ac dec 5 1k 1g",
+            "let transimpedance_re = real(v(vctrl))",
+            "let transimpedance_im = imag(v(vctrl))",
+            "wrdata settle_filter.txt transimpedance_re transimpedance_im",
+            ".endc",
+        ])
+        self.run("settle_filter", self.deck("loop filter as the settling run loads it", body, control))
+        try:
+            return wrdata.read_columns(self.folder / "settle_filter.txt", 2)
+        except wrdata.WrdataError as error:
+            raise BenchError(f"the settling run's filter table: {error}") from error
+
     def divider_state(self, instance, out):
         """A legal start state of the divider's flops, so the operating point needs no gmin stepping."""
         high = {"q1_n": 1, "q2": 1, "j1": 0, "j2_n": 1, "j3": 0, "j4_n": 1, "slave0": 1, "slave1": 1, "out_n": 1}
@@ -671,6 +710,54 @@ def whole_settling(bench, vdd, stop):
     print(f"whole_cpu_per_us_s = {bench.cpu['whole_settling'] / (stop * 1e6):.1f}")
 
 
+def model_bench():
+    """benches/model.py under a name of its own, since the model package is also called model."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def step_parameters(bench, band, curve, full_scale):
+    """The blocks of the settling run as the model takes them, for its step response.
+
+    The pump's charge against phase error comes from the model bench's own pump runs, the filter as
+    the settling run loads it, the oscillator as the behavioural chain's curve, and the DTC as a
+    straight line between its measured end codes, since the step moves the loop far more than the
+    DTC's INL does.
+    """
+    blocks = model_bench()
+    pump_bench = blocks.ModelBench(bench.folder, bench.header, bench.netlist, bench.vdd)
+    pump = blocks.pump_section(pump_bench.pump_sweep(), None)
+    bench.cpu.update({f"step_{name}": seconds for name, seconds in pump_bench.cpu.items()})
+    frequency, real, imaginary = bench.settle_filter()
+    controls, frequencies = (np.asarray(values, dtype=float) for values in curve)
+    gains = [local_gain(controls, frequencies, volts) for volts in controls]
+    step = full_scale / 255
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "vdd": bench.vdd, "seed": None,
+        "reference_hz": REFERENCE_HZ, "purpose": "step",
+        "pump": pump,
+        "filter": {"frequency_hz": frequency.tolist(), "transimpedance_re": real.tolist(),
+                   "transimpedance_im": imaginary.tolist()},
+        "dtc": {"delay_s": [code * step for code in range(256)], "full_scale_s": full_scale, "step_s": step,
+                "inl_s": [0.0] * 256, "jitter_s2_hz": None},
+        "oscillator": {"lowpower": 0, "bands": {str(band): {"control_v": controls.tolist(), "adc_hz": frequencies.tolist()}},
+                       "kvco_adc_hz_per_v": {str(band): gains}, "phase_noise": {}},
+    }
+
+
+def step_agreement(folder):
+    """The model's response to the settling run's start error against the run's own, as model.agreement
+    states it; its lines are printed as they come."""
+    command = [sys.executable, "-m", "model.agreement", str(folder / "step_parameters.json"),
+               "--measured", str(folder / "step_response.csv"), "--nint", str(NINT), "--fraction", str(FRACTION)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=20 * 60)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"the model's step comparison failed: {done.stderr.strip()[-400:]}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", type=float, metavar="SECONDS", help="run the whole-transistor settling run this long instead")
@@ -719,6 +806,12 @@ def main():
         table = csv.writer(stream)
         table.writerow(["time_s", "phase_error_s", "vctrl_v"])
         table.writerows(zip(reference - reference[0], errors, controls))
+
+    # the model from the same start, over the same window
+    with open(folder / "step_parameters.json", "w") as stream:
+        json.dump(step_parameters(bench, band, fitted, full_scale), stream, indent=1)
+    print("model against the settling run (model, and schematic with a behavioural oscillator):")
+    step_agreement(folder)
 
     # ten cycles on transistors, released with the divider TEN_START_ERROR late of the lock point, or
     # further where the settling run shows the loop pulling an error back faster, so that about

@@ -178,6 +178,13 @@ def check(data):
         raise ParameterError(f"parameters.seed is neither null nor a whole number: {seed!r}")
     sample = seed is not None
 
+    # the loop bench's step comparison carries the loop's own blocks alone: no noise and no detector
+    purpose = data.get("purpose", "full")
+    if purpose not in ("full", "step"):
+        raise ParameterError(f"parameters.purpose is {purpose!r}, neither full nor step")
+    step = purpose == "step"
+    relaxed = sample or step
+
     # pump and PFD
     pump = _get(data, "pump", "parameters")
     output_v = _array(pump, "output_v", "pump", increasing=True)
@@ -192,21 +199,23 @@ def check(data):
     pump_gain = float(np.polyfit(errors[near], charges[near], 1)[0])
     if pump_gain <= 0:
         raise ParameterError(f"pump.charge_curve falls with the phase error ({pump_gain:.3g} A)")
-    noise = _optional(pump, "noise", "pump", sample)
+    noise = _optional(pump, "noise", "pump", relaxed)
     duty = pump_noise = None
     if noise is not None:
         duty = _number(noise, "duty", "pump.noise", positive=True)
         if duty > 1:
             raise ParameterError(f"pump.noise.duty is {duty}, above one")
         pump_noise = _density(noise, "frequency_hz", "current_a2_hz", "pump.noise")
-    reference = _optional(data, "reference", "parameters", sample)
+    reference = _optional(data, "reference", "parameters", relaxed)
 
     # filter
     section = _get(data, "filter", "parameters")
     frequency = _array(section, "frequency_hz", "filter", positive=True, increasing=True)
     real = _array(section, "transimpedance_re", "filter", size=frequency.size)
     imaginary = _array(section, "transimpedance_im", "filter", size=frequency.size)
-    noise_v2 = _array(section, "noise_v2_hz", "filter", size=frequency.size, positive=True)
+    noise_v2 = None
+    if not step or "noise_v2_hz" in section:
+        noise_v2 = _array(section, "noise_v2_hz", "filter", size=frequency.size, positive=True)
     try:
         band = frequency <= FIT_BAND_HZ
         fitted, fit_error = fit(frequency[band], real[band] + 1j * imaginary[band], DRAWN_FILTER)
@@ -217,10 +226,12 @@ def check(data):
                              f"{fit_error:.1%}, more than {FIT_LIMIT:.0%}")
 
     # detector
-    detector = _get(data, "detector", "parameters")
-    bits = _get(detector, "trim_bits", "detector")
-    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 8:
-        raise ParameterError(f"detector.trim_bits is not a small whole number: {bits!r}")
+    detector = _optional(data, "detector", "parameters", step)
+    bits = None
+    if detector is not None:
+        bits = _get(detector, "trim_bits", "detector")
+        if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 8:
+            raise ParameterError(f"detector.trim_bits is not a small whole number: {bits!r}")
 
     # divider, measured, null or absent
     divider = data.get("divider")
@@ -254,7 +265,7 @@ def check(data):
         kvco = _array(gains, code, "oscillator.kvco_adc_hz_per_v", size=control.size)
         bands[int(code)] = Band(control, adc_hz, kvco)
     modes = _get(oscillator, "phase_noise", "oscillator")
-    if not isinstance(modes, dict) or (not modes and not sample):
+    if not isinstance(modes, dict) or (not modes and not relaxed):
         raise ParameterError("oscillator.phase_noise holds no mode")
     phase_noise = {}
     for mode, entry in modes.items():
@@ -282,14 +293,14 @@ def check(data):
         pump_noise_duty=duty,
         filter=fitted,
         filter_fit_error=fit_error,
-        filter_noise=Density(frequency, noise_v2),
+        filter_noise=None if noise_v2 is None else Density(frequency, noise_v2),
         reference_noise=None if reference is None else _density(reference, "frequency_hz", "jitter_s2_hz",
                                                                 "reference"),
-        detector_offset_s=_number(detector, "offset_s", "detector"),
-        detector_trim_step_s=(None if sample and detector.get("trim_step_s") is None
+        detector_offset_s=None if detector is None else _number(detector, "offset_s", "detector"),
+        detector_trim_step_s=(None if detector is None or (sample and detector.get("trim_step_s") is None)
                               else _number(detector, "trim_step_s", "detector", positive=True)),
         detector_trim_bits=bits,
-        detector_jitter_s=(None if _optional(detector, "jitter_rms_s", "detector", True) is None
+        detector_jitter_s=(None if detector is None or _optional(detector, "jitter_rms_s", "detector", True) is None
                            else _number(detector, "jitter_rms_s", "detector")),
         divider_noise=divider_noise,
         dtc_delay_s=delay,
