@@ -3,10 +3,10 @@ bbpd decision threshold, trim range, resolve time and output hold
 .include ../circuits/bbpd.spice
 .include sg13g2_stdcell.spice
 
-.param code=16 start=0 step=0
+.param code=32 start=0 step=0
 .param t0=1n per=8n tr=40p div_high={per/2}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 vdd vddd 0 {vdd}
 vhalf half 0 {vdd/2}
@@ -23,13 +23,15 @@ vtrim1 trim_source1 0 {vdd*b1}
 vtrim2 trim_source2 0 {vdd*b2}
 vtrim3 trim_source3 0 {vdd*b3}
 vtrim4 trim_source4 0 {vdd*b4}
+vtrim5 trim_source5 0 {vdd*b5}
 xtrim0 trim0 trim_source0 vddd 0 sg13g2_buf_1
 xtrim1 trim1 trim_source1 vddd 0 sg13g2_buf_1
 xtrim2 trim2 trim_source2 vddd 0 sg13g2_buf_1
 xtrim3 trim3 trim_source3 vddd 0 sg13g2_buf_1
 xtrim4 trim4 trim_source4 vddd 0 sg13g2_buf_1
+xtrim5 trim5 trim_source5 vddd 0 sg13g2_buf_1
 
-xdut ref div early trim0 trim1 trim2 trim3 trim4 vddd 0 bbpd
+xdut ref div early trim0 trim1 trim2 trim3 trim4 trim5 vddd 0 bbpd
 
 * logic input that samples early on the divider edge
 xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
@@ -41,9 +43,9 @@ set num_threads=1
 
 * coarse sweep in 1 ps steps, the divider period 1 ps longer than the reference
 let sweep_errors = 0
-foreach code 16 0 31
+foreach code 32 0 63 31
   setplot const
-  let center = ($code - 16)*0.8e-12
+  let center = ($code - 32)*0.8e-12
   let first = center - 21e-12
   alterparam code=$code
   alterparam start=$&first
@@ -101,12 +103,12 @@ foreach code 16 0 31
 end
 
 * resolve time one picosecond either side of the threshold
-alterparam code=16
+alterparam code=32
 let resolve = 0
 foreach side 1 -1
   setplot const
   let first = -40e-12*$side
-  let second = threshold_16 + 1e-12*$side
+  let second = threshold_32 + 1e-12*$side
   let change = second - first
   alterparam start=$&first
   alterparam step=$&change
@@ -129,7 +131,7 @@ let setup_least = 1
 let held = 1
 foreach side 1 -1
   setplot const
-  let first = threshold_16 + 10e-12*$side
+  let first = threshold_32 + 10e-12*$side
   let change = -20e-12*$side
   alterparam start=$&first
   alterparam step=$&change
@@ -163,16 +165,18 @@ foreach side 1 -1
 end
 
 * figures
-let offset_ps = threshold_16*1e12
+let offset_ps = threshold_32*1e12
 let threshold_trim0_ps = threshold_0*1e12
-let threshold_trim31_ps = threshold_31*1e12
-let trim_range_ps = (threshold_0 - threshold_31)*1e12
-let trim_step_ps = abs(trim_range_ps)/31
+let threshold_trim63_ps = threshold_63*1e12
+let trim_range_ps = (threshold_63 - threshold_0)*1e12
+let trim_step_ps = trim_range_ps/63
+let trim_carry_step_ps = (threshold_32 - threshold_31)*1e12
+let trim_reach_ps = min(-threshold_0, threshold_63)*1e12
 let resolve_ps = resolve*1e12
 let early_hold_ns = hold_least*1e9
 let early_setup_ns = setup_least*1e9
 let early_holds = held
-print offset_ps threshold_trim0_ps threshold_trim31_ps trim_range_ps trim_step_ps sweep_errors
+print offset_ps threshold_trim0_ps threshold_trim63_ps trim_range_ps trim_step_ps trim_carry_step_ps trim_reach_ps sweep_errors
 print resolve_ps early_hold_ns early_setup_ns early_holds
 .endc
 

@@ -44,7 +44,7 @@ TEN_FLOOR = 15e-12
 SECOND_TRIAL_DRIFT = 6e-12
 
 CP_TRIM = (1, 1, 0)
-BB_TRIM = (0, 0, 0, 0, 1)
+BB_TRIM = (0, 0, 0, 0, 0, 1)
 IDAC = (0, 0, 0, 1, 0, 1)
 
 
@@ -331,7 +331,7 @@ class Bench:
         return "\n".join([
             "xref ref_in ref_clk vdda 0 ref_buffer",
             "xpfd ref_clk div_clk pfd_rst up up_b dn dn_b vddd 0 pfd",
-            "xbbpd ref_clk div_clk early bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 vddd 0 bbpd",
+            "xbbpd ref_clk div_clk early bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 vddd 0 bbpd",
             "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
             "xlf cp_out vctrl 0 loop_filter",
             "xdtc mmd_out div_clk code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
@@ -339,7 +339,7 @@ class Bench:
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
-            self.ties("bb", [f"bbtrim{index}" for index in range(5)], BB_TRIM),
+            self.ties("bb", [f"bbtrim{index}" for index in range(6)], BB_TRIM),
             "cw_ref ref_clk 0 12f",
             "cw_div div_clk 0 12f",
             "cw_up up 0 3f",
@@ -425,7 +425,7 @@ class Bench:
             " ".join(f"code{index}" for index in range(8)), "swallow0 swallow1",
             " ".join(f"band{index}" for index in range(4)), "lowpower",
             " ".join(f"idac{index}" for index in range(6)),
-            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(5)), "pre pfd_rst en vdda vddd vddo 0",
+            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(6)), "pre pfd_rst en vdda vddd vddo 0",
         ])
         body = "\n".join([
             f".include {ROOT}/circuits/icefield.spice",
@@ -442,7 +442,7 @@ class Bench:
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
-            self.ties("bb", [f"bbtrim{index}" for index in range(5)], BB_TRIM),
+            self.ties("bb", [f"bbtrim{index}" for index in range(6)], BB_TRIM),
             self.logic(vvp),
             self.reference(start),
             self.release(release),

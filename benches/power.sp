@@ -18,7 +18,7 @@ vsupply_o vddo 0 {vdd}
 xtop ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
-+ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 pre pfd_rst en
++ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pfd_rst en
 + vdda vddd vddo 0 icefield
 xcoil tank_p tank_n tank_ct coil
 xadc_p adc_in_p clk_adc_p vddo 0 sg13g2_inv_16
@@ -32,7 +32,7 @@ cadc_in_n adc_in_n 0 20f
 vref ref_source 0 sin(0 0.4 125meg)
 rref ref_source ref_in 50
 
-* static controls: band 8, dac code 40 (56 in low-power mode), pump trim 3, detector trim 16
+* static controls: band 8, dac code 40 (56 in low-power mode), pump trim 3, detector trim 32
 xband0 band0 vddd 0 sg13g2_tielo
 xband1 band1 vddd 0 sg13g2_tielo
 xband2 band2 vddd 0 sg13g2_tielo
@@ -50,7 +50,8 @@ xbbtrim0 bbtrim0 vddd 0 sg13g2_tielo
 xbbtrim1 bbtrim1 vddd 0 sg13g2_tielo
 xbbtrim2 bbtrim2 vddd 0 sg13g2_tielo
 xbbtrim3 bbtrim3 vddd 0 sg13g2_tielo
-xbbtrim4 bbtrim4 vddd 0 sg13g2_tiehi
+xbbtrim4 bbtrim4 vddd 0 sg13g2_tielo
+xbbtrim5 bbtrim5 vddd 0 sg13g2_tiehi
 xpre pre vddd 0 sg13g2_tielo
 xpfd_rst pfd_rst vddd 0 sg13g2_tielo
 xen en vddd 0 sg13g2_tiehi

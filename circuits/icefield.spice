@@ -1,13 +1,13 @@
 .subckt icefield ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
-+ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 pre pfd_rst en
++ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pfd_rst en
 + vdda vddd vddo vss
 
 * reference path
 xref ref_in ref_clk vdda vss ref_buffer
 xpfd ref_clk div_clk pfd_rst up up_b dn dn_b vddd vss pfd
-xbbpd ref_clk div_clk early bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 vddd vss bbpd
+xbbpd ref_clk div_clk early bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 vddd vss bbpd
 
 * pump and filter
 xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda vss charge_pump
