@@ -7,51 +7,57 @@ icefield-sampler oscillator range over every bank code and both ends of the cont
 .param lowpower=0
 .param bit0=0 bit1=0 bit2=0 bit3=0 control=0.25
 
+* current code of each mode, as the logic will set it
+.param full_code=32 low_code=56
+.param code={lowpower*low_code + (1 - lowpower)*full_code}
+.param d0={code-2*floor(code/2)} d1={floor(code/2)-2*floor(code/4)} d2={floor(code/4)-2*floor(code/8)}
+.param d3={floor(code/8)-2*floor(code/16)} d4={floor(code/16)-2*floor(code/32)} d5={floor(code/32)-2*floor(code/64)}
+
 .include ../circuits/vco.spice
+.include ../circuits/cml_div2.spice
 .include coil.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=trap
 
 * supplies
 vsupply_a vdda 0 {vdd}
-vsupply_d vddd 0 {vdd}
 vground vss 0 0
 
-* control inputs
+* static controls
+* The controls are driven straight from sources, because eleven kit buffers on static lines
+* took a fifth of the bench's time.
 vcontrol vctrl vss {control}
-vbit0 band0_in vss {bit0*vdd}
-vbit1 band1_in vss {bit1*vdd}
-vbit2 band2_in vss {bit2*vdd}
-vbit3 band3_in vss {bit3*vdd}
-vmode lowpower_in vss {lowpower*vdd}
-xdrive_band0 band0 band0_in vddd vss sg13g2_buf_1
-xdrive_band1 band1 band1_in vddd vss sg13g2_buf_1
-xdrive_band2 band2 band2_in vddd vss sg13g2_buf_1
-xdrive_band3 band3 band3_in vddd vss sg13g2_buf_1
-xdrive_mode lowpower lowpower_in vddd vss sg13g2_buf_1
-
-* preset current code, 40 in full-resolution mode and 56 in low-power mode
-xtie_idac0 idac0 vddd vss sg13g2_tielo
-xtie_idac1 idac1 vddd vss sg13g2_tielo
-xtie_idac2 idac2 vddd vss sg13g2_tielo
-xtie_idac3 idac3 vddd vss sg13g2_tiehi
-xdrive_idac4 idac4 lowpower_in vddd vss sg13g2_buf_1
-xtie_idac5 idac5 vddd vss sg13g2_tiehi
+vbit0 band0 vss {bit0*vdd}
+vbit1 band1 vss {bit1*vdd}
+vbit2 band2 vss {bit2*vdd}
+vbit3 band3 vss {bit3*vdd}
+vmode lowpower vss {lowpower*vdd}
+vdac0 idac0 vss {d0*vdd}
+vdac1 idac1 vss {d1*vdd}
+vdac2 idac2 vss {d2*vdd}
+vdac3 idac3 vss {d3*vdd}
+vdac4 idac4 vss {d4*vdd}
+vdac5 idac5 vss {d5*vdd}
 
 xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda vss vco
 xcoil tank_p tank_n tank_ct coil
 
-* The cml_div2 input is its 84 ff coupling capacitor into about 35 ff of gate,
-* so 60 ff a side is placed here to keep the bench within its time.
-cdivider_p tank_p vss 60f
-cdivider_n tank_n vss 60f
+* divider load, fed the 50 ua that the bias block sources
+vsupply_divider vdda_divider 0 {vdd}
+xdivider tank_p tank_n divider_p divider_n ibias_div vdda_divider vss cml_div2
+idivider_bias vdda_divider ibias_div 50u
+cw_divider_p divider_p vss 6f
+cw_divider_n divider_n vss 6f
+.nodeset v(xdivider.clk_p)=0.5 v(xdivider.clk_n)=0.5
+.ic v(xdivider.m_q)=1.1 v(xdivider.m_qb)=0.8 v(divider_p)=0.8 v(divider_n)=1.1
 
 * A 0.3 pc kick, a bench stimulus outside the cell, starts each run at about
 * 0.15 v, below the settled amplitude, so a live tank grows and a dead one decays.
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
 
 .control
+set num_threads=1
+
 * terminals of each thin- and thick-oxide device, drain gate source bulk
 set lv_drain = ( xvco.lowpower_b xvco.lowpower_b tank_ct tank_p tank_n xvco.pshift_enable xvco.pgate_p xvco.pgate_p xvco.pgate_n xvco.psource xvco.bias_full xvco.ref_full_enable xvco.bias_full xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 tank_ct tank_ct tank_ct tank_ct tank_ct tank_ct xvco.bias_low xvco.ref_low_enable xvco.bias_low xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.idac0_b xvco.idac0_b xvco.idac1_b xvco.idac1_b xvco.idac2_b xvco.idac2_b xvco.idac3_b xvco.idac3_b xvco.idac4_b xvco.idac4_b xvco.idac5_b xvco.idac5_b xvco.mode_on xvco.mode_on xvco.band0_b xvco.band0_b xvco.band0_on xvco.band0_on xvco.band1_b xvco.band1_b xvco.band1_on xvco.band1_on xvco.band2_b xvco.band2_b xvco.band2_on xvco.band2_on xvco.band3_b xvco.band3_b xvco.band3_on xvco.band3_on )
 set lv_gate = ( lowpower lowpower tank_ct xvco.pgate_p xvco.pgate_n lowpower lowpower lowpower lowpower lowpower xvco.bias_full xvco.lowpower_b xvco.lowpower_b xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b xvco.bias_low lowpower lowpower xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b idac0 idac0 idac1 idac1 idac2 idac2 idac3 idac3 idac4 idac4 idac5 idac5 xvco.lowpower_b xvco.lowpower_b band0 band0 xvco.band0_b xvco.band0_b band1 band1 xvco.band1_b xvco.band1_b band2 band2 xvco.band2_b xvco.band2_b band3 band3 xvco.band3_b xvco.band3_b )
@@ -70,6 +76,7 @@ let swing_min = 10
 let drop_min = 10
 let current_sum = 0
 let dead = 0
+let divider_fails = 0
 
 let code = 0
 while code < 16
@@ -84,19 +91,35 @@ while code < 16
   foreach level 0.25 0.95
     alterparam control = $level
     reset
-    tran 4.9p 9.8n 0 4.9p
+    tran 4.9p 7.6n 0 4.9p
 
-    * frequency from 16 periods of the differential zero crossings
+    * frequency from 12 periods of the differential zero crossings
     let vdiff = v(tank_p) - v(tank_n)
-    meas tran swing_early pp vdiff from=6.2n to=8n
-    meas tran swing pp vdiff from=8n to=9.8n
+    meas tran swing_early pp vdiff from=4.6n to=6.1n
+    meas tran swing pp vdiff from=6.1n to=7.6n
     if swing < 0.1 | swing < 0.97*swing_early
       let dead = dead + 1
       let freq = 0
     else
-      meas tran first when vdiff=0 rise=1 td=4.5n
-      meas tran last when vdiff=0 rise=17 td=4.5n
-      let freq = 16/(last - first)/1e9
+      meas tran first when vdiff=0 rise=1 td=3.5n
+      meas tran last when vdiff=0 rise=13 td=3.5n
+      let freq = 12/(last - first)/1e9
+
+      * divider output, four periods against the tank's twelve
+      let divided = v(divider_p) - v(divider_n)
+      let divider_swing = 0
+      let divider_first = 0
+      let divider_last = 0
+      meas tran divider_swing pp divided from=6.1n to=7.6n
+      meas tran divider_first when divided=0 rise=1 td=4.5n
+      meas tran divider_last when divided=0 rise=5 td=4.5n
+      let divider_ratio = 0
+      if divider_last > divider_first
+        let divider_ratio = 12*(divider_last - divider_first)/(4*(last - first))
+      end
+      if divider_swing < 0.3 | abs(divider_ratio - 2) > 2e-3
+        let divider_fails = divider_fails + 1
+      end
     end
     if $level = 0.25
       let low[code] = freq
@@ -105,8 +128,8 @@ while code < 16
     end
 
     * amplitude, dac drop and supply current
-    meas tran centre avg v(tank_ct) from=8n to=9.8n
-    meas tran supply avg i(vsupply_a) from=8n to=9.8n
+    meas tran centre avg v(tank_ct) from=6.1n to=7.6n
+    meas tran supply avg i(vsupply_a) from=6.1n to=7.6n
     let current_sum = current_sum - supply
     if swing/2 < swing_min
       let swing_min = swing/2
@@ -203,6 +226,7 @@ while k < 16
   let k = k + 1
 end
 echo "dead_runs = $&dead"
+echo "divider_fails = $&divider_fails"
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_mhz = $&overlap"

@@ -9,7 +9,14 @@ icefield-sampler oscillator gain, one bank code at five control voltages
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
 
+* current code of each mode, as the logic will set it
+.param full_code=32 low_code=56
+.param code={lowpower*low_code + (1 - lowpower)*full_code}
+.param d0={code-2*floor(code/2)} d1={floor(code/2)-2*floor(code/4)} d2={floor(code/4)-2*floor(code/8)}
+.param d3={floor(code/8)-2*floor(code/16)} d4={floor(code/16)-2*floor(code/32)} d5={floor(code/32)-2*floor(code/64)}
+
 .include ../circuits/vco.spice
+.include ../circuits/cml_div2.spice
 .include coil.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -33,27 +40,37 @@ xdrive_band2 band2 band2_in vddd vss sg13g2_buf_1
 xdrive_band3 band3 band3_in vddd vss sg13g2_buf_1
 xdrive_mode lowpower lowpower_in vddd vss sg13g2_buf_1
 
-* preset current code 40
-xtie_idac0 idac0 vddd vss sg13g2_tielo
-xtie_idac1 idac1 vddd vss sg13g2_tielo
-xtie_idac2 idac2 vddd vss sg13g2_tielo
-xtie_idac3 idac3 vddd vss sg13g2_tiehi
-xdrive_idac4 idac4 lowpower_in vddd vss sg13g2_buf_1
-xtie_idac5 idac5 vddd vss sg13g2_tiehi
+vdac0 idac0_in vss {d0*vdd}
+vdac1 idac1_in vss {d1*vdd}
+vdac2 idac2_in vss {d2*vdd}
+vdac3 idac3_in vss {d3*vdd}
+vdac4 idac4_in vss {d4*vdd}
+vdac5 idac5_in vss {d5*vdd}
+xdrive_idac0 idac0 idac0_in vddd vss sg13g2_buf_1
+xdrive_idac1 idac1 idac1_in vddd vss sg13g2_buf_1
+xdrive_idac2 idac2 idac2_in vddd vss sg13g2_buf_1
+xdrive_idac3 idac3 idac3_in vddd vss sg13g2_buf_1
+xdrive_idac4 idac4 idac4_in vddd vss sg13g2_buf_1
+xdrive_idac5 idac5 idac5_in vddd vss sg13g2_buf_1
 
 xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda vss vco
 xcoil tank_p tank_n tank_ct coil
 
-* The cml_div2 input is its 84 ff coupling capacitor into about 35 ff of gate,
-* so 60 ff a side is placed here to keep the bench within its time.
-cdivider_p tank_p vss 60f
-cdivider_n tank_n vss 60f
+* divider load, fed the 50 ua that the bias block sources
+vsupply_divider vdda_divider 0 {vdd}
+xdivider tank_p tank_n divider_p divider_n ibias_div vdda_divider vss cml_div2
+idivider_bias vdda_divider ibias_div 50u
+cw_divider_p divider_p vss 6f
+cw_divider_n divider_n vss 6f
+.nodeset v(xdivider.clk_p)=0.5 v(xdivider.clk_n)=0.5
+.ic v(xdivider.m_q)=1.1 v(xdivider.m_qb)=0.8 v(divider_p)=0.8 v(divider_n)=1.1
 
 * A 0.3 pc kick, a bench stimulus outside the cell, starts each run at about
 * 0.15 v, below the settled amplitude.
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
 
 .control
+set num_threads=1
 
 let level = vector(5)*0.175 + 0.25
 let freq = vector(5)*0
