@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/icefield.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb cosim whole-settle clean
+.PHONY: setup check test signoff loop sizing tb cosim whole-settle osc-idac clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -37,6 +37,10 @@ sizing:
 # every block as transistors through the settling run; WHOLE_STOP sets its length in seconds
 whole-settle: setup cosim
 	signoff sim $(CONFIG) whole_settle --corner $(CORNER)
+
+# oscillator swing and current at each dac code, both modes
+osc-idac:
+	signoff sim $(CONFIG) osc_idac --corner $(CORNER)
 
 clean:
 	rm -rf build
