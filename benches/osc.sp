@@ -8,7 +8,7 @@ icefield-sampler oscillator range over every bank code and both ends of the cont
 .param bit0=0 bit1=0 bit2=0 bit3=0 control=0.25
 
 * current code of each mode, as the logic will set it
-.param full_code=32 low_code=56
+.param full_code=40 low_code=56
 .param code={lowpower*low_code + (1 - lowpower)*full_code}
 .param d0={code-2*floor(code/2)} d1={floor(code/2)-2*floor(code/4)} d2={floor(code/4)-2*floor(code/8)}
 .param d3={floor(code/8)-2*floor(code/16)} d4={floor(code/16)-2*floor(code/32)} d5={floor(code/32)-2*floor(code/64)}

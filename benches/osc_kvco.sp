@@ -10,7 +10,7 @@ icefield-sampler oscillator gain, one bank code at five control voltages
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
 
 * current code of each mode, as the logic will set it
-.param full_code=32 low_code=56
+.param full_code=40 low_code=56
 .param code={lowpower*low_code + (1 - lowpower)*full_code}
 .param d0={code-2*floor(code/2)} d1={floor(code/2)-2*floor(code/4)} d2={floor(code/4)-2*floor(code/8)}
 .param d3={floor(code/8)-2*floor(code/16)} d4={floor(code/16)-2*floor(code/32)} d5={floor(code/32)-2*floor(code/64)}
