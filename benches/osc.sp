@@ -106,6 +106,8 @@ while code < 16
       let freq = 12/(last - first)/1e9
 
       * divider output, four periods against the tank's twelve
+      * A slipped cycle moves the ratio by an eighth. The tolerance is wider than a settled divider needs,
+      * because at the slow corner the divider's delay still drifts with the growing tank (0.5 % in band 15).
       let divided = v(divider_p) - v(divider_n)
       let divider_swing = 0
       let divider_first = 0
@@ -117,7 +119,7 @@ while code < 16
       if divider_last > divider_first
         let divider_ratio = 12*(divider_last - divider_first)/(4*(last - first))
       end
-      if divider_swing < 0.3 | abs(divider_ratio - 2) > 2e-3
+      if divider_swing < 0.3 | abs(divider_ratio - 2) > 0.04
         let divider_fails = divider_fails + 1
       end
     end
