@@ -45,38 +45,44 @@ set num_threads=1
 let sweep_errors = 0
 foreach code 32 0 63 31
   setplot const
-  let center = ($code - 32)*0.8e-12
-  let first = center - 21e-12
   alterparam code=$code
-  alterparam start=$&first
-  alterparam step=1e-12
-  reset
-  tran 10p 330n 0 30p
-  let ones = 0
-  let turns = 0
-  let previous = -1
-  let k = 1
-  repeat 41
-    let at = 1n + k*8n + 0.9n
-    meas tran verdict find v(xdut.decision) at=$&at
-    meas tran supply find v(vddd) at=$&at
-    let got = verdict gt supply/2
-    let ones = ones + got
-    if previous ge 0
-      let turns = turns + (got ne previous)
+
+* the carry code is bisected next to the mid code's threshold, which saves its sweep
+  if $code = 31
+    let low = threshold_32 - 3e-12
+  else
+    let center = ($code - 32)*0.8e-12
+    let first = center - 21e-12
+    alterparam start=$&first
+    alterparam step=1e-12
+    reset
+    tran 10p 330n 0 30p
+    let ones = 0
+    let turns = 0
+    let previous = -1
+    let k = 1
+    repeat 41
+      let at = 1n + k*8n + 0.9n
+      meas tran verdict find v(xdut.decision) at=$&at
+      meas tran supply find v(vddd) at=$&at
+      let got = verdict gt supply/2
+      let ones = ones + got
+      if previous ge 0
+        let turns = turns + (got ne previous)
+      end
+      let previous = got
+      let k = k + 1
     end
-    let previous = got
-    let k = k + 1
+    set ones = $&ones
+    set turns = $&turns
+    destroy all
+    setplot const
+    let sweep_errors = sweep_errors + abs($turns - 1)
+    let low = center - 20.5e-12 + $ones*1e-12 - 1.5e-12
   end
-  set ones = $&ones
-  set turns = $&turns
-  destroy all
-  setplot const
-  let sweep_errors = sweep_errors + abs($turns - 1)
 
 * bisection between two-cycle runs, the first cycle setting the sampler history
-  let low = center - 20.5e-12 + $ones*1e-12 - 1.5e-12
-  let high = low + 3e-12
+  let high = low + 4e-12
   let bracket_low = low
   let bracket_high = high
   alterparam step=0
