@@ -41,7 +41,8 @@ xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 
-* coarse sweep in 1 ps steps, the divider period 1 ps longer than the reference
+* coarse sweep in 1.5 ps steps, the divider period 1.5 ps longer than the reference
+* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps.
 let sweep_errors = 0
 foreach code 32 0 63 31
   setplot const
@@ -51,10 +52,10 @@ foreach code 32 0 63 31
   if $code = 31
     let low = threshold_32 - 3e-12
   else
-    let center = ($code - 32)*0.8e-12
-    let first = center - 21e-12
+    let center = ($code - 32)*1e-12
+    let first = center - 21*1.5e-12
     alterparam start=$&first
-    alterparam step=1e-12
+    alterparam step=1.5e-12
     reset
     tran 10p 330n 0 30p
     let ones = 0
@@ -78,7 +79,7 @@ foreach code 32 0 63 31
     destroy all
     setplot const
     let sweep_errors = sweep_errors + abs($turns - 1)
-    let low = center - 20.5e-12 + $ones*1e-12 - 1.5e-12
+    let low = center - 20.5*1.5e-12 + $ones*1.5e-12 - 2e-12
   end
 
 * bisection between two-cycle runs, the first cycle setting the sampler history
