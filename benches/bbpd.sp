@@ -44,43 +44,37 @@ set num_threads=1
 * coarse sweep in 1.5 ps steps, the divider period 1.5 ps longer than the reference
 * The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps.
 let sweep_errors = 0
-foreach code 32 0 63 31
+foreach code 32 0 63
   setplot const
   alterparam code=$code
-
-* the carry code is bisected next to the mid code's threshold, which saves its sweep
-  if $code = 31
-    let low = threshold_32 - 3e-12
-  else
-    let center = ($code - 32)*1e-12
-    let first = center - 21*1.5e-12
-    alterparam start=$&first
-    alterparam step=1.5e-12
-    reset
-    tran 10p 330n 0 30p
-    let ones = 0
-    let turns = 0
-    let previous = -1
-    let k = 1
-    repeat 41
-      let at = 1n + k*8n + 0.9n
-      meas tran verdict find v(xdut.decision) at=$&at
-      meas tran supply find v(vddd) at=$&at
-      let got = verdict gt supply/2
-      let ones = ones + got
-      if previous ge 0
-        let turns = turns + (got ne previous)
-      end
-      let previous = got
-      let k = k + 1
+  let center = ($code - 32)*1e-12
+  let first = center - 21*1.5e-12
+  alterparam start=$&first
+  alterparam step=1.5e-12
+  reset
+  tran 10p 330n 0 30p
+  let ones = 0
+  let turns = 0
+  let previous = -1
+  let k = 1
+  repeat 41
+    let at = 1n + k*8n + 0.9n
+    meas tran verdict find v(xdut.decision) at=$&at
+    meas tran supply find v(vddd) at=$&at
+    let got = verdict gt supply/2
+    let ones = ones + got
+    if previous ge 0
+      let turns = turns + (got ne previous)
     end
-    set ones = $&ones
-    set turns = $&turns
-    destroy all
-    setplot const
-    let sweep_errors = sweep_errors + abs($turns - 1)
-    let low = center - 20.5*1.5e-12 + $ones*1.5e-12 - 2e-12
+    let previous = got
+    let k = k + 1
   end
+  set ones = $&ones
+  set turns = $&turns
+  destroy all
+  setplot const
+  let sweep_errors = sweep_errors + abs($turns - 1)
+  let low = center - 20.5*1.5e-12 + $ones*1.5e-12 - 2e-12
 
 * bisection between two-cycle runs, the first cycle setting the sampler history
   let high = low + 4e-12
@@ -177,13 +171,12 @@ let threshold_trim0_ps = threshold_0*1e12
 let threshold_trim63_ps = threshold_63*1e12
 let trim_range_ps = (threshold_63 - threshold_0)*1e12
 let trim_step_ps = trim_range_ps/63
-let trim_carry_step_ps = (threshold_32 - threshold_31)*1e12
 let trim_reach_ps = min(-threshold_0, threshold_63)*1e12
 let resolve_ps = resolve*1e12
 let early_hold_ns = hold_least*1e9
 let early_setup_ns = setup_least*1e9
 let early_holds = held
-print offset_ps threshold_trim0_ps threshold_trim63_ps trim_range_ps trim_step_ps trim_carry_step_ps trim_reach_ps sweep_errors
+print offset_ps threshold_trim0_ps threshold_trim63_ps trim_range_ps trim_step_ps trim_reach_ps sweep_errors
 print resolve_ps early_hold_ns early_setup_ns early_holds
 .endc
 
