@@ -80,6 +80,49 @@ Not fixed: the gain curve flattens above 0.8 V
   vctrl passes about 0.8 V. At the typical corner in band 8 the gain is about
   140 MHz/V from 0.25 to 0.6 V and under 10 MHz/V from 0.78 to 0.95 V.
 
+Bench load of 60 fF in place of the divider
+  Cause: the oscillator bench loaded each tank node with 60 fF, where cml_div2 presents its 84 fF
+  coupling capacitor in series with about 35 fF of gate, and it never checked that the divider divides.
+  With the divider as the load the bands run up to 22 MHz faster (fmax 4.028 against 4.007 GHz at tt,
+  full resolution).
+  Fix: the oscillator, gain and current-sweep benches load the tank with cml_div2 fed 50 uA from a
+  bench source, and the oscillator bench counts runs whose divider output swings less than 0.3 V
+  differential or whose period is not two tank periods within 2 % (divider_fails). Static controls
+  are driven by sources in place of eleven kit buffers and each run lasts 7.6 ns, so the bench takes
+  722 CPU s at tt for both modes.
+
+Full-resolution current left above the voltage limit
+  The current sweep (benches/osc_idac.sp, make osc-idac, tt, band 8 at 0.6 V) gives a swing per
+  milliamp that falls 5 % below its best near code 31 in full-resolution mode and near code 58 in
+  low-power mode. At code 40 the drains bottom out near 70 mV. Code 32 would save 2.0 mA at tt, but
+  cml_div2 stops dividing below about 1.2 V peak to peak differential at the slow corner, and with
+  code 32 band 15 at 0.25 V swings 1.03 V there and 7 of 32 runs do not divide. Full-resolution mode
+  keeps code 40 (1.40 V in that case) until the divider divides a smaller input.
+
+Low-power tank too small for the divider at the slow corner (open)
+  At code 56 the low-power tank swings 0.55 to 1.21 V at the slow corner, and cml_div2 does not
+  divide in 22 of the 32 runs (bank codes 4 and up at 0.25 V, 6 and up at 0.95 V). Code 63 gives
+  0.83 V in band 15 and still does not divide. Low-power mode draws 3.35 mA against 10.28 mA at tt,
+  a third of the full-resolution current and not a quarter, and a lower code only lowers its swing.
+
+Impulse sensitivity from one polynomial drift fit
+  The phase step of each kick was first read against one polynomial fitted to the whole run, and its
+  artefacts (1.5 mrad) were as large as the signal, because start-up drift and about 5 fs of numerical
+  period jitter follow no polynomial. Each step is now a local line fit around its kick, and kicks come
+  in pairs of opposite sign, whose odd part is the sensitivity. Against an unkicked reference run the
+  steps agree within 16 fs rms on 87 fs rms steps (tt, full resolution).
+
+Band curves from added capacitance alone
+  Curves of other bands derived by adding the bank's capacitance to the reference band were off by up to
+  2 MHz four codes away, because the swing falls from 1.04 V (band 0) to 0.92 V (band 15) and the
+  varactor's large-signal capacitance follows it. Each half of the control range is now scaled linearly
+  in the code towards a far band measured at both ends, within 0.3 MHz of a survey of all 16 bands at tt.
+
+Low-power flicker corner (open)
+  The 1/f^3 corner of low-power mode is 0.2 to 1.5 MHz, and its phase noise at 100 kHz is about 15 dB
+  worse than full resolution's at tt. The cause is the 0.13 um thin-oxide pmos pair. Twice the minimum
+  length, as for other flicker-limited devices, has not been tried.
+
 CML divider and CML-to-CMOS buffer
 ----------------------------------
 
@@ -371,6 +414,20 @@ Slow start-up
   15 uA for 4 us. The start-up now lifts the amplifier output, and the currents settle within
   1 % within 0.4 us after the supply ramp ends at every corner run.
 
+Trim range short of the pump's offset
+  The five-bit trim reached 13.2 ps either side, against the pump's -17 ps static phase offset at the
+  slow corner. A sixth bit of 32 unit caps was added, code 32 is the mid code, and the div path's
+  replica bank is tied to code 32. The step is 0.86, 1.31 and 0.60 ps and the smaller reach 24.6, 33.8
+  and 18.4 ps at tt, slow and fast (detector bench, schematic). With 16 more unit caps on the ref path
+  at the mid code, a decision 1 ps from the threshold takes 326 ps at tt and 604 ps at slow, against
+  299 and 429 ps before. The output latch still holds early through the next divider edge.
+
+Trim carry at code 31 (open)
+  A two-cycle scan at tt flipped between 2.25 and 2.5 ps at code 31 and between 1.25 and 1.5 ps at
+  code 32, so code 31 may delay ref about 1 ps more than code 32 and the trim may step backwards at
+  the carry, where the sign loop could dwell. Two bisections placed code 31 at 0.48 and 2.02 ps, so
+  the bench no longer reports a carry step. The scan deck was not kept.
+
 Loop logic and co-simulation
 ----------------------------
 
@@ -437,6 +494,32 @@ multiplier into the code register. That is 1.70 ns of slack at 8 ns and about
 0.7 ns at 7 ns. Outside lock the div_clk period can be shorter than N ADC
 periods by the change in DTC delay from one edge to the next, so the flow's
 constraint should use the shortest period, about 7 ns, rather than 8 ns.
+
+Regressor synthesis took over 8 minutes
+  With all five coefficients of the loop replica as registers, the 16 by 18 and 16 by 22 bit
+  multipliers kept yosys's mapping busy for over 8 minutes. The numerator is now fixed at the error
+  transfer's double zero at dc, leaving the two pole coefficients, and synthesis takes 24 s.
+
+Pump-gain windows read 12 % low
+  A new hold level settles through the filter's own time constant of about 1 us, so with 16 settling
+  cycles the count difference read about 12 % low. Each pump window now settles for 512 cycles and
+  counts 1024.
+
+Monitor verdict at the cycle limit
+  With the verdict registered, done set a cycle later, and both synchronisers, the status reached the
+  register block at the 8192-cycle limit. The last sample now enters the covariance combinationally and
+  the sequencer passes the request on in the same cycle, so the bench reads the status 8189 cycles
+  after the write.
+
+Band-search case ended in a cocotb error
+  The oscillator follower task was cancelled on the same edge as its pending wake-up, so cocotb ended
+  the test in an error, which the bench's runner did not read. The follower now ends on a stop event
+  and is awaited, and any cocotb test in error fails the run.
+
+Hand-made band ladder ran the wrong way
+  The hand-made parameter file made the band frequency rise with the code, while the bank and band
+  search take a higher code as a lower frequency. Cases that set the band override hid it. Found by
+  reading the file before any cold start ran. The ladder now falls with the code.
 
 Loop bench
 ----------
@@ -519,6 +602,42 @@ Frequency from a dead tank
   never started. Zero crossings of its numerical noise read as 24.2 GHz. Every frequency measurement now
   takes a swing floor and refuses a cycle that swings less, and the oscillator runs get the osc bench's
   kick.
+
+Phase-domain model and its bench
+--------------------------------
+
+Step agreement as first stated missed a 20 % gain error
+  The largest difference of the two normalised step responses as a share of the step moves only 8 to
+  10 % when Icp times Kvco moves by 20 %. The measure also takes the difference as a share of the
+  model's response wherever that is at least 0.3 of the step, which gives 25 to 31 % at 20 % off and
+  13 to 15 % at 10 % off (model on the hand-made tt parameters).
+
+Near-integer spurs follow the DTC gain
+  At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
+  error gives -30.8 dBc against -41.6 dBc at the exact gain (hand-made tt parameters). The spur row is
+  therefore taken at the gain that the logic's LMS leaves at the same corner, never at an assumed one.
+
+Pump charge scattered at the default tolerance
+  The net charge per cycle is a small difference of switching spikes, and at the default reltol it
+  scattered by about 2 fC (roughly 10 ps) and was not monotonic in the phase error. The pump runs at
+  reltol 1e-4.
+
+DTC delays moved with the time step
+  Against a 20 ps, reltol 1e-4 reference run, the DTC bench's deck scatters by 0.52 ps rms with a 3 ps
+  common offset, a 50 ps step by 2.3 ps and a 100 ps step by 7 ps. The model bench uses trtol=1 with a
+  100 ps step (0.8 ps scatter). At tt the delay at code 255 is 1.47 ns, so a code change 1.6 ns after
+  the input edge left 0.1 ns of margin. The model bench's DTC run has a 6 ns period with the code
+  changed 1.2 ns after the falling input edge, and fails any output edge within 0.3 ns of it.
+
+The oscillator loads the loop filter
+  The oscillator's control input loads vctrl with 0.41 pF at tt (0.52 pF at fast), about C3, and its
+  coupling network adds a pole and a zero at 25 to 40 MHz that the third-order form cannot follow, so a
+  fit over 1 kHz to 1 GHz missed by 5.2 % at tt and 10.4 % at fast. The fit now stops at 20 MHz, ten
+  times the widest bandwidth allowed, where it misses by 0.9 % at tt.
+
+Reference slope window at fast
+  The slope window began mid-edge at the fast corner and the run failed. It now opens and closes away
+  from the bias level.
 
 Measurement library and sizing tables
 -------------------------------------
