@@ -123,6 +123,18 @@ Low-power flicker corner (open)
   worse than full resolution's at tt. The cause is the 0.13 um thin-oxide pmos pair. Twice the minimum
   length, as for other flicker-limited devices, has not been tried.
 
+Two-part varactor tried and not taken (open)
+  The nmos varactor's transition sits at vdda less a threshold raised by body effect, so at the slow
+  corner the channel stops inverting above about 0.7 V and band 8 ran 68, 75, 63, 34, 7 and 2 MHz/V
+  from 0.25 to 0.95 V (model bench's oscillator runs and a gain sweep, schematic). A design with two
+  nmos a side for the lower half of the control range and fourteen lv pmos a side for the upper half
+  (gates coupled to the tank and biased at vctrl, channel and well at 0.9 of vdda) held the gain within
+  8.5, 20 and 10 % of its mean over the lock range at tt, slow and fast, at about 130 MHz/V, and covered
+  3.6 to 5 bands. It was not taken, because at the fast corner the band-switch gate drivers then reach
+  1.326 V against the thin-oxide limit of 1.32 V, the oscillator bench took 28.6 CPU minutes at fast
+  against 13, the osc bench was not yet run at tt and slow, and the filter it needs has a C1 of 273 pF,
+  three times the area planned. The loop keeps the first cut's varactor and filter.
+
 CML divider and CML-to-CMOS buffer
 ----------------------------------
 
