@@ -35,7 +35,10 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - The loop is designed for peaking. The zero is at a seventh of the crossover and the third pole at ten times
        it or more, for 1.3 dB worst case with about 90 pF at 200 uA.
      - Model rows bandwidth and peaking at every corner, and the crossings run.
-     - pending (model not built)
+     - partly covered. The model bench records phase noise and FoM in both modes (182.5 and 179.9 dBc/Hz
+       at tt). The current sweep puts the edge of the voltage-limited region near code 31 (full resolution)
+       and 58 (low power), but the codes stay at 40 and 56, because cml_div2 needs about 1.2 V at slow and
+       low-power mode at slow already fails to divide in 22 of 32 runs (pending row osc_divided)
    * - 3
      - Two 4096-cycle monitor windows already take 8192 cycles, and the synchronisers add about six, so the
        verdict came late.
@@ -177,7 +180,12 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - A gain flat over the control range that lock points reach, a varactor covering 1.6 bands, the filter scaled
        from the measured gains, and the pump current set from the gain at the lock point.
      - Model rows bandwidth and peaking at every corner, at both ends of every band's share of the range.
-     - pending (oscillator, filter and model not changed yet)
+     - pending. The model bench measures the gain at every lock voltage and the model evaluates both ends
+       of every band's share, and the logic sets the pump current from two count windows at two hold
+       levels. A two-part varactor (nmos and lv pmos) held the gain within 20 % over the lock range at
+       every corner but was not taken (thin-oxide stress 1.326 V at fast, oscillator bench twice as long,
+       C1 three times the area; see the design notes), so the first cut's varactor and filter remain and
+       the bandwidth row is not met
    * - L3
      - The pump's static phase offset reaches -17 ps at slow with the output at 0.95 V, while the 5-bit detector
        trim reaches 13.2 ps, so LMS is blind below about 1.4 %. The reset overlap is 286 ps at slow against
@@ -186,7 +194,11 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - Six trim bits, or a shorter reset overlap at slow, or both.
      - Row frac_spur_mismatch and the monitor rows with the offset at both ends of the pump's range; logic bench
        cases at -17 and +17 ps.
-     - pending (detector and logic not changed yet)
+     - covered in the detector and the logic. Six trim bits with code 32 as the mid code reach 24.6,
+       33.8 and 18.4 ps at tt, slow and fast (project row bbpd_trim_reach, at least 17 ps), and the logic
+       bench trims offsets of -17 and +17 ps. The model bench measures the pump's offset at 0.25, 0.6 and
+       0.95 V. The reach at fast leaves 8 % over 17 ps, not 20 %, and the trim's carry at code 31 is not
+       placed consistently (design notes)
    * - L4
      - The oscillator is voltage-limited in full-resolution mode (2.07 V peak to peak differential at tt with
        10.3 mA), and low-power mode draws a third of the full current rather than a quarter.
@@ -194,13 +206,16 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - Each mode's current code at the edge of the voltage-limited region, with phase noise and FoM recorded in
        both modes.
      - The model's oscillator phase noise and FoM in both modes, and the osc rows.
-     - pending (model not built)
+     - partly covered. The model bench records phase noise and FoM in both modes (182.5 and 179.9 dBc/Hz
+       at tt). The current sweep puts the edge of the voltage-limited region near code 31 (full resolution)
+       and 58 (low power), but the codes stay at 40 and 56, because cml_div2 needs about 1.2 V at slow and
+       low-power mode at slow already fails to divide in 22 of 32 runs (pending row osc_divided)
    * - L5
      - The oscillator bench loads the tank with two 60 fF capacitors in place of the CML divider.
      - medium
      - The tank loaded by cml_div2 itself.
      - Osc rows at every corner.
-     - pending (the loop bench's oscillator measurement has the divider; the osc bench does not yet)
+     - covered (the osc bench loads the tank with cml_div2 and counts runs it does not divide)
    * - L6
      - CI failed on a clean clone. The loop bench at tt had not finished after its 45 minutes, with the other
        benches sharing the cores, and the whole run took 53 minutes and 251 core-minutes.
