@@ -34,7 +34,7 @@ EDGE = 50e-12
 
 NOISE_SWEEP = "dec 5 1k 1g"
 EDGE_NOISE_SWEEP = "dec 5 1k 20g"
-DETECTOR_BRACKET = 40e-12
+DETECTOR_BRACKET = 60e-12
 DETECTOR_STEP = 100e-12
 MIDDLE_BISECTIONS = 10
 END_BISECTIONS = 7
@@ -390,7 +390,7 @@ class ModelBench(loop.Bench):
 
     def detector(self):
         """Decision threshold of the detector (divider edge less reference edge at which early turns),
-        at the trim's middle code and, outside a mismatch sample, at both ends for the trim step.
+        at the trim's middle code and at both ends for the trim step, which LMS needs in a mismatch sample too.
 
         Each threshold is bisected in two-cycle transients whose first cycle sets the sampler's
         history, the divider edge moved by altering its source, so the instance and its mismatch stay.
@@ -400,7 +400,7 @@ class ModelBench(loop.Bench):
         if not trims:
             raise BenchError("the bbpd subcircuit has no trim ports")
         middle = 1 << (len(trims) - 1)
-        codes = [middle] if self.mismatch else [middle, 0, (1 << len(trims)) - 1]
+        codes = [middle, 0, (1 << len(trims)) - 1]
         vdd = self.vdd
         ramp = 40e-12
         first = 1e-9
@@ -452,11 +452,10 @@ class ModelBench(loop.Bench):
             thresholds[code] = value
         section = {"offset_s": thresholds[middle], "trim_bits": len(trims), "trim_code": middle,
                    "trim_step_s": None, "jitter_rms_s": None}
-        if not self.mismatch:
-            top = (1 << len(trims)) - 1
-            section["trim_step_s"] = (thresholds[top] - thresholds[0]) / top
-            section["threshold_code0_s"] = thresholds[0]
-            section[f"threshold_code{top}_s"] = thresholds[top]
+        top = (1 << len(trims)) - 1
+        section["trim_step_s"] = (thresholds[top] - thresholds[0]) / top
+        section["threshold_code0_s"] = thresholds[0]
+        section[f"threshold_code{top}_s"] = thresholds[top]
         return section
 
     # dtc

@@ -61,8 +61,9 @@ Mismatch samples
 ----------------
 
 In a mismatch sample only the fractional spur row asks, so the bench runs what mismatch moves (pump,
-detector at its middle code, DTC) and the filter, which the model needs for the loop, and leaves the noise
-runs out. The pump's currents and offsets all come from one instance, whose output voltage is changed between
+detector at its middle and end codes, DTC), the filter and the oscillator's tuning curves, which the model
+needs for the loop, and leaves the noise runs and the oscillator's phase noise out. The logic's cold start
+runs at the middle channel alone, for the gain that LMS leaves with that sample's detector and DTC. The pump's currents and offsets all come from one instance, whose output voltage is changed between
 transients. Different blocks come from different decks and so from different draws of the same seed, which
 is a fair sample since the blocks' devices are independent.
 
