@@ -93,6 +93,21 @@ def subcircuit(netlist, name):
     return body[1].split(), [words for words in lines if words and words[0][0] not in "*.+"]
 
 
+def oscillator_with_load(supply="vdda"):
+    """The oscillator on its coil, loaded by cml_div2 and biased by the bias block as in the top."""
+    return [
+        f"xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 {supply} 0 vco",
+        "xcoil tank_p tank_n tank_ct coil",
+        "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
+        "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+        "xen en vddd 0 sg13g2_tiehi",
+        "xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "cw_divp div_p 0 6f",
+        "cw_divn div_n 0 6f",
+    ]
+
+
 class Bench:
     def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
@@ -155,15 +170,7 @@ class Bench:
         lines = [
             self.supplies(),
             self.oscillator_controls(band),
-            "xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda 0 vco",
-            "xcoil tank_p tank_n tank_ct coil",
-            "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
-            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
-            "xen en vddd 0 sg13g2_tiehi",
-            "xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
-            "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
-            "cw_divp div_p 0 6f",
-            "cw_divn div_n 0 6f",
+            *oscillator_with_load(),
             "ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)",
             f"vctrl vctrl 0 {controls[0]:.4f}",
         ]

@@ -20,7 +20,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 from measure import edges, isf, raw  # noqa: E402
 
 TANK_LOW = 3.60e9
@@ -107,15 +109,7 @@ def oscillator(bench, lowpower):
         *ties,
         *bands,
         "vctrl vctrl 0 0.6",
-        "xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vosc 0 vco",
-        "xcoil tank_p tank_n tank_ct coil",
-        "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
-        "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
-        "xen en vddd 0 sg13g2_tiehi",
-        "xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "cw_divp div_p 0 6f",
-        "cw_divn div_n 0 6f",
+        *loop.oscillator_with_load("vosc"),
         f"ikick tank_n tank_p pulse(0 {START_KICK[lowpower]:g} 0 10p 10p 50p 1)",
     ])
 

@@ -42,7 +42,8 @@ def test_pump_sign(parameters):
     late = driver.run(parameters, 14, 52429, 3, start_error_s=100e-12)
     early = driver.run(parameters, 14, 52429, 3, start_error_s=-100e-12)
     still = driver.run(parameters, 14, 52429, 3, start_error_s=0.0)
-    assert late.vctrl_v[0] > still.vctrl_v[0] > early.vctrl_v[0]
+    # the early divider's pulse ends after the first sample, so compare one cycle on
+    assert late.vctrl_v[1] > still.vctrl_v[1] > early.vctrl_v[1]
     assert late.error_s[1] < late.error_s[0]
     assert early.error_s[1] > early.error_s[0]
 
