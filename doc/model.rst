@@ -157,8 +157,10 @@ Locked figures
 chooses the band nearest the target at a hold voltage of 0.6 V, so each band's share of 1.80 to
 1.89 GHz ends half-way to its neighbours. At both ends of every share the model takes the lock
 voltage from the band's curve and the gain at that voltage from its table, and prints each
-channel's bandwidth, peaking and jitter. The pump current is the one measured value; a per-band
-pump trim is not modelled.
+channel's bandwidth, peaking and jitter. An end that its band does not reach within the control
+range is a channel where the loop cannot lock; it is printed, counted in ``unreached_channel_ends``,
+and left out of the other figures. The pump current is the one measured value; a per-band pump trim
+is not modelled.
 
 .. list-table::
    :header-rows: 1

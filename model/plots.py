@@ -44,7 +44,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the parameters, printed in the title")
     arguments = parser.parse_args()
     parameters = load(arguments.parameters)
-    worst = run.noisiest(run.channels(parameters))
+    worst = run.noisiest(run.channels(parameters)[0])
     title = (f"model estimate from simulated device noise, {arguments.run}\n"
              f"corner {parameters.corner}, {worst.adc_hz / 1e9:.4f} GHz (band {worst.band}), the noisiest channel")
     draw(parameters, worst, arguments.out, title)

@@ -67,18 +67,22 @@ def band_shares(parameters):
 
 
 def channels(parameters):
-    """Bandwidth, peaking and jitter at both ends of every band's share."""
-    found = []
+    """Bandwidth, peaking and jitter at both ends of every band's share, and the ends that the band
+    which band search picks there does not reach, where the loop cannot lock."""
+    found, unreached = [], []
     for code, (low, high) in sorted(band_shares(parameters).items()):
         band = parameters.bands[code]
         for end, adc_hz in (("low", low), ("high", high)):
             control = band.control(adc_hz)
             if control is None:
-                raise RunError(f"band {code} does not reach {adc_hz / 1e9:.4f} GHz, the end of its share")
+                unreached.append((code, end, adc_hz))
+                continue
             kvco = band.gain(control)
             loop = Loop(parameters, adc_hz / parameters.reference_hz, kvco)
             found.append(Channel(code, end, adc_hz, control, kvco, loop.bandwidth(), loop.peaking(), loop.jitter()))
-    return found
+    if not found:
+        raise RunError("no band reaches either end of its share")
+    return found, unreached
 
 
 def worst_bandwidth(values):
@@ -128,7 +132,10 @@ def fractional_spurs(parameters, gain_error):
 def loop_figures(parameters):
     """Bandwidth, peaking and jitter of every channel, the oscillator's figures and the loop's settling."""
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
-    found = channels(parameters)
+    found, unreached = channels(parameters)
+    for code, end, adc_hz in unreached:
+        print(f"band{code}_{end}_unreached_adc_ghz = {adc_hz / 1e9:.5f}")
+    print(f"unreached_channel_ends = {len(unreached)}")
     for channel in found:
         name = f"band{channel.band}_{channel.end}"
         print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.5f}")
