@@ -179,9 +179,11 @@ class ModelBench(loop.Bench):
         if len(reference) != len(programmed) or len(divided) != len(programmed):
             raise BenchError(f"the pump run at {volts} V has {len(reference)} reference and {len(divided)} "
                              f"divider edges for {len(programmed)} cycles")
+        # mismatch between the two drivers shifts every cycle alike, and the measured errors are used
         measured = divided - reference
-        if np.max(np.abs(measured - np.array(programmed))) > 2e-12:
-            raise BenchError(f"the pump run at {volts} V places its divider edges more than 2 ps from plan")
+        if np.ptp(measured - np.array(programmed)) > 2e-12:
+            raise BenchError(f"the pump run at {volts} V places its divider edges unevenly, more than 2 ps "
+                             f"apart from plan")
 
         # currents in the middle of the long pulses
         current = run["i(vout)"]
