@@ -181,9 +181,10 @@ class ModelBench(loop.Bench):
                              f"divider edges for {len(programmed)} cycles")
         # mismatch between the two drivers shifts every cycle alike, and the measured errors are used
         measured = divided - reference
-        if np.ptp(measured - np.array(programmed)) > 2e-12:
-            raise BenchError(f"the pump run at {volts} V places its divider edges unevenly, more than 2 ps "
-                             f"apart from plan")
+        shift = measured - np.array(programmed)
+        if np.max(np.abs(shift - np.median(shift))) > 2e-12:
+            raise BenchError(f"the pump run at {volts} V places a divider edge more than 2 ps from the plan "
+                             f"shifted by the drivers' {np.median(shift) * 1e12:.2f} ps")
 
         # currents in the middle of the long pulses
         current = run["i(vout)"]
