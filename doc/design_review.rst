@@ -185,7 +185,8 @@ plan added its own cases. The faults below were shown with a failing case, and t
        levels. A two-part varactor (nmos and lv pmos) held the gain within 20 % over the lock range at
        every corner but was not taken (thin-oxide stress 1.326 V at fast, oscillator bench twice as long,
        C1 three times the area; see the design notes), so the first cut's varactor and filter remain and
-       the bandwidth row is not met
+       the bandwidth row is not met. The model also finds that at slow the upper end of every band's share lies
+       beyond that band's reach, and in low-power mode most of them (pending row band_reach)
    * - L3
      - The pump's static phase offset reaches -17 ps at slow with the output at 0.95 V, while the 5-bit detector
        trim reaches 13.2 ps, so LMS is blind below about 1.4 %. The reset overlap is 286 ps at slow against
@@ -223,9 +224,12 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - The start error of the settling run serves as its phase step, over a window of 1.2 us. The oscillator is
        measured near the lock point only, and every command's time-out is at least twice its measured time.
      - CI on a clean clone, and the CPU time of each bench in the README.
-     - partly covered (CI passes on a clean clone in 45 to 54 minutes and 223 to 261 core-minutes on 8 cores,
-       above the 35 minutes aimed at; the loop bench takes 25 to 48 CPU minutes a corner under CI's load, against
-       25)
+     - not met. The settling run's start error is the step compared with the model, the oscillator is measured
+       near the lock point, one held trial serves (the second trials of the CI run of aebe407 drifted 0.14 ps a
+       cycle or less), and the power bench averages five reference cycles. The loop bench still takes 32 to 40
+       CPU minutes a corner on a busy machine, and the model bench, which now runs at three corners, in low-power
+       mode and in three mismatch samples a corner, adds about 95 core-minutes, so the whole run takes about 300
+       core-minutes (pending row ci_time)
    * - L7
      - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
        24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.

@@ -23,47 +23,70 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run` on
-`signoff/icefield.toml` that CI made on a clean clone of commit 9c5fc12. The corners are tt (1.20 V, 25 C), slow
-(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU time is for one corner: the loop
-bench's from that run, the others' from single runs at tt with four benches sharing the machine.
+Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain model fed by
+schematic block runs at the same corner, as the last column says. Each comes from a `signoff sim` run of one
+bench at one corner during this change, named by its commit: oscillator at 75927e1 (tt, slow) and cf60ac7
+(fast), detector at 2983bdf, power and loop at 4eef308, model at 4ddfac7 (tt), cb0232a and later (slow, the
+model's figures read again with 7a65c71) and 8dbab84 (fast), logic at 380b656. The corners are tt (1.20 V,
+25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one
+corner, measured with the machine's eight cores busy, which inflates them by up to about 1.4 against a quiet
+machine.
 
-| Row | Limit | tt | slow | fast | Bench, CPU time a corner |
+| Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.460 / 3.452 | 3.419 / 3.399 | 3.504 / 3.494 | osc, 6 min a mode |
-| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.007 / 3.985 | 4.007 / 3.987 | 3.998 / 3.982 | osc |
-| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.1 / 31.1 | 19.0 / 22.8 | 40.2 / 39.5 | osc |
-| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.23 / 1.67 | 1.18 / 1.53 | 1.30 / 1.81 | osc |
-| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | dtc, 6 min |
-| DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | dtc |
-| power, full resolution (mW) | at most 90 | 21.1 | | | power, 11 min |
-| power, low power, stretch (mW) | at most 45 | 12.2 | | | power, 11 min |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 19.3 | 33.9 | 17.4 | loop, 31 to 48 min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
-| ten cycles: first and smallest error from the lock point (ps) | | 47.4, 35.0 | 38.3, 28.0 | 51.1, 32.6 | loop |
-| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | pfd, 2 min |
-| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | cml_div2, 15 s |
-| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | mmd, 5 min |
-| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | charge_pump, 2.5 min |
-| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | bbpd, 3.5 min |
-| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | bias, 5 s |
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.474 / 3.466 | 3.433 / 3.412 | 3.518 / 3.509 | schematic, osc, 12 to 13 min (both modes) |
+| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.028 / 4.006 | 4.029 / 4.009 | 4.018 / 4.004 | schematic, osc |
+| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.5 / 31.4 | 19.1 / 23.2 | 40.7 / 40.1 | schematic, osc |
+| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.231 / 1.671 | 1.181 / 1.527 | 1.299 / 1.809 | schematic, osc |
+| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / **22** | 0 / 0 | schematic, osc (pending) |
+| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
+| DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
+| power, full resolution (mW) | at most 90 | 21.10 | | | schematic, power, 9 min a mode |
+| power, low power, stretch (mW) | at most 45 | 12.28 | | | schematic, power |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | LOCK_TT | 27.9 | LOCK_FAST | schematic with a behavioural oscillator, loop, LOOPCPU |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | COUNT_TT | 0 | COUNT_FAST | schematic, loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | SIGN_TT | 0 | SIGN_FAST | schematic, loop |
+| ten cycles: first and smallest error from the lock point (ps) | | TEN_TT | 38.4, 27.2 | TEN_FAST | schematic, loop |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 54.0 | 76.0 | 49.7 | model and schematic, loop (pending) |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.349 | 0.465 | 0.266 | model estimate from simulated device noise, model, 7 to 8 min |
+| closed-loop bandwidth, the channel nearest or furthest beyond a limit (MHz) | 1.0 to 2.0 | **2.66** | **2.79** | **2.46** | model, model (pending) |
+| closed-loop peaking (dB) | at most 1.5 | 1.01 | 0.97 | 0.81 | model, model |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.2 | -43.0 | -42.7 | model with the logic's LMS gain, model |
+| worst fractional spur over three mismatch samples (dBc) | at most -35 | -41.8 | -38.6 | -42.4 | model, model, 4.5 min a sample |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 112.3 | 121.1 | 112.3 | model with the RTL, model |
+| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
+| monitor: reference cycles from request to verdict | at most 8192 | 8190 | 8190 | 8190 | model with the RTL, model |
+| rms jitter in low-power mode, stretch (ps) | at most 2.5 | | 0.495 | 0.302 | model, model, 5 min |
+| logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic, 2 min |
+| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | schematic, pfd, 2 to 3 min |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2, 15 s |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd, 5 min |
+| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | schematic, charge_pump, 2.5 min |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd, 5.5 to 6.6 min |
+| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias, 5 s |
 
-CI (`.ci/run` on a clean clone of that commit, 8 cores) took 54 minutes of wall time and 261 core-minutes, above
-the 35 minutes and 240 core-minutes aimed at. A second clean-clone run, of commit aebe407 (documents and the order
-of benches changed), gave the same figures in 45 minutes and 223 core-minutes, with the loop bench at 25 (slow),
-34 (tt) and 38 (fast) CPU minutes. The loop bench took 31 (slow), 42 (tt) and 48 (fast) CPU minutes,
-of which the settling run took 12 to 14, the held trials 3 to 10 and the ten cycles 13 to 20. The benches
-cml2cmos, ref_buffer, loop_filter and charge_pump_noise (the pump's output noise for the model) have no row, so CI
-does not run them.
+The low-power jitter at tt is missing because the model run named stopped at a share's end that its band
+does not reach; the model now counts such ends and takes its figures over the rest (7a65c71). The
+oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
+mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.5, 181.4 and
+182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
+from simulated sensitivities and device noise.
+
+![phase noise by source](doc/phase_noise.png)
+
+The model bench (`benches/model.py`, doc/model_bench.rst) measures the pump, filter, reference buffer,
+detector, DTC and oscillator on transistors at the corner, runs the logic in Icarus around the model for cold
+start, LMS and the monitor, and then the model with the gain that LMS leaves (doc/model.rst). The logic is
+described in doc/logic.rst.
 
 The loop bench makes two runs at each corner. The settling run keeps the reference buffer, PFD, pump, filter,
 detector, DTC and bias as transistors and the logic in d_cosim, and replaces the chain from the tank to the divider
 output by a behavioural phase integrator, whose tuning curve the same bench measures on the oscillator's transistors
 near the lock point. The PFD is held in rst until just after the first reference edge, with the divider's phase set
 so that the first compared pair is 200 ps apart. That start error is the loop's phase step. Its response over the
-1.18 us that follow is written to `step_response.csv` for the comparison with the model, and the lock error is the
-largest error of the last 32 cycles.
+1.18 us that follow is written to `step_response.csv` and compared with the model's from the same start, and the
+lock error is the largest error of the last 32 cycles.
 
 The second run has every block as transistors, the ADC clock drivers and their loads included, for ten reference
 cycles. A first run of the whole deck with the PFD held (the trial) gives the frequency at which it settles, and the
@@ -82,10 +105,10 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 
 ![tuning ranges](doc/tuning_curves.png)
 
-Not met or not built yet, each with its reason, is in `signoff/pending`: the phase-domain model and every row that
-rests on it (jitter, bandwidth, peaking, fractional spurs, cold start, monitor, model agreement), the reference spur
-bench and the drawn PFD and pump, LMS, band search, the monitor, lock detection, the sequencer, the register block,
-the OpenROAD flow, the datasheet and the four planted faults.
+Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth (the first cut's filter
+and varactor, review L2), the bands' reach at slow and in low-power mode, low-power division at slow, the model's
+agreement with the settling run, the reference spur bench and the drawn PFD and pump, the OpenROAD flow, the
+datasheet, the crossings, three of the four planted faults, and CI's time.
 
 Targets of the plan that the first-cut blocks do not meet yet, with no locked row on them:
 
@@ -93,12 +116,11 @@ Targets of the plan that the first-cut blocks do not meet yet, with no locked ro
 |---|---|---|
 | dtc | INL below 2 LSB | 2.2 (tt), 2.4 (slow), 2.3 (fast) LSB, end-point fit |
 | dtc | LSB 2.5 to 4.5 ps | 4.01 ps at slow |
-| bbpd | resolves 1 ps within 300 ps | 299 ps (tt), 429 ps (slow) |
+| bbpd | resolves 1 ps within 300 ps | 326 ps (tt), 604 ps (slow) with the six-bit trim |
 | ref_buffer | 0.25 ps rms an edge at 0.8 V pp | 0.30 ps at slow (estimate from .noise and slope) |
-| charge_pump | static offset within the detector's 12 ps trim | -17 ps at slow with the output at 0.95 V |
 | vco | low-power mode at a quarter of the current | 3.3 mA against 10.3 mA (dac code 56 against 40) |
 | vco | tank swing about 1.6 V differential | about 0.7 V peak differential at tt |
-| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain measured at the lock point is 55 to 68 MHz/V |
+| loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain at the ends of the bands' shares runs 30 to 67 MHz/V (model bench) |
 
 ## Set-up and use
 
@@ -114,8 +136,10 @@ make loop     # the closed loop at the typical corner: lock figures and doc/lock
 make check    # the Python and logic tests, then signoff run on signoff/icefield.toml
 ```
 
-`make check` is what CI runs (`.ci/run`). Other targets: `make sizing` (gm/ID and delay tables), `make tb` (logic
-testbench), `make whole-settle` (the settling run with every block as transistors, outside CI).
+`make check` is what CI runs (`.ci/run`). Other targets: `make sizing` (gm/ID and delay tables), `make tb` (the
+modulator's testbench, the reset test and synthesis), `make logic` (the cocotb logic bench around the model),
+`make osc-idac` (the oscillator's current sweep) and `make whole-settle` (the settling run with every block as
+transistors, outside CI). The logic bench needs cocotb, which `make setup` installs from requirements.txt.
 
 ## Layout
 
@@ -123,8 +147,9 @@ testbench), `make whole-settle` (the settling run with every block as transistor
 |---|---|
 | circuits/ | one subcircuit a block, and icefield.spice as the top |
 | benches/ | ngspice decks, the loop bench, the coil model and the logic co-simulation wrapper |
-| rtl/, tb/ | SystemVerilog and its self-checking testbench with planted faults |
+| rtl/, tb/ | SystemVerilog, its testbenches, the cocotb logic bench (tb/logic) and planted faults |
+| model/ | the phase-domain model: linear loop, cycle-by-cycle loop, oscillator phase noise, agreement |
 | sizing/ | the gm/ID and inverter delay sweep and its generated tables |
 | measure/ | edge, lock, DTC INL, power, jitter and spur measurements, with tests in tests/ |
 | signoff/ | icefield.toml, the locked icefield.limits.toml, and the open items in pending |
-| doc/ | design review, design notes, attempt records and plots |
+| doc/ | design review, design notes, the model, the model bench and the logic, attempt records and plots |
