@@ -335,6 +335,17 @@ model, no transistors):
 say otherwise). A file that is missing, ends inside a line, lacks its header or holds a field that
 is not a number is refused.
 
+The loop bench writes the parameters for this comparison itself, as ``step_parameters.json`` with
+``"purpose": "step"``, which the reader accepts without noise, detector or phase noise sections. The
+pump comes from the model bench's pump runs, the filter from an ``.ac`` run loaded as the settling run
+loads it (the idle pump and the wire capacitors, since the behavioural oscillator takes no current
+from vctrl), the oscillator from the behavioural chain's own curve, and the DTC as a straight line
+between its measured end codes. On the loop bench's runs of 4eef308 the mismatch is 54.0 % at tt,
+76.0 % at slow and 49.7 % at fast. Scaling the model's pump gain shows the settling run settling as
+if its loop gain were about 0.7 (tt) and 0.6 (slow) of the model's, whose pump gain is the charge
+curve's slope within 30 ps of lock (244 uA at tt against a static current of 200 uA). The cause has
+not been found.
+
 Cross-checks
 ------------
 
