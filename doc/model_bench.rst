@@ -215,11 +215,10 @@ run in this tree for these figures.
      - 393.2
      - 405.6
 
-A mismatch sample (tt, seed 1, run by hand with the run's environment set as signoff sets it) took 187 CPU s
-for its block runs (pump 54.8, detector 26.1, DTC 92.7, filter 11.9, bias 1.7) and 178 s for the oscillator
-section, which does not yet shorten itself in a sample. It gave static offsets of -6.48, -9.49 and -0.40 ps,
-a detector offset of -1.91 ps and a DTC INL of 2.50 LSB.
-
-The times were taken with the machine's eight cores busy with other runs. The whole bench takes more than
-CI's budget for it, 5 CPU minutes a corner and 2 a mismatch sample, mostly through the DTC's 256 codes and
-the pump's and detector's transients, and the run in low-power mode repeats every block run.
+With the oscillator section and the logic in place, a run at slow (signoff sim of cb0232a and later, every
+core busy) took 328 CPU s for its block runs and oscillator, 90 s for the logic around the model and 43 s for
+the model at full resolution; 296 s in low-power mode, where the logic and the spurs are not run; and 270 s,
+27 s and 37 s in a mismatch sample, which skips the noise runs and the oscillator's phase noise and runs the
+logic at one channel. With three corners, low-power mode and three samples a corner, the bench takes about
+95 core-minutes of CI, far beyond the 5 CPU minutes a corner first planned, mostly through the DTC's 256
+codes, the pump's and detector's transients and the oscillator's tuning points, which every run repeats.
