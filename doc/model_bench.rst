@@ -215,7 +215,7 @@ run in this tree for these figures.
      - 393.2
      - 405.6
 
-With the oscillator section and the logic in place, a run at slow (signoff sim of cb0232a and later, every
+With the oscillator section and the logic in place, a run at slow (signoff sim of ae08815, every
 core busy) took 328 CPU s for its block runs and oscillator, 90 s for the logic around the model and 43 s for
 the model at full resolution; 296 s in low-power mode, where the logic and the spurs are not run; and 270 s,
 27 s and 37 s in a mismatch sample, which skips the noise runs and the oscillator's phase noise and runs the

@@ -26,8 +26,8 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain model fed by
 schematic block runs at the same corner, as the last column says. Each comes from a `signoff sim` run of one
 bench at one corner during this change, named by its commit: oscillator at 75927e1 (tt, slow) and cf60ac7
-(fast), detector at 2983bdf, power and loop at 4eef308, model at 4ddfac7 (tt), cb0232a and later (slow, the
-model's figures read again with 7a65c71) and 8dbab84 (fast), logic at 380b656. The corners are tt (1.20 V,
+(fast), detector at 2983bdf, power and loop at 4eef308, model at 4ddfac7 (tt), ae08815 (slow) and
+8dbab84 (fast), logic at 380b656. The corners are tt (1.20 V,
 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one
 corner, measured with the machine's eight cores busy, which inflates them by up to about 1.4 against a quiet
 machine.
