@@ -226,7 +226,7 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - CI on a clean clone, and the CPU time of each bench in the README.
      - not met. The settling run's start error is the step compared with the model, the oscillator is measured
        near the lock point, one held trial serves (the second trials of the CI run of aebe407 drifted 0.14 ps a
-       cycle or less), and the power bench averages five reference cycles. The loop bench still takes 32 to 40
+       cycle or less), and the power bench averages five reference cycles. The loop bench still takes 32 to 46
        CPU minutes a corner on a busy machine, and the model bench, which now runs at three corners, in low-power
        mode and in three mismatch samples a corner, adds about 95 core-minutes, so the whole run takes about 300
        core-minutes (pending row ci_time)

@@ -43,10 +43,10 @@ machine.
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
 | power, full resolution (mW) | at most 90 | 21.10 | | | schematic, power, 9 min a mode |
 | power, low power, stretch (mW) | at most 45 | 12.28 | | | schematic, power |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | LOCK_TT | 27.9 | LOCK_FAST | schematic with a behavioural oscillator, loop, LOOPCPU |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | COUNT_TT | 0 | COUNT_FAST | schematic, loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | SIGN_TT | 0 | SIGN_FAST | schematic, loop |
-| ten cycles: first and smallest error from the lock point (ps) | | TEN_TT | 38.4, 27.2 | TEN_FAST | schematic, loop |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 17.8 | 27.9 | 21.0 | schematic with a behavioural oscillator, loop, 32 to 46 min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
+| ten cycles: first and smallest error from the lock point (ps) | | 46.5, 33.6 | 38.4, 27.2 | 46.2, 30.4 | schematic, loop |
 | model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 54.0 | 76.0 | 49.7 | model and schematic, loop (pending) |
 | rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.349 | 0.465 | 0.266 | model estimate from simulated device noise, model, 7 to 8 min |
 | closed-loop bandwidth, the channel nearest or furthest beyond a limit (MHz) | 1.0 to 2.0 | **2.66** | **2.79** | **2.46** | model, model (pending) |
