@@ -226,10 +226,10 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - CI on a clean clone, and the CPU time of each bench in the README.
      - not met. The settling run's start error is the step compared with the model, the oscillator is measured
        near the lock point, one held trial serves (the second trials of the CI run of aebe407 drifted 0.14 ps a
-       cycle or less), and the power bench averages five reference cycles. The loop bench still takes 32 to 46
-       CPU minutes a corner on a busy machine, and the model bench, which now runs at three corners, in low-power
-       mode and in three mismatch samples a corner, adds about 95 core-minutes, so the whole run takes about 300
-       core-minutes (pending row ci_time)
+       cycle or less), and the power bench averages five reference cycles. In the clean-clone CI run of 774b721
+       the loop bench took 25 to 34 CPU minutes a corner and the model bench, which now runs at three corners in
+       both modes and in three mismatch samples at tt, 48 core-minutes, so the whole run takes about 260
+       core-minutes and took 49 minutes on 8 cores (pending row ci_time)
    * - L7
      - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
        24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.

@@ -219,6 +219,7 @@ With the oscillator section and the logic in place, a run at slow (signoff sim o
 core busy) took 328 CPU s for its block runs and oscillator, 90 s for the logic around the model and 43 s for
 the model at full resolution; 296 s in low-power mode, where the logic and the spurs are not run; and 270 s,
 27 s and 37 s in a mismatch sample, which skips the noise runs and the oscillator's phase noise and runs the
-logic at one channel. With three corners, low-power mode and three samples a corner, the bench takes about
-95 core-minutes of CI, far beyond the 5 CPU minutes a corner first planned, mostly through the DTC's 256
-codes, the pump's and detector's transients and the oscillator's tuning points, which every run repeats.
+logic at one channel. CI runs it at three corners in both modes and in three mismatch samples at tt, nine
+runs that took 48 CPU minutes in the clean-clone run of 774b721, far beyond the 5 CPU minutes a corner first
+planned, mostly through the DTC's 256 codes, the pump's and detector's transients and the oscillator's tuning
+points, which every run repeats.

@@ -56,7 +56,7 @@ machine.
 | cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 112.3 | 121.1 | 112.3 | model with the RTL, model |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
 | monitor: reference cycles from request to verdict | at most 8192 | 8190 | 8190 | 8190 | model with the RTL, model |
-| rms jitter in low-power mode, stretch (ps) | at most 2.5 | | 0.495 | 0.302 | model, model, 5 min |
+| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.369 | 0.495 | 0.302 | model, model, 5 min |
 | logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic, 2 min |
 | PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | schematic, pfd, 2 to 3 min |
 | CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2, 15 s |
@@ -66,12 +66,18 @@ machine.
 | smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd |
 | bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias, 5 s |
 
-The low-power jitter at tt is missing because the model run named stopped at a share's end that its band
-does not reach; the model now counts such ends and takes its figures over the rest (7a65c71). The
+The low-power jitter at tt comes from the CI run below, since the model run named stopped at a share's end
+that its band does not reach; the model now counts such ends and takes its figures over the rest. The
 oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
 mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.5, 181.4 and
 182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
 from simulated sensitivities and device noise.
+
+CI (`.ci/run` on a clean clone of 774b721, 8 cores) passed with SIGNOFF OPEN in 49 minutes of wall time, with the
+same figures as above. Its loop bench took 30 (tt), 25 (slow) and 34 (fast) CPU minutes and its model bench 48
+CPU minutes over its nine runs, and the planted logic fault was caught. Summed with the decks' CPU times from
+their own runs, the whole run takes about 260 core-minutes, above the 240 aimed at, and too long for a 2-core
+machine within CI's 120 minutes (pending row ci_time). In that run the low-power jitter at tt is 0.369 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 
