@@ -374,25 +374,27 @@ The figures below come from the model on the test case, with no transistors.
 Oscillator phase noise
 ----------------------
 
-``model/oscillator.py`` follows the impulse sensitivity function of Hajimiri and Lee (A General
-Theory of Phase Noise in Electrical Oscillators, IEEE Journal of Solid-State Circuits, 1998). A
-kick of charge q at phase x of the cycle that shifts the phase by Δφ cycles gives
+The oscillator's L(f) reaches the model as measured in ``parameters.json``. The model bench's
+oscillator section (``benches/model_oscillator.py``, with the equations in ``measure/isf.py``) follows
+the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical
+Oscillators, IEEE Journal of Solid-State Circuits, 1998). A kick of charge q at phase x of the cycle
+that shifts the phase by Δφ radians gives
 
 .. math::
 
-   \Gamma(x) = 2\pi \, q_{max} \, \Delta\phi / q
+   \Gamma(x) = q_{max} \, \Delta\phi / q
 
-from 20 to 50 kicks, with q_max the tank's charge swing. The device noise is cyclostationary.
-Its density, taken at bias points across the cycle and interpolated onto the kicks, scales the
-ISF by α(x) = sqrt(i_n^2(x) / i_n,max^2), and the effective ISF Γα is used with the peak density.
-Each source gives
+from 20 kicks in pairs of opposite sign, with q_max the tank's charge swing. The device noise is
+cyclostationary: its white density w(x) and flicker coefficient k(x), taken at 12 bias points across
+the cycle, weight the ISF where the current flows, and the stationary losses (coil, varactor and bank
+networks) add with Γ_rms^2. For the two tank nodes
 
 .. math::
 
-   L(\Delta f) = 10 \log_{10} \frac{\Gamma_{rms}^2 \, \overline{i_n^2}}{2 \, q_{max}^2 \, (2\pi\Delta f)^2}
+   L(\Delta f) = 10 \log_{10} \frac{2 \left( \overline{\Gamma^2 w} + S \, \Gamma_{rms}^2
+   + \overline{\Gamma \sqrt{k}}^2 / \Delta f \right)}{2 \, q_{max}^2 \, (2\pi\Delta f)^2}
 
-and its flicker noise turns into a 1/f^3 region below the device's flicker corner times
-(Γ_dc/Γ_rms)^2. Sources are summed in power. The figure of merit is
+with S the stationary density (and its cross term between the nodes). The figure of merit is
 
 .. math::
 
@@ -406,8 +408,8 @@ Phase noise by source
 
 ``python3 model/plots.py PARAMETERS --run RUN`` draws L(f) at the ADC clock for each source and
 their sum, at the noisiest channel, into ``doc/phase_noise.png``. The plot's title names the run
-that made the parameters and says that it is a model estimate. No such plot is committed yet,
-because no corner's parameters have been made.
+that made the parameters and says that it is a model estimate. The committed plot is drawn from the
+model bench's parameters at tt.
 
 Test case
 ---------
