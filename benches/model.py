@@ -640,30 +640,33 @@ def block_figures(parameters):
     return lines
 
 
+def run_printed(command, what):
+    """A command's output lines, printed as they come; a non-zero exit fails the bench."""
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"{what} failed: {done.stderr.strip()[-400:]}")
+    return done.stdout
+
+
 def run_logic(path, folder, reduced):
     """Cold start, LMS and the monitor with the logic around the model; returns the gain error LMS leaves."""
     command = [sys.executable, str(ROOT / "tb" / "logic" / "model_runs.py"), str(path), "--build", str(folder / "model_runs")]
     if reduced:
         command.append("--reduced")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"the logic around the model failed: {done.stderr.strip()[-400:]}")
-    found = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.startswith("dtc_gain_error =")]
+    output = run_printed(command, "the logic around the model")
+    found = [line.split("=", 1)[1] for line in output.splitlines() if line.startswith("dtc_gain_error =")]
     if len(found) != 1:
         raise BenchError("the logic around the model printed no single dtc_gain_error")
     return float(found[0])
 
 
 def run_model(path, gain_error, jitter_only):
-    """The phase-domain model on the parameter file; its output lines are printed as they come."""
+    """The phase-domain model on the parameter file."""
     command = [sys.executable, "-m", "model.run", str(path), "--dtc-gain-error", f"{gain_error:.6f}"]
     if jitter_only:
         command.append("--jitter-only")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"the model failed: {done.stderr.strip()[-400:]}")
+    run_printed(command, "the model")
 
 
 def main():
