@@ -77,7 +77,8 @@ CI (`.ci/run` on a clean clone of 774b721, 8 cores) passed with SIGNOFF OPEN in 
 same figures as above. Its loop bench took 30 (tt), 25 (slow) and 34 (fast) CPU minutes and its model bench 48
 CPU minutes over its nine runs, and the planted logic fault was caught. Summed with the decks' CPU times from
 their own runs, the whole run takes about 260 core-minutes, above the 240 aimed at, and too long for a 2-core
-machine within CI's 120 minutes (pending row ci_time). In that run the low-power jitter at tt is 0.369 ps.
+machine within CI's 120 minutes (pending row ci_time). In that run the low-power jitter at tt is 0.369 ps. A
+second clean-clone run, of f2bbe7d, passed with the same figures in 48 minutes and 248 CPU minutes (time).
 
 ![phase noise by source](doc/phase_noise.png)
 
