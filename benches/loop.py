@@ -8,9 +8,10 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,9 +40,7 @@ RELEASE_AFTER = 1.5e-9
 TRIAL_FIT_START = 6e-9
 TRIAL_STOP = 24e-9
 TRIAL_SETTLED = 12e-9
-TEN_START_ERROR = 40e-12
-TEN_START_LIMIT = 60e-12
-TEN_MARGIN = 25e-12
+TEN_START_ERROR = 50e-12
 TEN_FLOOR = 15e-12
 
 CP_TRIM = (1, 1, 0)
@@ -54,20 +53,32 @@ class BenchError(Exception):
 
 
 def ngspice(folder, name, text, minutes=40):
-    """Run one deck; returns its log and the CPU seconds it took."""
+    """Run one deck; returns its log and the CPU seconds it took.
+
+    The child is reaped with wait4, so its own CPU time is known even while other runs go on beside it.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          timeout=minutes * 60)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                child.kill()
+                os.wait4(child.pid, 0)
+                raise BenchError(f"ngspice run {name} ran past {minutes} minutes")
+            time.sleep(0.2)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if child.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % child.returncode])[0]}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def figures(log):
@@ -725,18 +736,23 @@ def model_bench():
     return module
 
 
-def step_parameters(bench, band, curve, full_scale):
-    """The blocks of the settling run as the model takes them, for its step response.
-
-    The pump's charge against phase error comes from the model bench's own pump runs, the filter as
-    the settling run loads it, the oscillator as the behavioural chain's curve, and the DTC as a
-    straight line between its measured end codes, since the step moves the loop far more than the
-    DTC's INL does.
-    """
+def pump_runs(bench):
+    """The pump's charge against phase error and its static offset at each output voltage, from the
+    model bench's own pump runs."""
     blocks = model_bench()
     pump_bench = blocks.ModelBench(bench.folder, bench.header, bench.netlist, bench.vdd)
     pump = blocks.pump_section(pump_bench.pump_sweep(), None)
     bench.cpu.update({f"step_{name}": seconds for name, seconds in pump_bench.cpu.items()})
+    return pump
+
+
+def step_parameters(bench, band, curve, full_scale, pump):
+    """The blocks of the settling run as the model takes them, for its step response.
+
+    The pump is taken from its own runs, the filter as the settling run loads it, the oscillator as
+    the behavioural chain's curve, and the DTC as a straight line between its measured end codes, since
+    the step moves the loop far more than the DTC's INL does.
+    """
     frequency, real, imaginary = bench.settle_filter()
     controls, frequencies = (np.asarray(values, dtype=float) for values in curve)
     gains = [local_gain(controls, frequencies, volts) for volts in controls]
@@ -754,15 +770,17 @@ def step_parameters(bench, band, curve, full_scale):
     }
 
 
-def step_agreement(folder):
+def step_agreement(bench, band, curve, full_scale, pump):
     """The model's response to the settling run's start error against the run's own, as model.agreement
-    states it; its lines are printed as they come."""
-    command = [sys.executable, "-m", "model.agreement", str(folder / "step_parameters.json"),
-               "--measured", str(folder / "step_response.csv"), "--nint", str(NINT), "--fraction", str(FRACTION)]
+    states it; returns the lines it printed."""
+    with open(bench.folder / "step_parameters.json", "w") as stream:
+        json.dump(step_parameters(bench, band, curve, full_scale, pump), stream, indent=1)
+    command = [sys.executable, "-m", "model.agreement", str(bench.folder / "step_parameters.json"),
+               "--measured", str(bench.folder / "step_response.csv"), "--nint", str(NINT), "--fraction", str(FRACTION)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=20 * 60)
-    sys.stdout.write(done.stdout)
     if done.returncode != 0:
         raise BenchError(f"the model's step comparison failed: {done.stderr.strip()[-400:]}")
+    return done.stdout
 
 
 def main():
@@ -776,9 +794,13 @@ def main():
         whole_settling(bench, vdd, arguments.whole)
         return
 
-    # oscillator near the lock point, and the DTC, at this corner
-    band, curve = bench.choose_band()
-    full_scale = bench.dtc_gain()
+    # oscillator near the lock point, with the DTC and the pump beside it, at this corner
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        dtc = beside.submit(bench.dtc_gain)
+        sweeps = beside.submit(pump_runs, bench)
+        band, curve = bench.choose_band()
+        full_scale = dtc.result()
+        pump = sweeps.result()
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(code_gain)
 
@@ -800,40 +822,48 @@ def main():
         reference = edge_times(calibration, "v(ref_clk)", vdd)
         first = lock.phase_errors(reference[reference > release], edge_times(calibration, "v(div_clk)", vdd))[0]
         start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first)
-    run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle")
-    delays = buffer_delays(run, vdd)
-    reference = edge_times(run, "v(ref_clk)", vdd)
-    reference = reference[reference > release]
-    errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
-    lock_error = lock.lock_error(errors, LAST_CYCLES)
-    offset = float(np.mean(errors[-LAST_CYCLES:]))
-    controls = np.interp(reference, run["time"], run["v(vctrl)"])
-    settled = float(np.mean(controls[-LAST_CYCLES:]))
-    with open(folder / "step_response.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["time_s", "phase_error_s", "vctrl_v"])
-        table.writerows(zip(reference - reference[0], errors, controls))
 
-    # the model from the same start, over the same window
-    with open(folder / "step_parameters.json", "w") as stream:
-        json.dump(step_parameters(bench, band, fitted, full_scale), stream, indent=1)
+    # ten cycles on transistors beside the settling run, released with the divider TEN_START_ERROR late
+    # of the pump's own lock point. The settling runs keep about half of a start error over ten cycles,
+    # so about 25 ps is left. A late divider is used at every corner: within ten cycles the whole deck
+    # pulls an early divider back by 5 to 6 ps a cycle and a late one by 1.4 ps or less, which outweighs
+    # what the deck's settling frequency and the reference buffer's delay still move. The run has a
+    # folder of its own, since the logic writes its edge log where it runs.
+    estimate = float(np.interp(chosen, pump["output_v"], pump["static_offset_s"]))
+    start, ten_release, compared = place_reference(divided, estimate, buffer_delays(calibration, vdd), TEN_START_ERROR)
+    ten_bench = Bench(folder / "ten", bench.header, bench.netlist, vdd)
+    ten_bench.folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        ten_run = beside.submit(ten_bench.transistors, band, chosen, vvp, start, ten_release,
+                                compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
+
+        run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle")
+        delays = buffer_delays(run, vdd)
+        reference = edge_times(run, "v(ref_clk)", vdd)
+        reference = reference[reference > release]
+        errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
+        lock_error = lock.lock_error(errors, LAST_CYCLES)
+        offset = float(np.mean(errors[-LAST_CYCLES:]))
+        controls = np.interp(reference, run["time"], run["v(vctrl)"])
+        settled = float(np.mean(controls[-LAST_CYCLES:]))
+        with open(folder / "step_response.csv", "w", newline="") as stream:
+            table = csv.writer(stream)
+            table.writerow(["time_s", "phase_error_s", "vctrl_v"])
+            table.writerows(zip(reference - reference[0], errors, controls))
+
+        # the model from the same start, over the same window
+        comparison = step_agreement(bench, band, fitted, full_scale, pump)
+        ten = ten_run.result()
+    bench.cpu.update(ten_bench.cpu)
     print("model against the settling run (model, and schematic with a behavioural oscillator):")
-    step_agreement(folder)
+    sys.stdout.write(comparison)
 
-    # ten cycles on transistors, released with the divider TEN_START_ERROR late of the lock point, or
-    # further where the settling run shows the loop pulling an error back faster, so that about
-    # TEN_MARGIN is left after ten cycles. A late divider is used at every corner: within ten cycles the
-    # whole deck pulls an early divider back by 5 to 6 ps a cycle and a late one by 1.4 ps or less,
-    # which outweighs what the deck's settling frequency and the reference buffer's delay still move.
     opening = divided[compared_edge(divided, delays)]
     expected = (settling_drift(opening + REFERENCE_PERIOD * np.arange(10), excess, time_constant)
                 - np.diff(delays[1:12]))
-    kept = float(np.min(np.abs(errors[:10] / errors[0])))
-    planned = min(max(TEN_START_ERROR, TEN_MARGIN / kept), TEN_START_LIMIT)
-    start, release, compared = place_reference(divided, offset, delays, planned)
-    ten = bench.transistors(band, chosen, vvp, start, release, compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
-    log = read_logic_log(folder / "loop_cosim.log")
-    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_branches("xtop."), log, offset, release)
+    log = read_logic_log(ten_bench.folder / "loop_cosim.log")
+    ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_branches("xtop."), log, offset,
+                                                       ten_release)
     smallest = float(np.min(abs(ten_errors)))
 
     print("settling run (behavioural oscillator and dividers, every other block as transistors, schematic):")
@@ -850,7 +880,8 @@ def main():
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print("ten cycles on transistors (schematic):")
     print(f"ten_control_v = {chosen:.5f}")
-    print(f"ten_planned_start_ps = {planned * 1e12:.2f}")
+    print(f"ten_offset_estimate_ps = {estimate * 1e12:.2f}")
+    print(f"ten_planned_start_ps = {TEN_START_ERROR * 1e12:.2f}")
     print(f"ten_start_error_ps = {ten_errors[0] * 1e12:.2f}")
     print(f"ten_drift_ps_per_cycle = {expected[0] * 1e12:.3f}")
     print(f"ten_drift_total_ps = {np.sum(expected) * 1e12:.3f}")

@@ -100,8 +100,8 @@ cycles. A first run of the whole deck with the PFD held (the trial) gives the fr
 control voltage is moved by the oscillator's curve, shifted by the deck's offset from it, so that the deck settles
 at the target. In the CI run of aebe407 a second trial at the moved voltage drifted 0.14 ps a cycle or less at every
 corner, so one trial serves. The PFD is then released just after a
-reference edge placed so that the divider's first compared edge is 40 ps late of the lock point (the static offset
-that the settling run found), or up to 60 ps where the settling run shows the loop pulling an error back faster.
+reference edge placed so that the divider's first compared edge is 50 ps late of the pump's own lock point (the static offset
+of the model bench's pump runs at that control voltage, which the bench makes while it measures the oscillator), so that the ten cycles run beside the settling run. Their errors are then taken from the lock point that the settling run found, about 6 ps earlier than the pump's, so the ten cycles start 50 to 60 ps late of it.
 A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back by 5 to
 6 ps a cycle and a late one by 1.4 ps or less. Each cycle's pump charge is the charge that leaves the pump's node
 into R1, C2 and R3. The bench fails a run whose errors come within 15 ps of the lock point, since there the pump's
