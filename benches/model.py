@@ -23,6 +23,7 @@ PERIOD = loop.REFERENCE_PERIOD
 OUTPUT_VOLTS = (0.25, 0.6, 0.95)
 LOCK_VOLTS = 0.6
 CP_TRIM = loop.CP_TRIM
+TRIM_CODES = 8
 
 # pump sweeps: the whole curve at the lock point, the crossing alone at the range's ends
 CURVE_ERRORS = [step * 1e-12 for step in (-60, -40, -20, -10, 0, 10, 20, 40, 60)]
@@ -212,6 +213,43 @@ class ModelBench(loop.Bench):
             "reset_pulse_s": float(min(up_widths[nearest], down_widths[nearest])),
             "on_time_s": 0.5 * (pump.value_at(errors, up_widths, offset) + pump.value_at(errors, down_widths, offset)),
         }
+
+    def pump_trim_currents(self):
+        """Up and down currents at every trim code, the output held at the lock point and the pump fed
+        by the bias block as in the top, one operating point a code and direction."""
+        body = "\n".join([
+            self.supplies(),
+            self.bias(),
+            "xpre pre vddd 0 sg13g2_tielo",
+            "\n".join(f"vtrim{bit} cptrim{bit} 0 0" for bit in range(3)),
+            "vup up 0 0",
+            "vup_b up_b 0 {vdd}",
+            "vdn dn 0 0",
+            "vdn_b dn_b 0 {vdd}",
+            "xcp up up_b dn dn_b out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+            f"vout out 0 {LOCK_VOLTS}",
+        ])
+        vdd = self.vdd
+        control = []
+        for code in range(TRIM_CODES):
+            control += [f"alter vtrim{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(3)]
+            for direction, (up, down) in (("up", (vdd, 0)), ("down", (0, vdd))):
+                control += [
+                    f"alter vup dc={up}", f"alter vup_b dc={vdd - up}",
+                    f"alter vdn dc={down}", f"alter vdn_b dc={vdd - down}",
+                    "op",
+                    f"let {direction}_{code} = {'' if direction == 'up' else '-'}i(vout)",
+                    f"echo {direction}_{code} = $&{direction}_{code}",
+                ]
+        found = loop.figures(self.simulate("pump_trim", body, "\n".join(control)))
+        section = {"output_v": LOCK_VOLTS, "up_a": [], "down_a": []}
+        for code in range(TRIM_CODES):
+            for direction in ("up", "down"):
+                current = found.get(f"{direction}_{code}")
+                if current is None or not 10e-6 < current < 1e-3:
+                    raise BenchError(f"the pump at trim code {code} gives {direction} {current!r} A")
+                section[f"{direction}_a"].append(current)
+        return section
 
     def pump_noise(self):
         """Output current noise of the pump with both sources on, its output held at the lock point."""
@@ -577,7 +615,7 @@ def oscillator_measure():
     return function
 
 
-def pump_section(sweeps, noise):
+def pump_section(sweeps, noise, trim_currents=None):
     lock_index = OUTPUT_VOLTS.index(LOCK_VOLTS)
     locked = sweeps[lock_index]
     section = {
@@ -594,6 +632,8 @@ def pump_section(sweeps, noise):
     }
     if noise is not None:
         section["noise"] = dict(noise, duty=locked["on_time_s"] / PERIOD)
+    if trim_currents is not None:
+        section["current_by_trim"] = trim_currents
     return section
 
 
@@ -611,6 +651,10 @@ def block_figures(parameters):
         ]
     lines += [f"pump_current_ua = {pump_part['current_a'] * 1e6:.3f}",
               f"pump_reset_pulse_ps = {pump_part['reset_pulse_s'] * 1e12:.1f}"]
+    trims = pump_part.get("current_by_trim")
+    if trims is not None:
+        for code, (up, down) in enumerate(zip(trims["up_a"], trims["down_a"])):
+            lines += [f"pump_trim{code}_up_ua = {up * 1e6:.3f}", f"pump_trim{code}_down_ua = {down * 1e6:.3f}"]
     if pump_part["noise"] is not None:
         noise = pump_part["noise"]
         lines += [f"pump_duty_pct = {noise['duty'] * 100:.3f}",
@@ -686,6 +730,7 @@ def main():
 
     # what mismatch moves
     sweeps = bench.pump_sweep()
+    trim_currents = bench.pump_trim_currents()
     parameters["detector"] = bench.detector()
     parameters["dtc"], slopes = bench.dtc()
 
@@ -696,7 +741,7 @@ def main():
         noise = bench.pump_noise()
         parameters["reference"] = bench.reference_noise()
         parameters["dtc"]["jitter_s2_hz"] = bench.dtc_noise(slopes)
-    parameters["pump"] = pump_section(sweeps, noise)
+    parameters["pump"] = pump_section(sweeps, noise, trim_currents)
 
     print("block figures (schematic, transistor runs at this corner):")
     for line in block_figures(parameters):

@@ -95,7 +95,8 @@ nearer of the two bands is kept. Each window is preceded by 16 settling cycles.
 The pump current follows from two windows of 1024 cycles at the low and high hold
 voltages, each after 512 settling cycles, since the control voltage follows a new hold
 level with the filter's own time constant of about 1 us. Their count difference is
-proportional to the oscillator gain near the lock point. cp_trim is 7 less the number of
+proportional to the oscillator's average gain between the two hold levels, not to the gain
+at the lock point. cp_trim is 7 less the number of
 thresholds in the pump table that the difference reaches, so a larger gain gets less
 current. The reset table is set for a difference of 19.6 at 200 uA (69 MHz/V at the ADC
 clock with 0.5 V between the hold levels). With the band override set, only the pump
@@ -306,8 +307,10 @@ Cold start, LMS and the monitor). There firmware writes DIVIDER, then REPLICA, t
 enable and start, and nothing else. Band search and the pump trim then run in the model's loop,
 and LMS starts from the gain's reset value.
 
-The model's pump current does not follow cp_trim, so the pump case checks the count
-difference and the table's choice, not the bandwidth that results. The model's detector
+The cycle model's pump current does not follow cp_trim, so the pump case checks the count
+difference and the table's choice, not the bandwidth that results. The linear model's
+bandwidth, peaking and jitter follow the trim that the table gives (Phase-domain model,
+section Locked figures). The model's detector
 is noiseless, so nearly every active cycle of a monitor window
 agrees and the covariances come close to their largest values. The monitor's thresholds
 were checked at 1.5 % and 8 % only, and the replica's poles are always written by the

@@ -37,6 +37,10 @@ units.
    * - pump output noise and its duty
      - i_n^2, d
      - pump ``.noise`` with both sources on, and the fraction of the cycle they conduct
+   * - pump DC current at every trim code, and the code of the runs above
+     - I(code), c_0
+     - operating points of the pump fed by the bias block, up or down on, output held at 0.6 V
+       (``pump.current_by_trim`` and ``pump.trim_code``)
    * - filter
      - R1, C1, C2, R3, C3
      - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it, up to 20 MHz
@@ -67,7 +71,9 @@ units.
 A divider or DTC noise entry may be null or absent when its bench did not measure it. The
 source is then left out of the root sum, and the output says so. A mismatch sample (a file whose
 seed is set) carries only what mismatch moves, so its pump noise, reference noise and detector
-trim step may be missing, and the model computes only the fractional spur from it. Every noise
+trim step may be missing, and the model computes only the fractional spur from it. The pump's
+currents by trim code must be there, eight of each direction and rising with the code, except in
+the loop bench's step parameters. Every noise
 table must span 10 kHz to 100 MHz, and the model refuses to extend one.
 
 Linear model
@@ -159,8 +165,34 @@ chooses the band nearest the target at a hold voltage of 0.6 V, so each band's s
 voltage from the band's curve and the gain at that voltage from its table, and prints each
 channel's bandwidth, peaking and jitter. An end that its band does not reach within the control
 range is a channel where the loop cannot lock; it is printed, counted in ``unreached_channel_ends``,
-and left out of the other figures. The pump current is the one measured value; a per-band pump trim
-is not modelled.
+and left out of the other figures.
+
+Each channel runs at the pump trim that the logic chooses there. band_search counts divider edges over
+1024 reference cycles with the pump held at 0.35 V and then at 0.85 V, with the modulator off, so the
+divider divides by nint. Its gain count is the difference of the two counts,
+
+.. math::
+
+   n_g = \frac{1024 \, \left( f(0.85) - f(0.35) \right)}{\mathrm{nint} \; f_{ref}}
+
+with f the chosen band's curve at the ADC clock. Each of the logic's two counts can be one edge off
+its share of the window, so its difference can lie up to two from n_g. The model rounds n_g to the nearest whole count, and cp_trim is 7 less the number of thresholds that
+it reaches (reset values 12, 13, 15, 17, 21, 26 and 33, or ``--pump-thresholds``). The trim scales
+the pump gain and the pump's noise density by I(cp_trim)/I(c_0). The noise is measured at c_0 alone
+and is taken to grow with the current, as legs of equal units add in power. Each channel's
+``gain_count`` (n_g before rounding), ``cp_trim``, bandwidth, peaking and jitter are printed.
+
+The count is taken over the hold levels, not at the lock point, so both ends of one band's share
+get the same trim. As an analysis, and not as a row, the model also prints for every channel the
+trim that a choice from the local gain at the lock voltage would take (``..._ideal_cp_trim`` and
+its bandwidth, peaking and jitter): the code whose bandwidth lies furthest inside 1.0 to 2.0 MHz,
+on a log scale, among the codes with peaking of at most 1.5 dB. ``ideal_bandwidth_min_mhz``,
+``ideal_bandwidth_max_mhz``, ``ideal_peaking_max_db`` and ``ideal_jitter_max_ps`` sum them up.
+
+The charge pump's pre switch holds mid-rail alone, so in the circuit the two counts are taken at the
+same voltage and the gain count is about zero. The model takes the hold levels that the logic asks
+for. The cycle model, and with it the cold start, the monitor and the step comparison, runs at the
+pump current of c_0.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +200,13 @@ is not modelled.
    * - Figure
      - Taken as
    * - ``bandwidth_mhz``
-     - the channel's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one
+     - the channel's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one, at
+       the logic's trim
    * - ``peaking_db``
-     - the largest over the channels
+     - the largest over the channels, at the logic's trim
    * - ``jitter_ps``
-     - the largest root sum over the channels, with each source of that channel
+     - the largest root sum over the channels, with each source of that channel, at the logic's
+       trim
    * - ``frac_spur_dbc``
      - the largest spur over the sweep of fractions
 
@@ -426,6 +460,8 @@ with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (m
 
    * - Figure
      - Value
+   * - gain count, and the logic's trim
+     - 20.19 (nint 14) and 18.84 (nint 15), cp_trim 3 at every channel
    * - bandwidth over the channels
      - 2.02 to 2.28 MHz
    * - peaking, largest
@@ -434,6 +470,8 @@ with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (m
      - 0.280 ps
    * - of which DTC quantization, pump, filter, oscillator, reference, DTC, divider
      - 0.208, 0.109, 0.097, 0.080, 0.061, 0.045, 0.040 ps
+   * - trim from the local gain (analysis), bandwidth and peaking with it
+     - 1 at every channel, 1.26 to 1.41 MHz, 0.91 dB at most
    * - loop settling to 1 ppm from 0.6 V at N = 14.8, without LMS
      - 7.78 us
    * - worst fractional spur, exact gain (N = 14.9961)
@@ -447,4 +485,5 @@ whose fundamental alone gives -33.9 dBc, and the INL's own spur adds to it.
 
 The bandwidth lies above 2.0 MHz because the drawn filter was sized for 45 MHz/V, while the case
 takes the 69 MHz/V that the loop bench measured at the lock point at tt (schematic). The filter's
-rescaling rule predicts this.
+rescaling rule predicts this. The reset thresholds put the gain count of the case's 69 MHz/V at
+cp_trim 3, the 200 uA that the filter was sized for with 45 MHz/V.

@@ -22,6 +22,10 @@ Block runs
      - one PFD and pump, output held at 0.25, 0.6 and 0.95 V in turn, driven by kit inverters; one
        reference cycle at each phase error, then a 2 ns late and a 2 ns early divider edge
      - net charge per cycle against phase error, static offset, up and down currents, reset pulse, on time
+   * - ``pump_trim``
+     - pump and its bias block, output held at 0.6 V, an operating point for each trim code with
+       up alone and with down alone on
+     - up and down current at every trim code, by which the model scales the charge curve
    * - ``pump_noise``
      - pump with both sources on and its bias block, output held at 0.6 V, ``.noise``
      - output current noise density
@@ -222,4 +226,5 @@ the model at full resolution; 296 s in low-power mode, where the logic and the s
 logic at one channel. CI runs it at three corners in both modes and in three mismatch samples at tt, nine
 runs that took 48 CPU minutes in the clean-clone run of 774b721, far beyond the 5 CPU minutes a corner first
 planned, mostly through the DTC's 256 codes, the pump's and detector's transients and the oscillator's tuning
-points, which every run repeats.
+points, which every run repeats. The ``pump_trim`` run came later and took 6.4, 7.8 and 8.3 CPU s at tt, slow and
+fast in full-resolution mode (signoff sim, every core busy).

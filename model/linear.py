@@ -39,13 +39,15 @@ class Jitter:
 
 
 class Loop:
-    def __init__(self, parameters, ratio, kvco_hz_per_v, pump_gain_a=None):
+    def __init__(self, parameters, ratio, kvco_hz_per_v, trim=None):
+        """trim is the pump's trim code, None for the code its charge curve was measured at."""
         if not (ratio > 1 and kvco_hz_per_v > 0):
             raise LinearError(f"ratio {ratio} and oscillator gain {kvco_hz_per_v} must be positive")
         self.parameters = parameters
         self.ratio = float(ratio)
         self.kvco = float(kvco_hz_per_v)
-        self.pump = float(parameters.pump_gain_a if pump_gain_a is None else pump_gain_a)
+        self.trim_scale = 1.0 if trim is None else parameters.trim_scale(trim)
+        self.pump = float(parameters.pump_gain_a) * self.trim_scale
         self.period = 1 / parameters.reference_hz
         self.adc_hz = self.ratio * parameters.reference_hz
 
@@ -133,7 +135,8 @@ class Loop:
         density = {
             "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,
             "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * low_pass,
-            "pump": (parameters.pump_noise.at(f) * parameters.pump_noise_duty
+            # measured at one trim code; its density is taken to follow the current, as equal legs add in power
+            "pump": (parameters.pump_noise.at(f) * self.trim_scale * parameters.pump_noise_duty
                      * np.abs(parameters.filter.impedance(f)) ** 2 * to_phase * high_pass),
             "filter": parameters.filter_noise.at(f) * to_phase * high_pass,
         }

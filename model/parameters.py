@@ -10,6 +10,7 @@ import numpy as np
 from model.filter import FilterError, LoopFilter, fit
 
 CODES = 256
+TRIM_CODES = 8
 
 # starting point of the filter fit, the values drawn in the loop filter's netlist
 DRAWN_FILTER = LoopFilter(r1=11.63e3, c1=85.8e-12, c2=0.5e-12, r3=4.75e3, c3=0.4e-12)
@@ -45,6 +46,10 @@ def _optional(section, key, where, allowed):
     if value is None and not allowed:
         raise ParameterError(f"{where}.{key} is missing")
     return value
+
+
+def _whole(value):
+    return isinstance(value, (int, np.integer)) and not isinstance(value, bool)
 
 
 def _number(section, key, where, positive=False):
@@ -138,6 +143,8 @@ class Parameters:
     pump_reset_s: float
     pump_noise: Density | None
     pump_noise_duty: float | None
+    pump_trim_code: int | None
+    pump_trim_current_a: np.ndarray | None
     filter: LoopFilter
     filter_fit_error: float
     filter_noise: Density
@@ -163,6 +170,14 @@ class Parameters:
 
     def static_offset(self, output_v):
         return float(np.interp(output_v, self.pump_output_v, self.pump_static_offset_s))
+
+    def trim_scale(self, code):
+        """Pump current at trim code over that at the code of the charge curve, both at DC."""
+        if self.pump_trim_current_a is None:
+            raise ParameterError("the parameters hold no pump current by trim code")
+        if not _whole(code) or code not in range(TRIM_CODES):
+            raise ParameterError(f"pump trim code {code!r} is not 0 to {TRIM_CODES - 1}")
+        return float(self.pump_trim_current_a[code] / self.pump_trim_current_a[self.pump_trim_code])
 
 
 def check(data):
@@ -207,6 +222,19 @@ def check(data):
             raise ParameterError(f"pump.noise.duty is {duty}, above one")
         pump_noise = _density(noise, "frequency_hz", "current_a2_hz", "pump.noise")
     reference = _optional(data, "reference", "parameters", relaxed)
+
+    # dc current of every trim code; the charge curve belongs to trim_code
+    trim_code = trim_current = None
+    by_trim = _optional(pump, "current_by_trim", "pump", step)
+    if by_trim is not None:
+        trim_code = _get(pump, "trim_code", "pump")
+        if not _whole(trim_code) or trim_code not in range(TRIM_CODES):
+            raise ParameterError(f"pump.trim_code is not a code 0 to {TRIM_CODES - 1}: {trim_code!r}")
+        up = _array(by_trim, "up_a", "pump.current_by_trim", size=TRIM_CODES, positive=True)
+        down = _array(by_trim, "down_a", "pump.current_by_trim", size=TRIM_CODES, positive=True)
+        trim_current = (up + down) / 2
+        if np.any(np.diff(trim_current) <= 0):
+            raise ParameterError("pump.current_by_trim does not rise with the trim code")
 
     # filter
     section = _get(data, "filter", "parameters")
@@ -291,6 +319,8 @@ def check(data):
         pump_reset_s=_number(pump, "reset_pulse_s", "pump", positive=True),
         pump_noise=pump_noise,
         pump_noise_duty=duty,
+        pump_trim_code=trim_code,
+        pump_trim_current_a=trim_current,
         filter=fitted,
         filter_fit_error=fit_error,
         filter_noise=None if noise_v2 is None else Density(frequency, noise_v2),

@@ -20,7 +20,7 @@ from model.parameters import ParameterError, load  # noqa: E402
 
 
 def draw(parameters, channel, target, title):
-    loop = Loop(parameters, channel.adc_hz / parameters.reference_hz, channel.kvco)
+    loop = Loop(parameters, channel.adc_hz / parameters.reference_hz, channel.kvco, channel.trim)
     jitter = loop.jitter()
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for name, level in jitter.dbc_hz.items():
@@ -46,7 +46,8 @@ def main():
     parameters = load(arguments.parameters)
     worst = run.noisiest(run.channels(parameters)[0])
     title = (f"model estimate from simulated device noise, {arguments.run}\n"
-             f"corner {parameters.corner}, {worst.adc_hz / 1e9:.4f} GHz (band {worst.band}), the noisiest channel")
+             f"corner {parameters.corner}, {worst.adc_hz / 1e9:.4f} GHz (band {worst.band}, cp_trim {worst.trim}), "
+             "the noisiest channel")
     draw(parameters, worst, arguments.out, title)
 
 

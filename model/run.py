@@ -22,7 +22,15 @@ from model.parameters import ParameterError, load
 ADC_RANGE_HZ = (1.80e9, 1.89e9)
 RATIO_RANGE = (14.40, 15.12)
 BANDWIDTH_LIMITS_HZ = (1.0e6, 2.0e6)
+PEAKING_LIMIT_DB = 1.5
 HOLD_V = 0.6
+
+# pump trim as band_search sets it: edges counted over PUMP_WINDOW reference cycles at each hold level,
+# and the reset values of the thresholds in regs
+PUMP_WINDOW = 1024
+PUMP_HOLD_V = (0.35, 0.85)
+PUMP_THRESHOLDS = (12, 13, 15, 17, 21, 26, 33)
+TRIM_CODES = 8
 
 # fractions of the spur sweep, 1/256 to 1/2; each is run on every side of an integer the range allows
 SPUR_FRACTIONS = tuple(Fraction(k, 256) for k in (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 19, 22, 25, 28, 32,
@@ -39,15 +47,26 @@ class RunError(RuntimeError):
 
 
 @dataclass
+class Trimmed:
+    trim: int
+    bandwidth: float
+    peaking: float
+    jitter: object
+
+
+@dataclass
 class Channel:
     band: int
     end: str
     adc_hz: float
     control_v: float
     kvco: float
+    count: float
+    trim: int
     bandwidth: float
     peaking: float
     jitter: object
+    ideal: Trimmed
 
 
 def band_shares(parameters):
@@ -66,9 +85,44 @@ def band_shares(parameters):
     return shares
 
 
-def channels(parameters):
-    """Bandwidth, peaking and jitter at both ends of every band's share, and the ends that the band
-    which band search picks there does not reach, where the loop cannot lock."""
+def gain_count(band, ratio, reference_hz):
+    """Divider edges over the pump window at the high hold level less those at the low one, with the
+    modulator off, so the divider divides by nint. Each of the logic's two counts can be one edge off."""
+    nint = math.floor(ratio)
+    low, high = (band.frequency(volts) for volts in PUMP_HOLD_V)
+    return PUMP_WINDOW * abs(high - low) / (nint * reference_hz)
+
+
+def trim_from_count(count, thresholds):
+    """cp_trim from the whole count: one code less for every threshold reached."""
+    return TRIM_CODES - 1 - sum(count >= threshold for threshold in thresholds)
+
+
+def margin(bandwidth):
+    """How far a bandwidth lies inside its limits, as the smaller log ratio; negative outside."""
+    low, high = BANDWIDTH_LIMITS_HZ
+    return min(math.log(bandwidth / low), math.log(high / bandwidth))
+
+
+def trimmed(parameters, ratio, kvco, trim):
+    loop = Loop(parameters, ratio, kvco, trim)
+    return Trimmed(trim, loop.bandwidth(), loop.peaking(), loop.jitter())
+
+
+def ideal_trim(parameters, ratio, kvco):
+    """The trim code that a choice from the local gain would take: the bandwidth furthest inside its
+    limits among the codes within the peaking limit, or among all codes when none is."""
+    options = []
+    for trim in range(TRIM_CODES):
+        loop = Loop(parameters, ratio, kvco, trim)
+        options.append((loop.peaking() <= PEAKING_LIMIT_DB, margin(loop.bandwidth()), trim))
+    return max(options)[2]
+
+
+def channels(parameters, thresholds=PUMP_THRESHOLDS):
+    """Bandwidth, peaking and jitter at both ends of every band's share with the trim that the logic
+    chooses there and with the ideal trim, and the ends that the band which band search picks there
+    does not reach, where the loop cannot lock."""
     found, unreached = [], []
     for code, (low, high) in sorted(band_shares(parameters).items()):
         band = parameters.bands[code]
@@ -78,8 +132,12 @@ def channels(parameters):
                 unreached.append((code, end, adc_hz))
                 continue
             kvco = band.gain(control)
-            loop = Loop(parameters, adc_hz / parameters.reference_hz, kvco)
-            found.append(Channel(code, end, adc_hz, control, kvco, loop.bandwidth(), loop.peaking(), loop.jitter()))
+            ratio = adc_hz / parameters.reference_hz
+            count = gain_count(band, ratio, parameters.reference_hz)
+            chosen = trimmed(parameters, ratio, kvco, trim_from_count(math.floor(count + 0.5), thresholds))
+            ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco))
+            found.append(Channel(code, end, adc_hz, control, kvco, count, chosen.trim, chosen.bandwidth,
+                                 chosen.peaking, chosen.jitter, ideal))
     if not found:
         raise RunError("no band reaches either end of its share")
     return found, unreached
@@ -129,10 +187,12 @@ def fractional_spurs(parameters, gain_error):
     return levels
 
 
-def loop_figures(parameters):
+def loop_figures(parameters, thresholds=PUMP_THRESHOLDS):
     """Bandwidth, peaking and jitter of every channel, the oscillator's figures and the loop's settling."""
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
-    found, unreached = channels(parameters)
+    print(f"pump trim from the gain count against thresholds {' '.join(str(value) for value in thresholds)}, "
+          f"pump current scaled from trim code {parameters.pump_trim_code}")
+    found, unreached = channels(parameters, thresholds)
     for code, end, adc_hz in unreached:
         print(f"band{code}_{end}_unreached_adc_ghz = {adc_hz / 1e9:.5f}")
     print(f"unreached_channel_ends = {len(unreached)}")
@@ -141,9 +201,25 @@ def loop_figures(parameters):
         print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.5f}")
         print(f"{name}_control_v = {channel.control_v:.4f}")
         print(f"{name}_kvco_mhz_per_v = {channel.kvco / 1e6:.3f}")
+        print(f"{name}_gain_count = {channel.count:.3f}")
+        print(f"{name}_cp_trim = {channel.trim}")
         print(f"{name}_bandwidth_mhz = {channel.bandwidth / 1e6:.4f}")
         print(f"{name}_peaking_db = {channel.peaking:.4f}")
         print(f"{name}_jitter_ps = {channel.jitter.total_s * 1e12:.4f}")
+
+    # the trim that a choice from the local gain would take, an analysis and not a row
+    for channel in found:
+        name = f"band{channel.band}_{channel.end}_ideal"
+        print(f"{name}_cp_trim = {channel.ideal.trim}")
+        print(f"{name}_bandwidth_mhz = {channel.ideal.bandwidth / 1e6:.4f}")
+        print(f"{name}_peaking_db = {channel.ideal.peaking:.4f}")
+        print(f"{name}_jitter_ps = {channel.ideal.jitter.total_s * 1e12:.4f}")
+    ideal = [channel.ideal for channel in found]
+    print(f"ideal_bandwidth_min_mhz = {min(trim.bandwidth for trim in ideal) / 1e6:.4f}")
+    print(f"ideal_bandwidth_max_mhz = {max(trim.bandwidth for trim in ideal) / 1e6:.4f}")
+    print(f"ideal_peaking_max_db = {max(trim.peaking for trim in ideal):.4f}")
+    print(f"ideal_jitter_max_ps = {max(trim.jitter.total_s for trim in ideal) * 1e12:.4f}")
+
     bandwidths = [channel.bandwidth for channel in found]
     worst = noisiest(found)
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
@@ -177,14 +253,19 @@ def main(argv=None):
                         help="DTC gain that LMS settles to, as a relative error from the true gain")
     parser.add_argument("--jitter-only", action="store_true",
                         help="the linear loop's figures alone, without the fractional spurs")
+    parser.add_argument("--pump-thresholds", type=int, nargs=TRIM_CODES - 1, default=PUMP_THRESHOLDS,
+                        metavar="COUNT", help="gain-count thresholds of the pump trim in place of the reset values")
     arguments = parser.parse_args(argv)
+    thresholds = tuple(arguments.pump_thresholds)
+    if any(not 0 <= value < 1024 for value in thresholds) or list(thresholds) != sorted(thresholds):
+        raise RunError(f"pump thresholds {thresholds} are not rising 10-bit counts")
     start = time.process_time()
     parameters = load(arguments.parameters)
     print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
     if parameters.sample:
         print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
     else:
-        loop_figures(parameters)
+        loop_figures(parameters, thresholds)
 
     if arguments.jitter_only:
         print(f"model_cpu_s = {time.process_time() - start:.1f}")

@@ -14,6 +14,8 @@ DTC_FULL_SCALE = 817e-12
 DTC_INTRINSIC = 45e-12
 KVCO = 69e6
 BAND_SPACING = 16.6e6
+PUMP_UNIT = 25e-6
+TRIM_UNITS = np.array([4, 5, 7, 8, 10, 11, 13, 14])
 CONTROL = np.round(np.arange(0.2, 1.01, 0.1), 2)
 
 
@@ -73,6 +75,9 @@ def main():
                              "charge_c": (200e-6 * (np.arange(-60, 61, 10) - 0.5) * 1e-12).tolist(),
                              "output_v": 0.6},
             "reset_pulse_s": 150e-12,
+            "trim_code": 3,
+            "current_by_trim": {"output_v": 0.6, "up_a": (PUMP_UNIT * TRIM_UNITS).tolist(),
+                                "down_a": (PUMP_UNIT * TRIM_UNITS).tolist()},
             "noise": {"frequency_hz": noise_frequency.tolist(),
                       "current_a2_hz": (3.3e-23 * (1 + 1e6 / noise_frequency)).tolist(),
                       "duty": 0.025},
