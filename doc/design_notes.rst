@@ -533,6 +533,16 @@ Hand-made band ladder ran the wrong way
   search take a higher code as a lower frequency. Cases that set the band override hid it. Found by
   reading the file before any cold start ran. The ladder now falls with the code.
 
+Pump trim from the gain count widened the bandwidth
+  band_search counts divider edges at the 0.35 V and 0.85 V hold levels, so its gain count follows the
+  band's average gain, while the gain at the lock point falls by up to 1.6 to 1 across one band's share.
+  Both ends of a share get one trim, and the reset thresholds, which put code 3 at 58 to 72 MHz/V of
+  average gain, chose codes 4 to 7. With the model following that trim the bandwidth ran 1.67 to 3.51 MHz
+  at tt and up to 4.69 MHz at slow, against 1.22 to 2.79 MHz with code 3 (model on the schematic blocks of
+  the CI run of f2bbe7d, doc/attempts/bandwidth_attempt3.rst). No threshold set serves both ends of a
+  share. The register block now resets with the pump override set at code 3, and the count's choice is
+  left to firmware. A trim from the gain near the lock voltage, or a flat gain, is still needed.
+
 Loop bench
 ----------
 

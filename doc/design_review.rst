@@ -180,13 +180,15 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - A gain flat over the control range that lock points reach, a varactor covering 1.6 bands, the filter scaled
        from the measured gains, and the pump current set from the gain at the lock point.
      - Model rows bandwidth and peaking at every corner, at both ends of every band's share of the range.
-     - pending. The model bench measures the gain at every lock voltage and the model evaluates both ends
-       of every band's share, and the logic sets the pump current from two count windows at two hold
-       levels. A two-part varactor (nmos and lv pmos) held the gain within 20 % over the lock range at
-       every corner but was not taken (thin-oxide stress 1.326 V at fast, oscillator bench twice as long,
-       C1 three times the area; see the design notes), so the first cut's varactor and filter remain and
-       the bandwidth row is not met. The model also finds that at slow the upper end of every band's share lies
-       beyond that band's reach, and in low-power mode most of them (pending row band_reach)
+     - out of reach after three attempts (doc/attempts/bandwidth_attempt1.rst to bandwidth_attempt3.rst).
+       The model bench measures the gain at every lock voltage and the pump's current at every trim code,
+       and the model evaluates both ends of every band's share at the trim in use. A two-part varactor
+       (nmos and lv pmos) held the gain within 20 % over the lock range at every corner but was not taken
+       (thin-oxide stress 1.326 V at fast, oscillator bench twice as long, C1 three times the area). The
+       logic's gain count, taken at two hold levels, gives both ends of a share one trim and widened the
+       bandwidth to 3.51 MHz at tt, so the pump override is set at code 3 at reset. The bandwidth at code 3
+       is 1.22 to 2.79 MHz over the corners. The model also finds that at slow the upper end of every band's
+       share lies beyond that band's reach, and in low-power mode most of them (pending row band_reach)
    * - L3
      - The pump's static phase offset reaches -17 ps at slow with the output at 0.95 V, while the 5-bit detector
        trim reaches 13.2 ps, so LMS is blind below about 1.4 %. The reset overlap is 286 ps at slow against

@@ -102,6 +102,11 @@ current. The reset table is set for a difference of 19.6 at 200 uA (69 MHz/V at 
 clock with 0.5 V between the hold levels). With the band override set, only the pump
 windows run.
 
+The pump override is set at reset with code 3, so cp_trim stays at 200 uA whatever the
+count. Both ends of one band's share get the same count, while their gains at the lock
+point differ by up to 1.6 to 1, and the reset thresholds would widen the bandwidth at every
+corner. Firmware clears the override to let the count choose.
+
 Lock detection
 --------------
 
@@ -194,7 +199,7 @@ Address  Name           Access  Fields (reset value)
                                 [11:8] band in use
 0x03     IDAC           rw      [5:0] full-resolution current code (40), [13:8] low-power
                                 current code (56)
-0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (0); read
+0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (1); read
                                 [10:8] cp_trim in use, [27:16] gain count difference
 0x05     TRIM           rw      [5:0] bb_trim override value (32), [6] override (0); read
                                 [13:8] bb_trim in use

@@ -167,7 +167,9 @@ channel's bandwidth, peaking and jitter. An end that its band does not reach wit
 range is a channel where the loop cannot lock; it is printed, counted in ``unreached_channel_ends``,
 and left out of the other figures.
 
-Each channel runs at the pump trim that the logic chooses there. band_search counts divider edges over
+Each channel runs at the pump trim that the logic applies there. The register block resets with the pump
+override set at code 3, so every channel runs at code 3 until firmware clears the override. With the
+override cleared (``--gain-trim``), cp_trim follows the gain count. band_search counts divider edges over
 1024 reference cycles with the pump held at 0.35 V and then at 0.85 V, with the modulator off, so the
 divider divides by nint. Its gain count is the difference of the two counts,
 
@@ -180,10 +182,12 @@ its share of the window, so its difference can lie up to two from n_g. The model
 it reaches (reset values 12, 13, 15, 17, 21, 26 and 33, or ``--pump-thresholds``). The trim scales
 the pump gain and the pump's noise density by I(cp_trim)/I(c_0). The noise is measured at c_0 alone
 and is taken to grow with the current, as legs of equal units add in power. Each channel's
-``gain_count`` (n_g before rounding), ``cp_trim``, bandwidth, peaking and jitter are printed.
+``gain_count`` (n_g before rounding), the count's choice (``count_cp_trim``), the ``cp_trim`` in use,
+bandwidth, peaking and jitter are printed.
 
 The count is taken over the hold levels, not at the lock point, so both ends of one band's share
-get the same trim. As an analysis, and not as a row, the model also prints for every channel the
+get the same trim, and with the reset thresholds the count's choice gives wider bandwidths than code 3
+at every corner. That is why the override is set at reset. As an analysis, and not as a row, the model also prints for every channel the
 trim that a choice from the local gain at the lock voltage would take (``..._ideal_cp_trim`` and
 its bandwidth, peaking and jitter): the code whose bandwidth lies furthest inside 1.0 to 2.0 MHz,
 on a log scale, among the codes with peaking of at most 1.5 dB. ``ideal_bandwidth_min_mhz``,
@@ -201,12 +205,12 @@ pump current of c_0.
      - Taken as
    * - ``bandwidth_mhz``
      - the channel's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one, at
-       the logic's trim
+       the trim in use
    * - ``peaking_db``
-     - the largest over the channels, at the logic's trim
+     - the largest over the channels, at the trim in use
    * - ``jitter_ps``
-     - the largest root sum over the channels, with each source of that channel, at the logic's
-       trim
+     - the largest root sum over the channels, with each source of that channel, at the trim in
+       use
    * - ``frac_spur_dbc``
      - the largest spur over the sweep of fractions
 

@@ -32,6 +32,9 @@ PUMP_HOLD_V = (0.35, 0.85)
 PUMP_THRESHOLDS = (12, 13, 15, 17, 21, 26, 33)
 TRIM_CODES = 8
 
+# regs resets with the pump override set at this code, so the count only chooses once firmware clears it
+PUMP_OVERRIDE = 3
+
 # fractions of the spur sweep, 1/256 to 1/2; each is run on every side of an integer the range allows
 SPUR_FRACTIONS = tuple(Fraction(k, 256) for k in (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 19, 22, 25, 28, 32,
                                                   40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 116, 120, 124, 127,
@@ -62,6 +65,7 @@ class Channel:
     control_v: float
     kvco: float
     count: float
+    count_trim: int
     trim: int
     bandwidth: float
     peaking: float
@@ -119,10 +123,10 @@ def ideal_trim(parameters, ratio, kvco):
     return max(options)[2]
 
 
-def channels(parameters, thresholds=PUMP_THRESHOLDS):
-    """Bandwidth, peaking and jitter at both ends of every band's share with the trim that the logic
-    chooses there and with the ideal trim, and the ends that the band which band search picks there
-    does not reach, where the loop cannot lock."""
+def channels(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE):
+    """Bandwidth, peaking and jitter at both ends of every band's share with the trim in use there (the
+    override, or with none the trim that the logic chooses from the gain count) and with the ideal trim,
+    and the ends that the band which band search picks there does not reach, where the loop cannot lock."""
     found, unreached = [], []
     for code, (low, high) in sorted(band_shares(parameters).items()):
         band = parameters.bands[code]
@@ -134,10 +138,11 @@ def channels(parameters, thresholds=PUMP_THRESHOLDS):
             kvco = band.gain(control)
             ratio = adc_hz / parameters.reference_hz
             count = gain_count(band, ratio, parameters.reference_hz)
-            chosen = trimmed(parameters, ratio, kvco, trim_from_count(math.floor(count + 0.5), thresholds))
+            count_trim = trim_from_count(math.floor(count + 0.5), thresholds)
+            chosen = trimmed(parameters, ratio, kvco, count_trim if override is None else override)
             ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco))
-            found.append(Channel(code, end, adc_hz, control, kvco, count, chosen.trim, chosen.bandwidth,
-                                 chosen.peaking, chosen.jitter, ideal))
+            found.append(Channel(code, end, adc_hz, control, kvco, count, count_trim, chosen.trim,
+                                 chosen.bandwidth, chosen.peaking, chosen.jitter, ideal))
     if not found:
         raise RunError("no band reaches either end of its share")
     return found, unreached
@@ -187,12 +192,13 @@ def fractional_spurs(parameters, gain_error):
     return levels
 
 
-def loop_figures(parameters, thresholds=PUMP_THRESHOLDS):
+def loop_figures(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE):
     """Bandwidth, peaking and jitter of every channel, the oscillator's figures and the loop's settling."""
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
-    print(f"pump trim from the gain count against thresholds {' '.join(str(value) for value in thresholds)}, "
-          f"pump current scaled from trim code {parameters.pump_trim_code}")
-    found, unreached = channels(parameters, thresholds)
+    rule = (f"the gain count against thresholds {' '.join(str(value) for value in thresholds)}" if override is None
+            else f"the override at code {override}, the count's choice printed beside it")
+    print(f"pump trim from {rule}, pump current scaled from trim code {parameters.pump_trim_code}")
+    found, unreached = channels(parameters, thresholds, override)
     for code, end, adc_hz in unreached:
         print(f"band{code}_{end}_unreached_adc_ghz = {adc_hz / 1e9:.5f}")
     print(f"unreached_channel_ends = {len(unreached)}")
@@ -202,6 +208,7 @@ def loop_figures(parameters, thresholds=PUMP_THRESHOLDS):
         print(f"{name}_control_v = {channel.control_v:.4f}")
         print(f"{name}_kvco_mhz_per_v = {channel.kvco / 1e6:.3f}")
         print(f"{name}_gain_count = {channel.count:.3f}")
+        print(f"{name}_count_cp_trim = {channel.count_trim}")
         print(f"{name}_cp_trim = {channel.trim}")
         print(f"{name}_bandwidth_mhz = {channel.bandwidth / 1e6:.4f}")
         print(f"{name}_peaking_db = {channel.peaking:.4f}")
@@ -253,6 +260,8 @@ def main(argv=None):
                         help="DTC gain that LMS settles to, as a relative error from the true gain")
     parser.add_argument("--jitter-only", action="store_true",
                         help="the linear loop's figures alone, without the fractional spurs")
+    parser.add_argument("--gain-trim", action="store_true",
+                        help="the pump trim from the gain count, as with the pump override cleared")
     parser.add_argument("--pump-thresholds", type=int, nargs=TRIM_CODES - 1, default=PUMP_THRESHOLDS,
                         metavar="COUNT", help="gain-count thresholds of the pump trim in place of the reset values")
     arguments = parser.parse_args(argv)
@@ -265,7 +274,7 @@ def main(argv=None):
     if parameters.sample:
         print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
     else:
-        loop_figures(parameters, thresholds)
+        loop_figures(parameters, thresholds, None if arguments.gain_trim else PUMP_OVERRIDE)
 
     if arguments.jitter_only:
         print(f"model_cpu_s = {time.process_time() - start:.1f}")

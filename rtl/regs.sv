@@ -73,8 +73,10 @@ module regs (
             band_override   <= 1'b0;
             idac_full       <= 6'd40;
             idac_low        <= 6'd56;
+            // the gain count averages the gain between the hold levels, not the gain at
+            // lock, so the pump stays at code 3 until firmware clears the override
             pump_value      <= 3'd3;
-            pump_override   <= 1'b0;
+            pump_override   <= 1'b1;
             trim_value      <= 6'd32;
             trim_override   <= 1'b0;
             gain_value      <= 16'd43520;

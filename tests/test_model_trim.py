@@ -146,12 +146,26 @@ def test_thresholds_are_the_register_reset_values():
     assert tuple(int(found[str(index)]) for index in range(7)) == run.PUMP_THRESHOLDS
 
 
+def test_pump_override_is_the_register_reset_value():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    reset = text[text.index("if (!rst_n)"):text.index("end else begin")]
+    assert re.search(r"pump_override\s*<=\s*1'b1;", reset)
+    assert int(re.search(r"pump_value\s*<=\s*3'd(\d);", reset).group(1)) == run.PUMP_OVERRIDE
+
+
+def test_override_holds_every_channel_whatever_the_count(parameters):
+    raised = (19, 20, 21, 22, 23, 24, 25)
+    found, _ = run.channels(parameters, raised, override=6)
+    assert {channel.trim for channel in found} == {6}
+    assert {channel.count_trim for channel in found} == {5, 6}
+
+
 def test_channels_take_the_count_of_their_own_nint(parameters):
-    found, _ = run.channels(parameters)
+    found, _ = run.channels(parameters, override=None)
     assert {channel.trim for channel in found} == {3}
     # counts 18.84 (nint 15) and 20.19 (nint 14) round to 19 and 20
     raised = (19, 20, 21, 22, 23, 24, 25)
-    found, _ = run.channels(parameters, raised)
+    found, _ = run.channels(parameters, raised, override=None)
     for channel in found:
         nint = int(channel.adc_hz // parameters.reference_hz)
         assert channel.trim == (6 if nint == 15 else 5)
@@ -183,6 +197,13 @@ def test_run_prints_each_channel_trim(capsys):
     assert re.search(r"^band7_low_cp_trim = 3$", printed, re.MULTILINE)
     assert re.search(r"^band7_low_ideal_cp_trim = 1$", printed, re.MULTILINE)
     assert re.search(r"^band7_low_gain_count = 20\.187$", printed, re.MULTILINE)
+
+
+def test_gain_trim_follows_the_thresholds(capsys):
+    run.main([str(CASE), "--dtc-gain-error", "0", "--jitter-only", "--gain-trim",
+              "--pump-thresholds", "19", "20", "21", "22", "23", "24", "25"])
+    printed = capsys.readouterr().out
+    assert re.search(r"^band7_low_cp_trim = 5$", printed, re.MULTILINE)
 
 
 def test_run_refuses_falling_thresholds():

@@ -498,3 +498,8 @@ Result
 The bandwidth row is missed at every corner with the logic's trim, by more than with code 3 at every channel.
 The peaking and jitter rows are met. The reset thresholds were left as they were, since no set of them meets the
 row.
+
+Since the count's choice widens the bandwidth at every corner, the register block now resets with the pump
+override set at code 3, and the model runs every channel at the trim in use, code 3, with the count's choice
+printed beside it. The row's figures are then those of attempt 1, and the count's choice stays available to
+firmware that clears the override.

@@ -164,9 +164,10 @@ def channel_settings(parameters, nint, fraction):
 
 
 class Case:
-    def __init__(self, dut, name, nint, fraction, parameters=None, gain_scale=1.0, initial_gain=None):
+    def __init__(self, dut, name, nint, fraction, parameters=None, gain_scale=1.0, initial_gain=None, pump=None):
         self.dut = dut
         self.name = name
+        self.pump = pump
         self.nint = nint
         self.fraction = fraction
         self.parameters = parameters or load(PARAMETERS)
@@ -184,6 +185,8 @@ class Case:
         await write(dut, fw.BAND, 0x10 | self.band)
         await write(dut, fw.GAIN, self.initial_gain)
         await write(dut, fw.REPLICA, fw.replica_word(self.replica))
+        if self.pump is not None:
+            await write(dut, fw.PUMP, self.pump)
         await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
 
         model_ = LoopModel(self.parameters, self.band, control_v=HOLD_V[0], hold_v=HOLD_V, seed=1)
@@ -236,11 +239,13 @@ async def lms_fraction_2_16(dut):
 @cocotb.test()
 async def lms_fraction_1_256(dut):
     await lms_case(dut, "lms_n15+1/256", 15, 256)
+    record("pump_held_at_reset", value(dut.cp_trim) == 3, f"cp_trim {value(dut.cp_trim)} with the reset override")
 
 
 @cocotb.test()
 async def lms_fraction_2_5(dut):
-    case = await lms_case(dut, "lms_n14+2/5", 14, 26214)
+    # pump override cleared, so the trim follows the gain count
+    case = await lms_case(dut, "lms_n14+2/5", 14, 26214, pump=3)
 
     # the count difference of the two pump windows against the band's own curve
     band = case.parameters.bands[case.band]

@@ -17,7 +17,7 @@ CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
          + ["lms_n15+2^-16", "lms_n15+2^-16_returns", "lms_n15+1/256", "lms_n14+2/5", "lms_n14+1/2", "lms_n15.12",
             "offset_+5ps", "offset_-17ps", "offset_+17ps",
             "gain_+25%_offset_10ps_n14+1/2", "gain_-25%_offset_10ps_n14+1/3",
-            "pump_trim_from_gain", "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
+            "pump_trim_from_gain", "pump_held_at_reset", "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
             "near_integer_n15+1/4096_monitor",
             "monitor", "monitor_offset_moved_no_flag", "monitor_verdict_cycles", "monitor_restores_gain",
             "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "calibration_impossible", "trim_out_of_range", "lock_0.1%_error", "lock_no_error",
