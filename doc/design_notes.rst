@@ -625,6 +625,18 @@ Frequency from a dead tank
   takes a swing floor and refuses a cycle that swings less, and the oscillator runs get the osc bench's
   kick.
 
+Loop bench past CI's time on a busy machine
+  In the clean-clone CI runs of 774b721 and f2bbe7d the loop bench took 26 to 36 minutes of wall time a
+  corner, and it starts about 10 minutes in, after the benches whose rows come first, so CI took 48
+  minutes. Its runs were strictly in sequence: oscillator, DTC, trial, settling run, pump runs and the ten
+  cycles. A step limit of 10 ps in place of 5 ps on the whole-deck runs, and of 10 ps in place of 4 ps on
+  the power bench, saved no time (trial 221 s against 211 s at tt, power 543 s a mode either way), since
+  the truncation error at the edges sets the step. The ten cycles now run beside the settling run, placed
+  from the pump's own lock point (the static offset of the pump runs, which are made beside the
+  oscillator's), in a folder of their own because the logic writes its edge log where it runs. The DTC
+  and pump runs go beside the oscillator's. At slow the bench then took 17 minutes of wall time for 29
+  CPU minutes with other work on the machine (signoff sim of 7d2ccda), with the same lock figures.
+
 Phase-domain model and its bench
 --------------------------------
 
