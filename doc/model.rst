@@ -129,9 +129,22 @@ Cycle model
 - the divider edge, when the phase has advanced by the modulus (14, 15 or 16 ADC cycles) from the
   last divider edge, and the DTC output, delayed by t_dtc(code) of the code issued for that edge;
 - the tri-state PFD, whose first edge sets its flop and whose second starts a reset pulse of
-  t_rst, after which both clear. The pump drives Iup and Idn while the flops are set. To put the
-  zero of the net charge on the measured static offset, the pump sees the reference edge moved by
-  t_os(vctrl) less the offset that Iup, Idn and t_rst alone would give;
+  t_rst, after which both clear. The pump sees the reference edge moved by t_os(vctrl), so that a
+  cycle's net charge is zero at the measured static offset. While one flop alone is set, the pump
+  drives its static current, Iup or Idn. Through the reset pulse it drives the current that brings
+  the cycle's net charge to Q(e), with e the time from the moved reference edge to the DTC edge
+  and w = 30 ps, the span of the gain's fit:
+
+  .. math::
+
+     Q(e) = \begin{cases}
+     I_{cp} \, e & |e| \le w \\
+     I_{cp} \, w + I_{up} (e - w) & e > w \\
+     -I_{cp} \, w + I_{dn} (e + w) & e < -w
+     \end{cases}
+
+  Near lock the charge follows the slope that the linear model takes, and a wider pulse adds only
+  the static current (see Step-response agreement);
 - the filter, whose state x = (v_zero, v_in, v_out) advances exactly under the piecewise-constant
   pump current, from the eigenvectors of its state matrix. The integral of vctrl over each
   interval comes out of the same solution and gives the phase;
@@ -251,7 +264,7 @@ garbled, the build or a cocotb test fails, or a case has no result. ``--reduced`
 middle channel alone for the tests.
 
 On the hand-made test case (model with the RTL, no transistors, ``python3 tb/logic/model_runs.py
-tests/cases/parameters_tt.json``, 103 CPU seconds, of which 39 for the cold starts and 62 for the
+tests/cases/parameters_tt.json``, 60 CPU seconds, of which 21 for the cold starts and 37 for the
 monitor):
 
 .. list-table::
@@ -265,13 +278,13 @@ monitor):
    * - 14.41
      - 9
      - 112.30
-     - 82.16
-     - -0.51
+     - 80.96
+     - -0.66
    * - 14.80
      - 7
      - 112.32
-     - 108.50
-     - -1.02
+     - 107.46
+     - -0.96
    * - 14.93
      - 5
      - 112.35
@@ -280,8 +293,8 @@ monitor):
    * - 15.11
      - 4
      - 112.34
-     - 81.59
-     - -0.69
+     - 82.32
+     - -0.63
 
 The cold start is therefore 112.35 us, set by the sequencer's fixed phases. All 16 monitor cases
 gave their verdict as expected, 8188 to 8190 cycles after the request. The model's detector is
@@ -314,21 +327,21 @@ model, no transistors):
      - share of response (%)
      - mismatch (%)
    * - 0.8 times
-     - 9.99
-     - 30.80
-     - 30.80
+     - 9.98
+     - 30.74
+     - 30.74
    * - 0.9 times
-     - 4.73
-     - 14.66
-     - 14.66
+     - 4.72
+     - 14.63
+     - 14.63
    * - 1.1 times
      - 4.29
-     - 13.30
-     - 13.30
+     - 13.27
+     - 13.27
    * - 1.2 times
      - 8.22
-     - 25.34
-     - 25.34
+     - 25.29
+     - 25.29
 
 ``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints the mismatch as
 ``step_mismatch_pct`` for the settling run's file (N = 14.8 unless ``--nint`` and ``--fraction``
@@ -340,11 +353,18 @@ The loop bench writes the parameters for this comparison itself, as ``step_param
 pump comes from the model bench's pump runs, the filter from an ``.ac`` run loaded as the settling run
 loads it (the idle pump and the wire capacitors, since the behavioural oscillator takes no current
 from vctrl), the oscillator from the behavioural chain's own curve, and the DTC as a straight line
-between its measured end codes. On the loop bench's runs of 4eef308 the mismatch is 54.0 % at tt,
-76.0 % at slow and 49.7 % at fast. Scaling the model's pump gain shows the settling run settling as
-if its loop gain were about 0.7 (tt) and 0.6 (slow) of the model's, whose pump gain is the charge
-curve's slope within 30 ps of lock (244 uA at tt against a static current of 200 uA). The cause has
-not been found.
+between its measured end codes.
+
+The self-check moves Icp Kvco by scaling the pump's gain near lock and its static currents
+together. On the loop bench's settling runs of f2bbe7d (clean-clone CI run, schematic with a
+behavioural oscillator) the mismatch was 54.0 % at tt, 76.0 % at slow and 49.7 % at fast while the
+cycle model scaled its pump currents to the near-lock gain for every error. In those runs a
+picosecond of error beyond 60 ps adds 201 uA (tt), 194 uA (slow) and 226 uA (fast) of charge, close
+to the static currents of 201, 177 and 231 uA and well below the near-lock gains of 244, 224 and
+274 uA. With the charge law Q(e) the model gives 37.6 %, 45.6 % and 33.8 % on the same files. The
+rest of the gap lies in the settling run. Its behavioural oscillator, a quadrature pair integrated
+by the trapezoidal rule with steps of up to 100 ps, runs 324 to 352 ppm below its curve, so the run
+starts off frequency as well as off phase. Model agreement, attempt 1, gives the analysis.
 
 Cross-checks
 ------------
@@ -364,7 +384,7 @@ The figures below come from the model on the test case, with no transistors.
      - within 1 %
    * - cycle model's response to a 20 ps step, against the linear step response half a period
        later
-     - largest difference 0.64 % of the step
+     - largest difference 0.70 % of the step
    * - 1 ps rms of white reference jitter (seed 5, 8192 cycles at N = 15), the cycle model's ADC
        clock against the linear low-pass
      - 0.221 ps against 0.218 ps

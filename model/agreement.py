@@ -59,6 +59,14 @@ def compare(model, measured):
     return Agreement(float(np.max(difference)), float(np.max(difference[large] / np.abs(model[large]))))
 
 
+def scaled_pump(parameters, scale):
+    """The parameters with the pump's gain near lock and its static currents scale times theirs,
+    which moves Icp Kvco by scale for errors near lock and far from it alike."""
+    return dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale,
+                               pump_current_a=parameters.pump_current_a * scale,
+                               pump_up_a=parameters.pump_up_a * scale, pump_down_a=parameters.pump_down_a * scale)
+
+
 def model_response(parameters, nint, fraction, start_error_s, cycles):
     """Normalised phase errors of the cycle model from the settling run's preset start error."""
     return normalise(driver.run(parameters, nint, fraction, cycles, start_error_s=start_error_s).error_s)
@@ -115,8 +123,7 @@ def main(argv=None):
     cycles = int(round(arguments.window * parameters.reference_hz)) + 1
     nominal = model_response(parameters, 14, 52429, 200e-12, cycles)
     for scale in (0.8, 0.9, 1.1, 1.2):
-        moved = dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale)
-        result = compare(nominal, model_response(moved, 14, 52429, 200e-12, cycles))
+        result = compare(nominal, model_response(scaled_pump(parameters, scale), 14, 52429, 200e-12, cycles))
         name = f"icp_kvco_{round(scale * 100)}pct"
         print(f"{name}_share_of_step_pct = {result.share_of_step * 100:.2f}")
         print(f"{name}_share_of_response_pct = {result.share_of_response * 100:.2f}")

@@ -6,6 +6,9 @@ import math
 
 import numpy as np
 
+from model.parameters import NEAR_LOCK_S
+
+
 class CycleError(RuntimeError):
     pass
 
@@ -98,18 +101,12 @@ class LoopModel:
         if band not in self.curves:
             raise CycleError(f"band {band} has no tuning curve")
         self.delays = [float(delay) for delay in parameters.dtc_delay_s]
-        # up and down scaled to the charge curve's slope near lock, in their measured ratio
-        scale = parameters.pump_gain_a / parameters.pump_current_a
-        up, down = parameters.pump_up_a * scale, parameters.pump_down_a * scale
-        self.up_current = up
-        self.down_current = down
+        self.up_current = parameters.pump_up_a
+        self.down_current = parameters.pump_down_a
+        self.pump_gain = parameters.pump_gain_a
         self.reset_pulse = parameters.pump_reset_s
         self.offset_table = ([float(v) for v in parameters.pump_output_v],
                              [float(t) for t in parameters.pump_static_offset_s])
-        # zero-charge error of an ideal tri-state PFD with these currents and reset pulse; the
-        # pump is shifted so that its zero falls on the measured static offset instead
-        mismatch = down - up
-        self.ideal_offset = self.reset_pulse * mismatch / (up if mismatch >= 0 else down)
 
         self.state = {
             "time": 0.0,
@@ -121,6 +118,9 @@ class LoopModel:
             "pfd_reset": False,
             "up": False,
             "down": False,
+            "up_since": None,
+            "down_since": None,
+            "reset_current": 0.0,
             "reset_end": None,
             "next_record": 0,
             "next_pump": 0,
@@ -249,6 +249,7 @@ class LoopModel:
             state[name] = value
         if name == "pfd_reset" and value:
             state["up"] = state["down"] = False
+            state["up_since"] = state["down_since"] = None
             state["reset_end"] = None
 
     def scale_dtc(self, factor):
@@ -297,6 +298,8 @@ class LoopModel:
         state = self.state
         if state["hold"] is not None:
             return self.hold_v[state["hold"]]
+        if state["up"] and state["down"]:
+            return state["reset_current"]
         return self.up_current * state["up"] - self.down_current * state["down"]
 
     def _pump_time(self, k):
@@ -310,7 +313,7 @@ class LoopModel:
         else:
             share = (control - voltages[j]) / (voltages[j + 1] - voltages[j])
             offset = offsets[j] + share * (offsets[j + 1] - offsets[j])
-        return self.reference_edge(k) + offset - self.ideal_offset
+        return self.reference_edge(k) + offset
 
     def _save(self):
         saved = dict(self.state)
@@ -390,15 +393,14 @@ class LoopModel:
             elif event == pump_time:
                 state["next_pump"] += 1
                 if not state["pfd_reset"] and state["reset_end"] is None:
-                    state["up"] = True
-                    self._compare()
+                    self._set("up")
             elif event == reset_end:
                 state["up"] = state["down"] = False
+                state["up_since"] = state["down_since"] = None
                 state["reset_end"] = None
             elif event == dtc_time:
                 if not state["pfd_reset"] and state["reset_end"] is None:
-                    state["down"] = True
-                    self._compare()
+                    self._set("down")
                 k = round((dtc_time - self.reference_start) / self.period)
                 nearest = min((self.reference_edge(j) for j in (k - 1, k, k + 1) if j >= 0),
                               key=lambda time: abs(time - dtc_time))
@@ -410,7 +412,24 @@ class LoopModel:
             else:
                 return None
 
-    def _compare(self):
+    def _set(self, flop):
         state = self.state
+        if not state[flop]:
+            state[flop] = True
+            state[f"{flop}_since"] = state["time"]
         if state["up"] and state["down"]:
+            # the reset pulse carries whatever brings the cycle's net charge to the charge law
+            error = state["down_since"] - state["up_since"]
+            delivered = (self.up_current if error >= 0 else self.down_current) * error
+            state["reset_current"] = (self.cycle_charge(error) - delivered) / self.reset_pulse
             state["reset_end"] = state["time"] + self.reset_pulse
+
+    def cycle_charge(self, error):
+        """Net charge of one PFD cycle against the error the pump sees: the near-lock gain within
+        NEAR_LOCK_S of zero, and beyond it the static current of the side that is on."""
+        near = NEAR_LOCK_S
+        if error > near:
+            return self.pump_gain * near + self.up_current * (error - near)
+        if error < -near:
+            return -self.pump_gain * near + self.down_current * (error + near)
+        return self.pump_gain * error

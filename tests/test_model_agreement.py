@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from pathlib import Path
 
@@ -34,10 +33,18 @@ def test_compare_known_case():
 def test_twenty_percent_of_loop_gain_fails(scale):
     parameters = load(CASE)
     nominal = agreement.model_response(parameters, 14, 52429, 200e-12, 151)
-    moved = dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale)
+    moved = agreement.scaled_pump(parameters, scale)
     result = agreement.compare(nominal, agreement.model_response(moved, 14, 52429, 200e-12, 151))
     assert result.mismatch_pct > 20
     assert result.share_of_step < 0.2
+
+
+def test_scaled_pump_moves_every_current():
+    parameters = load(CASE)
+    moved = agreement.scaled_pump(parameters, 0.8)
+    for name in ("pump_gain_a", "pump_current_a", "pump_up_a", "pump_down_a"):
+        assert getattr(moved, name) == pytest.approx(0.8 * getattr(parameters, name), rel=1e-12)
+    assert moved.pump_reset_s == parameters.pump_reset_s
 
 
 def test_same_model_agrees():
@@ -72,8 +79,7 @@ def test_measured_response_from_file(tmp_path):
     times, errors = agreement.read_step_response(path)
     assert agreement.step_mismatch(parameters, 14, 52429, errors).mismatch_pct < 1e-6
 
-    slow = agreement.driver.run(dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * 0.8),
-                                14, 52429, 151, start_error_s=200e-12)
+    slow = agreement.driver.run(agreement.scaled_pump(parameters, 0.8), 14, 52429, 151, start_error_s=200e-12)
     assert agreement.step_mismatch(parameters, 14, 52429, slow.error_s).mismatch_pct > 20
 
 

@@ -182,3 +182,32 @@ def test_scale_dtc_moves_the_steps_not_code_zero(parameters):
     assert model.delays == pytest.approx(list(parameters.dtc_delay_s), rel=1e-12)
     with pytest.raises(CycleError):
         model.scale_dtc(0)
+
+
+def one_cycle_charge(parameters, error):
+    """Charge the filter takes from one PFD cycle whose divider edge falls error after the reference
+    edge; the PFD is held from the middle of the next period on."""
+    model = LoopModel(parameters, 7, control_v=0.6, reference_start_s=PERIOD)
+    frequency = model.adc_frequency()
+    model = LoopModel(parameters, 7, control_v=0.6, reference_start_s=PERIOD,
+                      divider_phase=15 - frequency * (PERIOD + error - parameters.dtc_delay_s[0]))
+    first = model.next_divider_edge(15, 0)
+    assert first - PERIOD == pytest.approx(error, abs=1e-15)
+    model.next_divider_edge(15, 0)
+    model.reset_pfd(True, first + 2e-9)
+    filter_ = parameters.filter
+    zero, node, output = model.free.to_state(model.state["modes"])
+    return filter_.c1 * zero + filter_.c2 * node + filter_.c3 * output - (filter_.c1 + filter_.c2 + filter_.c3) * 0.6
+
+
+@pytest.mark.parametrize("error, gain_ps, up_ps, down_ps", [
+    (10e-12, 9.5, 0.0, 0.0),
+    (100e-12, 30.0, 69.5, 0.0),
+    (-100e-12, -30.0, 0.0, -70.5),
+])
+def test_cycle_charge_near_lock_and_beyond(parameters, error, gain_ps, up_ps, down_ps):
+    # gain near lock, static currents beyond 30 ps, measured from the static offset of 0.5 ps at 0.6 V
+    pump = dataclasses.replace(parameters, pump_gain_a=260e-6, pump_up_a=200e-6, pump_down_a=180e-6)
+    expected = (260e-6 * gain_ps + 200e-6 * up_ps + 180e-6 * down_ps) * 1e-12
+    assert LoopModel(pump, 7).cycle_charge(error - 0.5e-12) == pytest.approx(expected, rel=1e-12)
+    assert one_cycle_charge(pump, error) == pytest.approx(expected, rel=1e-6)
