@@ -178,7 +178,10 @@ reaches a whole cycle by 113 ps with 8.0 ps rms from one edge to the next, again
 73 ps long (median) against 48 to 49 ps at the other corners, so the buffer's crossing depends on
 where the steps fall. The DTC passes that scatter to the PFD, and at a response of 0.3 of the step
 (about 55 ps) 8 ps rms is large against the limit. The same chain alone with its buffer scattered by
-6.2, 0.57 and 0.06 ps rms at largest steps of 100, 20 and 10 ps.
+6.2, 0.57 and 0.06 ps rms at largest steps of 100, 20 and 10 ps. The slow deck with the ramp and a
+largest step of 20 ps, run for its first 0.2 us (25 edges, 130 CPU seconds), put the edge 114.8 ps
+after the whole cycle with 0.56 ps rms. The step limit also bounds the instant at which the chain's
+latch takes the new modulus, since its adc_bridge sees the edge only at a time point.
 
 Result
 ------
@@ -188,5 +191,5 @@ With the charge law the model matches the settling runs of f2bbe7d no better tha
 oscillator: the quadrature pair's lag at every corner, and at slow the scatter of its edge as well.
 The row has no figure that tests the model until the loop bench carries the chain's phase as a ramp,
 limits the settling run's step to 20 ps, and is run again at every corner. That run was not made.
-The settling run at tt has 28,000 time points now and would have at least 60,000 with the limit, so
-its 647 CPU seconds are expected to about double.
+From the slow trial's 130 CPU seconds for 0.2 us, a settling run of 1.2 us with the limit is expected
+to take about 800 CPU seconds at slow, against 619 now.
