@@ -359,12 +359,14 @@ The self-check moves Icp Kvco by scaling the pump's gain near lock and its stati
 together. On the loop bench's settling runs of f2bbe7d (clean-clone CI run, schematic with a
 behavioural oscillator) the mismatch was 54.0 % at tt, 76.0 % at slow and 49.7 % at fast while the
 cycle model scaled its pump currents to the near-lock gain for every error. In those runs a
-picosecond of error beyond 60 ps adds 201 uA (tt), 194 uA (slow) and 226 uA (fast) of charge, close
-to the static currents of 201, 177 and 231 uA and well below the near-lock gains of 244, 224 and
-274 uA. With the charge law Q(e) the model gives 37.6 %, 45.6 % and 33.8 % on the same files. The
+picosecond of error beyond 60 ps adds 201 uA (tt), 194 uA (slow) and 226 uA (fast) of charge,
+nearer the static currents of 201, 177 and 231 uA than the near-lock gains of 244, 224 and 274 uA. With the charge law Q(e) the model gives 37.6 %, 45.6 % and 33.8 % on the same files. The
 rest of the gap lies in the settling run. Its behavioural oscillator, a quadrature pair integrated
 by the trapezoidal rule with steps of up to 100 ps, runs 324 to 352 ppm below its curve, so the run
-starts off frequency as well as off phase. Model agreement, attempt 1, gives the analysis.
+starts off frequency as well as off phase, and its edge scatters by up to 8 ps rms (slow) from one
+divider period to the next. In trials of the settle deck with the chain's phase carried as a ramp and
+steps of at most 20 ps, the model came within 11.7 % (tt) and 16.4 % (slow) over the first 74 cycles.
+Model agreement, attempt 1, gives the analysis and the trials.
 
 Cross-checks
 ------------

@@ -11,17 +11,17 @@ measured tuning curve, and the logic through d_cosim. The model starts from the 
 parameters that the loop bench writes for the step. The measure is described in Phase-domain model,
 Step-response agreement, and was not changed.
 
-Before this attempt the cycle model's pump drove its up and down currents scaled to the charge
-curve's slope within 30 ps of lock, for every error. At tt that slope is 244 uA against a static
-current of 200.6 uA, so a wide pulse carried 21 % more charge a picosecond than the static current gives.
+Before this attempt the cycle model's pump drove its up and down currents scaled to the charge curve's
+slope within 30 ps of lock, for every error. At tt that slope is 244 uA against a static current of
+200.6 uA, so a wide pulse carried 21 % more charge a picosecond than the static current gives.
 
 Figures
 -------
 
-Every measured response, waveform and charge below comes from the loop bench's settling runs at
-commit f2bbe7d, in its clean-clone CI run (schematic, with the behavioural oscillator and
-dividers). Every mismatch is computed by the model from those runs' own ``step_parameters.json``
-and ``step_response.csv``.
+Every measured response, waveform and charge below comes from the loop bench's settling runs at commit
+f2bbe7d, in its clean-clone CI run (schematic, with the behavioural oscillator and dividers). Every
+mismatch is computed by the model from those runs' own ``step_parameters.json`` and
+``step_response.csv``.
 
 .. list-table:: Mismatch (%), model against the settling runs of f2bbe7d
    :header-rows: 1
@@ -82,34 +82,34 @@ deficit that each run's own chain shows (324, 329 and 352 ppm), which a correct 
      - 246.6, 234.0
      - 51.1, 52.5
 
-The charge of each reference cycle was taken from v(cp_out) and v(vctrl) with the filter's elements
-as fitted to the settling run's own ``.ac`` table: v(zero) follows from v(cp_out) through R1 and C1,
-and the charge is the change of C1 v(zero) + C2 v(cp_out) + C3 v(vctrl) from the middle of one
-reference period to the middle of the next. The chain's deficit is the count of ADC cycles that the
-curve gives from the saved v(vctrl) over each divider period, against the modulus of that period.
+The charge of each reference cycle was taken from v(cp_out) and v(vctrl) with the filter's elements as
+fitted to the settling run's own ``.ac`` table: v(zero) follows from v(cp_out) through R1 and C1, and
+the charge is the change of C1 v(zero) + C2 v(cp_out) + C3 v(vctrl) from the middle of one reference
+period to the middle of the next. The chain's deficit is the count of ADC cycles that the curve gives
+from the saved v(vctrl) over each divider period, against the modulus of that period.
 
 Cause
 -----
 
 Two causes were found, one in the model and one in the settling run.
 
-The model gave every picosecond of a wide pulse the near-lock slope. In the pump runs at 0.6 V and
-tt the slope is 253 to 263 uA within 10 ps of zero and 217 to 219 uA from 20 to 60 ps either side,
-and in the settling run the charge grows by 201 uA a picosecond for errors of 60 ps and more. The response above 0.3 of the step, where the measure
-divides by it, lies at errors above about 60 ps. The model now gives the near-lock slope within
-30 ps of its zero and the static current of the side that is on beyond it (Phase-domain model,
-Cycle model), which brings the mismatch to 37.6, 45.6 and 33.8 %.
+The model gave every picosecond of a wide pulse the near-lock slope. In the pump runs at 0.6 V and tt
+the slope is 253 to 263 uA within 10 ps of zero and 217 to 219 uA from 20 to 60 ps either side, and in
+the settling run the charge grows by 201 uA a picosecond for errors of 60 ps and more. The response
+above 0.3 of the step, where the measure divides by it, lies at errors above about 60 ps. The model
+now gives the near-lock slope within 30 ps of its zero and the static current of the side that is on
+beyond it (Phase-domain model, Cycle model), which brings the mismatch to 37.6, 45.6 and 33.8 %.
 
 The settling run's behavioural oscillator is a quadrature pair, x' = -ω y and y' = ω x, integrated by
-the trapezoidal rule. Each step of length h turns the pair by 2 atan(ωh/2) instead of ωh, so the
-chain runs slow by (ωh)^2/12, which is 513 ppm at the run's largest step of 100 ps. The chain alone,
-held at a fixed vctrl with steps of at most 100, 50, 20 and 10 ps, ran 530, 129, 20 and 5 ppm slow.
-In the settling runs the chain delivered 324 to 352 ppm fewer ADC cycles than its curve, and
-(ωh)^2/12 averaged over the run's own time steps gives 335 ppm at tt. The run therefore starts
-about 0.6 MHz below the target as well as 200 ps late, and locks 8 to 14 mV above the curve's lock
-voltage. Its response carries the loop's answer to that frequency step, which the model, started
-on its curve, does not have. Given the same deficit as a frequency offset, the model's error rises by up to
-25 ps (tt), 42 ps (slow) and 29 ps (fast) of the 200 ps step.
+the trapezoidal rule. Each step of length h turns the pair by 2 atan(ωh/2) instead of ωh, so the chain
+runs slow by (ωh)^2/12, which is 513 ppm at the run's largest step of 100 ps. The chain alone, held at
+a fixed vctrl with steps of at most 100, 50, 20 and 10 ps, ran 530, 129, 20 and 5 ppm slow. In the
+settling runs the chain delivered 324 to 352 ppm fewer ADC cycles than its curve, and (ωh)^2/12
+averaged over the run's own time steps gives 335 ppm at tt. The run therefore starts about 0.6 MHz
+below the target as well as 200 ps late, and locks 8 to 14 mV above the curve's lock voltage. Its
+response carries the loop's answer to that frequency step, which the model, started on its curve, does
+not have. Given the same deficit as a frequency offset, the model's error rises by up to 25 ps (tt),
+42 ps (slow) and 29 ps (fast) of the 200 ps step.
 
 The other checks found nothing that explains the gap:
 
@@ -119,27 +119,27 @@ The other checks found nothing that explains the gap:
 - the chain issued 30 moduli of 14 and 119 of 15 in 149 periods, and the DTC's delay steps of about
   110 ps and 440 ps follow the residue of each edge, so the modulus and code are paired;
 - the measured DTC delays of the five codes in use lie within 2.4 ps of a straight line;
-- both responses start at the first reference edge after the PFD's release, both take
-  t_div - t_ref, and each is normalised by the mean of its own last 32 cycles (-8.8 ps in the run
-  and -8.0 ps in the model at tt), so a difference of static offset drops out.
+- both responses start at the first reference edge after the PFD's release, both take t_div - t_ref,
+  and each is normalised by the mean of its own last 32 cycles (-8.8 ps in the run and -8.0 ps in the
+  model at tt), so a difference of static offset drops out.
 
-Three smaller differences remain. Against the curve's count, the chain's period scatters by
-4.6 ps rms from one divider period to the next at tt and by 9.4 ps at slow, which the trial below
-traces to the chain's edge. The reference buffer's delay falls by 8.5 ps (tt) and 12 ps (slow) over
-the first 20 compared cycles while its coupling capacitor settles, which the model's ideal
-reference does not do. The near-lock slope of the pump runs depends on the output voltage (213 uA
-at 0.25 V and 244 uA at 0.6 V at tt), and the settling run at tt shows 213 uA around its lock point
-at 0.45 V, while the model takes the value at 0.6 V.
+Three smaller differences remain. Against the curve's count, the chain's period scatters by 4.6 ps rms
+from one divider period to the next at tt and by 9.4 ps at slow, which the trial below traces to the
+chain's edge. The reference buffer's delay falls by 8.5 ps (tt) and 12 ps (slow) over the first 20
+compared cycles while its coupling capacitor settles, which the model's ideal reference does not do.
+The near-lock slope of the pump runs depends on the output voltage (213 uA at 0.25 V and 244 uA at 0.6
+V at tt), and the settling run at tt shows 213 uA around its lock point at 0.45 V, while the model
+takes the value at 0.6 V.
 
 Trial of the run's fix
 ----------------------
 
-The settle deck of each corner was run again for 0.8 us with the chain's phase carried as a ramp,
-phase' = f(vctrl)/N, which the trapezoidal rule integrates without a lag, and the edge taken from
-sin(2π phase). Everything else in the deck was the run's own. Alone, that chain ran 0.08 ppm from
+The settle deck of each corner was first run again for 0.8 us with the chain's phase carried as a
+ramp, phase' = f(vctrl)/N, which the trapezoidal rule integrates without a lag, and the edge taken
+from sin(2π phase). Everything else in the deck was the run's own. Alone, that chain ran 0.08 ppm from
 its curve at steps of 100 ps. These runs are trials made outside the loop bench, over 99 compared
-cycles instead of the bench's 150, so their figures are not the row's. They took 492, 434 and
-493 CPU seconds at tt, slow and fast.
+cycles instead of the bench's 150, so their figures are not the row's. They took 492, 434 and 493 CPU
+seconds at tt, slow and fast.
 
 .. list-table:: Mismatch (%) over the first 99 cycles (model against schematic with a behavioural oscillator)
    :header-rows: 1
@@ -170,26 +170,59 @@ cycles instead of the bench's 150, so their figures are not the row's. They took
      - 37.94
      - 7.25
 
-With the ramp the chain's deficit fell to 25, -53 and 16 ppm. At tt and fast the model with the
-charge law then meets the 20 % limit, and the model as it stood before still misses it. At slow the
-edge of the chain scatters instead. Its kit buffer's output lags the instant at which the phase
-reaches a whole cycle by 113 ps with 8.0 ps rms from one edge to the next, against 3.1 ps at tt and
-3.7 ps at fast. The edge node turns within one time step, and at slow the steps around the edge are
-73 ps long (median) against 48 to 49 ps at the other corners, so the buffer's crossing depends on
-where the steps fall. The DTC passes that scatter to the PFD, and at a response of 0.3 of the step
-(about 55 ps) 8 ps rms is large against the limit. The same chain alone with its buffer scattered by
-6.2, 0.57 and 0.06 ps rms at largest steps of 100, 20 and 10 ps. The slow deck with the ramp and a
-largest step of 20 ps, run for its first 0.2 us (25 edges, 130 CPU seconds), put the edge 114.8 ps
-after the whole cycle with 0.56 ps rms. The step limit also bounds the instant at which the chain's
-latch takes the new modulus, since its adc_bridge sees the edge only at a time point.
+With the ramp the chain's deficit fell to 25, -53 and 16 ppm. At tt and fast the model with the charge
+law then meets the 20 % limit, and the model as it stood before still misses it. At slow the edge of
+the chain scatters instead. Its kit buffer's output lags the instant at which the phase reaches a
+whole cycle by 113 ps with 8.0 ps rms from one edge to the next, against 3.1 ps at tt and 3.7 ps at
+fast. The edge node turns within one time step, and at slow the steps around the edge are 73 ps long
+(median) against 48 to 49 ps at the other corners, so the buffer's crossing depends on where the steps
+fall. The DTC passes that scatter to the PFD, and at a response of 0.3 of the step (about 55 ps) 8 ps
+rms is large against the limit. The same chain alone with its buffer scattered by 6.2, 0.57 and 0.06
+ps rms at largest steps of 100, 20 and 10 ps. A step limit also bounds the instant at which the
+chain's latch takes the new modulus, since its adc_bridge sees the edge only at a time point.
+
+The tt and slow decks were then run for 0.6 us with the ramp and a largest step of 20 ps (496 and 395
+CPU seconds, 74 compared cycles). The chain's deficit was -7.7 ppm (tt) and 7.1 ppm (slow), its period
+scattered by 0.67 and 0.84 ps rms against the curve's count, and its edge followed the whole cycle by
+87.2 ps and 114.8 ps with 0.73 and 0.57 ps rms.
+
+.. list-table:: Mismatch (%) over the first 74 cycles (model against schematic with a behavioural oscillator)
+   :header-rows: 1
+
+   * - Run
+     - Model
+     - tt
+     - slow
+   * - quadrature chain, steps up to 100 ps (f2bbe7d)
+     - before
+     - 48.39
+     - 56.20
+   * - quadrature chain, steps up to 100 ps (f2bbe7d)
+     - charge law
+     - 24.89
+     - 31.36
+   * - ramp chain, steps up to 100 ps (trial)
+     - charge law
+     - 8.98
+     - 36.65
+   * - ramp chain, steps up to 20 ps (trial)
+     - before
+     - 34.78
+     - 30.58
+   * - ramp chain, steps up to 20 ps (trial)
+     - charge law
+     - 11.72
+     - 16.38
 
 Result
 ------
 
 With the charge law the model matches the settling runs of f2bbe7d no better than 33.8 % (fast) to
 45.6 % (slow), and the row stays missed on those runs. The rest of the gap is the settling run's own
-oscillator: the quadrature pair's lag at every corner, and at slow the scatter of its edge as well.
-The row has no figure that tests the model until the loop bench carries the chain's phase as a ramp,
-limits the settling run's step to 20 ps, and is run again at every corner. That run was not made.
-From the slow trial's 130 CPU seconds for 0.2 us, a settling run of 1.2 us with the limit is expected
-to take about 800 CPU seconds at slow, against 619 now.
+oscillator: the quadrature pair's lag at every corner, and the scatter of its edge, largest at slow.
+In the trials with the chain's phase as a ramp and steps of at most 20 ps, the model with the charge
+law came within 11.7 % (tt) and 16.4 % (slow) of the run over 74 cycles, and the model as it stood
+before missed by 34.8 % and 30.6 %. Those trials are shorter than the bench's window and were not made
+at fast, so the row has a figure that tests the model only once the loop bench takes both changes and
+is run again at every corner. From the trials' CPU time, the settling run of 1.2 us is expected to
+take about 990 CPU seconds at tt and 790 at slow, against 647 and 619 now.
