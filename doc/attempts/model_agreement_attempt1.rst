@@ -184,7 +184,8 @@ chain's latch takes the new modulus, since its adc_bridge sees the edge only at 
 The tt and slow decks were then run for 0.6 us with the ramp and a largest step of 20 ps (496 and 395
 CPU seconds, 74 compared cycles). The chain's deficit was -7.7 ppm (tt) and 7.1 ppm (slow), its period
 scattered by 0.67 and 0.84 ps rms against the curve's count, and its edge followed the whole cycle by
-87.2 ps and 114.8 ps with 0.73 and 0.57 ps rms.
+87.2 ps and 114.8 ps with 0.73 and 0.57 ps rms. The same trial at fast reached 0.49 us in 591 CPU
+seconds, where it was stopped, and gave no figure.
 
 .. list-table:: Mismatch (%) over the first 74 cycles (model against schematic with a behavioural oscillator)
    :header-rows: 1
@@ -222,7 +223,7 @@ With the charge law the model matches the settling runs of f2bbe7d no better tha
 oscillator: the quadrature pair's lag at every corner, and the scatter of its edge, largest at slow.
 In the trials with the chain's phase as a ramp and steps of at most 20 ps, the model with the charge
 law came within 11.7 % (tt) and 16.4 % (slow) of the run over 74 cycles, and the model as it stood
-before missed by 34.8 % and 30.6 %. Those trials are shorter than the bench's window and were not made
-at fast, so the row has a figure that tests the model only once the loop bench takes both changes and
-is run again at every corner. From the trials' CPU time, the settling run of 1.2 us is expected to
-take about 990 CPU seconds at tt and 790 at slow, against 647 and 619 now.
+before missed by 34.8 % and 30.6 %. Those trials are shorter than the bench's window and gave no figure at fast, so the row has a figure
+that tests the model only once the loop bench takes both changes and is run again at every corner.
+From the trials' CPU time, the settling run of 1.2 us is expected to take about 990 CPU seconds at tt,
+790 at slow and 1450 at fast, against 647, 619 and 688 now.
