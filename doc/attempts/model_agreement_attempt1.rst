@@ -223,7 +223,8 @@ With the charge law the model matches the settling runs of f2bbe7d no better tha
 oscillator: the quadrature pair's lag at every corner, and the scatter of its edge, largest at slow.
 In the trials with the chain's phase as a ramp and steps of at most 20 ps, the model with the charge
 law came within 11.7 % (tt) and 16.4 % (slow) of the run over 74 cycles, and the model as it stood
-before missed by 34.8 % and 30.6 %. Those trials are shorter than the bench's window and gave no figure at fast, so the row has a figure
-that tests the model only once the loop bench takes both changes and is run again at every corner.
-From the trials' CPU time, the settling run of 1.2 us is expected to take about 990 CPU seconds at tt,
-790 at slow and 1450 at fast, against 647, 619 and 688 now.
+before missed by 34.8 % and 30.6 %. Those trials are shorter than the bench's window and gave no
+figure at fast, so the row has a figure that tests the model only once the loop bench takes both
+changes and is run again at every corner. From the trials' CPU time, the settling run of 1.2 us is
+expected to take about 990 CPU seconds at tt, 790 at slow and 1450 at fast, against 647, 619 and 688
+now.
