@@ -33,14 +33,16 @@ CONTROL_RANGE = (0.25, 0.95)
 TANK_FLOOR = 0.3
 
 SETTLE_START_ERROR = 200e-12
-SETTLE_STOP = 1.2e-6
+SETTLE_STOP = 0.6e-6
+SETTLE_STEP = 20e-12
+CHAIN_LIMIT = 20e-6
 LAST_CYCLES = 32
 RELEASE_AFTER = 1.5e-9
 
 TRIAL_FIT_START = 6e-9
 TRIAL_STOP = 24e-9
 TRIAL_SETTLED = 12e-9
-TEN_START_ERROR = 50e-12
+TEN_START_ERROR = 30e-12
 TEN_FLOOR = 15e-12
 
 CP_TRIM = (1, 1, 0)
@@ -211,7 +213,8 @@ class Bench:
 
     def choose_band(self):
         """Binary search at mid control, then the nearer in frequency of that band and its faster
-        neighbour, as band search does; then points either side of the lock voltage."""
+        neighbour, as band search does, and one more point toward the target; returns the band and
+        the control voltage at which its curve so far meets the target."""
         low, high = 0, 15
         while low < high:
             middle = (low + high) // 2
@@ -222,9 +225,12 @@ class Bench:
         band = min({max(low - 1, 0), low}, key=lambda code: abs(self.frequency_at(code, MID_CONTROL) - TARGET_ADC_HZ))
         side = 0.45 if self.frequency_at(band, MID_CONTROL) > TARGET_ADC_HZ else 0.75
         self.frequency_at(band, side)
-        estimate = locked_control(*self.curve(band), TARGET_ADC_HZ)
+        return band, locked_control(*self.curve(band), TARGET_ADC_HZ)
+
+    def refine(self, band, estimate):
+        """Points either side of the estimated lock voltage."""
         self.measure_band(band, [min(max(estimate + shift, CONTROL_RANGE[0]), CONTROL_RANGE[1]) for shift in (-0.05, 0.05)])
-        return band, self.curve(band)
+        return self.curve(band)
 
     # dtc measurement
 
@@ -299,23 +305,22 @@ class Bench:
     # behavioural oscillator and dividers
 
     def behavioural_chain(self, curve, start_phase):
-        """Phase of the divider output as a quadrature pair at the divider rate.
+        """Phase of the divider output in divider cycles, a ramp at the curve's frequency over the modulus.
 
         The tuning curve is the measured one, piecewise linear in the control voltage and extended by its
         end segments. The modulus changes exactly at the rising edge, as the divider takes swallow there.
+        The phase is a ramp because the trapezoidal rule integrates a ramp exactly, while it turns a
+        quadrature pair by 2 atan(wh/2) a step, which ran the chain 324 to 352 ppm slow.
         """
         controls, frequencies = curve
         points = ", ".join(f"{volts:.4f}, {hertz:.7e}" for volts, hertz in zip(controls, frequencies))
-        x0, y0 = math.cos(start_phase), math.sin(start_phase)
         return "\n".join([
             "* behavioural oscillator and dividers",
-            f"bomega omega 0 v = 6.283185307e-9*pwl(v(vctrl), {points})/(14+v(modulus0)+2*v(modulus1))",
-            "cphase_x phase_x 0 1p",
-            "cphase_y phase_y 0 1p",
-            "bphase_x 0 phase_x i = 1e-3*(-v(omega)*v(phase_y) + 0.05*(1-v(phase_x)^2-v(phase_y)^2)*v(phase_x))",
-            "bphase_y 0 phase_y i = 1e-3*( v(omega)*v(phase_x) + 0.05*(1-v(phase_x)^2-v(phase_y)^2)*v(phase_y))",
-            f".ic v(phase_x)={x0:.6f} v(phase_y)={y0:.6f}",
-            "bedge edge 0 v = {vdd/2}*(1+tanh(v(phase_y)/0.02))",
+            f"brate rate 0 v = 1e-9*pwl(v(vctrl), {points})/(14+v(modulus0)+2*v(modulus1))",
+            "cphase phase 0 1p",
+            "bphase 0 phase i = 1e-3*v(rate)",
+            f".ic v(phase)={start_phase / (2 * math.pi):.6f}",
+            "bedge edge 0 v = {vdd/2}*(1+tanh(sin(6.283185307*v(phase))/0.02))",
             "xedge mmd_out edge vddd 0 sg13g2_buf_4",
             "cw_mmd mmd_out 0 5f",
             "aedge [edge] [edge_digital] edge_in",
@@ -419,9 +424,11 @@ class Bench:
             self.release(release),
             self.initial_filter(control),
         ])
+        # the chain's edge turns within one step, so the buffer's crossing follows the step grid: 20 ps
+        # keeps the edge within about 0.7 ps rms, where 100 ps let it scatter by 8 ps at slow
         control_lines = "\n".join([
             ".control",
-            f"tran 5p {stop:.4e} 0 100p",
+            f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}",
             f"write {name}.raw v(ref_clk) v(div_clk) v(vctrl) v(cp_out) v(early) v(mmd_out)",
             ".endc",
         ])
@@ -579,6 +586,19 @@ def drift(adc_hz):
     return RATIO / adc_hz - REFERENCE_PERIOD
 
 
+def chain_deficit(run, curve, vdd):
+    """Mean shortfall, a fraction, of the chain's ADC cycles a divider period against the count that its
+    curve gives from the saved vctrl."""
+    controls, frequencies = (np.asarray(values, dtype=float) for values in curve)
+    time = run["time"]
+    hertz = np.array([curve_value(controls, frequencies, volts) for volts in run["v(vctrl)"]])
+    cycles = np.concatenate(([0.0], np.cumsum(np.diff(time) * (hertz[1:] + hertz[:-1]) / 2)))
+    counted = np.diff(np.interp(edge_times(run, "v(mmd_out)", vdd), time, cycles))
+    if counted.size < 2:
+        raise BenchError("the settling run has fewer than three divider edges")
+    return float(np.mean(counted / np.round(counted) - 1))
+
+
 def buffer_delays(run, vdd):
     """Delay of the reference buffer at each edge, from the source's rising zero crossings to ref_clk."""
     found = edge_times(run, "v(ref_clk)", vdd)
@@ -653,16 +673,20 @@ def ten_cycle_figures(run, vdd, branches, log, offset, release):
     return errors, count_error, wrong
 
 
-def whole_deck_control(bench, band, curve, control, vvp):
+def whole_deck_control(bench, band, control, vvp):
     """Control voltage at which the whole transistor deck settles at the target, from one held trial.
 
-    The trial starts where the oscillator's curve meets the target, and the curve, shifted by the
-    whole deck's offset from it, gives the voltage for the target. A change of frequency acts from the
-    tank's start, so the divider edges of the chosen deck are the trial's scaled by the ratio of the two
-    frequencies. Returns the voltage, the edges, and the excess frequency (a fraction) at the trial's end
-    with its time constant, and the whole deck's offset from the oscillator's curve.
+    The trial starts where the oscillator's curve so far meets the target, while the points either side
+    of that voltage are measured beside it, and the refined curve, shifted by the whole deck's offset
+    from it, gives the voltage for the target. A change of frequency acts from the tank's start, so the
+    divider edges of the chosen deck are the trial's scaled by the ratio of the two frequencies. Returns
+    the curve, the voltage, the edges, and the excess frequency (a fraction) at the trial's end with its
+    time constant, and the whole deck's offset from the oscillator's curve.
     """
-    final, excess, time_constant, divided = bench.trial(band, control, vvp, "trial")
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        refined = beside.submit(bench.refine, band, control)
+        final, excess, time_constant, divided = bench.trial(band, control, vvp, "trial")
+        curve = refined.result()
     shift = final - curve_value(*curve, control)
     chosen = control_for(*curve, TARGET_ADC_HZ - shift)
     print(f"trial_control_v = {control:.5f}")
@@ -670,7 +694,7 @@ def whole_deck_control(bench, band, curve, control, vvp):
     print(f"trial_drift_ps_per_cycle = {drift(final) * 1e12:.3f}")
     print(f"trial_excess_ppm = {excess / final * 1e6:.1f}")
     print(f"trial_time_constant_ns = {time_constant * 1e9:.2f}")
-    return chosen, divided * final / TARGET_ADC_HZ, excess / final, time_constant, shift
+    return curve, chosen, divided * final / TARGET_ADC_HZ, excess / final, time_constant, shift
 
 
 def settling_drift(times, excess, time_constant):
@@ -707,7 +731,8 @@ def place_reference(divided, offset, delays, error):
 
 def whole_settling(bench, vdd, stop):
     """The settling run with every block as transistors, for its CPU time; not part of sign-off."""
-    band, curve = bench.choose_band()
+    band, estimate = bench.choose_band()
+    curve = bench.refine(band, estimate)
     control = locked_control(*curve, TARGET_ADC_HZ)
     full_scale = bench.dtc_gain()
     vvp = bench.compile_logic(round(256 * 255 / (full_scale * TARGET_ADC_HZ)))
@@ -798,7 +823,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as beside:
         dtc = beside.submit(bench.dtc_gain)
         sweeps = beside.submit(pump_runs, bench)
-        band, curve = bench.choose_band()
+        band, control = bench.choose_band()
         full_scale = dtc.result()
         pump = sweeps.result()
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
@@ -807,37 +832,44 @@ def main():
     # the whole deck's own control voltage, from held trials; the behavioural chain takes the deck's
     # offset from the oscillator's curve, so the settling run locks at the whole deck's control voltage
     # and its static offset is the lock point of the whole deck's pump
-    control = locked_control(*curve, TARGET_ADC_HZ)
-    chosen, divided, excess, time_constant, shift = whole_deck_control(bench, band, curve, control, vvp)
+    curve, chosen, divided, excess, time_constant, shift = whole_deck_control(bench, band, control, vvp)
     fitted = (curve[0], curve[1] + shift)
     gain = local_gain(*fitted, chosen)
+
+    # ten cycles on transistors beside the settling run, released with the divider TEN_START_ERROR late
+    # of the pump's own lock point, which lies 23 to 26 ps late of the settling run's, so the first pair
+    # comes about 55 ps late of the latter and 40 ps or more is left after ten cycles. A late divider
+    # is used at every corner: within ten cycles the whole deck pulls an early divider back by 5 to 6 ps
+    # a cycle and a late one by 1.4 ps or less, which outweighs what the deck's settling frequency and
+    # the reference buffer's delay still move. The run starts once the first held run has given the
+    # buffer's delays, in a folder of its own, since the logic writes its edge log where it runs.
+    estimate = float(np.interp(chosen, pump["output_v"], pump["static_offset_s"]))
+    ten_bench = Bench(folder / "ten", bench.header, bench.netlist, vdd)
+    ten_bench.folder.mkdir(exist_ok=True)
 
     # settling run: released just after the first reference edge, with the divider's phase set so the
     # first compared pair is SETTLE_START_ERROR apart; the PFD is held in the runs that set that phase
     divider_hz = TARGET_ADC_HZ / RATIO
     release = 0.5 * REFERENCE_PERIOD + RELEASE_AFTER
     start_phase = -math.pi / 2
-    for attempt in range(2):
-        calibration = bench.settle(fitted, chosen, vvp, start_phase, 26e-9, None, f"settle_calibration{attempt}")
-        reference = edge_times(calibration, "v(ref_clk)", vdd)
-        first = lock.phase_errors(reference[reference > release], edge_times(calibration, "v(div_clk)", vdd))[0]
-        start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first)
-
-    # ten cycles on transistors beside the settling run, released with the divider TEN_START_ERROR late
-    # of the pump's own lock point. The settling runs keep about half of a start error over ten cycles,
-    # so about 25 ps is left. A late divider is used at every corner: within ten cycles the whole deck
-    # pulls an early divider back by 5 to 6 ps a cycle and a late one by 1.4 ps or less, which outweighs
-    # what the deck's settling frequency and the reference buffer's delay still move. The run has a
-    # folder of its own, since the logic writes its edge log where it runs.
-    estimate = float(np.interp(chosen, pump["output_v"], pump["static_offset_s"]))
-    start, ten_release, compared = place_reference(divided, estimate, buffer_delays(calibration, vdd), TEN_START_ERROR)
-    ten_bench = Bench(folder / "ten", bench.header, bench.netlist, vdd)
-    ten_bench.folder.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as beside:
-        ten_run = beside.submit(ten_bench.transistors, band, chosen, vvp, start, ten_release,
-                                compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
+        ten_run = None
+        for attempt in range(2):
+            calibration = bench.settle(fitted, chosen, vvp, start_phase, 26e-9, None, f"settle_calibration{attempt}")
+            if ten_run is None:
+                start, ten_release, compared = place_reference(divided, estimate, buffer_delays(calibration, vdd),
+                                                               TEN_START_ERROR)
+                ten_run = beside.submit(ten_bench.transistors, band, chosen, vvp, start, ten_release,
+                                        compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
+            reference = edge_times(calibration, "v(ref_clk)", vdd)
+            first = lock.phase_errors(reference[reference > release], edge_times(calibration, "v(div_clk)", vdd))[0]
+            start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first)
 
         run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle")
+        deficit = chain_deficit(run, fitted, vdd)
+        if abs(deficit) > CHAIN_LIMIT:
+            raise BenchError(f"the behavioural chain runs {deficit * 1e6:.0f} ppm from its curve, more than "
+                             f"{CHAIN_LIMIT * 1e6:.0f} ppm")
         delays = buffer_delays(run, vdd)
         reference = edge_times(run, "v(ref_clk)", vdd)
         reference = reference[reference > release]
@@ -876,6 +908,7 @@ def main():
     print(f"dtc_gain_code = {code_gain}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settle_window_us = {(reference[-1] - reference[0]) * 1e6:.3f}")
+    print(f"chain_deficit_ppm = {deficit * 1e6:.1f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print("ten cycles on transistors (schematic):")

@@ -344,7 +344,7 @@ Step-response agreement
 -----------------------
 
 The loop bench's settling run starts from a preset phase error of about 200 ps and records the
-phase error after each reference edge for about 1.2 us. The model's response is the cycle model's
+phase error after each reference edge for 0.6 us (74 cycles). The model's response is the cycle model's
 from the same start. Each response is normalised as (e - e_s)/(e_0 - e_s), with e_s the mean of
 its last 32 cycles. ``model/agreement.py`` then takes two differences:
 

@@ -90,18 +90,21 @@ described in doc/logic.rst.
 The loop bench makes two runs at each corner. The settling run keeps the reference buffer, PFD, pump, filter,
 detector, DTC and bias as transistors and the logic in d_cosim, and replaces the chain from the tank to the divider
 output by a behavioural phase integrator, whose tuning curve the same bench measures on the oscillator's transistors
-near the lock point. The PFD is held in rst until just after the first reference edge, with the divider's phase set
-so that the first compared pair is 200 ps apart. That start error is the loop's phase step. Its response over the
-1.18 us that follow is written to `step_response.csv` and compared with the model's from the same start, and the
-lock error is the largest error of the last 32 cycles.
+near the lock point. The integrator carries the divider's phase as a ramp, with steps of at most 20 ps, and the bench
+refuses a run whose chain strays more than 20 ppm from its curve. The PFD is held in rst until just after the first
+reference edge, with the divider's phase set so that the first compared pair is 200 ps apart. That start error is the
+loop's phase step. Its response over the 0.6 us that follow is written to `step_response.csv` and compared with the
+model's from the same start, and the lock error is the largest error of the last 32 cycles.
 
 The second run has every block as transistors, the ADC clock drivers and their loads included, for ten reference
 cycles. A first run of the whole deck with the PFD held (the trial) gives the frequency at which it settles, and the
 control voltage is moved by the oscillator's curve, shifted by the deck's offset from it, so that the deck settles
 at the target. In the CI run of aebe407 a second trial at the moved voltage drifted 0.14 ps a cycle or less at every
 corner, so one trial serves. The PFD is then released just after a
-reference edge placed so that the divider's first compared edge is 50 ps late of the pump's own lock point (the static offset
-of the model bench's pump runs at that control voltage, which the bench makes while it measures the oscillator), so that the ten cycles run beside the settling run. Their errors are then taken from the lock point that the settling run found, about 6 ps earlier than the pump's, so the ten cycles start 50 to 60 ps late of it.
+reference edge placed so that the divider's first compared edge is 30 ps late of the pump's own lock point (the static
+offset of the model bench's pump runs at that control voltage, which the bench makes while it measures the oscillator),
+so that the ten cycles run beside the settling run. Their errors are then taken from the lock point that the settling
+run found, 23 to 26 ps earlier than the pump's, so the ten cycles start about 55 ps late of it.
 A late divider is used at every corner, because within ten cycles the whole deck pulls an early divider back by 5 to
 6 ps a cycle and a late one by 1.4 ps or less. Each cycle's pump charge is the charge that leaves the pump's node
 into R1, C2 and R3. The bench fails a run whose errors come within 15 ps of the lock point, since there the pump's
