@@ -637,6 +637,17 @@ Loop bench past CI's time on a busy machine
   and pump runs go beside the oscillator's. At slow the bench then took 17 minutes of wall time for 29
   CPU minutes with other work on the machine (signoff sim of 7d2ccda), with the same lock figures.
 
+Behavioural oscillator 330 ppm slow
+  The settling run's oscillator was a quadrature pair integrated by the trapezoidal rule with steps of up
+  to 100 ps, which turns it by slightly less than its frequency each step. It ran 324 to 352 ppm below
+  its curve, so each run started off frequency as well as off phase, and its edge, which turns within
+  one step, scattered by up to 8 ps rms at slow. The chain now carries its phase as a ramp, which the
+  trapezoidal rule integrates exactly, with steps of at most 20 ps, and the bench refuses a run whose
+  chain strays more than 20 ppm from its curve. To keep the run's time, its window is 0.6 us. The model's
+  mismatch with the run fell from 54, 76 and 50 % to 11.2, 15.4 and 4.8 % (tt, slow, fast), with the
+  model's pump law mended as well (Model against the settling run, below). The run's lock point moved from
+  about -9 ps to about -25 ps at tt and fast and -32 ps at slow, and its cause is not found yet.
+
 Phase-domain model and its bench
 --------------------------------
 
@@ -672,6 +683,14 @@ The oscillator loads the loop filter
 Reference slope window at fast
   The slope window began mid-edge at the fast corner and the run failed. It now opens and closes away
   from the bias level.
+
+Model against the settling run
+  On the loop bench's runs of f2bbe7d the model's step response missed the settling run's by 54, 76 and
+  50 % (tt, slow, fast). The cycle model scaled its pump currents to the near-lock gain (244 uA at tt) for
+  every error, while past about 30 ps a pulse adds only the static current (201 uA a picosecond's worth in
+  the settling run at tt). The model now takes the near-lock gain within 30 ps and the static currents
+  beyond, which gave 37.6, 45.6 and 33.8 % on the same runs. The rest was the settling run's own
+  oscillator (Behavioural oscillator 330 ppm slow, above). Model agreement, attempt 1, has the analysis.
 
 Measurement library and sizing tables
 -------------------------------------

@@ -404,7 +404,11 @@ by the trapezoidal rule with steps of up to 100 ps, runs 324 to 352 ppm below it
 starts off frequency as well as off phase, and its edge scatters by up to 8 ps rms (slow) from one
 divider period to the next. In trials of the settle deck with the chain's phase carried as a ramp and
 steps of at most 20 ps, the model came within 11.7 % (tt) and 16.4 % (slow) over the first 74 cycles.
-Model agreement, attempt 1, gives the analysis and the trials.
+Model agreement, attempt 1, gives the analysis and the trials. The loop bench now carries the chain's
+phase as a ramp with steps of at most 20 ps over a window of 0.6 us, and refuses a run whose chain
+strays more than 20 ppm from its curve. In its runs at the three corners (``signoff sim`` of the loop
+bench at the tree of 6ed94d6 less its last scheduling change) the chain stayed within 2.4, 1.7 and
+6.1 ppm of its curve, and the model came within 11.2 % (tt), 15.4 % (slow) and 4.8 % (fast).
 
 Cross-checks
 ------------
