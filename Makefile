@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/icefield.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -45,6 +45,11 @@ whole-settle: setup cosim
 # oscillator swing and current at each dac code, both modes
 osc-idac:
 	signoff sim $(CONFIG) osc_idac --corner $(CORNER)
+
+# the drawn pfd and charge_pump in build/gds, with KLayout's python and the kit's pcells
+layout:
+	$(PYTHON_EXE) -m pip install --quiet gdstk==1.0.2
+	$(PYTHON_EXE) layout/pfd_pump.py
 
 clean:
 	rm -rf build

@@ -73,12 +73,4 @@ xp_dnb_inv y_dn_n y_dn vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 xn_dnb_out dn_b y_dn_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same as up side
 xp_dnb_out dn_b y_dn_n vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; same as up side
 
-* wire loads
-cw_rst_up rst_up vss 2f  ; reset to the up flop
-cw_rst_dn rst_dn vss 2f  ; reset to the down flop
-cw_up up vss 4f  ; route to the pump
-cw_up_b up_b vss 4f  ; route to the pump
-cw_dn dn vss 4f  ; route to the pump
-cw_dn_b dn_b vss 4f  ; route to the pump
-
 .ends pfd

@@ -1,0 +1,364 @@
+import os
+import re
+import sys
+
+import gdstk
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, kit)
+sys.path.insert(0, os.path.join(kit, "pycell4klayout-api", "source", "python"))
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+
+# rule values from the kit's deck (um)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+VIA_SIZE = 0.19
+TRACK_PITCH = 0.46
+COLUMN_GAP = 0.6
+TAP_WIDTH = 0.5
+RAIL_GAP = 0.75
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contact_row(cell, x0, x1, y):
+    count = max(1, int((x1 - x0 - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1)
+    span = count * CONT_SIZE + (count - 1) * CONT_SPACE
+    start = (x0 + x1 - span) / 2
+    for index in range(count):
+        x = start + index * (CONT_SIZE + CONT_SPACE)
+        rect(cell, CONT, x, y - CONT_SIZE / 2, x + CONT_SIZE, y + CONT_SIZE / 2)
+
+
+def contact_column(cell, x, y0, y1):
+    count = max(1, int((y1 - y0 - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1)
+    span = count * CONT_SIZE + (count - 1) * CONT_SPACE
+    start = (y0 + y1 - span) / 2
+    for index in range(count):
+        y = start + index * (CONT_SIZE + CONT_SPACE)
+        rect(cell, CONT, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE)
+
+
+def via_stack(cell, x, y, top):
+    """Vias from metal 1 up to metal `top` at (x, y), with pads long enough for the area rules."""
+    for level in range(1, top):
+        square(cell, (VIA1, VIA2, VIA3, VIA4)[level - 1], x, y, VIA_SIZE)
+    for layer in (METAL2, METAL3, METAL4)[:top - 2]:
+        rect(cell, layer, x - 0.1, y - 0.62, x + 0.1, y + 0.145)
+
+
+def wire(cell, layer, x, y0, y1):
+    rect(cell, layer, x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
+
+
+def label(cell, layer, x, y, text):
+    rect(cell, PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.add(gdstk.Label(text, (x, y), layer=PIN[layer][0], texttype=PIN[layer][1]))
+
+
+# kit pcells
+
+pcell_layout = pya.Layout()
+pcell_layout.dbu = 0.001
+pcell_cache = {}
+
+
+def pcell(library, name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key in pcell_cache:
+        return pcell_cache[key]
+    source = pcell_layout.create_cell(name, "SG13_dev", params)
+    source.flatten(True)
+    cell = gdstk.Cell(f"{name}_{len(pcell_cache)}")
+    for index in pcell_layout.layer_indexes():
+        info = pcell_layout.get_info(index)
+        for shape in source.each_shape(index):
+            if shape.is_text():
+                continue
+            points = [(p.x * 0.001, p.y * 0.001) for p in shape.polygon.each_point_hull()]
+            cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+    library.add(cell)
+    pcell_cache[key] = cell
+    return cell
+
+
+# schematic devices
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    number = re.match(r"[0-9.eE+-]+", text).group(0)
+    suffix = text[len(number):]
+    return float(number) * scale.get(suffix[:1], 1.0)
+
+
+def read_subckt(name):
+    devices = {}
+    with open(os.path.join(ROOT, "circuits", f"{name}.spice")) as handle:
+        for line in handle:
+            line = line.split(";")[0].strip()
+            if not line.lower().startswith("x"):
+                continue
+            words = line.split()
+            params = dict(word.split("=") for word in words if "=" in word)
+            nodes = [word for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = (nodes[-1], nodes[:-1], params)
+    return devices
+
+
+class Transistor:
+    """One kit transistor with its gate bar and the landing of each terminal (local frame, channel at +y)."""
+
+    def __init__(self, library, name, model, nodes, params, supply):
+        self.name = name
+        self.kind = "n" if model.endswith("nmos") else "p"
+        drain, gate, source, _ = nodes
+        self.ng = int(params.get("ng", 1))
+        self.length = round(value(params["l"]) * 1e6, 3)
+        self.finger = round(value(params["w"]) * 1e6 / self.ng, 3)
+        self.pitch = 0.38 + self.length
+        device = pcell(library, "nmos" if self.kind == "n" else "pmos",
+                       {"w": params["w"], "l": params["l"], "ng": self.ng})
+
+        self.cell = gdstk.Cell(name)
+        self.cell.add(gdstk.Reference(device))
+        library.add(self.cell)
+
+        top = 2 if self.kind == "n" else 4
+        width = self.finger
+        self.gate_x = -0.3
+        self.strips = [0.15 + index * self.pitch for index in range(self.ng + 1)]
+        self.width = self.strips[-1] + 0.15
+        self.top = width + 0.455
+
+        # gate bar over the channel-side ends of the fingers
+        last = 0.34 + (self.ng - 1) * self.pitch + self.length
+        rect(self.cell, POLY, self.gate_x - 0.15, width + 0.12, last, width + 0.48)
+        square(self.cell, CONT, self.gate_x, width + 0.30, CONT_SIZE)
+        square(self.cell, METAL1, self.gate_x, width + 0.30, 0.31)
+        via_stack(self.cell, self.gate_x, width + 0.30, top)
+        self.pins = [(self.gate_x, width + 0.30, gate)]
+
+        for index, x in enumerate(self.strips):
+            net = source if index % 2 == 0 else drain
+            if net == supply:
+                rect(self.cell, METAL1, x - 0.08, -RAIL_GAP - 0.05, x + 0.08, 0)
+                continue
+            rect(self.cell, METAL1, x - 0.105, width - 0.45, x + 0.105, width)
+            via_stack(self.cell, x, width - 0.145, top)
+            self.pins.append((x, width - 0.145, net))
+
+
+class Row:
+    """Transistors of one type side by side, baseline at y = 0 in their own frame, rail on the far side."""
+
+    def __init__(self, kind, supply):
+        self.kind = kind
+        self.supply = supply
+        self.items = []
+        self.x = 0.0
+        self.rings = []
+
+    def place(self, device, mirror=False):
+        left = device.gate_x if not mirror else -device.strips[-1]
+        right = device.strips[-1] if not mirror else -device.gate_x
+        if self.items:
+            self.x += COLUMN_GAP
+        origin = self.x - left
+        self.items.append((device, origin, mirror))
+        self.x = origin + right
+
+    def gap(self, width):
+        self.x += width
+
+    def ring_edge(self):
+        self.x += COLUMN_GAP + 0.3
+        self.rings.append(self.x + TAP_WIDTH / 2)
+        self.x += TAP_WIDTH + 0.3
+
+
+class Block:
+    def __init__(self, library, name, supply):
+        self.library = library
+        self.name = name
+        self.supply = supply
+        self.devices = {}
+        self.cell = gdstk.Cell(name)
+        library.add(self.cell)
+
+    def make(self, devices):
+        for name, (model, nodes, params) in devices.items():
+            if model.startswith("sg13_lv_"):
+                supply = "vss" if model.endswith("nmos") else self.supply
+                self.devices[name] = Transistor(self.library, name, model, nodes, params, supply)
+
+    def row(self, kind, names):
+        row = Row(kind, "vss" if kind == "n" else self.supply)
+        for name in names:
+            if name == "|":
+                row.ring_edge()
+            elif name.startswith("~"):
+                row.place(self.devices[name[1:]], mirror=True)
+            else:
+                row.place(self.devices[name])
+        return row
+
+    def draw(self, nrow, prow, tracks, ports, shift=0.0, rings=()):
+        """Place both rows about one channel of metal 3 tracks and drop every terminal onto its track."""
+        cell = self.cell
+        nmos_top = max(item[0].top for item in nrow.items) + (1.3 if rings else 0.0)
+        channel = nmos_top + 0.75
+        track_y = {net: channel + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        pmos_reach = max(item[0].top for item in prow.items) + (1.3 if rings else 0.0)
+        pmos_base = channel + (len(tracks) - 1) * TRACK_PITCH + 0.75 + pmos_reach
+
+        span = {}
+        left = min(-0.3, shift - 0.3) - 1.5
+        right = max(nrow.x, prow.x + shift) + 0.8
+
+        def land(x, y, net, layer):
+            if net not in track_y:
+                raise SystemExit(f"{self.name}: no track for {net}")
+            yt = track_y[net]
+            wire(cell, layer, x, y, yt)
+            square(cell, VIA2 if layer == METAL2 else VIA3, x, yt, VIA_SIZE)
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+
+        # nmos row, baseline at y = 0
+        for device, origin, mirror in nrow.items:
+            cell.add(gdstk.Reference(device.cell, (origin, 0), rotation=3.141592653589793 if mirror else 0,
+                                     x_reflection=mirror))
+            for x, y, net in device.pins:
+                land(origin - x if mirror else origin + x, y, net, METAL2)
+
+        # pmos row, mirrored so that its channel side faces down
+        for device, origin, mirror in prow.items:
+            x0 = origin + shift
+            cell.add(gdstk.Reference(device.cell, (x0, pmos_base), rotation=3.141592653589793 if mirror else 0,
+                                     x_reflection=not mirror))
+            for x, y, net in device.pins:
+                land(x0 - x if mirror else x0 + x, pmos_base - y, net, METAL4)
+
+        # substrate rail under the nmos row
+        rail = -RAIL_GAP - TAP_WIDTH / 2
+        rect(cell, ACTIV, left, rail - TAP_WIDTH / 2, right, rail + TAP_WIDTH / 2)
+        rect(cell, PSD, left - 0.1, rail - TAP_WIDTH / 2 - 0.1, right + 0.1, rail + TAP_WIDTH / 2 + 0.1)
+        rect(cell, METAL1, left, rail - TAP_WIDTH / 2, right, rail + TAP_WIDTH / 2)
+        contact_row(cell, left + 0.1, right - 0.1, rail)
+
+        # well and well rail over the pmos row
+        well_rail = pmos_base + RAIL_GAP + TAP_WIDTH / 2
+        rect(cell, NWELL, left - 0.4, pmos_base - pmos_reach - 0.3, right + 0.4, well_rail + TAP_WIDTH / 2 + 0.4)
+        rect(cell, ACTIV, left, well_rail - TAP_WIDTH / 2, right, well_rail + TAP_WIDTH / 2)
+        rect(cell, METAL1, left, well_rail - TAP_WIDTH / 2, right, well_rail + TAP_WIDTH / 2)
+        contact_row(cell, left + 0.1, right - 0.1, well_rail)
+        segments = [shift - 0.3] + [x + shift for x in prow.rings] + [prow.x + shift]
+        for start, end in zip(segments[:-1], segments[1:]):
+            lo = start + (0.6 if start != segments[0] else -0.1)
+            hi = end - (0.6 if end != segments[-1] else -0.1)
+            rect(cell, PSD, lo, pmos_base - pmos_reach + 0.1, hi, pmos_base + 0.3)
+
+        # supply ties at the left end, to tracks of the supplies where gates need them
+        tie = left + 0.4
+        if "vss" in track_y:
+            via_stack(cell, tie, rail, 2)
+            land(tie, rail, "vss", METAL2)
+        if self.supply in track_y:
+            via_stack(cell, tie, well_rail, 4)
+            land(tie, well_rail, self.supply, METAL4)
+
+        # tracks
+        for net, yt in track_y.items():
+            low, high = span.get(net, (None, None))
+            if low is None:
+                raise SystemExit(f"{self.name}: track {net} has no terminal")
+            middle = (low + high) / 2
+            half = max((high - low) / 2 + 0.25, 0.4)
+            rect(cell, METAL3, middle - half, yt - 0.1, middle + half, yt + 0.1)
+
+        # ports
+        for net in ports:
+            if net == "vss":
+                label(cell, METAL1, left + 0.3, rail, net)
+            elif net == self.supply:
+                label(cell, METAL1, left + 0.3, well_rail, net)
+            else:
+                label(cell, METAL3, span[net][0] - 0.1, track_y[net], net)
+        return track_y, pmos_base, left, right
+
+
+def pfd(library):
+    block = Block(library, "pfd", "vddd")
+    block.make(read_subckt("pfd"))
+
+    # up half, reset in the middle, down half mirrored
+    up_n = ["xn_ref1", "xn_ref2", "xn_up_clear", "xn_up_hold", "xn_up_clk", "xn_up_set",
+            "xn_up_q", "xn_up_keep", "xn_up_tg", "xn_up_out", "xn_upb_inv", "xn_upb_out"]
+    up_p = ["xp_ref1", "xp_ref2", "xp_up_pre", "xp_up_hold", "xp_up_blk", "xp_up_clr",
+            "xp_up_q", "xp_up_keep", "xp_up_tg", "xp_up_out", "xp_upb_inv", "xp_upb_out"]
+    mid_n = ["xn_nor_a", "xn_rst_up", "xn_rst_buf", "xn_rst_dn", "xn_nor_b"]
+    mid_p = ["xp_nor_a", "xp_nor_b", "xp_rst_up", "xp_rst_buf", "xp_rst_dn"]
+
+    def down(names):
+        swap = {"ref1": "div1", "ref2": "div2"}
+        result = []
+        for name in reversed(names):
+            kind, rest = name.split("_", 1)
+            rest = swap.get(rest, rest.replace("up", "dn"))
+            result.append("~" + kind + "_" + rest)
+        return result
+
+    nrow = block.row("n", up_n + mid_n + down(up_n))
+    prow = block.row("p", up_p + mid_p + down(up_p))
+    tracks = ["ref", "ref_n", "clk_up", "pre_up", "hold_up", "x_up", "s_up", "y_up", "q_up", "y_up_tg",
+              "y_up_n", "up", "up_b", "rst_up", "rst", "vss", "nor_mid", "rst_raw", "rst_mid", "vddd",
+              "rst_dn", "dn_b", "dn", "y_dn_n", "y_dn_tg", "q_dn", "y_dn", "s_dn", "x_dn", "hold_dn",
+              "pre_dn", "clk_dn", "div_n", "div"]
+    ports = ["ref", "div", "rst", "up", "up_b", "dn", "dn_b", "vddd", "vss"]
+    block.draw(nrow, prow, tracks, ports, shift=(nrow.x - prow.x) / 2)
+    return block.cell
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for build in (pfd,):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        pcell_cache.clear()
+        top = build(library)
+        library.write_gds(os.path.join(OUT, f"{top.name}.gds"))
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"{top.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
