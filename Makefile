@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/icefield.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -50,6 +50,10 @@ osc-idac:
 layout:
 	$(PYTHON_EXE) -m pip install --quiet gdstk==1.0.2
 	$(PYTHON_EXE) layout/pfd_pump.py
+
+# doc/pfd_layout.png and doc/charge_pump_layout.png from the built gds
+layout-pictures: layout
+	$(PYTHON_EXE) layout/pictures.py
 
 clean:
 	rm -rf build

@@ -104,10 +104,4 @@ xc_dummy dummy vss cap_cmim w=37u l=37u  ; 2 pF holds the dummy through short ph
 xn_pre out pre pre_ref vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=1.52u ps=18.1u  ; about 250 ohm with the pmos, 50 mV at 200 uA
 xp_pre out pre_b pre_ref vdda sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=3.04u ps=19.6u  ; about 250 ohm with the nmos
 
-* wire loads
-cw_out out vss 10f  ; pump to filter
-cw_source source vss 5f  ; legs to switches
-cw_sink sink vss 5f  ; legs to switches
-cw_pbias pbias vss 5f  ; across the source legs
-
 .ends charge_pump

@@ -8,7 +8,7 @@ kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
 sys.path.insert(0, kit)
 sys.path.insert(0, os.path.join(kit, "pycell4klayout-api", "source", "python"))
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
@@ -16,7 +16,6 @@ OUT = os.path.join(ROOT, "build", "gds")
 ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
@@ -32,7 +31,7 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 
-# rule values from the kit's deck (um)
+# dimensions (um)
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 VIA_SIZE = 0.19
@@ -40,6 +39,13 @@ TRACK_PITCH = 0.46
 COLUMN_GAP = 0.6
 TAP_WIDTH = 0.5
 RAIL_GAP = 0.75
+RING_SPACE = 0.35
+TOP_TAB = 4.0
+BOTTOM_TAB = 1.8
+
+
+def snap(x):
+    return round(x / 0.005) * 0.005
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -54,7 +60,7 @@ def square(cell, layer, x, y, size):
 def contact_row(cell, x0, x1, y):
     count = max(1, int((x1 - x0 - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1)
     span = count * CONT_SIZE + (count - 1) * CONT_SPACE
-    start = (x0 + x1 - span) / 2
+    start = snap((x0 + x1 - span) / 2)
     for index in range(count):
         x = start + index * (CONT_SIZE + CONT_SPACE)
         rect(cell, CONT, x, y - CONT_SIZE / 2, x + CONT_SIZE, y + CONT_SIZE / 2)
@@ -63,18 +69,31 @@ def contact_row(cell, x0, x1, y):
 def contact_column(cell, x, y0, y1):
     count = max(1, int((y1 - y0 - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1)
     span = count * CONT_SIZE + (count - 1) * CONT_SPACE
-    start = (y0 + y1 - span) / 2
+    start = snap((y0 + y1 - span) / 2)
     for index in range(count):
         y = start + index * (CONT_SIZE + CONT_SPACE)
         rect(cell, CONT, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE)
 
 
+# vias from metal 1 up to metal `top`, with pads long enough for the area rules
 def via_stack(cell, x, y, top):
-    """Vias from metal 1 up to metal `top` at (x, y), with pads long enough for the area rules."""
     for level in range(1, top):
         square(cell, (VIA1, VIA2, VIA3, VIA4)[level - 1], x, y, VIA_SIZE)
     for layer in (METAL2, METAL3, METAL4)[:top - 2]:
         rect(cell, layer, x - 0.1, y - 0.62, x + 0.1, y + 0.145)
+
+
+def tap(cell, x0, y0, x1, y1, implant, ends=0.1):
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL1, x0, y0, x1, y1)
+    if implant:
+        rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    if x1 - x0 >= y1 - y0:
+        contact_row(cell, x0 + ends, x1 - ends, (y0 + y1) / 2)
+    else:
+        contact_column(cell, (x0 + x1) / 2, y0 + ends, y1 - ends)
 
 
 def wire(cell, layer, x, y0, y1):
@@ -135,8 +154,8 @@ def read_subckt(name):
     return devices
 
 
+# one kit transistor, drawn with its active from y = 0 to the finger width and the channel above it
 class Transistor:
-    """One kit transistor with its gate bar and the landing of each terminal (local frame, channel at +y)."""
 
     def __init__(self, library, name, model, nodes, params, supply):
         self.name = name
@@ -153,14 +172,15 @@ class Transistor:
         self.cell.add(gdstk.Reference(device))
         library.add(self.cell)
 
+        # nmos terminals rise on metal 2 and pmos terminals fall on metal 4, so the two rows' wires cross
+        # the channel at any x without touching
         top = 2 if self.kind == "n" else 4
         width = self.finger
         self.gate_x = -0.3
         self.strips = [0.15 + index * self.pitch for index in range(self.ng + 1)]
-        self.width = self.strips[-1] + 0.15
         self.top = width + 0.455
 
-        # gate bar over the channel-side ends of the fingers
+        # the pcell leaves its fingers' gates apart, so a poly bar on the channel side joins them
         last = 0.34 + (self.ng - 1) * self.pitch + self.length
         rect(self.cell, POLY, self.gate_x - 0.15, width + 0.12, last, width + 0.48)
         square(self.cell, CONT, self.gate_x, width + 0.30, CONT_SIZE)
@@ -173,17 +193,14 @@ class Transistor:
             if net == supply:
                 rect(self.cell, METAL1, x - 0.08, -RAIL_GAP - 0.05, x + 0.08, 0)
                 continue
+            # a landing pad that also lifts a 0.3 um finger's strip over the metal 1 area rule
             rect(self.cell, METAL1, x - 0.105, width - 0.45, x + 0.105, width)
             via_stack(self.cell, x, width - 0.145, top)
             self.pins.append((x, width - 0.145, net))
 
 
 class Row:
-    """Transistors of one type side by side, baseline at y = 0 in their own frame, rail on the far side."""
-
-    def __init__(self, kind, supply):
-        self.kind = kind
-        self.supply = supply
+    def __init__(self):
         self.items = []
         self.x = 0.0
         self.rings = []
@@ -196,9 +213,6 @@ class Row:
         origin = self.x - left
         self.items.append((device, origin, mirror))
         self.x = origin + right
-
-    def gap(self, width):
-        self.x += width
 
     def ring_edge(self):
         self.x += COLUMN_GAP + 0.3
@@ -221,8 +235,8 @@ class Block:
                 supply = "vss" if model.endswith("nmos") else self.supply
                 self.devices[name] = Transistor(self.library, name, model, nodes, params, supply)
 
-    def row(self, kind, names):
-        row = Row(kind, "vss" if kind == "n" else self.supply)
+    def row(self, names):
+        row = Row()
         for name in names:
             if name == "|":
                 row.ring_edge()
@@ -232,16 +246,18 @@ class Block:
                 row.place(self.devices[name])
         return row
 
-    def draw(self, nrow, prow, tracks, ports, shift=0.0, rings=()):
-        """Place both rows about one channel of metal 3 tracks and drop every terminal onto its track."""
+    # nmos row below and pmos row above one channel of metal 3 tracks, a track a net
+    def draw(self, nrow, prow, tracks, ports, shift=0.0, reach=()):
         cell = self.cell
-        nmos_top = max(item[0].top for item in nrow.items) + (1.3 if rings else 0.0)
+        nmos_devices = max(item[0].top for item in nrow.items)
+        pmos_devices = max(item[0].top for item in prow.items)
+        nmos_top = nmos_devices + (RING_SPACE + TAP_WIDTH if nrow.rings else 0.0)
         channel = nmos_top + 0.75
         track_y = {net: channel + index * TRACK_PITCH for index, net in enumerate(tracks)}
-        pmos_reach = max(item[0].top for item in prow.items) + (1.3 if rings else 0.0)
+        pmos_reach = pmos_devices + (RING_SPACE + TAP_WIDTH if prow.rings else 0.0)
         pmos_base = channel + (len(tracks) - 1) * TRACK_PITCH + 0.75 + pmos_reach
 
-        span = {}
+        span = {net: (x, x) for net, x in reach}
         left = min(-0.3, shift - 0.3) - 1.5
         right = max(nrow.x, prow.x + shift) + 0.8
 
@@ -271,22 +287,29 @@ class Block:
 
         # substrate rail under the nmos row
         rail = -RAIL_GAP - TAP_WIDTH / 2
-        rect(cell, ACTIV, left, rail - TAP_WIDTH / 2, right, rail + TAP_WIDTH / 2)
-        rect(cell, PSD, left - 0.1, rail - TAP_WIDTH / 2 - 0.1, right + 0.1, rail + TAP_WIDTH / 2 + 0.1)
-        rect(cell, METAL1, left, rail - TAP_WIDTH / 2, right, rail + TAP_WIDTH / 2)
-        contact_row(cell, left + 0.1, right - 0.1, rail)
+        tap(cell, left, rail - TAP_WIDTH / 2, right, rail + TAP_WIDTH / 2, True)
 
         # well and well rail over the pmos row
         well_rail = pmos_base + RAIL_GAP + TAP_WIDTH / 2
         rect(cell, NWELL, left - 0.4, pmos_base - pmos_reach - 0.3, right + 0.4, well_rail + TAP_WIDTH / 2 + 0.4)
-        rect(cell, ACTIV, left, well_rail - TAP_WIDTH / 2, right, well_rail + TAP_WIDTH / 2)
-        rect(cell, METAL1, left, well_rail - TAP_WIDTH / 2, right, well_rail + TAP_WIDTH / 2)
-        contact_row(cell, left + 0.1, right - 0.1, well_rail)
+        tap(cell, left, well_rail - TAP_WIDTH / 2, right, well_rail + TAP_WIDTH / 2, False)
+        # one pSD over each run of pmos, since the pcells' own pSD would leave gaps under the rule's 0.31 um
         segments = [shift - 0.3] + [x + shift for x in prow.rings] + [prow.x + shift]
         for start, end in zip(segments[:-1], segments[1:]):
             lo = start + (0.6 if start != segments[0] else -0.1)
             hi = end - (0.6 if end != segments[-1] else -0.1)
-            rect(cell, PSD, lo, pmos_base - pmos_reach + 0.1, hi, pmos_base + 0.3)
+            rect(cell, PSD, lo, pmos_base - pmos_devices - 0.1, hi, pmos_base + 0.3)
+
+        # guard rings, closed on the far side by the rails
+        for row, base, sign, offset, implant in ((nrow, 0.0, 1, 0.0, True), (prow, pmos_base, -1, shift, False)):
+            top = (nmos_devices if row is nrow else pmos_devices) + RING_SPACE
+            for xl, xr in zip(row.rings[0::2], row.rings[1::2]):
+                xl += offset
+                xr += offset
+                half = TAP_WIDTH / 2
+                tap(cell, xl - half, base + sign * (top + TAP_WIDTH), xr + half, base + sign * top, implant)
+                for x in (xl, xr):
+                    tap(cell, x - half, base - sign * RAIL_GAP, x + half, base + sign * top, implant, ends=0.2)
 
         # supply ties at the left end, to tracks of the supplies where gates need them
         tie = left + 0.4
@@ -314,7 +337,7 @@ class Block:
                 label(cell, METAL1, left + 0.3, well_rail, net)
             else:
                 label(cell, METAL3, span[net][0] - 0.1, track_y[net], net)
-        return track_y, pmos_base, left, right
+        return track_y
 
 
 def pfd(library):
@@ -338,20 +361,102 @@ def pfd(library):
             result.append("~" + kind + "_" + rest)
         return result
 
-    nrow = block.row("n", up_n + mid_n + down(up_n))
-    prow = block.row("p", up_p + mid_p + down(up_p))
+    nrow = block.row(up_n + mid_n + down(up_n))
+    prow = block.row(up_p + mid_p + down(up_p))
     tracks = ["ref", "ref_n", "clk_up", "pre_up", "hold_up", "x_up", "s_up", "y_up", "q_up", "y_up_tg",
               "y_up_n", "up", "up_b", "rst_up", "rst", "vss", "nor_mid", "rst_raw", "rst_mid", "vddd",
               "rst_dn", "dn_b", "dn", "y_dn_n", "y_dn_tg", "q_dn", "y_dn", "s_dn", "x_dn", "hold_dn",
               "pre_dn", "clk_dn", "div_n", "div"]
     ports = ["ref", "div", "rst", "up", "up_b", "dn", "dn_b", "vddd", "vss"]
-    block.draw(nrow, prow, tracks, ports, shift=(nrow.x - prow.x) / 2)
+    block.draw(nrow, prow, tracks, ports, shift=snap((nrow.x - prow.x) / 2))
     return block.cell
+
+
+def charge_pump(library):
+    block = Block(library, "charge_pump", "vdda")
+    devices = read_subckt("charge_pump")
+    block.make(devices)
+
+    # current legs as units of two fingers, replica as units of one finger, each group common-centroid
+    order = ["t2", "base", "t1", "t2", "base", "t2", "t1", "t0", "t2", "base", "t2", "t1", "base", "t2"]
+
+    def units(leg, replica, unit_width):
+        for index, part in enumerate(order):
+            for prefix, fingers in ((leg, 2), (replica, 1)):
+                model, nodes, params = devices[f"{prefix}_{part}"]
+                name = f"{prefix}_{part}_{index}"
+                unit = {"w": f"{unit_width * fingers:g}u", "l": params["l"], "ng": str(fingers)}
+                supply = block.supply if model.endswith("pmos") else "vss"
+                block.devices[name] = Transistor(library, name, model, nodes, unit, supply)
+        names = [f"{leg}_{part}_{index}" for index, part in enumerate(order)]
+        return names + [f"{replica}_{part}_{index}" for index, part in enumerate(order)]
+
+    sinks = units("xn_sink", "xn_replica", 2.5)
+    sources = units("xp_source", "xp_replica", 5.0)
+
+    amplifier_n = ["tail", "in_p", "in_n", "sum_c", "sum_d", "fold_c", "fold_d", "turn", "pull"]
+    amplifier_p = ["tail", "in_p", "in_n", "load_a", "load_b", "push", "turn"]
+    nrow = block.row(["xn_trim0_inv", "xn_trim1_inv", "xn_trim2_inv", "xn_pre_inv",
+                           "xn_gate_n0_on", "xn_gate_n0_off", "xn_gate_n1_on", "xn_gate_n1_off",
+                           "xn_gate_n2_on", "xn_gate_n2_off", "xn_gate_p0_on", "xn_gate_p1_on", "xn_gate_p2_on",
+                           "xn_tail_feed", "|", "xn_diode"] + sinks + ["|",
+                           "xn_replica_switch", "xn_dn_out", "xn_dn_dummy", "xn_pre"]
+                     + [f"xn_balance_{name}" for name in amplifier_n]
+                     + [f"xn_buffer_{name}" for name in amplifier_n])
+    prow = block.row(["xp_trim0_inv", "xp_trim1_inv", "xp_trim2_inv", "xp_pre_inv",
+                           "xp_gate_p0_on", "xp_gate_p0_off", "xp_gate_p1_on", "xp_gate_p1_off",
+                           "xp_gate_p2_on", "xp_gate_p2_off", "xp_tail_ref", "|"] + sources + ["|",
+                           "xp_replica_switch", "xp_up_out", "xp_up_dummy", "xp_pre"]
+                     + [f"xp_balance_{name}" for name in amplifier_p]
+                     + [f"xp_buffer_{name}" for name in amplifier_p])
+
+    # the pfd's edges on the outermost tracks next to the switches they drive, so no other wire crosses
+    # them, and the output between the supply tracks in the middle
+    tracks = ["dn", "dn_b", "trim0", "trim0_b", "trim1", "trim1_b", "trim2", "trim2_b", "pre", "pre_b",
+              "gate_n0", "gate_n1", "gate_n2", "gate_p0", "gate_p1", "gate_p2", "ibias", "sink", "replica_sink",
+              "balance_ntail", "buffer_ntail", "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d",
+              "balance_turn", "buffer_turn", "vss", "pre_ref", "out", "dummy", "replica", "pbias", "vdda",
+              "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a", "buffer_fold_b",
+              "balance_ptail", "buffer_ptail", "source", "replica_source", "up", "up_b"]
+    ports = ["up", "up_b", "dn", "dn_b", "out", "ibias", "pre", "pre_ref", "trim0", "trim1", "trim2", "vdda", "vss"]
+
+    # sink and source arrays one above the other, capacitors beside the rows, each plate reached from its
+    # own track
+    shift = snap((sum(nrow.rings) - sum(prow.rings)) / 2)
+    width = max(nrow.x, prow.x + shift)
+    mim = [width + 6.0, width + 6.0 + 45.0]
+    plates = [("pbias", "replica"), ("dummy", "vss")]
+    reach = []
+    for x, (top, bottom) in zip(mim, plates):
+        reach += [(top, x - TOP_TAB), (bottom, x - BOTTOM_TAB)]
+    track_y = block.draw(nrow, prow, tracks, ports, shift=shift, reach=reach)
+
+    capacitor = pcell(library, "cmim", {"w": "37u", "l": "37u"})
+    plate_left = min(polygon.bounding_box()[0][0] for polygon in capacitor.polygons
+                     if (polygon.layer, polygon.datatype) == TOPMETAL1)
+    y0 = track_y[tracks[0]] - 2.0
+    for x, (top, bottom) in zip(mim, plates):
+        block.cell.add(gdstk.Reference(capacitor, (x, y0)))
+        yb = track_y[bottom]
+        rect(block.cell, METAL5, x - 2.2, yb - 0.5, x, yb + 0.5)
+        stack_down(block.cell, x - BOTTOM_TAB, yb)
+        yt = track_y[top]
+        rect(block.cell, TOPMETAL1, x - TOP_TAB - 0.8, yt - 0.82, x + plate_left + 1.0, yt + 0.82)
+        square(block.cell, TOPVIA1, x - TOP_TAB, yt, 0.42)
+        square(block.cell, METAL5, x - TOP_TAB, yt, 0.62)
+        stack_down(block.cell, x - TOP_TAB, yt)
+    return block.cell
+
+
+def stack_down(cell, x, y):
+    square(cell, VIA3, x, y, VIA_SIZE)
+    square(cell, METAL4, x, y, 0.5)
+    square(cell, VIA4, x, y, VIA_SIZE)
 
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for build in (pfd,):
+    for build in (pfd, charge_pump):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         pcell_cache.clear()
         top = build(library)
