@@ -188,6 +188,7 @@ class Transistor:
         via_stack(self.cell, self.gate_x, width + 0.30, top)
         self.pins = [(self.gate_x, width + 0.30, gate)]
 
+        strips = {}
         for index, x in enumerate(self.strips):
             net = source if index % 2 == 0 else drain
             if net == supply:
@@ -195,8 +196,27 @@ class Transistor:
                 continue
             # a landing pad that also lifts a 0.3 um finger's strip over the metal 1 area rule
             rect(self.cell, METAL1, x - 0.105, width - 0.45, x + 0.105, width)
-            via_stack(self.cell, x, width - 0.145, top)
-            self.pins.append((x, width - 0.145, net))
+            strips.setdefault(net, []).append(x)
+
+        # strips of one net joined by a metal 3 bar over the device, so a net leaves it on one wire
+        level = 0
+        pad = width - 0.145
+        for net, xs in strips.items():
+            if len(xs) == 1:
+                via_stack(self.cell, xs[0], pad, top)
+                self.pins.append((xs[0], pad, net))
+                continue
+            y = width + 0.75 + level * TRACK_PITCH
+            level += 1
+            for x in xs:
+                square(self.cell, VIA1, x, pad, VIA_SIZE)
+                wire(self.cell, METAL2, x, pad, y)
+                square(self.cell, VIA2, x, y, VIA_SIZE)
+            rect(self.cell, METAL3, xs[0] - 0.145, y - 0.1, xs[-1] + 0.145, y + 0.1)
+            if top == 4:
+                square(self.cell, VIA3, xs[0], y, VIA_SIZE)
+            self.pins.append((xs[0], y, net))
+            self.top = max(self.top, y + 0.145)
 
 
 class Row:
@@ -253,7 +273,10 @@ class Block:
         pmos_devices = max(item[0].top for item in prow.items)
         nmos_top = nmos_devices + (RING_SPACE + TAP_WIDTH if nrow.rings else 0.0)
         channel = nmos_top + 0.75
-        track_y = {net: channel + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        track_y = {}
+        for index, nets in enumerate(tracks):
+            for net in (nets if isinstance(nets, tuple) else (nets,)):
+                track_y[net] = channel + index * TRACK_PITCH
         pmos_reach = pmos_devices + (RING_SPACE + TAP_WIDTH if prow.rings else 0.0)
         pmos_base = channel + (len(tracks) - 1) * TRACK_PITCH + 0.75 + pmos_reach
 
@@ -320,14 +343,22 @@ class Block:
             via_stack(cell, tie, well_rail, 4)
             land(tie, well_rail, self.supply, METAL4)
 
-        # tracks
+        # tracks, with nets that share one checked for room between them
+        ends = {}
         for net, yt in track_y.items():
             low, high = span.get(net, (None, None))
             if low is None:
                 raise SystemExit(f"{self.name}: track {net} has no terminal")
             middle = (low + high) / 2
             half = max((high - low) / 2 + 0.25, 0.4)
+            ends[net] = (middle - half, middle + half)
             rect(cell, METAL3, middle - half, yt - 0.1, middle + half, yt + 0.1)
+        for nets in tracks:
+            if isinstance(nets, tuple):
+                pieces = sorted(ends[net] for net in nets)
+                for (_, end), (start, _) in zip(pieces[:-1], pieces[1:]):
+                    if start - end < 0.3:
+                        raise SystemExit(f"{self.name}: {' and '.join(nets)} overlap on one track")
 
         # ports
         for net in ports:
@@ -349,8 +380,8 @@ def pfd(library):
             "xn_up_q", "xn_up_keep", "xn_up_tg", "xn_up_out", "xn_upb_inv", "xn_upb_out"]
     up_p = ["xp_ref1", "xp_ref2", "xp_up_pre", "xp_up_hold", "xp_up_blk", "xp_up_clr",
             "xp_up_q", "xp_up_keep", "xp_up_tg", "xp_up_out", "xp_upb_inv", "xp_upb_out"]
-    mid_n = ["xn_nor_a", "xn_rst_up", "xn_rst_buf", "xn_rst_dn", "xn_nor_b"]
-    mid_p = ["xp_nor_a", "xp_nor_b", "xp_rst_up", "xp_rst_buf", "xp_rst_dn"]
+    mid_n = ["xn_nor_a", "xn_rst_up", "xn_rst_buf", "~xn_rst_dn", "~xn_nor_b"]
+    mid_p = ["xp_rst_up", "xp_nor_a", "xp_rst_buf", "~xp_nor_b", "~xp_rst_dn"]
 
     def down(names):
         swap = {"ref1": "div1", "ref2": "div2"}
@@ -363,10 +394,11 @@ def pfd(library):
 
     nrow = block.row(up_n + mid_n + down(up_n))
     prow = block.row(up_p + mid_p + down(up_p))
-    tracks = ["ref", "ref_n", "clk_up", "pre_up", "hold_up", "x_up", "s_up", "y_up", "q_up", "y_up_tg",
-              "y_up_n", "up", "up_b", "rst_up", "rst", "vss", "nor_mid", "rst_raw", "rst_mid", "vddd",
-              "rst_dn", "dn_b", "dn", "y_dn_n", "y_dn_tg", "q_dn", "y_dn", "s_dn", "x_dn", "hold_dn",
-              "pre_dn", "clk_dn", "div_n", "div"]
+    # each up net and its down twin share a track, one on each side of the middle
+    tracks = [("ref", "div"), ("ref_n", "div_n"), ("clk_up", "clk_dn"), ("pre_up", "pre_dn"),
+              ("hold_up", "hold_dn"), ("x_up", "x_dn"), ("s_up", "s_dn"), ("y_up", "y_dn"), ("q_up", "q_dn"),
+              ("y_up_tg", "y_dn_tg"), ("y_up_n", "y_dn_n"), ("up", "dn"), ("up_b", "dn_b"),
+              ("rst_up", "rst_dn"), "rst", "vss", "nor_mid", "rst_raw", "rst_mid", "vddd"]
     ports = ["ref", "div", "rst", "up", "up_b", "dn", "dn_b", "vddd", "vss"]
     block.draw(nrow, prow, tracks, ports, shift=snap((nrow.x - prow.x) / 2))
     return block.cell
@@ -413,11 +445,11 @@ def charge_pump(library):
     # the pfd's edges on the outermost tracks next to the switches they drive, so no other wire crosses
     # them, and the output between the supply tracks in the middle
     tracks = ["dn", "dn_b", "trim0", "trim0_b", "trim1", "trim1_b", "trim2", "trim2_b", "pre", "pre_b",
-              "gate_n0", "gate_n1", "gate_n2", "gate_p0", "gate_p1", "gate_p2", "ibias", "sink", "replica_sink",
-              "balance_ntail", "buffer_ntail", "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d",
-              "balance_turn", "buffer_turn", "vss", "pre_ref", "out", "dummy", "replica", "pbias", "vdda",
-              "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a", "buffer_fold_b",
-              "balance_ptail", "buffer_ptail", "source", "replica_source", "up", "up_b"]
+              "gate_n0", "gate_n1", "gate_n2", "gate_p0", "gate_p1", "gate_p2", "balance_ntail", "buffer_ntail",
+              "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d", "balance_turn", "buffer_turn",
+              "ibias", "replica_sink", "sink", "vss", "pre_ref", "out", "dummy", "replica", "pbias", "vdda",
+              "source", "replica_source", "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a",
+              "buffer_fold_b", "balance_ptail", "buffer_ptail", "up", "up_b"]
     ports = ["up", "up_b", "dn", "dn_b", "out", "ibias", "pre", "pre_ref", "trim0", "trim1", "trim2", "vdda", "vss"]
 
     # sink and source arrays one above the other, capacitors beside the rows, each plate reached from its
