@@ -426,12 +426,19 @@ def charge_pump(library):
     sinks = units("xn_sink", "xn_replica", 2.5)
     sources = units("xp_source", "xp_replica", 5.0)
 
+    # the bias diode as two sink units at the centre of the sink array
+    model, nodes, params = devices["xn_diode"]
+    for index in range(2):
+        unit = {"w": "5u", "l": params["l"], "ng": "2"}
+        block.devices[f"xn_diode_{index}"] = Transistor(library, f"xn_diode_{index}", model, nodes, unit, "vss")
+    sinks[7:7] = ["xn_diode_0", "xn_diode_1"]
+
     amplifier_n = ["tail", "in_p", "in_n", "sum_c", "sum_d", "fold_c", "fold_d", "turn", "pull"]
     amplifier_p = ["tail", "in_p", "in_n", "load_a", "load_b", "push", "turn"]
     nrow = block.row(["xn_trim0_inv", "xn_trim1_inv", "xn_trim2_inv", "xn_pre_inv",
                            "xn_gate_n0_on", "xn_gate_n0_off", "xn_gate_n1_on", "xn_gate_n1_off",
                            "xn_gate_n2_on", "xn_gate_n2_off", "xn_gate_p0_on", "xn_gate_p1_on", "xn_gate_p2_on",
-                           "xn_tail_feed", "|", "xn_diode"] + sinks + ["|",
+                           "xn_tail_feed", "|"] + sinks + ["|",
                            "xn_replica_switch", "xn_dn_out", "xn_dn_dummy", "xn_pre"]
                      + [f"xn_balance_{name}" for name in amplifier_n]
                      + [f"xn_buffer_{name}" for name in amplifier_n])
