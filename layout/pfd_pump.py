@@ -449,8 +449,8 @@ def charge_pump(library):
                      + [f"xp_balance_{name}" for name in amplifier_p]
                      + [f"xp_buffer_{name}" for name in amplifier_p])
 
-    # the pfd's edges on the outermost tracks next to the switches they drive, so no other wire crosses
-    # them, and the output between the supply tracks in the middle
+    # the pfd's edges on the outermost tracks, beside the rows of the switches they drive, and the output
+    # in the middle between the supply tracks
     tracks = ["dn", "dn_b", "trim0", "trim0_b", "trim1", "trim1_b", "trim2", "trim2_b", "pre", "pre_b",
               "gate_n0", "gate_n1", "gate_n2", "gate_p0", "gate_p1", "gate_p2", "balance_ntail", "buffer_ntail",
               "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d", "balance_turn", "buffer_turn",
