@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/icefield.toml
+CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
 .PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
@@ -24,12 +25,18 @@ logic: setup
 cosim:
 	benches/cosim/build.sh build/cosim -Ploop_cosim.NINT=14 -Ploop_cosim.FRACTION=52429 -Ploop_cosim.GAIN=43185
 
-signoff:
+# both configurations side by side, since the drawn cells' own is small and fills the cores that the
+# loop bench leaves idle at the end
+signoff: layout
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
-	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
 
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -48,6 +55,7 @@ osc-idac:
 
 # the drawn pfd and charge_pump in build/gds, with KLayout's python and the kit's pcells
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no python with KLayout's module"; exit 1; }
 	$(PYTHON_EXE) -m pip install --quiet gdstk==1.0.2
 	$(PYTHON_EXE) layout/pfd_pump.py
 

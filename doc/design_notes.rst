@@ -344,6 +344,38 @@ Ripple capacitor larger than C2
   A 4 pF C3 behind R3 loaded the filter input, pulled the first ripple pole down to 3 MHz and left 63 degrees of
   phase margin. C3 is now 0.5 pF in all and C2 0.6 pF in all.
 
+Layout of the PFD and pump
+--------------------------
+
+The PFD and charge pump are drawn by layout/pfd_pump.py from the kit's transistor and MIM PCells. Each
+cell has an nmos row and a pmos row on either side of one metal 3 channel. Figures are from
+``signoff run signoff/pfd_pump.toml --only drc,lvs,pex`` at 8945a84.
+
+Metal 1 islands under the minimum area (M1.d)
+  The kit's PCell draws the source and drain strip of a 0.3 um finger as 0.16 by 0.30 um, and twelve of
+  them in the PFD fell under 0.09 um2. Every strip that leaves a device now gets a 0.21 by 0.45 um pad.
+
+Short metal 3 tracks (M3.d)
+  A track whose terminals shared one x was 0.5 um long, under 0.144 um2. Tracks are at least 0.8 um long.
+
+Contacts off grid (cont_drw_Offgrid)
+  Contacts centred in a strip fell on 2.5 nm, 264 of them in the pump's rails and guard rings. Contact
+  rows and the pmos row's offset are snapped to the 5 nm grid.
+
+Wire loads refused by LVS
+  The schematics' estimated wire loads (cw_) are ideal elements that cannot be drawn. They are removed,
+  and the extraction gives the wiring.
+
+Pump output coupled to pre_ref
+  Every strip of the 12-finger pre switch went to the channel on its own wire, drains and sources
+  interleaved, so out carried 74 fF of wiring, 30 fF of it to pre_ref. A metal 3 bar now joins the
+  strips of one net over each device, and out fell to 52 fF, 12 fF of it to pre_ref.
+
+Pump wiring far above the estimate
+  The pump's inner nodes carry source 55 fF, sink 62 fF, out 52 fF and pbias 106 fF of extracted
+  wiring, against 5, 5, 10 and 5 fF estimated in the schematic. In the PFD each up net shares a track
+  with its down twin, and the extracted loads match within 0.2 fF.
+
 Bang-bang detector and bias
 ---------------------------
 

@@ -161,5 +161,6 @@ transistors, outside CI). The logic bench needs cocotb, which `make setup` insta
 | model/ | the phase-domain model: linear loop, cycle-by-cycle loop, oscillator phase noise, agreement |
 | sizing/ | the gm/ID and inverter delay sweep and its generated tables |
 | measure/ | edge, lock, DTC INL, power, jitter and spur measurements, with tests in tests/ |
-| signoff/ | icefield.toml, the locked icefield.limits.toml, and the open items in pending |
+| layout/ | the gdstk script of the PFD and pump (make layout) and the script of their pictures (make layout-pictures) |
+| signoff/ | icefield.toml and pfd_pump.toml, their locked limits files, and the open items in pending |
 | doc/ | design review, design notes, the model, the model bench and the logic, attempt records and plots |
