@@ -115,10 +115,24 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 
 ![tuning ranges](doc/tuning_curves.png)
 
-Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth (the first cut's filter
-and varactor, review L2), the bands' reach at slow and in low-power mode, low-power division at slow, the model's
-agreement with the settling run, the reference spur bench and the drawn PFD and pump, the OpenROAD flow, the
-datasheet, the crossings, three of the four planted faults, and CI's time.
+Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth (out of reach with the
+first cut's varactor after three recorded attempts, review L2), the bands' reach at slow and in low-power mode,
+low-power division at slow, the reference spur bench, the OpenROAD flow, the datasheet, the crossings, the two
+planted circuit faults, and CI's time.
+
+The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
+extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
+schematics in LVS (`signoff run signoff/pfd_pump.toml --only drc,lvs,pex` at 8945a84), and the planted layout fault
+(tb/faults/layout/pump_unit_left_out.patch, the pump's common-centroid order one unit short) is caught by LVS.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
+|---|---|---|---|
+| pfd | 48.78 x 20.15 | 983 | 148.5 |
+| charge_pump | 296.56 x 43.91 | 13,020 | 872.1 |
+
+![PFD layout](doc/pfd_layout.png)
+
+![charge pump layout](doc/charge_pump_layout.png)
 
 Targets of the plan that the first-cut blocks do not meet yet, with no locked row on them:
 
