@@ -226,12 +226,12 @@ plan added its own cases. The faults below were shown with a failing case, and t
      - The start error of the settling run serves as its phase step, over a window of 1.2 us. The oscillator is
        measured near the lock point only, and every command's time-out is at least twice its measured time.
      - CI on a clean clone, and the CPU time of each bench in the README.
-     - not met. The settling run's start error is the step compared with the model, the oscillator is measured
-       near the lock point, one held trial serves (the second trials of the CI run of aebe407 drifted 0.14 ps a
-       cycle or less), and the power bench averages five reference cycles. In the clean-clone CI run of 774b721
-       the loop bench took 25 to 34 CPU minutes a corner and the model bench, which now runs at three corners in
-       both modes and in three mismatch samples at tt, 48 core-minutes, so the whole run takes about 260
-       core-minutes and took 49 minutes on 8 cores (pending row ci_time)
+     - not met. The settling run's start error is the step compared with the model, over 0.6 us, the oscillator
+       is measured near the lock point, one held trial serves, and the ten transistor cycles run beside the
+       settling run. The clean-clone CI runs of 6ed94d6 and ab6255d passed the loop at every corner but took 57
+       and 64 minutes and 285 and 359 CPU minutes, since the loop bench starts about 20 minutes in, after the
+       benches whose rows come first, and took 38 to 48 CPU minutes a corner with every core busy (pending row
+       ci_time)
    * - L7
      - The loop bench measured a frequency on a dead tank. With no start-up kick the tank did not start within
        24 ns in band 9 at tt, and its numerical noise read as 24.2 GHz.

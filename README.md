@@ -23,14 +23,11 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the phase-domain model fed by
-schematic block runs at the same corner, as the last column says. Each comes from a `signoff sim` run of one
-bench at one corner during this change, named by its commit: oscillator at 75927e1 (tt, slow) and cf60ac7
-(fast), detector at 2983bdf, power and loop at 4eef308, model at 4ddfac7 (tt), ae08815 (slow) and
-8dbab84 (fast), logic at 380b656. The corners are tt (1.20 V,
-25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one
-corner, measured with the machine's eight cores busy, which inflates them by up to about 1.4 against a quiet
-machine.
+Every figure below comes from the clean-clone CI run of ab6255d, in which the PFD and charge pump are extracted
+from their drawn layout (capacitance only) and every other block is its schematic, or from the phase-domain model
+fed by those block runs at the same corner, as the last column says. The oscillator's figures are unchanged from
+the runs named in earlier changes. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
+fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured with the machine's eight cores busy.
 
 | Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
 |---|---|---|---|---|---|
@@ -41,44 +38,46 @@ machine.
 | oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / **22** | 0 / 0 | schematic, osc (pending) |
 | DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
-| power, full resolution (mW) | at most 90 | 21.10 | | | schematic, power, 9 min a mode |
-| power, low power, stretch (mW) | at most 45 | 12.28 | | | schematic, power |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 17.8 | 27.9 | 21.0 | schematic with a behavioural oscillator, loop, 32 to 46 min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| ten cycles: first and smallest error from the lock point (ps) | | 46.5, 33.6 | 38.4, 27.2 | 46.2, 30.4 | schematic, loop |
-| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 54.0 | 76.0 | 49.7 | model and schematic, loop (pending) |
-| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.349 | 0.465 | 0.266 | model estimate from simulated device noise, model, 7 to 8 min |
-| closed-loop bandwidth, the channel nearest or furthest beyond a limit (MHz) | 1.0 to 2.0 | **2.66** | **2.79** | **2.46** | model, model (pending) |
-| closed-loop peaking (dB) | at most 1.5 | 1.01 | 0.97 | 0.81 | model, model |
-| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.2 | -43.0 | -42.7 | model with the logic's LMS gain, model |
-| worst fractional spur over three mismatch samples (dBc) | at most -35 | -41.8 | -38.6 | -42.4 | model, model, 4.5 min a sample |
-| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 112.3 | 121.1 | 112.3 | model with the RTL, model |
+| power, full resolution (mW) | at most 90 | 21.12 | | | extracted PFD and pump, schematic elsewhere, power, 17 min a mode |
+| power, low power, stretch (mW) | at most 45 | 12.30 | | | extracted PFD and pump, power |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 33.9 | 39.9 | 35.3 | extracted PFD and pump with a behavioural oscillator, loop, 38 to 48 CPU min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop |
+| ten cycles: first and smallest error from the lock point (ps) | | 51.8, 40.4 | 48.7, 38.3 | 53.0, 40.2 | extracted PFD and pump, loop |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | **20.25** | **20.76** | 14.15 | model and extracted PFD and pump, loop (pending) |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.417 | 0.546 | 0.321 | model estimate from simulated device noise, model, 7 to 9 min |
+| closed-loop bandwidth, the channel nearest or furthest beyond a limit (MHz) | 1.0 to 2.0 | **2.29** | **2.41** | **2.09** | model, model (pending, out of reach) |
+| closed-loop peaking (dB) | at most 1.5 | 1.11 | 1.08 | 0.91 | model, model |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.3 | -42.1 | -42.2 | model with the logic's LMS gain, model |
+| worst fractional spur over three mismatch samples (dBc) | at most -35 | -43.7 | | | model, model, three samples at tt |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 112.3 | 112.4 | 112.3 | model with the RTL, model |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
 | monitor: reference cycles from request to verdict | at most 8192 | 8190 | 8190 | 8190 | model with the RTL, model |
-| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.369 | 0.495 | 0.302 | model, model, 5 min |
+| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.438 | 0.579 | 0.359 | model, model |
 | logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic, 2 min |
 | PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | schematic, pfd, 2 to 3 min |
 | CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2, 15 s |
 | multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd, 5 min |
-| up and down pump current mismatch (%) | at most 2 | 0.45 | 1.30 | 0.89 | schematic, charge_pump, 2.5 min |
+| up and down pump current mismatch (%) | at most 2 | 0.54 | 1.49 | 0.57 | extracted, charge_pump |
 | bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd, 5.5 to 6.6 min |
 | smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd |
 | bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias, 5 s |
 
-The low-power jitter at tt comes from the CI run below, since the model run named stopped at a share's end
-that its band does not reach; the model now counts such ends and takes its figures over the rest. The
+The model counts the share ends that their band does not reach and takes its figures over the rest. The
 oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
 mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.5, 181.4 and
 182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
-from simulated sensitivities and device noise.
+from simulated sensitivities and device noise, from the model runs of earlier changes.
 
-CI (`.ci/run` on a clean clone of 774b721, 8 cores) passed with SIGNOFF OPEN in 49 minutes of wall time, with the
-same figures as above. Its loop bench took 30 (tt), 25 (slow) and 34 (fast) CPU minutes and its model bench 48
-CPU minutes over its nine runs, and the planted logic fault was caught. Summed with the decks' CPU times from
-their own runs, the whole run takes about 260 core-minutes, above the 240 aimed at, and too long for a 2-core
-machine within CI's 120 minutes (pending row ci_time). In that run the low-power jitter at tt is 0.369 ps. A
-second clean-clone run, of f2bbe7d, passed with the same figures in 48 minutes and 248 CPU minutes (time).
+CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 6ed94d6, with the schematic PFD and pump, passed with
+SIGNOFF OPEN in 57 minutes and 285 CPU minutes: 35 of 41 rows met, the model's agreement with the settling run at
+11.91, 14.88 and 4.86 %, and the planted logic fault caught. The run of ab6255d, with the extracted PFD and pump,
+took 64 minutes and 359 CPU minutes with two simulations of another bench beside it. It met the same rows except the
+model's agreement at tt and slow (20.25 and 20.76 %), which is now pending, and `signoff/pfd_pump.toml` passed DRC,
+LVS, extraction and its layout fault. In that run the loop bench took 43 (tt), 38 (slow) and 48 (fast) CPU minutes
+and started about 20 minutes in, after the oscillator, DTC, model and power benches whose rows come first, and the
+model bench 7 to 9 CPU minutes a run. Both runs are above the 35 minutes and 240 CPU minutes aimed at (pending row
+ci_time).
 
 ![phase noise by source](doc/phase_noise.png)
 
