@@ -376,6 +376,14 @@ Pump wiring far above the estimate
   wiring, against 5, 5, 10 and 5 fF estimated in the schematic. In the PFD each up net shares a track
   with its down twin, and the extracted loads match within 0.2 fF.
 
+Model agreement past its limit with the extracted cells (open)
+  With the extracted PFD and pump in every bench, the model's step response misses the settling run's by
+  20.25 % at tt and 20.76 % at slow, and meets it at fast with 14.15 % (clean-clone CI run of ab6255d),
+  against 11.91, 14.88 and 4.86 % with the schematic cells (CI run of 6ed94d6). The model takes its pump
+  from runs of the same extracted cells, so the cause lies in what the pump runs and the settling run see
+  differently, and it is not found yet. The bandwidth moved toward its row at the same time (2.09 to
+  2.41 MHz for the worst channel, against 2.46 to 2.79 MHz) and the jitter rose to 0.546 ps at slow.
+
 Bang-bang detector and bias
 ---------------------------
 
