@@ -1,0 +1,59 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import band_drift  # noqa: E402
+import loop  # noqa: E402
+
+CONTROLS = np.array(band_drift.CONTROLS)
+
+
+def straight(middle_hz, gain_hz_per_v):
+    return CONTROLS, middle_hz + gain_hz_per_v * (CONTROLS - 0.6)
+
+
+# three bands 16 MHz apart, each 20 MHz across 0.35 to 0.85 V
+BANDS = {code: straight(1.85e9 - 16e6 * (code - 8), 40e6) for code in (7, 8, 9)}
+
+
+def test_a_target_in_the_middle_half_keeps_the_nearest_band():
+    assert band_drift.choose(BANDS, 1.85e9 + 4e6) == 8
+    assert band_drift.choose(BANDS, 1.85e9 - 4e6) == 8
+
+
+def test_a_target_in_the_outer_part_takes_the_neighbour_whose_middle_is_nearer():
+    assert band_drift.choose(BANDS, 1.85e9 + 7.9e6) == 8
+    assert band_drift.choose(BANDS, 1.85e9 + 8.5e6) == 7
+    assert band_drift.choose(BANDS, 1.85e9 - 8.5e6) == 9
+
+
+def test_the_lock_voltage_follows_the_curve_and_its_drift():
+    assert band_drift.lock_voltage(BANDS[8], 1.85e9 + 10e6) == pytest.approx(0.85)
+    hot = {code: (controls, hertz + 6e6) for code, (controls, hertz) in BANDS.items()}
+    target, band, volts = band_drift.drift(BANDS, hot, [1.85e9])
+    assert (band, volts) == (8, pytest.approx(0.45))
+
+
+def test_the_worst_target_is_taken_whatever_the_order():
+    hot = {code: (controls, hertz + 6e6) for code, (controls, hertz) in BANDS.items()}
+    targets = [1.85e9 - 7e6, 1.85e9, 1.85e9 + 3e6]
+    for order in (targets, targets[::-1]):
+        target, band, volts = band_drift.drift(BANDS, hot, order)
+        assert target == pytest.approx(1.85e9 - 7e6)
+        assert volts == pytest.approx(0.6 - 13e6 / 40e6)
+
+
+def test_the_margin_is_the_nearer_end_of_the_pump_range():
+    assert band_drift.margin(0.30) == pytest.approx(0.05)
+    assert band_drift.margin(0.90) == pytest.approx(0.05)
+    assert band_drift.margin(1.10) == pytest.approx(-0.15)
+
+
+def test_a_flat_curve_has_no_lock_voltage_beyond_it():
+    flat = (CONTROLS, np.array([1.84e9, 1.85e9, 1.85e9]))
+    with pytest.raises(loop.BenchError):
+        band_drift.lock_voltage(flat, 1.86e9)
