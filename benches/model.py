@@ -252,7 +252,8 @@ class ModelBench(loop.Bench):
         return section
 
     def pump_noise(self):
-        """Output current noise of the pump with both sources on, its output held at the lock point."""
+        """Output current noise of the pump with both sources on, its output held at each output voltage
+        in turn."""
         body = "\n".join([
             self.supplies(),
             self.bias(),
@@ -263,15 +264,25 @@ class ModelBench(loop.Bench):
             f"vout out 0 dc {LOCK_VOLTS} ac 1",
             "hsense sense 0 vout 1",
         ])
-        control = "\n".join([
-            f"noise v(sense) vout {NOISE_SWEEP}",
-            "setplot noise1",
-            "let current_a2_hz = onoise_spectrum * onoise_spectrum",
-            "wrdata pump_noise.txt current_a2_hz",
-        ])
-        self.simulate("pump_noise", body, control)
-        frequency, density = read_columns(self.folder / "pump_noise.txt")
-        return {"frequency_hz": frequency.tolist(), "current_a2_hz": density.tolist()}
+        control = []
+        for index, volts in enumerate(OUTPUT_VOLTS):
+            control += [
+                f"alter vout dc={volts}",
+                f"noise v(sense) vout {NOISE_SWEEP}",
+                "setplot previous",
+                "let current_a2_hz = onoise_spectrum * onoise_spectrum",
+                f"wrdata pump_noise_{index}.txt current_a2_hz",
+                "destroy all",
+            ]
+        self.simulate("pump_noise", body, "\n".join(control))
+        densities = []
+        for index, volts in enumerate(OUTPUT_VOLTS):
+            frequency, density = read_columns(self.folder / f"pump_noise_{index}.txt")
+            if densities and not np.allclose(frequency, densities[0][0], rtol=1e-9):
+                raise BenchError(f"the pump noise run at {volts} V has another frequency grid")
+            densities.append((frequency, density))
+        return {"frequency_hz": densities[0][0].tolist(), "output_v": list(OUTPUT_VOLTS),
+                "current_a2_hz": [density.tolist() for _, density in densities]}
 
     # loop filter
 
@@ -626,12 +637,15 @@ def pump_section(sweeps, noise, trim_currents=None):
         "down_by_output_a": [sweep["down_a"] for sweep in sweeps],
         "static_offset_s": [sweep["static_offset_s"] for sweep in sweeps],
         "charge_curve": {"phase_error_s": locked["phase_error_s"], "charge_c": locked["charge_c"], "output_v": LOCK_VOLTS},
+        "charge_curves": [{"phase_error_s": sweep["phase_error_s"], "charge_c": sweep["charge_c"], "output_v": sweep["output_v"]}
+                          for sweep in sweeps],
+        "charge_slope_by_output_a": [sweep["charge_slope_a"] for sweep in sweeps],
         "reset_pulse_s": locked["reset_pulse_s"],
         "trim_code": sum(bit << index for index, bit in enumerate(CP_TRIM)),
         "noise": None,
     }
     if noise is not None:
-        section["noise"] = dict(noise, duty=locked["on_time_s"] / PERIOD)
+        section["noise"] = dict(noise, duty=[sweep["on_time_s"] / PERIOD for sweep in sweeps])
     if trim_currents is not None:
         section["current_by_trim"] = trim_currents
     return section
@@ -649,6 +663,8 @@ def block_figures(parameters):
             f"pump_mismatch_{tag}_pct = {200 * (up - down) / (up + down):.3f}",
             f"pump_offset_{tag}_ps = {offset * 1e12:.3f}",
         ]
+    for tag, slope in zip(("low", "mid", "high"), pump_part["charge_slope_by_output_a"]):
+        lines.append(f"pump_slope_{tag}_ua = {slope * 1e6:.3f}")
     lines += [f"pump_current_ua = {pump_part['current_a'] * 1e6:.3f}",
               f"pump_reset_pulse_ps = {pump_part['reset_pulse_s'] * 1e12:.1f}"]
     trims = pump_part.get("current_by_trim")
@@ -657,8 +673,9 @@ def block_figures(parameters):
             lines += [f"pump_trim{code}_up_ua = {up * 1e6:.3f}", f"pump_trim{code}_down_ua = {down * 1e6:.3f}"]
     if pump_part["noise"] is not None:
         noise = pump_part["noise"]
-        lines += [f"pump_duty_pct = {noise['duty'] * 100:.3f}",
-                  f"pump_noise_1mhz_pa_rthz = {np.sqrt(np.interp(1e6, noise['frequency_hz'], noise['current_a2_hz'])) * 1e12:.3f}"]
+        for tag, duty, density in zip(("low", "mid", "high"), noise["duty"], noise["current_a2_hz"]):
+            lines += [f"pump_duty_{tag}_pct = {duty * 100:.3f}",
+                      f"pump_noise_{tag}_1mhz_pa_rthz = {np.sqrt(np.interp(1e6, noise['frequency_hz'], density)) * 1e12:.3f}"]
     if "filter" in parameters:
         part = parameters["filter"]
         impedance = np.hypot(part["transimpedance_re"], part["transimpedance_im"])

@@ -28,8 +28,8 @@ from measure import edges, isf, raw  # noqa: E402
 TANK_LOW = 3.60e9
 TANK_HIGH = 3.78e9
 TANK_CENTRE = (TANK_LOW + TANK_HIGH) / 2
-CONTROLS = (0.25, 0.425, 0.6, 0.775, 0.95)
-MID = 2
+CONTROLS = (0.25, 0.6, 0.95)
+MID = 1
 FIRST_LOOK = (6, 11)
 SWING_FLOOR = 0.3
 
@@ -146,7 +146,6 @@ class Tuning:
         self.lowpower = lowpower
         self.points = {}
         self.runs = 0
-        self.far = None
 
     def measure(self, wanted):
         wanted = [point for point in dict.fromkeys(wanted) if point not in self.points]
@@ -164,49 +163,37 @@ class Tuning:
             self.points[point] = adc_frequency(self.bench.folder / f"{name}_{index}.raw")
 
     def curves(self):
-        """Every band whose range touches the tank's 3.60 to 3.78 GHz, with its ADC clock at CONTROLS.
+        """Every band that may touch the tank's 3.60 to 3.78 GHz, measured at each of CONTROLS.
 
-        The band nearest the centre (the reference) is simulated at every control voltage, one band at
-        the far end of the range at both ends of the control range, and every other band at mid control.
-        A band's curve is the reference's change of 1/f^2 with the control, scaled in each half of the
-        control range by a factor linear in the code that the far band sets, because the varactor's
-        swing, and with it its large-signal capacitance, falls slowly from band to band.
+        Two bands at mid control give the ladder, the band nearest the centre (the reference) is
+        measured at every control voltage for the shape, and every band whose predicted curve comes
+        within half a band step of the range is measured at mid control and then at both ends. The half
+        step keeps the bands just outside the range, which band search may count as a neighbour.
         """
         self.measure([(FIRST_LOOK[0], CONTROLS[MID]), (FIRST_LOOK[1], CONTROLS[MID])])
         mids = self.mids()
         reference = min(range(16), key=lambda code: abs(predicted_mid(code, mids) - TANK_CENTRE / 2))
         self.measure([(reference, volts) for volts in CONTROLS])
-        reference_curve = np.array([self.points[(reference, volts)] for volts in CONTROLS])
-
-        # far band, the farthest that the first look and the reference's own span reach
-        near = [code for code in range(16)
-                if touches(superposed(reference_curve, predicted_mid(code, self.mids()), MID), 0.0)]
-        if not near:
-            raise OscillatorError("no band is predicted to reach the range")
-        far = max(near, key=lambda code: (abs(code - reference), -code))
-        if abs(far - reference) < 2:
-            far = min(max(reference + (4 if reference <= 11 else -4), 0), 15)
-        self.measure([(far, volts) for volts in (CONTROLS[0], CONTROLS[MID], CONTROLS[-1])])
-        self.far = far
-        ends = [self.points[(far, volts)] for volts in (CONTROLS[0], CONTROLS[MID], CONTROLS[-1])]
-        scales = end_scales(reference_curve, ends)
-
-        def curve(band, mid_hz):
-            return modelled(reference_curve, scales, mid_hz, (band - reference) / (far - reference))
+        shape = np.array([self.points[(reference, volts)] for volts in CONTROLS])
 
         # mid control of every band that may touch, until no unmeasured band may
         while True:
             mids = self.mids()
             wanted = [code for code in range(16) if code not in mids
-                      and touches(curve(code, predicted_mid(code, mids)), margin(code, mids))]
+                      and touches(superposed(shape, predicted_mid(code, mids), MID), 2 * margin(code, mids))]
             if not wanted:
                 break
             self.measure([(code, CONTROLS[MID]) for code in wanted])
         mids = self.mids()
-        touching = {code: curve(code, hertz) for code, hertz in mids.items() if touches(curve(code, hertz), 0.0)}
-        if reference not in touching:
+        near = sorted(code for code, hertz in mids.items()
+                      if touches(superposed(shape, hertz, MID), 2 * margin(code, mids)))
+        if reference not in near:
             raise OscillatorError(f"the reference band {reference} does not reach the range")
-        return reference, dict(sorted(touching.items()))
+        self.measure([(code, volts) for code in near for volts in CONTROLS])
+        curves = {code: np.array([self.points[(code, volts)] for volts in CONTROLS]) for code in near}
+        if not any(touches(curve, 0.0) for curve in curves.values()):
+            raise OscillatorError("no measured band reaches the range")
+        return reference, curves
 
     def mids(self):
         return {band: hertz for (band, volts), hertz in self.points.items() if volts == CONTROLS[MID]}
@@ -245,25 +232,6 @@ def margin(band, mids):
     from its measured neighbours."""
     neighbour = band + 1 if band < 15 else band - 1
     return abs(predicted_mid(band, mids) - predicted_mid(neighbour, mids)) / 2
-
-
-def end_scales(reference, far):
-    """Change of 1/f^2 of the far band against the reference's, from mid control to each end."""
-    reference = np.asarray(reference, dtype=float)
-    far = np.asarray(far, dtype=float)
-    ends = reference[[0, -1]] ** -2 - reference[MID] ** -2
-    if np.any(ends == 0):
-        raise OscillatorError("the reference band does not tune")
-    return (far[[0, 2]] ** -2 - far[1] ** -2) / ends
-
-
-def modelled(reference, scales, mid_hz, fraction):
-    """A band's curve: its own mid-control frequency, and the reference's change of 1/f^2 scaled by
-    the end scales, taken a fraction of the way from the reference (0) to the far band (1)."""
-    reference = np.asarray(reference, dtype=float)
-    change = reference ** -2 - reference[MID] ** -2
-    scale = np.where(np.arange(reference.size) < MID, scales[0], scales[1])
-    return (mid_hz ** -2 + (1 + (scale - 1) * fraction) * change) ** -0.5
 
 
 def superposed(shape, mid_hz, mid_index):
@@ -626,11 +594,8 @@ def measure(bench):
         "kvco_adc_hz_per_v": {str(band): local_gain(CONTROLS, values).tolist() for band, values in curves.items()},
         "reference_band": reference,
         "measured_points": measured,
-        "far_band": tuning.far,
-        "tuning_method": "reference band simulated at every control voltage, the far band at both ends and mid, "
-                         "other bands at mid; a band's curve is its mid-control frequency with the reference's "
-                         "change of 1/f^2, scaled in each half of the control range linearly in the code to the "
-                         "far band's; each point 1 to 2 ns after a start kick of about the settled swing, about 300 ppm "
+        "tuning_method": "every band within half a band step of the range measured at each control voltage, "
+                         "each point 1 to 2 ns after a start kick of about the settled swing, about 300 ppm "
                          "above its frequency 6 to 8 ns after the start (tt, band 8)",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "

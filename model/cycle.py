@@ -101,9 +101,9 @@ class LoopModel:
         if band not in self.curves:
             raise CycleError(f"band {band} has no tuning curve")
         self.delays = [float(delay) for delay in parameters.dtc_delay_s]
-        self.up_current = parameters.pump_up_a
-        self.down_current = parameters.pump_down_a
-        self.pump_gain = parameters.pump_gain_a
+        # the pump at the starting control voltage, which is the lock voltage wherever a loop starts locked
+        self.up_current, self.down_current = parameters.pump_currents_at(control_v)
+        self.pump_gain = parameters.pump_gain_at(control_v)
         self.reset_pulse = parameters.pump_reset_s
         self.offset_table = ([float(v) for v in parameters.pump_output_v],
                              [float(t) for t in parameters.pump_static_offset_s])

@@ -9,6 +9,9 @@ from model.cycle import LoopModel
 
 FRACTION_BITS = 16
 FRACTION_ONE = 1 << FRACTION_BITS
+HOLD_V = 0.6
+LOW_HOLD_V = 0.35
+HIGH_HOLD_V = 0.85
 
 
 class DriverError(ValueError):
@@ -36,20 +39,65 @@ def true_gain(parameters, adc_hz):
     return 1 / (adc_hz * parameters.dtc_step_s)
 
 
+def _mid_error(parameters, code, target):
+    """Band frequency at the mid hold less the target; a band without a curve lies beyond the range,
+    above it for a code below every measured one and below it for a code above."""
+    band = parameters.bands.get(code)
+    if band is not None:
+        return band.frequency(HOLD_V) - target
+    return math.inf if code < min(parameters.bands) else -math.inf
+
+
+def _reach(band):
+    return band.frequency(LOW_HOLD_V), band.frequency(HIGH_HOLD_V)
+
+
+def _off_middle(band, target):
+    low, high = _reach(band)
+    return abs(target - (low + high) / 2)
+
+
+def choose_band(parameters, target):
+    """Band that band search keeps for an ADC clock target, from frequencies at the three hold levels.
+
+    Binary search of the bank at the mid hold, a higher code being lower in frequency, then the nearer
+    of the two bands around the target (the higher-frequency one on a tie). The chosen band is kept
+    when the target lies in the middle half of its reach, the span between the low and high holds;
+    otherwise the neighbour on the target's side is kept if its reach puts the target nearer its
+    middle. The model counts without the logic's quantisation of one edge in a window.
+    """
+    if not parameters.bands:
+        raise DriverError("the parameters hold no band")
+    chosen = 0
+    for bit in (3, 2, 1, 0):
+        if _mid_error(parameters, chosen | (1 << bit), target) >= 0:
+            chosen |= 1 << bit
+    pick = chosen
+    if chosen < 15 and abs(_mid_error(parameters, chosen + 1, target)) < abs(_mid_error(parameters, chosen, target)):
+        pick = chosen + 1
+    if pick not in parameters.bands:
+        raise DriverError(f"band search stops on band {pick}, which has no curve")
+
+    band = parameters.bands[pick]
+    low, high = _reach(band)
+    quarter = (high - low) / 4
+    if min(low, high) + abs(quarter) <= target <= max(low, high) - abs(quarter):
+        return pick
+    side = pick - 1 if target > (low + high) / 2 else pick + 1
+    neighbour = parameters.bands.get(side)
+    if neighbour is not None and _off_middle(neighbour, target) < _off_middle(band, target):
+        return side
+    return pick
+
+
 def channel(parameters, ratio):
-    """Band chosen as band search would (nearest at the mid hold voltage), and the lock voltage."""
+    """Band that band search keeps for the channel, and the lock voltage on its curve."""
     target = ratio * parameters.reference_hz
-    best = None
-    for code, band in parameters.bands.items():
-        control = band.control(target)
-        if control is None:
-            continue
-        distance = abs(band.frequency(0.6) - target)
-        if best is None or distance < best[0]:
-            best = (distance, code, control)
-    if best is None:
-        raise DriverError(f"no band reaches {target / 1e9:.4f} GHz")
-    return best[1], best[2]
+    code = choose_band(parameters, target)
+    control = parameters.bands[code].control(target)
+    if control is None:
+        raise DriverError(f"band {code}, which band search keeps, does not reach {target / 1e9:.5f} GHz")
+    return code, control
 
 
 @dataclass

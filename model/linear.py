@@ -39,15 +39,17 @@ class Jitter:
 
 
 class Loop:
-    def __init__(self, parameters, ratio, kvco_hz_per_v, trim=None):
-        """trim is the pump's trim code, None for the code its charge curve was measured at."""
+    def __init__(self, parameters, ratio, kvco_hz_per_v, trim=None, control_v=None):
+        """trim is the pump's trim code, None for the code its charge curve was measured at; control_v
+        the lock voltage, where the pump's slope and noise are taken, None for the charge curve's own."""
         if not (ratio > 1 and kvco_hz_per_v > 0):
             raise LinearError(f"ratio {ratio} and oscillator gain {kvco_hz_per_v} must be positive")
         self.parameters = parameters
         self.ratio = float(ratio)
         self.kvco = float(kvco_hz_per_v)
+        self.control_v = parameters.pump_curve_v if control_v is None else float(control_v)
         self.trim_scale = 1.0 if trim is None else parameters.trim_scale(trim)
-        self.pump = float(parameters.pump_gain_a) * self.trim_scale
+        self.pump = parameters.pump_gain_at(self.control_v) * self.trim_scale
         self.period = 1 / parameters.reference_hz
         self.adc_hz = self.ratio * parameters.reference_hz
 
@@ -128,7 +130,7 @@ class Loop:
         time_to_phase = (2 * np.pi * self.adc_hz) ** 2
         nyquist = parameters.reference_hz / 2
 
-        if parameters.pump_noise is None or parameters.reference_noise is None:
+        if parameters.pump_noise_by_output is None or parameters.reference_noise is None:
             raise LinearError("the parameters hold no pump or reference noise (a mismatch sample)")
 
         # one-sided phase density in rad^2/Hz
@@ -136,7 +138,7 @@ class Loop:
             "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,
             "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * low_pass,
             # measured at one trim code; its density is taken to follow the current, as equal legs add in power
-            "pump": (parameters.pump_noise.at(f) * self.trim_scale * parameters.pump_noise_duty
+            "pump": (parameters.pump_noise_at(f, self.control_v) * self.trim_scale
                      * np.abs(parameters.filter.impedance(f)) ** 2 * to_phase * high_pass),
             "filter": parameters.filter_noise.at(f) * to_phase * high_pass,
         }

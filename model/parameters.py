@@ -143,6 +143,12 @@ class Parameters:
     pump_reset_s: float
     pump_noise: Density | None
     pump_noise_duty: float | None
+    pump_slope_by_output_a: np.ndarray
+    pump_up_by_output_a: np.ndarray
+    pump_down_by_output_a: np.ndarray
+    pump_curve_v: float
+    pump_noise_by_output: list | None
+    pump_duty_by_output: np.ndarray | None
     pump_trim_code: int | None
     pump_trim_current_a: np.ndarray | None
     filter: LoopFilter
@@ -171,6 +177,39 @@ class Parameters:
     def static_offset(self, output_v):
         return float(np.interp(output_v, self.pump_output_v, self.pump_static_offset_s))
 
+    def _inside(self, output_v):
+        low, high = self.pump_output_v[0], self.pump_output_v[-1]
+        if not low - 1e-9 <= output_v <= high + 1e-9:
+            raise ParameterError(f"pump asked for at {output_v:.4f} V, measured from {low:.2f} to {high:.2f} V")
+        return float(output_v)
+
+    def _relative(self, table, output_v):
+        """A per-voltage table at output_v over its value at the charge curve's voltage."""
+        at = np.interp(self._inside(output_v), self.pump_output_v, table)
+        return float(at / np.interp(self.pump_curve_v, self.pump_output_v, table))
+
+    def pump_gain_at(self, output_v):
+        """Near-lock charge slope at an output voltage, interpolated between the measured voltages and
+        tied to pump_gain_a at the charge curve's voltage, so a change of pump_gain_a carries over."""
+        return self.pump_gain_a * self._relative(self.pump_slope_by_output_a, output_v)
+
+    def pump_currents_at(self, output_v):
+        """Static up and down currents at an output voltage, tied to pump_up_a and pump_down_a."""
+        return (self.pump_up_a * self._relative(self.pump_up_by_output_a, output_v),
+                self.pump_down_a * self._relative(self.pump_down_by_output_a, output_v))
+
+    def pump_noise_at(self, frequency, output_v):
+        """Output noise density times its duty at an output voltage, linear in the voltage between the
+        measured ones."""
+        if self.pump_noise_by_output is None:
+            raise ParameterError("the parameters hold no pump noise by output voltage")
+        volts = self._inside(output_v)
+        levels = [density.at(frequency) * duty
+                  for density, duty in zip(self.pump_noise_by_output, self.pump_duty_by_output)]
+        k = int(np.clip(np.searchsorted(self.pump_output_v, volts) - 1, 0, self.pump_output_v.size - 2))
+        share = (volts - self.pump_output_v[k]) / (self.pump_output_v[k + 1] - self.pump_output_v[k])
+        return levels[k] * (1 - share) + levels[k + 1] * share
+
     def trim_scale(self, code):
         """Pump current at trim code over that at the code of the charge curve, both at DC."""
         if self.pump_trim_current_a is None:
@@ -178,6 +217,18 @@ class Parameters:
         if not _whole(code) or code not in range(TRIM_CODES):
             raise ParameterError(f"pump trim code {code!r} is not 0 to {TRIM_CODES - 1}")
         return float(self.pump_trim_current_a[code] / self.pump_trim_current_a[self.pump_trim_code])
+
+
+def _slope(errors, charges, where):
+    """Net charge per cycle against phase error, fitted within NEAR_LOCK_S of zero."""
+    near = np.abs(errors) <= NEAR_LOCK_S
+    if np.count_nonzero(near) < 3:
+        raise ParameterError(f"{where} has {np.count_nonzero(near)} points within "
+                             f"{NEAR_LOCK_S * 1e12:.0f} ps of zero, at least three are needed")
+    slope = float(np.polyfit(errors[near], charges[near], 1)[0])
+    if slope <= 0:
+        raise ParameterError(f"{where} falls with the phase error ({slope:.3g} A)")
+    return slope
 
 
 def check(data):
@@ -207,20 +258,51 @@ def check(data):
     charge = _get(pump, "charge_curve", "pump")
     errors = _array(charge, "phase_error_s", "pump.charge_curve", increasing=True)
     charges = _array(charge, "charge_c", "pump.charge_curve", size=errors.size)
-    near = np.abs(errors) <= NEAR_LOCK_S
-    if np.count_nonzero(near) < 3:
-        raise ParameterError(f"pump.charge_curve has {np.count_nonzero(near)} points within "
-                             f"{NEAR_LOCK_S * 1e12:.0f} ps of zero, at least three are needed")
-    pump_gain = float(np.polyfit(errors[near], charges[near], 1)[0])
-    if pump_gain <= 0:
-        raise ParameterError(f"pump.charge_curve falls with the phase error ({pump_gain:.3g} A)")
+    pump_gain = _slope(errors, charges, "pump.charge_curve")
+    curve_v = _number(charge, "output_v", "pump.charge_curve")
+    if not np.any(np.isclose(output_v, curve_v, atol=1e-9)):
+        raise ParameterError(f"pump.charge_curve.output_v {curve_v} is not one of pump.output_v")
+
+    # slope and currents at every output voltage; the loop bench's step run measures the pump at its
+    # own lock point alone, so there the charge curve's values stand for every voltage
+    curves = _optional(pump, "charge_curves", "pump", step)
+    if curves is None:
+        slopes = np.full(output_v.size, pump_gain)
+        ups = np.full(output_v.size, _number(pump, "up_a", "pump", positive=True))
+        downs = np.full(output_v.size, _number(pump, "down_a", "pump", positive=True))
+    else:
+        if not isinstance(curves, list) or len(curves) != output_v.size:
+            raise ParameterError(f"pump.charge_curves needs one curve at each of the {output_v.size} output voltages")
+        slopes = np.empty(output_v.size)
+        for index, curve in enumerate(curves):
+            where = f"pump.charge_curves[{index}]"
+            volts = _number(curve, "output_v", where)
+            if abs(volts - output_v[index]) > 1e-9:
+                raise ParameterError(f"{where}.output_v is {volts}, pump.output_v has {output_v[index]}")
+            phase = _array(curve, "phase_error_s", where, increasing=True)
+            slopes[index] = _slope(phase, _array(curve, "charge_c", where, size=phase.size), where)
+        ups = _array(pump, "up_by_output_a", "pump", size=output_v.size, positive=True)
+        downs = _array(pump, "down_by_output_a", "pump", size=output_v.size, positive=True)
+
     noise = _optional(pump, "noise", "pump", relaxed)
-    duty = pump_noise = None
+    duty = pump_noise = noise_by_output = duty_by_output = None
     if noise is not None:
-        duty = _number(noise, "duty", "pump.noise", positive=True)
-        if duty > 1:
-            raise ParameterError(f"pump.noise.duty is {duty}, above one")
-        pump_noise = _density(noise, "frequency_hz", "current_a2_hz", "pump.noise")
+        frequency = _array(noise, "frequency_hz", "pump.noise", positive=True, increasing=True)
+        volts = _array(noise, "output_v", "pump.noise", size=output_v.size)
+        if np.any(np.abs(volts - output_v) > 1e-9):
+            raise ParameterError("pump.noise.output_v differs from pump.output_v")
+        duty_by_output = _array(noise, "duty", "pump.noise", size=output_v.size, positive=True)
+        if np.any(duty_by_output > 1):
+            raise ParameterError(f"pump.noise.duty holds a value above one: {duty_by_output.max()}")
+        levels = _get(noise, "current_a2_hz", "pump.noise")
+        if not isinstance(levels, list) or len(levels) != output_v.size:
+            raise ParameterError(f"pump.noise.current_a2_hz needs one density at each of the {output_v.size} "
+                                 f"output voltages")
+        noise_by_output = [Density(frequency, _array({"values": values}, "values", f"pump.noise.current_a2_hz[{index}]",
+                                                     size=frequency.size, positive=True))
+                           for index, values in enumerate(levels)]
+        at_curve = int(np.argmin(np.abs(output_v - curve_v)))
+        pump_noise, duty = noise_by_output[at_curve], float(duty_by_output[at_curve])
     reference = _optional(data, "reference", "parameters", relaxed)
 
     # dc current of every trim code; the charge curve belongs to trim_code
@@ -319,6 +401,12 @@ def check(data):
         pump_reset_s=_number(pump, "reset_pulse_s", "pump", positive=True),
         pump_noise=pump_noise,
         pump_noise_duty=duty,
+        pump_slope_by_output_a=slopes,
+        pump_up_by_output_a=ups,
+        pump_down_by_output_a=downs,
+        pump_curve_v=curve_v,
+        pump_noise_by_output=noise_by_output,
+        pump_duty_by_output=duty_by_output,
         pump_trim_code=trim_code,
         pump_trim_current_a=trim_current,
         filter=fitted,

@@ -20,7 +20,7 @@ from model.parameters import ParameterError, load  # noqa: E402
 
 
 def draw(parameters, channel, target, title):
-    loop = Loop(parameters, channel.adc_hz / parameters.reference_hz, channel.kvco, channel.trim)
+    loop = Loop(parameters, channel.adc_hz / parameters.reference_hz, channel.kvco, channel.trim, channel.control_v)
     jitter = loop.jitter()
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for name, level in jitter.dbc_hz.items():

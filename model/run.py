@@ -4,6 +4,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 """
 
 import argparse
+import importlib
 import math
 import sys
 import time
@@ -23,17 +24,14 @@ ADC_RANGE_HZ = (1.80e9, 1.89e9)
 RATIO_RANGE = (14.40, 15.12)
 BANDWIDTH_LIMITS_HZ = (1.0e6, 2.0e6)
 PEAKING_LIMIT_DB = 1.5
-HOLD_V = 0.6
-
-# pump trim as band_search sets it: edges counted over PUMP_WINDOW reference cycles at each hold level,
-# and the reset values of the thresholds in regs
-PUMP_WINDOW = 1024
-PUMP_HOLD_V = (0.35, 0.85)
-PUMP_THRESHOLDS = (12, 13, 15, 17, 21, 26, 33)
 TRIM_CODES = 8
 
-# regs resets with the pump override set at this code, so the count only chooses once firmware clears it
-PUMP_OVERRIDE = 3
+# cp_trim that the pump runs at while the logic measures the loop gain, the reset value of band_search
+START_TRIM = 3
+
+# share ends are found to this resolution, far inside a channel step of 1.9 kHz
+SHARE_SCAN_HZ = 250e3
+SHARE_RESOLUTION_HZ = 100.0
 
 # fractions of the spur sweep, 1/256 to 1/2; each is run on every side of an integer the range allows
 SPUR_FRACTIONS = tuple(Fraction(k, 256) for k in (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 19, 22, 25, 28, 32,
@@ -61,11 +59,13 @@ class Trimmed:
 class Channel:
     band: int
     end: str
+    nint: int
+    fraction: int
     adc_hz: float
     control_v: float
     kvco: float
-    count: float
-    count_trim: int
+    pump_gain_a: float
+    crossing_total: int
     trim: int
     bandwidth: float
     peaking: float
@@ -73,33 +73,45 @@ class Channel:
     ideal: Trimmed
 
 
+@dataclass
+class Unreached:
+    band: int
+    end: str
+    adc_hz: float
+
+
 def band_shares(parameters):
-    """Each band's share of the ADC clock range, split where band search switches to the neighbour."""
-    centres = sorted((band.frequency(HOLD_V), code) for code, band in parameters.bands.items())
-    shares = {}
-    for k, (centre, code) in enumerate(centres):
-        low = ADC_RANGE_HZ[0] if k == 0 else (centres[k - 1][0] + centre) / 2
-        high = ADC_RANGE_HZ[1] if k == len(centres) - 1 else (centre + centres[k + 1][0]) / 2
-        low, high = max(low, ADC_RANGE_HZ[0]), min(high, ADC_RANGE_HZ[1])
-        if low < high:
-            shares[code] = (low, high)
-    covered = sorted(shares.values())
-    if not covered or covered[0][0] > ADC_RANGE_HZ[0] or covered[-1][1] < ADC_RANGE_HZ[1]:
-        raise RunError("the bands' shares do not cover 1.80 to 1.89 GHz")
+    """Each band's share of the ADC clock range as band search keeps bands, as (band, low, high) in
+    rising frequency; a band kept over two separate spans has two shares."""
+    low_end, high_end = ADC_RANGE_HZ
+    grid = np.linspace(low_end, high_end, int(math.ceil((high_end - low_end) / SHARE_SCAN_HZ)) + 1)
+    kept = [driver.choose_band(parameters, target) for target in grid]
+    shares = []
+    start = low_end
+    for k in range(1, grid.size):
+        if kept[k] == kept[k - 1]:
+            continue
+        inside, outside = grid[k - 1], grid[k]
+        while outside - inside > SHARE_RESOLUTION_HZ:
+            middle = (inside + outside) / 2
+            if driver.choose_band(parameters, middle) == kept[k - 1]:
+                inside = middle
+            else:
+                outside = middle
+        shares.append((kept[k - 1], start, inside))
+        start = outside
+    shares.append((kept[-1], start, high_end))
     return shares
 
 
-def gain_count(band, ratio, reference_hz):
-    """Divider edges over the pump window at the high hold level less those at the low one, with the
-    modulator off, so the divider divides by nint. Each of the logic's two counts can be one edge off."""
-    nint = math.floor(ratio)
-    low, high = (band.frequency(volts) for volts in PUMP_HOLD_V)
-    return PUMP_WINDOW * abs(high - low) / (nint * reference_hz)
-
-
-def trim_from_count(count, thresholds):
-    """cp_trim from the whole count: one code less for every threshold reached."""
-    return TRIM_CODES - 1 - sum(count >= threshold for threshold in thresholds)
+def end_channel(low, high, end, reference_hz):
+    """(nint, fraction word) of the channel nearest a share's end on the inside of the share."""
+    ratio = (low if end == "low" else high) / reference_hz
+    words = ratio * driver.FRACTION_ONE
+    word = math.ceil(words - 1e-6) if end == "low" else math.floor(words + 1e-6)
+    if not low / reference_hz * driver.FRACTION_ONE - 1e-6 <= word <= high / reference_hz * driver.FRACTION_ONE + 1e-6:
+        raise RunError(f"no channel lies inside the share {low / 1e9:.6f} to {high / 1e9:.6f} GHz")
+    return word // driver.FRACTION_ONE, word % driver.FRACTION_ONE
 
 
 def margin(bandwidth):
@@ -108,43 +120,56 @@ def margin(bandwidth):
     return min(math.log(bandwidth / low), math.log(high / bandwidth))
 
 
-def trimmed(parameters, ratio, kvco, trim):
-    loop = Loop(parameters, ratio, kvco, trim)
+def trimmed(parameters, ratio, kvco, trim, control_v):
+    loop = Loop(parameters, ratio, kvco, trim, control_v)
     return Trimmed(trim, loop.bandwidth(), loop.peaking(), loop.jitter())
 
 
-def ideal_trim(parameters, ratio, kvco):
+def ideal_trim(parameters, ratio, kvco, control_v):
     """The trim code that a choice from the local gain would take: the bandwidth furthest inside its
     limits among the codes within the peaking limit, or among all codes when none is."""
     options = []
     for trim in range(TRIM_CODES):
-        loop = Loop(parameters, ratio, kvco, trim)
+        loop = Loop(parameters, ratio, kvco, trim, control_v)
         options.append((loop.peaking() <= PEAKING_LIMIT_DB, margin(loop.bandwidth()), trim))
     return max(options)[2]
 
 
-def channels(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE):
-    """Bandwidth, peaking and jitter at both ends of every band's share with the trim in use there (the
-    override, or with none the trim that the logic chooses from the gain count) and with the ideal trim,
-    and the ends that the band which band search picks there does not reach, where the loop cannot lock."""
+def gain_step_module():
+    """The logic's loop-gain measurement as the model states it; a missing module fails the run."""
+    try:
+        return importlib.import_module("model.gain_step")
+    except ImportError as error:
+        raise RunError(f"the loop-gain measurement model.gain_step cannot be imported: {error}") from error
+
+
+def channels(parameters, measurement=None):
+    """Bandwidth, peaking and jitter at both ends of every band's share, at the lock voltage, with the
+    trim that the logic chooses from its loop-gain measurement there (started at START_TRIM) and with
+    the ideal trim; and the ends that the band band search keeps there does not reach."""
+    measurement = measurement or gain_step_module()
     found, unreached = [], []
-    for code, (low, high) in sorted(band_shares(parameters).items()):
+    for code, low, high in band_shares(parameters):
         band = parameters.bands[code]
-        for end, adc_hz in (("low", low), ("high", high)):
+        for end in ("low", "high"):
+            nint, fraction = end_channel(low, high, end, parameters.reference_hz)
+            ratio = nint + fraction / driver.FRACTION_ONE
+            adc_hz = ratio * parameters.reference_hz
+            if driver.choose_band(parameters, adc_hz) != code:
+                raise RunError(f"the channel at {adc_hz / 1e9:.6f} GHz falls outside band {code}'s share")
             control = band.control(adc_hz)
             if control is None:
-                unreached.append((code, end, adc_hz))
+                unreached.append(Unreached(code, end, adc_hz))
                 continue
             kvco = band.gain(control)
-            ratio = adc_hz / parameters.reference_hz
-            count = gain_count(band, ratio, parameters.reference_hz)
-            count_trim = trim_from_count(math.floor(count + 0.5), thresholds)
-            chosen = trimmed(parameters, ratio, kvco, count_trim if override is None else override)
-            ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco))
-            found.append(Channel(code, end, adc_hz, control, kvco, count, count_trim, chosen.trim,
-                                 chosen.bandwidth, chosen.peaking, chosen.jitter, ideal))
-    if not found:
-        raise RunError("no band reaches either end of its share")
+            total = int(measurement.crossing_total(parameters, code, control, nint, fraction, START_TRIM))
+            trim = int(measurement.trim_from_total(total))
+            if trim not in range(TRIM_CODES):
+                raise RunError(f"the loop-gain measurement gives cp_trim {trim!r} for a total of {total}")
+            chosen = trimmed(parameters, ratio, kvco, trim, control)
+            ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco, control), control)
+            found.append(Channel(code, end, nint, fraction, adc_hz, control, kvco, parameters.pump_gain_at(control),
+                                 total, trim, chosen.bandwidth, chosen.peaking, chosen.jitter, ideal))
     return found, unreached
 
 
@@ -192,23 +217,47 @@ def fractional_spurs(parameters, gain_error):
     return levels
 
 
-def loop_figures(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE):
-    """Bandwidth, peaking and jitter of every channel, the oscillator's figures and the loop's settling."""
+def name_of(end):
+    return f"band{end.band}_{end.end}"
+
+
+def row_figures(found, unreached):
+    """Bandwidth, peaking and jitter rows over every share end, each with the end that sets it.
+
+    An end its band does not reach has no lock, so it sets the bandwidth at zero and the peaking and
+    jitter at infinity, each of which fails its row.
+    """
+    if unreached:
+        first = name_of(unreached[0])
+        return {"bandwidth": (0.0, first), "peaking": (math.inf, first), "jitter": (math.inf, first)}
+    if not found:
+        raise RunError("no share end to take the rows over")
+    bandwidth = worst_bandwidth([channel.bandwidth for channel in found])
+    widest = next(channel for channel in found if channel.bandwidth == bandwidth)
+    peaked = highest_peaking(found)
+    noisy = noisiest(found)
+    return {"bandwidth": (bandwidth, name_of(widest)), "peaking": (peaked.peaking, name_of(peaked)),
+            "jitter": (noisy.jitter.total_s, name_of(noisy))}
+
+
+def loop_figures(parameters, measurement=None):
+    """Bandwidth, peaking and jitter of every share end, the oscillator's figures and the loop's settling."""
+    measurement = measurement or gain_step_module()
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
-    rule = (f"the gain count against thresholds {' '.join(str(value) for value in thresholds)}" if override is None
-            else f"the override at code {override}, the count's choice printed beside it")
-    print(f"pump trim from {rule}, pump current scaled from trim code {parameters.pump_trim_code}")
-    found, unreached = channels(parameters, thresholds, override)
-    for code, end, adc_hz in unreached:
-        print(f"band{code}_{end}_unreached_adc_ghz = {adc_hz / 1e9:.5f}")
+    print(f"pump trim from the loop-gain measurement at each lock voltage, started at cp_trim {START_TRIM}, "
+          f"thresholds {' '.join(str(value) for value in measurement.THRESHOLDS)}; pump slope and noise "
+          f"interpolated at the lock voltage, current scaled from trim code {parameters.pump_trim_code}")
+    found, unreached = channels(parameters, measurement)
+    for end in unreached:
+        print(f"{name_of(end)}_unreached_adc_ghz = {end.adc_hz / 1e9:.6f}")
     print(f"unreached_channel_ends = {len(unreached)}")
     for channel in found:
-        name = f"band{channel.band}_{channel.end}"
-        print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.5f}")
+        name = name_of(channel)
+        print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.6f}")
         print(f"{name}_control_v = {channel.control_v:.4f}")
         print(f"{name}_kvco_mhz_per_v = {channel.kvco / 1e6:.3f}")
-        print(f"{name}_gain_count = {channel.count:.3f}")
-        print(f"{name}_count_cp_trim = {channel.count_trim}")
+        print(f"{name}_pump_gain_ua = {channel.pump_gain_a * 1e6:.3f}")
+        print(f"{name}_crossing_total = {channel.crossing_total}")
         print(f"{name}_cp_trim = {channel.trim}")
         print(f"{name}_bandwidth_mhz = {channel.bandwidth / 1e6:.4f}")
         print(f"{name}_peaking_db = {channel.peaking:.4f}")
@@ -216,30 +265,31 @@ def loop_figures(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE)
 
     # the trim that a choice from the local gain would take, an analysis and not a row
     for channel in found:
-        name = f"band{channel.band}_{channel.end}_ideal"
+        name = f"{name_of(channel)}_ideal"
         print(f"{name}_cp_trim = {channel.ideal.trim}")
         print(f"{name}_bandwidth_mhz = {channel.ideal.bandwidth / 1e6:.4f}")
         print(f"{name}_peaking_db = {channel.ideal.peaking:.4f}")
-        print(f"{name}_jitter_ps = {channel.ideal.jitter.total_s * 1e12:.4f}")
-    ideal = [channel.ideal for channel in found]
-    print(f"ideal_bandwidth_min_mhz = {min(trim.bandwidth for trim in ideal) / 1e6:.4f}")
-    print(f"ideal_bandwidth_max_mhz = {max(trim.bandwidth for trim in ideal) / 1e6:.4f}")
-    print(f"ideal_peaking_max_db = {max(trim.peaking for trim in ideal):.4f}")
-    print(f"ideal_jitter_max_ps = {max(trim.jitter.total_s for trim in ideal) * 1e12:.4f}")
+    if found:
+        bandwidths = [channel.bandwidth for channel in found]
+        print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
+        print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
 
-    bandwidths = [channel.bandwidth for channel in found]
-    worst = noisiest(found)
-    print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
-    print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
-    print(f"peaking_db = {highest_peaking(found).peaking:.4f}")
-    for source, value in worst.jitter.rms_s.items():
-        print(f"jitter_{source}_ps = {value * 1e12:.4f}")
-    for source in ("dtc", "divider"):
-        if source not in worst.jitter.rms_s:
-            print(f"{source} jitter not measured at this corner, so not in the root sum")
-    print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.5f}")
-    print(f"jitter_ps = {worst.jitter.total_s * 1e12:.4f}")
+    rows = row_figures(found, unreached)
+    for row, (value, where) in rows.items():
+        reason = " (not reached, no lock)" if unreached else ""
+        print(f"row {row} set at {where}{reason}")
+    bandwidth, peaking, jitter = (rows[row][0] for row in ("bandwidth", "peaking", "jitter"))
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"peaking_db = {peaking:.4f}")
+    if not unreached:
+        worst = noisiest(found)
+        for source, value in worst.jitter.rms_s.items():
+            print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+        for source in ("dtc", "divider"):
+            if source not in worst.jitter.rms_s:
+                print(f"{source} jitter not measured at this corner, so not in the root sum")
+        print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.6f}")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
 
     # oscillator figures as measured, each mode present
     for mode, noise in sorted(parameters.phase_noise.items()):
@@ -249,8 +299,11 @@ def loop_figures(parameters, thresholds=PUMP_THRESHOLDS, override=PUMP_OVERRIDE)
         print(f"oscillator_mode{mode}_fom_db = {noise.fom_db:.2f}")
         print(f"oscillator_mode{mode}_power_mw = {noise.power_w * 1e3:.3f}")
 
-    # loop settling alone, from band search's hold voltage, without LMS
-    print(f"loop_settling_us = {driver.settling(parameters, 14, 52429) * 1e6:.3f}")
+    # loop settling alone, from the mid hold voltage, without LMS
+    try:
+        print(f"loop_settling_us = {driver.settling(parameters, 14, 52429) * 1e6:.3f}")
+    except driver.DriverError as error:
+        print(f"loop settling at N = 14.8 not taken: {error}")
 
 
 def main(argv=None):
@@ -260,21 +313,14 @@ def main(argv=None):
                         help="DTC gain that LMS settles to, as a relative error from the true gain")
     parser.add_argument("--jitter-only", action="store_true",
                         help="the linear loop's figures alone, without the fractional spurs")
-    parser.add_argument("--gain-trim", action="store_true",
-                        help="the pump trim from the gain count, as with the pump override cleared")
-    parser.add_argument("--pump-thresholds", type=int, nargs=TRIM_CODES - 1, default=PUMP_THRESHOLDS,
-                        metavar="COUNT", help="gain-count thresholds of the pump trim in place of the reset values")
     arguments = parser.parse_args(argv)
-    thresholds = tuple(arguments.pump_thresholds)
-    if any(not 0 <= value < 1024 for value in thresholds) or list(thresholds) != sorted(thresholds):
-        raise RunError(f"pump thresholds {thresholds} are not rising 10-bit counts")
     start = time.process_time()
     parameters = load(arguments.parameters)
     print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
     if parameters.sample:
         print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
     else:
-        loop_figures(parameters, thresholds, None if arguments.gain_trim else PUMP_OVERRIDE)
+        loop_figures(parameters)
 
     if arguments.jitter_only:
         print(f"model_cpu_s = {time.process_time() - start:.1f}")

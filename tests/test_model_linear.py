@@ -99,9 +99,9 @@ def test_cycle_model_follows_linear_step(parameters):
     response = (stepped.error_s - still.error_s) / step
     times = stepped.reference_s - stepped.reference_s[0]
     # a sampled error sees each cycle's charge at its start, half a period ahead of the continuous loop
-    linear = Loop(parameters, RATIO, kvco).step_error(times + 4e-9)
+    linear = Loop(parameters, RATIO, kvco, None, control).step_error(times + 4e-9)
     assert np.max(np.abs(response - linear)) < 0.02
-    halved = Loop(parameters, RATIO, kvco / 2).step_error(times + 4e-9)
+    halved = Loop(parameters, RATIO, kvco / 2, None, control).step_error(times + 4e-9)
     assert np.max(np.abs(response - halved)) > 0.1
 
 
@@ -128,9 +128,9 @@ def test_noisiest_and_most_peaked_channel_both_orders():
 
 def test_band_shares_cover_the_range(parameters):
     shares = run.band_shares(parameters)
-    ends = sorted(shares.values())
+    ends = sorted((low, high) for _, low, high in shares)
     assert ends[0][0] == 1.80e9 and ends[-1][1] == 1.89e9
-    assert all(a[1] == pytest.approx(b[0]) for a, b in zip(ends, ends[1:]))
+    assert all(0 < b[0] - a[1] <= run.SHARE_RESOLUTION_HZ for a, b in zip(ends, ends[1:]))
 
 
 def test_reference_jitter_through_both_models(parameters):

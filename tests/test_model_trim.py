@@ -1,5 +1,4 @@
 import json
-import re
 from pathlib import Path
 
 import numpy as np
@@ -116,65 +115,10 @@ def test_pump_noise_follows_the_current(parameters):
     assert high - middle == pytest.approx(10 * np.log10(1.75), abs=0.05)
 
 
-# the logic's choice
-
-def test_gain_count_of_a_known_band(parameters):
-    # the case's bands rise by 69 MHz/V times (1 - 0.3 x) about 0.6 V, 34.5 MHz from 0.35 to 0.85 V
-    band = parameters.bands[7]
-    assert band.frequency(0.85) - band.frequency(0.35) == pytest.approx(34.5e6, rel=1e-9)
-    assert run.gain_count(band, 14.8, 125e6) == pytest.approx(1024 * 34.5e6 / (14 * 125e6), rel=1e-9)
-    assert run.gain_count(band, 15.05, 125e6) == pytest.approx(1024 * 34.5e6 / (15 * 125e6), rel=1e-9)
-
-
-def test_trim_from_count_at_and_between_thresholds():
-    thresholds = run.PUMP_THRESHOLDS
-    assert run.trim_from_count(0, thresholds) == 7
-    assert run.trim_from_count(11, thresholds) == 7
-    assert run.trim_from_count(12, thresholds) == 6
-    assert run.trim_from_count(14, thresholds) == 5
-    assert run.trim_from_count(17, thresholds) == 3
-    assert run.trim_from_count(32, thresholds) == 1
-    assert run.trim_from_count(33, thresholds) == 0
-    assert run.trim_from_count(1023, thresholds) == 0
-
-
-def test_thresholds_are_the_register_reset_values():
-    text = (ROOT / "rtl" / "regs.sv").read_text()
-    reset = text[text.index("if (!rst_n)"):text.index("end else begin")]
-    found = dict(re.findall(r"pump_thresholds\[(\d)\]\s*<=\s*10'd(\d+);", reset))
-    assert len(found) == 7
-    assert tuple(int(found[str(index)]) for index in range(7)) == run.PUMP_THRESHOLDS
-
-
-def test_pump_override_is_the_register_reset_value():
-    text = (ROOT / "rtl" / "regs.sv").read_text()
-    reset = text[text.index("if (!rst_n)"):text.index("end else begin")]
-    assert re.search(r"pump_override\s*<=\s*1'b1;", reset)
-    assert int(re.search(r"pump_value\s*<=\s*3'd(\d);", reset).group(1)) == run.PUMP_OVERRIDE
-
-
-def test_override_holds_every_channel_whatever_the_count(parameters):
-    raised = (19, 20, 21, 22, 23, 24, 25)
-    found, _ = run.channels(parameters, raised, override=6)
-    assert {channel.trim for channel in found} == {6}
-    assert {channel.count_trim for channel in found} == {5, 6}
-
-
-def test_channels_take_the_count_of_their_own_nint(parameters):
-    found, _ = run.channels(parameters, override=None)
-    assert {channel.trim for channel in found} == {3}
-    # counts 18.84 (nint 15) and 20.19 (nint 14) round to 19 and 20
-    raised = (19, 20, 21, 22, 23, 24, 25)
-    found, _ = run.channels(parameters, raised, override=None)
-    for channel in found:
-        nint = int(channel.adc_hz // parameters.reference_hz)
-        assert channel.trim == (6 if nint == 15 else 5)
-        loop = Loop(parameters, channel.adc_hz / parameters.reference_hz, channel.kvco, channel.trim)
-        assert channel.bandwidth == pytest.approx(loop.bandwidth(), rel=1e-12)
-
+# the ideal trim, an analysis
 
 def test_ideal_trim_takes_the_widest_margin(parameters):
-    steep, flat = run.ideal_trim(parameters, RATIO, 69e6), run.ideal_trim(parameters, RATIO, 35e6)
+    steep, flat = run.ideal_trim(parameters, RATIO, 69e6, 0.6), run.ideal_trim(parameters, RATIO, 35e6, 0.6)
     assert steep < flat
     for kvco, chosen in ((69e6, steep), (35e6, flat)):
         best = run.margin(Loop(parameters, RATIO, kvco, chosen).bandwidth())
@@ -189,24 +133,3 @@ def test_margin_both_sides():
     assert run.margin(1.2e6) == pytest.approx(np.log(1.2))
     assert run.margin(1.8e6) == pytest.approx(np.log(2 / 1.8))
     assert run.margin(0.9e6) < 0 and run.margin(2.2e6) < 0
-
-
-def test_run_prints_each_channel_trim(capsys):
-    run.main([str(CASE), "--dtc-gain-error", "0", "--jitter-only"])
-    printed = capsys.readouterr().out
-    assert re.search(r"^band7_low_cp_trim = 3$", printed, re.MULTILINE)
-    assert re.search(r"^band7_low_ideal_cp_trim = 1$", printed, re.MULTILINE)
-    assert re.search(r"^band7_low_gain_count = 20\.187$", printed, re.MULTILINE)
-
-
-def test_gain_trim_follows_the_thresholds(capsys):
-    run.main([str(CASE), "--dtc-gain-error", "0", "--jitter-only", "--gain-trim",
-              "--pump-thresholds", "19", "20", "21", "22", "23", "24", "25"])
-    printed = capsys.readouterr().out
-    assert re.search(r"^band7_low_cp_trim = 5$", printed, re.MULTILINE)
-
-
-def test_run_refuses_falling_thresholds():
-    with pytest.raises(run.RunError):
-        run.main([str(CASE), "--dtc-gain-error", "0", "--jitter-only",
-                  "--pump-thresholds", "12", "13", "15", "17", "21", "33", "26"])

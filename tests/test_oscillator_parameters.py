@@ -34,7 +34,7 @@ def test_local_gain_of_a_parabola():
 
 def test_local_gain_keeps_the_sign_and_order():
     falling = 3.7e9 - 50e6 * CONTROLS
-    assert oscillator.local_gain(CONTROLS, falling) == pytest.approx(np.full(5, -50e6))
+    assert oscillator.local_gain(CONTROLS, falling) == pytest.approx(np.full(CONTROLS.size, -50e6))
     with pytest.raises(oscillator.OscillatorError):
         oscillator.local_gain(CONTROLS[::-1], falling[::-1])
     with pytest.raises(oscillator.OscillatorError):
@@ -49,18 +49,6 @@ def test_prediction_takes_the_inverse_square_linearly_in_the_code():
     assert oscillator.predicted_mid(6, mids) == mids[6]
     with pytest.raises(oscillator.OscillatorError):
         oscillator.predicted_mid(9, {4: mids[4]})
-
-
-def test_modelled_curve_scales_the_change_from_the_reference_to_the_far_band():
-    reference = lc_frequency(1.6e-12, varactor(CONTROLS))
-    stretch = np.array([1.1, 1.1, 1.0, 0.8, 0.8])
-    far = lc_frequency(1.9e-12 + stretch * (varactor(CONTROLS) - varactor(0.6)) + varactor(0.6), 0.0)
-    scales = oscillator.end_scales(reference, far[[0, 2, 4]])
-    assert scales == pytest.approx([1.1, 0.8], rel=1e-9)
-    assert oscillator.modelled(reference, scales, far[2], 1.0) == pytest.approx(far, rel=1e-12)
-    assert oscillator.modelled(reference, scales, reference[2], 0.0) == pytest.approx(reference, rel=1e-12)
-    halfway = oscillator.modelled(reference, scales, reference[2], 0.5)
-    assert halfway[0] < reference[0] and halfway[-1] < reference[-1]
 
 
 def test_touching_the_range_at_either_end():

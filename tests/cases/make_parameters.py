@@ -17,6 +17,15 @@ BAND_SPACING = 16.6e6
 PUMP_UNIT = 25e-6
 TRIM_UNITS = np.array([4, 5, 7, 8, 10, 11, 13, 14])
 CONTROL = np.round(np.arange(0.2, 1.01, 0.1), 2)
+PUMP_VOLTS = (0.25, 0.6, 0.95)
+PUMP_SLOPES = (180e-6, 200e-6, 150e-6)
+PUMP_NOISE_SCALES = (1.2, 1.0, 1.5)
+
+
+def charge_curve(slope, volts):
+    errors = np.arange(-60, 61, 10)
+    return {"phase_error_s": (errors * 1e-12).tolist(), "charge_c": (slope * (errors - 0.5) * 1e-12).tolist(),
+            "output_v": volts}
 
 
 def transimpedance(frequency):
@@ -71,16 +80,18 @@ def main():
             "current_a": 200e-6, "up_a": 201e-6, "down_a": 199e-6,
             "output_v": [0.25, 0.6, 0.95],
             "static_offset_s": [-2.0e-12, 0.5e-12, 3.0e-12],
-            "charge_curve": {"phase_error_s": (np.arange(-60, 61, 10) * 1e-12).tolist(),
-                             "charge_c": (200e-6 * (np.arange(-60, 61, 10) - 0.5) * 1e-12).tolist(),
-                             "output_v": 0.6},
+            "charge_curve": charge_curve(200e-6, 0.6),
+            "charge_curves": [charge_curve(slope, volts) for slope, volts in zip(PUMP_SLOPES, PUMP_VOLTS)],
+            "up_by_output_a": [204e-6, 201e-6, 186e-6],
+            "down_by_output_a": [188e-6, 199e-6, 202e-6],
             "reset_pulse_s": 150e-12,
             "trim_code": 3,
             "current_by_trim": {"output_v": 0.6, "up_a": (PUMP_UNIT * TRIM_UNITS).tolist(),
                                 "down_a": (PUMP_UNIT * TRIM_UNITS).tolist()},
-            "noise": {"frequency_hz": noise_frequency.tolist(),
-                      "current_a2_hz": (3.3e-23 * (1 + 1e6 / noise_frequency)).tolist(),
-                      "duty": 0.025},
+            "noise": {"frequency_hz": noise_frequency.tolist(), "output_v": list(PUMP_VOLTS),
+                      "current_a2_hz": [(scale * 3.3e-23 * (1 + 1e6 / noise_frequency)).tolist()
+                                        for scale in PUMP_NOISE_SCALES],
+                      "duty": [0.03, 0.025, 0.02]},
         },
         "filter": {
             "frequency_hz": frequency.tolist(),
