@@ -148,6 +148,9 @@ def channels(parameters, measurement=None):
     trim that the logic chooses from its loop-gain measurement there (started at START_TRIM) and with
     the ideal trim; and the ends that the band band search keeps there does not reach."""
     measurement = measurement or gain_step_module()
+    measured_at = getattr(measurement, "MEASURE_TRIM", START_TRIM)
+    if measured_at != START_TRIM:
+        raise RunError(f"the loop-gain measurement runs at cp_trim {measured_at}, the model starts it at {START_TRIM}")
     found, unreached = [], []
     for code, low, high in band_shares(parameters):
         band = parameters.bands[code]

@@ -293,3 +293,9 @@ def test_run_prints_each_end_with_its_trim(standin, capsys):
         assert re.search(rf"^band7_low_{name} = ", printed, re.MULTILINE)
         assert re.search(rf"^band7_high_{name} = ", printed, re.MULTILINE)
     assert re.search(r"^bandwidth_mhz = \d+\.\d{4}$", printed, re.MULTILINE)
+
+
+def test_measurement_at_another_start_trim_fails(parameters, standin):
+    standin.MEASURE_TRIM = run.START_TRIM + 1
+    with pytest.raises(run.RunError):
+        run.channels(parameters)
