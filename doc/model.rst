@@ -26,17 +26,18 @@ units.
    * - Quantity
      - Symbol in the model
      - Source
-   * - pump gain near lock
-     - Icp
+   * - pump gain near lock at 0.25, 0.6 and 0.95 V
+     - Icp(v)
      - slope of the PFD and pump's net charge per cycle against phase error within 30 ps of zero
-       (charge curve at the lock point's output voltage), because the PFD bench (schematic) shows
-       the gain near lock 9 to 14 % above its large-signal value
+       (``pump.charge_curves``, one charge curve at each output voltage), because the PFD bench
+       (schematic) shows the gain near lock 9 to 14 % above its large-signal value
    * - up and down currents, reset pulse, static offset at 0.25, 0.6 and 0.95 V
-     - Iup, Idn, t_rst, t_os(v)
+     - Iup(v), Idn(v), t_rst, t_os(v)
      - pump and PFD transient runs
-   * - pump output noise and its duty
-     - i_n^2, d
-     - pump ``.noise`` with both sources on, and the fraction of the cycle they conduct
+   * - pump output noise and its duty at 0.25, 0.6 and 0.95 V
+     - i_n^2(v), d(v)
+     - pump ``.noise`` with both sources on at each output voltage, and the fraction of the cycle
+       they conduct
    * - pump DC current at every trim code, and the code of the runs above
      - I(code), c_0
      - operating points of the pump fed by the bias block, up or down on, output held at 0.6 V
@@ -67,6 +68,13 @@ units.
    * - bang-bang detector offset, trim step and bits
      - t_bb, t_trim
      - detector offset sweep
+
+The pump's slope, currents and noise are interpolated linearly in the voltage at each lock
+voltage, and a voltage outside 0.25 to 0.95 V is refused. The slope and currents are kept as ratios
+to their values at 0.6 V, the charge curve's voltage, so that a scaled pump gain (the trim, the
+agreement's self-check) scales them at every voltage. The loop bench's step parameters may carry the
+charge curve alone, which then stands for every voltage. The cycle model takes the pump at the
+control voltage it starts from, which is the lock voltage wherever a channel starts locked.
 
 A divider or DTC noise entry may be null or absent when its bench did not measure it. The
 source is then left out of the root sum, and the output says so. A mismatch sample (a file whose
@@ -110,7 +118,7 @@ L(f) = S_φ/2:
    * - DTC quantization
      - (2π f_adc)^2 (t_lsb^2 / 12) / (f_ref / 2) |G/(1+G)|^2
    * - pump
-     - d i_n^2 |Z_t|^2 (2π Kvco / ω)^2 |1/(1+G)|^2
+     - d(v) i_n^2(v) |Z_t|^2 (2π Kvco / ω)^2 |1/(1+G)|^2, at the lock voltage v
    * - filter resistors
      - v_n^2 (2π Kvco / ω)^2 |1/(1+G)|^2
    * - oscillator
@@ -172,44 +180,40 @@ the step response, for the fractional spurs and for the comparison with the tran
 Locked figures
 --------------
 
-``python3 -m model.run PARAMETERS --dtc-gain-error E`` prints ``name = value`` lines. Band search
-chooses the band nearest the target at a hold voltage of 0.6 V, so each band's share of 1.80 to
-1.89 GHz ends half-way to its neighbours. At both ends of every share the model takes the lock
-voltage from the band's curve and the gain at that voltage from its table, and prints each
-channel's bandwidth, peaking and jitter. An end that its band does not reach within the control
-range is a channel where the loop cannot lock; it is printed, counted in ``unreached_channel_ends``,
-and left out of the other figures.
+``python3 -m model.run PARAMETERS --dtc-gain-error E`` prints ``name = value`` lines.
 
-Each channel runs at the pump trim that the logic applies there. The register block resets with the pump
-override set at code 3, so every channel runs at code 3 until firmware clears the override. With the
-override cleared (``--gain-trim``), cp_trim follows the gain count. band_search counts divider edges over
-1024 reference cycles with the pump held at 0.35 V and then at 0.85 V, with the modulator off, so the
-divider divides by nint. Its gain count is the difference of the two counts,
+The model keeps bands as band search does (``model/driver.py``, ``choose_band``). A binary search of
+the bank at the mid hold of 0.6 V, where a higher code is lower in frequency, ends on the band just
+above the target and compares it with the band just below, keeping the nearer one and the higher
+frequency on a tie. The kept band's reach is the span between its frequencies at the low (0.35 V) and
+high (0.85 V) holds. A target in the middle half of that reach keeps the band. Otherwise the neighbour
+on the target's side is taken when its reach puts the target nearer its middle in frequency. A target
+outside every reach still goes to the nearer middle. The model compares frequencies where the logic
+compares counts of 512 reference cycles, so it leaves out the count's quantisation of about 0.19 %.
 
-.. math::
+A band's share of 1.80 to 1.89 GHz is the span of targets for which it is kept, found on a 250 kHz
+grid and bisected to 100 Hz at each change. Each share has two ends, and each end is the channel with
+a 16-bit fraction nearest the share's boundary on its inside. At every end the model takes the lock
+voltage from the band's curve, the oscillator gain there and the pump's slope and noise there. An end
+that its band does not reach within the control range is a channel where the loop cannot lock. It is
+printed as ``bandN_END_unreached_adc_ghz`` and counted in ``unreached_channel_ends``, and it fails the
+rows: the bandwidth is then printed as 0, the peaking and the jitter as inf, and a line names the end
+that sets each row.
 
-   n_g = \frac{1024 \, \left( f(0.85) - f(0.35) \right)}{\mathrm{nint} \; f_{ref}}
+The pump trim at each end is the logic's own choice. ``model/gain_step.py`` states the loop-gain
+measurement as the logic makes it after lock, the detector trim and LMS coarse: eight one-cycle steps
+of the modulus at the lock voltage, the reference cycles to each first change of the bang-bang sign
+summed, and cp_trim from that total against seven thresholds whose reset values are in regs. The
+measurement runs at the pump code that band search leaves (code 3, ``START_TRIM``), and the run
+stops if the module states another. The chosen code scales the pump gain and the pump's noise density
+by I(cp_trim)/I(c_0); the noise is measured at c_0 alone and taken to grow with the current, as legs of
+equal units add in power. Each end's band, lock voltage, oscillator gain, pump gain, crossing total,
+cp_trim, bandwidth, peaking and jitter are printed. A missing ``model.gain_step`` fails the run.
 
-with f the chosen band's curve at the ADC clock. Each of the logic's two counts can be one edge off
-its share of the window, so its difference can lie up to two from n_g. The model rounds n_g to the nearest whole count, and cp_trim is 7 less the number of thresholds that
-it reaches (reset values 12, 13, 15, 17, 21, 26 and 33, or ``--pump-thresholds``). The trim scales
-the pump gain and the pump's noise density by I(cp_trim)/I(c_0). The noise is measured at c_0 alone
-and is taken to grow with the current, as legs of equal units add in power. Each channel's
-``gain_count`` (n_g before rounding), the count's choice (``count_cp_trim``), the ``cp_trim`` in use,
-bandwidth, peaking and jitter are printed.
-
-The count is taken over the hold levels, not at the lock point, so both ends of one band's share
-get the same trim, and with the reset thresholds the count's choice gives wider bandwidths than code 3
-at every corner. That is why the override is set at reset. As an analysis, and not as a row, the model also prints for every channel the
-trim that a choice from the local gain at the lock voltage would take (``..._ideal_cp_trim`` and
-its bandwidth, peaking and jitter): the code whose bandwidth lies furthest inside 1.0 to 2.0 MHz,
-on a log scale, among the codes with peaking of at most 1.5 dB. ``ideal_bandwidth_min_mhz``,
-``ideal_bandwidth_max_mhz``, ``ideal_peaking_max_db`` and ``ideal_jitter_max_ps`` sum them up.
-
-The charge pump's pre switch holds mid-rail alone, so in the circuit the two counts are taken at the
-same voltage and the gain count is about zero. The model takes the hold levels that the logic asks
-for. The cycle model, and with it the cold start, the monitor and the step comparison, runs at the
-pump current of c_0.
+As an analysis, and not as a row, the model also prints for every end the trim that a choice from
+the local gain would take (``..._ideal_cp_trim`` with its bandwidth and peaking): the code whose
+bandwidth lies furthest inside 1.0 to 2.0 MHz, on a log scale, among the codes with peaking of at most
+1.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -217,13 +221,13 @@ pump current of c_0.
    * - Figure
      - Taken as
    * - ``bandwidth_mhz``
-     - the channel's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one, at
-       the trim in use
+     - the end's bandwidth nearest to a limit of 1.0 or 2.0 MHz, or furthest beyond one, at the
+       logic's trim; 0 when an end is not reached
    * - ``peaking_db``
-     - the largest over the channels, at the trim in use
+     - the largest over the ends, at the logic's trim; inf when an end is not reached
    * - ``jitter_ps``
-     - the largest root sum over the channels, with each source of that channel, at the trim in
-       use
+     - the largest root sum over the ends, with each source of that end, at the logic's trim; inf
+       when an end is not reached
    * - ``frac_spur_dbc``
      - the largest spur over the sweep of fractions
 
@@ -480,40 +484,14 @@ Test case
 
 ``tests/cases/parameters_tt.json`` is a hand-made parameter set, not a measurement, written by
 ``tests/cases/make_parameters.py``. It uses the drawn filter values (R1 11.63 kOhm, C1 85.8 pF,
-C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump of 200 uA, an oscillator gain of 69 MHz/V at the ADC
-clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart that fall with the code as the bank's do, and a DTC of 817 ps full scale
-with an INL bow of 1.2 steps and a ripple of 0.4 steps. The model gives on it (model,
-``python3 -m model.run tests/cases/parameters_tt.json --dtc-gain-error 0``, 44 CPU seconds):
+C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump whose near-lock slope is 180, 200 and 150 uA at 0.25, 0.6
+and 0.95 V with its noise 1.2, 1 and 1.5 times that at 0.6 V, an oscillator gain of 69 MHz/V at the ADC
+clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart that fall with the code as the bank's
+do, and a DTC of 817 ps full scale with an INL bow of 1.2 steps and a ripple of 0.4 steps. The unequal
+pump slopes let a test see that the slope is taken at the lock voltage. On this case band search's rule
+ends each band's share where the target leaves the middle half of its reach, 7.98 MHz above the band's
+0.6 V frequency and 8.62 MHz below it, so every end is reached.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - gain count, and the logic's trim
-     - 20.19 (nint 14) and 18.84 (nint 15), cp_trim 3 at every channel
-   * - bandwidth over the channels
-     - 2.02 to 2.28 MHz
-   * - peaking, largest
-     - 0.63 dB
-   * - jitter at the noisiest channel (1.8008 GHz)
-     - 0.280 ps
-   * - of which DTC quantization, pump, filter, oscillator, reference, DTC, divider
-     - 0.208, 0.109, 0.097, 0.080, 0.061, 0.045, 0.040 ps
-   * - trim from the local gain (analysis), bandwidth and peaking with it
-     - 1 at every channel, 1.26 to 1.41 MHz, 0.91 dB at most
-   * - loop settling to 1 ppm from 0.6 V at N = 14.8, without LMS
-     - 7.78 us
-   * - worst fractional spur, exact gain (N = 14.9961)
-     - -41.6 dBc at 488 kHz
-   * - worst fractional spur, gain 2 % high (N = 15.0039, ``--dtc-gain-error 0.02``, 48 CPU seconds)
-     - -30.8 dBc at 488 kHz
-
-At a fraction of 1/256 the residue's sawtooth lies inside the loop bandwidth, so the loop passes
-a gain error's residual almost whole. A gain 2 % off leaves a sawtooth of 10.8 ps peak to peak,
-whose fundamental alone gives -33.9 dBc, and the INL's own spur adds to it.
-
-The bandwidth lies above 2.0 MHz because the drawn filter was sized for 45 MHz/V, while the case
-takes the 69 MHz/V that the loop bench measured at the lock point at tt (schematic). The filter's
-rescaling rule predicts this. The reset thresholds put the gain count of the case's 69 MHz/V at
-cp_trim 3, the 200 uA that the filter was sized for with 45 MHz/V.
+The model's figures on this case depend on the thresholds of the loop-gain measurement, and they are
+not recorded here until ``model/gain_step.py`` is part of the tree. The case's figures from before the
+pump trim came from that measurement (cp_trim 3 at every channel, 2.02 to 2.28 MHz) no longer hold.

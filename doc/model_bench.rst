@@ -21,14 +21,16 @@ Block runs
    * - ``pump``
      - one PFD and pump, output held at 0.25, 0.6 and 0.95 V in turn, driven by kit inverters; one
        reference cycle at each phase error, then a 2 ns late and a 2 ns early divider edge
-     - net charge per cycle against phase error, static offset, up and down currents, reset pulse, on time
+     - net charge per cycle against phase error and its slope near lock, static offset, up and down
+       currents, reset pulse, on time, each at every output voltage
    * - ``pump_trim``
      - pump and its bias block, output held at 0.6 V, an operating point for each trim code with
        up alone and with down alone on
      - up and down current at every trim code, by which the model scales the charge curve
    * - ``pump_noise``
-     - pump with both sources on and its bias block, output held at 0.6 V, ``.noise``
-     - output current noise density
+     - pump with both sources on and its bias block, output held at 0.25, 0.6 and 0.95 V in turn,
+       ``.noise``
+     - output current noise density at each output voltage
    * - ``filter``
      - loop filter with the idle pump and the oscillator (band 8, the run's mode) on it as in the top,
        ``.ac`` and ``.noise``
@@ -47,6 +49,15 @@ Block runs
      - DTC at code 255 with in high and a bench sink that holds the ramp at the restoring inverter's
        trip point, ``.noise``
      - noise over the restoring inverter's falling slope
+
+The oscillator section (``benches/model_oscillator.py``) measures the tuning points in the run's mode.
+Two bands at mid control give the ladder, and the band nearest the middle of the range is measured at
+0.25, 0.6 and 0.95 V for the shape by which the others are predicted. Every band whose predicted curve
+comes within half a band step of 1.80 to 1.89 GHz is then measured at the same three voltages, so each
+curve the model uses is measured at its own three points, and the bands just outside the range that band
+search may count as neighbours are among them. Each point is a 2 ns transient after a start kick. The
+curves between the points are straight, and the gain at each point is the central difference inside and the
+end segment's slope at either end.
 
 A phase error is the divider edge's time less the reference edge's, positive when the divider is late, and
 a late divider pumps up. The detector's offset is the phase error at which early turns, and early is high
