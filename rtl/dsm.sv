@@ -3,8 +3,11 @@ module dsm (
     input  logic        rst_n,
     input  logic [3:0]  nint,
     input  logic [15:0] fraction,
+    input  logic        step_request,
+    input  logic        step_down,
     output logic [15:0] accumulator,
-    output logic [1:0]  swallow
+    output logic [1:0]  swallow,
+    output logic        stepped
 );
 
     // what is issued at div_clk edge j serves divider edge j+1, since the divider takes
@@ -12,9 +15,15 @@ module dsm (
     // accumulator holds the residue of edge j+2 and swallow the carry into it.
     logic [16:0] sum;
     logic [1:0]  base;
+    logic [1:0]  next;
 
     assign sum  = {1'b0, accumulator} + {1'b0, fraction};
     assign base = (nint > 4'd14) ? 2'd1 : 2'd0;
+    assign next = base + {1'b0, sum[16]};
+
+    // a one-cycle step of the modulus for the gain measurement, only where the divider
+    // still takes it (14 to 16)
+    assign stepped = step_request && (step_down ? next != 2'd0 : next != 2'd2);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -22,7 +31,10 @@ module dsm (
             swallow     <= base;
         end else begin
             accumulator <= sum[15:0];
-            swallow     <= base + {1'b0, sum[16]};
+            if (stepped)
+                swallow <= step_down ? next - 1'b1 : next + 1'b1;
+            else
+                swallow <= next;
         end
     end
 

@@ -51,9 +51,9 @@ module icefield_logic (
     logic signed [15:0] a1;
     logic signed [15:0] a2;
     logic [11:0]        minimum_active;
-    logic [9:0]         pump_thresholds [7];
+    logic [10:0]        gain_thresholds [7];
     logic [15:0]        status;
-    logic [3:0]         state_code;
+    logic [4:0]         state_code;
 
     // div_clk side
     logic [15:0]        accumulator;
@@ -75,20 +75,32 @@ module icefield_logic (
     logic signed [25:0] covariance_minus;
     logic [11:0]        edge_gray;
     logic [15:0]        fraction_div;
+    logic               step_request;
+    logic               step_down;
+    logic               stepped;
+    logic               measuring;
+    logic [10:0]        gain_total;
+    logic               measure_missed;
+    logic               measure_done;
 
     // ref_clk side
     logic        bias_on;
     logic        oscillator_on;
     logic        running_mode;
     logic        band_start;
-    logic        pump_only;
+    logic        band_shift;
+    logic        band_shift_up;
     logic        band_done;
     logic [3:0]  band_found;
     logic [2:0]  cp_trim_found;
-    logic [11:0] gain_count;
     logic [11:0] edge_count;
     logic        lock;
     logic        loss;
+    logic        lock_fast;
+    logic        measure_run;
+    logic        pump_restart;
+    logic        pump_take;
+    logic        lock_failed;
     logic        modulator_run;
     logic        lock_run;
     logic        lms_load;
@@ -130,10 +142,10 @@ module icefield_logic (
         .a1               (a1),
         .a2               (a2),
         .minimum_active   (minimum_active),
-        .pump_thresholds  (pump_thresholds),
+        .gain_thresholds  (gain_thresholds),
         .band             (band),
         .cp_trim          (cp_trim),
-        .gain_count       (gain_count),
+        .gain_total       (gain_total),
         .bb_trim          (bb_trim),
         .gain             (gain),
         .status           (status),
@@ -150,6 +162,8 @@ module icefield_logic (
     logic monitor_done_ref;
     logic monitor_flag_ref;
     logic no_verdict_ref;
+    logic measure_done_ref;
+    logic measure_missed_ref;
 
     sync2 clipped_crossing (.clk(ref_clk), .data(gain_clipped), .synced(gain_clipped_ref));
     sync2 settled_crossing (.clk(ref_clk), .data(gain_settled), .synced(gain_settled_ref));
@@ -158,9 +172,13 @@ module icefield_logic (
     sync2 done_crossing    (.clk(ref_clk), .data(monitor_done), .synced(monitor_done_ref));
     sync2 flag_crossing    (.clk(ref_clk), .data(monitor_flag), .synced(monitor_flag_ref));
     sync2 verdict_crossing (.clk(ref_clk), .data(no_verdict), .synced(no_verdict_ref));
+    sync2 measured_crossing (.clk(ref_clk), .data(measure_done), .synced(measure_done_ref));
+    sync2 missed_crossing  (.clk(ref_clk), .data(measure_missed), .synced(measure_missed_ref));
 
     assign status = {
-        5'd0,
+        3'd0,
+        measure_missed_ref,
+        lock_failed,
         trim_at_end_ref,
         gain_settled_ref,
         gain_clipped_ref,
@@ -183,10 +201,14 @@ module icefield_logic (
         .fraction        (fraction),
         .band_override   (band_override),
         .gain_override   (gain_override),
+        .pump_override   (pump_override),
         .monitor_request (monitor_request),
         .band_done       (band_done),
         .lock            (lock),
         .loss            (loss),
+        .lock_fast       (lock_fast),
+        .measure_done    (measure_done_ref),
+        .measure_missed  (measure_missed_ref),
         .gain_clipped    (gain_clipped_ref),
         .gain_settled    (gain_settled_ref),
         .trim_at_end     (trim_at_end_ref),
@@ -197,19 +219,24 @@ module icefield_logic (
         .pfd_rst         (pfd_rst),
         .pre             (pre),
         .band_start      (band_start),
-        .pump_only       (pump_only),
+        .band_shift      (band_shift),
+        .band_shift_up   (band_shift_up),
         .modulator_run   (modulator_run),
         .lock_run        (lock_run),
         .lms_load        (lms_load),
         .lms_run         (lms_run),
         .lms_fine        (lms_fine),
         .trim_run        (trim_run),
+        .measure_run     (measure_run),
+        .pump_restart    (pump_restart),
+        .pump_take       (pump_take),
         .fraction_active (fraction_active),
         .fraction_toggle (fraction_toggle),
         .monitor_start   (monitor_start),
         .monitor_pending (monitor_pending),
         .ready           (ready),
         .cal_failed      (cal_failed),
+        .lock_failed     (lock_failed),
         .state_code      (state_code)
     );
 
@@ -229,16 +256,24 @@ module icefield_logic (
         .clk             (ref_clk),
         .rst_n           (ref_rst_n),
         .start           (band_start),
-        .pump_only       (pump_only),
+        .shift           (band_shift),
+        .shift_up        (band_shift_up),
         .nint            (nint),
         .fraction        (fraction),
         .edge_count      (edge_count),
-        .pump_thresholds (pump_thresholds),
         .band            (band_found),
         .pre_level       (pre_level),
-        .cp_trim         (cp_trim_found),
-        .gain_count      (gain_count),
         .done            (band_done)
+    );
+
+    pump_trim pump (
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .restart    (pump_restart),
+        .take       (pump_take),
+        .total      (gain_total),
+        .thresholds (gain_thresholds),
+        .cp_trim    (cp_trim_found)
     );
 
     lock_detect detector (
@@ -247,7 +282,8 @@ module icefield_logic (
         .run        (lock_run),
         .edge_count (edge_count),
         .lock       (lock),
-        .loss       (loss)
+        .loss       (loss),
+        .fast       (lock_fast)
     );
 
     // requests crossing to div_clk
@@ -256,6 +292,7 @@ module icefield_logic (
     logic lms_run_div;
     logic lms_fine_div;
     logic trim_run_div;
+    logic measure_run_div;
     logic monitor_start_div;
     logic fraction_toggle_div;
     logic fraction_toggle_seen;
@@ -265,6 +302,7 @@ module icefield_logic (
     sync2 lms_crossing      (.clk(div_clk), .data(lms_run), .synced(lms_run_div));
     sync2 fine_crossing     (.clk(div_clk), .data(lms_fine), .synced(lms_fine_div));
     sync2 trim_run_crossing (.clk(div_clk), .data(trim_run), .synced(trim_run_div));
+    sync2 measure_crossing  (.clk(div_clk), .data(measure_run), .synced(measure_run_div));
     sync2 monitor_crossing  (.clk(div_clk), .data(monitor_start), .synced(monitor_start_div));
     sync2 fraction_crossing (.clk(div_clk), .data(fraction_toggle), .synced(fraction_toggle_div));
 
@@ -297,12 +335,15 @@ module icefield_logic (
     end
 
     dsm modulator (
-        .clk         (div_clk),
-        .rst_n       (loop_rst_n),
-        .nint        (nint),
-        .fraction    (fraction_div),
-        .accumulator (accumulator),
-        .swallow     (swallow)
+        .clk          (div_clk),
+        .rst_n        (loop_rst_n),
+        .nint         (nint),
+        .fraction     (fraction_div),
+        .step_request (step_request),
+        .step_down    (step_down),
+        .accumulator  (accumulator),
+        .swallow      (swallow),
+        .stepped      (stepped)
     );
 
     dtc_code converter (
@@ -353,12 +394,26 @@ module icefield_logic (
         .clk           (div_clk),
         .rst_n         (div_rst_n),
         .run           (trim_run_div),
-        .hold          (correlating),
+        .hold          (correlating || measuring),
         .early         (early),
         .override      (trim_override),
         .override_code (trim_value),
         .trim          (bb_trim),
         .at_end        (trim_at_end)
+    );
+
+    gain_step measurement (
+        .clk          (div_clk),
+        .rst_n        (div_rst_n),
+        .run          (measure_run_div),
+        .early        (early),
+        .stepped      (stepped),
+        .step_request (step_request),
+        .step_down    (step_down),
+        .measuring    (measuring),
+        .total        (gain_total),
+        .missed       (measure_missed),
+        .done         (measure_done)
     );
 
     monitor watch (

@@ -4,7 +4,8 @@ module lock_detect (
     input  logic        run,
     input  logic [11:0] edge_count,
     output logic        lock,
-    output logic        loss
+    output logic        loss,
+    output logic        fast
 );
 
     localparam int WINDOW = 256;
@@ -32,6 +33,8 @@ module lock_detect (
             started      <= 1'b0;
             lock         <= 1'b0;
             loss         <= 1'b0;
+            if (!rst_n)
+                fast <= 1'b0;
         end else begin
             cycle <= cycle + 1'b1;
             if (cycle == 8'(WINDOW - 1)) begin
@@ -41,6 +44,7 @@ module lock_detect (
                 end else if (carry_next > 1 || carry_next < -1) begin
                     if (lock)
                         loss <= 1'b1;
+                    fast         <= carry_next > 0;
                     carry        <= '0;
                     good_windows <= '0;
                 end else begin

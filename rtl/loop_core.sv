@@ -11,12 +11,15 @@ module loop_core (
     logic [15:0] accumulator;
 
     dsm modulator (
-        .clk         (div_clk),
-        .rst_n       (rst_n),
-        .nint        (nint),
-        .fraction    (fraction),
-        .accumulator (accumulator),
-        .swallow     (swallow)
+        .clk          (div_clk),
+        .rst_n        (rst_n),
+        .nint         (nint),
+        .fraction     (fraction),
+        .step_request (1'b0),
+        .step_down    (1'b0),
+        .accumulator  (accumulator),
+        .swallow      (swallow),
+        .stepped      ()
     );
 
     dtc_code converter (

@@ -28,15 +28,15 @@ module regs (
     output logic signed [15:0] a1,
     output logic signed [15:0] a2,
     output logic [11:0]        minimum_active,
-    output logic [9:0]         pump_thresholds [7],
+    output logic [10:0]        gain_thresholds [7],
 
     input  logic [3:0]         band,
     input  logic [2:0]         cp_trim,
-    input  logic [11:0]        gain_count,
+    input  logic [10:0]        gain_total,
     input  logic [5:0]         bb_trim,
     input  logic [15:0]        gain,
     input  logic [15:0]        status,
-    input  logic [3:0]         state_code,
+    input  logic [4:0]         state_code,
     input  logic signed [25:0] covariance_plus,
     input  logic signed [25:0] covariance_minus
 );
@@ -61,6 +61,8 @@ module regs (
     localparam logic signed [15:0] A1_RESET = -16'sd31644;
     localparam logic signed [15:0] A2_RESET = 16'sd15271;
 
+    `include "gain_table.svh"
+
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             enable          <= 1'b0;
@@ -73,10 +75,8 @@ module regs (
             band_override   <= 1'b0;
             idac_full       <= 6'd40;
             idac_low        <= 6'd56;
-            // the gain count averages the gain between the hold levels, not the gain at
-            // lock, so the pump stays at code 3 until firmware clears the override
             pump_value      <= 3'd3;
-            pump_override   <= 1'b1;
+            pump_override   <= 1'b0;
             trim_value      <= 6'd32;
             trim_override   <= 1'b0;
             gain_value      <= 16'd43520;
@@ -87,13 +87,13 @@ module regs (
             a1              <= A1_RESET;
             a2              <= A2_RESET;
             minimum_active  <= 12'd1024;
-            pump_thresholds[0] <= 10'd12;
-            pump_thresholds[1] <= 10'd13;
-            pump_thresholds[2] <= 10'd15;
-            pump_thresholds[3] <= 10'd17;
-            pump_thresholds[4] <= 10'd21;
-            pump_thresholds[5] <= 10'd26;
-            pump_thresholds[6] <= 10'd33;
+            gain_thresholds[0] <= GAIN_THRESHOLD_0;
+            gain_thresholds[1] <= GAIN_THRESHOLD_1;
+            gain_thresholds[2] <= GAIN_THRESHOLD_2;
+            gain_thresholds[3] <= GAIN_THRESHOLD_3;
+            gain_thresholds[4] <= GAIN_THRESHOLD_4;
+            gain_thresholds[5] <= GAIN_THRESHOLD_5;
+            gain_thresholds[6] <= GAIN_THRESHOLD_6;
         end else begin
             start           <= 1'b0;
             monitor_request <= 1'b0;
@@ -141,18 +141,18 @@ module regs (
                     end
                     MONITOR: minimum_active <= write_data[11:0];
                     PUMP_TABLE: begin
-                        pump_thresholds[0] <= write_data[9:0];
-                        pump_thresholds[1] <= write_data[25:16];
+                        gain_thresholds[0] <= write_data[10:0];
+                        gain_thresholds[1] <= write_data[26:16];
                     end
                     PUMP_TABLE + 5'd1: begin
-                        pump_thresholds[2] <= write_data[9:0];
-                        pump_thresholds[3] <= write_data[25:16];
+                        gain_thresholds[2] <= write_data[10:0];
+                        gain_thresholds[3] <= write_data[26:16];
                     end
                     PUMP_TABLE + 5'd2: begin
-                        pump_thresholds[4] <= write_data[9:0];
-                        pump_thresholds[5] <= write_data[25:16];
+                        gain_thresholds[4] <= write_data[10:0];
+                        gain_thresholds[5] <= write_data[26:16];
                     end
-                    PUMP_TABLE + 5'd3: pump_thresholds[6] <= write_data[9:0];
+                    PUMP_TABLE + 5'd3: gain_thresholds[6] <= write_data[10:0];
                     default: ;
                 endcase
             end
@@ -165,18 +165,18 @@ module regs (
             DIVIDER:            read_data = {fraction, 12'd0, nint};
             BAND:               read_data = {20'd0, band, 3'd0, band_override, band_value};
             IDAC:               read_data = {18'd0, idac_low, 2'd0, idac_full};
-            PUMP:               read_data = {4'd0, gain_count, 5'd0, cp_trim, 4'd0, pump_override, pump_value};
+            PUMP:               read_data = {5'd0, gain_total, 5'd0, cp_trim, 4'd0, pump_override, pump_value};
             TRIM:               read_data = {18'd0, bb_trim, 1'b0, trim_override, trim_value};
             GAIN:               read_data = {15'd0, gain_override, gain_value};
             GAIN_NOW:           read_data = {16'd0, gain};
             LMS:                read_data = {dead_zone, fine_step, coarse_step};
             REPLICA:            read_data = {a2, a1};
             MONITOR:            read_data = {20'd0, minimum_active};
-            PUMP_TABLE:         read_data = {6'd0, pump_thresholds[1], 6'd0, pump_thresholds[0]};
-            PUMP_TABLE + 5'd1:  read_data = {6'd0, pump_thresholds[3], 6'd0, pump_thresholds[2]};
-            PUMP_TABLE + 5'd2:  read_data = {6'd0, pump_thresholds[5], 6'd0, pump_thresholds[4]};
-            PUMP_TABLE + 5'd3:  read_data = {22'd0, pump_thresholds[6]};
-            STATUS:             read_data = {12'd0, state_code, status};
+            PUMP_TABLE:         read_data = {5'd0, gain_thresholds[1], 5'd0, gain_thresholds[0]};
+            PUMP_TABLE + 5'd1:  read_data = {5'd0, gain_thresholds[3], 5'd0, gain_thresholds[2]};
+            PUMP_TABLE + 5'd2:  read_data = {5'd0, gain_thresholds[5], 5'd0, gain_thresholds[4]};
+            PUMP_TABLE + 5'd3:  read_data = {21'd0, gain_thresholds[6]};
+            STATUS:             read_data = {11'd0, state_code, status};
             MONITOR_PLUS:       read_data = 32'(covariance_plus);
             MONITOR_MINUS:      read_data = 32'(covariance_minus);
             default:            read_data = '0;

@@ -7,10 +7,14 @@ module sequencer (
     input  logic [15:0] fraction,
     input  logic        band_override,
     input  logic        gain_override,
+    input  logic        pump_override,
     input  logic        monitor_request,
     input  logic        band_done,
     input  logic        lock,
     input  logic        loss,
+    input  logic        lock_fast,
+    input  logic        measure_done,
+    input  logic        measure_missed,
     input  logic        gain_clipped,
     input  logic        gain_settled,
     input  logic        trim_at_end,
@@ -21,25 +25,32 @@ module sequencer (
     output logic        pfd_rst,
     output logic        pre,
     output logic        band_start,
-    output logic        pump_only,
+    output logic        band_shift,
+    output logic        band_shift_up,
     output logic        modulator_run,
     output logic        lock_run,
     output logic        lms_load,
     output logic        lms_run,
     output logic        lms_fine,
     output logic        trim_run,
+    output logic        measure_run,
+    output logic        pump_restart,
+    output logic        pump_take,
     output logic [15:0] fraction_active,
     output logic        fraction_toggle,
     output logic        monitor_start,
     output logic        monitor_pending,
     output logic        ready,
     output logic        cal_failed,
-    output logic [3:0]  state_code
+    output logic        lock_failed,
+    output logic [4:0]  state_code
 );
 
     localparam int BIAS_CYCLES = 625;
     localparam int OSCILLATOR_CYCLES = 125;
     localparam int RELEASE_CYCLES = 16;
+    localparam int RETRY_CYCLES = 128;
+    localparam int LOCK_CYCLES = 2500;
     localparam int TRIM_CYCLES = 625;
     localparam int COARSE_CYCLES = 1875;
     localparam int FINE_CYCLES = 3750;
@@ -47,15 +58,17 @@ module sequencer (
     localparam int SHIFT_CYCLES = 512;
     localparam logic [15:0] NEAR = 16'd1024;
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE,
         BIAS,
         OSCILLATOR,
         BAND,
+        RETRY,
         RELEASE,
         LOCK,
         TRIM,
         COARSE,
+        MEASURE,
         FINE,
         CHECK,
         RETURN,
@@ -69,6 +82,7 @@ module sequencer (
     state_t      state;
     logic [11:0] cycle;
     logic        monitor_seen;
+    logic        retried;
 
     // channels within 1/64 of an integer calibrate and monitor 1/64 further away from it
     logic        near_integer;
@@ -82,14 +96,15 @@ module sequencer (
     assign oscillator_on   = state != IDLE && state != BIAS;
     assign pfd_rst         = state <= RELEASE;
     assign pre             = pfd_rst;
-    assign band_start      = state == BAND;
-    assign pump_only       = band_override;
-    assign modulator_run   = state != IDLE && state != BIAS && state != OSCILLATOR && state != BAND;
+    assign band_start      = state == BAND && !band_override;
+    assign modulator_run   = state != IDLE && state != BIAS && state != OSCILLATOR && state != BAND && state != RETRY;
     assign lock_run        = modulator_run && state != RELEASE;
     assign lms_load        = gain_override || state <= TRIM;
     assign lms_run         = !gain_override && (state == COARSE || state == FINE);
     assign lms_fine        = state == FINE;
     assign trim_run        = modulator_run && state != RELEASE && state != LOCK;
+    assign measure_run     = state == MEASURE;
+    assign pump_restart    = state == BAND;
     assign monitor_start   = state == MONITOR_RUN || (state == READY && monitor_request && !near_integer);
     assign monitor_pending = state >= MONITOR_SHIFT && state <= MONITOR_RETURN;
     assign ready           = state == READY && lock && !loss;
@@ -108,17 +123,26 @@ module sequencer (
             fraction_toggle <= 1'b0;
             monitor_seen    <= 1'b0;
             cal_failed      <= 1'b0;
+            lock_failed     <= 1'b0;
+            retried         <= 1'b0;
+            band_shift      <= 1'b0;
+            band_shift_up   <= 1'b0;
+            pump_take       <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
             cycle <= '0;
         end else begin
-            cycle <= cycle + 1'b1;
+            cycle      <= cycle + 1'b1;
+            band_shift <= 1'b0;
+            pump_take  <= 1'b0;
 
             case (state)
                 IDLE: if (start) begin
-                    state      <= BIAS;
-                    cycle      <= '0;
-                    cal_failed <= 1'b0;
+                    state       <= BIAS;
+                    cycle       <= '0;
+                    cal_failed  <= 1'b0;
+                    lock_failed <= 1'b0;
+                    retried     <= 1'b0;
                 end
 
                 BIAS: if (cycle == 12'(BIAS_CYCLES - 1)) begin
@@ -133,7 +157,13 @@ module sequencer (
                     load_fraction(near_integer ? shifted_fraction : fraction);
                 end
 
-                BAND: if (band_done && cycle > 12'd4) begin
+                BAND: if ((band_done || band_override) && cycle > 12'd4) begin
+                    state <= RELEASE;
+                    cycle <= '0;
+                end
+
+                // the neighbouring band in the direction of the count's error, from mid-rail
+                RETRY: if (cycle == 12'(RETRY_CYCLES - 1)) begin
                     state <= RELEASE;
                     cycle <= '0;
                 end
@@ -146,6 +176,17 @@ module sequencer (
                 LOCK: if (lock) begin
                     state <= TRIM;
                     cycle <= '0;
+                end else if (cycle == 12'(LOCK_CYCLES - 1)) begin
+                    cycle <= '0;
+                    if (retried) begin
+                        state       <= FAILED;
+                        lock_failed <= 1'b1;
+                    end else begin
+                        state         <= RETRY;
+                        retried       <= 1'b1;
+                        band_shift    <= 1'b1;
+                        band_shift_up <= lock_fast;
+                    end
                 end
 
                 TRIM: if (cycle == 12'(TRIM_CYCLES - 1)) begin
@@ -154,8 +195,15 @@ module sequencer (
                 end
 
                 COARSE: if (cycle == 12'(COARSE_CYCLES - 1)) begin
-                    state <= FINE;
+                    state <= MEASURE;
                     cycle <= '0;
+                end
+
+                // the loop gain at the lock point, after the detector trim and LMS coarse
+                MEASURE: if (measure_done) begin
+                    state     <= FINE;
+                    cycle     <= '0;
+                    pump_take <= 1'b1;
                 end
 
                 FINE: if (cycle == 12'(FINE_CYCLES - 1)) begin
@@ -166,7 +214,8 @@ module sequencer (
                 // the flags cross from div_clk through two flops
                 CHECK: if (cycle == 12'(CHECK_CYCLES - 1)) begin
                     cycle <= '0;
-                    if (gain_clipped || trim_at_end || (!gain_override && !gain_settled)) begin
+                    if (gain_clipped || trim_at_end || (!gain_override && !gain_settled)
+                        || (!pump_override && measure_missed)) begin
                         state      <= FAILED;
                         cal_failed <= 1'b1;
                     end else if (near_integer) begin
@@ -228,6 +277,8 @@ module sequencer (
                 cycle        <= '0;
                 running_mode <= mode;
                 cal_failed   <= 1'b0;
+                lock_failed  <= 1'b0;
+                retried      <= 1'b0;
             end
         end
     end

@@ -33,14 +33,23 @@ MONITOR_FLAG = 1 << 5
 NO_VERDICT = 1 << 6
 MONITOR_DONE = 1 << 7
 TRIM_END = 1 << 10
+LOCK_FAILED = 1 << 11
+GAIN_MISSED = 1 << 12
 
-# sequencer states in STATUS[19:16]
+# PUMP fields
+PUMP_OVERRIDE = 1 << 3
+
+# sequencer states in STATUS[20:16]
 STATE_BAND = 3
-STATE_RELEASE = 4
-STATE_LOCK = 5
-STATE_FINE = 8
-STATE_READY = 11
-STATE_FAILED = 15
+STATE_RETRY = 4
+STATE_RELEASE = 5
+STATE_LOCK = 6
+STATE_TRIM = 7
+STATE_COARSE = 8
+STATE_MEASURE = 9
+STATE_FINE = 10
+STATE_READY = 13
+STATE_FAILED = 17
 
 FRACTION_ONE = 1 << 16
 COEFFICIENT_ONE = 1 << 14
@@ -103,6 +112,15 @@ def replica_word(coefficients):
 def signed(word, bits=32):
     word &= (1 << bits) - 1
     return word - (1 << bits) if word >> (bits - 1) else word
+
+
+def state_of(status_word):
+    return (status_word >> 16) & 0x1F
+
+
+def pump_fields(word):
+    """cp_trim in use and the measured total from a PUMP read."""
+    return (word >> 8) & 0x7, (word >> 16) & 0x7FF
 
 
 def near_integer(fraction):

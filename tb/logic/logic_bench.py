@@ -8,11 +8,12 @@ import numpy as np
 from cocotb.triggers import Edge, Event, FallingEdge, First, RisingEdge, Timer
 
 import model
-from model import driver
+from model import driver, gain_step
 from model.cycle import LoopModel
 from model.linear import Loop
 from model.parameters import load
 
+import band_choice
 import firmware as fw
 from loop import HOLD_V, REFERENCE_PS, ClosedLoop, now_ps, value
 
@@ -24,30 +25,40 @@ PARAMETERS = Path(model.__file__).resolve().parents[1] / "tests" / "cases" / "pa
 GAIN_TOLERANCE = 0.02
 MONITOR_LIMIT = 8192
 
+# the measured total against the noiseless model's at the same lock point, whose detector has no
+# offset and whose DTC gain is the one LMS reached at the start of the measurement
+GAIN_TOTAL_TOLERANCE = 0.05
+
+# band of the model's curves whose share ends carry the gain measurement cases
+SHARE_BAND = 7
+
 # tank frequency in GHz of each band with the control voltage at 0.25 V and at 0.95 V, from the
-# oscillator bench on the schematic at tt in full-resolution mode (signoff sim
-# signoff/icefield.toml osc --corner tt, the circuits of commit 97b1e78). The bench measures
-# only the two ends, so the tuning between them is taken as a straight line.
+# oscillator bench on the schematic in full-resolution mode, the circuits of commit 465391a, one run a
+# corner (signoff sim signoff/icefield.toml osc --corner CORNER --at lowpower=0).
+# The bench measures only the two ends, so the tuning between them is taken as a straight line.
 CONTROL_LOW_V = 0.25
 CONTROL_HIGH_V = 0.95
 BAND_ENDS_GHZ = {
-    0: (3.92203, 4.00674),
-    1: (3.88582, 3.96807),
-    2: (3.85022, 3.93013),
-    3: (3.81582, 3.89346),
-    4: (3.78158, 3.85711),
-    5: (3.74891, 3.82229),
-    6: (3.71661, 3.78804),
-    7: (3.68546, 3.75497),
-    8: (3.65526, 3.72311),
-    9: (3.62556, 3.69165),
-    10: (3.59618, 3.66059),
-    11: (3.56783, 3.63063),
-    12: (3.53947, 3.60074),
-    13: (3.51241, 3.57219),
-    14: (3.48558, 3.54395),
-    15: (3.4597, 3.51671),
+    "tt": {
+        0: (3.94196, 4.02799), 1: (3.90529, 3.98876), 2: (3.8692, 3.95034), 3: (3.83435, 3.91315),
+        4: (3.79968, 3.87631), 5: (3.76654, 3.84103), 6: (3.73387, 3.80635), 7: (3.70233, 3.77283),
+        8: (3.67177, 3.74052), 9: (3.64169, 3.70863), 10: (3.61197, 3.67725), 11: (3.58328, 3.64688),
+        12: (3.55458, 3.6166), 13: (3.52719, 3.58769), 14: (3.50004, 3.5591), 15: (3.47385, 3.53153),
+    },
+    "slow": {
+        0: (3.9568, 4.02902), 1: (3.91512, 3.98505), 2: (3.87393, 3.94168), 3: (3.8346, 3.90028),
+        4: (3.79517, 3.85892), 5: (3.75801, 3.81989), 6: (3.7212, 3.78134), 7: (3.68601, 3.74449),
+        8: (3.65167, 3.70857), 9: (3.61827, 3.67368), 10: (3.58515, 3.63914), 11: (3.55344, 3.60608),
+        12: (3.52152, 3.57288), 13: (3.49135, 3.54153), 14: (3.46138, 3.5104), 15: (3.43263, 3.48059),
+    },
+    "fast": {
+        0: (3.93106, 4.01825), 1: (3.89924, 3.98455), 2: (3.86843, 3.95203), 3: (3.83791, 3.91976),
+        4: (3.80827, 3.88854), 5: (3.77901, 3.85761), 6: (3.75054, 3.82764), 7: (3.72246, 3.79796),
+        8: (3.69603, 3.77018), 9: (3.66909, 3.74173), 10: (3.64275, 3.71399), 11: (3.61683, 3.68665),
+        12: (3.59141, 3.65998), 13: (3.56649, 3.6337), 14: (3.54205, 3.60801), 15: (3.51809, 3.58277),
+    },
 }
+CORNERS = ("tt", "slow", "fast")
 
 
 def record(name, passed, detail):
@@ -84,7 +95,7 @@ async def read(dut, address):
 
 
 def state_of(status_word):
-    return (status_word >> 16) & 0xF
+    return fw.state_of(status_word)
 
 
 def status_now(dut):
@@ -93,25 +104,35 @@ def status_now(dut):
 
 # band search against the oscillator bench
 
-def band_frequency(band, control_v):
-    low, high = BAND_ENDS_GHZ[band]
+def band_frequency(band, control_v, corner="tt"):
+    low, high = BAND_ENDS_GHZ[corner][band]
     share = (control_v - CONTROL_LOW_V) / (CONTROL_HIGH_V - CONTROL_LOW_V)
     return (low + share * (high - low)) * 1e9 / 2
 
 
-def lock_voltage(band, adc_hz):
-    low = band_frequency(band, CONTROL_LOW_V)
-    high = band_frequency(band, CONTROL_HIGH_V)
+def lock_voltage(band, adc_hz, corner="tt"):
+    low = band_frequency(band, CONTROL_LOW_V, corner)
+    high = band_frequency(band, CONTROL_HIGH_V, corner)
     return CONTROL_LOW_V + (adc_hz - low) / (high - low) * (CONTROL_HIGH_V - CONTROL_LOW_V)
+
+
+# the reach offsets of two bands may trade places within two counts of each level's window
+REACH_TOLERANCE = 4
+
+
+def sweep_name(corner, ratio):
+    return f"band_search_n{ratio:.2f}" if corner == "tt" else f"band_search_{corner}_n{ratio:.2f}"
+
+
+SWEEP_RATIOS = [14.40 + step * 0.01 for step in range(73)]
 
 
 @cocotb.test()
 async def band_search_sweep(dut):
-    """Every channel from N = 14.40 to 15.12 lands in a band whose lock voltage is in the pump's range."""
-    if not BAND_ENDS_GHZ:
-        record("band_search", False, "no band table")
-        return
+    """Every channel from N = 14.40 to 15.12 at every corner lands in the band that the reach rule
+    chooses, with its lock voltage in the pump's range; the count rises with the control voltage."""
     await reset(dut)
+    corner_now = ["tt"]
 
     # the follower ends by itself on the stop event, since a cancel that meets its pending
     # wake-up on the same edge ends the test in an error
@@ -122,45 +143,103 @@ async def band_search_sweep(dut):
             band = value(dut.band)
             level = value(dut.pre_level)
             nint = value(dut.dut.nint)
-            adc_hz = band_frequency(band, HOLD_V[level])
+            adc_hz = band_frequency(band, HOLD_V[level], corner_now[0])
             dut.free_half_ps.value = nint / adc_hz / 2 * 1e12
             await First(Edge(dut.band), Edge(dut.pre_level), Edge(dut.dut.nint), stop.wait())
 
-    follower = cocotb.start_soon(follow_oscillator())
-    for step in range(73):
-        ratio = 14.40 + step * 0.01
-        nint = 14 if ratio < 15 - 1e-9 else 15
-        fraction = round((ratio - nint) * fw.FRACTION_ONE)
-        adc_hz = (nint + fraction / fw.FRACTION_ONE) * fw.REFERENCE_HZ
-        await write(dut, fw.CONTROL, 0)
-        await write(dut, fw.DIVIDER, fw.divider_word(nint, fraction))
-        await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
+    counts = {}
 
-        # the band is final when the pump windows begin
-        await First(RisingEdge(dut.dut.band_start), Timer(2000 * REFERENCE_PS, "ps"))
-        searching = value(dut.dut.band_start) == 1
-        while searching and value(dut.pre_level) != 1:
-            timeout = Timer(4000 * REFERENCE_PS, "ps")
-            if await First(Edge(dut.pre_level), timeout) is timeout:
-                break
+    async def watch_counts():
+        search = dut.dut.search
+        while not stop.is_set():
+            await First(RisingEdge(dut.ref_clk), stop.wait())
+            if value(search.window_end) and value(search.state) in (3, 4):
+                counts[value(search.state)] = value(search.window_count)
+
+    follower = cocotb.start_soon(follow_oscillator())
+    watcher = cocotb.start_soon(watch_counts())
+    rising = []
+    for corner in CORNERS:
+        corner_now[0] = corner
+
+        def frequency(band, volts):
+            return band_frequency(band, volts, corner)
+
+        for ratio in SWEEP_RATIOS:
+            nint = 14 if ratio < 15 - 1e-9 else 15
+            fraction = round((ratio - nint) * fw.FRACTION_ONE)
+            adc_hz = (nint + fraction / fw.FRACTION_ONE) * fw.REFERENCE_HZ
+            expected, offsets, counted = band_choice.choose(frequency, adc_hz / fw.REFERENCE_HZ)
+            counts.clear()
+            await write(dut, fw.CONTROL, 0)
+            await write(dut, fw.DIVIDER, fw.divider_word(nint, fraction))
+            await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
+
+            timeout = Timer(8000 * REFERENCE_PS, "ps")
+            finished = await First(RisingEdge(dut.dut.band_done), timeout) is not timeout
             await Timer(1, "ps")
-        band = value(dut.band)
-        control = lock_voltage(band, adc_hz)
-        nearest = min(BAND_ENDS_GHZ, key=lambda code: abs(band_frequency(code, 0.6) - adc_hz))
-        passed = searching and value(dut.pre_level) == 1 and CONTROL_LOW_V <= control <= CONTROL_HIGH_V
-        record(f"band_search_n{ratio:.2f}", passed,
-               f"band {band} (nearest at 0.6 V: {nearest}), lock at {control:.3f} V")
+            band = value(dut.band)
+            control = lock_voltage(band, adc_hz, corner)
+            if band in offsets:
+                near = abs(offsets[band]) <= abs(offsets[expected]) + REACH_TOLERANCE
+            else:
+                near = False
+            passed = finished and (band == expected or near) and CONTROL_LOW_V <= control <= CONTROL_HIGH_V
+            reach = ", ".join(f"band {code} {offset:+.1f}" for code, offset in sorted(offsets.items()))
+            record(sweep_name(corner, ratio), passed,
+                   f"band {band} (rule gives {expected}, reach offsets in counts {reach}"
+                   f"{', neighbour counted' if counted else ''}), lock at {control:.3f} V")
+            if 3 in counts and 4 in counts:
+                rising.append((corner, ratio, counts[3], counts[4]))
     stop.set()
     await follower
+    await watcher
+
+    # a higher control voltage raises the count
+    falling = [entry for entry in rising if entry[3] <= entry[2]]
+    record("oscillator_positive_gain", len(rising) == len(CORNERS) * len(SWEEP_RATIOS) and not falling,
+           f"{len(rising)} searches with both reach windows, count at 0.85 V above that at 0.35 V in "
+           f"{len(rising) - len(falling)}"
+           + (f", first exception {falling[0]}" if falling else ""))
 
 
 # closed-loop cases around the model
 
+def model_choice(parameters, ratio):
+    """Band and lock voltage that the reach rule gives on the model's own curves."""
+    bands = parameters.bands
+
+    def frequency(band, volts):
+        if band not in bands:
+            # a code beyond the measured ladder sits a band's spacing further out
+            nearest = min(bands, key=lambda code: abs(code - band))
+            step = (bands[min(bands)].frequency(0.6) - bands[max(bands)].frequency(0.6)) / (max(bands) - min(bands))
+            return bands[nearest].frequency(volts) + step * (nearest - band)
+        return bands[band].frequency(volts)
+
+    band, _, _ = band_choice.choose(frequency, ratio, parameters.reference_hz)
+    if band not in bands:
+        raise ValueError(f"the reach rule chose band {band}, which the parameters do not hold")
+    control = bands[band].control(ratio * parameters.reference_hz)
+    if control is None:
+        raise ValueError(f"band {band} does not reach N = {ratio:.5f}")
+    return band, control
+
+
 def channel_settings(parameters, nint, fraction):
     ratio = nint + fraction / fw.FRACTION_ONE
-    band, control = driver.channel(parameters, ratio)
+    band, control = model_choice(parameters, ratio)
     loop = Loop(parameters, ratio, parameters.bands[band].gain(control))
     return ratio, band, control, fw.replica_coefficients(loop.open_loop)
+
+
+def share_ends(parameters, code, step=1 / 4096):
+    """Lowest and highest channel of 14.40 to 15.12, on a grid of step, that the reach rule puts in band code."""
+    ratios = [ratio for ratio in np.arange(14.40, 15.12 + step / 2, step)
+              if model_choice(parameters, float(ratio))[0] == code]
+    if not ratios:
+        raise ValueError(f"the reach rule puts no channel in band {code}")
+    return float(min(ratios)), float(max(ratios))
 
 
 class Case:
@@ -176,6 +255,7 @@ class Case:
         self.true_gain = driver.true_gain(self.parameters, self.adc_hz) * 256
         self.initial_gain = initial_gain if initial_gain is not None else 43520
         self.loop = None
+        self.watchers = []
         self.fractions_seen = set()
 
     async def calibrate(self, limit=24000):
@@ -191,6 +271,7 @@ class Case:
 
         model_ = LoopModel(self.parameters, self.band, control_v=HOLD_V[0], hold_v=HOLD_V, seed=1)
         self.loop = ClosedLoop(dut, model_)
+        self.loop.watchers = list(self.watchers)
         await self.loop.start()
 
         def finished(loop):
@@ -238,25 +319,73 @@ async def lms_fraction_2_16(dut):
 
 @cocotb.test()
 async def lms_fraction_1_256(dut):
-    await lms_case(dut, "lms_n15+1/256", 15, 256)
-    record("pump_held_at_reset", value(dut.cp_trim) == 3, f"cp_trim {value(dut.cp_trim)} with the reset override")
+    await reset(dut)
+    pump_word = await read(dut, fw.PUMP)
+    held = []
+
+    class Pump:
+        def written(self, address, capture_ps):
+            pass
+
+        def edge(self, loop, time_ps):
+            if value(dut.dut.state_code) <= fw.STATE_MEASURE:
+                held.append(value(dut.cp_trim))
+
+    case = Case(dut, "lms_n15+1/256", 15, 256)
+    case.watchers = [Pump()]
+    status = await case.calibrate()
+    check_calibrated(case, status)
+    record("pump_held_at_reset", pump_word & 0xF == 3 and held and set(held) == {gain_step.MEASURE_TRIM},
+           f"PUMP reads {pump_word & 0xF:#x} after reset (override clear, code 3), cp_trim "
+           f"{sorted(set(held))} up to the gain measurement")
+
+
+async def gain_case(dut, name, nint, fraction, **options):
+    """Calibration with the pump override clear, and the measured total against the model's."""
+    case = Case(dut, name, nint, fraction, pump=3, **options)
+    measured = []
+
+    class Measure:
+        def written(self, address, capture_ps):
+            pass
+
+        def edge(self, loop, time_ps):
+            if value(dut.dut.state_code) == fw.STATE_MEASURE and not measured:
+                measured.append(value(dut.dut.gain))
+
+    case.watchers = [Measure()]
+    status = await case.calibrate()
+    check_calibrated(case, status)
+    trim, total = fw.pump_fields(await read(dut, fw.PUMP))
+    gain_codes = measured[0] / 256 if measured else None
+    expected = gain_step.crossing_total(case.parameters, case.band, case.control, nint, fraction,
+                                        gain_step.MEASURE_TRIM, gain_codes)
+    chosen = gain_step.trim_from_total(total)
+    error = total / expected - 1
+    passed = (abs(error) <= GAIN_TOTAL_TOLERANCE and trim == chosen and value(dut.cp_trim) == trim
+              and not status & fw.GAIN_MISSED)
+    return case, passed, (f"band {case.band} at {case.control:.3f} V, total {total} against {expected} from the "
+                          f"model ({error * 100:+.1f} %), cp_trim {trim} (table gives {chosen}, model's total gives "
+                          f"{gain_step.trim_from_total(expected)}), status {status & 0xFFFF:#06x}")
 
 
 @cocotb.test()
 async def lms_fraction_2_5(dut):
-    # pump override cleared, so the trim follows the gain count
-    case = await lms_case(dut, "lms_n14+2/5", 14, 26214, pump=3)
+    case, passed, detail = await gain_case(dut, "lms_n14+2/5", 14, 26214)
+    record("pump_trim_from_gain", passed, detail)
 
-    # the count difference of the two pump windows against the band's own curve
-    band = case.parameters.bands[case.band]
-    expected = 1024 * (band.frequency(HOLD_V[2]) - band.frequency(HOLD_V[1])) / (14 * fw.REFERENCE_HZ)
-    pump = await read(dut, fw.PUMP)
-    count, trim = (pump >> 16) & 0xFFF, (pump >> 8) & 0x7
-    thresholds = [12, 13, 15, 17, 21, 26, 33]
-    chosen = 7 - sum(count >= threshold for threshold in thresholds)
-    record("pump_trim_from_gain", abs(count - expected) <= 1.5 and trim == chosen and value(dut.cp_trim) == trim,
-           f"count difference {count} against {expected:.1f} from the tuning curve, cp_trim {trim} "
-           f"(table gives {chosen})")
+
+@cocotb.test()
+async def gain_step_share_ends(dut):
+    """The gain measurement at both ends of one band's share under the reach rule."""
+    parameters = load(PARAMETERS)
+    low, high = share_ends(parameters, SHARE_BAND)
+    for end, ratio in (("low", low), ("high", high)):
+        nint = 14 if ratio < 15 else 15
+        fraction = round((ratio - nint) * fw.FRACTION_ONE)
+        name = f"gain_step_band{SHARE_BAND}_{end}_end"
+        case, passed, detail = await gain_case(dut, f"lms_{name}", nint, fraction)
+        record(name, passed and case.band == SHARE_BAND, f"N = {ratio:.5f}, {detail}")
 
 
 @cocotb.test()
@@ -475,3 +604,117 @@ async def lock_frequency_error(dut):
            before > fw.STATE_RELEASE and state == fw.STATE_BAND and value(dut.lowpower) == 1
            and value(dut.idac) == 56 and value(dut.pfd_rst) == 1 and value(dut.pre) == 1,
            f"state {before} before, {state} after, lowpower {value(dut.lowpower)}, idac {value(dut.idac)}")
+
+
+# lock time-out, retry and failure on a free-running divider
+
+async def retry_case(dut, name, errors, expect_shift):
+    """Band search on the tt curves, then a divider off its channel by errors[band - found] after the release.
+
+    expect_shift is the band change the retry should make, or None when the lock must fail.
+    """
+    await reset(dut)
+    nint, fraction = 14, round(0.6 * fw.FRACTION_ONE)
+    stop = Event()
+    found = []
+
+    async def follow():
+        while not stop.is_set():
+            band = value(dut.band)
+            if not value(dut.pfd_rst) and not found:
+                found.append(band)
+            if found:
+                # the divider's own rate, off the reference by the band's error
+                dut.free_half_ps.value = REFERENCE_PS / (1 + errors.get(band - found[0], 0.02)) / 2
+            else:
+                adc_hz = band_frequency(band, HOLD_V[value(dut.pre_level)])
+                dut.free_half_ps.value = nint / adc_hz / 2 * 1e12
+            await First(Edge(dut.band), Edge(dut.pre_level), Edge(dut.pfd_rst), stop.wait())
+
+    follower = cocotb.start_soon(follow())
+    await write(dut, fw.DIVIDER, fw.divider_word(nint, fraction))
+    await write(dut, fw.GAIN, 0x10000 | 43520)
+    await write(dut, fw.TRIM, 0x40 | 32)
+    await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
+    released = retried = locked = None
+    bands = []
+    for cycle in range(16000):
+        await RisingEdge(dut.ref_clk)
+        state = value(dut.dut.state_code)
+        if released is None and value(dut.pfd_rst) == 0:
+            released = cycle
+        if retried is None and state == fw.STATE_RETRY:
+            retried = cycle
+        if released is not None and not bands:
+            bands.append(value(dut.band))
+        if retried is not None and state == fw.STATE_LOCK and len(bands) == 1:
+            bands.append(value(dut.band))
+        if locked is None and value(dut.dut.lock):
+            locked = cycle
+        if state in (fw.STATE_TRIM, fw.STATE_FAILED) and retried is not None:
+            break
+    stop.set()
+    await follower
+    await Timer(1, "ps")
+    status = status_now(dut)
+    state = state_of(status)
+    shift = bands[1] - bands[0] if len(bands) == 2 else None
+    if expect_shift is None:
+        passed = (state == fw.STATE_FAILED and status & fw.LOCK_FAILED and not status & (fw.READY | fw.LOCK)
+                  and retried is not None and shift in (-1, 1))
+    else:
+        passed = (retried is not None and shift == expect_shift and locked is not None and locked > retried
+                  and state == fw.STATE_TRIM and not status & fw.LOCK_FAILED)
+    timeout = None if retried is None or released is None else retried - released
+    record(name, passed, f"released at cycle {released}, time-out after {timeout} cycles, bands {bands}, "
+                         f"lock at cycle {locked}, state {state}, status {status & 0xFFFF:#06x}")
+
+
+@cocotb.test()
+async def lock_retry(dut):
+    await retry_case(dut, "lock_retry_fast_goes_up", {0: 0.005, 1: 0.0, -1: 0.01}, 1)
+    await retry_case(dut, "lock_retry_slow_goes_down", {0: -0.005, -1: 0.0, 1: -0.01}, -1)
+    await retry_case(dut, "lock_failed_after_retry", {0: 0.003, 1: 0.002, -1: 0.004}, None)
+
+
+async def free_running_ready(dut, pump_override):
+    """Lock on a free-running divider with every calibration overridden, up to READY or FAILED."""
+    await reset(dut)
+    dut.free_half_ps.value = REFERENCE_PS / 2
+    await write(dut, fw.DIVIDER, fw.divider_word(14, 26214))
+    await write(dut, fw.BAND, 0x18)
+    await write(dut, fw.GAIN, 0x10000 | 43520)
+    await write(dut, fw.TRIM, 0x40 | 32)
+    await write(dut, fw.PUMP, (fw.PUMP_OVERRIDE if pump_override else 0) | 3)
+    await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
+    for _ in range(16000):
+        await RisingEdge(dut.ref_clk)
+        if value(dut.dut.state_code) in (fw.STATE_READY, fw.STATE_FAILED):
+            break
+    await Timer(1, "ps")
+    return status_now(dut)
+
+
+@cocotb.test()
+async def ready_and_loss(dut):
+    """READY needs lock with loss clear; a measurement with no sign change fails calibration unless the pump
+    is overridden. The free-running divider never answers a step, so every crossing is missed."""
+    status = await free_running_ready(dut, pump_override=True)
+    ready_before = value(dut.ready)
+    dut.free_half_ps.value = REFERENCE_PS / (1 + 0.001) / 2
+    for _ in range(6 * 256):
+        await RisingEdge(dut.ref_clk)
+    await Timer(1, "ps")
+    after = status_now(dut)
+    record("ready_needs_loss_clear",
+           state_of(status) == fw.STATE_READY and ready_before and status & fw.GAIN_MISSED
+           and state_of(after) == fw.STATE_READY and after & fw.LOSS and not value(dut.ready)
+           and not after & fw.READY,
+           f"status {status & 0xFFFF:#06x} in state {state_of(status)} with ready {ready_before}, then "
+           f"{after & 0xFFFF:#06x} with ready {value(dut.ready)} after the divider moved 0.1 %")
+
+    status = await free_running_ready(dut, pump_override=False)
+    record("gain_missed_fails_calibration",
+           state_of(status) == fw.STATE_FAILED and status & fw.CAL_FAILED and status & fw.GAIN_MISSED
+           and not status & fw.READY,
+           f"state {state_of(status)}, status {status & 0xFFFF:#06x}")

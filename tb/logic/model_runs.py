@@ -6,6 +6,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
 for folder in (ROOT, BENCH):
@@ -17,9 +19,24 @@ from run import BenchError, simulate  # noqa: E402
 
 FRACTION_ONE = 1 << 16
 
-# (nint, fraction word): both ends of 14.40 to 15.12, the middle, and one just below an integer
-CHANNELS = ((14, 26870), (14, 52429), (14, 60948), (15, 7209))
+# (nint, fraction word) of the channels every corner runs besides both ends of one band's share:
+# within 1/64 of an integer, a short-period fraction, and the middle of the range with the oscillator
+# drifted after band search so that the chosen band no longer reaches it and LOCK retries
+NEAR_INTEGER = (15, 512)
+SHORT_PERIOD = (14, 28087)
+RETRY = (14, 49807)
 REDUCED_CHANNELS = ((14, 52429),)
+
+# the band whose share ends are run holds this channel
+SHARE_RATIO = 14.76
+SHARE_STEP = 1 / 4096
+
+# the retry channel's drift leaves the chosen band this share of the target short at 0.95 V
+RETRY_SHORTFALL = 0.001
+PUMP_RANGE_V = (0.25, 0.95)
+
+# the frequency error of the cold-start figure is averaged over this many reference periods (1 us)
+AVERAGE_PERIODS = 125
 
 # gain errors of the monitor cases, frozen gain against the DTC's true gain after the move
 MONITOR_ERRORS = (0.055, -0.055, 0.015, -0.015)
@@ -42,6 +59,11 @@ class RunError(RuntimeError):
 
 def channel_name(nint, fraction):
     return f"n{nint + fraction / FRACTION_ONE:.4f}".replace(".", "p")
+
+
+def ratio_of(name):
+    """N of a channel name such as n14p8000."""
+    return float(name[1:].replace("p", "."))
 
 
 def error_name(error):
@@ -79,6 +101,58 @@ def search_ladder(parameters):
             raise RunError(f"bank code {code} extends to a frequency below zero")
         ladder[code] = Band(band.control_v, moved, band.kvco_hz_per_v)
     return dataclasses.replace(parameters, bands=ladder)
+
+
+def share_channels(parameters, ratio=SHARE_RATIO, step=SHARE_STEP):
+    """Band of ratio under the reach rule, and the lowest and highest channel word on a grid of step that
+    the rule puts in that band."""
+    from logic_bench import model_choice
+
+    ladder = search_ladder(parameters)
+    band, _ = model_choice(ladder, ratio)
+    found = [value for value in np.arange(14.40, 15.12 + step / 2, step)
+             if model_choice(ladder, float(value))[0] == band]
+    ends = []
+    for value in (min(found), max(found)):
+        nint = 14 if value < 15 else 15
+        ends.append((nint, min(round((value - nint) * FRACTION_ONE), FRACTION_ONE - 1)))
+    return band, ends
+
+
+def retry_drift(parameters, nint, fraction):
+    """Oscillator shift in Hz after band search that leaves the chosen band short of the channel at the top
+    of the pump's range while its higher neighbour still reaches it."""
+    from logic_bench import model_choice
+
+    ladder = search_ladder(parameters)
+    ratio = nint + fraction / FRACTION_ONE
+    target = ratio * parameters.reference_hz
+    band, _ = model_choice(ladder, ratio)
+    if band - 1 not in ladder.bands:
+        raise RunError(f"band {band} has no higher neighbour for the retry")
+    drift = target * (1 - RETRY_SHORTFALL) - ladder.bands[band].frequency(PUMP_RANGE_V[1])
+    neighbour = ladder.bands[band - 1]
+    if not neighbour.frequency(PUMP_RANGE_V[0]) + drift < target < neighbour.frequency(PUMP_RANGE_V[1]) + drift:
+        raise RunError(f"after a drift of {drift / 1e6:.2f} MHz band {band - 1} does not reach N = {ratio:.5f}")
+    return drift
+
+
+def plan(parameters):
+    """Channels of a corner, the role of each and the drift of the retry channel."""
+    band, (low, high) = share_channels(parameters)
+    roles = {low: f"low end of band {band}'s share", high: f"high end of band {band}'s share",
+             NEAR_INTEGER: "within 1/64 of an integer", SHORT_PERIOD: "short-period fraction 3/7",
+             RETRY: "drifted after band search, takes the LOCK retry"}
+    return list(roles), roles, {RETRY: retry_drift(parameters, *RETRY)}
+
+
+def windowed_errors(phases, ratio, periods=AVERAGE_PERIODS):
+    """Frequency error of each window of periods reference periods, from the oscillator's phase in ADC
+    cycles at each reference edge; entry k belongs to the window that ends at edge k + periods."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size <= periods:
+        raise RunError(f"{phases.size} reference edges, more than {periods} are needed")
+    return (phases[periods:] - phases[:-periods]) / (periods * ratio) - 1
 
 
 def dtc_factor(frozen_gain, true_gain, error):
@@ -168,11 +242,17 @@ def report(starts, monitors, cpu, channels):
     lines = []
     worst_start = None
     errors = []
+    worst_error = None
     unsettled = []
     for nint, fraction in channels:
         name = channel_name(nint, fraction)
         start = starts[name]
         lines.append(f"coldstart_{name}_band = {start['band']}")
+        for key in ("cp_trim", "gain_total"):
+            if start.get(key) is not None:
+                lines.append(f"coldstart_{name}_{key} = {start[key]}")
+        if "retried" in start:
+            lines.append(f"coldstart_{name}_retried = {int(start['retried'])}")
         if start["ready_s"] is None:
             unsettled.append(f"{name} did not reach READY (sequencer state {start['state']})")
             continue
@@ -186,6 +266,8 @@ def report(starts, monitors, cpu, channels):
         lines.append(f"coldstart_{name}_us = {figure * 1e6:.3f}")
         lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
         errors.append(start["gain_error"])
+        if worst_error is None or abs(start["gain_error"]) > abs(worst_error[1]):
+            worst_error = (nint + fraction / FRACTION_ONE, start["gain_error"])
         if worst_start is None or figure > worst_start[1]:
             worst_start = (nint + fraction / FRACTION_ONE, figure)
 
@@ -196,6 +278,14 @@ def report(starts, monitors, cpu, channels):
         lines.append(f"{label}_cycles = {MONITOR_EDGES if case['cycles'] is None else case['cycles']}")
 
     missed, false, slowest = monitor_counts(list(monitors.values()))
+    if monitors:
+        slowest_name = max(monitors, key=lambda key: MONITOR_EDGES if monitors[key]["cycles"] is None
+                           else monitors[key]["cycles"])[0]
+        lines.append(f"monitor_cycles_worst_ratio = {ratio_of(slowest_name):.6f}")
+        for kind, cases in (("missed", [key for key, case in monitors.items() if monitor_counts([case])[0]]),
+                            ("false", [key for key, case in monitors.items() if monitor_counts([case])[1]])):
+            for name, error in cases:
+                lines.append(f"monitor_{kind}_{name}_{error_name(error)} = 1")
     lines.append(f"monitor_cases = {len(monitors)}")
     lines.append(f"monitor_gain_not_restored = {sum(not case['restored'] for case in monitors.values())}")
     lines.append(f"monitor_missed = {missed}")
@@ -203,11 +293,11 @@ def report(starts, monitors, cpu, channels):
     lines.append(f"monitor_cycles = {slowest}")
 
     if worst_start is not None and not unsettled:
-        worst_error = largest_magnitude(errors)
         lines.append(f"coldstart_worst_ratio = {worst_start[0]:.6f}")
         lines.append(f"coldstart_us = {worst_start[1] * 1e6:.3f}")
-        lines.append(f"lms_gain_error_pct = {worst_error * 100:+.3f}")
-        lines.append(f"dtc_gain_error = {worst_error:+.5f}")
+        lines.append(f"lms_gain_error_worst_ratio = {worst_error[0]:.6f}")
+        lines.append(f"lms_gain_error_pct = {worst_error[1] * 100:+.3f}")
+        lines.append(f"dtc_gain_error = {worst_error[1]:+.5f}")
 
     coldstart_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "coldstart")
     monitor_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "monitor")
@@ -224,16 +314,20 @@ def main(argv=None):
     parser.add_argument("--build", default=str(ROOT / "build" / "model_runs"),
                         help="folder for the simulator build and its logs")
     arguments = parser.parse_args(argv)
-    channels = REDUCED_CHANNELS if arguments.reduced else CHANNELS
     build = Path(arguments.build).resolve()
     parameters_path = Path(arguments.parameters).resolve()
 
     try:
-        search_ladder(load(parameters_path))
+        parameters = load(parameters_path)
+        search_ladder(parameters)
+        if arguments.reduced:
+            channels, roles, drifts = list(REDUCED_CHANNELS), {REDUCED_CHANNELS[0]: "middle of the range"}, {}
+        else:
+            channels, roles, drifts = plan(parameters)
         build.mkdir(parents=True, exist_ok=True)
-        plan = ",".join(f"{nint}:{fraction}" for nint, fraction in channels)
+        listed = ",".join(f"{nint}:{fraction}:{drifts.get((nint, fraction), 0.0):.1f}" for nint, fraction in channels)
         entries = simulate("model_runs_bench", build / "results.jsonl", build=build,
-                           extra_env={"MODEL_PARAMETERS": str(parameters_path), "MODEL_RUNS_CHANNELS": plan})
+                           extra_env={"MODEL_PARAMETERS": str(parameters_path), "MODEL_RUNS_CHANNELS": listed})
         starts, monitors, cpu = collect(entries, channels)
         lines, unsettled = report(starts, monitors, cpu, channels)
     except (ParameterError, RunError, BenchError, OSError, ValueError, KeyError, ImportError) as error:
@@ -243,6 +337,11 @@ def main(argv=None):
     if arguments.reduced:
         print("model runs, reduced: one channel, so these figures are not the rows' figures")
     print("model with the logic in Icarus, on the parameters of this corner:")
+    print(f"frequency error of the cold-start figure averaged over {AVERAGE_PERIODS} reference periods (1 us)")
+    for (nint, fraction), role in roles.items():
+        drift = drifts.get((nint, fraction))
+        print(f"channel {channel_name(nint, fraction)} ({nint} + {fraction}/65536): {role}"
+              + (f", oscillator moved by {drift / 1e6:.3f} MHz after band search" if drift else ""))
     for line in lines:
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

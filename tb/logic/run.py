@@ -11,17 +11,22 @@ BENCH = ROOT / "tb" / "logic"
 BUILD = ROOT / "build" / "logic"
 
 SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "dtc_code", "regressor", "lms", "trim_loop",
-           "monitor", "band_search", "lock_detect", "sequencer", "regs", "icefield_logic"]
+           "monitor", "band_search", "lock_detect", "gain_step", "pump_trim", "sequencer", "regs", "icefield_logic"]
 
 CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
-         + ["lms_n15+2^-16", "lms_n15+2^-16_returns", "lms_n15+1/256", "lms_n14+2/5", "lms_n14+1/2", "lms_n15.12",
+         + [f"band_search_{corner}_n{14.40 + step * 0.01:.2f}" for corner in ("slow", "fast") for step in range(73)]
+         + ["oscillator_positive_gain",
+            "lms_n15+2^-16", "lms_n15+2^-16_returns", "lms_n15+1/256", "lms_n14+2/5", "lms_n14+1/2", "lms_n15.12",
             "offset_+5ps", "offset_-17ps", "offset_+17ps",
             "gain_+25%_offset_10ps_n14+1/2", "gain_-25%_offset_10ps_n14+1/3",
             "pump_trim_from_gain", "pump_held_at_reset", "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
             "near_integer_n15+1/4096_monitor",
             "monitor", "monitor_offset_moved_no_flag", "monitor_verdict_cycles", "monitor_restores_gain",
             "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "calibration_impossible", "trim_out_of_range", "lock_0.1%_error", "lock_no_error",
-            "mode_change_restarts_band_search"])
+            "mode_change_restarts_band_search",
+            "lock_retry_fast_goes_up", "lock_retry_slow_goes_down", "lock_failed_after_retry",
+            "ready_needs_loss_clear", "gain_missed_fails_calibration"]
+         + [f"{prefix}gain_step_band7_{end}_end" for end in ("low", "high") for prefix in ("lms_", "")])
 
 
 class BenchError(RuntimeError):
@@ -36,7 +41,7 @@ def simulate(test_module, results, build=BUILD, extra_env=None, only=None):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / f"{name}.sv" for name in SOURCES] + [BENCH / "logic_bench_top.sv"],
                  hdl_toplevel="logic_bench_top", build_dir=build, timescale=("1ps", "1fs"),
-                 build_args=["-g2012"], always=True)
+                 includes=[ROOT / "rtl"], build_args=["-g2012"], always=True)
     path = os.pathsep.join(filter(None, [str(BENCH), str(ROOT), os.environ.get("PYTHONPATH")]))
     environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": path, **(extra_env or {})}
     summary = runner.test(hdl_toplevel="logic_bench_top", test_module=test_module, build_dir=build,
