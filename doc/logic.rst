@@ -82,30 +82,85 @@ correlation, while the -3.5 % offset still holds, and the done bit follows one c
 The gain is restored at the end of the second window, and both covariances stay readable.
 The sequencer passes a request on only in READY, and ignores it in any other state.
 
-Band search and pump current
-----------------------------
+Band search
+-----------
 
 With pre asserted and the modulator held, the divider runs at Nint. A gray counter of
 div_clk edges crosses into the ref_clk domain, and a window of 512 reference cycles reads
 the number of edges that passed, to within one. The error count·Nint - 512·N decides each
-step of a binary search of the bank, from code 8 down, with a higher code taken as a lower
-frequency. The search ends with one more window on the neighbour of the result, and the
-nearer of the two bands is kept. Each window is preceded by 16 settling cycles.
+step of a binary search of the bank at mid-rail (pre_level 0), from code 8 down, with a
+higher code taken as a lower frequency. One more window on the neighbour of the result
+keeps the nearer of the two bands at mid-rail.
 
-The pump current follows from two windows of 1024 cycles at the low and high hold
-voltages, each after 512 settling cycles, since the control voltage follows a new hold
-level with the filter's own time constant of about 1 us. Their count difference is
-proportional to the oscillator's average gain between the two hold levels, not to the gain
-at the lock point. cp_trim is 7 less the number of
-thresholds in the pump table that the difference reaches, so a larger gain gets less
-current. The reset table is set for a difference of 19.6 at 200 uA (69 MHz/V at the ADC
-clock with 0.5 V between the hold levels). With the band override set, only the pump
-windows run.
+The chosen band is then counted at the low and the high hold level (pre_level 1 and 2),
+which gives its reach. With the errors e_low and e_high of those two windows, the target
+lies in the middle half of the reach when 2·|e_low + e_high| ≤ e_high - e_low, and the
+band is kept. Otherwise the neighbour on the target's side (one code up when
+e_low + e_high is positive) is counted at the high level and then at the low level, and
+the band with the smaller |e_low + e_high| is kept, which is the band whose reach puts the
+target nearer its middle in frequency. A target outside every reach still gets the nearer
+band. At code 0 or 15 there is no neighbour on the outer side, and the band is kept.
 
-The pump override is set at reset with code 3, so cp_trim stays at 200 uA whatever the
-count. Both ends of one band's share get the same count, while their gains at the lock
-point differ by up to 1.6 to 1, and the reset thresholds would widen the bandwidth at every
-corner. Firmware clears the override to let the count choose.
+A window after a change of hold level waits 128 cycles (1 us) for the bias taps to settle
+the filter, and one after a change of band 16 cycles. The search ends back at mid-rail
+after another 128 cycles. It takes 4168 cycles (33.3 us) when the first band is kept and
+5338 cycles (42.7 us) when the neighbour is counted. With the band override set the search
+does not run.
+
+A window's count is quantised to one edge in about 530 (0.19 %), so the sums e_low + e_high
+of two bands are each known to within two counts. Where two bands' sums lie within four
+counts of each other, either may be kept.
+
+Loop-gain measurement and pump current
+--------------------------------------
+
+``gain_step`` measures the loop gain at the lock point after LMS coarse, with the detector
+trimmed and the pump at code 3. A one-cycle change of the modulus moves the divider by one
+ADC period. ``dsm`` takes the step on the first cycle whose modulus allows it, since the
+divider takes 14, 15 or 16 only. The measurement counts divider edges from the step to the
+first change of the bang-bang sign. The decision of an edge reaches the logic one edge
+later and the step first moves the edge after next, so a decision counts only from the
+third edge on. Steps alternate between +1 and -1, each after 64 settling cycles, and the
+eight counts are summed, so the detector's remaining offset cancels. A count that reaches
+255 without a sign change ends that step at 255 and sets the missed flag. The detector trim
+loop is held during the measurement and for 256 cycles after the last step, while the loop
+rings. The measurement takes about 1100 cycles (9 us).
+
+``pump_trim`` sets cp_trim to 7 less the number of thresholds that the total is at or
+below, so a larger gain, with its shorter crossing, gets less current. cp_trim is 3 from
+the start of each band search until the measurement ends. The crossing time goes as
+about the loop gain to the power -0.77.
+
+The seven thresholds are registers whose reset values come from the model.
+``python3 -m model.gain_step tests/cases/parameters_tt.json --write`` finds, on a straight
+tuning curve at N = 14.76, the oscillator gain at which code k and code k+1 put the
+closed-loop bandwidth equally far from 1.41 MHz (the middle of 1.0 to 2.0 MHz on a log
+scale), and takes the total that the noiseless cycle model measures there at code 3. It
+writes rtl/gain_table.svh, which regs and pump_trim include.
+
+======  =========================  ============
+Code    Oscillator gain (MHz/V)    Total at or
+                                   below
+======  =========================  ============
+0       81.8 and above             245
+1       61.7 to 81.8               308
+2       48.9 to 61.7               372
+3       40.9 to 48.9               424
+4       34.9 to 40.9               479
+5       30.6 to 34.9               528
+6       27.2 to 30.6               577
+7       below 27.2                 above 577
+======  =========================  ============
+
+These come from the model on the model's hand-made parameters (tests/cases/parameters_tt.json),
+not from transistors. On the same file, ``python3 -m model.gain_step --check
+tests/cases/parameters_tt.json`` measured the total at 79 lock points of bands 4 to 10
+between 0.25 and 0.95 V. The table chose the best code at all 79, for a bandwidth of
+1.209 to 1.664 MHz and peaking of at most 0.95 dB. No slow or fast parameter file exists
+in tests/cases, so the table was not checked at those corners.
+
+With the pump override set, cp_trim is the override value, and a missed crossing does not
+fail calibration. The override resets clear.
 
 Lock detection
 --------------
@@ -113,8 +168,15 @@ Lock detection
 ``lock_detect`` reads the same edge count every 256 reference cycles. The difference from
 256 is added to a carry, so a fractional channel whose count alternates reads as the
 phase it is. Lock is declared after four windows with the carry within one count. Before
-lock, a carry of two counts or more restarts the count. After lock it sets the loss of
-lock flag, which stays until the sequence is started again.
+lock, a carry of two counts or more restarts the count and records its sign. After lock it
+sets the loss of lock flag, which stays until the sequence is started again.
+
+LOCK times out after 2500 cycles (20 us), which leaves about 1200 cycles for the filter to
+settle before the four lock windows. The first time-out moves to the neighbouring band in
+the direction of the count's last error (one code up, to a lower frequency, when the
+divider counted too many edges), holds the pump at mid-rail for 128 cycles in RETRY, and
+releases the loop again. A second time-out sets lock_failed and stops in FAILED. ready
+needs lock with loss of lock clear.
 
 Start-up sequence
 -----------------
@@ -125,24 +187,31 @@ State              Cycles of ref_clk                  Outputs and action
 IDLE               until start                        bias off, pfd_rst, pre
 BIAS               625 (5 us)                         bias_en
 OSCILLATOR         125 (1 us)                         idac of the selected mode, lowpower
-BAND               2640 search, 3072 pump current     pfd_rst, pre, modulator held
+BAND               4168 or 5338                       pfd_rst, pre, modulator held
+RETRY              128, after a LOCK time-out         pfd_rst, pre at mid-rail, next band
 RELEASE            16                                 modulator runs, PFD still held
-LOCK               1280 or more                       pfd_rst and pre released together
+LOCK               1280 to 2500                       pfd_rst and pre released together
 TRIM               625 (5 us)                         detector trim loop
 COARSE             1875 (15 us)                       LMS with the coarse step, trim loop
+MEASURE            about 1100                         loop-gain measurement, trim held
 FINE               3750 (30 us)                       LMS with the fine step, trim loop
 CHECK              8                                  status flags cross from div_clk
 RETURN             512, near-integer channels only    the channel's own fraction restored
-READY                                                 ready while in lock
-FAILED                                                cal_failed
+READY                                                 ready while in lock without loss
+FAILED                                                cal_failed or lock_failed
 =================  =================================  ====================================
 
-pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A start
-from IDLE reaches READY in about 14,000 cycles (112 us) with band search, and about 11,400
-with the band override set. A change of the mode register runs the sequence again from
-BAND. Calibration fails, and ready is withheld, when the gain clips, the trim reaches an
-end code or the gain has not settled by the end of the fine phase. Ready also falls with
-loss of lock.
+pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A change of
+the mode register runs the sequence again from BAND. Calibration fails, and ready is
+withheld, when the gain clips, the trim reaches an end code, the gain has not settled by
+the end of the fine phase, or the gain measurement missed a crossing with the pump
+override clear. Ready also falls with loss of lock.
+
+From the table, a start from IDLE reaches READY in 13,612 cycles (108.9 us) with lock
+declared after its first four windows and the first band kept, and in 14,782 cycles
+(118.3 us) when the neighbour is counted. A retry adds 2644 cycles (21.2 us), for up to
+about 139 us. The cold-start figures of the model runs are in Phase-domain model, section
+Cold start, LMS and the monitor.
 
 A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the DTC almost
 nothing to cancel. It calibrates 1/64 further from the integer, then returns to its own
@@ -176,9 +245,11 @@ gain overrides
 edge count                          div_clk to ref_clk  gray code, two-flop synchroniser
 gain clip, gain settled, trim end,  div_clk to ref_clk  two-flop synchroniser each
 monitor busy, done, flag, no
-verdict
-gain, bb_trim, monitor sums         div_clk to ref_clk  read when static (after the freeze,
-                                                        after done)
+verdict, measurement done and
+missed
+measurement run                     ref_clk to div_clk  two-flop synchroniser
+gain, bb_trim, monitor sums,        div_clk to ref_clk  read when static (after the freeze,
+loop-gain total                                         after done)
 early                               detector to div_clk stable for 4 ns on either side of
                                                         the div_clk edge, no synchroniser
 ==================================  ==================  ====================================
@@ -199,8 +270,8 @@ Address  Name           Access  Fields (reset value)
                                 [11:8] band in use
 0x03     IDAC           rw      [5:0] full-resolution current code (40), [13:8] low-power
                                 current code (56)
-0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (1); read
-                                [10:8] cp_trim in use, [27:16] gain count difference
+0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (0); read
+                                [10:8] cp_trim in use, [26:16] measured loop-gain total
 0x05     TRIM           rw      [5:0] bb_trim override value (32), [6] override (0); read
                                 [13:8] bb_trim in use
 0x06     GAIN           rw      [15:0] initial or override gain (43520, 170 codes), [16]
@@ -210,10 +281,10 @@ Address  Name           Access  Fields (reset value)
                                 zone (512, in 2^-16 of an ADC period)
 0x09     REPLICA        rw      [15:0] a1 (-31644), [31:16] a2 (15271)
 0x0a     MONITOR        rw      [11:0] minimum active cycles of a monitor window (1024)
-0x0c     PUMP_TABLE0    rw      [9:0] threshold 0 (12), [25:16] threshold 1 (13)
-0x0d     PUMP_TABLE1    rw      [9:0] threshold 2 (15), [25:16] threshold 3 (17)
-0x0e     PUMP_TABLE2    rw      [9:0] threshold 4 (21), [25:16] threshold 5 (26)
-0x0f     PUMP_TABLE3    rw      [9:0] threshold 6 (33)
+0x0c     PUMP_TABLE0    rw      [10:0] threshold 0 (245), [26:16] threshold 1 (308)
+0x0d     PUMP_TABLE1    rw      [10:0] threshold 2 (372), [26:16] threshold 3 (424)
+0x0e     PUMP_TABLE2    rw      [10:0] threshold 4 (479), [26:16] threshold 5 (528)
+0x0f     PUMP_TABLE3    rw      [10:0] threshold 6 (577)
 0x10     STATUS         r       see below
 0x11     MONITOR_PLUS   r       covariance of the +3.5 % window, signed
 0x12     MONITOR_MINUS  r       covariance of the -3.5 % window, signed
@@ -238,8 +309,10 @@ Bit  STATUS field
 8    gain clipped
 9    gain settled
 10   trim at an end code
-19:16  sequencer state (0 IDLE to 15 FAILED, in the order of the start-up table, with
-     MONITOR_SHIFT 12, MONITOR_RUN 13, MONITOR_RETURN 14)
+11   lock failed after the retry
+12   gain measurement missed a crossing
+20:16  sequencer state (0 IDLE to 17 FAILED, in the order of the start-up table, with
+     MONITOR_SHIFT 14, MONITOR_RUN 15, MONITOR_RETURN 16)
 ===  ===========================================================
 
 Verification

@@ -46,7 +46,7 @@ module band_search (
 
     // a new hold level moves the control voltage, which the bias taps settle within about 1 us
     assign settle       = level_changed ? 10'(LEVEL_SETTLE) : 10'(BAND_SETTLE);
-    assign window_end   = cycle == settle + 10'(WINDOW - 1);
+    assign window_end   = cycle == settle + 10'(WINDOW);
     assign window_count = edge_count - start_count;
 
     // the divider runs at nint while the modulator is off, so a window of 512 reference

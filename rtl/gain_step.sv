@@ -13,6 +13,7 @@ module gain_step (
 );
 
     localparam int SETTLE = 64;
+    localparam int FINAL_SETTLE = 256;
     localparam int STEPS = 8;
     localparam logic [7:0] LIMIT = 8'd255;
 
@@ -20,15 +21,16 @@ module gain_step (
     // edge j first moves edge j+2, so a decision from before the step is never taken as its own
     localparam logic [7:0] FIRST_SEEN = 8'd3;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         SETTLING,
         STEPPING,
         COUNTING,
+        RECOVERING,
         FINISHED
     } state_t;
 
     state_t      state;
-    logic [6:0]  wait_cycles;
+    logic [8:0]  wait_cycles;
     logic [7:0]  count;
     logic [3:0]  steps;
     logic        seen;
@@ -68,7 +70,7 @@ module gain_step (
             case (state)
                 SETTLING: begin
                     wait_cycles <= wait_cycles + 1'b1;
-                    if (wait_cycles == 7'(SETTLE - 1)) begin
+                    if (wait_cycles == 9'(SETTLE - 1)) begin
                         wait_cycles <= '0;
                         state       <= STEPPING;
                     end
@@ -91,10 +93,17 @@ module gain_step (
                         steps     <= steps + 1'b1;
                         step_down <= !step_down;
                         if (steps == 4'(STEPS - 1))
-                            state <= FINISHED;
+                            state <= RECOVERING;
                         else
                             state <= SETTLING;
                     end
+                end
+
+                // the loop rings after the last crossing, so the detector trim stays held
+                RECOVERING: begin
+                    wait_cycles <= wait_cycles + 1'b1;
+                    if (wait_cycles == 9'(FINAL_SETTLE - 1))
+                        state <= FINISHED;
                 end
 
                 FINISHED: done <= 1'b1;

@@ -702,7 +702,7 @@ async def ready_and_loss(dut):
     status = await free_running_ready(dut, pump_override=True)
     ready_before = value(dut.ready)
     dut.free_half_ps.value = REFERENCE_PS / (1 + 0.001) / 2
-    for _ in range(6 * 256):
+    for _ in range(16 * 256):
         await RisingEdge(dut.ref_clk)
     await Timer(1, "ps")
     after = status_now(dut)
