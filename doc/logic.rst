@@ -334,30 +334,45 @@ controls, hands them to the model, and drives the next div_clk edge at the time 
 gives. The decision of each edge reaches early at the next falling edge of ref_clk. The
 model takes the hand-made parameter file of its own tests (tests/cases/parameters_tt.json,
 bands 4 to 10, DTC step 3.2 ps, detector trim step 0.65 ps), which is not a measurement.
-These cases set the band override from the model's band choice, so band search is
-checked on its own against the oscillator bench. Firmware's part is written by the bench:
-the channel, the band, the initial gain and the replica's poles computed from the model's
-linear loop at the channel.
+These cases set the band override from the band that the reach rule gives on the model's
+curves, so band search is checked on its own against the oscillator bench. Firmware's
+part is written by the bench: the channel, the band, the initial gain and the replica's
+poles computed from the model's linear loop at the channel.
 
 The band search case runs the divider from a free-running clock whose period follows the
 band and hold level in use, from the tank frequencies at 0.25 V and 0.95 V of the
-oscillator bench on the schematic at tt in full-resolution mode (``signoff sim
-signoff/icefield.toml osc --corner tt``), with a straight line between the two ends. A
-channel passes when the control voltage that reaches it in the chosen band lies within
-0.25 to 0.95 V.
+oscillator bench on the schematic in full-resolution mode at tt, slow and fast (``signoff
+sim signoff/icefield.toml osc --corner CORNER --at lowpower=0``, the circuits of commit
+465391a, with the first-cut varactor), with a straight line between the two ends. The
+bench keeps these curves in one table. The expected band comes from the same rule written
+in Python (``tb/logic/band_choice.py``) on the exact frequencies. A channel passes when the
+logic chose that band, or a band whose reach offset lies within four counts of it, and
+the control voltage that reaches the channel in the chosen band lies within 0.25 to 0.95 V.
+
+The lock cases run a free-running divider. In the retry cases band search runs on the tt
+curves, and after the release the divider runs off the reference by an error set for each
+band relative to the one found.
 
 =========================================  ================================================
 Case                                       Passes when
 =========================================  ================================================
-band search, N = 14.40 to 15.12 by 0.01    lock voltage in the chosen band within 0.25 to
-(73 checks)                                0.95 V
+band search, N = 14.40 to 15.12 by 0.01    band as the reach rule gives, within the count
+at tt, slow and fast (219 checks)          quantisation, and lock voltage in the chosen
+                                           band within 0.25 to 0.95 V
+oscillator's positive gain                 in every search the count at 0.85 V exceeds
+                                           the count at 0.35 V
 LMS at N = 15 + 2^-16, 15 + 1/256,         ready, no calibration failure, frozen gain within
 14 + 2/5, 14 + 1/2 and 15.12               2 % of the DTC's true gain
 static offsets of +5, -17 and +17 ps       as LMS
 +25 % and -25 % initial gain with a        as LMS, at N = 14 + 1/2 and 14 + 1/3
 10 ps offset
-pump trim from the gain                    count difference within 1.5 of the model's
-                                           tuning curve, cp_trim as the table gives
+pump trim from the gain, N = 14 + 2/5      measured total within 5 % of the noiseless
+                                           model's at the same lock point, cp_trim as the
+                                           table gives, no missed crossing
+gain measurement at both ends of band 7's  as the pump trim case, and the band is 7
+share under the reach rule
+pump held at reset                         PUMP reads override clear and code 3, cp_trim 3
+                                           up to the gain measurement
 N = 15 + 1/4096                            as LMS, calibrated at fraction 1040 and returned
                                            to 16, monitor at 1040 with a verdict
 monitor, offset moved 4 ps after           verdict without a flag, within 8192 cycles of the
@@ -371,25 +386,43 @@ divider 0.1 % off the reference            lock not declared, or loss of lock
 divider on the reference                   lock, no loss of lock
 mode change after the release              sequence back at the band search in low-power
                                            mode
+divider 0.5 % fast, then on the reference  time-out after 2500 cycles, retry one code up,
+in the next band up                        lock
+divider 0.5 % slow, then on the reference  time-out, retry one code down, lock
+in the next band down
+divider off by 0.2 % to 0.4 % in every     one retry, then FAILED with lock_failed, no
+band                                       lock and no ready
+locked divider moved by 0.1 % in READY     ready before, loss of lock and ready low after
+no sign change at any step, pump override  READY with the missed flag; FAILED with
+set, then clear                            cal_failed when the override is clear
 =========================================  ================================================
 
-In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters all 99
-checks passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen gains lay
-0.38 % to 0.74 % below the DTC's true gain, the trims ended at 7 and 60 for the +17 ps and
--17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
-the request. These figures come from the model with the RTL, not from transistors.
+In the run of ``python3 tb/logic/run.py`` at commit ada539a, all 256 checks passed
+(failures = 0, unknown_outputs = 0), in 290 s of CPU. The frozen gains lay 0.57 % to
+0.88 % below the DTC's true gain, and the trims ended at 8 and 60 for the +17 ps and
+-17 ps offsets. The measured loop-gain totals were 272, 286 and 294 at N = 14.669 (band 7
+at 0.477 V), 14.4 (band 10 at 0.711 V) and 14.802 (band 7 at 0.717 V), against 271, 287
+and 292 from the noiseless cycle model, and each chose cp_trim 1. In the band search
+sweep the logic chose another band than the exact rule at 9 of 219 channels, each within
+the count quantisation. These figures come from the model with the RTL and from
+straight-line curves between two points of the oscillator bench, not from transistors.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
 Cold start, LMS and the monitor). There firmware writes DIVIDER, then REPLICA, then CONTROL with
-enable and start, and nothing else. Band search and the pump trim then run in the model's loop,
-and LMS starts from the gain's reset value.
+enable and start, and nothing else. Band search, the gain measurement and the pump trim then
+run in the model's loop, and LMS starts from the gain's reset value. It runs five channels a
+corner: both ends of the share of the band that holds N = 14.76 under the reach rule,
+15 + 1/128 (within 1/64 of an integer), 14 + 3/7 (a short period), and 14.76 with the
+oscillator moved down after band search so far that the chosen band stops 0.1 % short of
+the channel at 0.95 V, which takes the LOCK retry to the next band up. The frequency error
+of the cold-start figure is the oscillator's phase advance over a window of 125 reference
+periods (1 us) against the channel's. The channel of each worst figure is printed beside it.
 
-The cycle model's pump current does not follow cp_trim, so the pump case checks the count
-difference and the table's choice, not the bandwidth that results. The linear model's
+The cycle model's pump current does not follow cp_trim, so the closed-loop cases check the
+measured total and the table's choice, not the bandwidth that results. The linear model's
 bandwidth, peaking and jitter follow the trim that the table gives (Phase-domain model,
-section Locked figures). The model's detector
-is noiseless, so nearly every active cycle of a monitor window
-agrees and the covariances come close to their largest values. The monitor's thresholds
-were checked at 1.5 % and 8 % only, and the replica's poles are always written by the
-bench, never left at their reset values.
+section Locked figures). The model's detector is noiseless, so nearly every active cycle of
+a monitor window agrees and the covariances come close to their largest values. The
+monitor's thresholds were checked at 1.5 % and 8 % only, and the replica's poles are
+always written by the bench, never left at their reset values.
