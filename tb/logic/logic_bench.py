@@ -152,8 +152,9 @@ async def band_search_sweep(dut):
     async def watch_counts():
         search = dut.dut.search
         while not stop.is_set():
-            await First(RisingEdge(dut.ref_clk), stop.wait())
-            if value(search.window_end) and value(search.state) in (3, 4):
+            await First(RisingEdge(search.window_end), stop.wait())
+            await Timer(1, "ps")
+            if not stop.is_set() and value(search.state) in (3, 4):
                 counts[value(search.state)] = value(search.window_count)
 
     follower = cocotb.start_soon(follow_oscillator())
