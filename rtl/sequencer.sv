@@ -104,7 +104,7 @@ module sequencer (
     assign lms_fine        = state == FINE;
     assign trim_run        = modulator_run && state != RELEASE && state != LOCK;
     assign measure_run     = state == MEASURE;
-    assign pump_restart    = state == BAND;
+    assign pump_restart    = state == BAND || state == RETRY;
     assign monitor_start   = state == MONITOR_RUN || (state == READY && monitor_request && !near_integer);
     assign monitor_pending = state >= MONITOR_SHIFT && state <= MONITOR_RETURN;
     assign ready           = state == READY && lock && !loss;
@@ -112,6 +112,21 @@ module sequencer (
     task automatic load_fraction(input logic [15:0] value);
         fraction_active <= value;
         fraction_toggle <= !fraction_toggle;
+    endtask
+
+    // a loop that never locks, or slips before calibration ends, gets one retry on the
+    // neighbouring band in the direction of the count's error
+    task automatic lock_lost();
+        cycle <= '0;
+        if (retried) begin
+            state       <= FAILED;
+            lock_failed <= 1'b1;
+        end else begin
+            state         <= RETRY;
+            retried       <= 1'b1;
+            band_shift    <= 1'b1;
+            band_shift_up <= lock_fast;
+        end
     endtask
 
     always_ff @(posedge clk) begin
@@ -177,16 +192,7 @@ module sequencer (
                     state <= TRIM;
                     cycle <= '0;
                 end else if (cycle == 12'(LOCK_CYCLES - 1)) begin
-                    cycle <= '0;
-                    if (retried) begin
-                        state       <= FAILED;
-                        lock_failed <= 1'b1;
-                    end else begin
-                        state         <= RETRY;
-                        retried       <= 1'b1;
-                        band_shift    <= 1'b1;
-                        band_shift_up <= lock_fast;
-                    end
+                    lock_lost();
                 end
 
                 TRIM: if (cycle == 12'(TRIM_CYCLES - 1)) begin
@@ -270,6 +276,9 @@ module sequencer (
 
                 default: state <= IDLE;
             endcase
+
+            if (loss && state >= TRIM && state <= CHECK)
+                lock_lost();
 
             // a mode change runs the sequence again from the band search
             if (state >= BAND && !monitor_pending && mode != running_mode) begin

@@ -70,3 +70,24 @@ def choose(frequency, ratio, reference_hz=125e6):
     if centred or other not in offsets:
         return band, offsets, False
     return (other if abs(offsets[other]) < abs(offsets[band]) else band), offsets, True
+
+
+def model_choice(parameters, ratio):
+    """Band and lock voltage that the reach rule gives on the model's own curves."""
+    bands = parameters.bands
+
+    def frequency(band, volts):
+        if band not in bands:
+            # a code beyond the measured ladder sits a band's spacing further out
+            nearest = min(bands, key=lambda code: abs(code - band))
+            step = (bands[min(bands)].frequency(0.6) - bands[max(bands)].frequency(0.6)) / (max(bands) - min(bands))
+            return bands[nearest].frequency(volts) + step * (nearest - band)
+        return bands[band].frequency(volts)
+
+    band, _, _ = choose(frequency, ratio, parameters.reference_hz)
+    if band not in bands:
+        raise ChoiceError(f"the reach rule chose band {band}, which the parameters do not hold")
+    control = bands[band].control(ratio * parameters.reference_hz)
+    if control is None:
+        raise ChoiceError(f"band {band} does not reach N = {ratio:.5f}")
+    return band, control

@@ -206,30 +206,9 @@ async def band_search_sweep(dut):
 
 # closed-loop cases around the model
 
-def model_choice(parameters, ratio):
-    """Band and lock voltage that the reach rule gives on the model's own curves."""
-    bands = parameters.bands
-
-    def frequency(band, volts):
-        if band not in bands:
-            # a code beyond the measured ladder sits a band's spacing further out
-            nearest = min(bands, key=lambda code: abs(code - band))
-            step = (bands[min(bands)].frequency(0.6) - bands[max(bands)].frequency(0.6)) / (max(bands) - min(bands))
-            return bands[nearest].frequency(volts) + step * (nearest - band)
-        return bands[band].frequency(volts)
-
-    band, _, _ = band_choice.choose(frequency, ratio, parameters.reference_hz)
-    if band not in bands:
-        raise ValueError(f"the reach rule chose band {band}, which the parameters do not hold")
-    control = bands[band].control(ratio * parameters.reference_hz)
-    if control is None:
-        raise ValueError(f"band {band} does not reach N = {ratio:.5f}")
-    return band, control
-
-
 def channel_settings(parameters, nint, fraction):
     ratio = nint + fraction / fw.FRACTION_ONE
-    band, control = model_choice(parameters, ratio)
+    band, control = band_choice.model_choice(parameters, ratio)
     loop = Loop(parameters, ratio, parameters.bands[band].gain(control))
     return ratio, band, control, fw.replica_coefficients(loop.open_loop)
 
@@ -237,7 +216,7 @@ def channel_settings(parameters, nint, fraction):
 def share_ends(parameters, code, step=1 / 4096):
     """Lowest and highest channel of 14.40 to 15.12, on a grid of step, that the reach rule puts in band code."""
     ratios = [ratio for ratio in np.arange(14.40, 15.12 + step / 2, step)
-              if model_choice(parameters, float(ratio))[0] == code]
+              if band_choice.model_choice(parameters, float(ratio))[0] == code]
     if not ratios:
         raise ValueError(f"the reach rule puts no channel in band {code}")
     return float(min(ratios)), float(max(ratios))
@@ -575,18 +554,23 @@ async def free_running_lock(dut, name, error, expect_lock):
     await write(dut, fw.BAND, 0x18)
     await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
     released = None
-    for cycle in range(12000):
+    for cycle in range(16000):
         await RisingEdge(dut.ref_clk)
         if released is None and value(dut.pfd_rst) == 0:
             released = cycle
-        if released is not None and cycle - released >= 16 * 256:
+        if expect_lock and released is not None and cycle - released >= 16 * 256:
             break
-    status = value(dut.dut.status)
+        if not expect_lock and value(dut.dut.state_code) == fw.STATE_FAILED:
+            break
+    status = status_now(dut)
     lock, loss = bool(status & fw.LOCK), bool(status & fw.LOSS)
-    passed = (lock and not loss) if expect_lock else (not lock or loss)
+    if expect_lock:
+        passed = lock and not loss
+    else:
+        passed = state_of(status) == fw.STATE_FAILED and status & fw.LOCK_FAILED and not status & fw.READY
     record(name, passed and released is not None,
            f"divider {error * 100:+.2f} % from the reference, lock {int(lock)}, loss of lock {int(loss)}, "
-           f"released at cycle {released}")
+           f"state {state_of(status)}, status {status & 0xFFFF:#06x}, released at cycle {released}")
 
 
 @cocotb.test()

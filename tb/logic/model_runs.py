@@ -14,6 +14,7 @@ for folder in (ROOT, BENCH):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+from band_choice import ChoiceError, model_choice  # noqa: E402
 from model.parameters import Band, ParameterError, load  # noqa: E402
 from run import BenchError, simulate  # noqa: E402
 
@@ -31,8 +32,9 @@ REDUCED_CHANNELS = ((14, 52429),)
 SHARE_RATIO = 14.76
 SHARE_STEP = 1 / 4096
 
-# the retry channel's drift leaves the chosen band this share of the target short at 0.95 V
-RETRY_SHORTFALL = 0.001
+# the retry channel's drift leaves the chosen band this share of the target short at 0.95 V, more than
+# the lock detector lets pass in four windows
+RETRY_SHORTFALL = 0.005
 PUMP_RANGE_V = (0.25, 0.95)
 
 # the frequency error of the cold-start figure is averaged over this many reference periods (1 us)
@@ -103,11 +105,21 @@ def search_ladder(parameters):
     return dataclasses.replace(parameters, bands=ladder)
 
 
+def railed(parameters, low_v=PUMP_RANGE_V[0], high_v=PUMP_RANGE_V[1]):
+    """Parameters whose tuning curves stay flat outside the pump's output range, where it rails."""
+    bands = {}
+    for code, band in parameters.bands.items():
+        inner = band.control_v[(band.control_v > low_v) & (band.control_v < high_v)]
+        control = np.concatenate(([low_v - 1.0, low_v], inner, [high_v, high_v + 1.0]))
+        frequency = np.array([band.frequency(min(max(volts, low_v), high_v)) for volts in control])
+        gain = np.array([band.gain(volts) if low_v <= volts <= high_v else 0.0 for volts in control])
+        bands[code] = Band(control, frequency, gain)
+    return dataclasses.replace(parameters, bands=bands)
+
+
 def share_channels(parameters, ratio=SHARE_RATIO, step=SHARE_STEP):
     """Band of ratio under the reach rule, and the lowest and highest channel word on a grid of step that
     the rule puts in that band."""
-    from logic_bench import model_choice
-
     ladder = search_ladder(parameters)
     band, _ = model_choice(ladder, ratio)
     found = [value for value in np.arange(14.40, 15.12 + step / 2, step)
@@ -122,8 +134,6 @@ def share_channels(parameters, ratio=SHARE_RATIO, step=SHARE_STEP):
 def retry_drift(parameters, nint, fraction):
     """Oscillator shift in Hz after band search that leaves the chosen band short of the channel at the top
     of the pump's range while its higher neighbour still reaches it."""
-    from logic_bench import model_choice
-
     ladder = search_ladder(parameters)
     ratio = nint + fraction / FRACTION_ONE
     target = ratio * parameters.reference_hz
@@ -253,10 +263,16 @@ def report(starts, monitors, cpu, channels):
                 lines.append(f"coldstart_{name}_{key} = {start[key]}")
         if "retried" in start:
             lines.append(f"coldstart_{name}_retried = {int(start['retried'])}")
+        if start.get("tail_ppm") is not None:
+            lines.append(f"coldstart_{name}_tail_ppm = {start['tail_ppm']:.3f}")
         if start["ready_s"] is None:
             unsettled.append(f"{name} did not reach READY (sequencer state {start['state']})")
             continue
         lines.append(f"coldstart_{name}_ready_us = {start['ready_s'] * 1e6:.3f}")
+        lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
+        errors.append(start["gain_error"])
+        if worst_error is None or abs(start["gain_error"]) > abs(worst_error[1]):
+            worst_error = (nint + fraction / FRACTION_ONE, start["gain_error"])
         if start["settled_s"] is None:
             unsettled.append(f"{name} did not stay within {SETTLE_PPM:g} ppm and {SETTLE_GAIN_SHARE:.0%} of "
                              f"the frozen gain over the last {OBSERVE_TAIL} edges")
@@ -264,10 +280,6 @@ def report(starts, monitors, cpu, channels):
         figure = max(start["ready_s"], start["settled_s"])
         lines.append(f"coldstart_{name}_settled_us = {start['settled_s'] * 1e6:.3f}")
         lines.append(f"coldstart_{name}_us = {figure * 1e6:.3f}")
-        lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
-        errors.append(start["gain_error"])
-        if worst_error is None or abs(start["gain_error"]) > abs(worst_error[1]):
-            worst_error = (nint + fraction / FRACTION_ONE, start["gain_error"])
         if worst_start is None or figure > worst_start[1]:
             worst_start = (nint + fraction / FRACTION_ONE, figure)
 
@@ -292,9 +304,11 @@ def report(starts, monitors, cpu, channels):
     lines.append(f"monitor_false = {false}")
     lines.append(f"monitor_cycles = {slowest}")
 
+    # the gain that LMS leaves needs only READY; the cold-start figure needs every channel settled
     if worst_start is not None and not unsettled:
         lines.append(f"coldstart_worst_ratio = {worst_start[0]:.6f}")
         lines.append(f"coldstart_us = {worst_start[1] * 1e6:.3f}")
+    if worst_error is not None and len(errors) == len(channels):
         lines.append(f"lms_gain_error_worst_ratio = {worst_error[0]:.6f}")
         lines.append(f"lms_gain_error_pct = {worst_error[1] * 100:+.3f}")
         lines.append(f"dtc_gain_error = {worst_error[1]:+.5f}")
@@ -330,7 +344,7 @@ def main(argv=None):
                            extra_env={"MODEL_PARAMETERS": str(parameters_path), "MODEL_RUNS_CHANNELS": listed})
         starts, monitors, cpu = collect(entries, channels)
         lines, unsettled = report(starts, monitors, cpu, channels)
-    except (ParameterError, RunError, BenchError, OSError, ValueError, KeyError, ImportError) as error:
+    except (ParameterError, ChoiceError, RunError, BenchError, OSError, ValueError, KeyError, ImportError) as error:
         print(f"model runs: {error}", file=sys.stderr)
         return 1
 

@@ -14,8 +14,8 @@ from model.parameters import load
 import firmware as fw
 from logic_bench import channel_settings, monitor_run, reset, status_now, write
 from loop import DIVIDER_HIGH_PS, HOLD_V, REFERENCE_PS, ClosedLoop, now_ps, value
-from model_runs import (AVERAGE_PERIODS, CALIBRATION_EDGES, MONITOR_ERRORS, OBSERVE_EDGES, channel_name,
-                        dtc_factor, search_ladder, settling_time, windowed_errors)
+from model_runs import (AVERAGE_PERIODS, CALIBRATION_EDGES, MONITOR_ERRORS, OBSERVE_EDGES, OBSERVE_TAIL,
+                        channel_name, dtc_factor, railed, search_ladder, settling_time, windowed_errors)
 
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
 PARAMETERS = Path(os.environ["MODEL_PARAMETERS"])
@@ -79,7 +79,8 @@ async def cold_start(dut, parameters, nint, fraction, drift_hz):
     await write(dut, fw.REPLICA, fw.replica_word(replica))
     await write(dut, fw.CONTROL, fw.ENABLE | fw.START)
 
-    model = LoopModel(search_ladder(parameters), value(dut.band), control_v=HOLD_V[0], hold_v=HOLD_V, seed=1)
+    model = LoopModel(railed(search_ladder(parameters)), value(dut.band), control_v=HOLD_V[0], hold_v=HOLD_V,
+                      seed=1)
     loop = ClosedLoop(dut, model)
     trace = Trace(dut, drift_hz)
     loop.watchers = [trace]
@@ -109,7 +110,8 @@ async def cold_start(dut, parameters, nint, fraction, drift_hz):
                  settled_s=None if settled_ps is None else (settled_ps - power_up_ps) * 1e-12,
                  gain_error=frozen / true_gain - 1, gain_codes=frozen / 256, true_codes=true_gain / 256,
                  trim=value(dut.bb_trim), cp_trim=value(dut.cp_trim), gain_total=total,
-                 retried=bool(value(dut.dut.control.retried)), edges=loop.edges)
+                 retried=bool(value(dut.dut.control.retried)), edges=loop.edges,
+                 tail_ppm=max(abs(error) for error in errors[-OBSERVE_TAIL:]) * 1e6)
     record(entry)
     loop.watchers = []
     return SimpleNamespace(dut=dut, loop=loop, frozen=frozen, true_gain=true_gain)
