@@ -175,7 +175,9 @@ LOCK times out after 2500 cycles (20 us), which leaves about 1200 cycles for the
 settle before the four lock windows. The first time-out moves to the neighbouring band in
 the direction of the count's last error (one code up, to a lower frequency, when the
 divider counted too many edges), holds the pump at mid-rail for 128 cycles in RETRY, and
-releases the loop again. A second time-out sets lock_failed and stops in FAILED. ready
+releases the loop again. Loss of lock from TRIM to CHECK, a loop that locked with a small
+error and then slipped, takes the same path. A second time-out or loss sets lock_failed and
+stops in FAILED. A retry puts cp_trim back at code 3 and reloads the initial gain. ready
 needs lock with loss of lock clear.
 
 Start-up sequence
@@ -209,9 +211,36 @@ override clear. Ready also falls with loss of lock.
 
 From the table, a start from IDLE reaches READY in 13,612 cycles (108.9 us) with lock
 declared after its first four windows and the first band kept, and in 14,782 cycles
-(118.3 us) when the neighbour is counted. A retry adds 2644 cycles (21.2 us), for up to
-about 139 us. The cold-start figures of the model runs are in Phase-domain model, section
-Cold start, LMS and the monitor.
+(118.3 us) when the neighbour is counted. A retry after a time-out adds 2644 cycles
+(21.2 us), for up to about 139 us, which is within the 150 us limit but above the 120 us
+target.
+
+The model runs (``python3 tb/logic/model_runs.py tests/cases/parameters_tt.json`` at
+commit 1e37360, the model with the RTL on the model's hand-made parameters, not a
+measurement) gave these cold starts. The settled time is the first edge after which the
+frequency error averaged over 1 us stays within 1 ppm and the gain within 2 % of its frozen
+value.
+
+=======================  ====  =======  ======  ==========  ===========  ==========
+Channel                  Band  cp_trim  Total   READY (us)  Settled      Worst 1 us
+                                                            (us)         error over
+                                                                         the last 256
+                                                                         edges (ppm)
+=======================  ====  =======  ======  ==========  ===========  ==========
+14 + 43862/65536         8     1        296     108.6       119.0        0.89
+14 + 52550/65536         7     1        294     108.5       not within   1.19
+                                                            1 ppm
+15 + 512/65536           5     1        289     112.6       113.8        0.51
+14 + 3/7                 9     1        277     108.4       107.2        0.45
+14.76, retried           6     1        300     133.8       131.3        0.38
+=======================  ====  =======  ======  ==========  ===========  ==========
+
+The channel at the high end of band 7's share did not hold 1 ppm over a 1 us window in the
+last 256 edges (1.19 ppm), so that run printed no cold-start figure and exited with an
+error. Its frozen gain lay 0.57 % below the DTC's true gain, and the residue it leaves
+beats slowly at this fraction. The monitor gave its verdict after 8702 cycles at
+15 + 512/65536, beyond 8192, and after 8188 to 8189 cycles elsewhere, with no missed or
+false flag in 20 cases.
 
 A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the DTC almost
 nothing to cancel. It calibrates 1/64 further from the integer, then returns to its own
@@ -382,7 +411,8 @@ monitor, DTC 8 % faster than calibrated    flag, within 8192 cycles
 DTC four times too fine                    cal_failed, ready withheld
 detector offset of +30 ps                  cal_failed with the trim at code 0, ready
                                            withheld
-divider 0.1 % off the reference            lock not declared, or loss of lock
+divider 0.1 % off the reference            lock and then loss of lock, one retry, FAILED
+                                           with lock_failed
 divider on the reference                   lock, no loss of lock
 mode change after the release              sequence back at the band search in low-power
                                            mode
@@ -397,8 +427,10 @@ no sign change at any step, pump override  READY with the missed flag; FAILED wi
 set, then clear                            cal_failed when the override is clear
 =========================================  ================================================
 
-In the run of ``python3 tb/logic/run.py`` at commit ada539a, all 256 checks passed
-(failures = 0, unknown_outputs = 0), in 290 s of CPU. The frozen gains lay 0.57 % to
+In the run of ``python3 tb/logic/run.py`` at commit 1e37360, all 256 checks passed
+(failures = 0, unknown_outputs = 0), in 154 s of CPU. With the planted fault
+tb/faults/logic/lms_wrong_edge.patch applied to a copy of that commit, the same command
+gave failures = 14. The frozen gains lay 0.57 % to
 0.88 % below the DTC's true gain, and the trims ended at 8 and 60 for the +17 ps and
 -17 ps offsets. The measured loop-gain totals were 272, 286 and 294 at N = 14.669 (band 7
 at 0.477 V), 14.4 (band 10 at 0.711 V) and 14.802 (band 7 at 0.717 V), against 271, 287
