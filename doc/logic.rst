@@ -94,10 +94,10 @@ keeps the nearer of the two bands at mid-rail.
 
 The chosen band is then counted at the low and the high hold level (pre_level 1 and 2),
 which gives its reach. With the errors e_low and e_high of those two windows, the target
-lies in the middle half of the reach when 2·|e_low + e_high| ≤ e_high - e_low, and the
+lies in the middle half of the reach when 2·abs(e_low + e_high) ≤ e_high - e_low, and the
 band is kept. Otherwise the neighbour on the target's side (one code up when
 e_low + e_high is positive) is counted at the high level and then at the low level, and
-the band with the smaller |e_low + e_high| is kept, which is the band whose reach puts the
+the band with the smaller abs(e_low + e_high) is kept, which is the band whose reach puts the
 target nearer its middle in frequency. A target outside every reach still gets the nearer
 band. At code 0 or 15 there is no neighbour on the outer side, and the band is kept.
 
@@ -279,7 +279,7 @@ missed
 measurement run                     ref_clk to div_clk  two-flop synchroniser
 gain, bb_trim, monitor sums,        div_clk to ref_clk  read when static (after the freeze,
 loop-gain total                                         after done)
-early                               detector to div_clk stable for 4 ns on either side of
+early                               into div_clk        stable for 4 ns on either side of
                                                         the div_clk edge, no synchroniser
 ==================================  ==================  ====================================
 
@@ -324,25 +324,25 @@ The reset coefficients are the poles of the error transfer of a loop with a cros
 the channel's own loop. Far inside the crossover the open loop G(s) times s^2 is close to
 a·s + b, so the error transfer is s^2/(s^2 + a·s + b), and its poles map to z = exp(s·8 ns).
 
-===  ===========================================================
-Bit  STATUS field
-===  ===========================================================
-0    lock
-1    loss of lock (sticky)
-2    ready
-3    calibration failed
-4    monitor busy
-5    monitor flag
-6    monitor gave no verdict
-7    monitor done
-8    gain clipped
-9    gain settled
-10   trim at an end code
-11   lock failed after the retry
-12   gain measurement missed a crossing
+=====  ===========================================================
+Bit    STATUS field
+=====  ===========================================================
+0      lock
+1      loss of lock (sticky)
+2      ready
+3      calibration failed
+4      monitor busy
+5      monitor flag
+6      monitor gave no verdict
+7      monitor done
+8      gain clipped
+9      gain settled
+10     trim at an end code
+11     lock failed after the retry
+12     gain measurement missed a crossing
 20:16  sequencer state (0 IDLE to 17 FAILED, in the order of the start-up table, with
-     MONITOR_SHIFT 14, MONITOR_RUN 15, MONITOR_RETURN 16)
-===  ===========================================================
+       MONITOR_SHIFT 14, MONITOR_RUN 15, MONITOR_RETURN 16)
+=====  ===========================================================
 
 Verification
 ------------
