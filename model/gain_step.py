@@ -23,7 +23,8 @@ from model.parameters import Band, load
 
 TRIM_CODES = 8
 
-# generated from tests/cases/parameters_tt.json by python3 -m model.gain_step, and the reset values of regs
+# the reset values of regs, which python3 -m model.gain_step derives from tests/cases/parameters_tt.json
+# and writes to rtl/gain_table.svh; a test holds the two equal
 THRESHOLDS = (245, 308, 372, 424, 479, 528, 577)
 
 # pump code while the gain is measured, which the logic holds from the band search on
