@@ -82,30 +82,85 @@ correlation, while the -3.5 % offset still holds, and the done bit follows one c
 The gain is restored at the end of the second window, and both covariances stay readable.
 The sequencer passes a request on only in READY, and ignores it in any other state.
 
-Band search and pump current
-----------------------------
+Band search
+-----------
 
 With pre asserted and the modulator held, the divider runs at Nint. A gray counter of
 div_clk edges crosses into the ref_clk domain, and a window of 512 reference cycles reads
 the number of edges that passed, to within one. The error count·Nint - 512·N decides each
-step of a binary search of the bank, from code 8 down, with a higher code taken as a lower
-frequency. The search ends with one more window on the neighbour of the result, and the
-nearer of the two bands is kept. Each window is preceded by 16 settling cycles.
+step of a binary search of the bank at mid-rail (pre_level 0), from code 8 down, with a
+higher code taken as a lower frequency. One more window on the neighbour of the result
+keeps the nearer of the two bands at mid-rail.
 
-The pump current follows from two windows of 1024 cycles at the low and high hold
-voltages, each after 512 settling cycles, since the control voltage follows a new hold
-level with the filter's own time constant of about 1 us. Their count difference is
-proportional to the oscillator's average gain between the two hold levels, not to the gain
-at the lock point. cp_trim is 7 less the number of
-thresholds in the pump table that the difference reaches, so a larger gain gets less
-current. The reset table is set for a difference of 19.6 at 200 uA (69 MHz/V at the ADC
-clock with 0.5 V between the hold levels). With the band override set, only the pump
-windows run.
+The chosen band is then counted at the low and the high hold level (pre_level 1 and 2),
+which gives its reach. With the errors e_low and e_high of those two windows, the target
+lies in the middle half of the reach when 2·abs(e_low + e_high) ≤ e_high - e_low, and the
+band is kept. Otherwise the neighbour on the target's side (one code up when
+e_low + e_high is positive) is counted at the high level and then at the low level, and
+the band with the smaller abs(e_low + e_high) is kept, which is the band whose reach puts the
+target nearer its middle in frequency. A target outside every reach still gets the nearer
+band. At code 0 or 15 there is no neighbour on the outer side, and the band is kept.
 
-The pump override is set at reset with code 3, so cp_trim stays at 200 uA whatever the
-count. Both ends of one band's share get the same count, while their gains at the lock
-point differ by up to 1.6 to 1, and the reset thresholds would widen the bandwidth at every
-corner. Firmware clears the override to let the count choose.
+A window after a change of hold level waits 128 cycles (1 us) for the bias taps to settle
+the filter, and one after a change of band 16 cycles. The search ends back at mid-rail
+after another 128 cycles. It takes 4168 cycles (33.3 us) when the first band is kept and
+5338 cycles (42.7 us) when the neighbour is counted. With the band override set the search
+does not run.
+
+A window's count is quantised to one edge in about 530 (0.19 %), so the sums e_low + e_high
+of two bands are each known to within two counts. Where two bands' sums lie within four
+counts of each other, either may be kept.
+
+Loop-gain measurement and pump current
+--------------------------------------
+
+``gain_step`` measures the loop gain at the lock point after LMS coarse, with the detector
+trimmed and the pump at code 3. A one-cycle change of the modulus moves the divider by one
+ADC period. ``dsm`` takes the step on the first cycle whose modulus allows it, since the
+divider takes 14, 15 or 16 only. The measurement counts divider edges from the step to the
+first change of the bang-bang sign. The decision of an edge reaches the logic one edge
+later and the step first moves the edge after next, so a decision counts only from the
+third edge on. Steps alternate between +1 and -1, each after 64 settling cycles, and the
+eight counts are summed, so the detector's remaining offset cancels. A count that reaches
+255 without a sign change ends that step at 255 and sets the missed flag. The detector trim
+loop is held during the measurement and for 256 cycles after the last step, while the loop
+rings. The measurement takes about 1100 cycles (9 us).
+
+``pump_trim`` sets cp_trim to 7 less the number of thresholds that the total is at or
+below, so a larger gain, with its shorter crossing, gets less current. cp_trim is 3 from
+the start of each band search until the measurement ends. The crossing time goes as
+about the loop gain to the power -0.77.
+
+The seven thresholds are registers whose reset values come from the model.
+``python3 -m model.gain_step tests/cases/parameters_tt.json --write`` finds, on a straight
+tuning curve at N = 14.76, the oscillator gain at which code k and code k+1 put the
+closed-loop bandwidth equally far from 1.41 MHz (the middle of 1.0 to 2.0 MHz on a log
+scale), and takes the total that the noiseless cycle model measures there at code 3. It
+writes rtl/gain_table.svh, which regs and pump_trim include.
+
+======  =========================  ============
+Code    Oscillator gain (MHz/V)    Total at or
+                                   below
+======  =========================  ============
+0       81.8 and above             245
+1       61.7 to 81.8               308
+2       48.9 to 61.7               372
+3       40.9 to 48.9               424
+4       34.9 to 40.9               479
+5       30.6 to 34.9               528
+6       27.2 to 30.6               577
+7       below 27.2                 above 577
+======  =========================  ============
+
+These come from the model on the model's hand-made parameters (tests/cases/parameters_tt.json),
+not from transistors. On the same file, ``python3 -m model.gain_step --check
+tests/cases/parameters_tt.json`` measured the total at 79 lock points of bands 4 to 10
+between 0.25 and 0.95 V. The table chose the best code at all 79, for a bandwidth of
+1.209 to 1.664 MHz and peaking of at most 0.95 dB. No slow or fast parameter file exists
+in tests/cases, so the table was not checked at those corners.
+
+With the pump override set, cp_trim is the override value, and a missed crossing does not
+fail calibration. The override resets clear.
 
 Lock detection
 --------------
@@ -113,8 +168,17 @@ Lock detection
 ``lock_detect`` reads the same edge count every 256 reference cycles. The difference from
 256 is added to a carry, so a fractional channel whose count alternates reads as the
 phase it is. Lock is declared after four windows with the carry within one count. Before
-lock, a carry of two counts or more restarts the count. After lock it sets the loss of
-lock flag, which stays until the sequence is started again.
+lock, a carry of two counts or more restarts the count and records its sign. After lock it
+sets the loss of lock flag, which stays until the sequence is started again.
+
+LOCK times out after 2500 cycles (20 us), which leaves about 1200 cycles for the filter to
+settle before the four lock windows. The first time-out moves to the neighbouring band in
+the direction of the count's last error (one code up, to a lower frequency, when the
+divider counted too many edges), holds the pump at mid-rail for 128 cycles in RETRY, and
+releases the loop again. Loss of lock from TRIM to CHECK, a loop that locked with a small
+error and then slipped, takes the same path. A second time-out or loss sets lock_failed and
+stops in FAILED. A retry puts cp_trim back at code 3 and reloads the initial gain. ready
+needs lock with loss of lock clear.
 
 Start-up sequence
 -----------------
@@ -125,24 +189,58 @@ State              Cycles of ref_clk                  Outputs and action
 IDLE               until start                        bias off, pfd_rst, pre
 BIAS               625 (5 us)                         bias_en
 OSCILLATOR         125 (1 us)                         idac of the selected mode, lowpower
-BAND               2640 search, 3072 pump current     pfd_rst, pre, modulator held
+BAND               4168 or 5338                       pfd_rst, pre, modulator held
+RETRY              128, after a LOCK time-out         pfd_rst, pre at mid-rail, next band
 RELEASE            16                                 modulator runs, PFD still held
-LOCK               1280 or more                       pfd_rst and pre released together
+LOCK               1280 to 2500                       pfd_rst and pre released together
 TRIM               625 (5 us)                         detector trim loop
 COARSE             1875 (15 us)                       LMS with the coarse step, trim loop
+MEASURE            about 1100                         loop-gain measurement, trim held
 FINE               3750 (30 us)                       LMS with the fine step, trim loop
 CHECK              8                                  status flags cross from div_clk
 RETURN             512, near-integer channels only    the channel's own fraction restored
-READY                                                 ready while in lock
-FAILED                                                cal_failed
+READY                                                 ready while in lock without loss
+FAILED                                                cal_failed or lock_failed
 =================  =================================  ====================================
 
-pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A start
-from IDLE reaches READY in about 14,000 cycles (112 us) with band search, and about 11,400
-with the band override set. A change of the mode register runs the sequence again from
-BAND. Calibration fails, and ready is withheld, when the gain clips, the trim reaches an
-end code or the gain has not settled by the end of the fine phase. Ready also falls with
-loss of lock.
+pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A change of
+the mode register runs the sequence again from BAND. Calibration fails, and ready is
+withheld, when the gain clips, the trim reaches an end code, the gain has not settled by
+the end of the fine phase, or the gain measurement missed a crossing with the pump
+override clear. Ready also falls with loss of lock.
+
+From the table, a start from IDLE reaches READY in 13,612 cycles (108.9 us) with lock
+declared after its first four windows and the first band kept, and in 14,782 cycles
+(118.3 us) when the neighbour is counted. A retry after a time-out adds 2644 cycles
+(21.2 us), for up to about 139 us, which is within the 150 us limit but above the 120 us
+target.
+
+The model runs (``python3 tb/logic/model_runs.py tests/cases/parameters_tt.json`` at
+commit 1e37360, the model with the RTL on the model's hand-made parameters, not a
+measurement) gave these cold starts. The settled time is the first edge after which the
+frequency error averaged over 1 us stays within 1 ppm and the gain within 2 % of its frozen
+value.
+
+=======================  ====  =======  ======  ==========  ===========  ==========
+Channel                  Band  cp_trim  Total   READY (us)  Settled      Worst 1 us
+                                                            (us)         error over
+                                                                         the last 256
+                                                                         edges (ppm)
+=======================  ====  =======  ======  ==========  ===========  ==========
+14 + 43862/65536         8     1        296     108.6       119.0        0.89
+14 + 52550/65536         7     1        294     108.5       not within   1.19
+                                                            1 ppm
+15 + 512/65536           5     1        289     112.6       113.8        0.51
+14 + 3/7                 9     1        277     108.4       107.2        0.45
+14.76, retried           6     1        300     133.8       131.3        0.38
+=======================  ====  =======  ======  ==========  ===========  ==========
+
+The channel at the high end of band 7's share did not hold 1 ppm over a 1 us window in the
+last 256 edges (1.19 ppm), so that run printed no cold-start figure and exited with an
+error. Its frozen gain lay 0.57 % below the DTC's true gain, and the residue it leaves
+beats slowly at this fraction. The monitor gave its verdict after 8702 cycles at
+15 + 512/65536, beyond 8192, and after 8188 to 8189 cycles elsewhere, with no missed or
+false flag in 20 cases.
 
 A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the DTC almost
 nothing to cancel. It calibrates 1/64 further from the integer, then returns to its own
@@ -176,10 +274,12 @@ gain overrides
 edge count                          div_clk to ref_clk  gray code, two-flop synchroniser
 gain clip, gain settled, trim end,  div_clk to ref_clk  two-flop synchroniser each
 monitor busy, done, flag, no
-verdict
-gain, bb_trim, monitor sums         div_clk to ref_clk  read when static (after the freeze,
-                                                        after done)
-early                               detector to div_clk stable for 4 ns on either side of
+verdict, measurement done and
+missed
+measurement run                     ref_clk to div_clk  two-flop synchroniser
+gain, bb_trim, monitor sums,        div_clk to ref_clk  read when static (after the freeze,
+loop-gain total                                         after done)
+early                               into div_clk        stable for 4 ns on either side of
                                                         the div_clk edge, no synchroniser
 ==================================  ==================  ====================================
 
@@ -199,8 +299,8 @@ Address  Name           Access  Fields (reset value)
                                 [11:8] band in use
 0x03     IDAC           rw      [5:0] full-resolution current code (40), [13:8] low-power
                                 current code (56)
-0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (1); read
-                                [10:8] cp_trim in use, [27:16] gain count difference
+0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (0); read
+                                [10:8] cp_trim in use, [26:16] measured loop-gain total
 0x05     TRIM           rw      [5:0] bb_trim override value (32), [6] override (0); read
                                 [13:8] bb_trim in use
 0x06     GAIN           rw      [15:0] initial or override gain (43520, 170 codes), [16]
@@ -210,10 +310,10 @@ Address  Name           Access  Fields (reset value)
                                 zone (512, in 2^-16 of an ADC period)
 0x09     REPLICA        rw      [15:0] a1 (-31644), [31:16] a2 (15271)
 0x0a     MONITOR        rw      [11:0] minimum active cycles of a monitor window (1024)
-0x0c     PUMP_TABLE0    rw      [9:0] threshold 0 (12), [25:16] threshold 1 (13)
-0x0d     PUMP_TABLE1    rw      [9:0] threshold 2 (15), [25:16] threshold 3 (17)
-0x0e     PUMP_TABLE2    rw      [9:0] threshold 4 (21), [25:16] threshold 5 (26)
-0x0f     PUMP_TABLE3    rw      [9:0] threshold 6 (33)
+0x0c     PUMP_TABLE0    rw      [10:0] threshold 0 (245), [26:16] threshold 1 (308)
+0x0d     PUMP_TABLE1    rw      [10:0] threshold 2 (372), [26:16] threshold 3 (424)
+0x0e     PUMP_TABLE2    rw      [10:0] threshold 4 (479), [26:16] threshold 5 (528)
+0x0f     PUMP_TABLE3    rw      [10:0] threshold 6 (577)
 0x10     STATUS         r       see below
 0x11     MONITOR_PLUS   r       covariance of the +3.5 % window, signed
 0x12     MONITOR_MINUS  r       covariance of the -3.5 % window, signed
@@ -224,23 +324,25 @@ The reset coefficients are the poles of the error transfer of a loop with a cros
 the channel's own loop. Far inside the crossover the open loop G(s) times s^2 is close to
 a·s + b, so the error transfer is s^2/(s^2 + a·s + b), and its poles map to z = exp(s·8 ns).
 
-===  ===========================================================
-Bit  STATUS field
-===  ===========================================================
-0    lock
-1    loss of lock (sticky)
-2    ready
-3    calibration failed
-4    monitor busy
-5    monitor flag
-6    monitor gave no verdict
-7    monitor done
-8    gain clipped
-9    gain settled
-10   trim at an end code
-19:16  sequencer state (0 IDLE to 15 FAILED, in the order of the start-up table, with
-     MONITOR_SHIFT 12, MONITOR_RUN 13, MONITOR_RETURN 14)
-===  ===========================================================
+=====  ===========================================================
+Bit    STATUS field
+=====  ===========================================================
+0      lock
+1      loss of lock (sticky)
+2      ready
+3      calibration failed
+4      monitor busy
+5      monitor flag
+6      monitor gave no verdict
+7      monitor done
+8      gain clipped
+9      gain settled
+10     trim at an end code
+11     lock failed after the retry
+12     gain measurement missed a crossing
+20:16  sequencer state (0 IDLE to 17 FAILED, in the order of the start-up table, with
+       MONITOR_SHIFT 14, MONITOR_RUN 15, MONITOR_RETURN 16)
+=====  ===========================================================
 
 Verification
 ------------
@@ -261,30 +363,45 @@ controls, hands them to the model, and drives the next div_clk edge at the time 
 gives. The decision of each edge reaches early at the next falling edge of ref_clk. The
 model takes the hand-made parameter file of its own tests (tests/cases/parameters_tt.json,
 bands 4 to 10, DTC step 3.2 ps, detector trim step 0.65 ps), which is not a measurement.
-These cases set the band override from the model's band choice, so band search is
-checked on its own against the oscillator bench. Firmware's part is written by the bench:
-the channel, the band, the initial gain and the replica's poles computed from the model's
-linear loop at the channel.
+These cases set the band override from the band that the reach rule gives on the model's
+curves, so band search is checked on its own against the oscillator bench. Firmware's
+part is written by the bench: the channel, the band, the initial gain and the replica's
+poles computed from the model's linear loop at the channel.
 
 The band search case runs the divider from a free-running clock whose period follows the
 band and hold level in use, from the tank frequencies at 0.25 V and 0.95 V of the
-oscillator bench on the schematic at tt in full-resolution mode (``signoff sim
-signoff/icefield.toml osc --corner tt``), with a straight line between the two ends. A
-channel passes when the control voltage that reaches it in the chosen band lies within
-0.25 to 0.95 V.
+oscillator bench on the schematic in full-resolution mode at tt, slow and fast (``signoff
+sim signoff/icefield.toml osc --corner CORNER --at lowpower=0``, the circuits of commit
+465391a, with the first-cut varactor), with a straight line between the two ends. The
+bench keeps these curves in one table. The expected band comes from the same rule written
+in Python (``tb/logic/band_choice.py``) on the exact frequencies. A channel passes when the
+logic chose that band, or a band whose reach offset lies within four counts of it, and
+the control voltage that reaches the channel in the chosen band lies within 0.25 to 0.95 V.
+
+The lock cases run a free-running divider. In the retry cases band search runs on the tt
+curves, and after the release the divider runs off the reference by an error set for each
+band relative to the one found.
 
 =========================================  ================================================
 Case                                       Passes when
 =========================================  ================================================
-band search, N = 14.40 to 15.12 by 0.01    lock voltage in the chosen band within 0.25 to
-(73 checks)                                0.95 V
+band search, N = 14.40 to 15.12 by 0.01    band as the reach rule gives, within the count
+at tt, slow and fast (219 checks)          quantisation, and lock voltage in the chosen
+                                           band within 0.25 to 0.95 V
+oscillator's positive gain                 in every search the count at 0.85 V exceeds
+                                           the count at 0.35 V
 LMS at N = 15 + 2^-16, 15 + 1/256,         ready, no calibration failure, frozen gain within
 14 + 2/5, 14 + 1/2 and 15.12               2 % of the DTC's true gain
 static offsets of +5, -17 and +17 ps       as LMS
 +25 % and -25 % initial gain with a        as LMS, at N = 14 + 1/2 and 14 + 1/3
 10 ps offset
-pump trim from the gain                    count difference within 1.5 of the model's
-                                           tuning curve, cp_trim as the table gives
+pump trim from the gain, N = 14 + 2/5      measured total within 5 % of the noiseless
+                                           model's at the same lock point, cp_trim as the
+                                           table gives, no missed crossing
+gain measurement at both ends of band 7's  as the pump trim case, and the band is 7
+share under the reach rule
+pump held at reset                         PUMP reads override clear and code 3, cp_trim 3
+                                           up to the gain measurement
 N = 15 + 1/4096                            as LMS, calibrated at fraction 1040 and returned
                                            to 16, monitor at 1040 with a verdict
 monitor, offset moved 4 ps after           verdict without a flag, within 8192 cycles of the
@@ -294,29 +411,50 @@ monitor, DTC 8 % faster than calibrated    flag, within 8192 cycles
 DTC four times too fine                    cal_failed, ready withheld
 detector offset of +30 ps                  cal_failed with the trim at code 0, ready
                                            withheld
-divider 0.1 % off the reference            lock not declared, or loss of lock
+divider 0.1 % off the reference            lock and then loss of lock, one retry, FAILED
+                                           with lock_failed
 divider on the reference                   lock, no loss of lock
 mode change after the release              sequence back at the band search in low-power
                                            mode
+divider 0.5 % fast, then on the reference  time-out after 2500 cycles, retry one code up,
+in the next band up                        lock
+divider 0.5 % slow, then on the reference  time-out, retry one code down, lock
+in the next band down
+divider off by 0.2 % to 0.4 % in every     one retry, then FAILED with lock_failed, no
+band                                       lock and no ready
+locked divider moved by 0.1 % in READY     ready before, loss of lock and ready low after
+no sign change at any step, pump override  READY with the missed flag; FAILED with
+set, then clear                            cal_failed when the override is clear
 =========================================  ================================================
 
-In the run of ``python3 tb/logic/run.py`` on the model's hand-made parameters all 99
-checks passed (failures = 0, unknown_outputs = 0), in 112 s of CPU. The frozen gains lay
-0.38 % to 0.74 % below the DTC's true gain, the trims ended at 7 and 60 for the +17 ps and
--17 ps offsets, and every monitor verdict reached the status register 8189 cycles after
-the request. These figures come from the model with the RTL, not from transistors.
+In the run of ``python3 tb/logic/run.py`` at commit 1e37360, all 256 checks passed
+(failures = 0, unknown_outputs = 0), in 154 s of CPU. With the planted fault
+tb/faults/logic/lms_wrong_edge.patch applied to a copy of that commit, the same command
+gave failures = 14. The frozen gains lay 0.57 % to
+0.88 % below the DTC's true gain, and the trims ended at 8 and 60 for the +17 ps and
+-17 ps offsets. The measured loop-gain totals were 272, 286 and 294 at N = 14.669 (band 7
+at 0.477 V), 14.4 (band 10 at 0.711 V) and 14.802 (band 7 at 0.717 V), against 271, 287
+and 292 from the noiseless cycle model, and each chose cp_trim 1. In the band search
+sweep the logic chose another band than the exact rule at 9 of 219 channels, each within
+the count quantisation. These figures come from the model with the RTL and from
+straight-line curves between two points of the oscillator bench, not from transistors.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
 Cold start, LMS and the monitor). There firmware writes DIVIDER, then REPLICA, then CONTROL with
-enable and start, and nothing else. Band search and the pump trim then run in the model's loop,
-and LMS starts from the gain's reset value.
+enable and start, and nothing else. Band search, the gain measurement and the pump trim then
+run in the model's loop, and LMS starts from the gain's reset value. It runs five channels a
+corner: both ends of the share of the band that holds N = 14.76 under the reach rule,
+15 + 1/128 (within 1/64 of an integer), 14 + 3/7 (a short period), and 14.76 with the
+oscillator moved down after band search so far that the chosen band stops 0.1 % short of
+the channel at 0.95 V, which takes the LOCK retry to the next band up. The frequency error
+of the cold-start figure is the oscillator's phase advance over a window of 125 reference
+periods (1 us) against the channel's. The channel of each worst figure is printed beside it.
 
-The cycle model's pump current does not follow cp_trim, so the pump case checks the count
-difference and the table's choice, not the bandwidth that results. The linear model's
+The cycle model's pump current does not follow cp_trim, so the closed-loop cases check the
+measured total and the table's choice, not the bandwidth that results. The linear model's
 bandwidth, peaking and jitter follow the trim that the table gives (Phase-domain model,
-section Locked figures). The model's detector
-is noiseless, so nearly every active cycle of a monitor window
-agrees and the covariances come close to their largest values. The monitor's thresholds
-were checked at 1.5 % and 8 % only, and the replica's poles are always written by the
-bench, never left at their reset values.
+section Locked figures). The model's detector is noiseless, so nearly every active cycle of
+a monitor window agrees and the covariances come close to their largest values. The
+monitor's thresholds were checked at 1.5 % and 8 % only, and the replica's poles are
+always written by the bench, never left at their reset values.
