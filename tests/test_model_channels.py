@@ -217,10 +217,9 @@ def test_every_end_runs_the_measurement_at_its_lock_voltage(parameters, standin)
     assert len({channel.trim for channel in found}) > 1
 
 
-def test_start_trim_is_the_band_search_reset():
-    text = (ROOT / "rtl" / "band_search.sv").read_text()
-    reset = text[text.index("if (!rst_n)"):text.index("end else begin")]
-    assert int(re.search(r"cp_trim\s*<=\s*3'd(\d);", reset).group(1)) == run.START_TRIM
+def test_start_trim_is_the_logic_measurement_trim():
+    text = (ROOT / "rtl" / "gain_table.svh").read_text()
+    assert int(re.search(r"MEASURE_TRIM = 3'd(\d);", text).group(1)) == run.START_TRIM
 
 
 def test_a_missing_measurement_fails(parameters, monkeypatch):
