@@ -360,10 +360,11 @@ def main(argv=None):
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_runs_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    if unsettled:
-        for reason in unsettled:
-            print(f"model runs: cold start at {reason}", file=sys.stderr)
-        return 1
+    # an unsettled channel leaves the cold-start row without its figure, so that row fails and the other
+    # rows of the bench are still judged
+    print(f"coldstart_unsettled_channels = {len(unsettled)}")
+    for reason in unsettled:
+        print(f"model runs: cold start at {reason}")
     return 0
 
 
