@@ -35,7 +35,8 @@ rtank_p tank_src_p tank_p 100
 rtank_n tank_src_n tank_n 100
 
 * divider and its next stage
-xdiv tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2
+vground vss 0 0
+xdiv tank_p tank_n div_p div_n ibias_div vdda vss cml_div2
 xbuf div_p div_n clk_adc_p clk_adc_n clk_fb ibias_buf vddo 0 cml2cmos
 
 * adc clock loads
@@ -49,13 +50,22 @@ cwire_fb clk_fb 0 10f
 xprescaler prescaler_in clk_fb vload 0 sg13g2_inv_2
 
 .control
+set num_threads=1
+
+* terminals of each thin-oxide device, drain gate source bulk
+set lv_drain = ( ibias_div xdiv.m_track xdiv.m_hold xdiv.m_q xdiv.m_qb xdiv.m_q xdiv.m_qb xdiv.s_track xdiv.s_hold div_p div_n div_p div_n )
+set lv_gate = ( ibias_div xdiv.clk_p xdiv.clk_n div_p div_n xdiv.m_qb xdiv.m_q xdiv.clk_n xdiv.clk_p xdiv.m_qb xdiv.m_q div_n div_p )
+set lv_source = ( vss vss vss xdiv.m_track xdiv.m_track xdiv.m_hold xdiv.m_hold vss vss xdiv.s_track xdiv.s_track xdiv.s_hold xdiv.s_hold )
+
 let all_ok = 1
 let cases = 0
 let ok = 0
 let stress = 0
 let gate_max = 0
 
-foreach amp 0.78 0.40
+* The low swing, 0.10 V a side or 0.40 V differential peak to peak, is 20 % below the smallest
+* low-power tank swing at the slow corner (0.50 V in band 15 at 0.25 V, while the tank still grows).
+foreach amp 0.78 0.10
   let amplitude = $amp
   if amplitude gt 0.5
     set mode = full
@@ -99,6 +109,24 @@ foreach amp 0.78 0.40
     let gate_max = max(gate_max, max(gate_p, gate_n))
     let stress = max(stress, max(gate_max, gate_drain))
     let stress = max(stress, vecmax(v(vdda)))
+
+    * every terminal pair of every device, bulk at vss
+    set count = $#lv_drain
+    let k = 1
+    while k <= $count
+      set nd = $lv_drain[$&k]
+      set ng = $lv_gate[$&k]
+      set ns = $lv_source[$&k]
+      let vd = v($nd)
+      let vg = v($ng)
+      let vs = v($ns)
+      let vb = v(vss)
+      let worst = max(vecmax(abs(vd-vg)), vecmax(abs(vd-vs)))
+      let worst = max(worst, max(vecmax(abs(vd-vb)), vecmax(abs(vg-vs))))
+      let worst = max(worst, max(vecmax(abs(vg-vb)), vecmax(abs(vs-vb))))
+      let stress = max(stress, worst)
+      let k = k+1
+    end
 
     let fout_ghz = fout/1e9
     echo "ok_{$mode}_{$fmhz} = $&ok"

@@ -22,8 +22,8 @@ xm_track_p m_q out_p m_track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2
 xm_track_n m_qb out_n m_track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ matched to xm_track_p
 xm_hold_p m_q m_qb m_hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ as the track pair, hold gain above one
 xm_hold_n m_qb m_q m_hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ matched to xm_hold_p
-xrl_mp vdda m_q vss rppd w=2u l=5u $ 680 ohm, regenerates with ss devices on bcs resistors
-xrl_mn vdda m_qb vss rppd w=2u l=5u $ matched to xrl_mp
+xrl_mp vdda m_q vss rppd w=2u l=13u $ 1.7 kohm, hold gain above one on a 0.1 V clock, free-runs at 2.0 to 2.3 GHz
+xrl_mn vdda m_qb vss rppd w=2u l=13u $ matched to xrl_mp
 cw_m_q m_q vss 4f $ latch route
 cw_m_qb m_qb vss 4f $ latch route
 
@@ -34,8 +34,8 @@ xs_track_p out_p m_qb s_track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=
 xs_track_n out_n m_q s_track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ as the master
 xs_hold_p out_p out_n s_hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ as the master
 xs_hold_n out_n out_p s_hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.41e-05 $ as the master
-xrl_sp vdda out_p vss rppd w=2u l=5u $ as the master
-xrl_sn vdda out_n vss rppd w=2u l=5u $ as the master
+xrl_sp vdda out_p vss rppd w=2u l=13u $ as the master
+xrl_sn vdda out_n vss rppd w=2u l=13u $ as the master
 cw_out_p out_p vss 4f $ latch route
 cw_out_n out_n vss 4f $ latch route
 
