@@ -63,9 +63,9 @@ let ok = 0
 let stress = 0
 let gate_max = 0
 
-* The low swing, 0.10 V a side or 0.40 V differential peak to peak, is 20 % below the smallest
-* low-power tank swing at the slow corner (0.50 V in band 15 at 0.25 V, while the tank still grows).
-foreach amp 0.78 0.10
+* The low swing, 0.09 V a side or 0.36 V differential peak to peak, is a quarter below the smallest
+* low-power tank swing at the slow corner (0.49 V in band 15 at 0.25 V, while the tank still grows).
+foreach amp 0.78 0.09
   let amplitude = $amp
   if amplitude gt 0.5
     set mode = full
