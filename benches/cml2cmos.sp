@@ -59,7 +59,7 @@ let power_worst = 0
 let adc_reference = 0
 let cases = 0
 
-foreach amp 0.78 0.40
+foreach amp 0.78 0.09
   let amplitude = $amp
   if amplitude gt 0.5
     set mode = full
