@@ -112,7 +112,8 @@ def oscillator_with_load(supply="vdda"):
         f"xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 {supply} 0 vco",
         "xcoil tank_p tank_n tank_ct coil",
         "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
-        "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+        "xbias en pre_level pre_level ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+        "xpre_level pre_level vddd 0 sg13g2_tielo",
         "xen en vddd 0 sg13g2_tiehi",
         "xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
@@ -359,7 +360,8 @@ class Bench:
             "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
             "xlf cp_out vctrl 0 loop_filter",
             "xdtc mmd_out div_clk code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
-            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xbias en pre_level pre_level ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xpre_level pre_level vddd 0 sg13g2_tielo",
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
@@ -440,7 +442,8 @@ class Bench:
         settling run, whose behavioural oscillator takes no current from vctrl."""
         body = "\n".join([
             self.supplies(),
-            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xbias en pre_level pre_level ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xpre_level pre_level vddd 0 sg13g2_tielo",
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
             "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
@@ -488,7 +491,7 @@ class Bench:
             " ".join(f"code{index}" for index in range(8)), "swallow0 swallow1",
             " ".join(f"band{index}" for index in range(4)), "lowpower",
             " ".join(f"idac{index}" for index in range(6)),
-            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(6)), "pre pfd_rst en vdda vddd vddo 0",
+            "cptrim0 cptrim1 cptrim2", " ".join(f"bbtrim{index}" for index in range(6)), "pre pre_level0 pre_level1 pfd_rst en vdda vddd vddo 0",
         ])
         body = "\n".join([
             f".include {ROOT}/circuits/icefield.spice",
@@ -504,6 +507,8 @@ class Bench:
             self.oscillator_controls(band),
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
+            "xpre_level0 pre_level0 vddd 0 sg13g2_tielo",
+            "xpre_level1 pre_level1 vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(6)], BB_TRIM),
             self.logic(vvp),

@@ -84,8 +84,9 @@ class ModelBench(loop.Bench):
     def bias(self):
         """The bias block as in the top, its unused outputs loaded by a diode each."""
         return "\n".join([
-            "xbias en ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
+            "xbias en pre_level pre_level ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
             "xen en vddd 0 sg13g2_tiehi",
+            "xpre_level pre_level vddd 0 sg13g2_tielo",
             "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u",
             "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
         ])
@@ -308,7 +309,7 @@ class ModelBench(loop.Bench):
             f"vhold hold 0 {LOCK_VOLTS}",
 
             # each load alone
-            "xbias_p en ibias_p ibias_div_p ibias_buf_p pre_ref_p vdda 0 bias",
+            "xbias_p en pre_level pre_level ibias_p ibias_div_p ibias_buf_p pre_ref_p vdda 0 bias",
             "xload_div_p ibias_div_p ibias_div_p 0 0 sg13_lv_nmos w=2u l=0.5u",
             "xload_buf_p ibias_buf_p ibias_buf_p 0 0 sg13_lv_nmos w=2u l=0.5u",
             "xcp_p up up_b dn dn_b pump_out ibias_p pre pre_ref_p cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",

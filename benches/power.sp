@@ -18,7 +18,7 @@ vsupply_o vddo 0 {vdd}
 xtop ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
-+ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pfd_rst en
++ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pre_level0 pre_level1 pfd_rst en
 + vdda vddd vddo 0 icefield
 xcoil tank_p tank_n tank_ct coil
 xadc_p adc_in_p clk_adc_p vddo 0 sg13g2_inv_16
@@ -53,6 +53,8 @@ xbbtrim3 bbtrim3 vddd 0 sg13g2_tielo
 xbbtrim4 bbtrim4 vddd 0 sg13g2_tielo
 xbbtrim5 bbtrim5 vddd 0 sg13g2_tiehi
 xpre pre vddd 0 sg13g2_tielo
+xpre_level0 pre_level0 vddd 0 sg13g2_tielo
+xpre_level1 pre_level1 vddd 0 sg13g2_tielo
 xpfd_rst pfd_rst vddd 0 sg13g2_tielo
 xen en vddd 0 sg13g2_tiehi
 vmode mode_in 0 {lowpower*vdd}

@@ -1,4 +1,4 @@
-.subckt bias en ibias_cp ibias_div ibias_buf pre_ref vdda vss
+.subckt bias en pre_level0 pre_level1 ibias_cp ibias_div ibias_buf pre_ref vdda vss
 
 * bandgap core
 xcore_pa core_a bias_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; two mirror units
@@ -47,9 +47,55 @@ xout_cp ibias_cp bias_gate vdda vdda sg13_lv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8
 xout_div ibias_div bias_gate vdda vdda sg13_lv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u ; 50 uA to the cml divider
 xout_buf ibias_buf bias_gate vdda vdda sg13_lv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u ; 50 uA to the cml-to-cmos buffer
 
-* mid-rail reference
-xout_pre pre_ref bias_gate vdda vdda sg13_lv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u ; 50 uA keeps the source impedance low
-xr_pre pre_ref vss vss rppd w=1u l=23u b=1 ; 12 kohm gives 0.6 V
+* hold level reference
+xout_ref hold_ref bias_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; two mirror units, 20 uA
+xr_ref hold_ref vss vss rppd w=1u l=35.9u b=1 ; 18.8 kohm, 0.375 V from the core's V/R current
+
+* level decode, 0 and 3 mid, 1 low, 2 high
+xlevel0_n level0_b pre_level0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xlevel0_p level0_b pre_level0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xlevel1_n level1_b pre_level1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xlevel1_p level1_b pre_level1 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xlow_na select_low level0_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xlow_nb select_low pre_level1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xlow_pa low_series level0_b vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xlow_pb select_low pre_level1 low_series vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xhigh_na select_high pre_level0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xhigh_nb select_high level1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xhigh_pa high_series pre_level0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xhigh_pb select_high level1_b high_series vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xmid_na select_mid select_low vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xmid_nb select_mid select_high vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xmid_pa mid_series select_low vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xmid_pb select_mid select_high mid_series vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+
+* feedback divider, gains 1, 1.6 and 2.17 for 0.375, 0.6 and 0.815 V
+xr_top pre_ref tap_mid vss rppd w=1u l=9.615u b=8 ; nine segments, 66 kohm in all takes 12 uA at the high level
+xr_middle tap_mid tap_high vss rppd w=1u l=9.615u b=3 ; four segments
+xr_bottom tap_high vss vss rppd w=1u l=9.615u b=10 ; eleven segments
+
+* tap select
+* nmos alone passes the feedback node, which sits at 0.35 V in every state
+xselect_low feedback select_low pre_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
+xselect_mid feedback select_mid tap_mid vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
+xselect_high feedback select_high tap_high vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
+
+* hold buffer, pmos input at 0.35 V
+xhold_tail hold_tail bias_gate vdda vdda sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; four mirror units, 40 uA
+xhold_in_f hold_mirror feedback hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; near weak inversion, keeps the tail out of triode
+xhold_in_r hold_stage hold_ref hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; near weak inversion, keeps the tail out of triode
+xhold_load_m hold_mirror hold_mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; long for gain, density of the sink
+xhold_load_o hold_stage hold_mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; long for gain, density of the sink
+xhold_sink pre_ref hold_stage vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; four loads, 80 uA
+xhold_source pre_ref bias_gate vdda vdda sg13_lv_pmos w=64u l=2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; eight mirror units, 80 uA covers the filter's 42 uA step
+xr_null hold_stage hold_zero vss rppd w=1u l=7.5u b=0 ; 2 kohm, zero into the left half plane
+xc_hold hold_zero pre_ref cap_cmim w=45u l=45u ; 3 pF miller
+
+* disable
+xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
+xen_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
+xhold_off hold_stage en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; output stage off with the mirrors
+
 cw_pre pre_ref vss 20f ; route to the pump
 
 .ends bias

@@ -1,7 +1,7 @@
 .subckt icefield ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
-+ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pfd_rst en
++ cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pre_level0 pre_level1 pfd_rst en
 + vdda vddd vddo vss
 
 * reference path
@@ -20,7 +20,7 @@ xbuf div_p div_n clk_adc_p clk_adc_n clk_fb ibias_buf vddo vss cml2cmos
 xmmd clk_fb swallow0 swallow1 mmd_out vddd vss mmd
 xdtc mmd_out div_clk code0 code1 code2 code3 code4 code5 code6 code7 vdda vss dtc
 
-xbias en ibias_cp ibias_div ibias_buf pre_ref vdda vss bias
+xbias en pre_level0 pre_level1 ibias_cp ibias_div ibias_buf pre_ref vdda vss bias
 
 * wire estimates
 cw_ref ref_clk vss 12f
