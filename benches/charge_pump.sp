@@ -2,13 +2,13 @@ charge pump driven by the pfd: currents, matching and charge per cycle
 .include ../circuits/pfd.spice
 .include ../circuits/charge_pump.spice
 .include ../circuits/loop_filter.spice
+.include ../circuits/bias.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap
 
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vpre_ref pre_ref 0 0.6
 
 * reference and divider sources, buffered apart for each detector by kit inverters
 vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
@@ -34,7 +34,8 @@ ibias_up_max vdda ibias_up_max 50u
 ibias_dn_max vdda ibias_dn_max 50u
 
 * output held at 0.25 V; each hold source has 10 ohm in series, which damps the
-* trapezoidal ringing that otherwise shows in the measured current
+* trapezoidal ringing that otherwise shows in the measured current. The holds stay ideal sources, because
+* the pump current is read as their current.
 xref_up_low_a ref_up_low_a ref_src vddd 0 sg13g2_inv_1
 xref_up_low_b ref_up_low ref_up_low_a vddd 0 sg13g2_inv_4
 xdiv_up_low_a div_up_low_a late_src vddd 0 sg13g2_inv_1
@@ -122,14 +123,34 @@ xcp_dn_max u10 ub10 d10 db10 out_dn_max ibias_dn_max pre pre_ref trim_hi trim_hi
 rsense_dn_max out_dn_max hold_dn_max 10
 vout_dn_max hold_dn_max 0 0.6
 
-* band search: pre asserted, the pump drives the filter and is held at pre_ref
-ibias_search vdda ibias_search 50u
+* pre_ref of the pumps above from a bias block of its own at mid-rail, their pre switches open; the
+* search pump's hold would otherwise kick it through their switches into the measured currents
+xbias_en bias_en vdda 0 sg13g2_tiehi
+xbias_level bias_level vdda 0 sg13g2_tielo
+xbias_rest bias_en bias_level bias_level rest_cp rest_div rest_buf pre_ref vdda 0 bias
+xrest_cp rest_cp rest_cp 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrest_div rest_div rest_div 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrest_buf rest_buf rest_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* band search: pre asserted, the pump drives the filter and is held at the bias block's pre_ref. The
+* first run keeps the pfd running against the hold, which band search never does; the second holds the
+* pfd in reset, as band search does, and steps pre_level from mid to low, high and mid again, 5 us a level.
+vlevel0_src level0_src 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0)
+vlevel1_src level1_src 0 pwl(0 0 6u 0 6.001u {vdd} 11u {vdd} 11.001u 0)
+vsearch_rst_src search_rst_src 0 pwl(0 0 30n 0 30.05n {vdd})
+xlevel0 pre_level0 level0_src vddd 0 sg13g2_buf_1
+xlevel1 pre_level1 level1_src vddd 0 sg13g2_buf_1
+xsearch_rst search_rst search_rst_src vddd 0 sg13g2_buf_1
+xbias bias_en pre_level0 pre_level1 ibias_search bias_div bias_buf search_ref vdda 0 bias
+xbias_div bias_div bias_div 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_buf bias_buf bias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cw_search_ref search_ref 0 20f  ; route from the bias block
 xref_search_a ref_search_a ref_src vddd 0 sg13g2_inv_1
 xref_search_b ref_search ref_search_a vddd 0 sg13g2_inv_4
 xdiv_search_a div_search_a late_src vddd 0 sg13g2_inv_1
 xdiv_search_b div_search div_search_a vddd 0 sg13g2_inv_4
-xpfd_search ref_search div_search rst_lo u11 ub11 d11 db11 vddd 0 pfd
-xcp_search u11 ub11 d11 db11 out_search ibias_search trim_hi pre_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
+xpfd_search ref_search div_search search_rst u11 ub11 d11 db11 vddd 0 pfd
+xcp_search u11 ub11 d11 db11 out_search ibias_search trim_hi search_ref trim_hi trim_hi trim_lo vdda 0 charge_pump
 xlf_search out_search vctrl_search 0 loop_filter
 cw_vctrl_search vctrl_search 0 0.1p  ; oscillator control input
 
@@ -143,6 +164,7 @@ cw_vctrl_search vctrl_search 0 0.1p  ; oscillator control input
 
 
 .control
+set num_threads=1
 tran 10p 27n
 
 * currents in the middle of the 2 ns pulses
@@ -160,6 +182,7 @@ meas tran i_dn_max avg i(vout_dn_max) from=23.8n to=24.8n
 * band search hold, worst over the run
 meas tran search_high max v(out_search) from=1n to=27n
 meas tran search_low min v(out_search) from=1n to=27n
+meas tran search_level avg v(search_ref) from=1n to=27n
 
 * charge of one cycle at zero phase error
 meas tran q_low integ i(vout_up_low) from=16.5n to=22.5n
@@ -187,7 +210,7 @@ let q_zero_mid_fc = q_mid * 1e15
 let q_zero_high_fc = q_high * 1e15
 let q_zero_code0_fc = q_min * 1e15
 let q_zero_code7_fc = q_max * 1e15
-let pre_hold_error_mv = 1000 * max(search_high - 0.6, 0.6 - search_low)
+let pre_hold_error_mv = 1000 * max(search_high - search_level, search_level - search_low)
 let q_zero_fc = max(abs(q_zero_low_fc), max(abs(q_zero_mid_fc), abs(q_zero_high_fc)))
 
 echo "icp_up_low_ua = $&icp_up_low_ua"
@@ -211,6 +234,46 @@ echo "q_zero_code0_fc = $&q_zero_code0_fc"
 echo "q_zero_code7_fc = $&q_zero_code7_fc"
 echo "q_zero_fc = $&q_zero_fc"
 echo "pre_hold_error_mv = $&pre_hold_error_mv"
+
+* hold levels in turn, with the reference stopped after its first edge
+let supply = v(vdda)[0]
+alter @vref_src[pulse] = [ 0 $&supply 1n 50p 50p 3.95n 1 ]
+tran 5n 16u
+meas tran pre_level_mid_v find v(search_ref) at=15.9u
+meas tran pre_level_low_v find v(search_ref) at=5.9u
+meas tran pre_level_high_v find v(search_ref) at=10.9u
+meas tran final_mid find v(vctrl_search) at=15.9u
+meas tran final_low find v(vctrl_search) at=5.9u
+meas tran final_high find v(vctrl_search) at=10.9u
+let off_low = abs(v(vctrl_search) - final_low) gt 2m
+let off_high = abs(v(vctrl_search) - final_high) gt 2m
+let off_mid = abs(v(vctrl_search) - final_mid) gt 2m
+meas tran settled_low when off_low=0.5 fall=last from=1u to=6u
+meas tran settled_high when off_high=0.5 fall=last from=6u to=11u
+meas tran settled_mid when off_mid=0.5 fall=last from=11u to=16u
+let pre_settle_ns_low = (settled_low - 1u) * 1e9
+let pre_settle_ns_high = (settled_high - 6u) * 1e9
+let pre_settle_ns_mid = (settled_mid - 11u) * 1e9
+
+* hold error once the 512-cycle settle time of a pump window is over
+let hold_offset = abs(v(vctrl_search) - v(search_ref))
+meas tran hold_low max hold_offset from=5.096u to=6u
+meas tran hold_high max hold_offset from=10.096u to=11u
+meas tran hold_mid max hold_offset from=15.096u to=16u
+let pre_hold_error_mv_low = 1000 * hold_low
+let pre_hold_error_mv_high = 1000 * hold_high
+let pre_hold_error_mv_mid = 1000 * hold_mid
+let pre_settle_ns = max(pre_settle_ns_mid, max(pre_settle_ns_low, pre_settle_ns_high))
+echo "pre_level_low_v = $&pre_level_low_v"
+echo "pre_level_mid_v = $&pre_level_mid_v"
+echo "pre_level_high_v = $&pre_level_high_v"
+echo "pre_settle_ns_low = $&pre_settle_ns_low"
+echo "pre_settle_ns_mid = $&pre_settle_ns_mid"
+echo "pre_settle_ns_high = $&pre_settle_ns_high"
+echo "pre_settle_ns = $&pre_settle_ns"
+echo "pre_hold_error_mv_low = $&pre_hold_error_mv_low"
+echo "pre_hold_error_mv_mid = $&pre_hold_error_mv_mid"
+echo "pre_hold_error_mv_high = $&pre_hold_error_mv_high"
 
 .endc
 

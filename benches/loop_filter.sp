@@ -1,12 +1,20 @@
 loop filter transimpedance: zero, poles and impedance at 1 MHz
 .include ../circuits/charge_pump.spice
+.include ../circuits/bias.spice
 .include ../circuits/loop_filter.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}
-vpre_ref pre_ref 0 0.6
 ibias vdda ibias 50u
+
+* hold level from the bias block at mid-rail, with the pump's pre switch open
+xbias_en bias_en vdda 0 sg13g2_tiehi
+xbias_level bias_level vdda 0 sg13g2_tielo
+xbias bias_en bias_level bias_level bias_cp bias_div bias_buf pre_ref vdda 0 bias
+xbias_cp bias_cp bias_cp 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_div bias_div bias_div 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_buf bias_buf bias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * idle pump on the filter input, so that its output capacitance is part of the impedance
 vup up 0 0

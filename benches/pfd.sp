@@ -1,19 +1,28 @@
 pfd with the pump as its load: pulse widths, reset pulse, dead zone and the held reset
 .include ../circuits/pfd.spice
 .include ../circuits/charge_pump.spice
+.include ../circuits/bias.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap
 
 * supplies and static controls; the bench feeds each pump 50 uA from an ideal source, as a stimulus
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vpre_ref pre_ref 0 0.6
 xtrim_hi trim_hi vdda 0 sg13g2_tiehi
 xtrim_lo trim_lo vdda 0 sg13g2_tielo
 xrst_lo rst_lo vddd 0 sg13g2_tielo
 
+* hold level from the bias block at mid-rail, with the pump's pre switch open
+xbias_en bias_en vdda 0 sg13g2_tiehi
+xbias_level bias_level vdda 0 sg13g2_tielo
+xbias bias_en bias_level bias_level bias_cp bias_div bias_buf pre_ref vdda 0 bias
+xbias_cp bias_cp bias_cp 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_div bias_div bias_div 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbias_buf bias_buf bias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * reference source, buffered apart for each detector below; every pump output is held
-* at 0.6 V through 10 ohm, which damps trapezoidal ringing in the measured charge
+* at 0.6 V through 10 ohm, which damps trapezoidal ringing in the measured charge. The holds stay ideal
+* sources, because the charge is read as their current.
 vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 
 * div leads by 200 ps
