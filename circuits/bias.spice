@@ -49,7 +49,7 @@ xout_buf ibias_buf bias_gate vdda vdda sg13_lv_pmos w=40u l=2u ng=5 ad=8.8p as=8
 
 * hold level reference
 xout_ref hold_ref bias_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; two mirror units, 20 uA
-xr_ref hold_ref vss vss rppd w=1u l=35.9u b=1 ; 18.8 kohm, 0.375 V from the core's V/R current
+xr_ref hold_ref vss vss rppd w=1u l=35.9u b=1 ; 18.8 kohm, 0.38 V from the core's V/R current
 
 * level decode, 0 and 3 mid, 1 low, 2 high
 xlevel0_n level0_b pre_level0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static level
@@ -69,21 +69,24 @@ xmid_nb select_mid select_high vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0
 xmid_pa mid_series select_low vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
 xmid_pb select_mid select_high mid_series vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static level
 
-* feedback divider, gains 1, 1.6 and 2.17 for 0.375, 0.6 and 0.815 V
+* feedback divider, gains 1, 1.6 and 2.17 for 0.38, 0.61 and 0.82 V
 xr_top pre_ref tap_mid vss rppd w=1u l=9.615u b=8 ; nine segments, 66 kohm in all takes 12 uA at the high level
 xr_middle tap_mid tap_high vss rppd w=1u l=9.615u b=3 ; four segments
 xr_bottom tap_high vss vss rppd w=1u l=9.615u b=10 ; eleven segments
 
 * tap select
-* nmos alone passes the feedback node, which sits at 0.35 V in every state
+* nmos alone passes the feedback node, which sits at 0.38 V in every state
 xselect_low feedback select_low pre_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
 xselect_mid feedback select_mid tap_mid vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
 xselect_high feedback select_high tap_high vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a gate only
 
-* hold buffer, pmos input at 0.35 V
+* hold buffer, pmos input at 0.38 V
+* pre_ref's source impedance is 30 to 160 ohm, most at the high level and the slow corner, beside the
+* pump's 250 ohm pre switch. After a step between levels the filter then settles to within 2 mV in
+* about 1.1 us at tt and 1.5 us at slow, against 4 us of settle time in a pump window.
 xhold_tail hold_tail bias_gate vdda vdda sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; four mirror units, 40 uA
-xhold_in_f hold_mirror feedback hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; near weak inversion, keeps the tail out of triode
-xhold_in_r hold_stage hold_ref hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; near weak inversion, keeps the tail out of triode
+xhold_in_f hold_mirror feedback hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; wide for a low gate drive, leaves the tail its headroom
+xhold_in_r hold_stage hold_ref hold_tail vdda sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u ; wide for a low gate drive, leaves the tail its headroom
 xhold_load_m hold_mirror hold_mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; long for gain, density of the sink
 xhold_load_o hold_stage hold_mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; long for gain, density of the sink
 xhold_sink pre_ref hold_stage vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; four loads, 80 uA
