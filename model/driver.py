@@ -9,9 +9,10 @@ from model.cycle import LoopModel
 
 FRACTION_BITS = 16
 FRACTION_ONE = 1 << FRACTION_BITS
-HOLD_V = 0.6
-LOW_HOLD_V = 0.35
-HIGH_HOLD_V = 0.85
+# the bias block's three taps at tt (bias bench); the slow and fast corners move them by 3 mV at most
+HOLD_V = 0.61
+LOW_HOLD_V = 0.38
+HIGH_HOLD_V = 0.82
 
 
 class DriverError(ValueError):

@@ -16,7 +16,7 @@ def straight(middle_hz, gain_hz_per_v):
     return CONTROLS, middle_hz + gain_hz_per_v * (CONTROLS - 0.6)
 
 
-# three bands 16 MHz apart, each 20 MHz across 0.35 to 0.85 V
+# three bands 16 MHz apart, each tuning 40 MHz/V
 BANDS = {code: straight(1.85e9 - 16e6 * (code - 8), 40e6) for code in (7, 8, 9)}
 
 

@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "parameters_tt.json"
 
 # the case's bands: 69 MHz/V (1 - 0.3 x) about 0.6 V, 16.6 MHz apart, tabled every 0.1 V, so each reach
-# runs from 17.923 MHz below to 16.577 MHz above the band's 0.6 V frequency
+# between the hold levels 0.38 and 0.82 V runs from 15.698 MHz below to 14.663 MHz above the band's 0.6 V frequency
 SPACING = 16.6e6
-REACH_LOW = 17.92275e6
-REACH_HIGH = 16.57725e6
+REACH_LOW = 15.6975e6
+REACH_HIGH = 14.6625e6
 
 
 def centre(code):
@@ -159,7 +159,7 @@ def test_outer_quarter_goes_to_the_neighbour_on_either_side(parameters):
     assert driver.choose_band(parameters, above) == 6
     # below band 7's middle half the mid-level search picks 8, and 8 keeps it only once inside its own middle half
     assert driver.choose_band(parameters, centre(7) - 8.4e6) == 7
-    assert driver.choose_band(parameters, centre(7) - 8.7e6) == 8
+    assert driver.choose_band(parameters, centre(7) - 9.0e6) == 8
 
 
 def test_target_outside_every_reach_takes_the_nearer(parameters):
@@ -172,15 +172,18 @@ def test_mid_level_tie_takes_the_higher_frequency_band(parameters):
     assert driver._mid_error(parameters, 12, 1.9e9) == -math.inf
 
 
-def test_shares_end_at_the_middle_half_of_the_reach(parameters):
+def test_shares_end_halfway_between_the_middles_of_the_reaches(parameters):
+    # the middle halves of the case's reaches leave a gap between bands, where the nearer middle decides
+    assert (REACH_LOW + REACH_HIGH) / 2 < SPACING
+    middle = (REACH_HIGH - REACH_LOW) / 2
     shares = run.band_shares(parameters)
     codes = [code for code, _, _ in shares]
     assert codes == sorted(codes, reverse=True)
     for code, low, high in shares:
         if low > run.ADC_RANGE_HZ[0]:
-            assert low == pytest.approx(centre(code) - SPACING + REACH_HIGH - (REACH_LOW + REACH_HIGH) / 4, abs=200)
+            assert low == pytest.approx(centre(code) + middle - SPACING / 2, abs=200)
         if high < run.ADC_RANGE_HZ[1]:
-            assert high == pytest.approx(centre(code) + REACH_HIGH - (REACH_LOW + REACH_HIGH) / 4, abs=200)
+            assert high == pytest.approx(centre(code) + middle + SPACING / 2, abs=200)
     assert shares[0][1] == run.ADC_RANGE_HZ[0] and shares[-1][2] == run.ADC_RANGE_HZ[1]
 
 

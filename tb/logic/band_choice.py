@@ -1,7 +1,7 @@
 """Band choice by reach, as band_search makes it, from tuning curves instead of edge counts."""
 
 WINDOW = 512
-HOLD_V = (0.6, 0.35, 0.85)
+HOLD_V = (0.61, 0.38, 0.82)
 BANDS = 16
 
 

@@ -8,8 +8,8 @@ REFERENCE_PS = 8000
 FIRST_RISE_PS = 4000
 DIVIDER_HIGH_PS = 2000
 
-# pre_level 0 holds the pump at mid-rail, 1 low, 2 high
-HOLD_V = (0.6, 0.35, 0.85)
+# pre_level 0 holds the pump at mid-rail, 1 low, 2 high, at the bias block's taps
+HOLD_V = (0.61, 0.38, 0.82)
 
 
 def now_ps():
