@@ -62,8 +62,11 @@ def ngspice(folder, name, text, minutes=40):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as output:
-        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    notes_path = folder / f"{name}.err"
+
+    # ngspice's notes on stderr are unbuffered and can land inside a printed figure, so they go apart
+    with open(log_path, "w") as output, open(notes_path, "w") as notes:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=notes)
         deadline = time.monotonic() + minutes * 60
         while True:
             pid, status, usage = os.wait4(child.pid, os.WNOHANG)
@@ -76,7 +79,7 @@ def ngspice(folder, name, text, minutes=40):
             time.sleep(0.2)
     child.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text()
-    bad = [line for line in log.splitlines()
+    bad = [line for line in (log + "\n" + notes_path.read_text()).splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
     if child.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % child.returncode])[0]}")
