@@ -1,4 +1,4 @@
-icefield-sampler oscillator gain, one bank code at five control voltages
+icefield-sampler oscillator gain, one bank code at nine control voltages
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -72,48 +72,88 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
 .control
 set num_threads=1
 
-let level = vector(5)*0.175 + 0.25
-let freq = vector(5)*0
+* nine control points, 0.1 v apart through the lock range
+let level = vector(9)
+let level[0] = 0.25
+let level[1] = 0.35
+let level[2] = 0.45
+let level[3] = 0.55
+let level[4] = 0.6
+let level[5] = 0.65
+let level[6] = 0.75
+let level[7] = 0.85
+let level[8] = 0.95
+let freq = vector(9)*0
+let dead = 0
 let k = 0
-while k < 5
+while k < 9
   let value = level[k]
   alterparam control = $&value
   reset
   tran 4.9p 9.8n 0 4.9p
   let vdiff = v(tank_p) - v(tank_n)
-  meas tran first when vdiff=0 rise=1 td=4.5n
-  meas tran last when vdiff=0 rise=17 td=4.5n
-  let freq[k] = 16/(last - first)/1e9
+  meas tran swing_early pp vdiff from=6.8n to=8.3n
+  meas tran swing pp vdiff from=8.3n to=9.8n
+  if swing < 0.1 | swing < 0.97*swing_early
+    let dead = dead + 1
+  else
+    meas tran first when vdiff=0 rise=1 td=4.5n
+    meas tran last when vdiff=0 rise=17 td=4.5n
+    let freq[k] = 16/(last - first)/1e9
+  end
   destroy
   let k = k + 1
 end
 
-* straight-line fit over the control range
-let mean_level = mean(level)
-let mean_freq = mean(freq)
-let slope = mean((level - mean_level)*(freq - mean_freq))/mean((level - mean_level)^2)
-let kvco = slope*1000
-let centre_gain = (freq[3] - freq[1])/(level[3] - level[1])*1000
-
-* control voltage that gives 3.70 ghz, by interpolation between the points
-let at_3p70 = -1
-let k = 0
-while k < 4
-  if freq[k] <= 3.7 & freq[k+1] >= 3.7
-    let at_3p70 = level[k] + (3.7 - freq[k])*(level[k+1] - level[k])/(freq[k+1] - freq[k])
-  end
-  let k = k + 1
+* local gains of the 0.1 v segments from 0.35 to 0.85 v
+let segment = vector(5)*0
+let segment[0] = (freq[2] - freq[1])/0.1*1000
+let segment[1] = (freq[3] - freq[2])/0.1*1000
+let segment[2] = (freq[5] - freq[3])/0.1*1000
+let segment[3] = (freq[6] - freq[5])/0.1*1000
+let segment[4] = (freq[7] - freq[6])/0.1*1000
+let segment_mean = mean(segment)
+let spread_fine = 100
+if segment_mean > 0
+  let spread_fine = vecmax(abs(segment - segment_mean))/segment_mean*100
 end
 
+* the two halves of the lock range
+let gain_low = (freq[4] - freq[1])/0.25*1000
+let gain_high = (freq[7] - freq[4])/0.25*1000
+let spread_halves = 100
+if gain_low + gain_high > 0
+  let spread_halves = abs(gain_high - gain_low)/(gain_high + gain_low)*100
+end
+
+let centre_gain = (freq[5] - freq[3])/0.1*1000
+let centre_gain_adc = centre_gain/2
+if dead > 0
+  let spread_fine = 100
+  let spread_halves = 100
+  let centre_gain = 0
+  let centre_gain_adc = 0
+end
+
+let k = 0
+while k < 9
+  let f = freq[k]
+  let v = level[k]
+  echo "f_ghz_$&k = $&f"
+  echo "control_v_$&k = $&v"
+  let k = k + 1
+end
 let k = 0
 while k < 5
-  let f = freq[k]
-  echo "f_ghz_$&k = $&f"
+  let g = segment[k]
+  echo "segment_gain_mhz_per_v_$&k = $&g"
   let k = k + 1
 end
-echo "kvco_mhz_per_v = $&kvco"
-echo "kvco_centre_mhz_per_v = $&centre_gain"
-echo "control_at_3p70_v = $&at_3p70"
+echo "dead_runs = $&dead"
+echo "kvco_0p6_mhz_per_v = $&centre_gain"
+echo "kvco_adc_0p6_mhz_per_v = $&centre_gain_adc"
+echo "gain_spread_fine_pct = $&spread_fine"
+echo "gain_spread_halves_pct = $&spread_halves"
 .endc
 
 .end
