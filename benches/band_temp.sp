@@ -51,15 +51,16 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
 .control
 set num_threads=1
 
-foreach side above centre below
-  if $side = above
-    let code = centre - 1
+foreach offset -1 0 1
+  let code = centre + $offset
+  if $offset < 0
+    set side = above
   end
-  if $side = centre
-    let code = centre
+  if $offset = 0
+    set side = centre
   end
-  if $side = below
-    let code = centre + 1
+  if $offset > 0
+    set side = below
   end
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)

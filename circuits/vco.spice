@@ -155,13 +155,15 @@ xmode_pull_p mode_p lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xmode_pull_n mode_n lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 * switched bank, binary, code 0 is the highest frequency
+* The switches are narrower than a q of 40 asks, because their off-state load
+* set the top of the range; the capacitors keep the steps.
 xband0_inv_n band0_b band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband0_inv_p band0_b band0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband0_drv_n band0_on band0_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband0_drv_p band0_on band0_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband0_cap_p tank_p band0_p cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
-xband0_cap_n tank_n band0_n cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
-xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; q near 40 when on
+xband0_cap_p tank_p band0_p cap_cmim w=8.07u l=8.07u ; 104 ff, 67 ff step with the switch off
+xband0_cap_n tank_n band0_n cap_cmim w=8.07u l=8.07u ; 104 ff, 67 ff step with the switch off
+xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=144u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u ; q near 28 when on, small off-state load
 xband0_pull_p band0_p band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband0_pull_n band0_n band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
@@ -169,9 +171,9 @@ xband1_inv_n band1_b band1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband1_inv_p band1_b band1 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband1_drv_n band1_on band1_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband1_drv_p band1_on band1_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband1_cap_p tank_p band1_p cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
-xband1_cap_n tank_n band1_n cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
-xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; q near 40 when on
+xband1_cap_p tank_p band1_p cap_cmim w=11.41u l=11.41u ; 208 ff, 134 ff step with the switch off
+xband1_cap_n tank_n band1_n cap_cmim w=11.41u l=11.41u ; 208 ff, 134 ff step with the switch off
+xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=288u ng=32 as=57.42p ad=54.72p ps=318.8u pd=300.2u ; q near 28 when on, small off-state load
 xband1_pull_p band1_p band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband1_pull_n band1_n band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
@@ -179,9 +181,9 @@ xband2_inv_n band2_b band2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband2_inv_p band2_b band2 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband2_drv_n band2_on band2_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband2_drv_p band2_on band2_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband2_cap_p tank_p band2_p cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
-xband2_cap_n tank_n band2_n cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
-xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; q near 40 when on
+xband2_cap_p tank_p band2_p cap_cmim w=16.13u l=16.13u ; 415 ff, 268 ff step with the switch off
+xband2_cap_n tank_n band2_n cap_cmim w=16.13u l=16.13u ; 415 ff, 268 ff step with the switch off
+xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=576u ng=64 as=112.1p ad=109.4p ps=618.9u pd=600.3u ; q near 28 when on, small off-state load
 xband2_pull_p band2_p band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband2_pull_n band2_n band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
@@ -189,9 +191,9 @@ xband3_inv_n band3_b band3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband3_inv_p band3_b band3 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband3_drv_n band3_on band3_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband3_drv_p band3_on band3_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband3_cap_p tank_p band3_p cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
-xband3_cap_n tank_n band3_n cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
-xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1920u ng=192 as=367.8p ad=364.8p ps=2014u pd=1993u ; q near 40 when on
+xband3_cap_p tank_p band3_p cap_cmim w=22.78u l=22.78u ; 830 ff, 536 ff step with the switch off
+xband3_cap_n tank_n band3_n cap_cmim w=22.78u l=22.78u ; 830 ff, 536 ff step with the switch off
+xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1152u ng=128 as=221.6p ad=218.9p ps=1219u pd=1201u ; q near 28 when on, small off-state load
 xband3_pull_p band3_p band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband3_pull_n band3_n band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
