@@ -131,16 +131,16 @@ xvar_low_bias_n var_low_n vctrl vss rppd w=0.5u l=9.6u ; 5 kohm, 10 ns with the 
 
 * The lv slice is coupled lightly, so that its gate stays within 1.32 v of
 * vdda at 0.25 v and the fast corner.
-xvaractor_high_p0 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_p1 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_p2 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_p3 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_n0 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_n1 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_n2 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvaractor_high_n3 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=5 ; q near 12, transition near 0.8 v
-xvar_high_couple_p tank_p var_high_p cap_cmim w=13.7u l=13.7u ; 280 ff, coupling ratio about 0.35
-xvar_high_couple_n tank_n var_high_n cap_cmim w=13.7u l=13.7u ; 280 ff, coupling ratio about 0.35
+xvaractor_high_p0 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p1 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p2 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p3 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n0 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n1 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n2 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n3 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvar_high_couple_p tank_p var_high_p cap_cmim w=15u l=15u ; 340 ff, coupling ratio about 0.35
+xvar_high_couple_n tank_n var_high_n cap_cmim w=15u l=15u ; 340 ff, coupling ratio about 0.35
 xvar_high_bias_p var_high_p vctrl vss rppd w=0.5u l=9.6u ; 5 kohm, 3 ns with the slice
 xvar_high_bias_n var_high_n vctrl vss rppd w=0.5u l=9.6u ; 5 kohm, 3 ns with the slice
 
@@ -156,13 +156,14 @@ xmode_pull_n mode_n lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 * switched bank, binary, code 0 is the highest frequency
 * The switches are narrower than a q of 40 asks, because their off-state load
-* set the top of the range; the capacitors keep the steps.
+* set the top of the range. Steps near 0.85 % leave the varactor room for its
+* drift with temperature.
 xband0_inv_n band0_b band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband0_inv_p band0_b band0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband0_drv_n band0_on band0_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband0_drv_p band0_on band0_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband0_cap_p tank_p band0_p cap_cmim w=8.07u l=8.07u ; 104 ff, 67 ff step with the switch off
-xband0_cap_n tank_n band0_n cap_cmim w=8.07u l=8.07u ; 104 ff, 67 ff step with the switch off
+xband0_cap_p tank_p band0_p cap_cmim w=7.70u l=7.70u ; 95 ff, 59 ff step with the switch off
+xband0_cap_n tank_n band0_n cap_cmim w=7.70u l=7.70u ; 95 ff, 59 ff step with the switch off
 xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=144u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u ; q near 28 when on, small off-state load
 xband0_pull_p band0_p band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband0_pull_n band0_n band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
@@ -171,8 +172,8 @@ xband1_inv_n band1_b band1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband1_inv_p band1_b band1 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband1_drv_n band1_on band1_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband1_drv_p band1_on band1_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband1_cap_p tank_p band1_p cap_cmim w=11.41u l=11.41u ; 208 ff, 134 ff step with the switch off
-xband1_cap_n tank_n band1_n cap_cmim w=11.41u l=11.41u ; 208 ff, 134 ff step with the switch off
+xband1_cap_p tank_p band1_p cap_cmim w=10.89u l=10.89u ; 189 ff, 118 ff step with the switch off
+xband1_cap_n tank_n band1_n cap_cmim w=10.89u l=10.89u ; 189 ff, 118 ff step with the switch off
 xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=288u ng=32 as=57.42p ad=54.72p ps=318.8u pd=300.2u ; q near 28 when on, small off-state load
 xband1_pull_p band1_p band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband1_pull_n band1_n band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
@@ -181,8 +182,8 @@ xband2_inv_n band2_b band2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband2_inv_p band2_b band2 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband2_drv_n band2_on band2_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband2_drv_p band2_on band2_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband2_cap_p tank_p band2_p cap_cmim w=16.13u l=16.13u ; 415 ff, 268 ff step with the switch off
-xband2_cap_n tank_n band2_n cap_cmim w=16.13u l=16.13u ; 415 ff, 268 ff step with the switch off
+xband2_cap_p tank_p band2_p cap_cmim w=15.39u l=15.39u ; 378 ff, 236 ff step with the switch off
+xband2_cap_n tank_n band2_n cap_cmim w=15.39u l=15.39u ; 378 ff, 236 ff step with the switch off
 xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=576u ng=64 as=112.1p ad=109.4p ps=618.9u pd=600.3u ; q near 28 when on, small off-state load
 xband2_pull_p band2_p band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband2_pull_n band2_n band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
@@ -191,8 +192,8 @@ xband3_inv_n band3_b band3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.
 xband3_inv_p band3_b band3 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
 xband3_drv_n band3_on band3_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband3_drv_p band3_on band3_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband3_cap_p tank_p band3_p cap_cmim w=22.78u l=22.78u ; 830 ff, 536 ff step with the switch off
-xband3_cap_n tank_n band3_n cap_cmim w=22.78u l=22.78u ; 830 ff, 536 ff step with the switch off
+xband3_cap_p tank_p band3_p cap_cmim w=21.74u l=21.74u ; 756 ff, 472 ff step with the switch off
+xband3_cap_n tank_n band3_n cap_cmim w=21.74u l=21.74u ; 756 ff, 472 ff step with the switch off
 xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1152u ng=128 as=221.6p ad=218.9p ps=1219u pd=1201u ; q near 28 when on, small off-state load
 xband3_pull_p band3_p band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband3_pull_n band3_n band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
