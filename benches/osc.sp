@@ -225,7 +225,7 @@ if dead > 0
   let gain_spread = 100
 end
 
-* reach about the 0.6 v point and gain balance, over the bands that touch 3.60 to 3.78 ghz
+* band reach and gain balance
 * Each reach is divided by the spacing to the neighbour on its own side, and an end band
 * takes its one neighbour on both sides. A spacing that is not positive fails the figure.
 let reach = 100

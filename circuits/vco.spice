@@ -113,9 +113,9 @@ xtap_decap tank_ct vss cap_cmim w=36u l=36u ; 1.9 pf, second-harmonic return
 * varactor, two slices
 * Each slice inverts when vdda - vctrl passes its |vth| and has no body effect,
 * so the capacitance falls as vctrl rises and the gain stays positive. The hv
-* slice turns near 0.5 v under the tank swing and the lv slice near 0.8 v; the
-* sum keeps the gain within about 17 % from 0.35 to 0.85 v. The gates swing
-* below vss through the coupling capacitors and have no junction.
+* slice turns near 0.5 v under the tank swing and the lv slice near 0.8 v, so
+* the full-resolution gain stays within about 15 % from 0.35 to 0.85 v. The
+* gates swing below vss through the coupling capacitors and have no junction.
 xvaractor_low_p0 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
 xvaractor_low_p1 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
 xvaractor_low_p2 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
@@ -156,7 +156,7 @@ xmode_pull_n mode_n lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 * switched bank, binary, code 0 is the highest frequency
 * The switches are narrower than a q of 40 asks, because their off-state load
-* set the top of the range. Steps near 0.85 % leave the varactor room for its
+* set the top of the range. Steps near 0.75 % leave the varactor room for its
 * drift with temperature.
 xband0_inv_n band0_b band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband0_inv_p band0_b band0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
