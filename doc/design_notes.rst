@@ -99,11 +99,57 @@ Full-resolution current left above the voltage limit
   code 32 band 15 at 0.25 V swings 1.03 V there and 7 of 32 runs do not divide. Full-resolution mode
   keeps code 40 (1.40 V in that case) until the divider divides a smaller input.
 
-Low-power tank too small for the divider at the slow corner (open)
-  At code 56 the low-power tank swings 0.55 to 1.21 V at the slow corner, and cml_div2 does not
-  divide in 22 of the 32 runs (bank codes 4 and up at 0.25 V, 6 and up at 0.95 V). Code 63 gives
-  0.83 V in band 15 and still does not divide. Low-power mode draws 3.35 mA against 10.28 mA at tt,
-  a third of the full-resolution current and not a quarter, and a lower code only lowers its swing.
+Low-power tank too small for the divider at the slow corner
+  At code 56 the low-power tank swings 0.55 to 1.21 V differential at the slow corner, and cml_div2
+  did not divide in 22 of the 32 runs (bank codes 4 and up at 0.25 V, 6 and up at 0.95 V). The
+  divider's loads were raised, so it now divides every run at every corner in both modes (see the CML
+  divider's notes). Low-power mode still draws 3.35 mA against 10.28 mA at tt, a third of the
+  full-resolution current and not a quarter.
+
+NMOS varactor centred off the pump's range
+  The inversion-mode NMOS varactor has its transition at vdda less a threshold raised by body effect,
+  about 0.51, 0.45 and 0.60 V at tt, slow and fast, so at slow every band was flat above about 0.6 V
+  and the upper end of every band's share lay beyond its reach. A replacement of PMOS slices with
+  source, drain and well on vdda and their gates biased from vctrl was designed, whose transition sits
+  at vdda less |Vth| with no body effect, so the gain keeps its sign (doc/attempts/band_reach_attempt1.rst
+  to attempt6.rst). On its own osc bench runs (attempt 6) it meets range, overlap, stress and the reach
+  at every corner in both modes, but its low-power gain departs up to 47 % from its mean by 0.1 V
+  segments, it was run with the earlier cml_div2 only, and it is not yet in the loop (the last note of
+  this section).
+
+Upper reach short with the hv PMOS alone
+  In the replacement, the hv PMOS's inversion tail, spread by the tank swing, puts its gain peak near
+  0.5 V, so the reach above 0.6 V fell short. An lv PMOS slice, coupled at about 0.35 so that its thin oxide stays within
+  1.32 V, adds a transition near 0.8 V, and the full-resolution gain stays within 7 to 14 % of its
+  mean from 0.35 to 0.85 V.
+
+Lossy large PMOS instances
+  Large hv PMOS instances have a q of 3 to 4 at 3.7 GHz, which nearly stopped the low-power tank at
+  slow. The slices are built of 10 um units (q near 12 off the transition).
+
+Top of the range lost to the new loads
+  The varactor and the wire loads took the top of the range down to 3.80 GHz, and cml_div2 lost code
+  15 at slow. The bank switches were narrowed and the capacitors resized, to steps of 0.6 to 0.9 %.
+
+Band-switch gates below ground
+  The tank pulled the off band-switch gates about 0.1 V below vss, which put 1.37 V on thin oxide at
+  fast. The hold-down drivers are wider (24 um, 32 um for the mode switch).
+
+Low-power drift twice that of full resolution
+  At ss the low-power mode drifts 29.9 MHz from -40 to 125 C against 15.9 MHz in full resolution. A
+  higher current code moved the hot frequency the wrong way, so the amplitude is not the cause. Smaller
+  bank steps let the reach less the drift clear 0.75 of a spacing.
+
+Varactor gates load the control node (open)
+  With their gates biased from vctrl, the PMOS slices load vctrl with their coupling capacitors and
+  their own capacitance, about 5 pF in all, where the NMOS channel loaded it with well under 1 pF.
+  With the present filter (R3 of 4.75 kohm) and 5 kohm gate resistors the transimpedance from the pump
+  to vctrl lost 20 degrees of phase at 1 MHz, and the model's third-order fit missed it by 31 %
+  (model bench at tt, schematic). Gate resistors of 2 kohm and a filter scaled for the new gain
+  (R1 7.27 kohm, C1 137.3 pF, C2 0.8 pF, R3 500 ohm) still missed by 18 %, because above about 5 MHz
+  vctrl sees the gate resistors as a shunt, and the node that tunes the tank is the gate, not vctrl.
+  The oscillator therefore keeps the first-cut NMOS varactor until the filter is designed with the
+  gate networks inside it and the model measures the transimpedance to the gates.
 
 Impulse sensitivity from one polynomial drift fit
   The phase step of each kick was first read against one polynomial fitted to the whole run, and its
@@ -157,7 +203,24 @@ Latch collapse at the low-power swing
 Low-power failure with ss devices on bcs resistors
   The crossing run (ss, 125 C, 1.14 V, resistors and capacitors at bcs) divided with only 0.1 V of
   output swing at 0.4 V per side. The 10 % lower load resistance took the hold gain below one.
-  Loads were raised to 680 ohm (w=2u l=5u). The same crossing now divides down to 0.3 V per side.
+  Loads were raised to 680 ohm (w=2u l=5u), which served until the low-power tank at slow was found
+  to need much less (next note).
+
+Divider collapsed at the low-power swing at slow
+  With 680 ohm loads and about 0.45 mA a latch, the hold loop's gain stayed below one, so a tank of
+  about 0.1 V a side could not hold the latch state and the divider sat at its balanced point (22 of
+  32 low-power osc runs at slow). The loads are now 1.7 kohm, the divider free-runs at 2.0 to 2.3 GHz
+  output with no input, and it divides 0.05 V a side over 3.4 to 4.0 GHz. The bench's low swing is now
+  0.09 V a side, 26 % below the smallest low-power tank at slow, and the osc bench counts no undivided
+  run at tt, slow or fast in either mode. More bias instead (a 1 um diode) made the divider free-run at
+  3.5 to 4.8 GHz and not lock to 0.1 V, and 16 um pairs with 1.2 kohm read 1.319 V across thin oxide at
+  fast, so neither was taken. The cml2cmos bench now runs its low-power case at 0.09 V a side too, and
+  its skew grew to 3 to 10 ps (no row holds it).
+
+Stress check over the clock pairs only
+  The divider bench checked only the clock pairs' terminals, and the earlier 680 ohm divider read 1.33 V
+  (tt) and 1.40 V (fast) across latch devices in full-resolution mode. The bench now takes every
+  terminal pair of every device.
 
 Clock gate above 1.32 V at slow and cold
   At ss, -40 C and 1.14 V the diode voltage is highest, and a tank amplitude of 0.86 V per side
@@ -480,6 +543,27 @@ Trim carry at code 31 (open)
   the carry, where the sign loop could dwell. Two bisections placed code 31 at 0.48 and 2.02 ps, so
   the bench no longer reports a carry step. The scan deck was not kept.
 
+Hold levels from 12 kohm
+  The pump's pre switch held the filter at 0.6 V only, from 50 uA into 12 kohm, which with C1 settled
+  with about 2 us. The bias block now gives three levels through a two-stage buffer whose feedback
+  divider is tapped by pre_level, 43 to 160 ohm at DC, and vctrl settles within 2 mV in 1.48 us at
+  most after a step between levels (charge pump bench with the real filter, slow). The first buffer,
+  with 1 um devices and a 20 uA tail, gave 230 ohm at the high level at slow, because its DC output
+  impedance is 1/(gm2 A1 beta) and its first stage's gain was only 35. Longer devices and a 40 uA tail
+  halved it.
+
+Hold levels on the edges of their window
+  Levels of exactly 0.35 and 0.85 V left no room inside the band search's window. They are 0.38, 0.61
+  and 0.82 V, within 3 mV at every corner, and the band choice in the logic bench, the model and the
+  band drift bench takes these values.
+
+A shared hold spoiled the pump's current measurement
+  With one bias block feeding the band-search pump and the measurement pumps of the charge pump bench,
+  the search pump's pulses drove pre_ref to 0.78 V, and the kicks coupled through the open pre switches
+  into the held outputs (mismatch 1.17 % against 0.54 % at tt). The measurement pumps have a quiet bias
+  block of their own. With the PFD running against the hold, which band search never does, the hold
+  error is 173 to 217 mV, against 51 mV from an ideal source. No row uses that figure.
+
 Loop logic and co-simulation
 ----------------------------
 
@@ -535,6 +619,27 @@ No reset edge
    With rst_n released before the first div_clk edge the registers stay x and
    the dac_bridge drives every control line to mid-supply. The wrapper prints
    ``loop_cosim: outputs unknown after div_clk edge 0`` in that case.
+
+
+Band window one cycle short
+   The first cut of the reach windows ended at settle + 511 cycles, so every count came out one edge
+   low (0.19 %). That moved the reach offsets by two counts and kept bands whose lock point sat near
+   0.36 V at 6 of 219 sweep channels. The window now ends at settle + 512.
+
+Detector trim run to its end after the gain steps
+   The trim loop resumed right after the eighth crossing while the loop still rang, moved several
+   codes and reached code 63 with the -17 ps offset, which failed calibration. The trim stays held for
+   256 cycles after the last step.
+
+Lock declared on a slipping loop
+   A 0.1 % frequency error passes four lock windows, and the loop then calibrated while slipping. Loss
+   of lock from TRIM to CHECK now takes the same retry as a LOCK time-out, and a retry puts cp_trim back
+   at the measuring code.
+
+Retry bench divider
+   The retry case first set its free-running divider from the ADC frequency over Nint, which is 4 % fast
+   once the modulator runs, so both retries went up. The bench scales the reference period by the
+   band's error instead.
 
 Timing
 ~~~~~~
@@ -688,6 +793,13 @@ Behavioural oscillator 330 ppm slow
   model's pump law mended as well (Model against the settling run, below). The run's lock point moved from
   about -9 ps to about -25 ps at tt and fast and -32 ps at slow, and its cause is not found yet.
 
+
+Figures split by simulator notes
+  At slow the pump's trim deck needed gmin stepping, and ngspice's notes on stderr, which is not
+  buffered, landed inside a printed current (down_4 = 0, then the notes, then the digits), so the model
+  bench read no value. ngspice's stderr now goes to a file of its own beside the log, and both are
+  searched for errors.
+
 Phase-domain model and its bench
 --------------------------------
 
@@ -731,6 +843,22 @@ Model against the settling run
   the settling run at tt). The model now takes the near-lock gain within 30 ps and the static currents
   beyond, which gave 37.6, 45.6 and 33.8 % on the same runs. The rest was the settling run's own
   oscillator (Behavioural oscillator 330 ppm slow, above). Model agreement, attempt 1, has the analysis.
+
+
+Three tuning points a band
+  The model takes each band's curve from 0.25, 0.6 and 0.95 V. With the first-cut varactor the curve
+  bends at 0.6 V (about 56 MHz/V below and 40 MHz/V above at tt), so the gain steps there and a band's
+  two share ends fall on different segments. The loop-gain measurement of a channel locked just above
+  0.6 V sees both slopes while the loop rings, and its trim misses the bandwidth (2.40 MHz at tt at the
+  low end of band 12's share, model bench of this change). Thresholds derived from that run's own
+  parameters instead of the hand-made tt case gave 1.07 to 2.10 MHz over its 87 lock points
+  (``python3 -m model.gain_step`` with ``--check``), so new thresholds alone do not close the row.
+
+Cold start measured on channels that no bench named
+  With the channel set widened to both ends of a band's share, a near-integer channel, a short-period
+  fraction and a retry, two channels at tt stayed just above 1 ppm over the last 256 edges (1.004 ppm
+  at 14.7779 and 1.002 ppm at 14 + 3/7, frequency averaged over 1 us), with the DTC gain left 0.8 %
+  low by LMS. Their cold-start figure is withheld, so the row fails there.
 
 Measurement library and sizing tables
 -------------------------------------
