@@ -240,3 +240,159 @@ plan added its own cases. The faults below were shown with a failing case, and t
        with a kick as in the osc bench.
      - Tests of a dead and of a decaying tank, which must fail (tests/test_measure_edges.py).
      - covered
+
+Review of the second landing
+----------------------------
+
+The project as landed after the logic, the model and the drawn PFD and pump was read as a design review reads
+it, and run on a clean clone. Cold start and the monitor were also run at channels that no bench names. The
+faults below were shown with a failing case, and a reading of the changed plan added N1 to N5, which are folded
+into the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The bands do not reach their shares. The inversion-mode NMOS varactor has its transition near 0.51, 0.45
+       and 0.60 V at tt, slow and fast, so at slow every band is flat above about 0.6 V and the upper end of every
+       band's share is out of reach. In low-power mode the bands reach 0.09 to 0.39 % above their 0.6 V frequency
+       against a 0.9 % spacing, and cold start at two channels that no bench names ended in FAILED at slow.
+     - high
+     - A varactor centred in the pump's range at every corner, each band reaching 0.75 of a spacing either side of
+       its mid-rail frequency plus its drift, and a band chosen from counts at the low and high hold levels so the
+       target sits mid-reach.
+     - Rows unreached_channel_ends, osc_band_reach and band_drift, and the logic bench's band choice cases.
+     - partly covered. Band search now chooses by reach at the bias block's 0.38 and 0.82 V levels, in the
+       logic (logic bench sweeps at tt, slow and fast) and in the model, and rows unreached_channel_ends
+       and band_drift exist. The oscillator keeps the first-cut varactor: a two-slice PMOS varactor meets
+       the reach on its own osc bench at every corner in both modes (band reach attempts 1 to 6), but its
+       gates load vctrl with about 5 pF, which the filter does not take yet (design notes). Pending:
+       band_reach, unreached_channel_ends and band_drift
+   * - S2
+     - The bandwidth misses at every corner (2.09 to 2.41 MHz). One pump code serves gains of 25 to 65 MHz/V, the
+       gain count is averaged over 0.35 to 0.85 V, and the pump's hold is 0.6 V only, from 12 kohm, which with the
+       filter settles with about 2 us.
+     - high
+     - Three hold levels from the bias block with a low source impedance, the loop gain measured by the logic at
+       the lock point after the detector trim and LMS coarse, and the pump's slope taken at each lock voltage.
+     - Rows bandwidth and peaking with the logic's own trim at both ends of every band's share, every corner.
+     - partly covered. Three hold levels come from the bias block (rows hold_levels and hold_settling),
+       the logic measures the loop gain after the detector trim and LMS coarse and sets cp_trim from
+       generated thresholds (logic bench), and the model takes the pump's slope at each lock voltage and
+       the logic's trim. Bandwidth is met at fast and missed at tt (pending bandwidth)
+   * - S3
+     - The div_clk half of the logic is never reset on silicon, because its reset synchroniser is clocked by
+       div_clk, which does not run until after rst_n rises.
+     - high
+     - Asynchronous reset of the div_clk flops from rst_n and while the oscillator is off, released synchronously.
+     - Reset test that stops div_clk while idac is 0 (row logic_reset).
+     - pending (signoff/pending, div_clk_reset)
+   * - S4
+     - Outputs to the analog blocks and signals into div_clk are decoded from the binary state, so COARSE to FINE
+       can pulse lms_load and LOCK to TRIM can pulse pfd_rst. bb_trim is read across domains while it moves.
+     - medium
+     - Registered outputs, and bb_trim read under a handshake.
+     - Logic bench and the flow's check of the netlist.
+     - pending (signoff/pending, registered_outputs)
+   * - S5
+     - LOCK has no time-out, retry or failure bit, so with the control voltage railed the sequencer waits in LOCK
+       forever, and with a 0.1 % error lock is declared on a slipping loop.
+     - medium
+     - Time-out, one retry on the neighbouring band in the direction of the count's error, and a failure bit.
+       READY needs loss clear.
+     - Logic bench cases for a railed loop and a 0.1 % error.
+     - covered. LOCK times out after 20 us, retries once on the neighbouring band and then sets
+       lock_failed. Logic bench cases for a retry up, a retry down, a failure after the retry, a 0.1 %
+       error and READY with loss set pass (row logic_bench)
+   * - S6
+     - Model agreement compares the 200 ps start transient and scales each cycle's difference by the model's
+       response, so a 20 % error in the near-lock pump gain moves the figure about 3 % while the DTC's INL costs
+       12 to 17 % of the budget.
+     - high
+     - A start of about 100 ps, each response taken from its own settled value, the difference as a share of the
+       step, the DTC's delay table in the model, and a self-check that a 20 % gain error fails.
+     - Row model_agreement at every corner.
+     - pending (signoff/pending, model_agreement)
+   * - S7
+     - Rows are taken over the share ends that are reached, and cold start and the monitor ran on four channels
+       that happen to be reachable. The C1 voltage wobbles past 1 ppm at each residue wrap of a near-integer
+       channel.
+     - high
+     - An unreached end fails the rows, and cold start and the monitor cover both share ends, a near-integer
+       channel and a short-period fraction at every corner, with the 1 ppm averaged over a stated window.
+     - Row unreached_channel_ends, and the cold start and monitor rows over the wider channel set.
+     - partly covered. An unreached end fails the bandwidth, peaking and jitter rows, and cold start and
+       the monitor run at every corner on five channels (both ends of a share, within 1/64 of an
+       integer, 3/7 and a retry), with the frequency averaged over 1 us. Two channels miss 1 ppm at tt
+       (pending coldstart) and the near-integer verdict is late (S15)
+   * - S8
+     - The jitter row is random jitter alone, while the residue left after the DTC at the worst channel carries
+       about 0.82 ps, twice the 0.417 ps reported.
+     - high
+     - The row is the total of random and residue jitter at the worst channel, both printed.
+     - Rows jitter and lowpower_jitter.
+     - pending (signoff/pending, total_jitter)
+   * - S9
+     - Sources sampled once a reference period enter as their continuous .noise density near dc, 4 to 6 times
+       below sigma^2/(fref/2), and the divider, cml_div2 and cml2cmos noise is missing.
+     - medium
+     - sigma^2/(fref/2) for the reference buffer, DTC and divider, with cml_div2 and cml2cmos added outside the
+       loop's low-pass.
+     - Row jitter.
+     - pending (signoff/pending, sampled_noise)
+   * - S10
+     - The model's bang-bang detector is noiseless, so LMS and the monitor verdicts show no noise margin.
+     - medium
+     - Detector input noise from the loop's random jitter at the PFD and the detector's own.
+     - Monitor rows with each case's margin printed.
+     - pending (signoff/pending, monitor_detector_noise)
+   * - S11
+     - The pump's 14 replica units follow its 14 main units in layout, so their centroids sit 44 to 47 um apart,
+       and both rails are 0.5 um metal 1 fed from one end.
+     - medium
+     - Replica interleaved in the common-centroid order, rails fed from both ends on upper metal, matching at
+       codes 0, 3 and 7.
+     - Row pump_matching at three codes, DRC and LVS.
+     - pending (signoff/pending, pump_replica_layout)
+   * - S12
+     - The balance amplifier has a Miller right-half-plane zero near 31 MHz at code 0 and about 30 degrees of
+       margin by hand estimate, and no bench checks it.
+     - medium
+     - A nulling resistor, and a loop-break .ac bench at codes 0, 3 and 7 and outputs 0.25, 0.6 and 0.95 V.
+     - A project row of at least 45 degrees at every corner.
+     - pending (signoff/pending, pump_balance_margin)
+   * - S13
+     - The oscillator carries no estimated wire loads, and 50 fF a side of tank routing lowers every band by about
+       0.7 %.
+     - medium
+     - Wire loads on the tank, the gates and the centre tap.
+     - Oscillator rows at every corner.
+     - pending (band_reach). The wire loads were drawn into the two-slice oscillator of the band reach
+       attempts, which is not in the loop yet
+   * - S14
+     - cml_div2 does not divide the low-power tank at slow (22 of 32 runs).
+     - high
+     - Divider sensitivity or low-power swing.
+     - Row osc_divided.
+     - covered. cml_div2's loads are 1.7 kohm, its bench divides 0.09 V a side at every corner, and
+       the osc bench counts no undivided run at tt, slow or fast in either mode (row osc_divided)
+   * - S15
+     - A monitor request within 1/64 of an integer gets its verdict after about 8700 cycles, beyond 8192.
+     - medium
+     - The fraction moves at the request, inside the first window's blanking.
+     - Row monitor_cycles with a near-integer channel.
+     - pending (signoff/pending, monitor_near_integer)
+   * - S16
+     - The review tables still said "not built" for rows whose logic and bench cases had landed.
+     - low
+     - Statuses restated with the covering case and its result.
+     - Reading at review.
+     - pending. This table is current, and the first two tables' statuses are not restated yet
+       (review_statuses)
