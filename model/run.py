@@ -74,10 +74,11 @@ class Channel:
 
 
 @dataclass
-class Unreached:
+class Unlocked:
     band: int
     end: str
     adc_hz: float
+    reason: str = "unreached"
 
 
 def band_shares(parameters):
@@ -151,7 +152,8 @@ def channels(parameters, measurement=None):
     measured_at = getattr(measurement, "MEASURE_TRIM", START_TRIM)
     if measured_at != START_TRIM:
         raise RunError(f"the loop-gain measurement runs at cp_trim {measured_at}, the model starts it at {START_TRIM}")
-    found, unreached = [], []
+    missed = getattr(measurement, "GainStepError", ())
+    found, unlocked = [], []
     for code, low, high in band_shares(parameters):
         band = parameters.bands[code]
         for end in ("low", "high"):
@@ -162,10 +164,17 @@ def channels(parameters, measurement=None):
                 raise RunError(f"the channel at {adc_hz / 1e9:.6f} GHz falls outside band {code}'s share")
             control = band.control(adc_hz)
             if control is None:
-                unreached.append(Unreached(code, end, adc_hz))
+                unlocked.append(Unlocked(code, end, adc_hz))
                 continue
             kvco = band.gain(control)
-            total = int(measurement.crossing_total(parameters, code, control, nint, fraction, START_TRIM))
+
+            # a step with no sign change fails the logic's calibration, so that end has no lock either
+            try:
+                total = int(measurement.crossing_total(parameters, code, control, nint, fraction, START_TRIM))
+            except missed as error:
+                print(f"band{code}_{end}_gain_measurement: {error}")
+                unlocked.append(Unlocked(code, end, adc_hz, "unmeasured"))
+                continue
             trim = int(measurement.trim_from_total(total))
             if trim not in range(TRIM_CODES):
                 raise RunError(f"the loop-gain measurement gives cp_trim {trim!r} for a total of {total}")
@@ -173,7 +182,7 @@ def channels(parameters, measurement=None):
             ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco, control), control)
             found.append(Channel(code, end, nint, fraction, adc_hz, control, kvco, parameters.pump_gain_at(control),
                                  total, trim, chosen.bandwidth, chosen.peaking, chosen.jitter, ideal))
-    return found, unreached
+    return found, unlocked
 
 
 def worst_bandwidth(values):
@@ -224,14 +233,14 @@ def name_of(end):
     return f"band{end.band}_{end.end}"
 
 
-def row_figures(found, unreached):
+def row_figures(found, unlocked):
     """Bandwidth, peaking and jitter rows over every share end, each with the end that sets it.
 
     An end its band does not reach has no lock, so it sets the bandwidth at zero and the peaking and
     jitter at infinity, each of which fails its row.
     """
-    if unreached:
-        first = name_of(unreached[0])
+    if unlocked:
+        first = name_of(unlocked[0])
         return {"bandwidth": (0.0, first), "peaking": (math.inf, first), "jitter": (math.inf, first)}
     if not found:
         raise RunError("no share end to take the rows over")
@@ -250,10 +259,11 @@ def loop_figures(parameters, measurement=None):
     print(f"pump trim from the loop-gain measurement at each lock voltage, started at cp_trim {START_TRIM}, "
           f"thresholds {' '.join(str(value) for value in measurement.THRESHOLDS)}; pump slope and noise "
           f"interpolated at the lock voltage, current scaled from trim code {parameters.pump_trim_code}")
-    found, unreached = channels(parameters, measurement)
-    for end in unreached:
-        print(f"{name_of(end)}_unreached_adc_ghz = {end.adc_hz / 1e9:.6f}")
-    print(f"unreached_channel_ends = {len(unreached)}")
+    found, unlocked = channels(parameters, measurement)
+    for end in unlocked:
+        print(f"{name_of(end)}_{end.reason}_adc_ghz = {end.adc_hz / 1e9:.6f}")
+    print(f"unreached_channel_ends = {sum(end.reason == 'unreached' for end in unlocked)}")
+    print(f"unmeasured_channel_ends = {sum(end.reason == 'unmeasured' for end in unlocked)}")
     for channel in found:
         name = name_of(channel)
         print(f"{name}_adc_ghz = {channel.adc_hz / 1e9:.6f}")
@@ -277,14 +287,14 @@ def loop_figures(parameters, measurement=None):
         print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
         print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
 
-    rows = row_figures(found, unreached)
+    rows = row_figures(found, unlocked)
     for row, (value, where) in rows.items():
-        reason = " (not reached, no lock)" if unreached else ""
+        reason = f" ({unlocked[0].reason}, no lock)" if unlocked else ""
         print(f"row {row} set at {where}{reason}")
     bandwidth, peaking, jitter = (rows[row][0] for row in ("bandwidth", "peaking", "jitter"))
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"peaking_db = {peaking:.4f}")
-    if not unreached:
+    if not unlocked:
         worst = noisiest(found)
         for source, value in worst.jitter.rms_s.items():
             print(f"jitter_{source}_ps = {value * 1e12:.4f}")

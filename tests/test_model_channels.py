@@ -261,7 +261,32 @@ def test_an_unreached_end_fails_every_row(data, standin, capsys):
     assert re.search(r"^bandwidth_mhz = 0\.0000$", printed, re.MULTILINE)
     assert re.search(r"^peaking_db = inf$", printed, re.MULTILINE)
     assert re.search(r"^jitter_ps = inf$", printed, re.MULTILINE)
-    assert "row bandwidth set at band7_low (not reached, no lock)" in printed
+    assert "row bandwidth set at band7_low (unreached, no lock)" in printed
+
+
+class NoCrossing(RuntimeError):
+    pass
+
+
+def test_an_end_whose_gain_measurement_misses_fails_every_row(parameters, standin, capsys):
+    measure = standin.crossing_total
+
+    def crossing_total(parameters, band, *rest, **options):
+        if band == 7:
+            raise NoCrossing("no sign change within 255 cycles")
+        return measure(parameters, band, *rest, **options)
+
+    standin.GainStepError = NoCrossing
+    standin.crossing_total = crossing_total
+    found, unlocked = run.channels(parameters, standin)
+    assert {(end.band, end.end, end.reason) for end in unlocked} == {(7, "low", "unmeasured"), (7, "high", "unmeasured")}
+    assert all(channel.band != 7 for channel in found)
+    assert run.row_figures(found, unlocked)["bandwidth"] == (0.0, "band7_low")
+    run.loop_figures(parameters, standin)
+    printed = capsys.readouterr().out
+    assert re.search(r"^unreached_channel_ends = 0$", printed, re.MULTILINE)
+    assert re.search(r"^unmeasured_channel_ends = 2$", printed, re.MULTILINE)
+    assert re.search(r"^peaking_db = inf$", printed, re.MULTILINE)
 
 
 class End:
