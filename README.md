@@ -23,10 +23,12 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of ab6255d, in which the PFD and charge pump are extracted
-from their drawn layout (capacitance only) and every other block is its schematic, or from the phase-domain model
-fed by those block runs at the same corner, as the last column says. The oscillator's figures are unchanged from
-the runs named in earlier changes. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
+The figures below come from `signoff sim signoff/icefield.toml BENCH` runs of each bench on the tree of the
+commit named in the last column, in which the PFD and charge pump are extracted from their drawn layout
+(capacitance only) and every other block is its schematic, or from the phase-domain model fed by those block
+runs at the same corner, as the last column says. Rows that name no commit come from the clean-clone CI run of
+ab6255d (the oscillator's range, overlap and stress from the runs of earlier changes) and were not rerun for this
+change. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
 fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured with the machine's eight cores busy.
 
 | Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
@@ -35,36 +37,42 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.028 / 4.006 | 4.029 / 4.009 | 4.018 / 4.004 | schematic, osc |
 | smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.5 / 31.4 | 19.1 / 23.2 | 40.7 / 40.1 | schematic, osc |
 | largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.231 / 1.671 | 1.181 / 1.527 | 1.299 / 1.809 | schematic, osc |
-| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / **22** | 0 / 0 | schematic, osc (pending) |
+| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc, cml_div2 of 8e61c77, 17 to 19 min (both modes) |
 | DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
 | power, full resolution (mW) | at most 90 | 21.12 | | | extracted PFD and pump, schematic elsewhere, power, 17 min a mode |
 | power, low power, stretch (mW) | at most 45 | 12.30 | | | extracted PFD and pump, power |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 33.9 | 39.9 | 35.3 | extracted PFD and pump with a behavioural oscillator, loop, 38 to 48 CPU min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop |
-| ten cycles: first and smallest error from the lock point (ps) | | 51.8, 40.4 | 48.7, 38.3 | 53.0, 40.2 | extracted PFD and pump, loop |
-| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | **20.25** | **20.76** | 14.15 | model and extracted PFD and pump, loop (pending) |
-| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.417 | 0.546 | 0.321 | model estimate from simulated device noise, model, 7 to 9 min |
-| closed-loop bandwidth, the channel nearest or furthest beyond a limit (MHz) | 1.0 to 2.0 | **2.29** | **2.41** | **2.09** | model, model (pending, out of reach) |
-| closed-loop peaking (dB) | at most 1.5 | 1.11 | 1.08 | 0.91 | model, model |
-| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.3 | -42.1 | -42.2 | model with the logic's LMS gain, model |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 34.1 | 40.9 | 34.9 | extracted PFD and pump with a behavioural oscillator, loop at 2f8354b, 35 to 47 CPU min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
+| ten cycles: first and smallest error from the lock point (ps) | | 51.7, 38.8 | 51.6, 41.1 | 53.0, 40.4 | extracted PFD and pump, loop at 2f8354b |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 19.64 | **22.52** | 12.44 | model and extracted PFD and pump, loop at 2f8354b (pending) |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.441 | 0.650 | 0.344 | model estimate from simulated device noise, model at 2f8354b (slow at 9352e70), 7 to 8 CPU min of block runs |
+| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | **2.40** | 1.14 | 1.13 | model, model (pending at tt) |
+| closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.90 | 1.29 | model, model |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.7 | -43.1 | -43.5 | model with the logic's LMS gain, model |
 | worst fractional spur over three mismatch samples (dBc) | at most -35 | -43.7 | | | model, model, three samples at tt |
-| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 112.3 | 112.4 | 112.3 | model with the RTL, model |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | **withheld** | **withheld** | **withheld** | model with the RTL, model (pending: 1.00 to 1.15 ppm at one or two channels a corner) |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
-| monitor: reference cycles from request to verdict | at most 8192 | 8190 | 8190 | 8190 | model with the RTL, model |
-| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.438 | 0.579 | 0.359 | model, model |
-| logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic, 2 min |
+| monitor: reference cycles from request to verdict | at most 8192 | **8702** | **8702** | **8703** | model with the RTL, model, near-integer channel (pending) |
+| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.497 | **no lock at four ends** | 0.391 | model, model |
+| logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic at 2f8354b, 256 checks, 2 min |
 | PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | schematic, pfd, 2 to 3 min |
 | CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2, 15 s |
 | multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd, 5 min |
-| up and down pump current mismatch (%) | at most 2 | 0.54 | 1.49 | 0.57 | extracted, charge_pump |
+| up and down pump current mismatch (%) | at most 2 | 0.53 | 1.50 | 0.55 | extracted, charge_pump at 02bb212 |
 | bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd, 5.5 to 6.6 min |
 | smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd |
 | bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias, 5 s |
+| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model |
+| hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias at 02bb212 |
+| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1127 | 1483 | 831 | extracted pump, schematic filter and bias, charge_pump at 02bb212 |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.35** | | schematic, band_drift at 7921655, 16 CPU min (pending) |
 
-The model counts the share ends that their band does not reach and takes its figures over the rest. The
-oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
+Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
+middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
+pump trim that the logic's own loop-gain measurement chooses there. An end that its band does not reach, or where
+that measurement finds no sign change, fails those rows. The oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
 mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.5, 181.4 and
 182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
 from simulated sensitivities and device noise, from the model runs of earlier changes.
@@ -114,10 +122,11 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 
 ![tuning ranges](doc/tuning_curves.png)
 
-Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth (out of reach with the
-first cut's varactor after three recorded attempts, review L2), the bands' reach at slow and in low-power mode,
-low-power division at slow, the reference spur bench, the OpenROAD flow, the datasheet, the crossings, the two
-planted circuit faults, and CI's time.
+Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth at tt, cold start on
+the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
+drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
+recorded in doc/attempts but is not in the loop yet), the reference spur bench, the OpenROAD flow, the datasheet,
+the crossings, the two planted circuit faults, the repairs of the second review that are not built, and CI's time.
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
 extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
