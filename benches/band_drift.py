@@ -59,18 +59,8 @@ def lock_voltage(curve, target):
 
 def bands_in_range(oscillator):
     """Codes whose frequency at mid control brackets the ADC clock range, and one more on each side."""
-    def lowest_code_below(target):
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high) // 2
-            if oscillator.frequency_at(middle, HOLD_MIDDLE) > target:
-                low = middle + 1
-            else:
-                high = middle
-        return low
-
-    first = max(lowest_code_below(ADC_RANGE_HZ[1]) - 1, 0)
-    last = min(lowest_code_below(ADC_RANGE_HZ[0]) + 1, 15)
+    first = max(loop.first_band_below(oscillator.frequency_at, HOLD_MIDDLE, ADC_RANGE_HZ[1]) - 1, 0)
+    last = min(loop.first_band_below(oscillator.frequency_at, HOLD_MIDDLE, ADC_RANGE_HZ[0]) + 1, 15)
     return list(range(first, last + 1))
 
 

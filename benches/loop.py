@@ -219,13 +219,7 @@ class Bench:
         """Binary search at mid control, then the nearer in frequency of that band and its faster
         neighbour, as band search does, and one more point toward the target; returns the band and
         the control voltage at which its curve so far meets the target."""
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high) // 2
-            if self.frequency_at(middle, MID_CONTROL) > TARGET_ADC_HZ:
-                low = middle + 1
-            else:
-                high = middle
+        low = first_band_below(self.frequency_at, MID_CONTROL, TARGET_ADC_HZ)
         band = min({max(low - 1, 0), low}, key=lambda code: abs(self.frequency_at(code, MID_CONTROL) - TARGET_ADC_HZ))
         side = 0.45 if self.frequency_at(band, MID_CONTROL) > TARGET_ADC_HZ else 0.75
         self.frequency_at(band, side)
@@ -547,6 +541,19 @@ class Bench:
         final, excess, time_constant = edges.settling(run["time"], tank, 0.0, TRIAL_FIT_START, TRIAL_STOP,
                                                       swing=TANK_FLOOR)
         return final / 2, excess / 2, time_constant, edge_times(run, "v(div_clk)", self.vdd)
+
+
+def first_band_below(frequency_at, volts, target):
+    """Lowest bank code whose frequency at a control voltage is at or below a target, by binary search,
+    since a higher code switches in more capacitance."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if frequency_at(middle, volts) > target:
+            low = middle + 1
+        else:
+            high = middle
+    return low
 
 
 def locked_control(controls, frequencies, target):

@@ -57,3 +57,17 @@ def test_a_flat_curve_has_no_lock_voltage_beyond_it():
     flat = (CONTROLS, np.array([1.84e9, 1.85e9, 1.85e9]))
     with pytest.raises(loop.BenchError):
         band_drift.lock_voltage(flat, 1.86e9)
+
+
+def test_the_search_finds_the_first_band_at_or_below_a_target():
+    calls = []
+
+    def frequency_at(code, volts):
+        calls.append(code)
+        return 2.0e9 - 10e6 * code + 20e6 * (volts - 0.6)
+
+    assert loop.first_band_below(frequency_at, 0.6, 1.905e9) == 10
+    assert loop.first_band_below(frequency_at, 0.6, 1.90e9) == 10
+    assert loop.first_band_below(frequency_at, 0.6, 2.1e9) == 0
+    assert loop.first_band_below(frequency_at, 0.6, 1.0e9) == 15
+    assert len(calls) <= 4 * 4
