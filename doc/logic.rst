@@ -388,8 +388,8 @@ Case                                       Passes when
 band search, N = 14.40 to 15.12 by 0.01    band as the reach rule gives, within the count
 at tt, slow and fast (219 checks)          quantisation, and lock voltage in the chosen
                                            band within 0.25 to 0.95 V
-oscillator's positive gain                 in every search the count at 0.85 V exceeds
-                                           the count at 0.35 V
+oscillator's positive gain                 in every search the count at 0.82 V exceeds
+                                           the count at 0.38 V
 LMS at N = 15 + 2^-16, 15 + 1/256,         ready, no calibration failure, frozen gain within
 14 + 2/5, 14 + 1/2 and 15.12               2 % of the DTC's true gain
 static offsets of +5, -17 and +17 ps       as LMS

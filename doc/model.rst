@@ -183,11 +183,11 @@ Locked figures
 ``python3 -m model.run PARAMETERS --dtc-gain-error E`` prints ``name = value`` lines.
 
 The model keeps bands as band search does (``model/driver.py``, ``choose_band``). A binary search of
-the bank at the mid hold of 0.6 V, where a higher code is lower in frequency, ends on the band just
+the bank at the mid hold of 0.61 V, where a higher code is lower in frequency, ends on the band just
 above the target and compares it with the band just below, keeping the nearer one and the higher
-frequency on a tie. The kept band's reach is the span between its frequencies at the low (0.35 V) and
-high (0.85 V) holds. A target in the middle half of that reach keeps the band. Otherwise the neighbour
-on the target's side is taken when its reach puts the target nearer its middle in frequency. A target
+frequency on a tie. The kept band's reach is the span between its frequencies at the low and high holds
+(0.38 and 0.82 V, the bias block's taps). A target in the middle half of that reach keeps the band.
+Otherwise the neighbour on the target's side is taken when its reach puts the target nearer its middle in frequency. A target
 outside every reach still goes to the nearer middle. The model compares frequencies where the logic
 compares counts of 512 reference cycles, so it leaves out the count's quantisation of about 0.19 %.
 

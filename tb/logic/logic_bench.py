@@ -199,7 +199,7 @@ async def band_search_sweep(dut):
     # a higher control voltage raises the count
     falling = [entry for entry in rising if entry[3] <= entry[2]]
     record("oscillator_positive_gain", len(rising) == len(CORNERS) * len(SWEEP_RATIOS) and not falling,
-           f"{len(rising)} searches with both reach windows, count at 0.85 V above that at 0.35 V in "
+           f"{len(rising)} searches with both reach windows, count at 0.82 V above that at 0.38 V in "
            f"{len(rising) - len(falling)}"
            + (f", first exception {falling[0]}" if falling else ""))
 
