@@ -51,7 +51,7 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | **2.40** | 1.14 | 1.13 | model, model (pending at tt) |
 | closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.90 | 1.29 | model, model |
 | worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.7 | -43.1 | -43.5 | model with the logic's LMS gain, model |
-| worst fractional spur over three mismatch samples (dBc) | at most -35 | -43.7 | | | model, model, three samples at tt |
+| worst fractional spur over three mismatch samples (dBc) | at most -35 | -40.86 | | | model, model at 108d2e6, three samples at tt |
 | cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | **withheld** | **withheld** | **withheld** | model with the RTL, model (pending: 1.00 to 1.15 ppm at one or two channels a corner) |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
 | monitor: reference cycles from request to verdict | at most 8192 | **8702** | **8702** | **8703** | model with the RTL, model, near-integer channel (pending) |
@@ -67,7 +67,7 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model |
 | hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias at 02bb212 |
 | vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1127 | 1483 | 831 | extracted pump, schematic filter and bias, charge_pump at 02bb212 |
-| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.35** | | schematic, band_drift at 7921655, 16 CPU min (pending) |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.35** | **-0.24** | schematic, band_drift at 7921655 (slow) and 108d2e6 (fast), 16 and 35 CPU min (pending) |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
