@@ -40,8 +40,8 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc, cml_div2 of 8e61c77, 17 to 19 min (both modes) |
 | DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
-| power, full resolution (mW) | at most 90 | 21.12 | | | extracted PFD and pump, schematic elsewhere, power, 17 min a mode |
-| power, low power, stretch (mW) | at most 45 | 12.30 | | | extracted PFD and pump, power |
+| power, full resolution (mW) | at most 90 | 20.51 | | | extracted PFD and pump, schematic elsewhere, power in the CI run of e3eb550 |
+| power, low power, stretch (mW) | at most 45 | 12.02 | | | extracted PFD and pump, power in the CI run of e3eb550 |
 | lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 34.1 | 40.9 | 34.9 | extracted PFD and pump with a behavioural oscillator, loop at 2f8354b, 35 to 47 CPU min |
 | lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
 | lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
@@ -67,7 +67,7 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model |
 | hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias at 02bb212 |
 | vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1127 | 1483 | 831 | extracted pump, schematic filter and bias, charge_pump at 02bb212 |
-| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.35** | **-0.24** | schematic, band_drift at 7921655 (slow) and 108d2e6 (fast), 16 and 35 CPU min (pending) |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.91** | **-0.24** | schematic, band_drift in the CI run of e3eb550, 32 and 37 CPU min (pending) |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
@@ -77,7 +77,13 @@ mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), wi
 182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
 from simulated sensitivities and device noise, from the model runs of earlier changes.
 
-CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 6ed94d6, with the schematic PFD and pump, passed with
+CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of e3eb550 passed with SIGNOFF OPEN for both
+configurations in 64 minutes and 427 CPU minutes. 36 of 45 items of `signoff/icefield.toml` were met, every figure
+that this change's own runs gave above came out the same, and both planted faults were caught. The loop bench took
+41, 35 and 48 CPU minutes (tt, slow, fast) and the band drift bench 32 and 37 (slow, fast). This is further above
+the 35 minutes and 240 CPU minutes aimed at than before (pending row ci_time).
+
+CI of 6ed94d6, with the schematic PFD and pump, passed with
 SIGNOFF OPEN in 57 minutes and 285 CPU minutes: 35 of 41 rows met, the model's agreement with the settling run at
 11.91, 14.88 and 4.86 %, and the planted logic fault caught. The run of ab6255d, with the extracted PFD and pump,
 took 64 minutes and 359 CPU minutes with two simulations of another bench beside it. It met the same rows except the
