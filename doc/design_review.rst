@@ -27,7 +27,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        at least 1.6 bands at every corner.
      - Logic bench sweep of N from 14.40 to 15.12 in steps of 0.01 against the band tables of the oscillator bench,
        and the cold-start row.
-     - pending (band search not built)
+     - partly covered. The logic bench sweeps (band_search cases at tt, slow and fast, 219 channels) pass in the
+       clean-clone CI run of e3eb550. The cold-start row is pending on the widened channel set, and the first-cut
+       varactor does not cover 1.6 bands at slow (band_reach)
    * - 2
      - A 60 degree phase margin peaks 1.7 dB at the centre and up to 2.3 dB with the oscillator gain 25 % low and
        the passives at their corner.
@@ -35,10 +37,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - The loop is designed for peaking. The zero is at a seventh of the crossover and the third pole at ten times
        it or more, for 1.3 dB worst case with about 90 pF at 200 uA.
      - Model rows bandwidth and peaking at every corner, and the crossings run.
-     - partly covered. The model bench records phase noise and FoM in both modes (182.5 and 179.9 dBc/Hz
-       at tt). The current sweep puts the edge of the voltage-limited region near code 31 (full resolution)
-       and 58 (low power), but the codes stay at 40 and 56, because cml_div2 needs about 1.2 V at slow and
-       low-power mode at slow already fails to divide in 22 of 32 runs (pending row osc_divided)
+     - partly covered. Peaking is met at every corner (at most 1.29 dB at fast), and the bandwidth is met at slow
+       and fast and missed at tt (2.40 MHz) in the clean-clone CI run of e3eb550 (pending bandwidth). The crossings
+       run is pending
    * - 3
      - Two 4096-cycle monitor windows already take 8192 cycles, and the synchronisers add about six, so the
        verdict came late.
@@ -46,7 +47,8 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - 128 blanked and 3960 correlated cycles in each window, with the verdict posted before the second offset
        ends.
      - Row monitor_cycles, and a logic bench assertion from the register write to the status bit.
-     - pending (monitor not built)
+     - partly covered. The logic bench case ``monitor_verdict_cycles`` passes. Row monitor_cycles is 8702 to 8703
+       on the near-integer channel in the CI run of e3eb550 and is pending (review S15)
    * - 4
      - The pump's static phase offset (7.5 ps at the slow corner with 5 % mismatch) leaves the bang-bang sign
        constant for gain errors below 2.8 %, so LMS stops there and 1/256 gives a -31 dBc spur.
@@ -55,9 +57,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        down currents matched within 2 %. Correlations taken as covariances.
      - Row frac_spur_mismatch, a model run at each corner with the measured pump mismatch, and a logic bench case
        with a 5 ps static offset.
-     - partly covered (detector trim in the circuit and its bench, project row pump_matching; logic and model
-       pending). The pump's static offset at the slow corner with the output at 0.95 V is about -17 ps, beyond the
-       trim, which the model runs must show.
+     - covered. The six-bit detector trim reaches 18.4 ps or more either side (row bbpd_trim_reach), the logic
+       bench cases ``offset_+5ps``, ``offset_-17ps`` and ``offset_+17ps`` pass, and frac_spur_mismatch is met
+       (-40.86 dBc, worst of three samples at tt, CI run of e3eb550).
    * - 5
      - The regressor sign(residue - 1/2) is neither zero-mean nor in phase. At an integer channel it is always -1,
        at 2/5 it averages -1/5, and at 1/256 the loop tracks the residue so LMS drifts.
@@ -66,7 +68,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        transfer, with a dead zone. A window with too few active cycles gives no verdict.
      - Logic bench cases at 2^-16, 1/256, 2/5, 1/2 and N = 15.12, a case where calibration cannot succeed, and the
        rows frac_spur, coldstart, monitor_missed and monitor_false.
-     - pending (LMS and monitor not built)
+     - partly covered. The logic bench cases ``lms_n15+2^-16``, ``lms_n15+1/256``, ``lms_n14+2/5``, ``lms_n14+1/2``,
+       ``lms_n15.12`` and ``calibration_impossible`` pass, and rows frac_spur, monitor_missed and monitor_false are met at every corner
+       in the CI run of e3eb550. The cold-start row is pending
    * - 6
      - The divider clock read the bang-bang decision while it resolved, so LMS paired a decision with the wrong
        residue at some corners.
@@ -75,7 +79,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        decision with the residue of the edge that produced it. The flow's SDC gives early its input delay.
      - The ten-cycle transistor run prints each decision with its residue index. Logic bench pipeline check and
        flow slack row.
-     - partly covered (ten-cycle print; logic and flow pending)
+     - partly covered. The ten-cycle run prints each decision, the logic pairs each decision with its edge's
+       residue, and the planted fault ``lms_wrong_edge`` that pairs it with the next edge fails the logic bench
+       (CI run of e3eb550). The flow's slack row is pending
    * - 7
      - A thin-oxide varactor at a coupling ratio of 0.85 sees 1.43 V (1.47 V at 1.26 V supply), above the 1.32 V
        allowed.
@@ -99,21 +105,22 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - Size the varactor for the band selection error plus the full drift from -40 to 125 C, and add a bench that
        selects the band at one extreme and checks the control voltage at the other, in both directions.
      - Oscillator drift bench (band chosen cold, control voltage checked hot, and the reverse).
-     - pending (not built yet)
+     - partly covered. The band drift bench and its row exist and fail with the first-cut varactor (-1.91 V at
+       slow and -0.24 V at fast in the CI run of e3eb550, pending band_drift)
    * - R2
      - The lock detector reports lock while the loop slips at 0.3 % frequency error, because each 256-cycle
        window reads at most one count of error.
      - high
      - Carry the count difference from window to window, so any lasting frequency error reaches two counts.
      - Logic bench case with a 0.1 % frequency error.
-     - pending (lock detector not built)
+     - covered (logic bench cases ``lock_0.1%_error`` and ``lock_no_error`` pass)
    * - R3
      - The monitor uses a detector trim taken at start-up, so after drift the static offset blinds it and its
        covariance sign is arbitrary.
      - high
      - Keep the trim loop running after the gain freezes, and hold it only while the monitor correlates.
      - Monitor cases in which the static offset has moved since calibration.
-     - pending (monitor not built)
+     - covered (logic bench case ``monitor_offset_moved_no_flag`` passes)
    * - R4
      - On near-integer channels (N = 15 + 1/4096) LMS sees one or two wraps, ready is set with the gain 25 % off,
        and the monitor gives no verdict that firmware can tell from a pass.
@@ -121,14 +128,14 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
      - Calibrate and monitor at a temporary fraction about 1/64 away, then return. Status bits for failed
        calibration and for no monitor verdict, and ready withheld when calibration fails.
      - Logic bench case at N = 15 + 1/4096 with a 25 % initial gain error.
-     - pending (LMS, monitor and registers not built)
+     - covered (logic bench case ``near_integer_n15+1/4096``, its return and its monitor case pass)
    * - R5
      - At N = 14.5 with the gain 25 % off and a 10 ps detector offset, a trim set before LMS finds nothing, and
        LMS freezes the gain 7 % wrong.
      - high
      - Run the trim loop together with LMS, and check the frozen gain against the DTC's true gain.
      - Logic bench cases at fractions 1/2 and 1/3 with an initial offset.
-     - pending (LMS not built)
+     - covered (logic bench cases ``gain_+25%_offset_10ps_n14+1/2`` and ``gain_-25%_offset_10ps_n14+1/3`` pass)
    * - R6
      - The DTC code may change while the divider output is still high, and a bit turned off with its plate at 0 V
        can load the next edge, so the delay depends on the previous code.
@@ -394,5 +401,5 @@ into the fixes.
      - low
      - Statuses restated with the covering case and its result.
      - Reading at review.
-     - pending. This table is current, and the first two tables' statuses are not restated yet
-       (review_statuses)
+     - covered. The statuses of the first table and of this one are restated from the logic bench and the
+       clean-clone CI run of e3eb550
