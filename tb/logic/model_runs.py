@@ -251,8 +251,7 @@ def collect(entries, channels):
 def report(starts, monitors, cpu, channels):
     lines = []
     worst_start = None
-    errors = []
-    worst_error = None
+    errors = {}
     unsettled = []
     for nint, fraction in channels:
         name = channel_name(nint, fraction)
@@ -270,9 +269,7 @@ def report(starts, monitors, cpu, channels):
             continue
         lines.append(f"coldstart_{name}_ready_us = {start['ready_s'] * 1e6:.3f}")
         lines.append(f"lms_gain_error_{name}_pct = {start['gain_error'] * 100:+.3f}")
-        errors.append(start["gain_error"])
-        if worst_error is None or abs(start["gain_error"]) > abs(worst_error[1]):
-            worst_error = (nint + fraction / FRACTION_ONE, start["gain_error"])
+        errors[nint + fraction / FRACTION_ONE] = start["gain_error"]
         if start["settled_s"] is None:
             unsettled.append(f"{name} did not stay within {SETTLE_PPM:g} ppm and {SETTLE_GAIN_SHARE:.0%} of "
                              f"the frozen gain over the last {OBSERVE_TAIL} edges")
@@ -308,10 +305,12 @@ def report(starts, monitors, cpu, channels):
     if worst_start is not None and not unsettled:
         lines.append(f"coldstart_worst_ratio = {worst_start[0]:.6f}")
         lines.append(f"coldstart_us = {worst_start[1] * 1e6:.3f}")
-    if worst_error is not None and len(errors) == len(channels):
-        lines.append(f"lms_gain_error_worst_ratio = {worst_error[0]:.6f}")
-        lines.append(f"lms_gain_error_pct = {worst_error[1] * 100:+.3f}")
-        lines.append(f"dtc_gain_error = {worst_error[1]:+.5f}")
+    if errors and len(errors) == len(channels):
+        worst = largest_magnitude(list(errors.values()))
+        worst_ratio = next(ratio for ratio, error in errors.items() if error == worst)
+        lines.append(f"lms_gain_error_worst_ratio = {worst_ratio:.6f}")
+        lines.append(f"lms_gain_error_pct = {worst * 100:+.3f}")
+        lines.append(f"dtc_gain_error = {worst:+.5f}")
 
     coldstart_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "coldstart")
     monitor_cpu = sum(seconds for (_, part), seconds in cpu.items() if part == "monitor")
