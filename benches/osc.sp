@@ -59,16 +59,17 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
 set num_threads=1
 
 * terminals of each thin- and thick-oxide device, drain gate source bulk
-set lv_drain = ( xvco.lowpower_b xvco.lowpower_b tank_ct tank_p tank_n xvco.pshift_enable xvco.pgate_p xvco.pgate_p xvco.pgate_n xvco.psource xvco.bias_full xvco.ref_full_enable xvco.bias_full xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 tank_ct tank_ct tank_ct tank_ct tank_ct tank_ct xvco.bias_low xvco.ref_low_enable xvco.bias_low xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.idac0_b xvco.idac0_b xvco.idac1_b xvco.idac1_b xvco.idac2_b xvco.idac2_b xvco.idac3_b xvco.idac3_b xvco.idac4_b xvco.idac4_b xvco.idac5_b xvco.idac5_b xvco.mode_on xvco.mode_on xvco.band0_b xvco.band0_b xvco.band0_on xvco.band0_on xvco.band1_b xvco.band1_b xvco.band1_on xvco.band1_on xvco.band2_b xvco.band2_b xvco.band2_on xvco.band2_on xvco.band3_b xvco.band3_b xvco.band3_on xvco.band3_on )
-set lv_gate = ( lowpower lowpower tank_ct xvco.pgate_p xvco.pgate_n lowpower lowpower lowpower lowpower lowpower xvco.bias_full xvco.lowpower_b xvco.lowpower_b xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b xvco.bias_low lowpower lowpower xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b idac0 idac0 idac1 idac1 idac2 idac2 idac3 idac3 idac4 idac4 idac5 idac5 xvco.lowpower_b xvco.lowpower_b band0 band0 xvco.band0_b xvco.band0_b band1 band1 xvco.band1_b xvco.band1_b band2 band2 xvco.band2_b xvco.band2_b band3 band3 xvco.band3_b xvco.band3_b )
-set lv_source = ( vss vdda xvco.ngate_bias xvco.psource xvco.psource vss xvco.pgate_n vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
-set lv_bulk = ( vss vdda xvco.ngate_bias xvco.psource xvco.psource vss vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
-set hv_drain = ( tank_p tank_n vctrl vctrl xvco.mode_p xvco.band0_p xvco.band1_p xvco.band2_p xvco.band3_p )
-set hv_gate = ( xvco.ngate_p xvco.ngate_n xvco.var_gate_p xvco.var_gate_n xvco.mode_on xvco.band0_on xvco.band1_on xvco.band2_on xvco.band3_on )
-set hv_source = ( vss vss vctrl vctrl xvco.mode_n xvco.band0_n xvco.band1_n xvco.band2_n xvco.band3_n )
-set hv_bulk = ( vss vss vss vss vss vss vss vss vss )
+set lv_drain = ( vdda vdda xvco.lowpower_b xvco.lowpower_b tank_ct tank_p tank_n xvco.pshift_enable xvco.pgate_p xvco.pgate_p xvco.pgate_n xvco.psource xvco.bias_full xvco.ref_full_enable xvco.bias_full xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 tank_ct tank_ct tank_ct tank_ct tank_ct tank_ct xvco.bias_low xvco.ref_low_enable xvco.bias_low xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.psource xvco.idac0_b xvco.idac0_b xvco.idac1_b xvco.idac1_b xvco.idac2_b xvco.idac2_b xvco.idac3_b xvco.idac3_b xvco.idac4_b xvco.idac4_b xvco.idac5_b xvco.idac5_b xvco.mode_on xvco.mode_on xvco.band0_b xvco.band0_b xvco.band0_on xvco.band0_on xvco.band1_b xvco.band1_b xvco.band1_on xvco.band1_on xvco.band2_b xvco.band2_b xvco.band2_on xvco.band2_on xvco.band3_b xvco.band3_b xvco.band3_on xvco.band3_on )
+set lv_gate = ( xvco.var_high_p xvco.var_high_n lowpower lowpower tank_ct xvco.pgate_p xvco.pgate_n lowpower lowpower lowpower lowpower lowpower xvco.bias_full xvco.lowpower_b xvco.lowpower_b xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.bias_full xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b xvco.bias_low lowpower lowpower xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.bias_low xvco.idac0_b xvco.idac1_b xvco.idac2_b xvco.idac3_b xvco.idac4_b xvco.idac5_b idac0 idac0 idac1 idac1 idac2 idac2 idac3 idac3 idac4 idac4 idac5 idac5 xvco.lowpower_b xvco.lowpower_b band0 band0 xvco.band0_b xvco.band0_b band1 band1 xvco.band1_b xvco.band1_b band2 band2 xvco.band2_b xvco.band2_b band3 band3 xvco.band3_b xvco.band3_b )
+set lv_source = ( vdda vdda vss vdda xvco.ngate_bias xvco.psource xvco.psource vss xvco.pgate_n vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.full0 xvco.full1 xvco.full2 xvco.full3 xvco.full4 xvco.full5 vdda vss vdda vdda vdda vdda vdda vdda vdda xvco.low0 xvco.low1 xvco.low2 xvco.low3 xvco.low4 xvco.low5 vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
+set lv_bulk = ( vdda vdda vss vdda xvco.ngate_bias xvco.psource xvco.psource vss vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda )
+set hv_drain = ( tank_p tank_n vdda vdda xvco.mode_p xvco.band0_p xvco.band1_p xvco.band2_p xvco.band3_p )
+set hv_gate = ( xvco.ngate_p xvco.ngate_n xvco.var_low_p xvco.var_low_n xvco.mode_on xvco.band0_on xvco.band1_on xvco.band2_on xvco.band3_on )
+set hv_source = ( vss vss vdda vdda xvco.mode_n xvco.band0_n xvco.band1_n xvco.band2_n xvco.band3_n )
+set hv_bulk = ( vss vss vdda vdda vss vss vss vss vss )
 
 let low = vector(16)*0
+let mid = vector(16)*0
 let high = vector(16)*0
 let lv_stress = 0
 let hv_stress = 0
@@ -88,7 +89,7 @@ while code < 16
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
-  foreach level 0.25 0.95
+  foreach level 0.25 0.6 0.95
     alterparam control = $level
     reset
     tran 4.9p 7.6n 0 4.9p
@@ -125,7 +126,11 @@ while code < 16
     end
     if $level = 0.25
       let low[code] = freq
-    else
+    end
+    if $level = 0.6
+      let mid[code] = freq
+    end
+    if $level = 0.95
       let high[code] = freq
     end
 
@@ -216,15 +221,72 @@ if dead > 0
   let fmin = 99
   let fmax = 0
   let overlap = -1e4
+  let reach = -1
+  let gain_spread = 100
 end
 
-let supply_ma = current_sum/32*1000
+* band reach and gain balance
+* Each reach is divided by the spacing to the neighbour on its own side, and an end band
+* takes its one neighbour on both sides. A spacing that is not positive fails the figure.
+let reach = 100
+let reach_up = 100
+let reach_down = 100
+let reach_band = -1
+let gain_spread = 0
+let reached_bands = 0
+let k = 0
+while k < 16
+  if high[k] >= 3.6 & low[k] <= 3.78
+    let reached_bands = reached_bands + 1
+    if k > 0
+      let spacing_up = mid[k-1] - mid[k]
+    else
+      let spacing_up = mid[k] - mid[k+1]
+    end
+    if k < 15
+      let spacing_down = mid[k] - mid[k+1]
+    else
+      let spacing_down = mid[k-1] - mid[k]
+    end
+    if spacing_up > 0 & spacing_down > 0
+      let up = (high[k] - mid[k])/spacing_up
+      let down = (mid[k] - low[k])/spacing_down
+    else
+      let up = -1
+      let down = -1
+    end
+    let reach_up = min(reach_up, up)
+    let reach_down = min(reach_down, down)
+    if min(up, down) < reach
+      let reach = min(up, down)
+      let reach_band = k
+    end
+    let gain_low = (mid[k] - low[k])/0.35
+    let gain_high = (high[k] - mid[k])/0.35
+    let gain_mean = (gain_low + gain_high)/2
+    if gain_mean > 0
+      let spread = abs(gain_high - gain_low)/2/gain_mean*100
+    else
+      let spread = 100
+    end
+    let gain_spread = max(gain_spread, spread)
+  end
+  let k = k + 1
+end
+if reached_bands = 0
+  let reach = -1
+  let gain_spread = 100
+end
+
+let supply_ma = current_sum/48*1000
 let k = 0
 while k < 16
   let band_low = low[k]
   let band_high = high[k]
   echo "band_low_ghz_$&k = $&band_low"
   echo "band_high_ghz_$&k = $&band_high"
+  let band_mid = mid[k]
+  echo "band_mid_ghz_$&k = $&band_mid"
   let k = k + 1
 end
 echo "dead_runs = $&dead"
@@ -234,6 +296,11 @@ echo "fmax_ghz = $&fmax"
 echo "overlap_mhz = $&overlap"
 echo "kvco_mhz_per_v = $&kvco"
 echo "kvco_band = $&centre_band"
+echo "reach_spacings = $&reach"
+echo "reach_up_spacings = $&reach_up"
+echo "reach_down_spacings = $&reach_down"
+echo "reach_band = $&reach_band"
+echo "gain_spread_pct = $&gain_spread"
 echo "lv_stress_v = $&lv_stress"
 echo "hv_stress_v = $&hv_stress"
 echo "swing_min_v = $&swing_min"

@@ -110,24 +110,47 @@ xidac5_inv_p idac5_b idac5 vdda vdda sg13_lv_pmos l=0.13u w=4u ng=1 as=1.36p ad=
 * centre tap decoupling
 xtap_decap tank_ct vss cap_cmim w=36u l=36u ; 1.9 pf, second-harmonic return
 
-* The varactor is split into small instances because the rf model gives each
-* instance its own gate resistance, and one wide device has a q of about 2.
-xvaractor_p0 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_p1 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_p2 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_p3 vctrl var_gate_p vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_n0 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_n1 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_n2 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvaractor_n3 vctrl var_gate_n vctrl vss sg13_hv_nmos l=0.45u rfmode=1 w=50u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; q near 8, four give about 95 mhz/v
-xvar_couple_p tank_p var_gate_p cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio about 0.7
-xvar_couple_n tank_n var_gate_n cap_cmim w=25u l=25u ; 0.94 pf, coupling ratio about 0.7
-xvar_bias_p var_gate_p vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
-xvar_bias_n var_gate_n vdda vss rppd w=0.5u l=9.6u ; 5 kohm, settles within 5 ns
+* varactor, two slices
+* Each slice inverts when vdda - vctrl passes its |vth| and has no body effect,
+* so the capacitance falls as vctrl rises and the gain stays positive. The hv
+* slice turns near 0.5 v under the tank swing and the lv slice near 0.8 v, so
+* the full-resolution gain stays within about 15 % from 0.35 to 0.85 v. The
+* gates swing below vss through the coupling capacitors and have no junction.
+* Each gate follows vctrl through its bias resistor, so the gates and their
+* resistors are the loop filter's third pole: one time constant for both
+* slices keeps it one pole (gate time constants measured in the oscillating
+* tank at 0.6 v, tt: 11 ns for the hv slice and 5 ns for the lv slice at 5 kohm).
+xvaractor_low_p0 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_p1 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_p2 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_p3 vdda var_low_p vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_n0 vdda var_low_n vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_n1 vdda var_low_n vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_n2 vdda var_low_n vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvaractor_low_n3 vdda var_low_n vdda vdda sg13_hv_pmos l=0.4u rfmode=1 w=10u ng=2 m=8 ; 10 um units keep q near 12 off the transition
+xvar_low_couple_p tank_p var_low_p cap_cmim w=31.6u l=31.6u ; 1.5 pf, coupling ratio about 0.75
+xvar_low_couple_n tank_n var_low_n cap_cmim w=31.6u l=31.6u ; 1.5 pf, coupling ratio about 0.75
+xvar_low_bias_p var_low_p vctrl vss rppd w=1u l=7.7u ; 2 kohm: 4.4 ns with the slice, the filter's third pole near 36 mhz; about 3 % of the tank's q
+xvar_low_bias_n var_low_n vctrl vss rppd w=1u l=7.7u ; 2 kohm: 4.4 ns with the slice, the filter's third pole near 36 mhz; about 3 % of the tank's q
+
+* The lv slice is coupled lightly, so that its gate stays within 1.32 v of
+* vdda at 0.25 v and the fast corner.
+xvaractor_high_p0 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p1 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p2 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_p3 vdda var_high_p vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n0 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n1 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n2 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvaractor_high_n3 vdda var_high_n vdda vdda sg13_lv_pmos l=0.2u rfmode=1 w=10u ng=2 m=6 ; q near 12, transition near 0.8 v
+xvar_high_couple_p tank_p var_high_p cap_cmim w=15u l=15u ; 340 ff, coupling ratio about 0.35
+xvar_high_couple_n tank_n var_high_n cap_cmim w=15u l=15u ; 340 ff, coupling ratio about 0.35
+xvar_high_bias_p var_high_p vctrl vss rppd w=1u l=16.9u ; 4.4 kohm: the hv slice's 4.4 ns, so both gates follow vctrl as one pole
+xvar_high_bias_n var_high_n vctrl vss rppd w=1u l=16.9u ; 4.4 kohm: the hv slice's 4.4 ns, so both gates follow vctrl as one pole
 
 * mode capacitor, on in low-power mode, takes the place of the coupling load
 * that the collapsed pmos gates put on the tank in full-resolution mode
-xmode_drv_n mode_on lowpower_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xmode_drv_n mode_on lowpower_b vss vss sg13_lv_nmos l=0.13u w=32u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; holds the off switch gate within 0.1 v of vss
 xmode_drv_p mode_on lowpower_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
 xmode_cap_p tank_p mode_p cap_cmim w=21u l=21u ; equals the full-resolution coupling load
 xmode_cap_n tank_n mode_n cap_cmim w=21u l=21u ; equals the full-resolution coupling load
@@ -136,44 +159,60 @@ xmode_pull_p mode_p lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xmode_pull_n mode_n lowpower_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 * switched bank, binary, code 0 is the highest frequency
+* The switches are narrower than a q of 40 asks, because their off-state load
+* set the top of the range. Steps near 0.75 % leave the varactor room for its
+* drift with temperature.
 xband0_inv_n band0_b band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband0_inv_p band0_b band0 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
-xband0_drv_n band0_on band0_b vss vss sg13_lv_nmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the switch gate against tank coupling
+xband0_drv_n band0_on band0_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband0_drv_p band0_on band0_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband0_cap_p tank_p band0_p cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
-xband0_cap_n tank_n band0_n cap_cmim w=8.68u l=8.68u ; 120 ff, 67 ff step with the switch off
-xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=240u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; q near 40 when on
+xband0_cap_p tank_p band0_p cap_cmim w=7.70u l=7.70u ; 95 ff, 59 ff step with the switch off
+xband0_cap_n tank_n band0_n cap_cmim w=7.70u l=7.70u ; 95 ff, 59 ff step with the switch off
+xband0_switch band0_p band0_on band0_n vss sg13_hv_nmos l=0.45u w=144u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u ; q near 28 when on, small off-state load
 xband0_pull_p band0_p band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband0_pull_n band0_n band0_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 xband1_inv_n band1_b band1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband1_inv_p band1_b band1 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
-xband1_drv_n band1_on band1_b vss vss sg13_lv_nmos l=0.13u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the switch gate against tank coupling
+xband1_drv_n band1_on band1_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband1_drv_p band1_on band1_b vdda vdda sg13_lv_pmos l=0.13u w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the switch gate against tank coupling
-xband1_cap_p tank_p band1_p cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
-xband1_cap_n tank_n band1_n cap_cmim w=12.27u l=12.27u ; 240 ff, 134 ff step with the switch off
-xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=480u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u ; q near 40 when on
+xband1_cap_p tank_p band1_p cap_cmim w=10.89u l=10.89u ; 189 ff, 118 ff step with the switch off
+xband1_cap_n tank_n band1_n cap_cmim w=10.89u l=10.89u ; 189 ff, 118 ff step with the switch off
+xband1_switch band1_p band1_on band1_n vss sg13_hv_nmos l=0.45u w=288u ng=32 as=57.42p ad=54.72p ps=318.8u pd=300.2u ; q near 28 when on, small off-state load
 xband1_pull_p band1_p band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband1_pull_n band1_n band1_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 xband2_inv_n band2_b band2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband2_inv_p band2_b band2 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
-xband2_drv_n band2_on band2_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xband2_drv_n band2_on band2_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband2_drv_p band2_on band2_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband2_cap_p tank_p band2_p cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
-xband2_cap_n tank_n band2_n cap_cmim w=17.35u l=17.35u ; 480 ff, 268 ff step with the switch off
-xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=960u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u ; q near 40 when on
+xband2_cap_p tank_p band2_p cap_cmim w=15.39u l=15.39u ; 378 ff, 236 ff step with the switch off
+xband2_cap_n tank_n band2_n cap_cmim w=15.39u l=15.39u ; 378 ff, 236 ff step with the switch off
+xband2_switch band2_p band2_on band2_n vss sg13_hv_nmos l=0.45u w=576u ng=64 as=112.1p ad=109.4p ps=618.9u pd=600.3u ; q near 28 when on, small off-state load
 xband2_pull_p band2_p band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband2_pull_n band2_n band2_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 
 xband3_inv_n band3_b band3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static level
 xband3_inv_p band3_b band3 vdda vdda sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static level
-xband3_drv_n band3_on band3_b vss vss sg13_lv_nmos l=0.13u w=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds the switch gate against tank coupling
+xband3_drv_n band3_on band3_b vss vss sg13_lv_nmos l=0.13u w=24u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; holds the off switch gate within 0.1 v of vss
 xband3_drv_p band3_on band3_b vdda vdda sg13_lv_pmos l=0.13u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; holds the switch gate against tank coupling
-xband3_cap_p tank_p band3_p cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
-xband3_cap_n tank_n band3_n cap_cmim w=24.5u l=24.5u ; 960 ff, 536 ff step with the switch off
-xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1920u ng=192 as=367.8p ad=364.8p ps=2014u pd=1993u ; q near 40 when on
+xband3_cap_p tank_p band3_p cap_cmim w=21.74u l=21.74u ; 756 ff, 472 ff step with the switch off
+xband3_cap_n tank_n band3_n cap_cmim w=21.74u l=21.74u ; 756 ff, 472 ff step with the switch off
+xband3_switch band3_p band3_on band3_n vss sg13_hv_nmos l=0.45u w=1152u ng=128 as=221.6p ad=218.9p ps=1219u pd=1201u ; q near 28 when on, small off-state load
 xband3_pull_p band3_p band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
 xband3_pull_n band3_n band3_b vss rppd w=0.5u l=77u ; 40 kohm, light tank load
+
+* estimated wire loads
+cw_tank_p tank_p vss 50f ; coil pins and divider input, about 250 um of wide top metal
+cw_tank_n tank_n vss 50f ; coil pins and divider input, about 250 um of wide top metal
+cw_tank_ct tank_ct vss 20f ; centre tap to the dac switches
+cw_ngate_p ngate_p vss 15f ; eight pair sections in a row
+cw_ngate_n ngate_n vss 15f ; eight pair sections in a row
+cw_pgate_p pgate_p vss 5f ; short run to the pmos pair
+cw_pgate_n pgate_n vss 5f ; short run to the pmos pair
+cw_var_low_p var_low_p vss 12f ; hv slice gates in a row
+cw_var_low_n var_low_n vss 12f ; hv slice gates in a row
+cw_var_high_p var_high_p vss 5f ; lv slice gates
+cw_var_high_n var_high_n vss 5f ; lv slice gates
 
 .ends vco
