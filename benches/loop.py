@@ -31,6 +31,7 @@ TARGET_ADC_HZ = RATIO * REFERENCE_HZ
 MID_CONTROL = 0.6
 CONTROL_RANGE = (0.25, 0.95)
 TANK_FLOOR = 0.3
+LOAD_HZ = 5e6
 
 SETTLE_START_ERROR = 200e-12
 SETTLE_STOP = 0.6e-6
@@ -133,6 +134,7 @@ class Bench:
         self.vdd = vdd
         self.cpu = {}
         self.tuning = {}
+        self.tune = None
 
     def deck(self, title, body, extra=""):
         return "\n".join([
@@ -225,6 +227,37 @@ class Bench:
         self.frequency_at(band, side)
         return band, locked_control(*self.curve(band), TARGET_ADC_HZ)
 
+    def control_load(self, band, volts):
+        """Series resistance and capacitance of the varactor gates' bias network as vctrl sees it.
+
+        The gates, not vctrl, tune the tank, and they follow vctrl through their bias resistors with one
+        time constant, so one series pair stands for the network. It is read at LOAD_HZ from an .ac run
+        of the oscillator at rest at the lock voltage, as the model bench reads the filter.
+        """
+        lines = [
+            self.supplies(),
+            self.oscillator_controls(band),
+            "xvco tank_p tank_n tank_ct vctrl band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5 vdda 0 vco",
+            "xcoil tank_p tank_n tank_ct coil",
+            "icontrol 0 vctrl dc 0 ac 1",
+            "rcontrol vctrl hold 1g",
+            f"vhold hold 0 {volts:.4f}",
+        ]
+        control = "\n".join([
+            ".control",
+            f"ac lin 1 {LOAD_HZ:.4e} {LOAD_HZ:.4e}",
+            "let load_r = real(v(vctrl))",
+            "let load_c = -1 / (2 * pi * frequency * imag(v(vctrl)))",
+            "echo control_load_r = $&load_r",
+            "echo control_load_c = $&load_c",
+            ".endc",
+        ])
+        found = figures(self.run("control_load", self.deck("oscillator's control load", "\n".join(lines), control)))
+        resistance, capacitance = found.get("control_load_r"), found.get("control_load_c")
+        if not (resistance and resistance > 0 and capacitance and capacitance > 0):
+            raise BenchError(f"the oscillator's control load is not a positive series pair: {resistance}, {capacitance}")
+        return resistance, capacitance
+
     def refine(self, band, estimate):
         """Points either side of the estimated lock voltage."""
         self.measure_band(band, [min(max(estimate + shift, CONTROL_RANGE[0]), CONTROL_RANGE[1]) for shift in (-0.05, 0.05)])
@@ -312,9 +345,14 @@ class Bench:
         """
         controls, frequencies = curve
         points = ", ".join(f"{volts:.4f}, {hertz:.7e}" for volts, hertz in zip(controls, frequencies))
+        if self.tune is None:
+            raise BenchError("the behavioural oscillator needs the control load first")
+        resistance, capacitance = self.tune
         return "\n".join([
             "* behavioural oscillator and dividers",
-            f"brate rate 0 v = 1e-9*pwl(v(vctrl), {points})/(14+v(modulus0)+2*v(modulus1))",
+            f"rtune vctrl vtune {resistance:.2f} noisy=0",
+            f"ctune vtune 0 {capacitance:.4e}",
+            f"brate rate 0 v = 1e-9*pwl(v(vtune), {points})/(14+v(modulus0)+2*v(modulus1))",
             "cphase phase 0 1p",
             "bphase 0 phase i = 1e-3*v(rate)",
             f".ic v(phase)={start_phase / (2 * math.pi):.6f}",
@@ -422,21 +460,25 @@ class Bench:
             self.reference(),
             self.release(release),
             self.initial_filter(control),
+            f".ic v(vtune)={control:.5f}",
         ])
         # the chain's edge turns within one step, so the buffer's crossing follows the step grid: 20 ps
         # keeps the edge within about 0.7 ps rms, where 100 ps let it scatter by 8 ps at slow
         control_lines = "\n".join([
             ".control",
             f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}",
-            f"write {name}.raw v(ref_clk) v(div_clk) v(vctrl) v(cp_out) v(early) v(mmd_out)",
+            f"write {name}.raw v(ref_clk) v(div_clk) v(vctrl) v(vtune) v(cp_out) v(early) v(mmd_out)",
             ".endc",
         ])
         self.run(name, self.deck(f"settling run with behavioural oscillator and dividers, {name}", body, control_lines))
         return raw.read_raw(self.folder / f"{name}.raw")
 
     def settle_filter(self):
-        """Transimpedance from the pump's current to vctrl with the idle pump and the wire loads of the
-        settling run, whose behavioural oscillator takes no current from vctrl."""
+        """Transimpedance from the pump's current to the tuning node with the idle pump, the wire loads
+        and the control load of the settling run."""
+        if self.tune is None:
+            raise BenchError("the settling run's filter needs the control load first")
+        resistance, capacitance = self.tune
         body = "\n".join([
             self.supplies(),
             "xbias en pre_level pre_level ibias_cp ibias_div ibias_buf pre_ref vdda 0 bias",
@@ -454,6 +496,8 @@ class Bench:
             "xlf cp_out vctrl 0 loop_filter",
             "cw_cp cp_out 0 8f",
             "cw_vctrl vctrl 0 10f",
+            f"rtune vctrl vtune {resistance:.2f}",
+            f"ctune vtune 0 {capacitance:.4e}",
             "iin 0 cp_out dc 0 ac 1",
             "rhold cp_out hold 1g",
             f"vhold hold 0 {MID_CONTROL}",
@@ -461,8 +505,8 @@ class Bench:
         control = "\n".join([
             ".control",
             "ac dec 5 1k 1g",
-            "let transimpedance_re = real(v(vctrl))",
-            "let transimpedance_im = imag(v(vctrl))",
+            "let transimpedance_re = real(v(vtune))",
+            "let transimpedance_im = imag(v(vtune))",
             "wrdata settle_filter.txt transimpedance_re transimpedance_im",
             ".endc",
         ])
@@ -603,10 +647,10 @@ def drift(adc_hz):
 
 def chain_deficit(run, curve, vdd):
     """Mean shortfall, a fraction, of the chain's ADC cycles a divider period against the count that its
-    curve gives from the saved vctrl."""
+    curve gives from the saved tuning node."""
     controls, frequencies = (np.asarray(values, dtype=float) for values in curve)
     time = run["time"]
-    hertz = np.array([curve_value(controls, frequencies, volts) for volts in run["v(vctrl)"]])
+    hertz = np.array([curve_value(controls, frequencies, volts) for volts in run["v(vtune)"]])
     cycles = np.concatenate(([0.0], np.cumsum(np.diff(time) * (hertz[1:] + hertz[:-1]) / 2)))
     counted = np.diff(np.interp(edge_times(run, "v(mmd_out)", vdd), time, cycles))
     if counted.size < 2:
@@ -839,6 +883,7 @@ def main():
         dtc = beside.submit(bench.dtc_gain)
         sweeps = beside.submit(pump_runs, bench)
         band, control = bench.choose_band()
+        bench.tune = bench.control_load(band, control)
         full_scale = dtc.result()
         pump = sweeps.result()
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))

@@ -34,6 +34,10 @@ FIRST_EDGE = 1e-9
 EDGE = 50e-12
 
 NOISE_SWEEP = "dec 5 1k 1g"
+
+# the two slices' gates are compared up to ten times the widest bandwidth allowed
+GATE_SPLIT_FROM_HZ = 1e3
+GATE_SPLIT_TO_HZ = 20e6
 EDGE_NOISE_SWEEP = "dec 5 1k 20g"
 DETECTOR_BRACKET = 60e-12
 DETECTOR_STEP = 100e-12
@@ -288,13 +292,17 @@ class ModelBench(loop.Bench):
     # loop filter
 
     def loop_filter(self):
-        """Transimpedance from the pump's output current to vctrl with the idle pump and the oscillator
-        as the top loads the filter, and the noise of the filter's own resistors at vctrl.
+        """Transimpedance from the pump's output current to the varactor gates with the idle pump and
+        the oscillator as the top loads the filter, and the noise of the filter's resistors and the
+        gates' bias resistors there.
 
-        The noise is taken from a copy of the filter whose loads are capacitors of the size the .ac
-        run measures at 1 MHz on the idle pump's output and on the oscillator's control input, so
-        that the devices of the pump and the oscillator, which are not resistors of the filter, add
-        nothing to it.
+        The gates tune the tank and follow vctrl through their bias resistors, so the hv slice's gate is
+        the filter's output, and the lv slice's gate, sized for the same time constant, is compared
+        with it. The noise is taken from a copy of the filter whose loads are the pump's capacitance
+        and the control load's series resistance and capacitance, as the .ac run measures them on the
+        idle pump's output at 1 MHz and on the oscillator's control input at 5 MHz, so that the
+        devices of the pump and the oscillator add nothing to it. Taking both slices' gates as one
+        node weights their resistors' noise by capacitance rather than by tuning gain.
         """
         band = FILTER_BAND
         nodes = [f"band{index}" for index in range(4)] + ["lowpower"] + [f"idac{index}" for index in range(6)]
@@ -336,7 +344,8 @@ class ModelBench(loop.Bench):
             # resistors alone
             "xlf_n noise_in noise_out 0 loop_filter",
             "cpump_n noise_in 0 1f",
-            "cvco_n noise_out 0 1f",
+            "rvco_n noise_out noise_gate 1",
+            "cvco_n noise_gate 0 1f",
             "cw_cp_n noise_in 0 8f",
             "cw_vctrl_n noise_out 0 10f",
             "inoise 0 noise_in dc 0 ac 1",
@@ -345,25 +354,33 @@ class ModelBench(loop.Bench):
         ])
         control = "\n".join([
             f"ac {NOISE_SWEEP}",
-            "let transimpedance_re = real(v(vctrl))",
-            "let transimpedance_im = imag(v(vctrl))",
+            "let transimpedance_re = real(v(xvco.var_low_p))",
+            "let transimpedance_im = imag(v(xvco.var_low_p))",
             "wrdata filter_ac.txt transimpedance_re transimpedance_im",
+            "let gate_split = abs(v(xvco.var_high_p) / v(xvco.var_low_p) - 1)",
+            f"meas ac gate_split_pct max gate_split from={GATE_SPLIT_FROM_HZ:.0f} to={GATE_SPLIT_TO_HZ:.0f}",
+            "let gate_split_pct = 100 * gate_split_pct",
+            "echo gate_split_pct = $&gate_split_pct",
             "let pump_c = imag(1 / v(pump_out)) / (2 * pi * frequency)",
-            "let vco_c = imag(1 / v(control)) / (2 * pi * frequency)",
+            "let vco_c = -1 / (2 * pi * frequency * imag(v(control)))",
+            "let vco_r = real(v(control))",
             "meas ac pump_load_f find pump_c at=1meg",
-            "meas ac vco_load_f find vco_c at=1meg",
+            "meas ac vco_load_f find vco_c at=5meg",
+            "meas ac vco_load_ohm find vco_r at=5meg",
             "echo pump_load_f = $&pump_load_f",
             "echo vco_load_f = $&vco_load_f",
+            "echo vco_load_ohm = $&vco_load_ohm",
             "alter @cpump_n[capacitance] = $&pump_load_f",
             "alter @cvco_n[capacitance] = $&vco_load_f",
-            f"noise v(noise_out) inoise {NOISE_SWEEP}",
+            "alter @rvco_n[resistance] = $&vco_load_ohm",
+            f"noise v(noise_gate) inoise {NOISE_SWEEP}",
             "setplot noise1",
             "let noise_v2_hz = onoise_spectrum * onoise_spectrum",
             "wrdata filter_noise.txt noise_v2_hz",
         ])
         log = self.simulate("filter", body, control)
         loads = loop.figures(log)
-        for name in ("pump_load_f", "vco_load_f"):
+        for name in ("pump_load_f", "vco_load_f", "vco_load_ohm", "gate_split_pct"):
             if name not in loads or not loads[name] > 0:
                 raise BenchError(f"the filter run gives no positive {name}")
         frequency, real, imaginary = read_columns(self.folder / "filter_ac.txt", 2)
@@ -374,7 +391,8 @@ class ModelBench(loop.Bench):
             "frequency_hz": frequency.tolist(),
             "transimpedance_re": real.tolist(), "transimpedance_im": imaginary.tolist(),
             "noise_v2_hz": noise.tolist(),
-            "pump_load_f": loads["pump_load_f"], "vco_load_f": loads["vco_load_f"], "band": band,
+            "pump_load_f": loads["pump_load_f"], "vco_load_f": loads["vco_load_f"],
+            "vco_load_ohm": loads["vco_load_ohm"], "gate_split_pct": loads["gate_split_pct"], "band": band,
         }
 
     # reference buffer
@@ -683,7 +701,9 @@ def block_figures(parameters):
         lines += [f"filter_z_1mhz_kohm = {np.interp(1e6, part['frequency_hz'], impedance) / 1e3:.4f}",
                   f"filter_noise_1mhz_nv_rthz = {np.sqrt(np.interp(1e6, part['frequency_hz'], part['noise_v2_hz'])) * 1e9:.3f}",
                   f"filter_pump_load_ff = {part['pump_load_f'] * 1e15:.2f}",
-                  f"filter_vco_load_ff = {part['vco_load_f'] * 1e15:.2f}"]
+                  f"filter_vco_load_ff = {part['vco_load_f'] * 1e15:.2f}",
+                  f"filter_vco_load_ohm = {part['vco_load_ohm']:.1f}",
+                  f"filter_gate_split_pct = {part['gate_split_pct']:.3f}"]
     if "reference" in parameters:
         part = parameters["reference"]
         lines += [f"reference_jitter_fs = {part['rms_s'] * 1e15:.2f}",

@@ -25,7 +25,7 @@ TRIM_CODES = 8
 
 # the reset values of regs, which python3 -m model.gain_step derives from tests/cases/parameters_tt.json
 # and writes to rtl/gain_table.svh; a test holds the two equal
-THRESHOLDS = (245, 308, 372, 424, 479, 528, 577)
+THRESHOLDS = (226, 286, 352, 415, 482, 541, 601)
 
 # pump code while the gain is measured, which the logic holds from the band search on
 MEASURE_TRIM = 3

@@ -12,8 +12,9 @@ from model.filter import FilterError, LoopFilter, fit
 CODES = 256
 TRIM_CODES = 8
 
-# starting point of the filter fit, the values drawn in the loop filter's netlist
-DRAWN_FILTER = LoopFilter(r1=11.63e3, c1=85.8e-12, c2=0.5e-12, r3=4.75e3, c3=0.4e-12)
+# starting point of the filter fit: the loop filter's netlist values, with the varactor gates' bias
+# network as the third pole
+DRAWN_FILTER = LoopFilter(r1=7.27e3, c1=137.3e-12, c2=1.2e-12, r3=1.2e3, c3=6.4e-12)
 
 # the pump's gain is the charge curve's slope over this much phase error either side of zero
 NEAR_LOCK_S = 30e-12

@@ -53,9 +53,10 @@ def test_first_crossing_matches_the_linear_step_response(parameters):
     loop = Loop(parameters, 14 + 26214 / 65536, parameters.bands[8].gain(0.6), gain_step.MEASURE_TRIM)
     times = np.arange(1, 200) * 8e-9
     crossing = int(np.flatnonzero(loop.step_error(times) < 0)[0]) + 1
-    # the step moves edge 2 and its decision is read one edge later
-    assert abs(counts[0] - (crossing + 2)) <= 2
+    # the step moves edge 2 and its decision is read one edge later; the logic sums the eight counts,
+    # and with the gates as the third pole the first count reads up to three cycles short of the rest
     assert len(counts) == gain_step.STEPS
+    assert abs(np.mean(counts) - (crossing + 2)) <= 2
 
 
 def test_more_current_crosses_sooner(parameters):

@@ -45,7 +45,7 @@ def chain_run(adc_hz, modulus, stretch, periods=6, vdd=1.2):
     time = np.linspace(0, periods * period, 20001)
     phase = (time / period) % 1.0
     edge = np.clip((0.05 - np.abs(phase - 0.5)) * 20, 0, 1) * vdd
-    return {"time": time, "v(vctrl)": np.full(time.size, 0.5), "v(mmd_out)": edge}
+    return {"time": time, "v(vtune)": np.full(time.size, 0.5), "v(mmd_out)": edge}
 
 
 def test_chain_deficit_of_an_exact_chain_is_zero():

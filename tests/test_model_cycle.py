@@ -42,14 +42,16 @@ def test_pump_sign(parameters):
     late = driver.run(parameters, 14, 52429, 3, start_error_s=100e-12)
     early = driver.run(parameters, 14, 52429, 3, start_error_s=-100e-12)
     still = driver.run(parameters, 14, 52429, 3, start_error_s=0.0)
-    # the early divider's pulse ends after the first sample, so compare one cycle on
+    # the early divider's pulse ends after the first sample, so compare one cycle on, each against the
+    # run with no error, which drifts by about a picosecond a cycle from the pump's offset
     assert late.vctrl_v[1] > still.vctrl_v[1] > early.vctrl_v[1]
-    assert late.error_s[1] < late.error_s[0]
-    assert early.error_s[1] > early.error_s[0]
+    assert late.error_s[1] - still.error_s[1] < late.error_s[0] - still.error_s[0]
+    assert early.error_s[1] - still.error_s[1] > early.error_s[0] - still.error_s[0]
 
 
 def test_lock_from_a_phase_step(parameters):
-    result = driver.run(parameters, 14, 52429, 200, start_error_s=200e-12)
+    # at the filter's design gain the tail of a 200 ps step stays above 10 ps for about 250 cycles
+    result = driver.run(parameters, 14, 52429, 300, start_error_s=200e-12)
     assert result.error_s[0] == pytest.approx(200e-12, abs=1e-15)
     assert np.max(np.abs(result.error_s[-32:])) < 10e-12
 

@@ -19,8 +19,8 @@ def data():
 
 def test_case_loads():
     parameters = load(CASE)
-    assert parameters.filter.r1 == pytest.approx(11.63e3, rel=1e-4)
-    assert parameters.filter.c1 == pytest.approx(85.8e-12, rel=1e-4)
+    assert parameters.filter.r1 == pytest.approx(7.27e3, rel=1e-4)
+    assert parameters.filter.c1 == pytest.approx(137.3e-12, rel=1e-4)
     assert parameters.pump_gain_a == pytest.approx(200e-6, rel=1e-9)
     assert parameters.dtc_delay_s.size == 256
     assert parameters.static_offset(0.775) == pytest.approx(1.75e-12, rel=1e-9)
