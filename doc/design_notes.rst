@@ -140,16 +140,19 @@ Low-power drift twice that of full resolution
   higher current code moved the hot frequency the wrong way, so the amplitude is not the cause. Smaller
   bank steps let the reach less the drift clear 0.75 of a spacing.
 
-Varactor gates load the control node (open)
+Varactor gates load the control node
   With their gates biased from vctrl, the PMOS slices load vctrl with their coupling capacitors and
   their own capacitance, about 5 pF in all, where the NMOS channel loaded it with well under 1 pF.
-  With the present filter (R3 of 4.75 kohm) and 5 kohm gate resistors the transimpedance from the pump
-  to vctrl lost 20 degrees of phase at 1 MHz, and the model's third-order fit missed it by 31 %
-  (model bench at tt, schematic). Gate resistors of 2 kohm and a filter scaled for the new gain
-  (R1 7.27 kohm, C1 137.3 pF, C2 0.8 pF, R3 500 ohm) still missed by 18 %, because above about 5 MHz
-  vctrl sees the gate resistors as a shunt, and the node that tunes the tank is the gate, not vctrl.
-  The oscillator therefore keeps the first-cut NMOS varactor until the filter is designed with the
-  gate networks inside it and the model measures the transimpedance to the gates.
+  With the filter of the time (R3 of 4.75 kohm) and 5 kohm gate resistors the transimpedance from the
+  pump to vctrl lost 20 degrees of phase at 1 MHz, and the model's third-order fit missed it by 31 %
+  (model bench at tt, schematic). The node that tunes the tank is the gate, not vctrl. The gate
+  resistors are now 2 kohm on the hv slice and 4.4 kohm on the lv slice, so that both gates follow
+  vctrl with one time constant, and the gates with their resistors are the filter's third pole. The
+  filter is scaled for the new gain (R1 7.27 kohm, C1 137.3 pF, C2 0.8 pF, R3 500 ohm). The model reads
+  the transimpedance at the hv slice's gate, and the third-order fit now meets it within 0.4 % up to
+  20 MHz, with the two gates within 0.73 % of each other and a control load of 5.4 pF behind 707 ohm
+  (model bench at tt on the schematic, commit of this change). The settling run's behavioural
+  oscillator follows vctrl through the same measured load.
 
 Impulse sensitivity from one polynomial drift fit
   The phase step of each kick was first read against one polynomial fitted to the whole run, and its

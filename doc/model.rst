@@ -44,15 +44,16 @@ units.
        (``pump.current_by_trim`` and ``pump.trim_code``)
    * - filter
      - R1, C1, C2, R3, C3
-     - fitted to the ``.ac`` transimpedance of the loop filter as the top loads it, up to 20 MHz
-       (ten times the widest bandwidth allowed), and refused when it misses any point there by more
-       than 5 %. Above 20 MHz the oscillator's coupling network adds a pole and a zero (25 to
-       40 MHz) that the third-order form does not follow. The transimpedance fixes four
-       combinations of the five values, so the fit keeps the one left near the drawn values; the
-       loop's response does not depend on it, and only the pre hold's settling does
-   * - filter noise at vctrl
+     - fitted to the ``.ac`` transimpedance from the pump to the hv varactor slice's gate, with the
+       filter loaded as in the top, up to 20 MHz (ten times the widest bandwidth allowed), and
+       refused when it misses any point there by more than 5 %. The gates follow vctrl through their
+       bias resistors with one time constant, so the gates and their resistors are R3 and C3. The
+       transimpedance fixes four combinations of the five values, so the fit keeps the one left near
+       the drawn values; the loop's response does not depend on it, and only the pre hold's settling
+       does
+   * - filter noise at the varactor gates
      - v_n^2
-     - ``.noise`` of the filter resistors
+     - ``.noise`` of the filter resistors and the gates' bias resistors
    * - reference buffer, divider and DTC jitter
      - S_ref, S_div, S_dtc (s^2/Hz, one-sided)
      - ``.noise`` at the switching point divided by the slew rate
@@ -393,8 +394,9 @@ is not a number is refused.
 The loop bench writes the parameters for this comparison itself, as ``step_parameters.json`` with
 ``"purpose": "step"``, which the reader accepts without noise, detector or phase noise sections. The
 pump comes from the model bench's pump runs, the filter from an ``.ac`` run loaded as the settling run
-loads it (the idle pump and the wire capacitors, since the behavioural oscillator takes no current
-from vctrl), the oscillator from the behavioural chain's own curve, and the DTC as a straight line
+loads it (the idle pump, the wire capacitors and the oscillator's control load, a series resistance and
+capacitance measured at 5 MHz, behind which the behavioural oscillator reads its tuning voltage), the
+oscillator from the behavioural chain's own curve, and the DTC as a straight line
 between its measured end codes.
 
 The self-check moves Icp Kvco by scaling the pump's gain near lock and its static currents
@@ -483,8 +485,8 @@ Test case
 ---------
 
 ``tests/cases/parameters_tt.json`` is a hand-made parameter set, not a measurement, written by
-``tests/cases/make_parameters.py``. It uses the drawn filter values (R1 11.63 kOhm, C1 85.8 pF,
-C2 0.5 pF, R3 4.75 kOhm, C3 0.4 pF), a pump whose near-lock slope is 180, 200 and 150 uA at 0.25, 0.6
+``tests/cases/make_parameters.py``. It uses the drawn filter values with the varactor gates as the third pole
+(R1 7.27 kOhm, C1 137.3 pF, C2 1.2 pF, R3 1.2 kOhm, C3 6.4 pF), a pump whose near-lock slope is 180, 200 and 150 uA at 0.25, 0.6
 and 0.95 V with its noise 1.2, 1 and 1.5 times that at 0.6 V, an oscillator gain of 69 MHz/V at the ADC
 clock at 0.6 V falling by 30 % a volt, seven bands 16.6 MHz apart that fall with the code as the bank's
 do, and a DTC of 817 ps full scale with an INL bow of 1.2 steps and a ripple of 0.4 steps. The unequal

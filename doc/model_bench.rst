@@ -34,7 +34,8 @@ Block runs
    * - ``filter``
      - loop filter with the idle pump and the oscillator (band 8, the run's mode) on it as in the top,
        ``.ac`` and ``.noise``
-     - transimpedance from the pump current to vctrl, the loads' capacitance at 1 MHz, resistor noise
+     - transimpedance from the pump current to the hv varactor slice's gate, the lv slice's gate against
+       it, the pump's load at 1 MHz and the oscillator's control load at 5 MHz, resistor noise
    * - ``reference``
      - reference buffer from 0.8 V peak to peak through 50 ohm, transient and ``.noise``
      - first stage's noise at its trip point over its falling slope, for the rising edge of ref_clk
@@ -63,10 +64,12 @@ A phase error is the divider edge's time less the reference edge's, positive whe
 a late divider pumps up. The detector's offset is the phase error at which early turns, and early is high
 below it.
 
-The filter's noise is taken from a copy of the filter loaded by capacitors of the measured loads, so that it
-holds the filter's resistors alone. The oscillator's control input loads vctrl with 0.41 pF at 1 MHz at tt,
-about C3 itself, and the idle pump loads the filter's input with 0.11 pF. The oscillator's load is taken at
-its operating point, with the tank at rest.
+The filter's noise is taken from a copy of the filter loaded by the measured loads, so that it holds the
+filter's resistors and the varactor gates' bias resistors alone. The oscillator's control input loads vctrl
+with 5.4 pF behind 707 ohm at tt, and the idle pump loads the filter's input with 0.13 pF. The two slices'
+gates stay within 0.73 % of each other up to 20 MHz (model bench at tt on the schematic). The oscillator's
+load is taken at its operating point, with the tank at rest, and the noise takes both slices' gates as one
+node, which weights their resistors by capacitance rather than by tuning gain.
 
 The reference buffer's and the DTC's noise are estimates: ``.noise`` at a fixed bias divided by the slope
 of the edge in a transient takes the noise as stationary through the edge, and the DTC's estimate integrates

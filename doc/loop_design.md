@@ -2,6 +2,10 @@
 
 The loop filter is designed for a pump current of 200 uA (trim code 3), a 125 MHz reference, N = 14.8 (ADC clock over reference) and an oscillator gain of 45 MHz/V at the ADC clock (90 MHz/V at the oscillator). The numbers below come from the ideal equations of the charge-pump loop, evaluated with numpy by the script at the end (model, no transistors). The filter impedance measured on the schematic agrees with them (see the last section).
 
+## Present values
+
+The two-slice PMOS varactor raised the oscillator gain to 77 to 86 MHz/V at the ADC clock near the lock points at tt (model bench on the schematic). The netlist is the design below rescaled by k = 1.6 for 72 MHz/V (R1 7.27 kOhm, C1 137.3 pF, C2 0.8 pF), and the pump trim takes the rest of the gain. The varactor gates follow vctrl through their bias resistors, 5.4 pF behind 707 ohm at tt, so they take the place of C3, and R3 is 500 ohm. The fitted third-order filter from the pump to the gates is R1 7.25 kOhm, C1 137.5 pF, C2 1.17 pF, R3 1.32 kOhm and C3 5.53 pF, within 0.35 % of the measured transimpedance up to 20 MHz (model bench at tt). With the gates' capacitance on it, the first ripple pole sits near 3 MHz, about three times the crossover, and the model's peaking at tt is at most 1.29 dB. The figures below are those of the first design at 45 MHz/V.
+
 ## Filter values
 
 | Element | Value | Reason |
