@@ -45,13 +45,13 @@ def lock(folder):
 
 
 def tuning(folder):
-    """Range of every bank code at both ends of the control voltage, from the oscillator bench's logs."""
+    """Range of every bank code over the control voltage and its frequency at 0.6 V, from the oscillator bench's logs."""
     ranges = {}
     for log in sorted(Path(folder).rglob("run.log")):
         mode = re.search(r"\btt_lowpower[_=]([01])", str(log))
         text = log.read_text()
         found = {(kind, int(band)): float(value) for kind, band, value in
-                 re.findall(r"(?m)^band_(low|high)_ghz_(\d+)\s*=\s*([-+0-9.eE]+)", text)}
+                 re.findall(r"(?m)^band_(low|mid|high)_ghz_(\d+)\s*=\s*([-+0-9.eE]+)", text)}
         if mode and found:
             ranges[mode[1]] = found
     if not ranges:
@@ -60,8 +60,14 @@ def tuning(folder):
     for offset, (mode, found) in enumerate(sorted(ranges.items())):
         bands = sorted({band for _, band in found})
         for band in bands:
-            axis.plot([band + 0.15 * offset] * 2, [found[("low", band)], found[("high", band)]], color=f"C{offset}",
-                      linewidth=3, label=("full resolution" if mode == "0" else "low power") if band == bands[0] else None)
+            missing = [kind for kind in ("low", "mid", "high") if (kind, band) not in found]
+            if missing:
+                sys.exit(f"plots: bank code {band} of mode {mode} has no {' or '.join(missing)} frequency")
+            x = band + 0.15 * offset
+            axis.plot([x] * 2, [found[("low", band)], found[("high", band)]], color=f"C{offset}", linewidth=3,
+                      label=("full resolution" if mode == "0" else "low power") if band == bands[0] else None)
+            axis.plot(x, found[("mid", band)], "_", color="black", markersize=6,
+                      label="vctrl 0.6 V" if band == bands[0] and offset == 0 else None)
     axis.axhspan(3.60, 3.78, color="grey", alpha=0.2)
     axis.set_xlabel("bank code")
     axis.set_ylabel("oscillator frequency (GHz), vctrl 0.25 to 0.95 V")
