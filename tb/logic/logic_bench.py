@@ -32,30 +32,38 @@ GAIN_TOTAL_TOLERANCE = 0.05
 # band of the model's curves whose share ends carry the gain measurement cases
 SHARE_BAND = 7
 
-# tank frequency in GHz of each band with the control voltage at 0.25 V and at 0.95 V, from the
-# oscillator bench on the schematic in full-resolution mode, the circuits of commit 465391a, one run a
-# corner (signoff sim signoff/icefield.toml osc --corner CORNER --at lowpower=0).
-# The bench measures only the two ends, so the tuning between them is taken as a straight line.
-CONTROL_LOW_V = 0.25
-CONTROL_HIGH_V = 0.95
-BAND_ENDS_GHZ = {
+# tank frequency in GHz of each band with the control voltage at 0.25, 0.6 and 0.95 V, from the
+# oscillator bench on the schematic in full-resolution mode, the circuits of commit 9b8cff7, one run a
+# corner (signoff sim -j 2 --out build/osc_CORNER signoff/icefield.toml osc --corner CORNER, its
+# lowpower=0 run). The bench measures only these three points, so the tuning between them is taken as
+# two straight lines.
+CONTROL_POINTS_V = (0.25, 0.6, 0.95)
+CONTROL_LOW_V = CONTROL_POINTS_V[0]
+CONTROL_HIGH_V = CONTROL_POINTS_V[-1]
+BAND_CURVES_GHZ = {
     "tt": {
-        0: (3.94196, 4.02799), 1: (3.90529, 3.98876), 2: (3.8692, 3.95034), 3: (3.83435, 3.91315),
-        4: (3.79968, 3.87631), 5: (3.76654, 3.84103), 6: (3.73387, 3.80635), 7: (3.70233, 3.77283),
-        8: (3.67177, 3.74052), 9: (3.64169, 3.70863), 10: (3.61197, 3.67725), 11: (3.58328, 3.64688),
-        12: (3.55458, 3.6166), 13: (3.52719, 3.58769), 14: (3.50004, 3.5591), 15: (3.47385, 3.53153),
+        0: (3.80845, 3.87762, 3.93883), 1: (3.77935, 3.84698, 3.9073), 2: (3.75027, 3.81646, 3.8759),
+        3: (3.72237, 3.78704, 3.84565), 4: (3.69414, 3.75749, 3.81519), 5: (3.66739, 3.72925, 3.78617),
+        6: (3.64055, 3.70101, 3.75719), 7: (3.61486, 3.67397, 3.72936), 8: (3.58926, 3.6474, 3.70177),
+        9: (3.56458, 3.62136, 3.67508), 10: (3.53976, 3.59523, 3.64827), 11: (3.51604, 3.57024, 3.62259),
+        12: (3.49187, 3.54488, 3.59654), 13: (3.46908, 3.52088, 3.57188), 14: (3.44612, 3.49673, 3.54709),
+        15: (3.42419, 3.47369, 3.5234),
     },
     "slow": {
-        0: (3.9568, 4.02902), 1: (3.91512, 3.98505), 2: (3.87393, 3.94168), 3: (3.8346, 3.90028),
-        4: (3.79517, 3.85892), 5: (3.75801, 3.81989), 6: (3.7212, 3.78134), 7: (3.68601, 3.74449),
-        8: (3.65167, 3.70857), 9: (3.61827, 3.67368), 10: (3.58515, 3.63914), 11: (3.55344, 3.60608),
-        12: (3.52152, 3.57288), 13: (3.49135, 3.54153), 14: (3.46138, 3.5104), 15: (3.43263, 3.48059),
+        0: (3.81916, 3.88462, 3.94752), 1: (3.78621, 3.85012, 3.91205), 2: (3.75312, 3.81554, 3.87644),
+        3: (3.72169, 3.78263, 3.8426), 4: (3.68968, 3.74924, 3.80814), 5: (3.65962, 3.71784, 3.77585),
+        6: (3.62944, 3.68628, 3.74336), 7: (3.6008, 3.65621, 3.71253), 8: (3.57198, 3.62625, 3.68152),
+        9: (3.54458, 3.5976, 3.65204), 10: (3.51695, 3.56876, 3.62235), 11: (3.49074, 3.5414, 3.59419),
+        12: (3.46388, 3.51343, 3.56536), 13: (3.43878, 3.48729, 3.53844), 14: (3.41345, 3.46092, 3.51129),
+        15: (3.38927, 3.4359, 3.48551),
     },
     "fast": {
-        0: (3.93106, 4.01825), 1: (3.89924, 3.98455), 2: (3.86843, 3.95203), 3: (3.83791, 3.91976),
-        4: (3.80827, 3.88854), 5: (3.77901, 3.85761), 6: (3.75054, 3.82764), 7: (3.72246, 3.79796),
-        8: (3.69603, 3.77018), 9: (3.66909, 3.74173), 10: (3.64275, 3.71399), 11: (3.61683, 3.68665),
-        12: (3.59141, 3.65998), 13: (3.56649, 3.6337), 14: (3.54205, 3.60801), 15: (3.51809, 3.58277),
+        0: (3.78964, 3.85526, 3.91897), 1: (3.76477, 3.8289, 3.89176), 2: (3.74033, 3.80311, 3.86525),
+        3: (3.71625, 3.77761, 3.83895), 4: (3.69254, 3.75273, 3.81335), 5: (3.66941, 3.72803, 3.78791),
+        6: (3.64636, 3.70371, 3.76296), 7: (3.62383, 3.68014, 3.73833), 8: (3.60244, 3.65799, 3.71549),
+        9: (3.58061, 3.63483, 3.69164), 10: (3.55893, 3.6119, 3.66833), 11: (3.53779, 3.58953, 3.64525),
+        12: (3.51674, 3.56733, 3.62254), 13: (3.49627, 3.54573, 3.60021), 14: (3.47587, 3.52415, 3.57809),
+        15: (3.45605, 3.50325, 3.5565),
     },
 }
 CORNERS = ("tt", "slow", "fast")
@@ -105,15 +113,22 @@ def status_now(dut):
 # band search against the oscillator bench
 
 def band_frequency(band, control_v, corner="tt"):
-    low, high = BAND_ENDS_GHZ[corner][band]
-    share = (control_v - CONTROL_LOW_V) / (CONTROL_HIGH_V - CONTROL_LOW_V)
-    return (low + share * (high - low)) * 1e9 / 2
+    points = BAND_CURVES_GHZ[corner][band]
+    segment = 0 if control_v < CONTROL_POINTS_V[1] else 1
+    low_v, high_v = CONTROL_POINTS_V[segment:segment + 2]
+    low, high = points[segment:segment + 2]
+    return (low + (control_v - low_v) / (high_v - low_v) * (high - low)) * 1e9 / 2
 
 
+# beyond either end the end segment goes on, so a target outside the band's range gives a voltage
+# outside the pump's range rather than an end of it
 def lock_voltage(band, adc_hz, corner="tt"):
-    low = band_frequency(band, CONTROL_LOW_V, corner)
-    high = band_frequency(band, CONTROL_HIGH_V, corner)
-    return CONTROL_LOW_V + (adc_hz - low) / (high - low) * (CONTROL_HIGH_V - CONTROL_LOW_V)
+    points = BAND_CURVES_GHZ[corner][band]
+    tank_ghz = 2 * adc_hz / 1e9
+    segment = 0 if tank_ghz < points[1] else 1
+    low_v, high_v = CONTROL_POINTS_V[segment:segment + 2]
+    low, high = points[segment:segment + 2]
+    return low_v + (tank_ghz - low) / (high - low) * (high_v - low_v)
 
 
 # the reach offsets of two bands may trade places within two counts of each level's window
