@@ -340,5 +340,11 @@ The cause is the one of attempt 6. The low-power swing is about two thirds of th
 the slices' transitions less, so the hv slice's capacitance changes little below 0.45 V and the gain peaks where
 the two transitions meet near 0.6 V.
 
+The lock points themselves lie between 0.50 and 0.71 V: the model puts both ends of every band's share at 0.53 to
+0.70 V at tt, and the logic bench's sweeps lock at 0.495 to 0.706 V over the three corners. Over the three segments
+from 0.45 to 0.75 V that hold them, the low-power gain stays within 4 % (tt), 10 % (slow) and 10 % (fast) of its
+mean, from the segment gains above, and the full-resolution gain within 3 % at every corner. The fall of the low-power gain
+below 0.45 V is met only by a lock point that the band drift moves that far.
+
 The thin-oxide figure at the fast corner, 1.313 V, is 7 mV inside its row, as in attempt 6. The top of the range is
 3.92 to 3.95 GHz, short of the 3.95 GHz that the tuning range budget asks at every corner.
