@@ -64,6 +64,15 @@ it otherwise. The coarse step serves the first phase and the fine step the secon
 gain saturates at 1 and 255 codes, which sets the clip flag. The gain counts as settled
 when it moved less than 1/64 of itself over the last 1024 cycles of the fine phase.
 
+LMS settles where the sign of the decision stops correlating with the residue, which is the
+slope of the DTC's own delays over the codes the channel uses, not the line through codes 0 and
+255. A DTC whose delay bows above that line therefore leaves a frozen gain below the end-point
+gain. On the model bench's DTC tables of the clean-clone CI run of e3eb550 (schematic), a
+least-squares line over codes 0 to the channel's gain lies 0.7 % below the end-point gain at tt,
+1.5 % at slow and 0.3 % at fast. The frozen gains of that run's cold starts lay between 1.48 %
+below and 0.01 % above the end-point gain, and within 0.25 % of such a line at each of the five
+channels where the two were compared.
+
 ``trim_loop`` moves bb_trim one code down after 16 more early than late decisions, and one
 code up after 16 more late ones, so early ends up high half the time. It runs from the end
 of lock acquisition onwards, through LMS and after the freeze, and is held only while the
@@ -450,6 +459,51 @@ oscillator moved down after band search so far that the chosen band stops 0.1 % 
 the channel at 0.95 V, which takes the LOCK retry to the next band up. The frequency error
 of the cold-start figure is the oscillator's phase advance over a window of 125 reference
 periods (1 us) against the channel's. The channel of each worst figure is printed beside it.
+
+A window of 1 us reads a move of 1 ps in the oscillator's phase as 1 ppm, so the figure is set
+by the deterministic phase pattern that the DTC's remaining error leaves inside the loop
+bandwidth. With a first-order modulator the residues of a channel near a fraction p/q slide
+slowly over the codes, and any error that depends on the code comes back as a slow phase
+wander. Two such errors matter, the rounding of the code to an integer and the DTC's
+code-to-code delay error. On the parameters of the clean-clone CI run of e3eb550 (model with
+the RTL), one channel a corner ended just above 1 ppm over the last 256 edges, with its gain
+settled and its loop in steady state. At 14 + 50982/65536, tt, 8192 more edges after READY
+gave the same spread of window errors, 0.35 ppm rms and 1.0 to 1.2 ppm at most in each 1024.
+
+Most of the code-to-code error of those DTC tables is numerical. Against binary-weighted steps
+with a quadratic bow, the tables scatter by 0.73, 0.97 and 0.27 ps rms at tt, slow and fast.
+The same DTC decks run with a relative tolerance of 1e-4 at the same 100 ps largest step
+scatter by 0.22, 0.31 and 0.17 ps rms, and took 153 s of CPU at tt against 65 s. The rounding
+is first-order shaped when the fraction left over from the last edge is added to the product
+before the integer part is taken as the code, which moves its slow drift out of the band. The
+rounding and the shaped code are compared below. The shaped code is not in this tree.
+
+==========  ==========================  =======================  =======================
+Corner      DTC table and code          Worst tail (ppm) and     Cold start (us)
+                                        its channel
+==========  ==========================  =======================  =======================
+tt          CI table, rounded           1.004, 14.7779           withheld
+tt          CI table, shaped            1.040, 14.7779           withheld
+tt          tolerance 1e-4, rounded     0.742, 14.7779           144.552
+tt          tolerance 1e-4, shaped      0.458, 14.7779           144.552
+slow        CI table, rounded           1.044, 14.8114           withheld
+slow        CI table, shaped            0.880, 14.8114           143.208
+slow        tolerance 1e-4, rounded     0.803, 15.0078           143.208
+slow        tolerance 1e-4, shaped      0.641, 15.0078           143.144
+fast        CI table, rounded           1.149, 14.6620           withheld
+fast        CI table, shaped            0.643, 14.7691           133.896
+fast        tolerance 1e-4, rounded     1.133, 14.6620           withheld
+fast        tolerance 1e-4, shaped      0.689, 14.6620           133.896
+==========  ==========================  =======================  =======================
+
+Each row is ``python3 tb/logic/model_runs.py PARAMETERS`` on the five channels of the corner
+(model with the RTL, full-resolution oscillator parameters), the worst 1 us frequency error
+over the last 256 edges. The rounded rows on the CI tables are the CI run's own, and the RTL
+and model of commit 9b8cff7 gave the same 1.004 and 1.002 ppm at tt when run again. The
+shaped rows ran a copy of the RTL whose converter takes the code as above. The tolerance rows
+replaced only the DTC delays, step and INL of each corner's parameter file with those of the
+finer run. Every one of these runs kept the monitor without a missed or false flag, and the
+frozen gains lay within 1.7 % of the end-point gain.
 
 The cycle model's pump current does not follow cp_trim, so the closed-loop cases check the
 measured total and the table's choice, not the bandwidth that results. The linear model's
