@@ -538,8 +538,11 @@ class ModelBench(loop.Bench):
         high (checked) and the ramp 3 ns to reset; the delays do not depend on the period within the
         run's numerical scatter. Each code is applied 1.2 ns after the falling input edge, while every
         bottom plate is held grounded, from bench sources, since it settles long before the next edge.
-        trtol=1 with a 100 ps step keeps the numerical scatter near 0.8 ps rms; the default tolerance
-        with a 50 ps step scatters by 2.3 ps, and a 20 ps step costs three times the CPU.
+        The run's own tolerance sets the scatter of the delays from code to code: trtol=1 and a
+        100 ps step left 0.7 to 1.0 ps rms, which the modulator's residues, sliding slowly over the
+        codes near a simple fraction, turned into phase wander inside the loop bandwidth, worth 1 to
+        2 ppm over a 1 us window. reltol=1e-4 brings it to 0.17 to 0.31 ps for about twice the CPU;
+        a 10 ps step gives no less.
         """
         period, first, change = DTC_PERIOD, 4e-9, DTC_CHANGE
         body = "\n".join([
@@ -558,7 +561,7 @@ class ModelBench(loop.Bench):
             f"tran 2p {first + (DTC_CODES - 0.5) * period - 0.2e-9:.6e} 0 100p",
             "write dtc.raw in out xdut.set_b",
         ])
-        self.simulate("dtc", body, control, ".option trtol=1")
+        self.simulate("dtc", body, control, ".option trtol=1 reltol=1e-4")
         run = self.raw("dtc")
         level = self.vdd / 2
         inputs = edges.crossings(run["time"], run["v(in)"], level, "rise")
