@@ -6,21 +6,29 @@ module dtc_code (
     output logic [7:0]  code
 );
 
-    // gain is in codes per adc period with 8 fractional bits, so the product
-    // carries 24 fractional bits
-    localparam logic [32:0] HALF = 33'h0_0080_0000;
-
+    // gain is in codes per adc period with 8 fractional bits, so the product carries 24
+    // fractional bits. the fraction of a code left over from the last edge is added before
+    // the integer part is taken as the code. that shapes the rounding error to first order,
+    // so a channel whose residues slide slowly over the codes gets no slow drift from it.
     logic [31:0] product;
-    logic [8:0]  rounded;
+    logic [16:0] sum;
+    logic [7:0]  leftover;
 
     assign product = residue * gain;
-    assign rounded = 9'(({1'b0, product} + HALF) >> 24);
+    assign sum     = {1'b0, product[31:16]} + {9'd0, leftover};
 
+    // clip on overflow, and drop the leftover there so the clip does not carry into the next edge
     always_ff @(posedge clk) begin
-        if (!rst_n)
-            code <= '0;
-        else
-            code <= rounded[8] ? 8'hff : rounded[7:0];
+        if (!rst_n) begin
+            code     <= '0;
+            leftover <= '0;
+        end else if (sum[16]) begin
+            code     <= 8'hff;
+            leftover <= '0;
+        end else begin
+            code     <= sum[15:8];
+            leftover <= sum[7:0];
+        end
     end
 
 endmodule

@@ -27,7 +27,7 @@ module dsm_tb;
         .swallow  (swallow)
     );
 
-    // stand-alone converter for the clip and rounding sweep
+    // stand-alone converter for the clip and shaped rounding sweep
     logic        unit_clk = 1'b0;
     logic        unit_rst_n = 1'b0;
     logic [15:0] unit_residue = '0;
@@ -58,10 +58,19 @@ module dsm_tb;
         return $isunknown(code) || $isunknown(swallow);
     endfunction
 
-    function automatic int expected_code(input longint residue, input longint gain_value);
-        longint rounded;
-        rounded = (residue * gain_value + 64'd8388608) >>> 24;
-        return (rounded > 255) ? 255 : int'(rounded);
+    // converter model in 1/256 code: the product keeps 8 fractional bits and the leftover of
+    // the last edge is added to it
+    function automatic longint shaped_sum(input longint residue, input longint gain_value,
+                                          input longint leftover);
+        return ((residue * gain_value) >>> 16) + leftover;
+    endfunction
+
+    function automatic int sum_code(input longint sum);
+        return (sum >= 65536) ? 255 : int'(sum >>> 8);
+    endfunction
+
+    function automatic int sum_leftover(input longint sum);
+        return (sum >= 65536) ? 0 : int'(sum % 256);
     endfunction
 
     task automatic check(input string name, input bit ok, input string detail);
@@ -113,7 +122,13 @@ module dsm_tb;
         longint  cycles;
         longint  expected_cycles;
         longint  model;
+        longint  model_sum;
+        int      model_code;
+        int      model_leftover;
         int      model_errors;
+        longint  shaped_error;
+        longint  shaped_min;
+        longint  shaped_max;
         int      code_max;
         int      swallow_min;
         int      swallow_max;
@@ -136,7 +151,11 @@ module dsm_tb;
         divider_edge = $realtime + 1000.0;
         cycles = 0;
         model = 0;
+        model_leftover = 0;
         model_errors = 0;
+        shaped_error = 0;
+        shaped_min = 0;
+        shaped_max = 0;
         code_max = 0;
         swallow_min = 3;
         swallow_max = 0;
@@ -151,12 +170,23 @@ module dsm_tb;
                 unknown_seen++;
             carry = (model + fraction_value) >= 65536;
             model_swallow = nint_value - 14 + int'(carry);
-            if (code != expected_code(model, gain_value) || swallow != model_swallow) begin
+            model_sum = shaped_sum(model, gain_value, model_leftover);
+            model_code = sum_code(model_sum);
+            model_leftover = sum_leftover(model_sum);
+            if (code != model_code || swallow != model_swallow) begin
                 if (model_errors < 3)
                     $display("      %s edge %0d: code %0d swallow %0d, model %0d %0d", name, k,
-                             code, swallow, expected_code(model, gain_value), model_swallow);
+                             code, swallow, model_code, model_swallow);
                 model_errors++;
             end
+
+            // running sum of the code's error against the truncated product, in 1/256 code.
+            // the bits below 1/256 are dropped by design and are left out here
+            shaped_error += longint'(code) * 256 - ((model * gain_value) >>> 16);
+            if (shaped_error < shaped_min)
+                shaped_min = shaped_error;
+            if (shaped_error > shaped_max)
+                shaped_max = shaped_error;
             if (code > code_max)
                 code_max = code;
             if (swallow < swallow_min)
@@ -195,15 +225,22 @@ module dsm_tb;
               $sformatf("largest code %0d against %.2f codes a period", code_max, gain_value / 256.0));
         detail = $sformatf("residual spread %.5f lsb (%.3f ps)", (residual_max - residual_min) / lsb,
                            residual_max - residual_min);
-        check({name, " edge residual within one lsb"},
-              residual_max - residual_min <= lsb * (1.0 + 1.0e-6), detail);
+        check({name, " edge residual within two lsb"},
+              residual_max - residual_min <= 2.0 * lsb * (1.0 + 1.0e-6), detail);
+        check({name, " error sum within one lsb"}, shaped_min > -256 && shaped_max < 256,
+              $sformatf("error sum %.4f to %.4f lsb", shaped_min / 256.0, shaped_max / 256.0));
         check({name, " updates only at div_clk edges"}, stray_updates == strays_before,
               $sformatf("%0d stray updates", stray_updates - strays_before));
-        $display("      %s: N %.6f, %0d edges, largest code %0d, %s", name, ratio, edges, code_max, detail);
+        $display("      %s: N %.6f, %0d edges, largest code %0d, %s, error sum %.4f to %.4f lsb", name, ratio,
+                 edges, code_max, detail, shaped_min / 256.0, shaped_max / 256.0);
     endtask
 
     task automatic converter_sweep();
         int errors;
+        int overflows;
+        int leftover;
+        int expected;
+        longint sum;
         int value;
         int seed;
         int vectors;
@@ -219,6 +256,8 @@ module dsm_tb;
 
         unit_rst_n = 1'b1;
         errors = 0;
+        overflows = 0;
+        leftover = 0;
         vectors = 0;
         seed = 1729;
         for (int i = 0; i < 20000; i++) begin
@@ -236,16 +275,21 @@ module dsm_tb;
             endcase
             #(1000.0) unit_clk = 1'b1;
             #(1000.0) unit_clk = 1'b0;
-            if (unit_code !== 8'(expected_code(unit_residue, unit_gain))) begin
+            sum = shaped_sum(unit_residue, unit_gain, leftover);
+            expected = sum_code(sum);
+            leftover = sum_leftover(sum);
+            if (sum >= 65536)
+                overflows++;
+            if (unit_code !== 8'(expected)) begin
                 if (errors < 3)
-                    $display("      residue %0d gain %0d: code %0d, expected %0d", unit_residue, unit_gain,
-                             unit_code, expected_code(unit_residue, unit_gain));
+                    $display("      vector %0d residue %0d gain %0d: code %0d, expected %0d", i, unit_residue,
+                             unit_gain, unit_code, expected);
                 errors++;
             end
             vectors++;
         end
-        check("converter rounding and clip", errors == 0 && vectors == 20000,
-              $sformatf("%0d of %0d vectors differ", errors, vectors));
+        check("converter shaped rounding and clip", errors == 0 && vectors == 20000 && overflows > 0,
+              $sformatf("%0d of %0d vectors differ, %0d overflows", errors, vectors, overflows));
     endtask
 
     initial begin
