@@ -9,6 +9,9 @@ from model.cycle import LoopModel
 
 FRACTION_BITS = 16
 FRACTION_ONE = 1 << FRACTION_BITS
+# one code in the steps of 1/256 that rtl dtc_code keeps of its product and carries between edges
+CODE_FRACTION_ONE = 256
+CODE_LIMIT = 255
 # the bias block's three taps at tt (bias bench); the slow and fast corners move them by 3 mV at most
 HOLD_V = 0.61
 LOW_HOLD_V = 0.38
@@ -30,9 +33,28 @@ def modulator(nint, fraction, accumulator=0):
         yield nint + carry, accumulator / FRACTION_ONE
 
 
-def dtc_code(residue, gain_codes):
-    """Code for a residue, with gain_codes the DTC codes a whole ADC period takes."""
-    return min(max(int(math.floor(residue * gain_codes + 0.5)), 0), 255)
+class DtcCode:
+    """Codes of one run's edges as rtl dtc_code issues them, with gain_codes the DTC codes a whole
+    ADC period takes.
+
+    The product is truncated to 1/256 code and the fraction left over from the last edge is added
+    before the integer part is taken, so the rounding error is first-order shaped. A sum beyond
+    the last code clips to it and clears the leftover. A run creates one and calls it once an edge.
+    """
+
+    def __init__(self):
+        self.leftover = 0
+
+    def __call__(self, residue, gain_codes):
+        product = math.floor(residue * gain_codes * CODE_FRACTION_ONE)
+        if product < 0:
+            raise DriverError(f"residue {residue} and gain {gain_codes} give a negative code")
+        total = product + self.leftover
+        if total >= (CODE_LIMIT + 1) * CODE_FRACTION_ONE:
+            self.leftover = 0
+            return CODE_LIMIT
+        self.leftover = total % CODE_FRACTION_ONE
+        return total // CODE_FRACTION_ONE
 
 
 def true_gain(parameters, adc_hz):
@@ -127,6 +149,7 @@ def run(parameters, nint, fraction, cycles, gain_codes=None, start_error_s=0.0, 
 
     # divider phase that puts the first DTC edge at the first reference edge plus the start error
     steps = modulator(nint, fraction)
+    dtc_code = DtcCode()
     modulus, residue = next(steps)
     code = dtc_code(residue, gain_codes)
     probe = LoopModel(parameters, band, control_v, frequency_offset_hz=frequency_offset_hz)
@@ -171,6 +194,7 @@ def settling(parameters, nint, fraction, hold_v=0.6, cycles=4000, ppm=1.0):
     model = LoopModel(parameters, band, control_v=hold_v)
     model.reset_pfd(True)
     steps = modulator(nint, fraction)
+    dtc_code = DtcCode()
     release = None
     previous = 0.0
     times = np.empty(cycles)

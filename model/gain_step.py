@@ -77,9 +77,11 @@ def crossing_counts(parameters, band, control_v, nint, fraction, trim, gain_code
     period = 1 / trimmed.reference_hz
 
     steps = driver.modulator(nint, fraction)
+    dtc_code = driver.DtcCode()
     issued = [next(steps) for _ in range(2)]
     modulus, residue = issued[0]
-    code = driver.dtc_code(residue, gain_codes)
+    # the first edge's code from an empty leftover, as the run's own converter gives it below
+    code = driver.DtcCode()(residue, gain_codes)
     probe = LoopModel(trimmed, band, control_v)
     start_phase = modulus - probe.adc_frequency() * (period - float(trimmed.dtc_delay_s[code]))
     model = LoopModel(trimmed, band, control_v, divider_phase=start_phase, reference_start_s=period)
@@ -87,7 +89,7 @@ def crossing_counts(parameters, band, control_v, nint, fraction, trim, gain_code
 
     def edge():
         modulus, residue = issued.pop(0)
-        model.next_divider_edge(modulus, driver.dtc_code(residue, gain_codes))
+        model.next_divider_edge(modulus, dtc_code(residue, gain_codes))
         errors.append(model.phase_error())
 
     # at edge r the list holds the entries of edges r and r + 1, and r + 2 is issued

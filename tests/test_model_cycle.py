@@ -98,11 +98,12 @@ def test_reference_jitter_is_seeded(parameters):
 def run_with_controls(parameters, controls):
     model = LoopModel(parameters, 7, control_v=0.7137, divider_phase=-0.5, reference_start_s=PERIOD)
     steps = driver.modulator(14, 52429)
+    dtc_code = driver.DtcCode()
     times = []
     last = 0.0
     for j in range(120):
         modulus, residue = next(steps)
-        edge = model.next_divider_edge(modulus, driver.dtc_code(residue, 168))
+        edge = model.next_divider_edge(modulus, dtc_code(residue, 168))
         if j in controls:
             edge = controls[j](model, last + 0.4 * (edge - last))
         times.append(edge)
