@@ -43,8 +43,13 @@ Modulator and DTC code
 ``dsm`` accumulates the 16-bit fraction once per div_clk edge. Its carry is the swallow
 count and its residue the DTC code of the same edge, one cycle ahead of the divider.
 ``dtc_code`` multiplies the residue by the gain, which is in DTC codes per ADC period with
-8 fractional bits, and rounds and clips the product to 0 to 255. While the sequencer holds
-the modulator, both are in reset, so swallow is Nint less 14 and the code is 0.
+8 fractional bits, and keeps the product to 1/256 of a code. It adds the fraction of a code
+left over from the previous edge, takes the integer part of the sum as the code and keeps the
+new fraction for the next edge. The rounding error of each edge then lies between -1 and +1
+code, but its running sum stays within one code, so the error is first-order shaped and has
+no slow drift inside the loop bandwidth. A sum beyond code 255 gives 255 and clears the
+leftover. While the sequencer holds the modulator, both are in reset, so swallow is Nint
+less 14, the code is 0 and the leftover is empty.
 
 Regressor, LMS and detector trim
 --------------------------------
@@ -476,7 +481,9 @@ The same DTC decks run with a relative tolerance of 1e-4 at the same 100 ps larg
 scatter by 0.22, 0.31 and 0.17 ps rms, and took 153 s of CPU at tt against 65 s. The rounding
 is first-order shaped when the fraction left over from the last edge is added to the product
 before the integer part is taken as the code, which moves its slow drift out of the band. The
-rounding and the shaped code are compared below. The shaped code is not in this tree.
+rounding and the shaped code are compared below. ``dtc_code`` now takes the code this way
+(Modulator and DTC code), and its logic is that of the copy behind the shaped rows, but the
+rows were not run again on it.
 
 ==========  ==========================  =======================  =======================
 Corner      DTC table and code          Worst tail (ppm) and     Cold start (us)

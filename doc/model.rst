@@ -126,7 +126,9 @@ L(f) = S_φ/2:
      - 2 · 10^((L_osc - 6.02)/10) |1/(1+G)|^2
 
 The DTC quantization is the rounding of each code, uniform over one step and white over the
-reference's Nyquist band. The DTC's INL is periodic, not random, and its spurs are left to the
+reference's Nyquist band. The converter shapes that rounding to first order, which multiplies
+its density by 4 sin^2(π f / f_ref). The model's term leaves that factor out, so it overstates
+the quantization inside the loop bandwidth and understates it above f_ref / 6. The DTC's INL is periodic, not random, and its spurs are left to the
 cycle part. The bang-bang detector drives only the LMS sign, so its jitter does not enter the
 ADC clock. Each source is integrated from 10 kHz to 100 MHz by ``measure.jitter.rms_jitter``, and
 the sources are summed in power. A noise table that does not span the offsets asked for is
@@ -177,6 +179,10 @@ pending edge's time is returned anew.
 ``model/driver.py`` closes the loop without LMS: an ideal first-order modulator, paired with the
 residue of each edge as the RTL does, and a fixed DTC gain in codes per ADC period. It serves for
 the step response, for the fractional spurs and for the comparison with the transistor loop.
+Its ``DtcCode`` takes each code as ``dtc_code`` does. The product is truncated to 1/256 of a
+code, the fraction left over from the previous edge is added, and the integer part is the code.
+A sum beyond code 255 gives 255 and clears the leftover. Each run creates one ``DtcCode`` and
+calls it once an edge, so runs share no leftover.
 
 Locked figures
 --------------
