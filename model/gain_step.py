@@ -25,7 +25,7 @@ TRIM_CODES = 8
 
 # the reset values of regs, which python3 -m model.gain_step derives from tests/cases/parameters_tt.json
 # and writes to rtl/gain_table.svh; a test holds the two equal
-THRESHOLDS = (226, 286, 352, 415, 482, 541, 601)
+THRESHOLDS = (207, 254, 312, 368, 428, 480, 535)
 
 # pump code while the gain is measured, which the logic holds from the band search on
 MEASURE_TRIM = 3
@@ -43,6 +43,9 @@ THRESHOLD_EDGES = 256
 
 BANDWIDTH_LIMITS_HZ = (1.0e6, 2.0e6)
 PEAKING_LIMIT_DB = 1.5
+
+# at fast the peaking reaches its limit near 1.2 MHz, so the trim aims at the middle of 1.3 to 2 MHz
+LOWEST_AIM_HZ = 1.3e6
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rtl" / "gain_table.svh"
@@ -146,8 +149,7 @@ def trim_from_total(total, thresholds=THRESHOLDS):
 # thresholds
 
 def middle_hz():
-    low, high = BANDWIDTH_LIMITS_HZ
-    return math.sqrt(low * high)
+    return math.sqrt(LOWEST_AIM_HZ * BANDWIDTH_LIMITS_HZ[1])
 
 
 def best_trim(parameters, ratio, kvco):

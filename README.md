@@ -33,11 +33,12 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 
 | Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.474 / 3.466 | 3.433 / 3.412 | 3.518 / 3.509 | schematic, osc, 12 to 13 min (both modes) |
-| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 4.028 / 4.006 | 4.029 / 4.009 | 4.018 / 4.004 | schematic, osc |
-| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 31.5 / 31.4 | 19.1 / 23.2 | 40.7 / 40.1 | schematic, osc |
-| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.231 / 1.671 | 1.181 / 1.527 | 1.299 / 1.809 | schematic, osc |
-| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc, cml_div2 of 8e61c77, 17 to 19 min (both modes) |
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.424 / 3.415 | 3.389 / 3.370 | 3.456 / 3.449 | schematic, osc at 9b8cff7, 17 to 18 CPU min (both modes) |
+| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 3.939 / 3.927 | 3.948 / 3.932 | 3.919 / 3.918 | schematic, osc at 9b8cff7 |
+| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 72.1 / 76.0 | 80.6 / 84.0 | schematic, osc at 9b8cff7 |
+| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.409 | 1.313 / 1.690 | schematic, osc at 9b8cff7 |
+| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc at 9b8cff7 |
+| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | | 1.95 / 2.09 | 1.76 / 1.87 | 2.29 / 1.89 | schematic, osc at 9b8cff7 (doc/attempts/band_reach_attempt7.rst) |
 | DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
 | power, full resolution (mW) | at most 90 | 20.51 | | | extracted PFD and pump, schematic elsewhere, power in the CI run of e3eb550 |
