@@ -40,8 +40,8 @@ CHAIN_LIMIT = 20e-6
 LAST_CYCLES = 32
 RELEASE_AFTER = 1.5e-9
 
-TRIAL_FIT_START = 6e-9
-TRIAL_STOP = 24e-9
+TRIAL_FIT_START = 10e-9
+TRIAL_STOP = 48e-9
 TRIAL_SETTLED = 12e-9
 TEN_START_ERROR = 30e-12
 TEN_FLOOR = 15e-12
@@ -578,7 +578,9 @@ class Bench:
         still runs at the trial's end and with what time constant, and its divider edges.
 
         The tank's swing pumps charge into the varactor network, which the filter's small capacitors and
-        then R1 replace, so the frequency settles for several reference cycles after start-up.
+        then R1 replace, so the frequency settles for several reference cycles after start-up. The
+        varactor gates' 5 to 6 pF on vctrl make R1's part about 55 ns, so the fit starts after the gates'
+        own few nanoseconds and the trial runs 48 ns.
         """
         run = self.transistors(band, control, vvp, None, None, TRIAL_STOP, name)
         tank = run["v(tank_p)"] - run["v(tank_n)"]
