@@ -154,6 +154,13 @@ Varactor gates load the control node
   (model bench at tt on the schematic, commit of this change). The settling run's behavioural
   oscillator follows vctrl through the same measured load.
 
+Detector trim pushed to its end by the pump's new code
+  With the filter scaled for the two-slice varactor, the logic bench's case of a -17 ps detector offset
+  ended in FAILED with the end flag set. The trim held at code 60 through the detector trim, LMS coarse
+  and the loop-gain measurement, then ran to 63 within 0.2 us of the measurement's end, when the pump
+  takes its new code and the loop's static offset and settling move. The trim now waits 512 cycles after
+  the measurement, and the case reaches READY at code 60.
+
 Impulse sensitivity from one polynomial drift fit
   The phase step of each kick was first read against one polynomial fitted to the whole run, and its
   artefacts (1.5 mrad) were as large as the signal, because start-up drift and about 5 fs of numerical

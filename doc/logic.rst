@@ -80,8 +80,11 @@ channels where the two were compared.
 
 ``trim_loop`` moves bb_trim one code down after 16 more early than late decisions, and one
 code up after 16 more late ones, so early ends up high half the time. It runs from the end
-of lock acquisition onwards, through LMS and after the freeze, and is held only while the
-monitor correlates. A trim that would pass code 0 or 63 sets the end flag.
+of lock acquisition onwards, through LMS and after the freeze. It is held while the monitor
+correlates, while the loop gain is measured, and for 512 cycles after that measurement, since the
+pump then takes its new code, which moves the loop's static offset. Without that wait a detector
+offset of -17 ps, which the trim holds at code 60, ran the trim to its end within 0.2 us of the
+new code and failed calibration. A trim that would pass code 0 or 63 sets the end flag.
 
 Monitor
 -------

@@ -390,11 +390,31 @@ module icefield_logic (
         .settled      (gain_settled)
     );
 
+    // the pump takes its new code as the measurement ends, which moves the loop's static offset and
+    // its settling, so the detector trim waits about 4 us before it follows again
+    localparam int PUMP_SETTLE = 512;
+
+    logic [9:0] pump_settle;
+    logic       was_measuring;
+
+    always_ff @(posedge div_clk) begin
+        if (!div_rst_n) begin
+            pump_settle   <= '0;
+            was_measuring <= 1'b0;
+        end else begin
+            was_measuring <= measuring;
+            if (was_measuring && !measuring)
+                pump_settle <= 10'(PUMP_SETTLE);
+            else if (pump_settle != '0)
+                pump_settle <= pump_settle - 1'b1;
+        end
+    end
+
     trim_loop trim (
         .clk           (div_clk),
         .rst_n         (div_rst_n),
         .run           (trim_run_div),
-        .hold          (correlating || measuring),
+        .hold          (correlating || measuring || pump_settle != '0),
         .early         (early),
         .override      (trim_override),
         .override_code (trim_value),
