@@ -83,5 +83,7 @@ def test_bad_inputs_fail(parameters):
         gain_step.crossing_total(parameters, 8, 0.6, 14, 26214, 9)
 
 
-def test_middle_of_the_limits():
-    assert gain_step.middle_hz() == pytest.approx(math.sqrt(2) * 1e6)
+def test_middle_of_the_aim():
+    # the log-middle of 1.3 and 2 MHz, above the 1.414 MHz middle of the bandwidth row
+    assert gain_step.middle_hz() == pytest.approx(math.sqrt(2.6) * 1e6)
+    assert gain_step.middle_hz() > math.sqrt(2) * 1e6
