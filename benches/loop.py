@@ -40,8 +40,8 @@ CHAIN_LIMIT = 20e-6
 LAST_CYCLES = 32
 RELEASE_AFTER = 1.5e-9
 
-TRIAL_FIT_START = 10e-9
-TRIAL_STOP = 48e-9
+TRIAL_FIT_START = 6e-9
+TRIAL_STOP = 24e-9
 TRIAL_SETTLED = 12e-9
 TEN_START_ERROR = 30e-12
 TEN_FLOOR = 15e-12
@@ -135,6 +135,8 @@ class Bench:
         self.cpu = {}
         self.tuning = {}
         self.tune = None
+        self.common = {}
+        self.tank_common = None
 
     def deck(self, title, body, extra=""):
         return "\n".join([
@@ -208,6 +210,15 @@ class Bench:
             tank = run["v(tank_p)"] - run["v(tank_n)"]
             hertz = edges.frequency(run["time"], tank, 0.0, start=8e-9, stop=14e-9, swing=TANK_FLOOR) / 2
             self.tuning[(band, round(volts, 4))] = hertz
+            window = run["time"] >= 8e-9
+            self.common[(band, round(volts, 4))] = float(np.mean(run["v(tank_p)"][window] + run["v(tank_n)"][window]) / 2)
+
+    def common_mode(self, band, volts):
+        """The tank's mean voltage under its swing, from the measured point of band nearest volts."""
+        points = [(abs(control - volts), common) for (code, control), common in self.common.items() if code == band]
+        if not points:
+            raise BenchError(f"band {band} has no measured point for the tank's mean voltage")
+        return min(points)[1]
 
     def frequency_at(self, band, volts):
         self.measure_band(band, [volts])
@@ -525,8 +536,13 @@ class Bench:
         """Every block as transistors, ADC clock loads included, started at one control voltage.
 
         Up to the release of the PFD's rst, a run is the same whatever its reference, since the PFD and
-        the pump are held and ideal supplies couple nothing.
+        the pump are held and ideal supplies couple nothing. The tank starts about its mean voltage under
+        the swing, as the oscillator runs measured it: started 0.27 V above it, the tank's fall coupled
+        through the varactors into their gates, which then pulled vctrl 55 mV down, and R1 took about
+        55 ns to restore it.
         """
+        if self.tank_common is None:
+            raise BenchError("the whole deck needs the tank's mean voltage first")
         ports = " ".join([
             "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early",
             " ".join(f"code{index}" for index in range(8)), "swallow0 swallow1",
@@ -555,7 +571,8 @@ class Bench:
             self.logic(vvp),
             self.reference(start),
             self.release(release),
-            self.initial_filter(control, "xtop.").replace(".ic ", ".ic v(tank_p)=0.9 v(tank_n)=0.5 ", 1),
+            self.initial_filter(control, "xtop.").replace(
+                ".ic ", f".ic v(tank_p)={self.tank_common + 0.2:.4f} v(tank_n)={self.tank_common - 0.2:.4f} ", 1),
             ".nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5",
             ".ic v(xtop.xdiv2.m_q)=1.1 v(xtop.xdiv2.m_qb)=0.8 v(xtop.div_p)=0.8 v(xtop.div_n)=1.1",
             self.divider_state("xtop.xmmd", "xtop.mmd_out"),
@@ -578,9 +595,7 @@ class Bench:
         still runs at the trial's end and with what time constant, and its divider edges.
 
         The tank's swing pumps charge into the varactor network, which the filter's small capacitors and
-        then R1 replace, so the frequency settles for several reference cycles after start-up. The
-        varactor gates' 5 to 6 pF on vctrl make R1's part about 55 ns, so the fit starts after the gates'
-        own few nanoseconds and the trial runs 48 ns.
+        then R1 replace, so the frequency settles for several reference cycles after start-up.
         """
         run = self.transistors(band, control, vvp, None, None, TRIAL_STOP, name)
         tank = run["v(tank_p)"] - run["v(tank_n)"]
@@ -795,6 +810,8 @@ def whole_settling(bench, vdd, stop):
     band, estimate = bench.choose_band()
     curve = bench.refine(band, estimate)
     control = locked_control(*curve, TARGET_ADC_HZ)
+    bench.tune = bench.control_load(band, control)
+    bench.tank_common = bench.common_mode(band, control)
     full_scale = bench.dtc_gain()
     vvp = bench.compile_logic(round(256 * 255 / (full_scale * TARGET_ADC_HZ)))
     *_, divided = bench.trial(band, control, vvp, "whole_trial")
@@ -886,6 +903,7 @@ def main():
         sweeps = beside.submit(pump_runs, bench)
         band, control = bench.choose_band()
         bench.tune = bench.control_load(band, control)
+        bench.tank_common = bench.common_mode(band, control)
         full_scale = dtc.result()
         pump = sweeps.result()
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
@@ -907,6 +925,7 @@ def main():
     # buffer's delays, in a folder of its own, since the logic writes its edge log where it runs.
     estimate = float(np.interp(chosen, pump["output_v"], pump["static_offset_s"]))
     ten_bench = Bench(folder / "ten", bench.header, bench.netlist, vdd)
+    ten_bench.tank_common = bench.tank_common
     ten_bench.folder.mkdir(exist_ok=True)
 
     # settling run: released just after the first reference edge, with the divider's phase set so the

@@ -276,12 +276,13 @@ into the fixes.
        its mid-rail frequency plus its drift, and a band chosen from counts at the low and high hold levels so the
        target sits mid-reach.
      - Rows unreached_channel_ends, osc_band_reach and band_drift, and the logic bench's band choice cases.
-     - partly covered. Band search now chooses by reach at the bias block's 0.38 and 0.82 V levels, in the
-       logic (logic bench sweeps at tt, slow and fast) and in the model, and rows unreached_channel_ends
-       and band_drift exist. The oscillator keeps the first-cut varactor: a two-slice PMOS varactor meets
-       the reach on its own osc bench at every corner in both modes (band reach attempts 1 to 6), but its
-       gates load vctrl with about 5 pF, which the filter does not take yet (design notes). Pending:
-       band_reach, unreached_channel_ends and band_drift
+     - covered. The oscillator carries the two-slice PMOS varactor, whose gates, behind 2 and 4.4 kohm,
+       are the loop filter's third pole (design notes). Each band reaches 1.76 to 2.29 spacings either
+       side of its 0.6 V frequency at every corner in both modes (rows osc_band_reach and
+       osc_band_reach_lowpower, band reach attempt 7), band search chooses by reach at the bias block's
+       0.38 and 0.82 V levels in the logic (logic bench sweeps on the measured curves) and in the model
+       (row unreached_channel_ends), and a band chosen at one temperature extreme locks at the other
+       inside the pump's range (row band_drift)
    * - S2
      - The bandwidth misses at every corner (2.09 to 2.41 MHz). One pump code serves gains of 25 to 65 MHz/V, the
        gain count is averaged over 0.35 to 0.85 V, and the pump's hold is 0.6 V only, from 12 kohm, which with the
@@ -290,10 +291,11 @@ into the fixes.
      - Three hold levels from the bias block with a low source impedance, the loop gain measured by the logic at
        the lock point after the detector trim and LMS coarse, and the pump's slope taken at each lock voltage.
      - Rows bandwidth and peaking with the logic's own trim at both ends of every band's share, every corner.
-     - partly covered. Three hold levels come from the bias block (rows hold_levels and hold_settling),
+     - covered. Three hold levels come from the bias block (rows hold_levels and hold_settling),
        the logic measures the loop gain after the detector trim and LMS coarse and sets cp_trim from
-       generated thresholds (logic bench), and the model takes the pump's slope at each lock voltage and
-       the logic's trim. Bandwidth is met at fast and missed at tt (pending bandwidth)
+       generated thresholds aimed at the middle of 1.3 to 2 MHz (logic bench), and the model takes the
+       pump's slope at each lock voltage and the logic's trim. Rows bandwidth and peaking over both ends
+       of every band's share at tt, slow and fast
    * - S3
      - The div_clk half of the logic is never reset on silicon, because its reset synchroniser is clocked by
        div_clk, which does not run until after rst_n rises.
@@ -381,8 +383,8 @@ into the fixes.
      - medium
      - Wire loads on the tank, the gates and the centre tap.
      - Oscillator rows at every corner.
-     - pending (band_reach). The wire loads were drawn into the two-slice oscillator of the band reach
-       attempts, which is not in the loop yet
+     - covered. The oscillator carries the wire loads (cw_* in its netlist), and every oscillator row
+       is met at every corner in both modes (osc bench at 9b8cff7)
    * - S14
      - cml_div2 does not divide the low-power tank at slow (22 of 32 runs).
      - high
