@@ -58,9 +58,14 @@ def lock_voltage(curve, target):
 
 
 def bands_in_range(oscillator):
-    """Codes whose frequency at mid control brackets the ADC clock range, and one more on each side."""
+    """Codes that band search can keep for a target in the ADC clock range: from the last code above
+    the range at mid control to the first at or below its low end.
+
+    A code below that first one is never the nearest, and a target above the nearest code's middle
+    only brings in the code above it, so its curve would never be read.
+    """
     first = max(loop.first_band_below(oscillator.frequency_at, HOLD_MIDDLE, ADC_RANGE_HZ[1]) - 1, 0)
-    last = min(loop.first_band_below(oscillator.frequency_at, HOLD_MIDDLE, ADC_RANGE_HZ[0]) + 1, 15)
+    last = loop.first_band_below(oscillator.frequency_at, HOLD_MIDDLE, ADC_RANGE_HZ[0])
     return list(range(first, last + 1))
 
 

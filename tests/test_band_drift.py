@@ -1,4 +1,5 @@
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -71,3 +72,20 @@ def test_the_search_finds_the_first_band_at_or_below_a_target():
     assert loop.first_band_below(frequency_at, 0.6, 2.1e9) == 0
     assert loop.first_band_below(frequency_at, 0.6, 1.0e9) == 15
     assert len(calls) <= 4 * 4
+
+
+def test_the_bands_measured_are_all_that_band_search_can_keep():
+    kept = set()
+    for top_hz in (1.944e9, 1.95e9):
+        def frequency_at(code, volts):
+            return top_hz - 17e6 * code + 30e6 * (volts - 0.6)
+
+        codes = band_drift.bands_in_range(SimpleNamespace(frequency_at=frequency_at))
+        assert codes == [3, 4, 5, 6, 7, 8, 9]
+        every = {code: (CONTROLS, np.array([frequency_at(code, volts) for volts in CONTROLS])) for code in range(16)}
+        measured = {code: every[code] for code in codes}
+        for target in np.arange(1.80e9, 1.8905e9, 1e6):
+            band = band_drift.choose(every, target)
+            assert band_drift.choose(measured, target) == band
+            kept.add(band)
+    assert kept == {3, 4, 5, 6, 7, 8, 9}
