@@ -238,19 +238,22 @@ echo "pre_hold_error_mv = $&pre_hold_error_mv"
 * hold levels in turn, with the reference stopped after its first edge
 let supply = v(vdda)[0]
 alter @vref_src[pulse] = [ 0 $&supply 1n 50p 50p 3.95n 1 ]
-tran 5n 16u
+tran 20n 16u
 meas tran pre_level_mid_v find v(search_ref) at=15.9u
 meas tran pre_level_low_v find v(search_ref) at=5.9u
 meas tran pre_level_high_v find v(search_ref) at=10.9u
 meas tran final_mid find v(vctrl_search) at=15.9u
 meas tran final_low find v(vctrl_search) at=5.9u
 meas tran final_high find v(vctrl_search) at=10.9u
-let off_low = abs(v(vctrl_search) - final_low) gt 2m
-let off_high = abs(v(vctrl_search) - final_high) gt 2m
-let off_mid = abs(v(vctrl_search) - final_mid) gt 2m
-meas tran settled_low when off_low=0.5 fall=last from=1u to=6u
-meas tran settled_high when off_high=0.5 fall=last from=6u to=11u
-meas tran settled_mid when off_mid=0.5 fall=last from=11u to=16u
+
+* settling read where the distance from the final level last falls through 2 mV, interpolated
+* between time points, so the 20 ns step does not coarsen the figure
+let off_low = abs(v(vctrl_search) - final_low)
+let off_high = abs(v(vctrl_search) - final_high)
+let off_mid = abs(v(vctrl_search) - final_mid)
+meas tran settled_low when off_low=2m fall=last from=1u to=6u
+meas tran settled_high when off_high=2m fall=last from=6u to=11u
+meas tran settled_mid when off_mid=2m fall=last from=11u to=16u
 let pre_settle_ns_low = (settled_low - 1u) * 1e9
 let pre_settle_ns_high = (settled_high - 6u) * 1e9
 let pre_settle_ns_mid = (settled_mid - 11u) * 1e9
