@@ -42,7 +42,9 @@ xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
 set num_threads=1
 
 * coarse sweep in 1.5 ps steps, the divider period 1.5 ps longer than the reference
-* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps.
+* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps. It only counts
+* decisions read 0.9 ns after each edge, so it takes steps of up to 100 ps between edges, and the
+* bisection below keeps 30 ps.
 let sweep_errors = 0
 foreach code 32 0 63
   setplot const
@@ -52,7 +54,7 @@ foreach code 32 0 63
   alterparam start=$&first
   alterparam step=1.5e-12
   reset
-  tran 10p 330n 0 30p
+  tran 10p 330n 0 100p
   let ones = 0
   let turns = 0
   let previous = -1
