@@ -161,6 +161,20 @@ Detector trim pushed to its end by the pump's new code
   takes its new code and the loop's static offset and settling move. The trim now waits 512 cycles after
   the measurement, and the case reaches READY at code 60.
 
+Pump trim aimed too low for the peaking at fast
+  With the thresholds aimed at 1.41 MHz, the middle of the bandwidth row on a log scale, the trim
+  chose code 1 at most share ends at fast, where the bandwidth came to 1.19 to 1.30 MHz and the peaking
+  to 1.44 to 1.52 dB (model bench at fast, schematic). The code steps are up to 1.4 times apart, so the
+  thresholds now aim at the middle of 1.3 to 2 MHz, and the share ends take 1.65 to 1.88 MHz with at
+  most 1.24 dB at every corner.
+
+Whole deck's start-up pulled vctrl through the varactor gates
+  The held trial of the loop bench failed at fast, its frequency still moving 473 ppm over the window.
+  The tank started at a mean of 0.80 V and settled at 0.53 V, its fall coupled through the varactors
+  into their gates, and the gates pulled vctrl 55 mV down through their bias resistors, which R1 then
+  restored over about 55 ns. The whole deck now starts the tank about the mean voltage that the
+  oscillator runs measured, and the trial settles with a time constant of 7.35 ns at fast.
+
 Impulse sensitivity from one polynomial drift fit
   The phase step of each kick was first read against one polynomial fitted to the whole run, and its
   artefacts (1.5 mrad) were as large as the signal, because start-up drift and about 5 fs of numerical
@@ -869,6 +883,18 @@ Cold start measured on channels that no bench named
   fraction and a retry, two channels at tt stayed just above 1 ppm over the last 256 edges (1.004 ppm
   at 14.7779 and 1.002 ppm at 14 + 3/7, frequency averaged over 1 us), with the DTC gain left 0.8 %
   low by LMS. Their cold-start figure is withheld, so the row fails there.
+
+Cold start just above 1 ppm
+  A 1 us window reads 1 ps of phase movement as 1 ppm. The first-order modulator slides a channel's
+  residues slowly over the DTC's codes near a simple fraction, so any error that depends on the code
+  came back as slow phase wander inside the loop bandwidth. Two such errors were found on the corner
+  parameters of the CI run of e3eb550: the rounding of the DTC code, and 0.7 to 1.0 ps rms of
+  code-to-code scatter in the model's DTC table, which came from the transient's tolerance rather than
+  the circuit. The gain that LMS left 0.3 to 1.5 % below the end-point line was the DTC's bow, correct
+  for the codes in use. The code is now rounded with first-order shaping, the leftover fraction carried
+  from edge to edge in the logic and in the model, and the model bench runs the DTC at a relative
+  tolerance of 1e-4, which brings the scatter to 0.17 to 0.31 ps. On the two-slice oscillator every
+  channel at tt and fast ends within 0.45 ppm, and one channel at slow, 14.8004, still ends at 1.063 ppm.
 
 Measurement library and sizing tables
 -------------------------------------

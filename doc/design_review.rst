@@ -339,8 +339,9 @@ into the fixes.
      - Row unreached_channel_ends, and the cold start and monitor rows over the wider channel set.
      - partly covered. An unreached end fails the bandwidth, peaking and jitter rows, and cold start and
        the monitor run at every corner on five channels (both ends of a share, within 1/64 of an
-       integer, 3/7 and a retry), with the frequency averaged over 1 us. Two channels miss 1 ppm at tt
-       (pending coldstart) and the near-integer verdict is late (S15)
+       integer, 3/7 and a retry), with the frequency averaged over 1 us. With the DTC code's shaped
+       rounding and the DTC table's tighter tolerance, one channel near 4/5 still misses 1 ppm at slow
+       (pending coldstart), and the near-integer verdict is late (S15)
    * - S8
      - The jitter row is random jitter alone, while the residue left after the DTC at the worst channel carries
        about 0.82 ps, twice the 0.417 ps reported.
