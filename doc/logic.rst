@@ -99,6 +99,17 @@ correlation, while the -3.5 % offset still holds, and the done bit follows one c
 The gain is restored at the end of the second window, and both covariances stay readable.
 The sequencer passes a request on only in READY, and ignores it in any other state.
 
+A channel within 1/64 of an integer is monitored 1/64 further from it, as it is calibrated.
+The sequencer moves the fraction with the request, and the monitor's first window then
+blanks 768 cycles instead of 128 while the loop settles, and correlates the next 3320. The
+verdict therefore comes as soon as on any other channel. The blanking was chosen on the
+channel 15 + 512/65536 at slow with the frozen gain 5.5 % below the DTC's true gain, where
+the first window should read positive (model with the RTL, on the parameter file of the
+slow corner's model bench in full-resolution mode, with copies of the RTL differing only in
+the blanking). Its covariance was 3.3 million at commit a0f76bd, which waited 512 cycles
+before the request reached the monitor. With 512 cycles of blanking it fell to 0.27
+million, with 640 it was 4.6 million, and with 768 and 1024 it was 4.9 and 4.2 million.
+
 Band search
 -----------
 
@@ -259,10 +270,30 @@ beats slowly at this fraction. The monitor gave its verdict after 8702 cycles at
 15 + 512/65536, beyond 8192, and after 8188 to 8189 cycles elsewhere, with no missed or
 false flag in 20 cases.
 
+Since the monitor's first window blanks while a near-integer channel moves its fraction
+(Monitor), its verdict comes as soon as elsewhere. The table gives the slowest verdict of
+20 cases a corner, from ``python3 tb/logic/model_runs.py PARAMETERS`` on the parameter file
+of each corner's model bench in full-resolution mode (model with the RTL), before the change
+at commit a0f76bd and after it. The slowest verdict was at 15 + 512/65536 in every run.
+Cold start, band, pump trim and LMS figures were the same before and after, since the change
+acts only on a monitor request.
+
+======  ===========================  ==========================  ===========================
+Corner  Slowest verdict, before and  Missed and false flags,     Cold start (us), worst of
+        after (cycles)               before and after            five channels
+======  ===========================  ==========================  ===========================
+tt      8703, 8191                   0 and 0, 0 and 0            135.768 (14.76, retried)
+slow    8702, 8191                   0 and 0, 0 and 0            none, 14 + 52454/65536 held
+                                                                 1.063 ppm over the last 256
+                                                                 edges
+fast    8702, 8191                   0 and 0, 0 and 0            129.936 (14.76, retried)
+======  ===========================  ==========================  ===========================
+
 A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the DTC almost
 nothing to cancel. It calibrates 1/64 further from the integer, then returns to its own
-fraction for 512 cycles before READY. Its monitor requests shift the same way, so they
-take 1024 cycles longer than the 8192 of other channels.
+fraction for 512 cycles before READY. A monitor request moves the fraction the same way
+and starts the monitor at once, whose first window blanks while the loop settles (Monitor).
+The fraction returns for 512 cycles after the verdict, with the busy bit still set.
 
 Monitor timing
 --------------
@@ -271,7 +302,7 @@ A monitor request written on ref_clk edge 0 starts the monitor about three div_c
 later, through the request synchroniser. The verdict is registered 4096 + 4088 edges after
 the start and done one edge after that, and the status synchroniser adds two ref_clk
 edges. In the logic bench the status register showed the verdict 8189 and 8190 cycles
-after the write.
+after the write, and 8190 at 15 + 1/4096, whose fraction moves with the request.
 
 Clock domains and crossings
 ---------------------------
@@ -358,7 +389,7 @@ Bit    STATUS field
 11     lock failed after the retry
 12     gain measurement missed a crossing
 20:16  sequencer state (0 IDLE to 17 FAILED, in the order of the start-up table, with
-       MONITOR_SHIFT 14, MONITOR_RUN 15, MONITOR_RETURN 16)
+       MONITOR_RUN 15 and MONITOR_RETURN 16; code 14 is not used)
 =====  ===========================================================
 
 Verification
@@ -420,7 +451,8 @@ share under the reach rule
 pump held at reset                         PUMP reads override clear and code 3, cp_trim 3
                                            up to the gain measurement
 N = 15 + 1/4096                            as LMS, calibrated at fraction 1040 and returned
-                                           to 16, monitor at 1040 with a verdict
+                                           to 16, monitor at 1040 with a verdict within
+                                           8192 cycles
 monitor, offset moved 4 ps after           verdict without a flag, within 8192 cycles of the
 calibration                                request, gain restored
 monitor, DTC 1.5 % faster than calibrated  verdict without a flag, within 8192 cycles

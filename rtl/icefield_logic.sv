@@ -110,6 +110,7 @@ module icefield_logic (
     logic [15:0] fraction_active;
     logic        fraction_toggle;
     logic        monitor_start;
+    logic        fraction_moves;
     logic        monitor_pending;
     logic        cal_failed;
 
@@ -233,6 +234,7 @@ module icefield_logic (
         .fraction_active (fraction_active),
         .fraction_toggle (fraction_toggle),
         .monitor_start   (monitor_start),
+        .fraction_moves  (fraction_moves),
         .monitor_pending (monitor_pending),
         .ready           (ready),
         .cal_failed      (cal_failed),
@@ -294,6 +296,7 @@ module icefield_logic (
     logic trim_run_div;
     logic measure_run_div;
     logic monitor_start_div;
+    logic fraction_moves_div;
     logic fraction_toggle_div;
     logic fraction_toggle_seen;
 
@@ -305,6 +308,7 @@ module icefield_logic (
     sync2 measure_crossing  (.clk(div_clk), .data(measure_run), .synced(measure_run_div));
     sync2 monitor_crossing  (.clk(div_clk), .data(monitor_start), .synced(monitor_start_div));
     sync2 fraction_crossing (.clk(div_clk), .data(fraction_toggle), .synced(fraction_toggle_div));
+    sync2 moves_crossing    (.clk(div_clk), .data(fraction_moves), .synced(fraction_moves_div));
 
     // the sequencer holds fraction_active steady for several cycles around each
     // toggle, so the whole word is taken on the toggle's synchronised edge
@@ -440,6 +444,7 @@ module icefield_logic (
         .clk              (div_clk),
         .rst_n            (div_rst_n),
         .request          (monitor_start_div),
+        .moving           (fraction_moves_div),
         .active           (active),
         .negative         (negative),
         .decision         (decision),

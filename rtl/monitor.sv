@@ -2,6 +2,7 @@ module monitor (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               request,
+    input  logic               moving,
     input  logic               active,
     input  logic               negative,
     input  logic               decision,
@@ -20,11 +21,16 @@ module monitor (
     localparam int BLANK = 128;
     localparam int CORRELATE = 3960;
 
+    // a near-integer channel moves its fraction with the request, so its first window blanks
+    // while the loop settles there; after 512 cycles that window's covariance still ran low
+    localparam int SETTLE = 768;
+
     localparam logic [1:0] OFFSET_NONE = 2'd0;
     localparam logic [1:0] OFFSET_PLUS = 2'd1;
     localparam logic [1:0] OFFSET_MINUS = 2'd2;
 
     logic        request_seen;
+    logic        settling;
     logic        second;
     logic [11:0] cycle;
     logic        verdict_due;
@@ -61,12 +67,13 @@ module monitor (
         covariance_step = negative ? covariance_step + 26'(sum_decision) : covariance_step - 26'(sum_decision);
     end
 
-    assign correlating = busy && cycle >= 12'(BLANK) && cycle < 12'(BLANK + CORRELATE);
+    assign correlating = busy && cycle >= (settling ? 12'(SETTLE) : 12'(BLANK)) && cycle < 12'(BLANK + CORRELATE);
     assign verdict_due = busy && second && cycle == 12'(BLANK + CORRELATE - 1);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             request_seen     <= 1'b0;
+            settling         <= 1'b0;
             busy             <= 1'b0;
             second           <= 1'b0;
             cycle            <= '0;
@@ -87,6 +94,7 @@ module monitor (
 
             if (request && !request_seen && !busy) begin
                 busy         <= 1'b1;
+                settling     <= moving;
                 second       <= 1'b0;
                 cycle        <= '0;
                 offset       <= OFFSET_PLUS;
@@ -111,6 +119,7 @@ module monitor (
 
                 if (!second && cycle == 12'(WINDOW - 1)) begin
                     second          <= 1'b1;
+                    settling        <= 1'b0;
                     offset          <= OFFSET_MINUS;
                     covariance_plus <= covariance;
                     count_plus      <= count;

@@ -39,6 +39,7 @@ module sequencer (
     output logic [15:0] fraction_active,
     output logic        fraction_toggle,
     output logic        monitor_start,
+    output logic        fraction_moves,
     output logic        monitor_pending,
     output logic        ready,
     output logic        cal_failed,
@@ -73,8 +74,7 @@ module sequencer (
         CHECK,
         RETURN,
         READY,
-        MONITOR_SHIFT,
-        MONITOR_RUN,
+        MONITOR_RUN = 5'd15,
         MONITOR_RETURN,
         FAILED
     } state_t;
@@ -106,7 +106,8 @@ module sequencer (
     assign measure_run     = state == MEASURE;
     assign pump_restart    = state == BAND || state == RETRY;
     assign monitor_start   = state == MONITOR_RUN || (state == READY && monitor_request && !near_integer);
-    assign monitor_pending = state >= MONITOR_SHIFT && state <= MONITOR_RETURN;
+    assign monitor_pending = state == MONITOR_RUN || state == MONITOR_RETURN;
+    assign fraction_moves  = near_integer;
     assign ready           = state == READY && lock && !loss;
 
     task automatic load_fraction(input logic [15:0] value);
@@ -237,20 +238,14 @@ module sequencer (
                     cycle <= '0;
                 end
 
+                // a near-integer channel moves its fraction with the request, and the monitor's
+                // first window blanks while the loop settles
                 READY: if (monitor_request) begin
+                    state        <= MONITOR_RUN;
                     cycle        <= '0;
                     monitor_seen <= 1'b0;
-                    if (near_integer) begin
-                        state <= MONITOR_SHIFT;
+                    if (near_integer)
                         load_fraction(shifted_fraction);
-                    end else begin
-                        state <= MONITOR_RUN;
-                    end
-                end
-
-                MONITOR_SHIFT: if (cycle == 12'(SHIFT_CYCLES - 1)) begin
-                    state <= MONITOR_RUN;
-                    cycle <= '0;
                 end
 
                 MONITOR_RUN: begin

@@ -452,15 +452,18 @@ async def near_integer(dut):
             if value(dut.dut.monitor_busy):
                 shifted.add(value(dut.dut.fraction_div))
 
-    case.loop.watchers = [Shift()]
+    watch = MonitorWatch(dut)
+    case.loop.watchers = [Shift(), watch]
     case.loop.write(fw.CONTROL, fw.ENABLE | fw.MONITOR_REQUEST)
     await case.loop.run(lambda loop: value(dut.dut.state_code) == fw.STATE_READY and len(shifted) > 0, limit=12000)
     status = status_now(dut)
     returned = value(dut.dut.fraction_div)
+    cycles = watch.cycles()
     record("near_integer_n15+1/4096_monitor",
            status & fw.MONITOR_DONE and not status & (fw.MONITOR_FLAG | fw.NO_VERDICT) and shifted == {1040}
-           and returned == 16,
-           f"monitor at fractions {sorted(shifted)}, status {status & 0xFFFF:#06x}, returned to {returned}")
+           and returned == 16 and cycles is not None and cycles <= MONITOR_LIMIT,
+           f"monitor at fractions {sorted(shifted)}, status {status & 0xFFFF:#06x}, returned to {returned}, "
+           f"verdict after {cycles} cycles")
 
 
 class MonitorWatch:
