@@ -401,9 +401,13 @@ by name as a miss and counted. A case that cannot run (a build error, a crash, a
 without a result) makes the command exit non-zero with no totals. ``make -C tb synth``
 synthesises the logic in yosys and checks the netlist.
 
-The reset test (``make -C tb reset``) holds rst_n low for eight ref_clk and at least two
-div_clk edges with both clocks running, then counts every output bit that is neither 0
-nor 1, at every register address and for 64 cycles after the release.
+The reset test (``make -C tb reset``) runs div_clk only while idac is set, as the
+oscillator does, so div_clk stands through reset and whenever the sequencer turns the
+oscillator off. It counts every output bit that is neither 0 nor 1, at every register
+address, in four phases: eight ref_clk cycles into reset, eight cycles after the release,
+each of the first 64 cycles after start turns the oscillator on, and eight cycles after
+enable is cleared. It prints the count of each phase and the largest as unknown_outputs,
+and no total when div_clk never ran.
 
 The closed-loop cases run the phase-domain model (``model.cycle``) edge by edge around the
 RTL. After every div_clk edge the bench reads swallow, code, bb_trim and the analog
