@@ -24,9 +24,26 @@ module icefield_logic (
     // reset synchronisers
     logic ref_rst_n;
     logic div_rst_n;
+    logic div_arm_n;
+    logic div_release;
+    logic oscillator_on;
 
     sync2 ref_reset (.clk(ref_clk), .data(rst_n), .synced(ref_rst_n));
-    sync2 div_reset (.clk(div_clk), .data(rst_n), .synced(div_rst_n));
+
+    // div_clk stands still until the oscillator runs, so the div_clk half is reset at once from
+    // rst_n and while the sequencer holds the oscillator off, and released on the second div_clk
+    // edge after both are high
+    assign div_arm_n = rst_n && oscillator_on;
+
+    always_ff @(posedge div_clk or negedge div_arm_n) begin
+        if (!div_arm_n) begin
+            div_release <= 1'b0;
+            div_rst_n   <= 1'b0;
+        end else begin
+            div_release <= 1'b1;
+            div_rst_n   <= div_release;
+        end
+    end
 
     // registers
     logic               enable;
@@ -85,7 +102,6 @@ module icefield_logic (
 
     // ref_clk side
     logic        bias_on;
-    logic        oscillator_on;
     logic        running_mode;
     logic        band_start;
     logic        band_shift;
@@ -312,7 +328,7 @@ module icefield_logic (
 
     // the sequencer holds fraction_active steady for several cycles around each
     // toggle, so the whole word is taken on the toggle's synchronised edge
-    always_ff @(posedge div_clk) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             fraction_div         <= '0;
             fraction_toggle_seen <= 1'b0;
@@ -401,7 +417,7 @@ module icefield_logic (
     logic [9:0] pump_settle;
     logic       was_measuring;
 
-    always_ff @(posedge div_clk) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             pump_settle   <= '0;
             was_measuring <= 1'b0;

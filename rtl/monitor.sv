@@ -70,7 +70,7 @@ module monitor (
     assign correlating = busy && cycle >= (settling ? 12'(SETTLE) : 12'(BLANK)) && cycle < 12'(BLANK + CORRELATE);
     assign verdict_due = busy && second && cycle == 12'(BLANK + CORRELATE - 1);
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             request_seen     <= 1'b0;
             settling         <= 1'b0;

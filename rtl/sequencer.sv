@@ -93,7 +93,6 @@ module sequencer (
 
     assign state_code      = state;
     assign bias_en         = state != IDLE;
-    assign oscillator_on   = state != IDLE && state != BIAS;
     assign pfd_rst         = state <= RELEASE;
     assign pre             = pfd_rst;
     assign band_start      = state == BAND && !band_override;
@@ -134,6 +133,7 @@ module sequencer (
         if (!rst_n) begin
             state           <= IDLE;
             cycle           <= '0;
+            oscillator_on   <= 1'b0;
             running_mode    <= 1'b0;
             fraction_active <= '0;
             fraction_toggle <= 1'b0;
@@ -145,8 +145,9 @@ module sequencer (
             band_shift_up   <= 1'b0;
             pump_take       <= 1'b0;
         end else if (!enable) begin
-            state <= IDLE;
-            cycle <= '0;
+            state         <= IDLE;
+            cycle         <= '0;
+            oscillator_on <= 1'b0;
         end else begin
             cycle      <= cycle + 1'b1;
             band_shift <= 1'b0;
@@ -161,10 +162,13 @@ module sequencer (
                     retried     <= 1'b0;
                 end
 
+                // oscillator_on is a flop, not a decode of the state, since it resets the
+                // div_clk flops asynchronously and must not glitch
                 BIAS: if (cycle == 12'(BIAS_CYCLES - 1)) begin
-                    state        <= OSCILLATOR;
-                    cycle        <= '0;
-                    running_mode <= mode;
+                    state         <= OSCILLATOR;
+                    cycle         <= '0;
+                    oscillator_on <= 1'b1;
+                    running_mode  <= mode;
                 end
 
                 OSCILLATOR: if (cycle == 12'(OSCILLATOR_CYCLES - 1)) begin
@@ -269,7 +273,10 @@ module sequencer (
 
                 FAILED: ;
 
-                default: state <= IDLE;
+                default: begin
+                    state         <= IDLE;
+                    oscillator_on <= 1'b0;
+                end
             endcase
 
             if (loss && state >= TRIM && state <= CHECK)

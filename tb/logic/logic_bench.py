@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.triggers import Edge, Event, FallingEdge, First, RisingEdge, Timer
+from cocotb.types import Logic
 
 import model
 from model import driver, gain_step
@@ -77,6 +78,10 @@ def record(name, passed, detail):
 async def reset(dut):
     dut.free_run.value = 1
     dut.free_half_ps.value = 4000.0
+    # rst_n passes through unknown so that it falls even when it starts low, since the div_clk
+    # half is reset on that edge while its clock stands
+    dut.rst_n.value = Logic("X")
+    await Timer(1, "ps")
     dut.rst_n.value = 0
     dut.reg_write.value = 0
     dut.early.value = 0
