@@ -310,10 +310,12 @@ Clock domains and crossings
 ==================================  ==================  ====================================
 Signal                              Direction           Crossing
 ==================================  ==================  ====================================
-rst_n                               into both           two-flop synchroniser each
+rst_n                               into ref_clk        two-flop synchroniser
+rst_n and oscillator on             into div_clk        asserted at once, released through
+                                                        two div_clk flops
 modulator run, LMS load, LMS run,   ref_clk to div_clk  two-flop synchroniser each
 fine phase, trim run, monitor
-request
+request, near-integer channel
 fraction                            ref_clk to div_clk  word held steady, taken on the
                                                         synchronised edge of a toggle
 Nint, gain, steps, dead zone,       ref_clk to div_clk  quasi-static, written only while
@@ -330,6 +332,18 @@ loop-gain total                                         after done)
 early                               into div_clk        stable for 4 ns on either side of
                                                         the div_clk edge, no synchroniser
 ==================================  ==================  ====================================
+
+div_clk comes from the oscillator, so it stands still through reset and until the sequencer
+turns the oscillator on in OSCILLATOR. The div_clk half is therefore reset asynchronously,
+whenever rst_n is low or the sequencer holds the oscillator off, and the reset is released
+on the second div_clk edge after both are high. The oscillator-on signal is a sequencer
+flop rather than a decode of the state, since a glitch on it would reset the div_clk half.
+Each time the sequence is disabled, the div_clk half starts again from its reset values.
+The monitor and the top level's div_clk flops take this reset asynchronously. The
+modulator, DTC code, regressor, LMS, trim loop, gain measurement and edge counter still
+take it on a div_clk edge. They are reset once the oscillator runs, since the reset holds
+for two edges, but until then their outputs are unknown, and the reset test counts 32
+unknown bits there (Verification).
 
 Registers
 ---------
@@ -404,10 +418,28 @@ synthesises the logic in yosys and checks the netlist.
 The reset test (``make -C tb reset``) runs div_clk only while idac is set, as the
 oscillator does, so div_clk stands through reset and whenever the sequencer turns the
 oscillator off. It counts every output bit that is neither 0 nor 1, at every register
-address, in four phases: eight ref_clk cycles into reset, eight cycles after the release,
-each of the first 64 cycles after start turns the oscillator on, and eight cycles after
+address. They are counted eight ref_clk cycles into reset, eight cycles after the release,
+in each of the first 64 cycles after start turns the oscillator on, and eight cycles after
 enable is cleared. It prints the count of each phase and the largest as unknown_outputs,
 and no total when div_clk never ran.
+
+==================================  =======  =================  ===========  ===========
+RTL                                 In       After the release  Oscillator   Oscillator
+                                    reset                       started      stopped
+==================================  =======  =================  ===========  ===========
+commit c43efb4, div_clk reset by a  48       48                 48           38
+two-flop synchroniser on div_clk
+commit 8f65441, div_clk half reset  32       32                 4            0
+at once from rst_n and oscillator
+off
+a copy of 8f65441 with every        0        0                  0            0
+div_clk flop reset asynchronously
+==================================  =======  =================  ===========  ===========
+
+Each row is ``make -C tb reset`` in Icarus. The last row ran a copy of the RTL in which the
+modulator, DTC code, regressor, LMS, trim loop, gain measurement and edge counter take the
+reset asynchronously and hold the modulator, DTC code and regressor with a separate
+synchronous run input. That change is not in this RTL.
 
 The closed-loop cases run the phase-domain model (``model.cycle``) edge by edge around the
 RTL. After every div_clk edge the bench reads swallow, code, bb_trim and the analog
@@ -491,6 +523,11 @@ and 292 from the noiseless cycle model, and each chose cp_trim 1. In the band se
 sweep the logic chose another band than the exact rule at 9 of 219 channels, each within
 the count quantisation. These figures come from the model with the RTL and from
 straight-line curves between two points of the oscillator bench, not from transistors.
+
+In the run of ``python3 tb/logic/run.py`` at commit 8f65441, all 256 checks passed
+(failures = 0), and the reset test gave unknown_outputs = 32, from the div_clk flops that
+still take their reset on a clock edge (Clock domains and crossings). The same command on a
+copy with those flops reset asynchronously gave failures = 0 and unknown_outputs = 0.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
