@@ -1,6 +1,7 @@
 module dsm (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        run,
     input  logic [3:0]  nint,
     input  logic [15:0] fraction,
     input  logic        step_request,
@@ -25,8 +26,11 @@ module dsm (
     // still takes it (14 to 16)
     assign stepped = step_request && (step_down ? next != 2'd0 : next != 2'd2);
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            accumulator <= '0;
+            swallow     <= '0;
+        end else if (!run) begin
             accumulator <= fraction;
             swallow     <= base;
         end else begin

@@ -1,6 +1,7 @@
 module dtc_code (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        run,
     input  logic [15:0] residue,
     input  logic [15:0] gain,
     output logic [7:0]  code
@@ -18,8 +19,11 @@ module dtc_code (
     assign sum     = {1'b0, product[31:16]} + {9'd0, leftover};
 
     // clip on overflow, and drop the leftover there so the clip does not carry into the next edge
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            code     <= '0;
+            leftover <= '0;
+        end else if (!run) begin
             code     <= '0;
             leftover <= '0;
         end else if (sum[16]) begin

@@ -46,8 +46,8 @@ module gain_step (
     assign measuring    = run && state != FINISHED;
 
     // the total and the missed flag stay readable after the run, until the next one starts
-    always_ff @(posedge clk) begin
-        if (!rst_n || !run) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             state       <= SETTLING;
             wait_cycles <= '0;
             count       <= '0;
@@ -56,10 +56,17 @@ module gain_step (
             fresh       <= 1'b1;
             step_down   <= 1'b0;
             done        <= 1'b0;
-            if (!rst_n) begin
-                total  <= '0;
-                missed <= 1'b0;
-            end
+            total       <= '0;
+            missed      <= 1'b0;
+        end else if (!run) begin
+            state       <= SETTLING;
+            wait_cycles <= '0;
+            count       <= '0;
+            steps       <= '0;
+            seen        <= 1'b0;
+            fresh       <= 1'b1;
+            step_down   <= 1'b0;
+            done        <= 1'b0;
         end else begin
             fresh <= 1'b0;
             if (fresh) begin

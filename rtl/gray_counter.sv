@@ -11,7 +11,7 @@ module gray_counter #(
 
     assign next = count + 1'b1;
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= '0;
             gray  <= '0;

@@ -340,10 +340,8 @@ module icefield_logic (
     end
 
     // modulator and dtc code
-    logic loop_rst_n;
     logic [15:0] gain_offset;
 
-    assign loop_rst_n  = div_rst_n && modulator_run_div;
     assign gain_offset = 16'((32'(gain) * 32'd9) >> 8);
 
     always_comb begin
@@ -356,7 +354,8 @@ module icefield_logic (
 
     dsm modulator (
         .clk          (div_clk),
-        .rst_n        (loop_rst_n),
+        .rst_n        (div_rst_n),
+        .run          (modulator_run_div),
         .nint         (nint),
         .fraction     (fraction_div),
         .step_request (step_request),
@@ -368,7 +367,8 @@ module icefield_logic (
 
     dtc_code converter (
         .clk     (div_clk),
-        .rst_n   (loop_rst_n),
+        .rst_n   (div_rst_n),
+        .run     (modulator_run_div),
         .residue (accumulator),
         .gain    (gain_used),
         .code    (code)
@@ -382,7 +382,8 @@ module icefield_logic (
 
     regressor filter (
         .clk       (div_clk),
-        .rst_n     (loop_rst_n),
+        .rst_n     (div_rst_n),
+        .run       (modulator_run_div),
         .residue   (accumulator),
         .early     (early),
         .a1        (a1),

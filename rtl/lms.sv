@@ -30,7 +30,7 @@ module lms (
     assign raised  = {1'b0, gain} + {9'd0, step};
     assign lowered = {1'b0, gain} - {9'd0, step};
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain    <= 16'd43520;
             clipped <= 1'b0;
@@ -63,11 +63,15 @@ module lms (
 
     assign drift = (gain > snapshot) ? gain - snapshot : snapshot - gain;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n || load || !(run && fine)) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            check_count <= '0;
+            snapshot    <= '0;
+            settled     <= 1'b0;
+        end else if (load || !(run && fine)) begin
             check_count <= '0;
             snapshot    <= gain;
-            if (!rst_n || load)
+            if (load)
                 settled <= 1'b0;
         end else begin
             check_count <= check_count + 1'b1;

@@ -12,7 +12,8 @@ module loop_core (
 
     dsm modulator (
         .clk          (div_clk),
-        .rst_n        (rst_n),
+        .rst_n        (1'b1),
+        .run          (rst_n),
         .nint         (nint),
         .fraction     (fraction),
         .step_request (1'b0),
@@ -24,7 +25,8 @@ module loop_core (
 
     dtc_code converter (
         .clk     (div_clk),
-        .rst_n   (rst_n),
+        .rst_n   (1'b1),
+        .run     (rst_n),
         .residue (accumulator),
         .gain    (gain),
         .code    (code)

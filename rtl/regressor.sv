@@ -1,6 +1,7 @@
 module regressor (
     input  logic               clk,
     input  logic               rst_n,
+    input  logic               run,
     input  logic [15:0]        residue,
     input  logic               early,
     input  logic signed [15:0] a1,
@@ -16,8 +17,11 @@ module regressor (
     logic [15:0] residue_next;
     logic [15:0] residue_paired;
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            residue_next   <= '0;
+            residue_paired <= '0;
+        end else if (!run) begin
             residue_next   <= '0;
             residue_paired <= '0;
         end else begin
@@ -32,8 +36,10 @@ module regressor (
 
     assign mean_error = $signed({1'b0, residue_paired, 8'd0}) - $signed({1'b0, mean});
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            mean <= 24'h80_0000;
+        else if (!run)
             mean <= 24'h80_0000;
         else
             mean <= 24'(mean + 24'(mean_error >>> 8));
@@ -73,8 +79,16 @@ module regressor (
             y0 = 22'(shifted);
     end
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            x1       <= '0;
+            x2       <= '0;
+            y1       <= '0;
+            y2       <= '0;
+            active   <= 1'b0;
+            negative <= 1'b0;
+            decision <= 1'b0;
+        end else if (!run) begin
             x1       <= '0;
             x2       <= '0;
             y1       <= '0;

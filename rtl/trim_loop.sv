@@ -16,7 +16,7 @@ module trim_loop (
 
     logic signed [5:0] balance;
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trim    <= MIDDLE;
             balance <= '0;

@@ -36,7 +36,8 @@ module dsm_tb;
 
     dtc_code unit (
         .clk     (unit_clk),
-        .rst_n   (unit_rst_n),
+        .rst_n   (1'b1),
+        .run     (unit_rst_n),
         .residue (unit_residue),
         .gain    (unit_gain),
         .code    (unit_code)
