@@ -129,6 +129,8 @@ class Loop:
         to_phase = (2 * np.pi * self.kvco / omega) ** 2
         time_to_phase = (2 * np.pi * self.adc_hz) ** 2
         nyquist = parameters.reference_hz / 2
+        # dtc_code carries each edge's rounding into the next, a first-order high-pass on the rounding
+        shaping = 4 * np.sin(np.pi * f / parameters.reference_hz) ** 2
 
         if parameters.pump_noise_by_output is None or parameters.reference_noise is None:
             raise LinearError("the parameters hold no pump or reference noise (a mismatch sample)")
@@ -136,7 +138,7 @@ class Loop:
         # one-sided phase density in rad^2/Hz
         density = {
             "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,
-            "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * low_pass,
+            "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * shaping * low_pass,
             # measured at one trim code; its density is taken to follow the current, as equal legs add in power
             "pump": (parameters.pump_noise_at(f, self.control_v) * self.trim_scale
                      * np.abs(parameters.filter.impedance(f)) ** 2 * to_phase * high_pass),

@@ -9,7 +9,7 @@ from model import driver, run
 from model.filter import LoopFilter
 from model.cycle import LoopModel
 from model.linear import Loop
-from model.parameters import load
+from model.parameters import Density, load
 
 CASE = Path(__file__).parent / "cases" / "parameters_tt.json"
 RATIO = 14 + 52429 / 65536
@@ -55,10 +55,14 @@ def test_peaking_closed_form(parameters, zeta):
 
 def test_dtc_quantization_level(parameters):
     loop = Loop(parameters, RATIO, 69e6)
-    level = loop.noise(np.array([1e4]))["dtc_quantization"][0]
+    offsets = np.array([1e4, 125e6 / 6, 10e6])
+    levels = loop.noise(offsets)["dtc_quantization"]
     step = parameters.dtc_step_s
-    density = (2 * math.pi * loop.adc_hz) ** 2 * step ** 2 / 12 / 62.5e6
-    assert level == pytest.approx(10 * math.log10(density / 2), abs=0.01)
+    white = (2 * math.pi * loop.adc_hz) ** 2 * step ** 2 / 12 / 62.5e6 * np.abs(loop.closed_loop(offsets)) ** 2
+    # first-order shaping: (2 pi f / fref)^2 near dc, and exactly 1 at fref / 6
+    assert levels[0] == pytest.approx(10 * math.log10(white[0] * (2 * math.pi * 1e4 / 125e6) ** 2 / 2), abs=0.01)
+    assert levels[1] == pytest.approx(10 * math.log10(white[1] / 2), abs=0.01)
+    assert levels[2] == pytest.approx(10 * math.log10(white[2] * 4 * math.sin(math.pi * 0.08) ** 2 / 2), abs=0.01)
 
 
 def test_oscillator_passes_far_outside_the_loop(parameters):
@@ -72,14 +76,15 @@ def test_oscillator_passes_far_outside_the_loop(parameters):
 def test_white_source_jitter(parameters, zeta):
     # white time noise through the closed loop integrates over its noise bandwidth, wn (zeta + 1 / (4 zeta)) / 2
     natural = 1e6
-    loop = second_order(parameters, zeta, natural)
+    density = 1e-30
+    white = Density(np.array([1e3, 1e9]), np.array([density, density]))
+    loop = second_order(dataclasses.replace(parameters, reference_noise=white), zeta, natural)
     omega = 2 * math.pi * natural
     bandwidth = omega * (zeta + 1 / (4 * zeta)) / 2
     tail = (2 * zeta * omega) ** 2 / (4 * math.pi ** 2 * 1e8)
-    density = parameters.dtc_step_s ** 2 / 12 / 62.5e6
     expected = math.sqrt(density * (bandwidth - 1e4 - tail))
     jitter = loop.jitter()
-    assert jitter.rms_s["dtc_quantization"] == pytest.approx(expected, rel=0.01)
+    assert jitter.rms_s["reference"] == pytest.approx(expected, rel=0.01)
     assert jitter.total_s == pytest.approx(math.sqrt(sum(v ** 2 for v in jitter.rms_s.values())), rel=1e-12)
 
 
