@@ -1,6 +1,7 @@
 """Locked figures of one corner from its parameters.json, as name = value lines.
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise.
+Random jitter and phase noise are estimates from simulated sensitivities and device noise; the
+residue's jitter comes from the noiseless cycle model.
 """
 
 import argparse
@@ -17,7 +18,7 @@ from measure.spur import SpurError, worst_spur
 from model import driver
 from model.cycle import CycleError
 from model.filter import FilterError
-from model.linear import LinearError, Loop
+from model.linear import JITTER_BAND, LinearError, Loop
 from model.parameters import ParameterError, load
 
 ADC_RANGE_HZ = (1.80e9, 1.89e9)
@@ -71,6 +72,7 @@ class Channel:
     peaking: float
     jitter: object
     ideal: Trimmed
+    label: str = ""
 
 
 @dataclass
@@ -79,6 +81,21 @@ class Unlocked:
     end: str
     adc_hz: float
     reason: str = "unreached"
+    label: str = ""
+
+
+@dataclass
+class Total:
+    channel: Channel
+    residue_s: float
+
+    @property
+    def random_s(self):
+        return self.channel.jitter.total_s
+
+    @property
+    def total_s(self):
+        return math.hypot(self.random_s, self.residue_s)
 
 
 def band_shares(parameters):
@@ -144,44 +161,54 @@ def gain_step_module():
         raise RunError(f"the loop-gain measurement model.gain_step cannot be imported: {error}") from error
 
 
-def channels(parameters, measurement=None):
-    """Bandwidth, peaking and jitter at both ends of every band's share, at the lock voltage, with the
-    trim that the logic chooses from its loop-gain measurement there (started at START_TRIM) and with
-    the ideal trim; and the ends that the band band search keeps there does not reach."""
+def checked_measurement(measurement=None):
     measurement = measurement or gain_step_module()
     measured_at = getattr(measurement, "MEASURE_TRIM", START_TRIM)
     if measured_at != START_TRIM:
         raise RunError(f"the loop-gain measurement runs at cp_trim {measured_at}, the model starts it at {START_TRIM}")
-    missed = getattr(measurement, "GainStepError", ())
+    return measurement
+
+
+def lock(parameters, measurement, code, nint, fraction, end, label=""):
+    """The channel locked in band code at the trim that the logic chooses from its loop-gain
+    measurement there, or Unlocked when the band does not reach it or the measurement misses."""
+    band = parameters.bands[code]
+    ratio = nint + fraction / driver.FRACTION_ONE
+    adc_hz = ratio * parameters.reference_hz
+    control = band.control(adc_hz)
+    if control is None:
+        return Unlocked(code, end, adc_hz, label=label)
+    kvco = band.gain(control)
+
+    # a step with no sign change fails the logic's calibration, so that channel has no lock either
+    try:
+        total = int(measurement.crossing_total(parameters, code, control, nint, fraction, START_TRIM))
+    except getattr(measurement, "GainStepError", ()) as error:
+        print(f"{label or f'band{code}_{end}'}_gain_measurement: {error}")
+        return Unlocked(code, end, adc_hz, "unmeasured", label)
+    trim = int(measurement.trim_from_total(total))
+    if trim not in range(TRIM_CODES):
+        raise RunError(f"the loop-gain measurement gives cp_trim {trim!r} for a total of {total}")
+    chosen = trimmed(parameters, ratio, kvco, trim, control)
+    ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco, control), control)
+    return Channel(code, end, nint, fraction, adc_hz, control, kvco, parameters.pump_gain_at(control),
+                   total, trim, chosen.bandwidth, chosen.peaking, chosen.jitter, ideal, label)
+
+
+def channels(parameters, measurement=None):
+    """Bandwidth, peaking and jitter at both ends of every band's share, at the lock voltage, with the
+    trim that the logic chooses from its loop-gain measurement there (started at START_TRIM) and with
+    the ideal trim; and the ends that the band band search keeps there does not reach."""
+    measurement = checked_measurement(measurement)
     found, unlocked = [], []
     for code, low, high in band_shares(parameters):
-        band = parameters.bands[code]
         for end in ("low", "high"):
             nint, fraction = end_channel(low, high, end, parameters.reference_hz)
-            ratio = nint + fraction / driver.FRACTION_ONE
-            adc_hz = ratio * parameters.reference_hz
+            adc_hz = (nint + fraction / driver.FRACTION_ONE) * parameters.reference_hz
             if driver.choose_band(parameters, adc_hz) != code:
                 raise RunError(f"the channel at {adc_hz / 1e9:.6f} GHz falls outside band {code}'s share")
-            control = band.control(adc_hz)
-            if control is None:
-                unlocked.append(Unlocked(code, end, adc_hz))
-                continue
-            kvco = band.gain(control)
-
-            # a step with no sign change fails the logic's calibration, so that end has no lock either
-            try:
-                total = int(measurement.crossing_total(parameters, code, control, nint, fraction, START_TRIM))
-            except missed as error:
-                print(f"band{code}_{end}_gain_measurement: {error}")
-                unlocked.append(Unlocked(code, end, adc_hz, "unmeasured"))
-                continue
-            trim = int(measurement.trim_from_total(total))
-            if trim not in range(TRIM_CODES):
-                raise RunError(f"the loop-gain measurement gives cp_trim {trim!r} for a total of {total}")
-            chosen = trimmed(parameters, ratio, kvco, trim, control)
-            ideal = trimmed(parameters, ratio, kvco, ideal_trim(parameters, ratio, kvco, control), control)
-            found.append(Channel(code, end, nint, fraction, adc_hz, control, kvco, parameters.pump_gain_at(control),
-                                 total, trim, chosen.bandwidth, chosen.peaking, chosen.jitter, ideal))
+            locked = lock(parameters, measurement, code, nint, fraction, end)
+            (found if isinstance(locked, Channel) else unlocked).append(locked)
     return found, unlocked
 
 
@@ -218,19 +245,64 @@ def spur_channels():
     return found
 
 
-def fractional_spurs(parameters, gain_error):
-    """Worst spur of every channel of the sweep, with the DTC gain off its true value by gain_error."""
-    levels = {}
+def residue_phase(parameters, nint, word, gain_error):
+    """The ADC clock's phase (rad) at each recorded reference edge of the noiseless cycle model, with
+    the DTC's delay table and its gain off the true value by gain_error."""
+    ratio = nint + word / driver.FRACTION_ONE
+    gain = driver.true_gain(parameters, ratio * parameters.reference_hz) * (1 + gain_error)
+    return driver.fractional_phase(parameters, nint, word, gain, SPUR_SETTLE, SPUR_RECORD)
+
+
+def residue_jitter(phase, sample_rate, adc_hz, band=JITTER_BAND):
+    """RMS time at the ADC clock of a phase sequence (rad, one sample a reference edge) over band.
+
+    Sampled once a reference period, the phase holds nothing above sample_rate / 2, so the band
+    ends there when it reaches further.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 64:
+        raise RunError(f"{phase.size} phase samples, at least 64 are needed")
+    if not np.all(np.isfinite(phase)):
+        raise RunError("the phase holds values that are not finite")
+    if not (sample_rate > 0 and adc_hz > 0):
+        raise RunError("sample rate and ADC clock must be positive")
+
+    # a frequency error left from the settling is a drift, not jitter
+    edges = np.arange(phase.size)
+    rest = phase - np.polyval(np.polyfit(edges, phase, 1), edges)
+
+    # power of each one-sided bin, hann window, so a tone's bins sum to its mean square
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * edges / phase.size)
+    power = np.abs(np.fft.rfft(rest * window)) ** 2 / (phase.size * np.sum(window ** 2))
+    power[1:(phase.size + 1) // 2] *= 2
+    offsets = np.fft.rfftfreq(phase.size, 1 / sample_rate)
+    inside = (offsets >= band[0]) & (offsets <= band[1])
+    return math.sqrt(float(np.sum(power[inside]))) / (2 * np.pi * adc_hz)
+
+
+def fractional_runs(parameters, gain_error):
+    """Worst spur and residue jitter of every channel of the sweep, with the DTC gain off its true
+    value by gain_error, as {(nint, word): ((offset, level), residue_s)}."""
+    found = {}
     for nint, word in spur_channels():
-        ratio = nint + word / driver.FRACTION_ONE
-        gain = driver.true_gain(parameters, ratio * parameters.reference_hz) * (1 + gain_error)
-        phase = driver.fractional_phase(parameters, nint, word, gain, SPUR_SETTLE, SPUR_RECORD)
-        levels[(nint, word)] = worst_spur(phase, parameters.reference_hz, SPUR_MIN_OFFSET_HZ)
-    return levels
+        phase = residue_phase(parameters, nint, word, gain_error)
+        adc_hz = (nint + word / driver.FRACTION_ONE) * parameters.reference_hz
+        found[(nint, word)] = (worst_spur(phase, parameters.reference_hz, SPUR_MIN_OFFSET_HZ),
+                               residue_jitter(phase, parameters.reference_hz, adc_hz))
+    return found
+
+
+def ratio_name(nint, word):
+    return f"n{nint + word / driver.FRACTION_ONE:.6f}".replace(".", "p", 1)
 
 
 def name_of(end):
-    return f"band{end.band}_{end.end}"
+    return getattr(end, "label", "") or f"band{end.band}_{end.end}"
+
+
+def worst_total(totals):
+    """The channel of the largest root sum of random and residue jitter."""
+    return max(totals, key=lambda total: total.total_s)
 
 
 def row_figures(found, unlocked):
@@ -253,7 +325,9 @@ def row_figures(found, unlocked):
 
 
 def loop_figures(parameters, measurement=None):
-    """Bandwidth, peaking and jitter of every share end, the oscillator's figures and the loop's settling."""
+    """Bandwidth, peaking and random jitter of every share end, the oscillator's figures and the
+    loop's settling, and the share ends found and not locked. The jitter row is printed here only
+    when an end has no lock; jitter_figures prints it otherwise."""
     measurement = measurement or gain_step_module()
     print("model, jitter and phase noise estimated from simulated sensitivities and device noise:")
     print(f"pump trim from the loop-gain measurement at each lock voltage, started at cp_trim {START_TRIM}, "
@@ -289,20 +363,15 @@ def loop_figures(parameters, measurement=None):
 
     rows = row_figures(found, unlocked)
     for row, (value, where) in rows.items():
+        if row == "jitter" and not unlocked:
+            continue
         reason = f" ({unlocked[0].reason}, no lock)" if unlocked else ""
         print(f"row {row} set at {where}{reason}")
     bandwidth, peaking, jitter = (rows[row][0] for row in ("bandwidth", "peaking", "jitter"))
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"peaking_db = {peaking:.4f}")
-    if not unlocked:
-        worst = noisiest(found)
-        for source, value in worst.jitter.rms_s.items():
-            print(f"jitter_{source}_ps = {value * 1e12:.4f}")
-        for source in ("dtc", "divider"):
-            if source not in worst.jitter.rms_s:
-                print(f"{source} jitter not measured at this corner, so not in the root sum")
-        print(f"jitter_worst_channel_ghz = {worst.adc_hz / 1e9:.6f}")
-    print(f"jitter_ps = {jitter * 1e12:.4f}")
+    if unlocked:
+        print(f"jitter_ps = {jitter * 1e12:.4f}")
 
     # oscillator figures as measured, each mode present
     for mode, noise in sorted(parameters.phase_noise.items()):
@@ -317,6 +386,68 @@ def loop_figures(parameters, measurement=None):
         print(f"loop_settling_us = {driver.settling(parameters, 14, 52429) * 1e6:.3f}")
     except driver.DriverError as error:
         print(f"loop settling at N = 14.8 not taken: {error}")
+    return found, unlocked
+
+
+def jitter_figures(parameters, found, sweep, gain_error, measurement=None):
+    """The jitter row: random and residue jitter in root sum at every share end and every channel of
+    the fractional sweep, the largest total over them all.
+
+    The residue of a share end comes from its own cycle-model run, that of a sweep channel from the
+    run of its spur (sweep, from fractional_runs). A sweep channel whose gain measurement misses has
+    no lock and sets the row at infinity.
+    """
+    measurement = checked_measurement(measurement)
+    totals = []
+    for channel in found:
+        phase = residue_phase(parameters, channel.nint, channel.fraction, gain_error)
+        totals.append(Total(channel, residue_jitter(phase, parameters.reference_hz, channel.adc_hz)))
+    missed = []
+    for (nint, word), (_, residue) in sweep.items():
+        adc_hz = (nint + word / driver.FRACTION_ONE) * parameters.reference_hz
+        code = driver.choose_band(parameters, adc_hz)
+        locked = lock(parameters, measurement, code, nint, word, None, ratio_name(nint, word))
+        if isinstance(locked, Unlocked):
+            missed.append(locked)
+            continue
+        totals.append(Total(locked, residue))
+
+    print(f"jitter of the DTC's residue from the cycle model, gain error {gain_error * 100:.2f} %, "
+          f"{SPUR_RECORD} reference cycles after {SPUR_SETTLE}:")
+    for total in totals:
+        name = name_of(total.channel)
+        if total.channel.end is None:
+            print(f"{name}_jitter_random_ps = {total.random_s * 1e12:.4f}")
+        print(f"{name}_jitter_residue_ps = {total.residue_s * 1e12:.4f}")
+        print(f"{name}_jitter_total_ps = {total.total_s * 1e12:.4f}")
+    for end in missed:
+        print(f"{name_of(end)}_{end.reason}_adc_ghz = {end.adc_hz / 1e9:.6f}")
+    print(f"unlocked_sweep_channels = {len(missed)}")
+    if missed:
+        print(f"row jitter set at {name_of(missed[0])} ({missed[0].reason}, no lock)")
+        print("jitter_ps = inf")
+        return
+
+    random = max(totals, key=lambda total: total.random_s)
+    residue = max(totals, key=lambda total: total.residue_s)
+    print(f"jitter_random_max_ps = {random.random_s * 1e12:.4f}")
+    print(f"jitter_random_max_channel_ghz = {random.channel.adc_hz / 1e9:.6f}")
+    print(f"jitter_residue_max_ps = {residue.residue_s * 1e12:.4f}")
+    print(f"jitter_residue_max_channel_ghz = {residue.channel.adc_hz / 1e9:.6f}")
+
+    worst = worst_total(totals)
+    channel = worst.channel
+    print(f"row jitter set at {name_of(channel)}")
+    for source, value in channel.jitter.rms_s.items():
+        print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+    for source in ("dtc", "divider"):
+        if source not in channel.jitter.rms_s:
+            print(f"{source} jitter not measured at this corner, so not in the root sum")
+    print(f"jitter_worst_channel_ghz = {channel.adc_hz / 1e9:.6f}")
+    print(f"jitter_worst_ratio = {channel.nint + channel.fraction / driver.FRACTION_ONE:.6f}")
+    print(f"jitter_random_ps = {worst.random_s * 1e12:.4f}")
+    print(f"jitter_residue_ps = {worst.residue_s * 1e12:.4f}")
+    print(f"jitter_ps = {worst.total_s * 1e12:.4f}")
 
 
 def main(argv=None):
@@ -325,22 +456,31 @@ def main(argv=None):
     parser.add_argument("--dtc-gain-error", type=float, required=True,
                         help="DTC gain that LMS settles to, as a relative error from the true gain")
     parser.add_argument("--jitter-only", action="store_true",
-                        help="the linear loop's figures alone, without the fractional spurs")
+                        help="the loop's figures and the jitter row alone, without the fractional spur rows")
     arguments = parser.parse_args(argv)
     start = time.process_time()
     parameters = load(arguments.parameters)
     print(f"filter_fit_error_pct = {parameters.filter_fit_error * 100:.3f}")
+    found, unlocked = [], []
     if parameters.sample:
         print(f"mismatch sample {parameters.seed}: the fractional spur alone, as the sample carries no noise")
     else:
-        loop_figures(parameters)
+        found, unlocked = loop_figures(parameters)
+    if parameters.sample and arguments.jitter_only:
+        print(f"model_cpu_s = {time.process_time() - start:.1f}")
+        return
 
+    # cycle-model runs of the sweep with the gain LMS settles to, for the residue's jitter and the spurs
+    sweep = {}
+    if not (arguments.jitter_only and unlocked):
+        sweep = fractional_runs(parameters, arguments.dtc_gain_error)
+    if found and not unlocked:
+        jitter_figures(parameters, found, sweep, arguments.dtc_gain_error)
     if arguments.jitter_only:
         print(f"model_cpu_s = {time.process_time() - start:.1f}")
         return
 
-    # fractional spurs with the gain LMS settles to
-    levels = fractional_spurs(parameters, arguments.dtc_gain_error)
+    levels = {channel: spur for channel, (spur, _) in sweep.items()}
     for (nint, word), (offset, level) in levels.items():
         ratio = nint + word / driver.FRACTION_ONE
         print(f"frac_spur_n{ratio:.6f}_dbc = {level:.2f}".replace(".", "p", 1))
