@@ -11,7 +11,9 @@ edge at a time.
 
 Phase noise and random jitter from this model are estimates from simulated sensitivities and
 device noise. ngspice has no periodic noise analysis and its devices are silent in a transient,
-so no noiseless transient is ever read as random jitter.
+so no noiseless transient is ever read as random jitter. The jitter row adds the deterministic
+phase that the modulator's residue leaves after the DTC, which the noiseless cycle model gives
+(see Jitter row).
 
 Parameters
 ----------
@@ -117,7 +119,7 @@ L(f) = S_φ/2:
    * - reference buffer, DTC, divider (time noise at the PFD input)
      - (2π f_adc)^2 S_x |G/(1+G)|^2
    * - DTC quantization
-     - (2π f_adc)^2 (t_lsb^2 / 12) / (f_ref / 2) |G/(1+G)|^2
+     - (2π f_adc)^2 (t_lsb^2 / 12) / (f_ref / 2) · 4 sin^2(π f / f_ref) |G/(1+G)|^2
    * - pump
      - d(v) i_n^2(v) |Z_t|^2 (2π Kvco / ω)^2 |1/(1+G)|^2, at the lock voltage v
    * - filter resistors
@@ -126,10 +128,10 @@ L(f) = S_φ/2:
      - 2 · 10^((L_osc - 6.02)/10) |1/(1+G)|^2
 
 The DTC quantization is the rounding of each code, uniform over one step and white over the
-reference's Nyquist band. The converter shapes that rounding to first order, which multiplies
-its density by 4 sin^2(π f / f_ref). The model's term leaves that factor out, so it overstates
-the quantization inside the loop bandwidth and understates it above f_ref / 6. The DTC's INL is periodic, not random, and its spurs are left to the
-cycle part. The bang-bang detector drives only the LMS sign, so its jitter does not enter the
+reference's Nyquist band. ``dtc_code`` carries each edge's rounding into the next, which shapes it
+to first order and multiplies its density by 4 sin^2(π f / f_ref). Inside the loop bandwidth the
+term is therefore small. The DTC's INL and the gain error that LMS leaves are periodic, not random,
+and the cycle part carries them (see Jitter row). The bang-bang detector drives only the LMS sign, so its jitter does not enter the
 ADC clock. Each source is integrated from 10 kHz to 100 MHz by ``measure.jitter.rms_jitter``, and
 the sources are summed in power. A noise table that does not span the offsets asked for is
 refused rather than extended.
@@ -233,8 +235,8 @@ bandwidth lies furthest inside 1.0 to 2.0 MHz, on a log scale, among the codes w
    * - ``peaking_db``
      - the largest over the ends, at the logic's trim; inf when an end is not reached
    * - ``jitter_ps``
-     - the largest root sum over the ends, with each source of that end, at the logic's trim; inf
-       when an end is not reached
+     - the largest root sum of random and residue jitter over the ends and the fractional sweep's
+       channels, at the logic's trim; inf when an end is not reached or a channel has no lock
    * - ``frac_spur_dbc``
      - the largest spur over the sweep of fractions
 
@@ -246,6 +248,108 @@ reference cycles the ADC clock's phase at each of 4096 reference edges, less the
 goes through ``measure.spur.worst_spur`` from 300 kHz up. A fraction of 1/256 puts its first spur
 at 488 kHz. The fractions that are not multiples of 1/256 (1/3, 1/5 and 2/5) repeat only every
 65536 cycles, and their spurs below 300 kHz are not searched.
+
+Jitter row
+----------
+
+The jitter row is the total jitter of the ADC clock from 10 kHz to 100 MHz at the worst channel.
+At each channel it is the root sum of two parts:
+
+- the random jitter, the root sum of the linear model's sources at that channel's lock voltage and
+  the logic's trim;
+- the residue jitter, the phase that the modulator's residue leaves after the DTC. It comes from the
+  cycle model's run of the channel, with the DTC's delay table (its measured INL) and the gain that
+  LMS leaves, (1 + E) times the end-point gain, after the same 768 cycles of settling as the spurs.
+  ``residue_jitter`` takes the ADC clock's phase at each recorded reference edge, removes its mean
+  and straight-line drift, and sums the power of the bins from 10 kHz to 100 MHz of its Hann-windowed
+  spectrum. Sampled once a reference period, the phase holds nothing above 62.5 MHz, so the band ends
+  there.
+
+The record is 4096 reference cycles, whose lowest bin lies at 30.5 kHz. A share end whose fraction
+lies within 1/512 of an integer puts its residue's first tone below 244 kHz, so its record is
+lengthened to eight periods of that tone, up to 131072 cycles with bins of 954 Hz.
+
+The channels are every share end, each with a run of its own, and the 57 channels of the fractional
+sweep, whose runs also give the spurs. Every sweep channel takes its band from band search and its
+trim from the loop-gain measurement, as a share end does. A sweep channel whose measurement misses has
+no lock, is printed as ``nRATIO_unmeasured_adc_ghz`` and counted in ``unlocked_sweep_channels``, and the
+row is then inf. Fractions nearer an integer than 1/256 are not run.
+
+The run prints both parts and the total of every channel (``band4_high_jitter_residue_ps``,
+``n15p003906_jitter_total_ps`` and so on), the largest random and largest residue part over all
+channels with their channels, and for the row's channel ``jitter_random_ps``, ``jitter_residue_ps``,
+``jitter_ps``, ``jitter_worst_channel_ghz``, ``jitter_worst_ratio`` and the random part of each source.
+The cycle model rounds each code as ``dtc_code`` does, so the shaped quantization appears in both
+parts. At the row's channel its random share is below 0.03 ps in the runs below, so counting it twice
+changes the total by less than 0.001 ps.
+
+The low-power stretch row follows the same rule. The model bench runs its low-power mode with
+``--jitter-only``, which skips the spur rows but still runs the sweep for the residue, and it passes a
+gain error of 0 there, since the logic is not run in that mode.
+
+The model bench's parameter files at tt, slow and fast (schematic block runs, from a tree before
+a0f76bd whose commit the files do not record) give the figures below, from ``python3 -m model.run
+PARAMETERS --dtc-gain-error E`` at 831607c (model). E is the gain error that the logic around the model
+left at that corner, -1.012 % at tt, -1.550 % at slow and -0.317 % at fast, and 0 in low-power mode
+with ``--jitter-only``, as the model bench passes it. The row before is the random jitter alone, with
+the unshaped quantization.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Random (ps)
+     - Residue (ps)
+     - Total (ps)
+     - Channel
+     - Row before (ps)
+   * - tt, full resolution
+     - 0.370
+     - 1.089
+     - 1.150
+     - 15 + 1/256
+     - 0.414
+   * - slow, full resolution
+     - 0.549
+     - 1.140
+     - 1.265
+     - 15 + 1/256
+     - 0.730
+   * - fast, full resolution
+     - 0.293
+     - 1.018
+     - 1.059
+     - 15 - 1/256
+     - 0.326
+   * - tt, low power
+     - 0.393
+     - 1.367
+     - 1.422
+     - 15 + 1/256
+     - 0.433
+   * - slow, low power
+     - 0.511
+     - 2.335
+     - 2.390
+     - 15 - 1/256
+     - 0.742
+   * - fast, low power
+     - 0.314
+     - 1.179
+     - 1.220
+     - band 3's low end, 14.997818
+     - 0.371
+
+The residue sets every row, and the worst channel lies 1/256 from 15, or at a share end within 1/458
+of it. The largest random part over all channels is 0.376, 0.696 and 0.295 ps in full resolution,
+at other channels. In low-power mode a gain error of 0 leaves more residue than the gain that LMS
+settles to: with the full-resolution mode's E at the same corner the low-power totals are 1.159 ps
+(tt), 1.259 ps (slow) and 1.091 ps (fast). LMS fits the gain to the INL's mean slope over the codes
+used rather than to the end-point line, so part of the INL's bow goes into the gain.
+
+The share ends' own runs and the sweep channels' gain measurements add to the model's CPU time. On
+the model bench's parameters at tt, slow and fast, a full-resolution run takes 66 to 86 s where it took
+45 to 47 s, and a low-power run with ``--jitter-only`` 70 to 77 s where it took 5 to 8 s.
 
 ``loop_settling_us`` is the loop's own settling at N = 14.8 without LMS: the control starts at
 the 0.6 V hold voltage, the PFD is released 0.5 ns after a reference edge, and the time runs to

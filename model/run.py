@@ -43,6 +43,10 @@ SPUR_RECORD = 4096
 # spurs are searched from this offset up; a fraction of 1/256 puts its first at 488 kHz
 SPUR_MIN_OFFSET_HZ = 300e3
 
+# a share end near an integer records eight periods of its residue's first tone, up to this many cycles,
+# whose bins of 954 Hz lie inside the jitter band's 10 kHz
+RESIDUE_RECORD_LIMIT = 1 << 17
+
 
 class RunError(RuntimeError):
     pass
@@ -245,12 +249,21 @@ def spur_channels():
     return found
 
 
-def residue_phase(parameters, nint, word, gain_error):
+def residue_record(word):
+    """Reference cycles to record for a channel's residue: eight periods of its first tone, at least
+    SPUR_RECORD and at most RESIDUE_RECORD_LIMIT."""
+    distance = min(word, driver.FRACTION_ONE - word) / driver.FRACTION_ONE
+    if distance == 0:
+        return SPUR_RECORD
+    return min(max(SPUR_RECORD, 1 << math.ceil(math.log2(8 / distance))), RESIDUE_RECORD_LIMIT)
+
+
+def residue_phase(parameters, nint, word, gain_error, record=SPUR_RECORD):
     """The ADC clock's phase (rad) at each recorded reference edge of the noiseless cycle model, with
     the DTC's delay table and its gain off the true value by gain_error."""
     ratio = nint + word / driver.FRACTION_ONE
     gain = driver.true_gain(parameters, ratio * parameters.reference_hz) * (1 + gain_error)
-    return driver.fractional_phase(parameters, nint, word, gain, SPUR_SETTLE, SPUR_RECORD)
+    return driver.fractional_phase(parameters, nint, word, gain, SPUR_SETTLE, record)
 
 
 def residue_jitter(phase, sample_rate, adc_hz, band=JITTER_BAND):
@@ -400,7 +413,7 @@ def jitter_figures(parameters, found, sweep, gain_error, measurement=None):
     measurement = checked_measurement(measurement)
     totals = []
     for channel in found:
-        phase = residue_phase(parameters, channel.nint, channel.fraction, gain_error)
+        phase = residue_phase(parameters, channel.nint, channel.fraction, gain_error, residue_record(channel.fraction))
         totals.append(Total(channel, residue_jitter(phase, parameters.reference_hz, channel.adc_hz)))
     missed = []
     for (nint, word), (_, residue) in sweep.items():
@@ -413,7 +426,7 @@ def jitter_figures(parameters, found, sweep, gain_error, measurement=None):
         totals.append(Total(locked, residue))
 
     print(f"jitter of the DTC's residue from the cycle model, gain error {gain_error * 100:.2f} %, "
-          f"{SPUR_RECORD} reference cycles after {SPUR_SETTLE}:")
+          f"at least {SPUR_RECORD} reference cycles after {SPUR_SETTLE}:")
     for total in totals:
         name = name_of(total.channel)
         if total.channel.end is None:
