@@ -344,8 +344,8 @@ The residue sets every row, and the worst channel lies 1/256 from 15, or at a sh
 of it. The largest random part over all channels is 0.376, 0.696 and 0.295 ps in full resolution,
 at other channels. In low-power mode a gain error of 0 leaves more residue than the gain that LMS
 settles to: with the full-resolution mode's E at the same corner the low-power totals are 1.159 ps
-(tt), 1.259 ps (slow) and 1.091 ps (fast). LMS fits the gain to the INL's mean slope over the codes
-used rather than to the end-point line, so part of the INL's bow goes into the gain.
+(tt), 1.259 ps (slow) and 1.091 ps (fast). LMS settles where the error no longer follows the residue,
+on a slope fitted through the INL rather than on the end-point line, which is the likely reason.
 
 The share ends' own runs and the sweep channels' gain measurements add to the model's CPU time. On
 the model bench's parameters at tt, slow and fast, a full-resolution run takes 66 to 86 s where it took
