@@ -339,11 +339,10 @@ whenever rst_n is low or the sequencer holds the oscillator off, and the reset i
 on the second div_clk edge after both are high. The oscillator-on signal is a sequencer
 flop rather than a decode of the state, since a glitch on it would reset the div_clk half.
 Each time the sequence is disabled, the div_clk half starts again from its reset values.
-The monitor and the top level's div_clk flops take this reset asynchronously. The
-modulator, DTC code, regressor, LMS, trim loop, gain measurement and edge counter still
-take it on a div_clk edge. They are reset once the oscillator runs, since the reset holds
-for two edges, but until then their outputs are unknown, and the reset test counts 32
-unknown bits there (Verification).
+Every div_clk flop takes this reset asynchronously. The modulator, DTC code and regressor
+load variable values (the fraction, the base modulus) when they are idle, which an
+asynchronous reset cannot, so they reset to constants and hold their idle values through a
+separate synchronous run input.
 
 Registers
 ---------
@@ -432,14 +431,14 @@ two-flop synchroniser on div_clk
 commit 8f65441, div_clk half reset  32       32                 4            0
 at once from rst_n and oscillator
 off
-a copy of 8f65441 with every        0        0                  0            0
-div_clk flop reset asynchronously
+commit 47dbc79, every div_clk flop  0        0                  0            0
+reset asynchronously
 ==================================  =======  =================  ===========  ===========
 
-Each row is ``make -C tb reset`` in Icarus. The last row ran a copy of the RTL in which the
-modulator, DTC code, regressor, LMS, trim loop, gain measurement and edge counter take the
-reset asynchronously and hold the modulator, DTC code and regressor with a separate
-synchronous run input. That change is not in this RTL.
+Each row is ``make -C tb reset`` in Icarus. In the last row the modulator, DTC code,
+regressor, LMS, trim loop, gain measurement and edge counter take the reset asynchronously,
+and the modulator, DTC code and regressor hold their idle values through a synchronous run
+input.
 
 The closed-loop cases run the phase-domain model (``model.cycle``) edge by edge around the
 RTL. After every div_clk edge the bench reads swallow, code, bb_trim and the analog
@@ -524,10 +523,8 @@ sweep the logic chose another band than the exact rule at 9 of 219 channels, eac
 the count quantisation. These figures come from the model with the RTL and from
 straight-line curves between two points of the oscillator bench, not from transistors.
 
-In the run of ``python3 tb/logic/run.py`` at commit 8f65441, all 256 checks passed
-(failures = 0), and the reset test gave unknown_outputs = 32, from the div_clk flops that
-still take their reset on a clock edge (Clock domains and crossings). The same command on a
-copy with those flops reset asynchronously gave failures = 0 and unknown_outputs = 0.
+In the run of ``python3 tb/logic/run.py`` at commit 47dbc79, all 256 checks passed
+(failures = 0), and the reset test gave unknown_outputs = 0.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
