@@ -175,6 +175,30 @@ Whole deck's start-up pulled vctrl through the varactor gates
   restored over about 55 ns. The whole deck now starts the tank about the mean voltage that the
   oscillator runs measured, and the trial settles with a time constant of 7.35 ns at fast.
 
+Monitor verdict late near an integer
+  A channel within 1/64 of an integer moved its fraction and then waited 512 cycles before the
+  monitor's two 4096-cycle windows began, so the verdict came 8701 to 8703 cycles after the request.
+  The fraction now moves with the request and the first window blanks 768 cycles while the loop
+  settles. With 512 cycles of blanking the first window's covariance at slow fell to 0.27 million from
+  3.3 million, close to a wrong verdict, so 768 were taken. The verdict comes after 8191 cycles at
+  every corner, with no missed or false flag (model with the RTL).
+
+div_clk half never reset
+  The div_clk half's reset synchroniser was clocked by div_clk, which stands still until the
+  oscillator starts after rst_n has risen, and the reset test passed only because it clocked div_clk
+  through reset. With the test stopping div_clk while idac is 0, 48 output bits were unknown. The reset
+  now asserts at once from rst_n and from an oscillator-on flop, releases on the second div_clk edge,
+  and every div_clk flop takes it asynchronously; the blocks that loaded variable values in reset hold
+  them through a synchronous run input instead. The test counts 0 unknown bits.
+
+Jitter row counted random jitter only
+  The linear model summed device noise alone, and the phase that the modulator's residue leaves after
+  the DTC (its measured INL and the gain error that LMS leaves) never reached the row, although the
+  cycle model's spur runs carried it. It is 1.0 to 1.1 ps at the worst channel, 15 plus or minus
+  1/256, two to three times the random part. The quantization term also lacked the first-order
+  shaping of the DTC code, which overstated it about ten times inside the loop bandwidth. The row is
+  now the largest root sum of both parts over the share ends and the sweep's channels.
+
 Impulse sensitivity from one polynomial drift fit
   The phase step of each kick was first read against one polynomial fitted to the whole run, and its
   artefacts (1.5 mrad) were as large as the signal, because start-up drift and about 5 fs of numerical

@@ -302,7 +302,10 @@ into the fixes.
      - high
      - Asynchronous reset of the div_clk flops from rst_n and while the oscillator is off, released synchronously.
      - Reset test that stops div_clk while idac is 0 (row logic_reset).
-     - pending (signoff/pending, div_clk_reset)
+     - covered. The div_clk half is reset at once from rst_n and while the sequencer holds the
+       oscillator off, released on the second div_clk edge, with every div_clk flop reset
+       asynchronously; the reset test stops div_clk while idac is 0 and counts 48 unknown output bits
+       on the former RTL and 0 on commit 47dbc79 (row logic_reset)
    * - S4
      - Outputs to the analog blocks and signals into div_clk are decoded from the binary state, so COARSE to FINE
        can pulse lms_load and LOCK to TRIM can pulse pfd_rst. bb_trim is read across domains while it moves.
@@ -348,7 +351,10 @@ into the fixes.
      - high
      - The row is the total of random and residue jitter at the worst channel, both printed.
      - Rows jitter and lowpower_jitter.
-     - pending (signoff/pending, total_jitter)
+     - covered. The jitter row is the root sum of the random jitter and the residue after the DTC at
+       the worst of the share ends and the fractional sweep's channels, both parts printed, with the
+       DTC code's shaped quantization (model at 831607c on the block runs of the two-slice
+       oscillator: 1.150, 1.265 and 1.059 ps at tt, slow and fast)
    * - S9
      - Sources sampled once a reference period enter as their continuous .noise density near dc, 4 to 6 times
        below sigma^2/(fref/2), and the divider, cml_div2 and cml2cmos noise is missing.
@@ -398,7 +404,10 @@ into the fixes.
      - medium
      - The fraction moves at the request, inside the first window's blanking.
      - Row monitor_cycles with a near-integer channel.
-     - pending (signoff/pending, monitor_near_integer)
+     - covered. The fraction moves with the request and the first window blanks 768 cycles, so the
+       verdict comes 8191 cycles after the request at tt, slow and fast on the channel 15 + 512/65536
+       (model with the RTL at 2bd2f31), with no missed or false verdict; the logic bench's near-integer
+       case requires 8192 cycles at most
    * - S16
      - The review tables still said "not built" for rows whose logic and bench cases had landed.
      - low
