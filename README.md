@@ -23,12 +23,11 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-The figures below come from `signoff sim signoff/icefield.toml BENCH` runs of each bench on the tree of the
-commit named in the last column, in which the PFD and charge pump are extracted from their drawn layout
-(capacitance only) and every other block is its schematic, or from the phase-domain model fed by those block
-runs at the same corner, as the last column says. Rows that name no commit come from the clean-clone CI run of
-ab6255d (the oscillator's range, overlap and stress from the runs of earlier changes) and were not rerun for this
-change. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
+The figures below come from the clean-clone CI runs of a0f76bd and 842d319 or from `signoff sim signoff/icefield.toml BENCH`
+runs of each bench on the tree of the commit named in the last column, in which the PFD and charge pump are
+extracted from their drawn layout (capacitance only) and every other block is its schematic, or from the
+phase-domain model fed by those block runs at the same corner, as the last column says. Rows that name no
+commit come from earlier runs and were not rerun for this change. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
 fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured with the machine's eight cores busy.
 
 | Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
@@ -38,51 +37,61 @@ fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured w
 | smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 72.1 / 76.0 | 80.6 / 84.0 | schematic, osc at 9b8cff7 |
 | largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.409 | 1.313 / 1.690 | schematic, osc at 9b8cff7 |
 | oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc at 9b8cff7 |
-| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | | 1.95 / 2.09 | 1.76 / 1.87 | 2.29 / 1.89 | schematic, osc at 9b8cff7 (doc/attempts/band_reach_attempt7.rst) |
+| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | at least 1.45 / 1.85 | 1.95 / 2.09 | 1.76 / 1.87 | 2.29 / 1.89 | schematic, osc at 9b8cff7 (doc/attempts/band_reach_attempt7.rst) |
 | DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
 | DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
-| power, full resolution (mW) | at most 90 | 20.51 | | | extracted PFD and pump, schematic elsewhere, power in the CI run of e3eb550 |
-| power, low power, stretch (mW) | at most 45 | 12.02 | | | extracted PFD and pump, power in the CI run of e3eb550 |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 34.1 | 40.9 | 34.9 | extracted PFD and pump with a behavioural oscillator, loop at 2f8354b, 35 to 47 CPU min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop at 2f8354b |
-| ten cycles: first and smallest error from the lock point (ps) | | 51.7, 38.8 | 51.6, 41.1 | 53.0, 40.4 | extracted PFD and pump, loop at 2f8354b |
-| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 19.64 | **22.52** | 12.44 | model and extracted PFD and pump, loop at 2f8354b (pending) |
-| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution (ps) | at most 1.5 | 0.441 | 0.650 | 0.344 | model estimate from simulated device noise, model at 2f8354b (slow at 9352e70), 7 to 8 CPU min of block runs |
-| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | **2.40** | 1.14 | 1.13 | model, model (pending at tt) |
-| closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.90 | 1.29 | model, model |
-| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -43.7 | -43.1 | -43.5 | model with the logic's LMS gain, model |
-| worst fractional spur over three mismatch samples (dBc) | at most -35 | -40.86 | | | model, model at 108d2e6, three samples at tt |
-| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | **withheld** | **withheld** | **withheld** | model with the RTL, model (pending: 1.00 to 1.15 ppm at one or two channels a corner) |
-| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
-| monitor: reference cycles from request to verdict | at most 8192 | **8702** | **8702** | **8703** | model with the RTL, model, near-integer channel (pending) |
-| rms jitter in low-power mode, stretch (ps) | at most 2.5 | 0.497 | **no lock at four ends** | 0.391 | model, model |
-| logic bench failures, and outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus with the model, logic at 2f8354b, 256 checks, 2 min |
-| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | schematic, pfd, 2 to 3 min |
-| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2, 15 s |
-| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd, 5 min |
-| up and down pump current mismatch (%) | at most 2 | 0.53 | 1.50 | 0.55 | extracted, charge_pump at 02bb212 |
-| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd, 5.5 to 6.6 min |
-| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd |
-| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias, 5 s |
-| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model |
+| power, full resolution (mW) | at most 90 | 20.43 | | | extracted PFD and pump, schematic elsewhere, power in the CI run of a0f76bd |
+| power, low power, stretch (mW) | at most 45 | 11.90 | | | extracted PFD and pump, power in the CI run of a0f76bd |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 48.2 | 52.2 | 42.8 | extracted PFD and pump with a behavioural oscillator behind the measured control load, loop in the CI run of a0f76bd, 33 to 39 CPU min |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of a0f76bd |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of a0f76bd |
+| ten cycles: first and smallest error from the lock point (ps) | | 64.6, 56.5 | 70.7, 62.6 | 62.8, 56.7 | extracted PFD and pump, loop in the CI run of a0f76bd |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 12.45 | **23.28** | 9.90 | model and extracted PFD and pump, loop in the CI run of a0f76bd (pending) |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution: random and residue after the DTC, total (ps) | at most 1.5 | 0.369, 1.111, 1.171 | 0.549, 1.140, 1.265 | 0.293, 1.017, 1.058 | model estimate from simulated device noise and the cycle model's residue, model in the CI run of 842d319 |
+| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | 1.82 | 1.88 | 1.81 | model, model in the CI run of a0f76bd |
+| closed-loop peaking (dB) | at most 1.5 | 1.07 | 0.93 | 1.24 | model, model in the CI run of a0f76bd |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -41.66 | -41.31 | -42.46 | model with the logic's LMS gain, model in the CI run of a0f76bd |
+| worst fractional spur over three mismatch samples (dBc) | at most -35 | -41.51 | | | model, model in the CI run of a0f76bd, three samples at tt |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 135.8 | **withheld** | 129.9 | model with the RTL, model in the CI run of a0f76bd (pending: 1.063 ppm at 14.8004 at slow) |
+| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of a0f76bd, and model_runs at 2bd2f31 |
+| monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8190 | model with the RTL, model in the CI run of 842d319, near-integer channel |
+| rms jitter in low-power mode, stretch: total (ps) | at most 2.5 | 1.680 | 2.390 | 1.220 | model, model in the CI run of 842d319, with no LMS gain error |
+| logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 | | | RTL in Icarus with the model, tb/logic/run.py at 47dbc79, 256 checks, 2 to 3 min |
+| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | extracted, pfd in the CI run of a0f76bd, 4 to 5 min |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2 in the CI run of a0f76bd, 15 s |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd in the CI run of a0f76bd, 7 to 8 min |
+| up and down pump current mismatch (%) | at most 2 | 0.53 | 1.50 | 0.56 | extracted, charge_pump in the CI run of a0f76bd |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd in the CI run of a0f76bd, 4 to 5 min |
+| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd in the CI run of a0f76bd |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias in the CI run of a0f76bd, 1 min |
+| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model in the CI run of a0f76bd |
 | hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias at 02bb212 |
-| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1127 | 1483 | 831 | extracted pump, schematic filter and bias, charge_pump at 02bb212 |
-| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | **-1.91** | **-0.24** | schematic, band_drift in the CI run of e3eb550, 32 and 37 CPU min (pending) |
+| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1601 | 2037 | 1220 | extracted pump, schematic filter and bias, charge_pump in the CI run of a0f76bd, 15 min |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | 0.203 | 0.059 | schematic, band_drift in the CI run of a0f76bd, 33 and 41 CPU min |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
 pump trim that the logic's own loop-gain measurement chooses there. An end that its band does not reach, or where
-that measurement finds no sign change, fails those rows. The oscillator's phase noise at 1 MHz from the ADC clock is -128.0, -126.0 and -128.7 dBc/Hz in full-resolution
-mode and -120.7, -119.9 and -120.4 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.5, 181.4 and
-182.1 and of 179.9, 180.2 and 178.6 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates
-from simulated sensitivities and device noise, from the model runs of earlier changes.
+that measurement finds no sign change, fails those rows. The oscillator's varactor is two PMOS slices whose gates
+follow vctrl through their bias resistors, so the gates are the loop filter's third pole and the node the model
+reads. Its gain at the lock points is 77 to 105 MHz/V at the ADC clock. The oscillator's phase noise at 1 MHz
+from the ADC clock is -127.7, -125.6 and -128.2 dBc/Hz in full-resolution mode and -122.2, -119.7 and
+-119.8 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.1, 181.0 and 181.4 and of 181.4, 180.1 and
+177.9 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates from simulated sensitivities
+and device noise, from the model bench in the CI run of a0f76bd.
 
-CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of e3eb550 passed with SIGNOFF OPEN for both
-configurations in 64 minutes and 427 CPU minutes. 36 of 45 items of `signoff/icefield.toml` were met, every figure
-that this change's own runs gave above came out the same, and both planted faults were caught. The loop bench took
-41, 35 and 48 CPU minutes (tt, slow, fast) and the band drift bench 32 and 37 (slow, fast). This is further above
-the 35 minutes and 240 CPU minutes aimed at than before (pending row ci_time).
+CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 842d319, which adds the monitor's verdict near an
+integer, the div_clk reset and the total jitter row, passed with SIGNOFF OPEN for both configurations in 76
+minutes and 481 CPU minutes, with 41 of 47 items met and both planted faults caught.
+
+CI of a0f76bd passed with SIGNOFF OPEN for both
+configurations in 77 minutes and 452 CPU minutes, with two single-core helper runs beside it for part of the
+time. 40 of 47 items of `signoff/icefield.toml` were met, and both planted faults were caught. The loop bench
+took 35, 33 and 39 CPU minutes (tt, slow, fast), the band drift bench 33 and 41 (slow, fast), the model bench 8
+to 11 a run, and the oscillator bench 12 to 13 minutes of wall time a mode. signoff started the loop bench 26
+minutes into the run and the band drift bench 48 minutes in, after the benches whose rows come first, and the
+last 16 minutes ran the band drift bench alone. This is further above the 35 minutes and 240 CPU minutes aimed
+at than before (pending row ci_time).
 
 CI of 6ed94d6, with the schematic PFD and pump, passed with
 SIGNOFF OPEN in 57 minutes and 285 CPU minutes: 35 of 41 rows met, the model's agreement with the settling run at
