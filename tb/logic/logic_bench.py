@@ -16,7 +16,7 @@ from model.parameters import load
 
 import band_choice
 import firmware as fw
-from loop import HOLD_V, REFERENCE_PS, ClosedLoop, now_ps, value
+from loop import FIRST_RISE_PS, HOLD_V, REFERENCE_PS, ClosedLoop, now_ps, value
 
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
 
@@ -514,10 +514,85 @@ async def monitor_run(case, name):
     return status, plus, minus, watch.cycles()
 
 
+# analog controls and the requests into div_clk, and the div_clk outputs
+REFERENCE_SIGNALS = ("band", "idac", "lowpower", "cp_trim", "pre", "pre_level", "pfd_rst", "bias_en", "ready")
+CROSSING_SIGNALS = ("modulator_run", "lms_load", "lms_run", "lms_fine", "trim_run", "measure_run", "monitor_start",
+                    "fraction_moves", "fraction_toggle")
+DIVIDER_SIGNALS = ("bb_trim", "code", "swallow")
+
+
+class EdgeWatch:
+    """Times of every value change of the controls, from the first divider edge of the closed loop on.
+
+    A zero-delay simulator updates a state register's bits together, so a decode of the state cannot
+    glitch here; a change off a clock edge or two changes in one time step still show.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.changes = {}
+        self.divider_rises = set()
+        self.stop = Event()
+        self.tasks = []
+
+    def written(self, address, capture_ps):
+        pass
+
+    def edge(self, loop, time_ps):
+        if self.tasks:
+            return
+        signals = ([(name, getattr(self.dut, name)) for name in REFERENCE_SIGNALS + DIVIDER_SIGNALS]
+                   + [(name, getattr(self.dut.dut, name)) for name in CROSSING_SIGNALS])
+        for name, signal in signals:
+            self.changes[name] = []
+            self.tasks.append(cocotb.start_soon(self.follow(name, signal)))
+        self.tasks.append(cocotb.start_soon(self.follow_divider()))
+
+    async def follow(self, name, signal):
+        while True:
+            await First(Edge(signal), self.stop.wait())
+            if self.stop.is_set():
+                return
+            self.changes[name].append(now_ps())
+
+    async def follow_divider(self):
+        while True:
+            await First(RisingEdge(self.dut.div_clk), self.stop.wait())
+            if self.stop.is_set():
+                return
+            self.divider_rises.add(now_ps())
+
+    async def finish(self):
+        self.stop.set()
+        for task in self.tasks:
+            await task
+
+    def verdict(self):
+        off_edge, doubled = [], []
+        for name, times in self.changes.items():
+            if name in DIVIDER_SIGNALS:
+                outside = [time for time in times if time not in self.divider_rises]
+            else:
+                outside = [time for time in times if (time - FIRST_RISE_PS) % REFERENCE_PS]
+            if outside:
+                off_edge.append(f"{name} at {outside[0]} ps")
+            if len(set(times)) != len(times):
+                doubled.append(name)
+        quiet = [name for name in ("pfd_rst", "bias_en", "ready", "modulator_run", "lms_load", "lms_fine",
+                                   "monitor_start", "bb_trim", "code") if not self.changes.get(name)]
+        passed = not off_edge and not doubled and not quiet
+        return passed, (f"{sum(len(times) for times in self.changes.values())} changes of "
+                        f"{len(self.changes)} signals, off a clock edge: {', '.join(off_edge) or 'none'}, "
+                        f"twice in one time step: {', '.join(doubled) or 'none'}, "
+                        f"never changed: {', '.join(quiet) or 'none'}")
+
+
 @cocotb.test()
 async def monitor_offset_moved(dut):
     """A static offset that moved after calibration and a DTC 1.5 % faster give no flag; 8 % faster does."""
     case = Case(dut, "monitor", 14, 26214)
+    edges = EdgeWatch(dut)
+    case.watchers = [edges]
     status = await case.calibrate()
     check_calibrated(case, status)
 
@@ -544,6 +619,9 @@ async def monitor_offset_moved(dut):
                   and bool(status & fw.MONITOR_FLAG) == flagged and cycles is not None and cycles <= MONITOR_LIMIT)
         name = f"monitor_gain_drift_{(drift - 1) * 100:g}%_{'flag' if flagged else 'no_flag'}"
         record(name, passed, f"sums {plus} and {minus}, status {status & 0xFFFF:#06x}, verdict after {cycles} cycles")
+
+    await edges.finish()
+    record("controls_change_on_clock_edges", *edges.verdict())
 
 
 @cocotb.test()

@@ -6,12 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import netlist_check
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tb" / "logic"
 BUILD = ROOT / "build" / "logic"
 
-SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "dtc_code", "regressor", "lms", "trim_loop",
-           "monitor", "band_search", "lock_detect", "gain_step", "pump_trim", "sequencer", "regs", "icefield_logic"]
+SOURCES = netlist_check.SOURCES
 
 CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
          + [f"band_search_{corner}_n{14.40 + step * 0.01:.2f}" for corner in ("slow", "fast") for step in range(73)]
@@ -22,7 +23,8 @@ CASES = ([f"band_search_n{14.40 + step * 0.01:.2f}" for step in range(73)]
             "pump_trim_from_gain", "pump_held_at_reset", "near_integer_n15+1/4096", "near_integer_n15+1/4096_returns",
             "near_integer_n15+1/4096_monitor",
             "monitor", "monitor_offset_moved_no_flag", "monitor_verdict_cycles", "monitor_restores_gain",
-            "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "calibration_impossible", "trim_out_of_range", "lock_0.1%_error", "lock_no_error",
+            "monitor_gain_drift_1.5%_no_flag", "monitor_gain_drift_8%_flag", "controls_change_on_clock_edges",
+            "calibration_impossible", "trim_out_of_range", "lock_0.1%_error", "lock_no_error",
             "mode_change_restarts_band_search",
             "lock_retry_fast_goes_up", "lock_retry_slow_goes_down", "lock_failed_after_retry",
             "ready_needs_loss_clear", "gain_missed_fails_calibration"]
@@ -90,6 +92,12 @@ def main():
         unknown_outputs = run_reset()
     except (BenchError, subprocess.SubprocessError, OSError, ValueError, ImportError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        checks += netlist_check.run(BUILD / "netlist")
+    except (netlist_check.NetlistError, subprocess.SubprocessError, OSError, ValueError, KeyError) as error:
+        print(f"logic bench could not run the netlist checks: {error}", file=sys.stderr)
         return 1
 
     misses = [check for check in checks if not check["passed"]]
