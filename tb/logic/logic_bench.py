@@ -578,7 +578,8 @@ class EdgeWatch:
                 off_edge.append(f"{name} at {outside[0]} ps")
             if len(set(times)) != len(times):
                 doubled.append(name)
-        quiet = [name for name in ("pfd_rst", "bias_en", "ready", "modulator_run", "lms_load", "lms_fine",
+        # bias_en rises before the oscillator runs, so it has no change to see here
+        quiet = [name for name in ("pfd_rst", "ready", "modulator_run", "lms_load", "lms_fine",
                                    "monitor_start", "bb_trim", "code") if not self.changes.get(name)]
         passed = not off_edge and not doubled and not quiet
         return passed, (f"{sum(len(times) for times in self.changes.values())} changes of "
