@@ -4,6 +4,8 @@ module band_search (
     input  logic        start,
     input  logic        shift,
     input  logic        shift_up,
+    input  logic        override,
+    input  logic [3:0]  override_band,
     input  logic [3:0]  nint,
     input  logic [15:0] fraction,
     input  logic [11:0] edge_count,
@@ -218,6 +220,10 @@ module band_search (
                 state     <= IDLE;
                 pre_level <= LEVEL_MIDDLE;
             end
+
+            // the band override loads the band flops, so the oscillator sees no mux after them
+            if (override)
+                band <= override_band;
         end
     end
 

@@ -71,6 +71,8 @@ module icefield_logic (
     logic [10:0]        gain_thresholds [7];
     logic [15:0]        status;
     logic [4:0]         state_code;
+    logic [5:0]         bb_trim_read;
+    logic [15:0]        gain_read;
 
     // div_clk side
     logic [15:0]        accumulator;
@@ -163,8 +165,8 @@ module icefield_logic (
         .band             (band),
         .cp_trim          (cp_trim),
         .gain_total       (gain_total),
-        .bb_trim          (bb_trim),
-        .gain             (gain),
+        .bb_trim          (bb_trim_read),
+        .gain             (gain_read),
         .status           (status),
         .state_code       (state_code),
         .covariance_plus  (covariance_plus),
@@ -258,11 +260,20 @@ module icefield_logic (
         .state_code      (state_code)
     );
 
-    assign bias_en  = bias_on;
-    assign lowpower = running_mode;
-    assign idac     = !oscillator_on ? 6'd0 : running_mode ? idac_low : idac_full;
-    assign band     = band_override ? band_value : band_found;
-    assign cp_trim  = pump_override ? pump_value : cp_trim_found;
+    assign bias_en = bias_on;
+    assign band    = band_found;
+    assign cp_trim = cp_trim_found;
+
+    // oscillator current and mode change together, one cycle after the sequencer's flops
+    always_ff @(posedge ref_clk) begin
+        if (!ref_rst_n) begin
+            idac     <= 6'd0;
+            lowpower <= 1'b0;
+        end else begin
+            idac     <= !oscillator_on ? 6'd0 : running_mode ? idac_low : idac_full;
+            lowpower <= running_mode;
+        end
+    end
 
     gray_receiver edge_crossing (
         .clk   (ref_clk),
@@ -276,6 +287,8 @@ module icefield_logic (
         .start           (band_start),
         .shift           (band_shift),
         .shift_up        (band_shift_up),
+        .override        (band_override),
+        .override_band   (band_value),
         .nint            (nint),
         .fraction        (fraction),
         .edge_count      (edge_count),
@@ -285,13 +298,15 @@ module icefield_logic (
     );
 
     pump_trim pump (
-        .clk        (ref_clk),
-        .rst_n      (ref_rst_n),
-        .restart    (pump_restart),
-        .take       (pump_take),
-        .total      (gain_total),
-        .thresholds (gain_thresholds),
-        .cp_trim    (cp_trim_found)
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .restart       (pump_restart),
+        .take          (pump_take),
+        .override      (pump_override),
+        .override_code (pump_value),
+        .total         (gain_total),
+        .thresholds    (gain_thresholds),
+        .cp_trim       (cp_trim_found)
     );
 
     lock_detect detector (
@@ -455,6 +470,21 @@ module icefield_logic (
         .total        (gain_total),
         .missed       (measure_missed),
         .done         (measure_done)
+    );
+
+    // bb_trim and the gain move in div_clk while the registers read them, and the trim's step
+    // from 31 to 32 changes all six bits, so both cross under a handshake
+    readback #(
+        .WIDTH       (22),
+        .RESET_VALUE ({16'd43520, 6'd32})
+    ) trim_and_gain (
+        .source_clk     (div_clk),
+        .source_rst_n   (div_rst_n),
+        .source_data    ({gain, bb_trim}),
+        .read_clk       (ref_clk),
+        .read_rst_n     (ref_rst_n),
+        .source_stopped (!oscillator_on),
+        .read_data      ({gain_read, bb_trim_read})
     );
 
     monitor watch (

@@ -91,23 +91,75 @@ module sequencer (
     assign near_integer     = fraction <= NEAR || fraction >= 16'd0 - NEAR;
     assign shifted_fraction = (fraction <= NEAR) ? fraction + NEAR : fraction - NEAR;
 
-    assign state_code      = state;
-    assign bias_en         = state != IDLE;
-    assign pfd_rst         = state <= RELEASE;
-    assign pre             = pfd_rst;
-    assign band_start      = state == BAND && !band_override;
-    assign modulator_run   = state != IDLE && state != BIAS && state != OSCILLATOR && state != BAND && state != RETRY;
-    assign lock_run        = modulator_run && state != RELEASE;
-    assign lms_load        = gain_override || state <= TRIM;
-    assign lms_run         = !gain_override && (state == COARSE || state == FINE);
-    assign lms_fine        = state == FINE;
-    assign trim_run        = modulator_run && state != RELEASE && state != LOCK;
-    assign measure_run     = state == MEASURE;
-    assign pump_restart    = state == BAND || state == RETRY;
-    assign monitor_start   = state == MONITOR_RUN || (state == READY && monitor_request && !near_integer);
-    assign monitor_pending = state == MONITOR_RUN || state == MONITOR_RETURN;
-    assign fraction_moves  = near_integer;
-    assign ready           = state == READY && lock && !loss;
+    // decodes of the state, each registered below
+    logic bias_decoded;
+    logic pfd_rst_decoded;
+    logic band_start_decoded;
+    logic modulator_run_decoded;
+    logic lock_run_decoded;
+    logic lms_load_decoded;
+    logic lms_run_decoded;
+    logic lms_fine_decoded;
+    logic trim_run_decoded;
+    logic measure_run_decoded;
+    logic pump_restart_decoded;
+    logic monitor_start_decoded;
+    logic ready_decoded;
+
+    assign state_code            = state;
+    assign bias_decoded          = state != IDLE;
+    assign pfd_rst_decoded       = state <= RELEASE;
+    assign band_start_decoded    = state == BAND && !band_override;
+    assign modulator_run_decoded = state != IDLE && state != BIAS && state != OSCILLATOR && state != BAND
+                                   && state != RETRY;
+    assign lock_run_decoded      = modulator_run_decoded && state != RELEASE;
+    assign lms_load_decoded      = gain_override || state <= TRIM;
+    assign lms_run_decoded       = !gain_override && (state == COARSE || state == FINE);
+    assign lms_fine_decoded      = state == FINE;
+    assign trim_run_decoded      = modulator_run_decoded && state != RELEASE && state != LOCK;
+    assign measure_run_decoded   = state == MEASURE;
+    assign pump_restart_decoded  = state == BAND || state == RETRY;
+    assign monitor_start_decoded = state == MONITOR_RUN || (state == READY && monitor_request);
+    assign monitor_pending       = state == MONITOR_RUN || state == MONITOR_RETURN;
+    assign ready_decoded         = state == READY && lock && !loss;
+
+    // the analog controls and every request into div_clk come from flops one cycle behind the
+    // state, since a decode passes through other states' codes while several state bits change
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            bias_en        <= 1'b0;
+            pfd_rst        <= 1'b1;
+            pre            <= 1'b1;
+            band_start     <= 1'b0;
+            modulator_run  <= 1'b0;
+            lock_run       <= 1'b0;
+            lms_load       <= 1'b1;
+            lms_run        <= 1'b0;
+            lms_fine       <= 1'b0;
+            trim_run       <= 1'b0;
+            measure_run    <= 1'b0;
+            pump_restart   <= 1'b0;
+            monitor_start  <= 1'b0;
+            fraction_moves <= 1'b0;
+            ready          <= 1'b0;
+        end else begin
+            bias_en        <= bias_decoded;
+            pfd_rst        <= pfd_rst_decoded;
+            pre            <= pfd_rst_decoded;
+            band_start     <= band_start_decoded;
+            modulator_run  <= modulator_run_decoded;
+            lock_run       <= lock_run_decoded;
+            lms_load       <= lms_load_decoded;
+            lms_run        <= lms_run_decoded;
+            lms_fine       <= lms_fine_decoded;
+            trim_run       <= trim_run_decoded;
+            measure_run    <= measure_run_decoded;
+            pump_restart   <= pump_restart_decoded;
+            monitor_start  <= monitor_start_decoded;
+            fraction_moves <= near_integer;
+            ready          <= ready_decoded;
+        end
+    end
 
     task automatic load_fraction(input logic [15:0] value);
         fraction_active <= value;

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic" / "netlist"
 
 SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "dtc_code", "regressor", "lms", "trim_loop",
-           "monitor", "band_search", "lock_detect", "gain_step", "pump_trim", "sequencer", "regs", "icefield_logic"]
+           "monitor", "band_search", "lock_detect", "gain_step", "pump_trim", "sequencer", "regs", "readback",
+           "icefield_logic"]
 
 CHECKS = ["registered_outputs", "registered_crossings", "register_reads_in_reference_domain"]
 
