@@ -231,7 +231,13 @@ READY                                                 ready while in lock withou
 FAILED                                                cal_failed or lock_failed
 =================  =================================  ====================================
 
-pfd_rst is a ref_clk register, so it falls right after a reference rising edge. A change of
+The state itself is a binary code, so a decode of it may pass through another state's code
+while several bits change, as COARSE to MEASURE or CHECK to RETURN do. pfd_rst, pre, bias_en,
+ready and every request into div_clk are therefore flops, loaded on each ref_clk rising edge
+from the decode of the state, and follow the state one cycle later. idac and lowpower are
+flops beside them, and band and cp_trim are the flops of band search and the pump trim, which
+take the override value when the override is set. pfd_rst falls right after a reference rising
+edge. A change of
 the mode register runs the sequence again from BAND. Calibration fails, and ready is
 withheld, when the gain clips, the trim reaches an end code, the gain has not settled by
 the end of the fine phase, or the gain measurement missed a crossing with the pump
@@ -242,6 +248,13 @@ declared after its first four windows and the first band kept, and in 14,782 cyc
 (118.3 us) when the neighbour is counted. A retry after a time-out adds 2644 cycles
 (21.2 us), for up to about 139 us, which is within the 150 us limit but above the 120 us
 target.
+
+The registered outputs add a cycle where the sequencer waits on a block that its own
+requests start. Band search starts one cycle after BAND is entered and its done bit comes a
+cycle later, LOCK waits one cycle more for the lock detector, which starts with the released
+PFD, and MEASURE one cycle more for the measurement. READY is therefore reached three cycles
+later than before and ready rises one cycle after that, 32 ns in all, as read from the
+logic.
 
 The model runs (``python3 tb/logic/model_runs.py tests/cases/parameters_tt.json`` at
 commit 1e37360, the model with the RTL on the model's hand-made parameters, not a
@@ -298,11 +311,14 @@ The fraction returns for 512 cycles after the verdict, with the busy bit still s
 Monitor timing
 --------------
 
-A monitor request written on ref_clk edge 0 starts the monitor about three div_clk edges
-later, through the request synchroniser. The verdict is registered 4096 + 4088 edges after
+A monitor request written on ref_clk edge 0 reaches the monitor's request flop on edge 1
+and the monitor about three div_clk edges later, through the request synchroniser. The verdict is registered 4096 + 4088 edges after
 the start and done one edge after that, and the status synchroniser adds two ref_clk
-edges. In the logic bench the status register showed the verdict 8189 and 8190 cycles
-after the write, and 8190 at 15 + 1/4096, whose fraction moves with the request.
+edges. In the logic bench at commit 509380b the status register showed the verdict 8190 and
+8191 cycles after the write, and 8190 at 15 + 1/4096, whose fraction moves with the request.
+Before the request became a flop, a channel away from an integer started its monitor in the
+cycle of the write and showed its verdict one cycle sooner, 8189 and 8190 cycles at commit
+5647b55. A near-integer channel already started on the following edge, with its fraction.
 
 Clock domains and crossings
 ---------------------------
@@ -327,11 +343,22 @@ monitor busy, done, flag, no
 verdict, measurement done and
 missed
 measurement run                     ref_clk to div_clk  two-flop synchroniser
-gain, bb_trim, monitor sums,        div_clk to ref_clk  read when static (after the freeze,
-loop-gain total                                         after done)
+gain, bb_trim                       div_clk to ref_clk  copied under a request and
+                                                        acknowledge, each through a
+                                                        two-flop synchroniser
+monitor sums, loop-gain total       div_clk to ref_clk  read when static (after done)
 early                               into div_clk        stable for 4 ns on either side of
                                                         the div_clk edge, no synchroniser
 ==================================  ==================  ====================================
+
+bb_trim and the gain move in div_clk while firmware may read them, and the trim's step from
+31 to 32 changes all six bits, so a read straight from the div_clk flops could catch a word
+that never existed. ``readback`` takes both into a holding register on div_clk when a new
+request arrives and then toggles its acknowledge. The ref_clk side copies the holding register
+once the acknowledge has crossed, which leaves it two div_clk edges to stand still, and asks
+again at once. The copy is therefore a few reference cycles old, while the trim moves at most
+once in 16 div_clk cycles. While the oscillator is off, the div_clk half is in reset, and the
+registers read its reset values, trim 32 and gain 43520.
 
 div_clk comes from the oscillator, so it stands still through reset and until the sequencer
 turns the oscillator on in OSCILLATOR. The div_clk half is therefore reset asynchronously,
@@ -363,10 +390,11 @@ Address  Name           Access  Fields (reset value)
 0x04     PUMP           rw      [2:0] cp_trim override value (3), [3] override (0); read
                                 [10:8] cp_trim in use, [26:16] measured loop-gain total
 0x05     TRIM           rw      [5:0] bb_trim override value (32), [6] override (0); read
-                                [13:8] bb_trim in use
+                                [13:8] bb_trim in use, as last copied from div_clk
 0x06     GAIN           rw      [15:0] initial or override gain (43520, 170 codes), [16]
                                 override (0)
-0x07     GAIN_NOW       r       [15:0] gain in use, 8 fractional bits
+0x07     GAIN_NOW       r       [15:0] gain in use, 8 fractional bits, as last copied from
+                                div_clk
 0x08     LMS            rw      [7:0] coarse step (48), [15:8] fine step (6), [31:16] dead
                                 zone (512, in 2^-16 of an ADC period)
 0x09     REPLICA        rw      [15:0] a1 (-31644), [31:16] a2 (15271)
@@ -413,6 +441,43 @@ test, and prints ``failures = N`` and ``unknown_outputs = M``. A failed check is
 by name as a miss and counted. A case that cannot run (a build error, a crash, a case
 without a result) makes the command exit non-zero with no totals. ``make -C tb synth``
 synthesises the logic in yosys and checks the netlist.
+
+The logic bench also synthesises the logic in yosys and reads the flattened netlist. It
+checks that every output bit but reg_read_data is the output of a flip-flop with no gate
+after it (registered_outputs), that the first flop of every two-flop synchroniser takes its
+data straight from a flop of the other clock or from an input pin (registered_crossings),
+and that the read bus reaches no div_clk flop but the monitor sums and the loop-gain total,
+which stand still from before their done bit crosses (register_reads_in_reference_domain).
+A zero-delay simulation updates all bits of a state register at once, so a decode of the
+state never glitches in it, and these three checks stand in for a simulated glitch. The
+case controls_change_on_clock_edges follows the analog controls, the requests into div_clk
+and the div_clk outputs through a calibration and three monitor runs, and fails on a change
+off a clock edge or two changes in one time step. It passed on the decoded outputs as well.
+
+==================================  ==========================  ===========================
+Check                               Commit 5647b55, decoded     Commit 509380b, registered
+                                    outputs                     outputs and handshake
+==================================  ==========================  ===========================
+registered_outputs                  miss, band, idac, cp_trim,  pass, 36 bits
+                                    pre, pfd_rst, bias_en and
+                                    ready from gates
+registered_crossings                miss, 8 of 31 stages from   pass, 33 stages
+                                    gates on the state, the
+                                    fraction or an override
+register_reads_in_reference_domain  miss, bb_trim and gain      pass
+                                    read straight from div_clk
+controls_change_on_clock_edges      miss, bias_en unchanged,    pass, 60,021 changes
+                                    no change off an edge or
+                                    twice in a time step
+==================================  ==========================  ===========================
+
+Each column is ``python3 tb/logic/run.py``. The edge case missed at commit 5647b55 only
+because it asked for a change of bias_en, which rises before the closed loop starts, and
+commit 67b4f8c dropped that request. All other cases passed in both runs. The band search
+sweep chose another band than the exact rule at 12 and 11 of 219 channels, each within the
+count quantisation, since each search now starts one reference cycle later against the
+free-running divider. The lock cases read the release one cycle later and the time-out as
+2499 cycles, because they count from the registered pfd_rst to the state.
 
 The reset test (``make -C tb reset``) runs div_clk only while idac is set, as the
 oscillator does, so div_clk stands through reset and whenever the sequencer turns the
@@ -525,6 +590,10 @@ straight-line curves between two points of the oscillator bench, not from transi
 
 In the run of ``python3 tb/logic/run.py`` at commit 47dbc79, all 256 checks passed
 (failures = 0), and the reset test gave unknown_outputs = 0.
+
+In the run of ``python3 tb/logic/run.py`` at commit 509380b, all 260 checks passed
+(failures = 0, unknown_outputs = 0), in 188 s of CPU, of which the netlist checks took about
+20 s.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
