@@ -312,7 +312,11 @@ into the fixes.
      - medium
      - Registered outputs, and bb_trim read under a handshake.
      - Logic bench and the flow's check of the netlist.
-     - pending (signoff/pending, registered_outputs)
+     - covered. Every control to the analog blocks and every request into div_clk is a flop, and bb_trim
+       and the gain reach the registers under a request and acknowledge (commit 509380b). The logic
+       bench's netlist checks find 36 output bits, all from flops, and 33 synchroniser first stages, all
+       fed by a flop of the other clock or an input, and its case over a whole calibration sees 60021
+       changes of 21 controls, none off a clock edge (logic bench on 90a399d, row logic_bench)
    * - S5
      - LOCK has no time-out, retry or failure bit, so with the control voltage railed the sequencer waits in LOCK
        forever, and with a 0.1 % error lock is declared on a slipping loop.
