@@ -9,7 +9,14 @@ CORNER ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-check: setup test cosim signoff
+# the tests run beside signoff, which shortens the wall time by their two minutes
+check: setup cosim
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	echo "tests:"; cat build/tests.log; \
+	[ $$status -eq 0 ] && [ $$tests_status -eq 0 ]
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -33,7 +33,7 @@ CONTROL_RANGE = (0.25, 0.95)
 TANK_FLOOR = 0.3
 LOAD_HZ = 5e6
 
-SETTLE_START_ERROR = 200e-12
+SETTLE_START_ERROR = 100e-12
 SETTLE_STOP = 0.6e-6
 SETTLE_STEP = 20e-12
 CHAIN_LIMIT = 20e-6
@@ -849,35 +849,43 @@ def pump_runs(bench):
     return pump
 
 
-def step_parameters(bench, band, curve, full_scale, pump):
+def dtc_table(bench):
+    """The DTC's delay at every code, from the model bench's own DTC run at this corner."""
+    blocks = model_bench()
+    dtc_bench = blocks.ModelBench(bench.folder, bench.header, bench.netlist, bench.vdd)
+    table, _ = dtc_bench.dtc()
+    bench.cpu.update({f"step_{name}": seconds for name, seconds in dtc_bench.cpu.items()})
+    return table
+
+
+def step_parameters(bench, band, curve, dtc, pump):
     """The blocks of the settling run as the model takes them, for its step response.
 
     The pump is taken from its own runs, the filter as the settling run loads it, the oscillator as
-    the behavioural chain's curve, and the DTC as a straight line between its measured end codes, since
-    the step moves the loop far more than the DTC's INL does.
+    the behavioural chain's curve, and the DTC as its measured delay table, since at a start of about
+    100 ps its few ps of INL are a visible share of each cycle's error.
     """
     frequency, real, imaginary = bench.settle_filter()
     controls, frequencies = (np.asarray(values, dtype=float) for values in curve)
     gains = [local_gain(controls, frequencies, volts) for volts in controls]
-    step = full_scale / 255
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "vdd": bench.vdd, "seed": None,
         "reference_hz": REFERENCE_HZ, "purpose": "step",
         "pump": pump,
         "filter": {"frequency_hz": frequency.tolist(), "transimpedance_re": real.tolist(),
                    "transimpedance_im": imaginary.tolist()},
-        "dtc": {"delay_s": [code * step for code in range(256)], "full_scale_s": full_scale, "step_s": step,
-                "inl_s": [0.0] * 256, "jitter_s2_hz": None},
+        "dtc": {"delay_s": dtc["delay_s"], "full_scale_s": dtc["full_scale_s"], "step_s": dtc["step_s"],
+                "inl_s": dtc["inl_s"], "jitter_s2_hz": None},
         "oscillator": {"lowpower": 0, "bands": {str(band): {"control_v": controls.tolist(), "adc_hz": frequencies.tolist()}},
                        "kvco_adc_hz_per_v": {str(band): gains}, "phase_noise": {}},
     }
 
 
-def step_agreement(bench, band, curve, full_scale, pump):
+def step_agreement(bench, band, curve, dtc, pump):
     """The model's response to the settling run's start error against the run's own, as model.agreement
     states it; returns the lines it printed."""
     with open(bench.folder / "step_parameters.json", "w") as stream:
-        json.dump(step_parameters(bench, band, curve, full_scale, pump), stream, indent=1)
+        json.dump(step_parameters(bench, band, curve, dtc, pump), stream, indent=1)
     command = [sys.executable, "-m", "model.agreement", str(bench.folder / "step_parameters.json"),
                "--measured", str(bench.folder / "step_response.csv"), "--nint", str(NINT), "--fraction", str(FRACTION)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=20 * 60)
@@ -899,13 +907,14 @@ def main():
 
     # oscillator near the lock point, with the DTC and the pump beside it, at this corner
     with ThreadPoolExecutor(max_workers=1) as beside:
-        dtc = beside.submit(bench.dtc_gain)
+        dtc = beside.submit(dtc_table, bench)
         sweeps = beside.submit(pump_runs, bench)
         band, control = bench.choose_band()
         bench.tune = bench.control_load(band, control)
         bench.tank_common = bench.common_mode(band, control)
-        full_scale = dtc.result()
+        dtc_delays = dtc.result()
         pump = sweeps.result()
+    full_scale = dtc_delays["full_scale_s"]
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(code_gain)
 
@@ -965,7 +974,7 @@ def main():
             table.writerows(zip(reference - reference[0], errors, controls))
 
         # the model from the same start, over the same window
-        comparison = step_agreement(bench, band, fitted, full_scale, pump)
+        comparison = step_agreement(bench, band, fitted, dtc_delays, pump)
         ten = ten_run.result()
     bench.cpu.update(ten_bench.cpu)
     print("model against the settling run (model, and schematic with a behavioural oscillator):")

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import dataclasses
+import math
 import sys
 from dataclasses import dataclass
 
@@ -12,7 +13,10 @@ from model import driver
 from model.parameters import ParameterError, load
 
 SETTLED_CYCLES = 32
-RESPONSE_FLOOR = 0.3
+GAIN_CHECK = (0.8, 1.2)
+FIT_RANGE = (0.5, 2.0)
+FIT_GRID = 16
+FIT_STEPS = 24
 
 
 class AgreementError(ValueError):
@@ -22,11 +26,10 @@ class AgreementError(ValueError):
 @dataclass
 class Agreement:
     share_of_step: float
-    share_of_response: float
 
     @property
     def mismatch_pct(self):
-        return 100 * max(self.share_of_step, self.share_of_response)
+        return 100 * self.share_of_step
 
 
 def normalise(errors, settled_cycles=SETTLED_CYCLES):
@@ -44,19 +47,16 @@ def normalise(errors, settled_cycles=SETTLED_CYCLES):
 
 
 def compare(model, measured):
-    """Largest difference of two normalised responses over the window, as a share of the step, and
-    as a share of the model's response wherever that is at least RESPONSE_FLOOR of the step.
+    """Largest difference of two normalised responses over the window, as a share of the step.
 
-    The first catches a wrong tail or offset. The second catches a loop gain 20 % off, which the
-    first alone does not (it moves the largest difference by only about 10 % of the step).
+    A share of each cycle's own response would magnify the DTC's per-cycle error in the tail, where
+    the response is small, so the step is the only scale.
     """
     model = np.asarray(model, dtype=float)
     measured = np.asarray(measured, dtype=float)
     if model.shape != measured.shape or model.ndim != 1:
         raise AgreementError("the two responses need the same number of cycles")
-    difference = np.abs(model - measured)
-    large = np.abs(model) >= RESPONSE_FLOOR
-    return Agreement(float(np.max(difference)), float(np.max(difference[large] / np.abs(model[large]))))
+    return Agreement(float(np.max(np.abs(model - measured))))
 
 
 def scaled_pump(parameters, scale):
@@ -65,6 +65,11 @@ def scaled_pump(parameters, scale):
     return dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale,
                                pump_current_a=parameters.pump_current_a * scale,
                                pump_up_a=parameters.pump_up_a * scale, pump_down_a=parameters.pump_down_a * scale)
+
+
+def near_lock_gain(parameters, scale):
+    """The parameters with the pump's charge slope near lock alone scale times theirs."""
+    return dataclasses.replace(parameters, pump_gain_a=parameters.pump_gain_a * scale)
 
 
 def model_response(parameters, nint, fraction, start_error_s, cycles):
@@ -97,10 +102,69 @@ def read_step_response(path):
     return times, np.asarray(errors)
 
 
+def model_start(parameters, nint, fraction, errors):
+    """The model's start error that puts it as far from its own settled error as the run starts from
+    the run's.
+
+    The two settle at errors some picoseconds apart (the pump's offset as each sees it), and the pump's
+    charge law bends at a fixed distance from the settled point, so the two must start equally far
+    from it.
+    """
+    settled = float(np.mean(np.asarray(errors, dtype=float)[-SETTLED_CYCLES:]))
+    first = driver.run(parameters, nint, fraction, len(errors), start_error_s=float(errors[0])).error_s
+    return float(np.mean(first[-SETTLED_CYCLES:])) + float(errors[0]) - settled
+
+
 def step_mismatch(parameters, nint, fraction, errors):
-    """Agreement of the cycle model with a measured response, from the same first error."""
+    """Agreement of the cycle model with a measured response, from the same step."""
     measured = normalise(errors)
-    return compare(model_response(parameters, nint, fraction, float(errors[0]), len(errors)), measured)
+    start = model_start(parameters, nint, fraction, errors)
+    return compare(model_response(parameters, nint, fraction, start, len(errors)), measured)
+
+
+def gain_check(parameters, nint, fraction, start_error_s, cycles):
+    """The figure that the model with its near-lock pump gain 20 % low and 20 % high gives against
+    itself, from the same start; returns {scale: Agreement}."""
+    nominal = model_response(parameters, nint, fraction, start_error_s, cycles)
+    return {scale: compare(nominal, model_response(near_lock_gain(parameters, scale), nint, fraction,
+                                                   start_error_s, cycles))
+            for scale in GAIN_CHECK}
+
+
+def fitted_gain(parameters, nint, fraction, errors):
+    """The scale of the near-lock pump gain at which the model's response best fits a measured one, in the
+    least-squares sense over every cycle.
+
+    A 20 % gain error moves the largest difference by only 3 to 8 % of the step, about what the DTC's
+    and the pump's small errors do, so the gain is read from the whole response instead. The cost has one
+    minimum over FIT_RANGE, found on a logarithmic grid and then by golden section.
+    """
+    measured = normalise(errors)
+    start = model_start(parameters, nint, fraction, errors)
+
+    def cost(log_scale):
+        scaled = near_lock_gain(parameters, math.exp(log_scale))
+        return float(np.mean((model_response(scaled, nint, fraction, start, len(errors)) - measured) ** 2))
+
+    grid = np.linspace(math.log(FIT_RANGE[0]), math.log(FIT_RANGE[1]), FIT_GRID)
+    costs = [cost(point) for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise AgreementError(f"the fitted gain lies at the end of {FIT_RANGE}: the model cannot follow the run")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+    cost_low, cost_high = cost(inner_low), cost(inner_high)
+    for _ in range(FIT_STEPS):
+        if cost_low < cost_high:
+            high, inner_high, cost_high = inner_high, inner_low, cost_low
+            inner_low = high - ratio * (high - low)
+            cost_low = cost(inner_low)
+        else:
+            low, inner_low, cost_low = inner_low, inner_high, cost_high
+            inner_high = low + ratio * (high - low)
+            cost_high = cost(inner_high)
+    return math.exp((low + high) / 2)
 
 
 def main(argv=None):
@@ -110,24 +174,31 @@ def main(argv=None):
     parser.add_argument("--measured", help="the loop bench's step_response.csv")
     parser.add_argument("--nint", type=int, default=14)
     parser.add_argument("--fraction", type=int, default=52429)
-    parser.add_argument("--window", type=float, default=1.2e-6)
+    parser.add_argument("--window", type=float, default=0.6e-6)
+    parser.add_argument("--start", type=float, default=100e-12)
     arguments = parser.parse_args(argv)
     parameters = load(arguments.parameters)
     if arguments.measured:
         _, errors = read_step_response(arguments.measured)
         result = step_mismatch(parameters, arguments.nint, arguments.fraction, errors)
-        print(f"step_share_of_step_pct = {result.share_of_step * 100:.2f}")
-        print(f"step_share_of_response_pct = {result.share_of_response * 100:.2f}")
+        start = model_start(parameters, arguments.nint, arguments.fraction, errors)
+        checks = gain_check(parameters, arguments.nint, arguments.fraction, start, len(errors))
+        for scale, check in checks.items():
+            print(f"step_gain_{round(scale * 100)}pct_mismatch_pct = {check.mismatch_pct:.2f}")
+        smallest = min(check.mismatch_pct for check in checks.values())
+        print(f"step_gain_check_pct = {smallest:.2f}")
         print(f"step_mismatch_pct = {result.mismatch_pct:.2f}")
+        gain = fitted_gain(parameters, arguments.nint, arguments.fraction, errors)
+        print(f"step_gain_fit = {gain:.4f}")
+        print(f"step_gain_fit_error_pct = {abs(gain - 1) * 100:.2f}")
         return
     cycles = int(round(arguments.window * parameters.reference_hz)) + 1
-    nominal = model_response(parameters, 14, 52429, 200e-12, cycles)
+    nominal = model_response(parameters, 14, 52429, arguments.start, cycles)
     for scale in (0.8, 0.9, 1.1, 1.2):
-        result = compare(nominal, model_response(scaled_pump(parameters, scale), 14, 52429, 200e-12, cycles))
-        name = f"icp_kvco_{round(scale * 100)}pct"
-        print(f"{name}_share_of_step_pct = {result.share_of_step * 100:.2f}")
-        print(f"{name}_share_of_response_pct = {result.share_of_response * 100:.2f}")
-        print(f"{name}_mismatch_pct = {result.mismatch_pct:.2f}")
+        result = compare(nominal, model_response(scaled_pump(parameters, scale), 14, 52429, arguments.start, cycles))
+        print(f"icp_kvco_{round(scale * 100)}pct_mismatch_pct = {result.mismatch_pct:.2f}")
+        result = compare(nominal, model_response(near_lock_gain(parameters, scale), 14, 52429, arguments.start, cycles))
+        print(f"near_lock_{round(scale * 100)}pct_mismatch_pct = {result.mismatch_pct:.2f}")
 
 
 if __name__ == "__main__":

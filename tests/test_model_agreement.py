@@ -23,20 +23,19 @@ def test_compare_known_case():
     measured = np.array([1.0, 0.6, 0.25, 0.05, 0.08])
     result = agreement.compare(model, measured)
     assert result.share_of_step == pytest.approx(0.1)
-    assert result.share_of_response == pytest.approx(0.2)
-    assert result.mismatch_pct == pytest.approx(20.0)
-    swapped = agreement.compare(measured, model)
-    assert swapped.share_of_step == pytest.approx(0.1)
+    assert result.mismatch_pct == pytest.approx(10.0)
+    assert agreement.compare(measured, model).mismatch_pct == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("scale", [0.8, 1.2])
-def test_twenty_percent_of_loop_gain_fails(scale):
+def test_near_lock_gain_check():
     parameters = load(CASE)
-    nominal = agreement.model_response(parameters, 14, 52429, 200e-12, 151)
-    moved = agreement.scaled_pump(parameters, scale)
-    result = agreement.compare(nominal, agreement.model_response(moved, 14, 52429, 200e-12, 151))
-    assert result.mismatch_pct > 20
-    assert result.share_of_step < 0.2
+    checks = agreement.gain_check(parameters, 14, 52429, 100e-12, 76)
+    assert set(checks) == {0.8, 1.2}
+    for check in checks.values():
+        assert 2 < check.mismatch_pct < 6
+    moved = agreement.near_lock_gain(parameters, 1.2)
+    assert moved.pump_gain_a == pytest.approx(1.2 * parameters.pump_gain_a, rel=1e-12)
+    assert moved.pump_current_a == parameters.pump_current_a
 
 
 def test_scaled_pump_moves_every_current():
@@ -73,14 +72,14 @@ def write_response(path, times, errors):
 
 def test_measured_response_from_file(tmp_path):
     parameters = load(CASE)
-    run = agreement.driver.run(parameters, 14, 52429, 151, start_error_s=200e-12)
+    run = agreement.driver.run(parameters, 14, 52429, 76, start_error_s=100e-12)
     path = tmp_path / "step_response.csv"
     write_response(path, run.reference_s - run.reference_s[0], run.error_s)
     times, errors = agreement.read_step_response(path)
     assert agreement.step_mismatch(parameters, 14, 52429, errors).mismatch_pct < 1e-6
 
-    slow = agreement.driver.run(agreement.scaled_pump(parameters, 0.8), 14, 52429, 151, start_error_s=200e-12)
-    assert agreement.step_mismatch(parameters, 14, 52429, slow.error_s).mismatch_pct > 20
+    fast = agreement.driver.run(agreement.scaled_pump(parameters, 2.0), 14, 52429, 76, start_error_s=100e-12)
+    assert agreement.step_mismatch(parameters, 14, 52429, fast.error_s).mismatch_pct > 20
 
 
 def test_bad_response_files(tmp_path):
@@ -98,3 +97,17 @@ def test_bad_response_files(tmp_path):
     path.write_text(text.replace("8e-09", "8e-09x", 1))
     with pytest.raises(AgreementError):
         agreement.read_step_response(path)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.2])
+def test_fitted_gain_finds_a_scaled_pump(scale):
+    parameters = load(CASE)
+    run = agreement.driver.run(agreement.near_lock_gain(parameters, scale), 14, 52429, 76, start_error_s=100e-12)
+    assert agreement.fitted_gain(parameters, 14, 52429, run.error_s) == pytest.approx(scale, rel=1e-2)
+
+
+def test_fitted_gain_outside_its_range():
+    parameters = load(CASE)
+    run = agreement.driver.run(agreement.near_lock_gain(parameters, 3.0), 14, 52429, 76, start_error_s=100e-12)
+    with pytest.raises(AgreementError):
+        agreement.fitted_gain(parameters, 14, 52429, run.error_s)

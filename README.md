@@ -181,7 +181,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop     # the closed loop at the typical corner: lock figures and doc/lock_transient.png
-make check    # the Python and logic tests, then signoff run on signoff/icefield.toml
+make check    # the Python and logic tests beside signoff run on both configurations
 ```
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make sizing` (gm/ID and delay tables), `make tb` (the
