@@ -857,6 +857,23 @@ Step agreement as first stated missed a 20 % gain error
   model's response wherever that is at least 0.3 of the step, which gives 25 to 31 % at 20 % off and
   13 to 15 % at 10 % off (model on the hand-made tt parameters).
 
+Share of the response magnified the DTC's error
+  The share of the model's response, taken wherever that response was at least 0.3 of the step,
+  divided the DTC's few picoseconds of per-cycle error by a small response in the tail and failed good
+  runs. The difference is now taken as a share of the step only, from a start of about 100 ps, with the
+  DTC's measured delay table in the model.
+
+Step agreement cannot resolve the near-lock gain (open)
+  Moving the near-lock pump gain alone by 20 % moves the largest difference of the normalised step
+  responses by only 6.2 % of the step at tt and 7.0 % at slow (model against itself on the loop bench's
+  step parameters at 9830126), below the 9.06 and 13.71 % that the model misses the settling run by. No
+  limit on that figure can catch a 20 % gain error, so the bench also fits the near-lock gain by least
+  squares (row model_gain_fit). The fit gives 0.76 (tt), 0.67 (slow) and 0.90 (fast) of the model's
+  gain, and a scale of every pump current together fits the tt and slow runs better, at 0.87 and 0.82. The transistor loop therefore
+  responds more slowly than the model both near lock and beyond, and the settled errors differ by 12 and
+  19 ps (run -27.3 and -28.7 ps, model -15.2 and -9.7 ps at tt and slow). The cause is not found yet. Candidates are the
+  filter and control load as the .ac run reduces them, and the pump's gain as its own runs measure it.
+
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
   error gives -30.8 dBc against -41.6 dBc at the exact gain (hand-made tt parameters). The spur row is

@@ -458,73 +458,74 @@ leave.
 Step-response agreement
 -----------------------
 
-The loop bench's settling run starts from a preset phase error of about 200 ps and records the
-phase error after each reference edge for 0.6 us (74 cycles). The model's response is the cycle model's
-from the same start. Each response is normalised as (e - e_s)/(e_0 - e_s), with e_s the mean of
-its last 32 cycles. ``model/agreement.py`` then takes two differences:
+The loop bench's settling run starts from a preset phase error of about 100 ps and records the
+phase error after each reference edge for 0.6 us (74 cycles). A larger start would compare the pump's
+large-signal currents more than its gain near lock, and a start of 20 to 30 ps would leave only a few
+picoseconds above the pump's interpolated offset and the DTC's INL. Each response is normalised as
+(e - e_s)/(e_0 - e_s), with e_s the mean of its last 32 cycles. The model and the run settle at errors
+some picoseconds apart, because each sees the pump's offset in its own way, and the pump's charge law
+bends at a fixed distance from the settled point. The model therefore starts as far from its own
+settled error as the run starts from the run's.
 
-- the largest difference over the window, as a share of the step;
-- the largest difference as a share of the model's response, wherever that response is at least
-  0.3 of the step.
+``model/agreement.py`` gives two figures:
 
-The mismatch is the larger of the two, in percent. The first alone does not catch a loop gain
-20 % off, which moves it by only 8 to 10 % of the step, and the second catches it. With the model
-against itself on the test case (``python3 -m model.agreement tests/cases/parameters_tt.json``,
-model, no transistors):
+- the largest difference of the two normalised responses over the window, as a share of the step
+  (row model_agreement);
+- the scale of the near-lock pump gain at which the model best fits the run, by least squares over
+  every cycle, and its distance from 1 (project row model_gain_fit, at most 10 %).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Icp Kvco
-     - share of step (%)
-     - share of response (%)
-     - mismatch (%)
-   * - 0.8 times
-     - 9.98
-     - 30.74
-     - 30.74
-   * - 0.9 times
-     - 4.72
-     - 14.63
-     - 14.63
-   * - 1.1 times
-     - 4.29
-     - 13.27
-     - 13.27
-   * - 1.2 times
-     - 8.22
-     - 25.29
-     - 25.29
-
-``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints the mismatch as
-``step_mismatch_pct`` for the settling run's file (N = 14.8 unless ``--nint`` and ``--fraction``
-say otherwise). A file that is missing, ends inside a line, lacks its header or holds a field that
-is not a number is refused.
+The second exists because the first cannot resolve a 20 % error in the near-lock gain. Moving that
+gain alone by 20 % moves the largest difference by only 3 to 4 % of the step on the tt test case
+and by about 7 % on the slow corner's parameters, less than the DTC's and the pump's small errors
+do. The fit uses every cycle, so it recovers a gain moved by 20 % to within 1 % (tests), and a
+10 % gain error moves the bandwidth by less than the margin that the pump trim's aim leaves inside
+the bandwidth row. The bench also prints the largest difference that a near-lock gain 20 % low and
+20 % high would give (``step_gain_check_pct``).
 
 The loop bench writes the parameters for this comparison itself, as ``step_parameters.json`` with
 ``"purpose": "step"``, which the reader accepts without noise, detector or phase noise sections. The
 pump comes from the model bench's pump runs, the filter from an ``.ac`` run loaded as the settling run
 loads it (the idle pump, the wire capacitors and the oscillator's control load, a series resistance and
 capacitance measured at 5 MHz, behind which the behavioural oscillator reads its tuning voltage), the
-oscillator from the behavioural chain's own curve, and the DTC as a straight line
-between its measured end codes.
+oscillator from the behavioural chain's own curve, and the DTC as its measured delay at every code
+from the model bench's DTC run at the same corner.
 
-The self-check moves Icp Kvco by scaling the pump's gain near lock and its static currents
-together. On the loop bench's settling runs of f2bbe7d (clean-clone CI run, schematic with a
-behavioural oscillator) the mismatch was 54.0 % at tt, 76.0 % at slow and 49.7 % at fast while the
-cycle model scaled its pump currents to the near-lock gain for every error. In those runs a
-picosecond of error beyond 60 ps adds 201 uA (tt), 194 uA (slow) and 226 uA (fast) of charge,
-nearer the static currents of 201, 177 and 231 uA than the near-lock gains of 244, 224 and 274 uA. With the charge law Q(e) the model gives 37.6 %, 45.6 % and 33.8 % on the same files. The
-rest of the gap lies in the settling run. Its behavioural oscillator, a quadrature pair integrated
-by the trapezoidal rule with steps of up to 100 ps, runs 324 to 352 ppm below its curve, so the run
-starts off frequency as well as off phase, and its edge scatters by up to 8 ps rms (slow) from one
-divider period to the next. In trials of the settle deck with the chain's phase carried as a ramp and
-steps of at most 20 ps, the model came within 11.7 % (tt) and 16.4 % (slow) over the first 74 cycles.
-Model agreement, attempt 1, gives the analysis and the trials. The loop bench now carries the chain's
-phase as a ramp with steps of at most 20 ps over a window of 0.6 us, and refuses a run whose chain
-strays more than 20 ppm from its curve. In its runs at the three corners (``signoff sim`` of the loop
-bench at the tree of 6ed94d6 less its last scheduling change) the chain stayed within 2.4, 1.7 and
-6.1 ppm of its curve, and the model came within 11.2 % (tt), 15.4 % (slow) and 4.8 % (fast).
+``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints both figures
+(``step_mismatch_pct``, ``step_gain_fit``, ``step_gain_fit_error_pct``) for the settling run's file
+(N = 14.8 unless ``--nint`` and ``--fraction`` say otherwise). A file that is missing, ends inside a
+line, lacks its header or holds a field that is not a number is refused, and so is a fit whose best
+scale lies at an end of 0.5 to 2.
+
+On the loop bench's runs at 9830126 (schematic with a behavioural oscillator, and the extracted PFD
+and pump, one corner a run with ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_agreement (%)
+     - 20 % gain error alone (%)
+     - fitted near-lock gain
+     - model_gain_fit (%)
+   * - tt
+     - 9.06
+     - 6.19
+     - 0.764
+     - 23.65
+   * - slow
+     - 14.97
+     - 7.89
+     - 0.692
+     - 30.82
+   * - fast
+     - 4.49
+     - 5.99
+     - 0.896
+     - 10.43
+
+The slow run went before the model's start was moved to the run's step, and the same file with that
+change gives 13.71 %, 7.04 % and 0.673. The transistor loop responds more slowly than the model at every
+corner, and the fit misses its row (design notes, step agreement).
 
 Cross-checks
 ------------
