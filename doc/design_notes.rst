@@ -871,8 +871,12 @@ Step agreement cannot resolve the near-lock gain (open)
   squares (row model_gain_fit). The fit gives 0.76 (tt), 0.67 (slow) and 0.90 (fast) of the model's
   gain, and a scale of every pump current together fits the tt and slow runs better, at 0.87 and 0.82. The transistor loop therefore
   responds more slowly than the model both near lock and beyond, and the settled errors differ by 12 and
-  19 ps (run -27.3 and -28.7 ps, model -15.2 and -9.7 ps at tt and slow). The cause is not found yet. Candidates are the
-  filter and control load as the .ac run reduces them, and the pump's gain as its own runs measure it.
+  19 ps (run -27.3 and -28.7 ps, model -15.2 and -9.7 ps at tt and slow). The control voltage narrows the cause. From the
+  same start, each of the first eight cycles moves the run's control voltage by 83 to 86 % of what it
+  moves the model's (2.30 against 2.67 mV in the second cycle at tt, 1.94 against 2.34 mV at slow), so the
+  difference lies in the charge that each cycle delivers or in the capacitance that takes it, not in the
+  oscillator's gain. The cause is not found yet. The pump's bias as each run takes it, and the filter and
+  control load as the .ac run reduces them, come next.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
