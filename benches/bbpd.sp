@@ -40,11 +40,12 @@ xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
+save xdut.decision vddd ref half div early early_q
 
 * coarse sweep in 1.5 ps steps, the divider period 1.5 ps longer than the reference
-* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps. It only counts
-* decisions read 0.9 ns after each edge, so it takes steps of up to 100 ps between edges, and the
-* bisection below keeps 30 ps.
+* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps. It and the
+* bisection below only read decisions 0.9 ns after an edge, so they take steps of up to 300 ps and
+* 100 ps between edges.
 let sweep_errors = 0
 foreach code 32 0 63
   setplot const
@@ -54,7 +55,7 @@ foreach code 32 0 63
   alterparam start=$&first
   alterparam step=1.5e-12
   reset
-  tran 10p 330n 0 100p
+  tran 10p 330n 0 300p
   let ones = 0
   let turns = 0
   let previous = -1
@@ -88,7 +89,7 @@ foreach code 32 0 63
     let middle = (low + high)/2
     alterparam start=$&middle
     reset
-    tran 10p 9.9n 0 30p
+    tran 10p 9.9n 0 100p
     meas tran verdict find v(xdut.decision) at=9.9n
     meas tran supply find v(vddd) at=9.9n
     let ratio = verdict/supply

@@ -66,18 +66,22 @@ c_load_b out_b vss 15f
 + v(xcopy_b.slave0)={vdd} v(xcopy_b.slave1)={vdd} v(xcopy_b.out_n)=0
 
 .control
+set num_threads=1
+save clk out out_a out_b swallow0 swallow1 vddd vddd_main#branch
 compose expected values 14 15 16 16 14 15 15 14 16 15
 compose static_expected values 15 16
 
 * first run at the loop's top frequency, second at 20 % above it, each for eleven output edges
+* The step limit is half the 40 ps clock edge, enough for cycle counts. The delay figures read
+* about 2 ps later than with a 10 ps limit.
 set pass = 1
 repeat 2
   if $pass = 1
-    tran 10p 82n
+    tran 20p 82n 0 20p
   else
     alterparam fclk=2.27g
     reset
-    tran 8.8p 69n
+    tran 17.6p 69n 0 17.6p
   end
   let half = v(vddd)[0]/2
   meas tran clock_first when v(clk)=$&half rise=10
