@@ -1,4 +1,4 @@
-icefield-sampler power, every block as transistors for five reference cycles
+icefield-sampler power, every block as transistors for two reference cycles
 
 .param lowpower=0
 .param control=0.55
@@ -70,7 +70,9 @@ adrive [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_swallo
 + [raw_code0 raw_code1 raw_code2 raw_code3 raw_code4 raw_code5 raw_code6 raw_code7 raw_swallow0 raw_swallow1]
 + to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
-vrst rst_n 0 pwl(0 0 15n 0 15.05n {vdd})
+* The logic leaves reset between the first and second divider edges, the earliest release that still
+* loads the modulator, so its pattern starts at the second edge near 9 ns.
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 xcode0 code0 raw_code0 vddd 0 sg13g2_buf_1
 xcode1 code1 raw_code1 vddd 0 sg13g2_buf_1
 xcode2 code2 raw_code2 vddd 0 sg13g2_buf_1
@@ -90,17 +92,42 @@ xswallow1 swallow1 raw_swallow1 vddd 0 sg13g2_buf_1
 + v(xtop.xmmd.j4_n)={vdd} v(xtop.xmmd.slave0)={vdd} v(xtop.xmmd.slave1)={vdd} v(xtop.xmmd.out_n)={vdd} v(xtop.mmd_out)=0
 .nodeset v(xtop.xdiv2.clk_p)=0.5 v(xtop.xdiv2.clk_n)=0.5
 
-.tran 4p 60n
+.control
+set num_threads=1
+save vdda vddo clk_adc_p vsupply_a#branch vsupply_d#branch vsupply_o#branch
 
-* five reference cycles after start-up, one whole period of the modulator's pattern at 4/5
-.meas tran analog_a avg i(vsupply_a) from=20n to=60n
-.meas tran digital_a avg i(vsupply_d) from=20n to=60n
-.meas tran output_a avg i(vsupply_o) from=20n to=60n
-.meas tran analog_mw param='-analog_a*vdd*1000'
-.meas tran digital_mw param='-digital_a*vdd*1000'
-.meas tran output_mw param='-output_a*vdd*1000'
-.meas tran total_mw param='analog_mw+digital_mw+output_mw'
-.meas tran adc_cycles trig v(clk_adc_p) val={vdd/2} rise=20 targ v(clk_adc_p) val={vdd/2} rise=90
-.meas tran adc_ghz param='70/adc_cycles/1e9'
+* about 50 steps a cycle of the tank
+tran 5p 36n 0 5p
+
+* The first reference cycle of the pattern still carries the modulus of the reset, so the window
+* starts one cycle later. Two cycles do not span the five of the 4/5 pattern, which moves the figure
+* by up to 0.4 % (see the design notes).
+let vdd = v(vdda)[0]
+meas tran analog_a avg i(vsupply_a) from=20n to=36n
+meas tran digital_a avg i(vsupply_d) from=20n to=36n
+meas tran output_a avg i(vsupply_o) from=20n to=36n
+let analog_mw = -analog_a*vdd*1000
+let digital_mw = -digital_a*vdd*1000
+let output_mw = -output_a*vdd*1000
+let total_mw = analog_mw + digital_mw + output_mw
+echo "analog_mw = $&analog_mw"
+echo "digital_mw = $&digital_mw"
+echo "output_mw = $&output_mw"
+echo "total_mw = $&total_mw"
+
+* each cycle of the window
+let drawn = i(vsupply_a) + i(vsupply_d) + i(vsupply_o)
+meas tran first_a avg drawn from=20n to=28n
+meas tran second_a avg drawn from=28n to=36n
+let cycle_first_mw = -first_a*vdd*1000
+let cycle_second_mw = -second_a*vdd*1000
+echo "cycle_first_mw = $&cycle_first_mw"
+echo "cycle_second_mw = $&cycle_second_mw"
+
+let half = v(vddo)[0]/2
+meas tran adc_cycles trig v(clk_adc_p) val=$&half rise=30 targ v(clk_adc_p) val=$&half rise=60
+let adc_ghz = 30/adc_cycles/1e9
+echo "adc_ghz = $&adc_ghz"
+.endc
 
 .end
