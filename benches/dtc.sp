@@ -3,9 +3,12 @@ dtc delay against code, counting order and bit-reversed order
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The code is applied 2 ns after each input edge in counting order, after the slowest
-* output edge while in is still high. In bit-reversed order it is applied 7.2 ns after
-* the input edge, 6.5 ns after an output edge of 0.7 ns, while in is low.
-.param period=8n first=4n
+* output edge while in is still high. In bit-reversed order it is applied 0.8 ns before
+* the next input edge, while in is low.
+* The input runs at 200 MHz instead of the reference's 125 MHz to shorten the run. That
+* still leaves in high 0.5 ns past the counting-order change and low 1.7 ns before the
+* bit-reversed one, against the 1 ns the bank takes to reset.
+.param period=5n first=4n
 .param order=0
 .param change=2n
 
@@ -45,42 +48,43 @@ xload_bbpd load_bbpd out vddd 0 sg13g2_inv_1
 
 .control
 set noaskquit
+set num_threads=1
 setplot const
 let seq = vector(256)
 let rev = vector(256)
 
 * counting order
+* A control-mode meas hands its result on with seven digits, so each delay is measured as one
+* trig-targ interval. Two edge times near 2 us would each be rounded to 1 ps.
 save in out vdda
-tran 2p 2048n 0 20p
+tran 2p 1281.5n 0 20p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256
   let edge = k + 1
-  meas tran t_in when v(in)=$&half rise=$&edge > /dev/null
-  meas tran t_out when v(out)=$&half rise=$&edge > /dev/null
-  let seq[k] = t_out - t_in
+  meas tran delay trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge > /dev/null
+  let seq[k] = delay
   let k = k + 1
 end
 
 * bit-reversed order
 alterparam order=1
-alterparam change=7.2n
+alterparam change=4.2n
 reset
 save in out vdda
-tran 2p 2048n 0 20p
+tran 2p 1281.5n 0 20p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256
   let edge = k + 1
-  meas tran t_in when v(in)=$&half rise=$&edge > /dev/null
-  meas tran t_out when v(out)=$&half rise=$&edge > /dev/null
+  meas tran delay trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge > /dev/null
   let code = 0
   let bit = 0
   while bit < 8
     let code = code + 2^(7 - bit) * (floor(k / 2^bit) - 2 * floor(k / 2^(bit + 1)))
     let bit = bit + 1
   end
-  let rev[code] = t_out - t_in
+  let rev[code] = delay
   let k = k + 1
 end
 
