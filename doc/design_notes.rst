@@ -343,6 +343,17 @@ instead. A control-mode meas also cannot take an indexed vector as a from= value
 times are copied to plain vectors first. A failed meas keeps its old value, so each measured time
 is set to -1 before its meas and a negative result counts as an error.
 
+Bench time
+~~~~~~~~~~
+
+Both transients ran with a 10 ps step limit, 50 steps a clock cycle, and saved every node, which took
+188 CPU s at tt. The figures are cycle counts with a quarter-cycle tolerance, so the limit is now half
+the 40 ps clock edge (20 ps at 1.89 GHz, 17.6 ps at 2.27 GHz) and only the measured nodes are saved.
+The bench then takes 106 CPU s at tt with the same count and toggle results (signoff sim at tt,
+schematic, of d9a0e1a before and 3db58e3 after). The delay figures printed beside them read about 2 ps
+later, 87.6 against 85.7 ps for the rising output and 154.4 against 151.2 ps for the falling one,
+because the output edge is interpolated between coarser points. No row reads them.
+
 DTC and reference buffer
 ------------------------
 
@@ -386,6 +397,21 @@ Bench
 - Two 2 us transients took 8.5 min CPU with every node saved and a 10 ps step;
   saving in, out and vdda with a 20 ps step limit brings it to 2.7 min, and the
   nine-code INL check moved by 0.1 LSB.
+- A control-mode meas hands its result to the vector as a printed number with seven
+  digits, so an edge time near 2 us was rounded to 1 ps, and the code history figure
+  read exactly 1 ps at tt. Each delay is now one trig-targ interval. With that change
+  alone the figure reads 0.705 ps and the full scale 816.96 against 817.04 ps (signoff
+  sim at tt of d9a0e1a with the measure changed).
+- Nearly every step of the run sits at the 20 ps limit, and a wider limit is not
+  usable. At 50 ps the offset moved by 9.4 ps (hand run at tt), and with trtol=1 the
+  delays of the first 64 codes in bit-reversed order still moved by up to 5.2 ps. The
+  input period was cut from 8 ns to 5 ns instead. The counting-order code still comes
+  2 ns after the edge and the bit-reversed code 0.8 ns before the next one, in stays
+  low 1.7 ns before that change, and the bank resets within 1 ns. The bench takes
+  142 CPU s at tt against 200 s, or 221 s with the new measure. The full scale reads
+  816.93 against 816.96 ps, the code history 0.726 against 0.705 ps, the INL 2.23 LSB
+  and the DNL 0.86 LSB in both (signoff sim at tt of 14ebe15, and of d9a0e1a with the
+  measure changed).
 
 PFD, charge pump and loop filter
 --------------------------------
@@ -545,6 +571,15 @@ Slow evaluation with reset integration nodes
 Time step error in the threshold
   With the default trtol and a 100 ps maximum step the threshold moved by 3 ps against 2 ps steps.
   With trtol=1 and a 30 ps maximum step it agrees within 0.02 ps.
+
+Bench time
+  The bench took 127 CPU s at tt with every node saved. Between edges nothing is read, so the coarse
+  sweeps now take steps of up to 300 ps there and the bisection 100 ps, still with trtol=1, and only
+  the measured nodes are saved. It takes 82 CPU s at tt with no sweep errors. The thresholds at trim
+  codes 0 and 63 move by 0.007 and 0.039 ps and the one at code 32 reads the same 1.402 ps, so the
+  trim reach reads 24.559 against 24.566 ps (signoff sim at tt, schematic, of d9a0e1a before and
+  3db58e3 after). Relaxing trtol to 7 in the coarse sweep as well cut the time to 64 s, but it moved
+  the threshold at code 0 by 1.8 ps and gave six sweep errors (hand run at tt), so trtol stays at 1.
 
 Resolve time at the slow corner (open)
   At 1 ps from the threshold the decision takes about 300 ps at tt, 430 ps at the slow corner and
@@ -735,6 +770,41 @@ Pump trim from the gain count widened the bandwidth
   the CI run of f2bbe7d, doc/attempts/bandwidth_attempt3.rst). No threshold set serves both ends of a
   share. The register block now resets with the pump override set at code 3, and the count's choice is
   left to firmware. A trim from the gain near the lock voltage, or a flat gain, is still needed.
+
+Power bench
+-----------
+
+Start-up longer than the measurement
+  The bench held the logic in reset for 15 ns and averaged from 20 to 60 ns with a 4 ps step limit and
+  every node saved, 688 CPU s at tt for both modes. The logic now leaves reset at 5 ns, between the
+  first and second divider edges, which is the earliest release that still loads the modulator. The
+  step limit is 5 ps, about 50 steps a tank cycle, only the supplies and the ADC clock are saved, and
+  the run ends at 36 ns. Both modes take 373 CPU s together (signoff sim at tt of d9a0e1a before and
+  943a4bd after). The first reference cycle after the release still carries the reset's modulus of 14,
+  and in a hand run from 12 to 20 ns it drew 20.554 mW at full resolution against 20.493 mW for the
+  same cycle of the pattern in the old run, so the window starts one cycle later, at 20 ns. The next
+  two cycles drew 20.389 and 20.419 mW against 20.402 and 20.442 mW.
+
+Two cycles do not span the modulator's pattern
+  At the 4/5 fraction the code and swallow pattern repeats every five reference cycles, and the window
+  holds two of them. Single cycles of the old five-cycle run (committed deck of d9a0e1a with one
+  measure added per 8 ns window, signoff sim at tt) drew the following.
+
+  ==========  ====  =======  ===================  ==============
+  Window      Code  Swallow  Full resolution, mW  Low power, mW
+  ==========  ====  =======  ===================  ==============
+  20 to 28    134   1        20.493               11.990
+  28 to 36    102   1        20.402               11.873
+  36 to 44    67    1        20.442               11.893
+  44 to 52    34    1        20.390               11.851
+  52 to 60    0     0        20.424               11.910
+  Mean                       20.430               11.903
+  ==========  ====  =======  ===================  ==============
+
+  Code and swallow are those in force at the divider edge inside the window. Any two adjacent cycles
+  average within 0.03 mW (0.14 %) of the five-cycle mean at full resolution and within 0.05 mW
+  (0.39 %) in low-power mode. The new bench reads 20.403 and 11.902 mW against 20.431 and 11.903 mW
+  before, with the two cycles printed as cycle_first_mw and cycle_second_mw.
 
 Loop bench
 ----------
