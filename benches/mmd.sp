@@ -73,7 +73,7 @@ compose static_expected values 15 16
 
 * first run at the loop's top frequency, second at 20 % above it, each for eleven output edges
 * The step limit is half the 40 ps clock edge, enough for cycle counts. The delay figures read
-* about 2 ps later than with a 10 ps limit.
+* 1 to 2 ps later than with a 10 ps limit.
 set pass = 1
 repeat 2
   if $pass = 1
