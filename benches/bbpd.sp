@@ -43,9 +43,9 @@ set num_threads=1
 save xdut.decision vddd ref half div early early_q
 
 * coarse sweep in 1.5 ps steps, the divider period 1.5 ps longer than the reference
-* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps. It and the
-* bisection below only read decisions 0.9 ns after an edge, so they take steps of up to 300 ps and
-* 100 ps between edges.
+* The sweep spans 60 ps, so the ends of the trim are found for steps from 0.3 to 1.7 ps. It only
+* finds the bracket, from decisions read 0.9 ns after each edge, so it takes steps of up to 300 ps
+* between edges. The bisection below keeps 30 ps, which sets the threshold.
 let sweep_errors = 0
 foreach code 32 0 63
   setplot const
@@ -89,7 +89,7 @@ foreach code 32 0 63
     let middle = (low + high)/2
     alterparam start=$&middle
     reset
-    tran 10p 9.9n 0 100p
+    tran 10p 9.9n 0 30p
     meas tran verdict find v(xdut.decision) at=9.9n
     meas tran supply find v(vddd) at=9.9n
     let ratio = verdict/supply
