@@ -349,10 +349,10 @@ Bench time
 Both transients ran with a 10 ps step limit, 50 steps a clock cycle, and saved every node, which took
 188 CPU s at tt. The figures are cycle counts with a quarter-cycle tolerance, so the limit is now half
 the 40 ps clock edge (20 ps at 1.89 GHz, 17.6 ps at 2.27 GHz) and only the measured nodes are saved.
-The bench then takes 106 CPU s at tt with the same count and toggle results (signoff sim at tt,
-schematic, of d9a0e1a before and 3db58e3 after). The delay figures printed beside them read about 2 ps
-later, 87.6 against 85.7 ps for the rising output and 154.4 against 151.2 ps for the falling one,
-because the output edge is interpolated between coarser points. No row reads them.
+The bench then takes 106 CPU s at tt and 124 s at the slow corner, against 188 and 196 s, with the
+same count and toggle results (signoff sim, schematic, of d9a0e1a before and 3db58e3 after). The delay figures printed beside them read 1 to 2 ps
+later (87.6 against 85.7 ps for the rising output and 154.4 against 151.2 ps for the falling one at
+tt), because the output edge is interpolated between coarser points. No row reads them.
 
 DTC and reference buffer
 ------------------------
@@ -404,14 +404,17 @@ Bench
   sim at tt of d9a0e1a with the measure changed).
 - Nearly every step of the run sits at the 20 ps limit, and a wider limit is not
   usable. At 50 ps the offset moved by 9.4 ps (hand run at tt), and with trtol=1 the
-  delays of the first 64 codes in bit-reversed order still moved by up to 5.2 ps. The
+  delays of the first 64 codes in bit-reversed order still moved by up to 5.2 ps. At
+  30 ps the code history doubled to 1.44 ps and the DNL rose to 1.43 LSB. The
   input period was cut from 8 ns to 5 ns instead. The counting-order code still comes
   2 ns after the edge and the bit-reversed code 0.8 ns before the next one, in stays
   low 1.7 ns before that change, and the bank resets within 1 ns. The bench takes
   142 CPU s at tt against 200 s, or 221 s with the new measure. The full scale reads
   816.93 against 816.96 ps, the code history 0.726 against 0.705 ps, the INL 2.23 LSB
   and the DNL 0.86 LSB in both (signoff sim at tt of 14ebe15, and of d9a0e1a with the
-  measure changed).
+  measure changed). At the slow corner the run takes 154 against 240 CPU s, the full
+  scale reads 1023.02 against 1023.08 ps, the code history 0.225 against 0.281 ps and
+  the INL 2.39 against 2.45 LSB.
 
 PFD, charge pump and loop filter
 --------------------------------
@@ -573,13 +576,13 @@ Time step error in the threshold
   With trtol=1 and a 30 ps maximum step it agrees within 0.02 ps.
 
 Bench time
-  The bench took 127 CPU s at tt with every node saved. Between edges nothing is read, so the coarse
-  sweeps now take steps of up to 300 ps there and the bisection 100 ps, still with trtol=1, and only
-  the measured nodes are saved. It takes 82 CPU s at tt with no sweep errors. The thresholds at trim
-  codes 0 and 63 move by 0.007 and 0.039 ps and the one at code 32 reads the same 1.402 ps, so the
-  trim reach reads 24.559 against 24.566 ps (signoff sim at tt, schematic, of d9a0e1a before and
-  3db58e3 after). Relaxing trtol to 7 in the coarse sweep as well cut the time to 64 s, but it moved
-  the threshold at code 0 by 1.8 ps and gave six sweep errors (hand run at tt), so trtol stays at 1.
+  The bench took 127 CPU s at tt with every node saved. The coarse sweeps only place the bracket,
+  so they now take steps of up to 300 ps between edges, still with trtol=1, and only the measured
+  nodes are saved. The bench takes 109 CPU s at tt and 117 s at the slow corner, against 127 and
+  125 s, and every threshold, the resolve time and the hold result read as before (signoff sim,
+  schematic, of d9a0e1a before and a99e299 after). A 100 ps step in the bisection as well moved the
+  threshold at trim code 0 by 0.5 ps at the slow corner, and relaxing trtol to 7 in the coarse sweep
+  moved it by 1.8 ps at tt and gave six sweep errors (hand run), so neither is used.
 
 Resolve time at the slow corner (open)
   At 1 ps from the threshold the decision takes about 300 ps at tt, 430 ps at the slow corner and
