@@ -101,7 +101,7 @@ tran 5p 36n 0 5p
 
 * The first reference cycle of the pattern still carries the modulus of the reset, so the window
 * starts one cycle later. Two cycles do not span the five of the 4/5 pattern, which moves the figure
-* by up to 0.4 % (see the design notes).
+* by up to 0.4 % (Design notes, Power bench).
 let vdd = v(vdda)[0]
 meas tran analog_a avg i(vsupply_a) from=20n to=36n
 meas tran digital_a avg i(vsupply_d) from=20n to=36n

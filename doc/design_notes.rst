@@ -346,13 +346,14 @@ is set to -1 before its meas and a negative result counts as an error.
 Bench time
 ~~~~~~~~~~
 
-Both transients ran with a 10 ps step limit, 50 steps a clock cycle, and saved every node, which took
-188 CPU s at tt. The figures are cycle counts with a quarter-cycle tolerance, so the limit is now half
-the 40 ps clock edge (20 ps at 1.89 GHz, 17.6 ps at 2.27 GHz) and only the measured nodes are saved.
-The bench then takes 106 CPU s at tt and 124 s at the slow corner, against 188 and 196 s, with the
-same count and toggle results (signoff sim, schematic, of d9a0e1a before and 3db58e3 after). The delay figures printed beside them read 1 to 2 ps
-later (87.6 against 85.7 ps for the rising output and 154.4 against 151.2 ps for the falling one at
-tt), because the output edge is interpolated between coarser points. No row reads them.
+Both transients ran with a 10 ps step limit, 50 steps a clock cycle, and saved every node. The
+figures are cycle counts with a quarter-cycle tolerance, so the limit is now half the 40 ps clock
+edge (20 ps at 1.89 GHz, 17.6 ps at 2.27 GHz) and only the measured nodes are saved. The bench then
+takes 106 CPU s at tt and 124 s at the slow corner, against 188 and 196 s, with the same count and
+toggle results (signoff sim, schematic, of d9a0e1a before and 3db58e3 after). The delay figures
+printed beside them read 1 to 2 ps later (87.6 against 85.7 ps for the rising output and 154.4
+against 151.2 ps for the falling one at tt), because the output edge is interpolated between coarser
+points. No row reads them.
 
 DTC and reference buffer
 ------------------------
