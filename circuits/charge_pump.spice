@@ -79,7 +79,8 @@ xp_balance_push pbias balance_fold_a vdda vdda sg13_lv_pmos w=16u l=1u ng=4 ad=3
 xp_balance_turn balance_turn balance_fold_b vdda vdda sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=1.52u ps=14.3u  ; mirrors load_b
 xn_balance_turn balance_turn balance_turn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate near pbias, so push and pull see equal drains
 xn_balance_pull pbias balance_turn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; output sink, same as its mirror input
-xc_balance pbias replica cap_cmim w=37u l=37u  ; 2 pF miller, the replica node is quiet
+xc_balance pbias balance_zero cap_cmim w=37u l=37u  ; 2 pF miller, the replica node is quiet
+xr_balance_zero balance_zero replica vss rppd w=1u l=15u  ; 4 kohm, 1.5/gm of the replica legs at code 0, so the zero stays in the left half plane at every code and corner
 
 * dummy buffer: unity gain, complementary input over the whole control range
 xp_buffer_tail buffer_ptail ptail_ref vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u  ; 10 uA pmos pair tail

@@ -40,6 +40,8 @@ COLUMN_GAP = 0.6
 TAP_WIDTH = 0.5
 RAIL_GAP = 0.75
 RING_SPACE = 0.35
+STRAP_WIDTH = 2.5
+VIA_PITCH = 1.0
 TOP_TAB = 4.0
 BOTTOM_TAB = 1.8
 
@@ -280,7 +282,10 @@ class Block:
         pmos_reach = pmos_devices + (RING_SPACE + TAP_WIDTH if prow.rings else 0.0)
         pmos_base = channel + (len(tracks) - 1) * TRACK_PITCH + 0.75 + pmos_reach
 
-        span = {net: (x, x) for net, x in reach}
+        span = {}
+        for net, x in reach:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
         left = min(-0.3, shift - 0.3) - 1.5
         right = max(nrow.x, prow.x + shift) + 0.8
 
@@ -334,14 +339,29 @@ class Block:
                 for x in (xl, xr):
                     tap(cell, x - half, base - sign * RAIL_GAP, x + half, base + sign * top, implant, ends=0.2)
 
-        # supply ties at the left end, to tracks of the supplies where gates need them
-        tie = left + 0.4
-        if "vss" in track_y:
-            via_stack(cell, tie, rail, 2)
-            land(tie, rail, "vss", METAL2)
-        if self.supply in track_y:
-            via_stack(cell, tie, well_rail, 4)
-            land(tie, well_rail, self.supply, METAL4)
+        # both rails under wide straps of metal 2 to 4 on their outer side, with a row of vias at every
+        # level, so the rails hold a few ohms end to end where metal 1 alone had about 40
+        for y, sign in ((rail, -1), (well_rail, 1)):
+            inner = y - sign * TAP_WIDTH / 2
+            outer = y + sign * (TAP_WIDTH / 2 + STRAP_WIDTH)
+            for layer in (METAL2, METAL3, METAL4):
+                rect(cell, layer, left, inner, right, outer)
+            rows = [(VIA1, y)] + [(via, y + sign * (TAP_WIDTH / 2 + STRAP_WIDTH / 2 + offset))
+                                  for via in (VIA2, VIA3) for offset in (-0.6, 0.0, 0.6)]
+            count = int((right - left - 2.4) // VIA_PITCH) + 1
+            for index in range(count):
+                x = left + 1.2 + index * VIA_PITCH
+                for via, yv in rows:
+                    square(cell, via, x, yv, VIA_SIZE)
+
+        # supply ties at both ends, to tracks of the supplies where gates need them
+        for tie in (left + 0.4, right - 0.2):
+            if "vss" in track_y:
+                via_stack(cell, tie, rail, 2)
+                land(tie, rail, "vss", METAL2)
+            if self.supply in track_y:
+                via_stack(cell, tie, well_rail, 4)
+                land(tie, well_rail, self.supply, METAL4)
 
         # tracks, with nets that share one checked for room between them
         ends = {}
@@ -360,12 +380,14 @@ class Block:
                     if start - end < 0.3:
                         raise SystemExit(f"{self.name}: {' and '.join(nets)} overlap on one track")
 
-        # ports
+        # ports, the supplies at both ends of their straps
         for net in ports:
             if net == "vss":
-                label(cell, METAL1, left + 0.3, rail, net)
+                for x in (left + 0.3, right - 0.6):
+                    label(cell, METAL3, x, rail - TAP_WIDTH / 2 - STRAP_WIDTH / 2, net)
             elif net == self.supply:
-                label(cell, METAL1, left + 0.3, well_rail, net)
+                for x in (left + 0.3, right - 0.6):
+                    label(cell, METAL3, x, well_rail + TAP_WIDTH / 2 + STRAP_WIDTH / 2, net)
             else:
                 label(cell, METAL3, span[net][0] - 0.1, track_y[net], net)
         return track_y
@@ -420,8 +442,13 @@ def charge_pump(library):
                 unit = {"w": f"{unit_width * fingers:g}u", "l": params["l"], "ng": str(fingers)}
                 supply = block.supply if model.endswith("pmos") else "vss"
                 block.devices[name] = Transistor(library, name, model, nodes, unit, supply)
-        names = [f"{leg}_{part}_{index}" for index, part in enumerate(order)]
-        return names + [f"{replica}_{part}_{index}" for index, part in enumerate(order)]
+        # each replica unit beside its main unit, on the side away from the centre, so that both
+        # groups share one centroid
+        names = []
+        for index, part in enumerate(order):
+            pair = [f"{leg}_{part}_{index}", f"{replica}_{part}_{index}"]
+            names += pair if index < len(order) / 2 else pair[::-1]
+        return names
 
     sinks = units("xn_sink", "xn_replica", 2.5)
     sources = units("xp_source", "xp_replica", 5.0)
@@ -431,7 +458,8 @@ def charge_pump(library):
     for index in range(2):
         unit = {"w": "5u", "l": params["l"], "ng": "2"}
         block.devices[f"xn_diode_{index}"] = Transistor(library, f"xn_diode_{index}", model, nodes, unit, "vss")
-    sinks[7:7] = ["xn_diode_0", "xn_diode_1"]
+    middle = len(sinks) // 2
+    sinks[middle:middle] = ["xn_diode_0", "xn_diode_1"]
 
     amplifier_n = ["tail", "in_p", "in_n", "sum_c", "sum_d", "fold_c", "fold_d", "turn", "pull"]
     amplifier_p = ["tail", "in_p", "in_n", "load_a", "load_b", "push", "turn"]
@@ -456,19 +484,35 @@ def charge_pump(library):
               "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d", "balance_turn", "buffer_turn",
               "ibias", "replica_sink", "sink", "vss", "pre_ref", "out", "dummy", "replica", "pbias", "vdda",
               "source", "replica_source", "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a",
-              "buffer_fold_b", "balance_ptail", "buffer_ptail", "up", "up_b"]
+              "buffer_fold_b", "balance_ptail", "buffer_ptail", "balance_zero", "up", "up_b"]
     ports = ["up", "up_b", "dn", "dn_b", "out", "ibias", "pre", "pre_ref", "trim0", "trim1", "trim2", "vdda", "vss"]
 
-    # sink and source arrays one above the other, capacitors beside the rows, each plate reached from its
-    # own track
+    # sink and source arrays one above the other, the nulling resistor and the capacitors beside the rows,
+    # each plate and each resistor head reached from its own track
     shift = snap((sum(nrow.rings) - sum(prow.rings)) / 2)
     width = max(nrow.x, prow.x + shift)
-    mim = [width + 6.0, width + 6.0 + 45.0]
-    plates = [("pbias", "replica"), ("dummy", "vss")]
-    reach = []
+    resistor_x = width + 2.5
+    mim = [width + 9.0, width + 9.0 + 45.0]
+    plates = [("pbias", "balance_zero"), ("dummy", "vss")]
+    model, nodes, params = devices["xr_balance_zero"]
+    resistor = pcell(library, "rppd", {"w": params["w"], "l": params["l"]})
+    (rx0, ry0), (rx1, ry1) = resistor.bounding_box()
+    heads = sorted((box[0][1] + box[1][1]) / 2 for box in (polygon.bounding_box() for polygon in resistor.polygons
+                                                           if (polygon.layer, polygon.datatype) == METAL1))
+    head_x = resistor_x + (rx0 + rx1) / 2
+    reach = [("replica", head_x), ("balance_zero", head_x)]
     for x, (top, bottom) in zip(mim, plates):
         reach += [(top, x - TOP_TAB), (bottom, x - BOTTOM_TAB)]
     track_y = block.draw(nrow, prow, tracks, ports, shift=shift, reach=reach)
+
+    # resistor upright in the channel, its lower head to the replica track and its upper head to the plate's
+    resistor_y = track_y[tracks[0]] + 3.0 - heads[0]
+    block.cell.add(gdstk.Reference(resistor, (resistor_x, resistor_y)))
+    for net, head in zip(("replica", nodes[0]), heads):
+        y = resistor_y + head
+        square(block.cell, VIA1, head_x, y, VIA_SIZE)
+        wire(block.cell, METAL2, head_x, y, track_y[net])
+        square(block.cell, VIA2, head_x, track_y[net], VIA_SIZE)
 
     capacitor = pcell(library, "cmim", {"w": "37u", "l": "37u"})
     plate_left = min(polygon.bounding_box()[0][0] for polygon in capacitor.polygons
