@@ -455,6 +455,24 @@ Ripple capacitor larger than C2
   A 4 pF C3 behind R3 loaded the filter input, pulled the first ripple pole down to 3 MHz and left 63 degrees of
   phase margin. C3 is now 0.5 pF in all and C2 0.6 pF in all.
 
+Right-half-plane zero in the balance loop
+  The balance amplifier's 2 pF Miller capacitor went straight from pbias to the replica node, so the replica
+  legs' transconductance over that capacitor put a zero in the right half plane near 31 MHz at code 0, beside a
+  crossing near 18 MHz. With the resistor below shorted, the double injection described in the next note gave
+  31.4 degrees at tt (code 0, 0.6 V, crossing at 18.0 MHz) and 19.2 degrees at fast (27.3 MHz). A 4 kOhm rppd (w
+  1 um, l 15 um), about 1.5/gm of the replica legs at code 0, now sits in series with the capacitor, so the zero
+  stays in the left half plane at every code and corner. The smallest margin over codes 0, 3 and 7 and outputs
+  0.25, 0.6 and 0.95 V is 76.9, 78.0 and 73.0 degrees at tt, slow and fast (bench pump_balance on the extracted
+  pump at 62f8ba8), with crossings from 1.3 to 31 MHz and at least 21 dB of loop gain at 100 kHz.
+
+Loop gain read from the held output
+  The replica node lies inside the cell, so the bench holds out with the ac stimulus and takes the loop gain as
+  h / (1 - h) from the replica's response h. That reading assumes the amplifier's two inputs are alike, and they
+  reach pbias through different mirrors. It was compared at tt, slow and fast with Middlebrook's double
+  injection at the amplifier's replica gates, in a copy of the schematic cut there (not kept in the project).
+  The held-output reading gives the margin at most 0.6 degree high and up to 6.5 degrees low, the largest
+  difference at fast, code 7, 0.6 V, where it also puts the crossing at 38 MHz against 30 MHz.
+
 Layout of the PFD and pump
 --------------------------
 
@@ -486,6 +504,21 @@ Pump wiring far above the estimate
   The pump's inner nodes carry source 55 fF, sink 62 fF, out 52 fF and pbias 106 fF of extracted
   wiring, against 5, 5, 10 and 5 fF estimated in the schematic. In the PFD each up net shares a track
   with its down twin, and the extracted loads match within 0.2 fF.
+
+Replica units apart from the main units
+  The pump's 14 replica units followed its 14 main units in each row, so the replica's centroid sat 47.5 um from
+  the sink units' and 43.7 um from the source units', and a threshold gradient along the row came out as up-down
+  mismatch that a capacitance-only extraction cannot show. Each replica unit now sits beside its main unit, on
+  the side away from the row's centre. Both groups share one centroid, and each trim group's replica lies within
+  3.1 um of its main units (the single t0 unit; t1 1.0 um, base and t2 0). The distances are taken from the
+  placements that layout/pfd_pump.py makes, before and after the change.
+
+Rails of metal 1 fed from one end
+  Both rails were 0.5 um metal 1, about 200 um long and fed from the left end, so about 44 Ohm end to end at 110
+  mOhm/sq. Each rail now carries 2.5 um straps of metal 2, 3 and 4 on its outer side, joined by a via row at
+  every level each 1 um, and both supplies are labelled at both ends on metal 3. By the same estimate the rail
+  is about 2.2 Ohm end to end. DRC and LVS of both cells pass with it (``signoff run signoff/pfd_pump.toml`` at
+  97fc44d, the planted layout fault still caught).
 
 Model agreement past its limit with the extracted cells (open)
   With the extracted PFD and pump in every bench, the model's step response misses the settling run's by
