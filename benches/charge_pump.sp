@@ -226,7 +226,9 @@ vout_dn_c7_high hold_dn_c7_high 0 0.95
 
 .control
 set num_threads=1
-tran 20p 19n
+
+* steps of 20 ps read the up currents at slow up to 0.24 uA low, so the step stays at 10 ps
+tran 10p 19n
 
 * currents in the middle of the 2 ns pulses
 meas tran i_up_c0_low avg i(vout_up_c0_low) from=17.8n to=18.8n
