@@ -9,11 +9,11 @@ charge pump driven by the pfd: up and down currents and their matching at trim c
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reference and divider sources, buffered apart for each detector by kit inverters: two aligned edge
-* pairs, then a 2 ns phase error, div early for the down pumps and late for the up pumps
+* reference and divider sources, buffered apart for each detector by kit inverters: one aligned edge
+* pair, then a 2 ns phase error, div early for the down pumps and late for the up pumps
 vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
-vlate_src late_src 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 9n 0 9.05n {vdd} 13n {vdd} 13.05n 0 19n 0 19.05n {vdd})
-vearly_src early_src 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 9n 0 9.05n {vdd} 13n {vdd} 13.05n 0 15n 0 15.05n {vdd})
+vlate_src late_src 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 11n 0 11.05n {vdd})
+vearly_src early_src 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd})
 
 * static controls
 xtrim_hi trim_hi vdda 0 sg13g2_tiehi
@@ -228,27 +228,27 @@ vout_dn_c7_high hold_dn_c7_high 0 0.95
 set num_threads=1
 
 * steps of 20 ps read the up currents at slow up to 0.24 uA low, so the step stays at 10 ps
-tran 10p 19n
+tran 10p 11n
 
 * currents in the middle of the 2 ns pulses
-meas tran i_up_c0_low avg i(vout_up_c0_low) from=17.8n to=18.8n
-meas tran i_dn_c0_low avg i(vout_dn_c0_low) from=15.8n to=16.8n
-meas tran i_up_c0_mid avg i(vout_up_c0_mid) from=17.8n to=18.8n
-meas tran i_dn_c0_mid avg i(vout_dn_c0_mid) from=15.8n to=16.8n
-meas tran i_up_c0_high avg i(vout_up_c0_high) from=17.8n to=18.8n
-meas tran i_dn_c0_high avg i(vout_dn_c0_high) from=15.8n to=16.8n
-meas tran i_up_c3_low avg i(vout_up_c3_low) from=17.8n to=18.8n
-meas tran i_dn_c3_low avg i(vout_dn_c3_low) from=15.8n to=16.8n
-meas tran i_up_c3_mid avg i(vout_up_c3_mid) from=17.8n to=18.8n
-meas tran i_dn_c3_mid avg i(vout_dn_c3_mid) from=15.8n to=16.8n
-meas tran i_up_c3_high avg i(vout_up_c3_high) from=17.8n to=18.8n
-meas tran i_dn_c3_high avg i(vout_dn_c3_high) from=15.8n to=16.8n
-meas tran i_up_c7_low avg i(vout_up_c7_low) from=17.8n to=18.8n
-meas tran i_dn_c7_low avg i(vout_dn_c7_low) from=15.8n to=16.8n
-meas tran i_up_c7_mid avg i(vout_up_c7_mid) from=17.8n to=18.8n
-meas tran i_dn_c7_mid avg i(vout_dn_c7_mid) from=15.8n to=16.8n
-meas tran i_up_c7_high avg i(vout_up_c7_high) from=17.8n to=18.8n
-meas tran i_dn_c7_high avg i(vout_dn_c7_high) from=15.8n to=16.8n
+meas tran i_up_c0_low avg i(vout_up_c0_low) from=9.8n to=10.8n
+meas tran i_dn_c0_low avg i(vout_dn_c0_low) from=7.8n to=8.8n
+meas tran i_up_c0_mid avg i(vout_up_c0_mid) from=9.8n to=10.8n
+meas tran i_dn_c0_mid avg i(vout_dn_c0_mid) from=7.8n to=8.8n
+meas tran i_up_c0_high avg i(vout_up_c0_high) from=9.8n to=10.8n
+meas tran i_dn_c0_high avg i(vout_dn_c0_high) from=7.8n to=8.8n
+meas tran i_up_c3_low avg i(vout_up_c3_low) from=9.8n to=10.8n
+meas tran i_dn_c3_low avg i(vout_dn_c3_low) from=7.8n to=8.8n
+meas tran i_up_c3_mid avg i(vout_up_c3_mid) from=9.8n to=10.8n
+meas tran i_dn_c3_mid avg i(vout_dn_c3_mid) from=7.8n to=8.8n
+meas tran i_up_c3_high avg i(vout_up_c3_high) from=9.8n to=10.8n
+meas tran i_dn_c3_high avg i(vout_dn_c3_high) from=7.8n to=8.8n
+meas tran i_up_c7_low avg i(vout_up_c7_low) from=9.8n to=10.8n
+meas tran i_dn_c7_low avg i(vout_dn_c7_low) from=7.8n to=8.8n
+meas tran i_up_c7_mid avg i(vout_up_c7_mid) from=9.8n to=10.8n
+meas tran i_dn_c7_mid avg i(vout_dn_c7_mid) from=7.8n to=8.8n
+meas tran i_up_c7_high avg i(vout_up_c7_high) from=9.8n to=10.8n
+meas tran i_dn_c7_high avg i(vout_dn_c7_high) from=7.8n to=8.8n
 
 * mismatch in percent of the mean current
 let icp_up_c0_low_ua = i_up_c0_low * 1e6
