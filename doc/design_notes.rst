@@ -473,6 +473,37 @@ Loop gain read from the held output
   The held-output reading gives the margin at most 0.6 degree high and up to 6.5 degrees low, the largest
   difference at fast, code 7, 0.6 V, where it also puts the crossing at 38 MHz against 30 MHz.
 
+Band-search run carrying every measurement pump
+  The charge pump bench ran its 16 us band-search run at steps of up to 20 ns with the ten measurement pumps and
+  their detectors still in the circuit, and took 317 s of CPU at tt alone (about 14 minutes of wall time a
+  corner in CI). The search pump, its bias block and filter now run alone in bench pump_search, with levels of
+  4.5 us, which still cover the 4096 ns of a count window, in place of 5 us. That bench takes 20.5, 23.5 and
+  20.3 s at tt, slow and fast, and hold_settling reads 1573 ns at tt against 1601 ns before. With trim codes 0,
+  3 and 7 at the three output levels the bench holds 18 pumps, and on the old timing (test pulse on the fourth
+  edge pair, 27 ns at 10 ps steps) it took 400 s at tt and 358 s at slow. The test pulse now comes on the second
+  edge pair and the run stops at 11 ns, which takes 259 s at tt and 270 s at slow. Against the old timing no
+  mismatch moved by more than 0.025 percentage points at tt and 0.028 at slow (the row's figure by 0.003). Steps
+  of 20 ps were tried as well and refused, because they moved the mismatch at code 0, 0.25 V by 0.24 points at
+  slow, 12 % of the limit. By the three run lengths about 210 s of each run does not scale with its length, and
+  the log shows that the operating point needs dynamic gmin stepping, which is where the rest of the time lies.
+  The charge at zero phase error is no longer read in this bench. The PFD bench reads it at code 3, 0.6 V.
+
+Up-down mismatch past 2 % at slow, codes 0 and 7 (open)
+  With every code at every level, the matching row misses at slow: 2.55 % at code 0, 0.25 V, -2.03 % at code 0,
+  0.95 V and -2.53 % at code 7, 0.95 V, against 1.74 % for code 3 (bench charge_pump on the extracted PFD and
+  pump at 7fc560b, slow). At tt and fast the worst is 0.67 and 0.52 %. Static currents on the schematic at slow,
+  with both switches held, match within 0.62 % at every code and level, so the miss comes from the pulse. At
+  code 7, 0.95 V the source legs keep about 0.12 V across them (1.14 V supply, 71 mV in the up switch at 330 uA)
+  and work in triode, so the up current moves by about 0.4 % per mV of out. The replica follows out only through
+  the balance loop, whose crossing there is 1.3 MHz at slow, and cannot follow within a 2 ns pulse, while the 10
+  Ohm in series with the hold lifts out by 3.3 mV. In a transient of the schematic at slow the up current at
+  that point is 324.3 uA with the resistor and 328.8 uA with 1 mOhm, against 332 uA down. In the loop out also
+  moves during every pulse, because the pump drives C2 directly, so the resistor stays and the row stands as
+  missed. At code 0, 0.25 V the extracted pump's up current is still settling in the measurement window (91.5 uA
+  from 0.8 to 1.8 ns into a longer pulse, 89.8 uA one nanosecond later, against 89.2 uA down), while the
+  schematic matches there within 0.2 %. Code 0 at 0.95 V was not looked at apart. More headroom for the source
+  legs at 0.95 V and a replica that follows out during a pulse are the candidates. Neither is made yet.
+
 Layout of the PFD and pump
 --------------------------
 
