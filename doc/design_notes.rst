@@ -491,7 +491,7 @@ Band-search run carrying every measurement pump
 Up-down mismatch past 2 % at slow, codes 0 and 7 (open)
   With every code at every level, the matching row misses at slow: 2.55 % at code 0, 0.25 V, -2.03 % at code 0,
   0.95 V and -2.53 % at code 7, 0.95 V, against 1.74 % for code 3 (bench charge_pump on the extracted PFD and
-  pump at 7fc560b, slow). At tt and fast the worst is 0.67 and 0.52 %. Static currents on the schematic at slow,
+  pump at 7fc560b, slow). At tt and fast the worst is 0.67 and 0.53 %. Static currents on the schematic at slow,
   with both switches held, match within 0.62 % at every code and level, so the miss comes from the pulse. At
   code 7, 0.95 V the source legs keep about 0.12 V across them (1.14 V supply, 71 mV in the up switch at 330 uA)
   and work in triode, so the up current moves by about 0.4 % per mV of out. The replica follows out only through
