@@ -385,14 +385,22 @@ into the fixes.
      - Replica interleaved in the common-centroid order, rails fed from both ends on upper metal, matching at
        codes 0, 3 and 7.
      - Row pump_matching at three codes, DRC and LVS.
-     - pending (signoff/pending, pump_replica_layout)
+     - partly covered. The replica units sit in the main units' common-centroid order (centroids
+       within 3.1 um of the main ones, 0 um for the whole set, against 43 to 49 um), and both rails run
+       under metal 2 to 4 straps fed from both ends (about 2.2 ohm end to end by hand estimate), with DRC,
+       LVS and extraction clean and the layout fault caught (signoff/pfd_pump.toml at 97fc44d). The
+       matching row now runs at codes 0, 3 and 7 and misses at slow, 2.554 % (charge_pump at 7fc560b,
+       pending pump_matching)
    * - S12
      - The balance amplifier has a Miller right-half-plane zero near 31 MHz at code 0 and about 30 degrees of
        margin by hand estimate, and no bench checks it.
      - medium
      - A nulling resistor, and a loop-break .ac bench at codes 0, 3 and 7 and outputs 0.25, 0.6 and 0.95 V.
      - A project row of at least 45 degrees at every corner.
-     - pending (signoff/pending, pump_balance_margin)
+     - covered. A nulling resistor sits in series with the Miller capacitor, and the loop-break bench
+       gives at least 76.9, 78.0 and 73.0 degrees at tt, slow and fast over codes 0, 3 and 7 and outputs
+       0.25, 0.6 and 0.95 V (pump_balance at 62f8ba8, extracted pump, row pump_balance_margin). With
+       the resistor shorted, a two-injection measurement gave 31.4 degrees at tt
    * - S13
      - The oscillator carries no estimated wire loads, and 50 fF a side of tank routing lowers every band by about
        0.7 %.
