@@ -89,6 +89,9 @@ class LoopModel:
         self.reference_jitter = float(reference_jitter_s)
         self.random = np.random.default_rng(seed)
         self.jitter = np.zeros(0)
+        self.detector_noise = parameters.detector_input_noise_s or 0.0
+        self.detector_random = np.random.default_rng([seed, 1])
+        self.detector_draws = np.zeros(0)
         self.step_size = 0.0
         self.step_edge = None
 
@@ -187,7 +190,18 @@ class LoopModel:
         if not 0 <= trim < 2 * middle:
             raise CycleError(f"trim code {trim} outside 0 to {2 * middle - 1}")
         threshold = detector.detector_offset_s + (trim - middle) * detector.detector_trim_step_s
-        return self.phase_error() < threshold
+        return self.phase_error() + self.detector_input_noise() < threshold
+
+    def detector_input_noise(self):
+        """The detector's input noise at the last divider edge, one seeded draw per reference edge, so
+        that a replayed edge sees the same draw."""
+        if not self.detector_noise:
+            return 0.0
+        k = max(0, round((self.edge_reference - self.reference_start) / self.period))
+        while k >= self.detector_draws.size:
+            self.detector_draws = np.concatenate((self.detector_draws,
+                                                  self.detector_random.normal(0, self.detector_noise, 4096)))
+        return float(self.detector_draws[k])
 
     def recorded_phases(self):
         """Reference edge times and the oscillator's phase (ADC cycles) at each."""

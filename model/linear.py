@@ -38,6 +38,29 @@ class Jitter:
     total_s: float
 
 
+def sampled(noise, edge_s, nyquist, offset_hz):
+    """Time density (s^2/Hz) of a source sampled once a reference period.
+
+    Its noise above nyquist aliases into the band and, spread flat, adds its variance over nyquist.
+    The measured density below nyquist is kept as it stands, since it is not white from edge to edge.
+    Both together hold the per-edge variance, the density's integral over its span. A sampled sequence's
+    spectrum repeats about every multiple of the reference, so an offset above nyquist takes the value
+    at its image inside the band, and below the density's first frequency its first value. A source
+    without a density is white at edge_s^2 / nyquist.
+    """
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    if noise is None:
+        return np.full(offset_hz.shape, edge_s ** 2 / nyquist)
+    start, stop = noise.frequency[0], noise.frequency[-1]
+    if not start < nyquist <= stop:
+        raise LinearError(f"a sampled noise density from {start:.4g} to {stop:.4g} Hz does not reach past the "
+                          f"reference's Nyquist frequency {nyquist:.4g} Hz")
+    above = np.logspace(math.log10(nyquist), math.log10(stop), 2001)
+    aliased = float(np.trapezoid(noise.at(above), above))
+    image = np.abs(offset_hz - 2 * nyquist * np.round(offset_hz / (2 * nyquist)))
+    return noise.at(np.clip(image, start, nyquist)) + aliased / nyquist
+
+
 class Loop:
     def __init__(self, parameters, ratio, kvco_hz_per_v, trim=None, control_v=None):
         """trim is the pump's trim code, None for the code its charge curve was measured at; control_v
@@ -132,22 +155,28 @@ class Loop:
         # dtc_code carries each edge's rounding into the next, a first-order high-pass on the rounding
         shaping = 4 * np.sin(np.pi * f / parameters.reference_hz) ** 2
 
-        if parameters.pump_noise_by_output is None or parameters.reference_noise is None:
+        if parameters.pump_noise_by_output is None or parameters.reference_edge_s is None:
             raise LinearError("the parameters hold no pump or reference noise (a mismatch sample)")
 
         # one-sided phase density in rad^2/Hz
         density = {
-            "reference": time_to_phase * parameters.reference_noise.at(f) * low_pass,
+            "reference": time_to_phase * sampled(parameters.reference_noise, parameters.reference_edge_s, nyquist, f)
+                         * low_pass,
             "dtc_quantization": time_to_phase * parameters.dtc_step_s ** 2 / 12 / nyquist * shaping * low_pass,
             # measured at one trim code; its density is taken to follow the current, as equal legs add in power
             "pump": (parameters.pump_noise_at(f, self.control_v) * self.trim_scale
                      * np.abs(parameters.filter.impedance(f)) ** 2 * to_phase * high_pass),
             "filter": parameters.filter_noise.at(f) * to_phase * high_pass,
         }
-        if parameters.dtc_noise is not None:
-            density["dtc"] = time_to_phase * parameters.dtc_noise.at(f) * low_pass
-        if parameters.divider_noise is not None:
-            density["divider"] = time_to_phase * parameters.divider_noise.at(f) * low_pass
+        if parameters.dtc_edge_s is not None:
+            density["dtc"] = time_to_phase * sampled(parameters.dtc_noise, parameters.dtc_edge_s, nyquist, f) * low_pass
+        if parameters.divider_edge_s is not None:
+            density["divider"] = (time_to_phase * sampled(parameters.divider_noise, parameters.divider_edge_s, nyquist, f)
+                                  * low_pass)
+        # cml_div2 and cml2cmos also clock the mmd, but are taken outside the loop and unfiltered, each
+        # edge's jitter white over the ADC clock's own Nyquist band
+        for name, edge_s in parameters.clock_path_edge_s.items():
+            density[name] = time_to_phase * edge_s ** 2 / (self.adc_hz / 2) * np.ones_like(f)
         oscillator = parameters.phase_noise.get(parameters.lowpower)
         if oscillator is None:
             raise LinearError(f"no phase noise for mode {parameters.lowpower}")
@@ -156,6 +185,26 @@ class Loop:
         tank = np.interp(np.log10(f), np.log10(oscillator.offset_hz), oscillator.dbc_hz)
         density["oscillator"] = 2 * 10 ** ((tank - TANK_TO_ADC_DB) / 10) * high_pass
         return {name: 10 * np.log10(values / 2) for name, values in density.items()}
+
+    def pfd_jitter(self, low_hz=JITTER_BAND[0], points=801):
+        """RMS of the random phase error at the PFD in seconds, from low_hz to the reference's Nyquist
+        frequency: the sampled sources through 1/(1 + G), and the ADC clock's phase from the loop's own
+        sources over N. The clock path outside the loop and the DTC's rounding, which the cycle model
+        carries, are left out."""
+        parameters = self.parameters
+        nyquist = parameters.reference_hz / 2
+        offset = np.logspace(math.log10(low_hz), math.log10(nyquist), points)
+        error = np.abs(self.error_transfer(offset)) ** 2
+        density = np.zeros_like(offset)
+        for noise, edge_s in ((parameters.reference_noise, parameters.reference_edge_s),
+                              (parameters.dtc_noise, parameters.dtc_edge_s),
+                              (parameters.divider_noise, parameters.divider_edge_s)):
+            if edge_s is not None:
+                density = density + sampled(noise, edge_s, nyquist, offset) * error
+        levels = self.noise(offset)
+        for name in ("pump", "filter", "oscillator"):
+            density = density + 2 * 10 ** (levels[name] / 10) / (2 * np.pi * self.adc_hz) ** 2
+        return math.sqrt(float(np.trapezoid(density, offset)))
 
     def jitter(self, band=JITTER_BAND, points=801):
         """RMS jitter of each source and their root sum over band, at the ADC clock; an estimate

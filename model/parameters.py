@@ -161,6 +161,11 @@ class Parameters:
     detector_trim_bits: int
     detector_jitter_s: float | None
     divider_noise: Density | None
+    reference_edge_s: float | None
+    dtc_edge_s: float | None
+    divider_edge_s: float | None
+    clock_path_edge_s: dict
+    detector_input_noise_s: float | None
     dtc_delay_s: np.ndarray
     dtc_full_scale_s: float
     dtc_step_s: float
@@ -336,8 +341,9 @@ def check(data):
         raise ParameterError(f"filter: the third-order fit misses the measured transimpedance by "
                              f"{fit_error:.1%}, more than {FIT_LIMIT:.0%}")
 
-    # detector
-    detector = _optional(data, "detector", "parameters", step)
+    # detector; low-power mode runs no logic, which alone reads it
+    oscillator = _get(data, "oscillator", "parameters")
+    detector = _optional(data, "detector", "parameters", step or (isinstance(oscillator, dict) and oscillator.get("lowpower") == 1))
     bits = None
     if detector is not None:
         bits = _get(detector, "trim_bits", "detector")
@@ -347,6 +353,17 @@ def check(data):
     # divider, measured, null or absent
     divider = data.get("divider")
     divider_noise = None if divider is None else _density(divider, "frequency_hz", "jitter_s2_hz", "divider")
+    divider_edge = None if divider is None else _number(divider, "rms_s", "divider", positive=True)
+
+    # blocks between the tank and the ADC clock, each measured, null or absent
+    path = data.get("adc_clock_path")
+    clock_path = {}
+    if path is not None:
+        if not isinstance(path, dict):
+            raise ParameterError("adc_clock_path is not an object")
+        for name, block in path.items():
+            if block is not None:
+                clock_path[name] = _number(block, "rms_s", f"adc_clock_path.{name}", positive=True)
 
     # dtc
     dtc = _get(data, "dtc", "parameters")
@@ -354,9 +371,9 @@ def check(data):
     inl = _array(dtc, "inl_s", "dtc", size=CODES)
     jitter = _optional(dtc, "jitter_s2_hz", "dtc", True)
     dtc_noise = None if jitter is None else _density(jitter, "frequency_hz", "values", "dtc.jitter_s2_hz")
+    dtc_edge = None if jitter is None else _number(jitter, "rms_s", "dtc.jitter_s2_hz", positive=True)
 
     # oscillator
-    oscillator = _get(data, "oscillator", "parameters")
     lowpower = _get(oscillator, "lowpower", "oscillator")
     if lowpower not in (0, 1) or isinstance(lowpower, bool):
         raise ParameterError(f"oscillator.lowpower is {lowpower!r}, not 0 or 1")
@@ -422,6 +439,12 @@ def check(data):
         detector_jitter_s=(None if detector is None or _optional(detector, "jitter_rms_s", "detector", True) is None
                            else _number(detector, "jitter_rms_s", "detector")),
         divider_noise=divider_noise,
+        reference_edge_s=None if reference is None else _number(reference, "rms_s", "reference", positive=True),
+        dtc_edge_s=dtc_edge,
+        divider_edge_s=divider_edge,
+        clock_path_edge_s=clock_path,
+        detector_input_noise_s=(None if detector is None or detector.get("input_noise_rms_s") is None
+                                else _number(detector, "input_noise_rms_s", "detector")),
         dtc_delay_s=delay,
         dtc_full_scale_s=_number(dtc, "full_scale_s", "dtc", positive=True),
         dtc_step_s=_number(dtc, "step_s", "dtc", positive=True),

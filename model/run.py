@@ -453,7 +453,7 @@ def jitter_figures(parameters, found, sweep, gain_error, measurement=None):
     print(f"row jitter set at {name_of(channel)}")
     for source, value in channel.jitter.rms_s.items():
         print(f"jitter_{source}_ps = {value * 1e12:.4f}")
-    for source in ("dtc", "divider"):
+    for source in ("dtc", "divider", "cml_div2", "cml2cmos"):
         if source not in channel.jitter.rms_s:
             print(f"{source} jitter not measured at this corner, so not in the root sum")
     print(f"jitter_worst_channel_ghz = {channel.adc_hz / 1e9:.6f}")

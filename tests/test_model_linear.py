@@ -74,17 +74,23 @@ def test_oscillator_passes_far_outside_the_loop(parameters):
 
 @pytest.mark.parametrize("zeta", [0.7, 1.5])
 def test_white_source_jitter(parameters, zeta):
-    # white time noise through the closed loop integrates over its noise bandwidth, wn (zeta + 1 / (4 zeta)) / 2
+    # white time noise through the closed loop integrates over its noise bandwidth, wn (zeta + 1 / (4 zeta)) / 2;
+    # a reference sampled once a period with a per-edge sigma is white at sigma^2 / (fref / 2)
     natural = 1e6
     density = 1e-30
-    white = Density(np.array([1e3, 1e9]), np.array([density, density]))
-    loop = second_order(dataclasses.replace(parameters, reference_noise=white), zeta, natural)
+    edge = math.sqrt(density * parameters.reference_hz / 2)
+    loop = second_order(dataclasses.replace(parameters, reference_edge_s=edge, reference_noise=None), zeta, natural)
     omega = 2 * math.pi * natural
     bandwidth = omega * (zeta + 1 / (4 * zeta)) / 2
     tail = (2 * zeta * omega) ** 2 / (4 * math.pi ** 2 * 1e8)
     expected = math.sqrt(density * (bandwidth - 1e4 - tail))
     jitter = loop.jitter()
     assert jitter.rms_s["reference"] == pytest.approx(expected, rel=0.01)
+    # a flat density to 1 GHz with the same per-edge variance folds into the same white level
+    level = density * parameters.reference_hz / 2 / (1e9 - 1e3)
+    flat = Density(np.array([1e3, 1e9]), np.array([level, level]))
+    same = second_order(dataclasses.replace(parameters, reference_edge_s=edge, reference_noise=flat), zeta, natural)
+    assert same.jitter().rms_s["reference"] == pytest.approx(expected, rel=0.01)
     assert jitter.total_s == pytest.approx(math.sqrt(sum(v ** 2 for v in jitter.rms_s.values())), rel=1e-12)
 
 

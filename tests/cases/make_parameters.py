@@ -99,12 +99,15 @@ def main():
             "noise_v2_hz": (4 * BOLTZMANN_T * output_impedance(frequency).real).tolist(),
         },
         "reference": {"frequency_hz": noise_frequency.tolist(),
-                      "jitter_s2_hz": (1e-33 * (1 + 1e5 / noise_frequency)).tolist()},
+                      "jitter_s2_hz": (1e-33 * (1 + 1e5 / noise_frequency)).tolist(), "rms_s": 200e-15},
         "detector": {"offset_s": -4e-12, "trim_step_s": 0.65e-12, "trim_bits": 6, "jitter_rms_s": 0.3e-12},
-        "divider": {"frequency_hz": noise_frequency.tolist(), "jitter_s2_hz": [5e-34] * noise_frequency.size},
+        "divider": {"frequency_hz": noise_frequency.tolist(), "jitter_s2_hz": [5e-34] * noise_frequency.size,
+                    "rms_s": 100e-15},
+        "adc_clock_path": {"cml_div2": {"rms_s": 60e-15}, "cml2cmos": {"rms_s": 80e-15}},
         "dtc": {
             "delay_s": delay.tolist(), "full_scale_s": DTC_FULL_SCALE, "step_s": step, "inl_s": inl.tolist(),
-            "jitter_s2_hz": {"frequency_hz": noise_frequency.tolist(), "values": [6.4e-34] * noise_frequency.size},
+            "jitter_s2_hz": {"frequency_hz": noise_frequency.tolist(), "values": [6.4e-34] * noise_frequency.size,
+                             "rms_s": 600e-15},
         },
         "oscillator": {
             "lowpower": 0, "bands": bands, "kvco_adc_hz_per_v": gains,
