@@ -49,6 +49,16 @@ DTC_PERIOD = 6e-9
 DTC_CHANGE = 4.2e-9
 DTC_NOISE_CODE = 255
 
+# divider transients: 200 steps of the tank's cycle for the slopes, edges read after the start,
+# where cml_div2's and cml2cmos's slopes have settled within 1 %
+CHAIN_STEP = 1.35e-12
+CHAIN_STOP = 4.5e-9
+CHAIN_SETTLED = 2e-9
+MMD_HOLD_A = 1e-3
+MMD_CLOCK_EDGE = 30e-12
+MMD_STEP = 2e-12
+MMD_STOP = 5.5e-9
+
 
 class ModelBench(loop.Bench):
     """Decks of the block runs at one corner, each a separate ngspice run with its CPU time kept."""
@@ -532,25 +542,38 @@ class ModelBench(loop.Bench):
     # dtc
 
     def dtc(self):
-        """Delay of every code in one transient, codes in counting order as the DTC bench applies them.
+        """Delay of the codes of dtc_inl.sampled_codes in one transient, and of every code from a fit of
+        those by an offset, a weight a bit and a bow.
 
         The edges come every 6 ns, which leaves the slowest corner's delay inside the 3 ns that in is
         high (checked) and the ramp 3 ns to reset; the delays do not depend on the period within the
         run's numerical scatter. Each code is applied 1.2 ns after the falling input edge, while every
         bottom plate is held grounded, from bench sources, since it settles long before the next edge.
-        The run's own tolerance sets the scatter of the delays from code to code: trtol=1 and a
-        100 ps step left 0.7 to 1.0 ps rms, which the modulator's residues, sliding slowly over the
-        codes near a simple fraction, turned into phase wander inside the loop bandwidth, worth 1 to
-        2 ppm over a 1 us window. reltol=1e-4 brings it to 0.17 to 0.31 ps for about twice the CPU;
-        a 10 ps step gives no less.
+        The first edge repeats the first code and is dropped, because the first edge after the operating
+        point comes early (0.9 ps at tt). The run's tolerance scatters the delays from code to code, which
+        the modulator's residues, sliding slowly over the codes near a simple fraction, would turn into
+        phase wander inside the loop bandwidth, so the run keeps trtol=1 and reltol=1e-4 with a 100 ps
+        step. At tt on the schematic the fit misses its 48 codes by 0.035 ps rms, and a run of all 256
+        codes in counting order by 0.043 ps rms and 0.14 ps at most, apart from that run's first edge.
         """
         period, first, change = DTC_PERIOD, 4e-9, DTC_CHANGE
+        codes = dtc_inl.sampled_codes(DTC_CODES)
+        sequence = [codes[0]] + codes
+        vdd = self.vdd
+        sources = []
+        for bit in range(8):
+            levels = [vdd * ((code >> bit) & 1) for code in sequence]
+            points = [f"0 {levels[0]:g}"]
+            for index in range(1, len(sequence)):
+                if levels[index] != levels[index - 1]:
+                    moment = first - period + change + index * period
+                    points += [f"{moment:.6e} {levels[index - 1]:g}", f"{moment + 50e-12:.6e} {levels[index]:g}"]
+            sources.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
         body = "\n".join([
             self.supplies(),
             f"vclk clk_b 0 pulse({{vdd}} 0 {first - 30e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
             "xclk in clk_b vddd 0 sg13g2_inv_2",
-            "\n".join(f"vcode{bit} code{bit} 0 pulse(0 {{vdd}} {first - period + change + (1 << bit) * period:.6e} 50p 50p "
-                      f"{(1 << bit) * period - 50e-12:.6e} {(2 << bit) * period:.6e})" for bit in range(8)),
+            *sources,
             "xdut in out code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
             "cw_out out 0 20f",
             "xload_pfd load_pfd out vddd 0 sg13g2_inv_1",
@@ -558,32 +581,41 @@ class ModelBench(loop.Bench):
         ])
         control = "\n".join([
             "save in out xdut.set_b",
-            f"tran 2p {first + (DTC_CODES - 0.5) * period - 0.2e-9:.6e} 0 100p",
+            f"tran 2p {first + (len(sequence) - 0.5) * period - 0.2e-9:.6e} 0 100p",
             "write dtc.raw in out xdut.set_b",
         ])
         self.simulate("dtc", body, control, ".option trtol=1 reltol=1e-4")
         run = self.raw("dtc")
-        level = self.vdd / 2
+        level = vdd / 2
         inputs = edges.crossings(run["time"], run["v(in)"], level, "rise")
         outputs = edges.crossings(run["time"], run["v(out)"], level, "rise")
-        if len(inputs) != DTC_CODES or len(outputs) != DTC_CODES:
-            raise BenchError(f"the DTC run has {len(inputs)} input and {len(outputs)} output edges for {DTC_CODES} codes")
-        latest = np.max(outputs - (first + np.arange(DTC_CODES) * period))
+        if len(inputs) != len(sequence) or len(outputs) != len(sequence):
+            raise BenchError(f"the DTC run has {len(inputs)} input and {len(outputs)} output edges for "
+                             f"{len(sequence)} codes")
+        latest = np.max(outputs - (first + np.arange(len(sequence)) * period))
         if latest > period / 2 - 0.3e-9:
             raise BenchError(f"an output edge comes {latest * 1e9:.2f} ns after its input source's edge, within "
                              f"0.3 ns of the falling input edge at {period / 2 * 1e9:.1f} ns")
+        measured = (outputs - inputs)[1:]
+        try:
+            delays, residuals = dtc_inl.fitted_delays(codes, measured, DTC_CODES)
+        except dtc_inl.LinearityError as error:
+            raise BenchError(f"the DTC fit fails: {error}") from error
         table = self.folder / dtc_inl.TABLE_NAME
         table.write_text("\n".join([" ".join(dtc_inl.HEADER)]
-                                   + [f"{code} {delay:.9e}" for code, delay in enumerate(outputs - inputs)]) + "\n")
-        codes, delays = dtc_inl.read_table(table)
-        linearity = dtc_inl.linearity(codes, delays)
-        slopes = edges.slopes(run["time"], run["v(xdut.set_b)"], level, 0.02, "fall")
-        if len(slopes) != DTC_CODES:
-            raise BenchError(f"the DTC run has {len(slopes)} restoring-inverter edges for {DTC_CODES} codes")
+                                   + [f"{code} {delay:.9e}" for code, delay in enumerate(delays)]) + "\n")
+        linearity = dtc_inl.linearity(*dtc_inl.read_table(table))
+        found = edges.slopes(run["time"], run["v(xdut.set_b)"], level, 0.02, "fall")
+        if len(found) != len(sequence):
+            raise BenchError(f"the DTC run has {len(found)} restoring-inverter edges for {len(sequence)} codes")
+        slopes = dict(zip(codes, found[1:]))
         return {
             "delay_s": delays.tolist(), "full_scale_s": linearity.full_scale, "step_s": linearity.lsb,
             "inl_s": (linearity.inl * linearity.lsb).tolist(),
             "inl_lsb_worst": linearity.worst_inl, "dnl_lsb_worst": linearity.worst_dnl,
+            "measured_codes": codes, "measured_delay_s": measured.tolist(),
+            "fit_residual_rms_s": float(np.sqrt(np.mean(residuals ** 2))),
+            "fit_residual_max_s": float(np.max(np.abs(residuals))),
             "jitter_s2_hz": None,
         }, slopes
 
@@ -628,6 +660,209 @@ class ModelBench(loop.Bench):
         jitter = density / slopes[code] ** 2
         return {"frequency_hz": frequency.tolist(), "values": jitter.tolist(), "code": code,
                 "slope_v_s": float(abs(slopes[code])), "rms_s": float(np.sqrt(np.trapezoid(jitter, frequency)))}
+
+
+    # divider chain
+
+    def divider_noise(self):
+        """Per-edge jitter of cml_div2, cml2cmos and the mmd, each from .noise at its edge's bias point
+        over the edge's slope in a transient of the chain as in the top.
+
+        With the tank's sources at their common level the symmetric cml_div2 rests at its balanced point,
+        where both outputs cross, and cml2cmos's self-biased first stage sits at its trip point. The
+        mmd's output inverter is held at its trip point by a bench current into the node that drives it,
+        with the clock high as at its rising edge. Each noise belongs to its own block: the cml2cmos copy
+        is fed by noiseless sources at the divider's output level, and the mmd copy's clock is a source.
+        cml2cmos's later stages switch faster and are left out.
+        """
+        vdd = self.vdd
+        noise_body = "\n".join([
+            self.supplies(),
+            *chain_bias(""),
+            "vtank_p tank_source_p 0 dc 0.7 ac 1",
+            "vtank_n tank_source_n 0 dc 0.7",
+            "rtank_p tank_source_p tank_p 100 noisy=0",
+            "rtank_n tank_source_n tank_n 100 noisy=0",
+            "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
+            "xbuf div_p div_n clk_adc_p clk_adc_n clk_fb ibias_buf vddo 0 cml2cmos",
+            *chain_loads(""),
+            *chain_bias("_b"),
+            "vin_b_p div_b_p 0 dc 0.9 ac 1",
+            "vin_b_n div_b_n 0 dc 0.9",
+            "xbuf_b div_b_p div_b_n clk_adc_b_p clk_adc_b_n clk_fb_b ibias_buf_b vddo 0 cml2cmos",
+            *chain_loads("_b"),
+            "vclk_c clk_c 0 {vdd}",
+            self.ties("swallow", ["swallow0", "swallow1"], [0, 0]),
+            "xmmd_c clk_c swallow0 swallow1 mmd_c vddd 0 mmd",
+            "cw_mmd_c mmd_c 0 5f",
+            self.ties("code", [f"code{bit}" for bit in range(8)], loop.bits(0, 8)),
+            "xdtc_c mmd_c div_clk_c code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
+            "immd xmmd_c.out_n 0 dc 0 ac 1",
+            f".nodeset v(xmmd_c.out_n)={vdd / 2:.3f} v(mmd_c)={vdd / 2:.3f}",
+        ])
+        noise_control = [
+            "op",
+            "let div_level = v(div_p)",
+            "echo div_level = $&div_level",
+            "alter vin_b_p dc=$&div_level",
+            "alter vin_b_n dc=$&div_level",
+            f"dc immd {-MMD_HOLD_A:.3e} {MMD_HOLD_A:.3e} {MMD_HOLD_A / 100:.3e}",
+            f"meas dc mmd_hold_a when v(mmd_c)={vdd / 2} cross=1",
+            "echo mmd_hold_a = $&mmd_hold_a",
+            "alter immd dc=$&mmd_hold_a",
+            "op",
+            "let split_v = v(div_p) - v(div_n)",
+            "echo split_v = $&split_v",
+            "let s1_level = v(xbuf_b.s1_p)",
+            "echo s1_level = $&s1_level",
+            "let mmd_level = v(mmd_c)",
+            "echo mmd_level = $&mmd_level",
+        ]
+        for name, probe, source in (("cml_div2", "v(div_p,div_n)", "vtank_p"), ("cml2cmos", "v(xbuf_b.s1_p)", "vin_b_p"),
+                                    ("mmd", "v(mmd_c)", "immd")):
+            noise_control += [f"noise {probe} {source} {EDGE_NOISE_SWEEP}", "setplot previous",
+                              "let density_v2_hz = onoise_spectrum * onoise_spectrum",
+                              f"wrdata divider_noise_{name}.txt density_v2_hz", "destroy all"]
+        # with its clock held the mmd leaves dynamic nodes without a path to dc, and the operating point
+        # fails; 1 Gohm on every node gives them one, its noise far below any transistor's
+        found = loop.figures(self.simulate("divider_noise", noise_body, "\n".join(noise_control), ".option rshunt=1e9"))
+        for name in ("div_level", "mmd_hold_a", "split_v", "s1_level", "mmd_level"):
+            if name not in found:
+                raise BenchError(f"the divider noise run gives no {name}")
+        if abs(found["split_v"]) > 1e-3 or abs(found["mmd_level"] - vdd / 2) > 0.02:
+            raise BenchError(f"the divider noise run rests {found['split_v'] * 1e3:.2f} mV off cml_div2's balance "
+                             f"and {found['mmd_level'] - vdd / 2:+.3f} V off the mmd's trip point")
+
+        transient = "\n".join([
+            self.supplies(),
+            *chain_bias(""),
+            "vtank_p tank_source_p 0 sin(0.7 0.78 3.7g)",
+            "vtank_n tank_source_n 0 sin(0.7 -0.78 3.7g)",
+            "rtank_p tank_source_p tank_p 100",
+            "rtank_n tank_source_n tank_n 100",
+            "xdiv2 tank_p tank_n div_p div_n ibias_div vdda 0 cml_div2",
+            "xbuf div_p div_n clk_adc_p clk_adc_n clk_fb ibias_buf vddo 0 cml2cmos",
+            *chain_loads(""),
+            # the mmd's clock gates, about 12 um wide
+            "cmmd_clock clk_fb 0 18f",
+            ".ic v(xdiv2.m_q)=1.1 v(xdiv2.m_qb)=0.8 v(div_p)=0.8 v(div_n)=1.1",
+        ])
+        self.simulate("divider_chain", transient, "\n".join([
+            "save div_p div_n xbuf.s1_p",
+            f"tran 1p {CHAIN_STOP:.3e} 0 {CHAIN_STEP:.3e}",
+            "write divider_chain.raw div_p div_n xbuf.s1_p",
+        ]))
+
+        # the mmd's output edge on its own, from an ideal clock at the ADC clock's rate
+        clock_period = 2 / 3.7e9
+        self.simulate("divider_mmd", "\n".join([
+            self.supplies(),
+            f"vclk clk 0 pulse(0 {vdd} 0 {MMD_CLOCK_EDGE:.3e} {MMD_CLOCK_EDGE:.3e} "
+            f"{clock_period / 2 - MMD_CLOCK_EDGE:.6e} {clock_period:.6e})",
+            self.ties("swallow", ["swallow0", "swallow1"], [0, 0]),
+            "xmmd clk swallow0 swallow1 mmd_out vddd 0 mmd",
+            "cw_mmd mmd_out 0 5f",
+            self.ties("code", [f"code{bit}" for bit in range(8)], loop.bits(0, 8)),
+            "xdtc mmd_out div_clk code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
+        ]), "\n".join([
+            "save mmd_out",
+            f"tran 1p {MMD_STOP:.3e} 0 {MMD_STEP:.3e}",
+            "write divider_mmd.raw mmd_out",
+        ]))
+
+        chain = self.raw("divider_chain")
+        mmd = self.raw("divider_mmd")
+        waves = {"cml_div2": (chain["time"], chain["v(div_p)"] - chain["v(div_n)"], 0.0, 0.05, ("rise", "fall")),
+                 "cml2cmos": (chain["time"], chain["v(xbuf.s1_p)"], found["s1_level"], 0.02, ("rise", "fall")),
+                 "mmd": (mmd["time"], mmd["v(mmd_out)"], vdd / 2, 0.02, ("rise",))}
+        section = {}
+        for name, (time, wave, level, delta, directions) in waves.items():
+            slope = None
+            settled = time >= CHAIN_SETTLED
+            for direction in directions:
+                found_slopes = edges.slopes(time[settled], wave[settled], level, delta, direction)
+                if not len(found_slopes):
+                    raise BenchError(f"the divider runs have no settled {direction} edge of {name}")
+                median = float(np.median(np.abs(found_slopes)))
+                slope = median if slope is None else min(slope, median)
+            frequency, density = read_columns(self.folder / f"divider_noise_{name}.txt")
+            jitter = density / slope ** 2
+            section[name] = {"frequency_hz": frequency.tolist(), "jitter_s2_hz": jitter.tolist(), "slope_v_s": slope,
+                             "rms_s": float(np.sqrt(np.trapezoid(jitter, frequency)))}
+        return section
+
+    # detector's own noise
+
+    def detector_noise(self):
+        """The detector's input noise referred to time: .noise of each input stage at its trip point over
+        the slope of its falling edge in a transient, the two paths added in power.
+
+        The input stages carry the trim bank and make the slowest edges inside the detector; the sampler
+        that follows is left out.
+        """
+        ports, _ = loop.subcircuit(self.netlist, "bbpd")
+        trims = [port for port in ports if port.lower().startswith("trim")]
+        middle = 1 << (len(trims) - 1)
+        vdd = self.vdd
+        ramp = 40e-12
+        first = 1e-9
+        pulse = f"pulse(0 {vdd} {first - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {PERIOD / 2 - ramp:.6e} {PERIOD:.6e})"
+        body = "\n".join([
+            "vddd vddd 0 {vdd}",
+            f"vref ref 0 dc 0 ac 1 {pulse}",
+            f"vdiv div 0 dc 0 ac 1 {pulse}",
+            self.ties("trim", [f"trim{index}" for index in range(len(trims))], loop.bits(middle, len(trims))),
+            f"xdut ref div early {' '.join(f'trim{index}' for index in range(len(trims)))} vddd 0 bbpd",
+            "xcapture early_q early_q_b div early vddd vddd 0 sg13g2_dfrbp_1",
+        ])
+        control = []
+        for path in ("ref", "div"):
+            control += [f"dc v{path} 0 {vdd} 5m",
+                        f"meas dc {path}_trip when v(xdut.{path}_slow)={vdd / 2} cross=1",
+                        f"echo {path}_trip = $&{path}_trip",
+                        f"alter v{path} dc=$&{path}_trip"]
+        for path in ("ref", "div"):
+            control += [f"noise v(xdut.{path}_slow) v{path} {EDGE_NOISE_SWEEP}", "setplot previous",
+                        "let density_v2_hz = onoise_spectrum * onoise_spectrum",
+                        f"wrdata detector_noise_{path}.txt density_v2_hz", "destroy all"]
+        control += [f"tran 1p {first + 1e-9:.3e} 0 {CHAIN_STEP:.3e}",
+                    "write detector_noise.raw v(xdut.ref_slow) v(xdut.div_slow)"]
+        found = loop.figures(self.simulate("detector_noise", body, "\n".join(control)))
+        run = self.raw("detector_noise")
+        section = {}
+        for path in ("ref", "div"):
+            if f"{path}_trip" not in found:
+                raise BenchError(f"the detector noise run finds no trip point of its {path} input stage")
+            slopes = edges.slopes(run["time"], run[f"v(xdut.{path}_slow)"], vdd / 2, 0.02, "fall")
+            if len(slopes) != 1:
+                raise BenchError(f"the detector noise run has {len(slopes)} falling edges of its {path} input stage")
+            frequency, density = read_columns(self.folder / f"detector_noise_{path}.txt")
+            section[f"{path}_slope_v_s"] = float(abs(slopes[0]))
+            section[f"{path}_rms_s"] = float(np.sqrt(np.trapezoid(density / slopes[0] ** 2, frequency)))
+        section["rms_s"] = float(np.hypot(section["ref_rms_s"], section["div_rms_s"]))
+        return section
+
+
+def chain_bias(suffix):
+    """A bias block of its own for one copy of the divider chain, unused outputs on diodes."""
+    return [
+        f"xbias{suffix} en pre_level pre_level ibias_cp{suffix} ibias_div{suffix} ibias_buf{suffix} pre_ref{suffix} vdda 0 bias",
+        "xen en vddd 0 sg13g2_tiehi" if not suffix else "",
+        "xpre_level pre_level vddd 0 sg13g2_tielo" if not suffix else "",
+        f"xload_cp{suffix} ibias_cp{suffix} ibias_cp{suffix} 0 0 sg13_lv_nmos w=2u l=0.5u",
+        f"xload_div{suffix} ibias_div{suffix} ibias_div{suffix} 0 0 sg13_lv_nmos w=2u l=0.5u" if suffix else "",
+    ]
+
+
+def chain_loads(suffix):
+    """The ADC's clock inputs on cml2cmos, as its bench loads it."""
+    return [
+        f"cw_adc{suffix}_p clk_adc{suffix}_p 0 300f",
+        f"cw_adc{suffix}_n clk_adc{suffix}_n 0 300f",
+        f"xadc{suffix}_p adc{suffix}_p clk_adc{suffix}_p vddd 0 sg13g2_inv_16",
+        f"xadc{suffix}_n adc{suffix}_n clk_adc{suffix}_n vddd 0 sg13g2_inv_16",
+        f"cw_fb{suffix} clk_fb{suffix} 0 10f",
+    ]
 
 
 def read_columns(path, vectors=1):
@@ -711,18 +946,49 @@ def block_figures(parameters):
         part = parameters["reference"]
         lines += [f"reference_jitter_fs = {part['rms_s'] * 1e15:.2f}",
                   f"reference_slope_v_per_ns = {part['slope_v_s'] * 1e-9:.4f}"]
-    part = parameters["detector"]
-    lines.append(f"detector_offset_ps = {part['offset_s'] * 1e12:.3f}")
-    if part["trim_step_s"] is not None:
-        lines.append(f"detector_trim_step_ps = {part['trim_step_s'] * 1e12:.4f}")
+    part = parameters.get("detector")
+    if part is not None:
+        lines.append(f"detector_offset_ps = {part['offset_s'] * 1e12:.3f}")
+        if part["trim_step_s"] is not None:
+            lines.append(f"detector_trim_step_ps = {part['trim_step_s'] * 1e12:.4f}")
+    for name, part in [("mmd", parameters.get("divider"))] + list(parameters.get("adc_clock_path", {}).items()):
+        if part is not None:
+            lines.append(f"{name}_jitter_fs = {part['rms_s'] * 1e15:.2f}")
     part = parameters["dtc"]
     lines += [f"dtc_full_scale_ps = {part['full_scale_s'] * 1e12:.3f}",
               f"dtc_lsb_ps = {part['step_s'] * 1e12:.4f}",
               f"dtc_inl_lsb = {part['inl_lsb_worst']:.4f}",
               f"dtc_dnl_lsb = {part['dnl_lsb_worst']:.4f}"]
+    if "fit_residual_rms_s" in part:
+        lines += [f"dtc_fit_residual_rms_ps = {part['fit_residual_rms_s'] * 1e12:.4f}",
+                  f"dtc_fit_residual_max_ps = {part['fit_residual_max_s'] * 1e12:.4f}"]
     if part["jitter_s2_hz"] is not None:
         lines.append(f"dtc_jitter_fs = {part['jitter_s2_hz']['rms_s'] * 1e15:.2f}")
     return lines
+
+
+def loop_jitter_at_pfd(parameters):
+    """The loop's random phase error at the PFD from the linear model, the largest over both ends of
+    every band's share and every pump trim code, since the logic's choice of trim is not known yet."""
+    from model import run as model_run
+    from model.linear import Loop
+    from model.parameters import check
+
+    checked = check(json.loads(json.dumps(parameters)))
+    largest = 0.0
+    for code, low, high in model_run.band_shares(checked):
+        for end in ("low", "high"):
+            nint, fraction = model_run.end_channel(low, high, end, checked.reference_hz)
+            ratio = nint + fraction / model_run.driver.FRACTION_ONE
+            control = checked.bands[code].control(ratio * checked.reference_hz)
+            if control is None:
+                continue
+            kvco = checked.bands[code].gain(control)
+            for trim in range(TRIM_CODES):
+                largest = max(largest, Loop(checked, ratio, kvco, trim, control).pfd_jitter())
+    if not largest > 0:
+        raise BenchError("no share end gives the loop's jitter at the PFD")
+    return largest
 
 
 def run_printed(command, what):
@@ -769,10 +1035,11 @@ def main():
         "seed": bench.seed, "lowpower": lowpower, "reference_hz": REFERENCE_HZ,
     }
 
-    # what mismatch moves
+    # what mismatch moves; the detector serves the logic alone, which low-power mode does not run
     sweeps = bench.pump_sweep()
     trim_currents = bench.pump_trim_currents()
-    parameters["detector"] = bench.detector()
+    if not lowpower:
+        parameters["detector"] = bench.detector()
     parameters["dtc"], slopes = bench.dtc()
 
     # the rest, outside a mismatch sample
@@ -782,6 +1049,11 @@ def main():
         noise = bench.pump_noise()
         parameters["reference"] = bench.reference_noise()
         parameters["dtc"]["jitter_s2_hz"] = bench.dtc_noise(slopes)
+        chain = bench.divider_noise()
+        parameters["divider"] = chain.pop("mmd")
+        parameters["adc_clock_path"] = chain
+        if not lowpower:
+            parameters["detector"].update(bench.detector_noise())
     parameters["pump"] = pump_section(sweeps, noise, trim_currents)
 
     print("block figures (schematic, transistor runs at this corner):")
@@ -795,6 +1067,16 @@ def main():
         for name, seconds in bench.cpu.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_total_s = {sum(bench.cpu.values()):.1f}")
+
+    if "detector" in parameters and not bench.mismatch:
+        detector = parameters["detector"]
+        detector["jitter_rms_s"] = detector["rms_s"]
+        detector["loop_jitter_rms_s"] = loop_jitter_at_pfd(parameters)
+        detector["input_noise_rms_s"] = float(np.hypot(detector["jitter_rms_s"], detector["loop_jitter_rms_s"]))
+        path.write_text(json.dumps(parameters, indent=1) + "\n")
+        print(f"detector_jitter_fs = {detector['jitter_rms_s'] * 1e15:.2f}")
+        print(f"detector_loop_jitter_fs = {detector['loop_jitter_rms_s'] * 1e15:.2f}")
+        print(f"detector_input_noise_fs = {detector['input_noise_rms_s'] * 1e15:.2f}")
 
     # low-power mode is judged on its jitter alone; a mismatch sample on its fractional spur, with the gain
     # that LMS leaves at the middle channel

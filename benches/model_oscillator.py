@@ -167,8 +167,9 @@ class Tuning:
 
         Two bands at mid control give the ladder, the band nearest the centre (the reference) is
         measured at every control voltage for the shape, and every band whose predicted curve comes
-        within half a band step of the range is measured at mid control and then at both ends. The half
-        step keeps the bands just outside the range, which band search may count as a neighbour.
+        within half a band step of the range is measured at mid control. The half step keeps the bands
+        just outside the range, which band search may count as a neighbour. The lowest and highest of
+        these bands are measured at both ends as well, and the others' ends are interpolated.
         """
         self.measure([(FIRST_LOOK[0], CONTROLS[MID]), (FIRST_LOOK[1], CONTROLS[MID])])
         mids = self.mids()
@@ -189,8 +190,14 @@ class Tuning:
                       if touches(superposed(shape, hertz, MID), 2 * margin(code, mids)))
         if reference not in near:
             raise OscillatorError(f"the reference band {reference} does not reach the range")
-        self.measure([(code, volts) for code in near for volts in CONTROLS])
-        curves = {code: np.array([self.points[(code, volts)] for volts in CONTROLS]) for code in near}
+
+        # the outermost bands at every control, the rest from their mid points
+        shapes = sorted({near[0], reference, near[-1]})
+        self.measure([(code, volts) for code in shapes for volts in CONTROLS])
+        curves = {code: np.array([self.points[(code, volts)] for volts in CONTROLS]) for code in shapes}
+        for code in near:
+            if code not in curves:
+                curves[code] = interpolated(curves, code, mids[code])
         if not any(touches(curve, 0.0) for curve in curves.values()):
             raise OscillatorError("no measured band reaches the range")
         return reference, curves
@@ -238,6 +245,23 @@ def superposed(shape, mid_hz, mid_index):
     """A band's curve from the reference's shape: 1/f^2 moves with the control as in the reference."""
     shape = np.asarray(shape, dtype=float)
     return (mid_hz ** -2 + shape ** -2 - shape[mid_index] ** -2) ** -0.5
+
+
+def interpolated(curves, band, mid_hz):
+    """A band's curve from its own mid point and the measured bands' swing of 1/f^2 about theirs,
+    taken linear in the code between the nearest measured bands.
+
+    The varactor adds the same capacitance in every band, but a band's swing and so the varactor's
+    large-signal capacitance change slowly with the code. Against every band measured at every control
+    (model bench at tt, schematic and one mismatch sample) this misses by 80 ppm at most, against about
+    800 ppm for the reference band's swing alone.
+    """
+    codes = sorted(curves)
+    if len(codes) < 2 or not codes[0] < band < codes[-1]:
+        raise OscillatorError(f"band {band} lies outside the measured bands {codes}")
+    swings = np.array([curves[code] ** -2.0 - curves[code][MID] ** -2.0 for code in codes])
+    swing = np.array([np.interp(band, codes, swings[:, index]) for index in range(len(CONTROLS))])
+    return (mid_hz ** -2.0 + swing) ** -0.5
 
 
 def local_gain(controls, hertz):
@@ -563,11 +587,10 @@ def measure(bench):
 
     Phase noise and random jitter from these figures are estimates from simulated sensitivities and
     device noise. bench needs folder, header, netlist, vdd and run(name, text), as the loop bench's
-    Bench has; the tuning curves are taken in the mode that SIGNOFF_LOWPOWER names (full resolution when
-    it is unset), and phase noise in both modes at full resolution, in low-power mode alone at low power,
-    and in neither in a mismatch sample.
+    Bench has; the tuning curves and the phase noise are taken in the mode that SIGNOFF_LOWPOWER names
+    (full resolution when it is unset), and the phase noise is left out of a mismatch sample.
     """
-    lowpower = int(os.environ.get("SIGNOFF_LOWPOWER") or 0)
+    lowpower = int(float(os.environ.get("SIGNOFF_LOWPOWER") or 0))
     cpu = {}
 
     started = cpu_of_children()
@@ -577,13 +600,9 @@ def measure(bench):
 
     started = cpu_of_children()
     period = 1 / (2 * tuning.points[(reference, CONTROLS[MID])])
-    # a mismatch sample needs the tuning alone, and low-power mode its own phase noise alone
-    if getattr(bench, "mismatch", False):
-        modes = ()
-    elif lowpower:
-        modes = (1,)
-    else:
-        modes = (0, 1)
+    # a mismatch sample needs the tuning alone, and each mode its own phase noise alone, since the
+    # other mode's serves no row of the run
+    modes = () if getattr(bench, "mismatch", False) else (lowpower,)
     noise = {str(mode): phase_noise_mode(bench, reference, CONTROLS[MID], period, mode) for mode in modes}
     cpu["phase_noise"] = cpu_of_children() - started
 
@@ -594,9 +613,11 @@ def measure(bench):
         "kvco_adc_hz_per_v": {str(band): local_gain(CONTROLS, values).tolist() for band, values in curves.items()},
         "reference_band": reference,
         "measured_points": measured,
-        "tuning_method": "every band within half a band step of the range measured at each control voltage, "
-                         "each point 1 to 2 ns after a start kick of about the settled swing, about 300 ppm "
-                         "above its frequency 6 to 8 ns after the start (tt, band 8)",
+        "tuning_method": "every band within half a band step of the range measured at mid control, the "
+                         "reference band and the outermost two of them at each control voltage, the other ends "
+                         "interpolated in 1/f^2 between them (80 ppm at most at tt); each point 1 to 2 ns after "
+                         "a start kick of about the settled swing, about 300 ppm above its frequency 6 to 8 ns "
+                         "after the start (tt, band 8)",
         "phase_noise": noise,
         "method": "phase noise computed here by Hajimiri and Lee's formulation with cyclostationary sources: "
                   "L(f) = sides (mean(gamma^2 white) + stationary gamma_rms^2 + cross mean(gamma(x) gamma(x + pi)) "

@@ -65,6 +65,47 @@ def linearity(codes, delays):
     return Linearity(float(full_scale), float(lsb), inl, dnl)
 
 
+def sampled_codes(codes=CODES):
+    """Codes that pin every bit's weight and the bow: both ends, each power of two, the code below it
+    and full scale less it, and codes 16k and 16k + 7."""
+    bits = codes.bit_length() - 1
+    found = {0, codes - 1}
+    for bit in range(bits):
+        found |= {1 << bit, (1 << bit) - 1, codes - 1 - (1 << bit)}
+    found |= set(range(0, codes, 16)) | set(range(7, codes, 16))
+    return sorted(found)
+
+
+def fitted_delays(codes, delays, total=CODES, order=4):
+    """Delay of every code from the delays at some, fitted by least squares as an offset, one weight a
+    bit and a bow, a polynomial in the code of degree 2 to order.
+
+    Returns the table and the fit's residuals at the given codes.
+    """
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    bits = total.bit_length() - 1
+    if codes.ndim != 1 or codes.shape != delays.shape:
+        raise LinearityError(f"{codes.size} codes for {delays.size} delays")
+    if np.unique(codes).size != codes.size or codes.min() < 0 or codes.max() >= total:
+        raise LinearityError(f"codes must be distinct and within 0 to {total - 1}")
+    if not np.all(np.isfinite(delays)):
+        raise LinearityError("delays hold values that are not finite")
+
+    def design(values):
+        centred = (values - (total - 1) / 2) / ((total - 1) / 2)
+        columns = [np.ones(values.size)]
+        columns += [((values >> bit) & 1).astype(float) for bit in range(bits)]
+        columns += [centred ** power for power in range(2, order + 1)]
+        return np.column_stack(columns)
+
+    matrix = design(codes)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise LinearityError(f"{codes.size} codes do not pin {matrix.shape[1]} fit terms")
+    terms, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
+    return design(np.arange(total)) @ terms, delays - matrix @ terms
+
+
 def read_table(path, codes=CODES):
     path = Path(path)
     try:

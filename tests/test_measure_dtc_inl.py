@@ -118,3 +118,29 @@ def test_main_fails_on_damaged_table(tmp_path, capsys, monkeypatch, damage):
         monkeypatch.delenv("SIGNOFF_DIR")
     assert dtc_inl.main([]) != 0
     assert "inl_lsb" not in capsys.readouterr().out
+
+
+def test_sampled_codes_pin_every_carry():
+    codes = dtc_inl.sampled_codes()
+    assert len(codes) == len(set(codes)) == 48
+    assert codes[0] == 0 and codes[-1] == 255
+    for bit in range(8):
+        assert {1 << bit, (1 << bit) - 1, 255 - (1 << bit)} <= set(codes)
+
+
+def test_fitted_delays_rebuild_weights_and_bow():
+    codes = np.arange(256)
+    weights = 3.2e-12 * 2.0 ** np.arange(8) * (1 + np.array([0.02, -0.01, 0.03, 0.0, -0.02, 0.01, -0.005, 0.002]))
+    bits = (codes[:, None] >> np.arange(8)) & 1
+    centred = (codes - 127.5) / 127.5
+    delays = 50e-12 + bits @ weights + 4e-12 * centred ** 2 - 1e-12 * centred ** 3
+    sampled = dtc_inl.sampled_codes()
+    table, residuals = dtc_inl.fitted_delays(sampled, delays[sampled])
+    assert table == pytest.approx(delays, abs=1e-18)
+    assert np.max(np.abs(residuals)) < 1e-18
+
+    # too few codes for the terms, or a code twice, is refused
+    with pytest.raises(dtc_inl.LinearityError):
+        dtc_inl.fitted_delays(sampled[:8], delays[sampled[:8]])
+    with pytest.raises(dtc_inl.LinearityError):
+        dtc_inl.fitted_delays([0, 0] + sampled[2:], delays[sampled])

@@ -67,13 +67,15 @@ class FakeTuning(oscillator.Tuning):
             self.runs += 1
 
 
-def test_every_kept_band_is_measured_at_three_voltages():
+def test_kept_bands_between_the_outermost_are_interpolated():
     tuning = FakeTuning(None, 0)
     reference, curves = tuning.curves()
     assert oscillator.CONTROLS == (0.25, 0.6, 0.95)
     # bands 0 to 6 reach into 1.80 to 1.89 GHz and band 7 lies within half a step below
     assert sorted(curves) == list(range(0, 8))
     assert reference in (3, 4)
+    measured = {band for band, volts in tuning.points if volts != 0.6}
+    assert measured == {0, reference, 7}
     for band, curve in curves.items():
-        assert curve == pytest.approx([1.90e9 * 0.991 ** band + 30e6 * (volts - 0.6) for volts in oscillator.CONTROLS])
-    assert all(volts == 0.6 for band, volts in tuning.points if band not in curves)
+        ideal = [1.90e9 * 0.991 ** band + 30e6 * (volts - 0.6) for volts in oscillator.CONTROLS]
+        assert curve == pytest.approx(ideal, rel=1e-12 if band in measured else 20e-6)

@@ -106,6 +106,21 @@ def test_monitor_counts():
     assert runs.monitor_counts([case(0.03, True), case(-0.03, False)]) == (0, 0, 8189)
 
 
+def test_monitor_margin_is_the_smaller_sum_signed_by_the_verdict():
+    spread = runs.MONITOR_SAMPLES ** 1.5
+    flagged = dict(case(0.055, True), plus=-500000, minus=-300000)
+    assert runs.monitor_margin(flagged) == pytest.approx(300000 / spread)
+    missed = dict(case(-0.055, False), plus=-500000, minus=200000)
+    assert runs.monitor_margin(missed) == pytest.approx(-200000 / spread)
+    quiet = dict(case(0.015, False), plus=100000, minus=-400000)
+    assert runs.monitor_margin(quiet) == pytest.approx(100000 / spread)
+    false = dict(case(-0.015, True), plus=100000, minus=400000)
+    assert runs.monitor_margin(false) == pytest.approx(-100000 / spread)
+    # a flag without a verdict is no flag
+    assert runs.monitor_margin(dict(case(0.06, True, no_verdict=True), plus=1, minus=5)) < 0
+    assert runs.monitor_margin(dict(case(0.03, True), plus=1, minus=5)) is None
+
+
 def entries(ready=(100e-6, 110e-6), settled=(105e-6, 90e-6), errors=(-0.004, 0.009)):
     channels = ((14, 52429), (15, 7209))
     found = []
@@ -114,8 +129,10 @@ def entries(ready=(100e-6, 110e-6), settled=(105e-6, 90e-6), errors=(-0.004, 0.0
         found.append({"kind": "coldstart", "channel": name, "band": 7, "state": 11, "ready_s": ready_s,
                       "settled_s": settled_s, "gain_error": error})
         for gain_error in runs.MONITOR_ERRORS:
-            found.append({"kind": "monitor", "channel": name, "error": gain_error, "flag": abs(gain_error) > 0.05,
-                          "no_verdict": False, "cycles": 8189, "restored": True})
+            flagged = abs(gain_error) > 0.05
+            found.append({"kind": "monitor", "channel": name, "error": gain_error, "flag": flagged,
+                          "no_verdict": False, "cycles": 8189, "restored": True,
+                          "plus": 900000, "minus": 700000 if flagged else -400000})
         found += [{"kind": "cpu", "channel": name, "part": part, "seconds": 2.0} for part in ("coldstart", "monitor")]
     return channels, found
 
@@ -136,6 +153,8 @@ def test_report_takes_the_later_of_ready_and_settled_and_the_worst_channel():
     assert float(values["lms_gain_error_pct"]) == pytest.approx(0.9)
     assert float(values["dtc_gain_error"]) == pytest.approx(0.009)
     assert values["monitor_missed"] == "0" and values["monitor_false"] == "0"
+    assert float(values["monitor_margin_min"]) == pytest.approx(400000 / runs.MONITOR_SAMPLES ** 1.5, abs=1e-3)
+    assert float(values["monitor_n14p8000_plus5p5_margin"]) == pytest.approx(700000 / runs.MONITOR_SAMPLES ** 1.5, abs=1e-3)
 
     channels, found = entries(ready=(110e-6, 100e-6), settled=(90e-6, 105e-6), errors=(0.009, -0.004))
     values = figures(runs.report(*runs.collect(found, channels), channels)[0])

@@ -53,6 +53,9 @@ OBSERVE_TAIL = 256
 CALIBRATION_EDGES = 30000
 # logic_bench.monitor_run gives up on a verdict after this many edges
 MONITOR_EDGES = 12000
+# samples of one correlation window in the monitor; n^1.5 is the spread of its covariance sum
+# n sum(ds) - sum(d) sum(s) when decisions and signs are uncorrelated
+MONITOR_SAMPLES = 3960
 
 
 class RunError(RuntimeError):
@@ -216,6 +219,21 @@ def monitor_counts(cases):
     return missed, false, slowest
 
 
+def monitor_margin(case):
+    """Distance of a verdict from turning, in units of the covariance's spread for uncorrelated decisions:
+    the smaller of the two window sums, positive when the verdict is the one the case asks for.
+
+    The flag needs both sums of one sign, so the smaller one turns it. A case between the two limits
+    asks for neither verdict and gets None.
+    """
+    wanted = abs(case["error"]) > FLAG_ABOVE
+    if not wanted and abs(case["error"]) >= QUIET_BELOW:
+        return None
+    flagged = case["flag"] and not case["no_verdict"] and case["cycles"] is not None
+    smaller = min(abs(case["plus"]), abs(case["minus"]))
+    return (smaller if flagged == wanted else -smaller) / MONITOR_SAMPLES ** 1.5
+
+
 def collect(entries, channels):
     """Cold start and monitor records by channel; raises when a case has no result."""
     starts, monitors, cpu = {}, {}, {}
@@ -285,6 +303,11 @@ def report(starts, monitors, cpu, channels):
         lines.append(f"{label}_flag = {int(bool(case['flag']))}")
         lines.append(f"{label}_no_verdict = {int(bool(case['no_verdict']))}")
         lines.append(f"{label}_cycles = {MONITOR_EDGES if case['cycles'] is None else case['cycles']}")
+        lines.append(f"{label}_sum_plus = {case['plus']}")
+        lines.append(f"{label}_sum_minus = {case['minus']}")
+        margin = monitor_margin(case)
+        if margin is not None:
+            lines.append(f"{label}_margin = {margin:.3f}")
 
     missed, false, slowest = monitor_counts(list(monitors.values()))
     if monitors:
@@ -295,6 +318,12 @@ def report(starts, monitors, cpu, channels):
                             ("false", [key for key, case in monitors.items() if monitor_counts([case])[1]])):
             for name, error in cases:
                 lines.append(f"monitor_{kind}_{name}_{error_name(error)} = 1")
+    margins = [(monitor_margin(case), key) for key, case in monitors.items() if monitor_margin(case) is not None]
+    if margins:
+        smallest, (name, error) = min(margins)
+        lines.append(f"monitor_margin_min = {smallest:.3f}")
+        lines.append(f"monitor_margin_min_ratio = {ratio_of(name):.6f}")
+        lines.append(f"monitor_margin_min_error_pct = {error * 100:+.2f}")
     lines.append(f"monitor_cases = {len(monitors)}")
     lines.append(f"monitor_gain_not_restored = {sum(not case['restored'] for case in monitors.values())}")
     lines.append(f"monitor_missed = {missed}")
