@@ -253,8 +253,8 @@ def interpolated(curves, band, mid_hz):
 
     The varactor adds the same capacitance in every band, but a band's swing and so the varactor's
     large-signal capacitance change slowly with the code. Against every band measured at every control
-    (model bench at tt, schematic and one mismatch sample) this misses by 80 ppm at most, against about
-    800 ppm for the reference band's swing alone.
+    (model bench at tt, schematic and one mismatch sample) this missed by 81 ppm at most, against 794 ppm
+    for the reference band's swing alone.
     """
     codes = sorted(curves)
     if len(codes) < 2 or not codes[0] < band < codes[-1]:
@@ -615,7 +615,7 @@ def measure(bench):
         "measured_points": measured,
         "tuning_method": "every band within half a band step of the range measured at mid control, the "
                          "reference band and the outermost two of them at each control voltage, the other ends "
-                         "interpolated in 1/f^2 between them (80 ppm at most at tt); each point 1 to 2 ns after "
+                         "interpolated in 1/f^2 between them (81 ppm at most at tt); each point 1 to 2 ns after "
                          "a start kick of about the settled swing, about 300 ppm above its frequency 6 to 8 ns "
                          "after the start (tt, band 8)",
         "phase_noise": noise,

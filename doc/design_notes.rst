@@ -920,6 +920,31 @@ Cold start just above 1 ppm
   tolerance of 1e-4, which brings the scatter to 0.17 to 0.31 ps. On the two-slice oscillator every
   channel at tt and fast ends within 0.45 ppm, and one channel at slow, 14.8004, still ends at 1.063 ppm.
 
+mmd noise deck without an operating point
+  With its clock held high for ``.noise`` the mmd's dynamic nodes have no path to dc, and the operating
+  point failed through gmin and source stepping with NaN on every node. The divider noise deck now sets
+  ``rshunt=1e9``, whose noise lies far below the transistors'. A copy of the chain with the mmd but
+  without the DTC on its output failed the same way.
+
+Divider chain transient
+  The first divider chain deck ran cml_div2, cml2cmos, the mmd and the DTC from a 3.7 GHz tank source for
+  14 ns at 1.35 ps, so that one settled mmd edge came after the start, and took 58 CPU s at tt. The
+  slopes of cml_div2 and cml2cmos settle within 1 % by 2 ns. The chain now stops at 4.5 ns with the mmd's
+  clock gates as a capacitor, and the mmd runs alone from an ideal clock for 5.5 ns, 15 CPU s together.
+
+First edge of the DTC run
+  In the counting-order DTC run the delay of code 0, the run's first edge, sat 0.89 ps below a fit of
+  bit weights and a bow through all 256 codes, while no other code missed it by more than 0.16 ps. A
+  48-code run that repeats its first code and drops that edge puts code 0 within 0.1 ps of the fit, so
+  the early edge belonged to the start of the run. At tt the counting-order table gave a full scale of
+  817.8 ps and an INL of 2.23 LSB, and the fitted table gives 816.9 ps and 2.06 LSB.
+
+Sampled noise below the reference's Nyquist frequency
+  Spreading each sampled source's per-edge variance flat over f_ref/2 treats every edge as independent.
+  At tt 14 % of the DTC's variance and 92 % of the mmd's estimate lie below f_ref/2, mostly below 1 MHz,
+  where the loop passes it to the ADC clock. The model keeps the density below f_ref/2 as measured and
+  spreads only the rest.
+
 Measurement library and sizing tables
 -------------------------------------
 

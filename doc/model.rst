@@ -56,12 +56,20 @@ units.
    * - filter noise at the varactor gates
      - v_n^2
      - ``.noise`` of the filter resistors and the gates' bias resistors
-   * - reference buffer, divider and DTC jitter
-     - S_ref, S_div, S_dtc (s^2/Hz, one-sided)
-     - ``.noise`` at the switching point divided by the slew rate
+   * - reference buffer, mmd and DTC jitter
+     - S_ref, S_div, S_dtc (s^2/Hz, one-sided), and σ_ref, σ_div, σ_dtc per edge
+     - ``.noise`` at the switching point divided by the slew rate, σ^2 its integral from 1 kHz to
+       20 GHz
+   * - cml_div2 and cml2cmos jitter per edge
+     - σ_div2, σ_c2c
+     - the same, each block at its trip point in a copy of the chain as in the top
    * - DTC delay of every code, step, INL
      - t_dtc(code), t_lsb
-     - DTC transient through all 256 codes
+     - DTC transient through 48 codes, every code fitted from them (see the model bench)
+   * - detector input noise
+     - σ_bb
+     - the detector's input stages, as the sources above, added in power to the loop's random phase
+       error at the PFD from the linear model
    * - tuning curve and gain of each band
      - f(band, vctrl), Kvco
      - oscillator bench near the lock point, ADC clock (half the tank)
@@ -81,8 +89,10 @@ control voltage it starts from, which is the lock voltage wherever a channel sta
 
 A divider or DTC noise entry may be null or absent when its bench did not measure it. The
 source is then left out of the root sum, and the output says so. A mismatch sample (a file whose
-seed is set) carries only what mismatch moves, so its pump noise, reference noise and detector
-trim step may be missing, and the model computes only the fractional spur from it. The pump's
+seed is set) carries only what mismatch moves, so its pump noise, reference noise, detector
+trim step and detector input noise may be missing, and the model computes only the fractional spur
+from it. Its LMS therefore runs with a noiseless detector. A low-power file may lack the detector,
+which only the logic reads. The pump's
 currents by trim code must be there, eight of each direction and rising with the code, except in
 the loop bench's step parameters. Every noise
 table must span 10 kHz to 100 MHz, and the model refuses to extend one.
@@ -116,8 +126,10 @@ L(f) = S_φ/2:
 
    * - Source
      - S_φ at the ADC clock
-   * - reference buffer, DTC, divider (time noise at the PFD input)
-     - (2π f_adc)^2 S_x |G/(1+G)|^2
+   * - reference buffer, DTC, mmd (sampled once a reference period)
+     - (2π f_adc)^2 (S_x(f) + σ_x,high^2 / (f_ref / 2)) |G/(1+G)|^2
+   * - cml_div2, cml2cmos (outside the loop)
+     - (2π f_adc)^2 σ_x^2 / (f_adc / 2)
    * - DTC quantization
      - (2π f_adc)^2 (t_lsb^2 / 12) / (f_ref / 2) · 4 sin^2(π f / f_ref) |G/(1+G)|^2
    * - pump
@@ -127,12 +139,23 @@ L(f) = S_φ/2:
    * - oscillator
      - 2 · 10^((L_osc - 6.02)/10) |1/(1+G)|^2
 
+A block that switches once a reference period samples its noise at each edge. The part of its
+noise above f_ref/2 aliases into the band and is spread flat, σ_x,high^2 / (f_ref/2), where
+σ_x,high^2 is the per-edge variance above f_ref/2. The measured density below f_ref/2 stays as it
+is, because it is correlated from edge to edge. White alone, σ^2/(f_ref/2), would spread a
+source's flicker over the whole band and understate it inside the loop bandwidth. At tt on the
+schematic 7 % of the reference buffer's σ^2 lies below f_ref/2, 14 % of the DTC's and 92 % of the
+mmd's, and the DTC's and the mmd's share lies mostly below 1 MHz. Above f_ref/2 the density repeats
+about each multiple of f_ref. cml_div2 and cml2cmos also clock the mmd, but they are taken outside the loop and
+unfiltered, each white at σ^2 over the ADC clock's Nyquist band, which overstates them inside the
+bandwidth.
+
 The DTC quantization is the rounding of each code, uniform over one step and white over the
 reference's Nyquist band. ``dtc_code`` carries each edge's rounding into the next, which shapes it
 to first order and multiplies its density by 4 sin^2(π f / f_ref). Inside the loop bandwidth the
 term is therefore small. The DTC's INL and the gain error that LMS leaves are periodic, not random,
 and the cycle part carries them (see Jitter row). The bang-bang detector drives only the LMS sign, so its jitter does not enter the
-ADC clock. Each source is integrated from 10 kHz to 100 MHz by ``measure.jitter.rms_jitter``, and
+ADC clock. Its input noise enters the cycle model's decisions instead. Each source is integrated from 10 kHz to 100 MHz by ``measure.jitter.rms_jitter``, and
 the sources are summed in power. A noise table that does not span the offsets asked for is
 refused rather than extended.
 
@@ -169,7 +192,14 @@ Cycle model
   interval comes out of the same solution and gives the phase;
 - the pre switch, which ties the filter input through 1 kOhm to one of two hold voltages, and the
   PFD reset, which holds both flops cleared;
-- the bang-bang decision, early = (t_dtc - t_ref) < t_bb + (trim - 32) t_trim;
+- the bang-bang decision, early = (t_dtc - t_ref) + n_k < t_bb + (trim - 32) t_trim, where n_k is a
+  seeded normal draw of σ_bb for reference edge k, the same draw when an edge is replayed. σ_bb is
+  the detector's own noise and the loop's random phase error at the PFD in power sum. The latter
+  integrates the sampled sources through 1/(1 + G) and the ADC clock's jitter from the pump, filter
+  and oscillator from 10 kHz to f_ref/2, and the bench takes its largest value over both ends of
+  every band's share and every pump trim code. The DTC's rounding and the residue are left out of it,
+  since the cycle model carries them. A file without σ_bb (a mismatch sample, the hand-made case)
+  gives a noiseless detector;
 - ``scale_dtc(factor)``, which makes every DTC step factor times the measured one from the next
   edge on and keeps the delay of code 0, for a DTC that drifts after calibration.
 
@@ -400,6 +430,9 @@ Four channels are run: N = 14.41 and 15.11 near the ends of the range, 14.80 in 
    * - ``monitor_cycles``
      - the most reference cycles from the request's register write to the first STATUS read that
        shows done
+   * - ``monitor_margin_min``
+     - the smallest margin over the cases that ask for a verdict (below), with its channel
+       (``monitor_margin_min_ratio``) and gain error (``monitor_margin_min_error_pct``)
    * - ``coldstart_cpu_s``, ``monitor_cpu_s``, ``model_runs_cpu_s``
      - CPU time of each part and of the whole command, the build included
 
@@ -412,6 +445,14 @@ so that the frozen gain lies +5.5 %, -5.5 %, +1.5 % or -1.5 % from the new true 
 at a time. A positive error is a DTC that became slower a code. After each verdict the measured
 DTC is restored and the loop runs 256 edges before the next request. A request that brings no
 verdict within 12,000 divider edges counts as 12,000 cycles, and as missed where it should flag.
+The monitor flags when the covariances of its two windows have one sign, so the smaller magnitude
+of the two decides how far a verdict is from turning. Each case prints both sums
+(``monitor_n14p8000_plus5p5_sum_plus`` and ``_sum_minus``) and its margin (``_margin``), that smaller
+magnitude over 3960^1.5, positive when the verdict is the one asked for and negative otherwise.
+3960^1.5 is the spread of a window's covariance when decisions and regressor signs are uncorrelated,
+so a margin of 3 is about three such spreads. The ±1.5 % cases ask for no flag and the ±5.5 % cases
+for one.
+
 The command fails with ``model runs: ...`` on stderr when the parameter file is missing or
 garbled, the build or a cocotb test fails, or a case has no result. ``--reduced`` runs the
 middle channel alone for the tests.
@@ -450,10 +491,10 @@ monitor):
      - -0.63
 
 The cold start is therefore 112.35 us, set by the sequencer's fixed phases. All 16 monitor cases
-gave their verdict as expected, 8188 to 8190 cycles after the request. The model's detector is
-noiseless, so the covariances' magnitudes lie between 9.9 and 14.8 million, of at most 15.7
-million (3960 squared), and the verdicts do not show how much margin a noisy detector would
-leave.
+gave their verdict as expected, 8188 to 8190 cycles after the request. The hand-made case carries
+no detector input noise, so its detector is noiseless, and the covariances' magnitudes lie between
+9.9 and 14.8 million, of at most 15.7 million (3960 squared). The model bench's parameters carry
+σ_bb, and its margins are in the model bench's results.
 
 Step-response agreement
 -----------------------

@@ -41,24 +41,45 @@ Block runs
      - first stage's noise at its trip point over its falling slope, for the rising edge of ref_clk
    * - ``detector``
      - bang-bang detector, threshold bisected in two-cycle transients at the middle trim code and both
-       ends
+       ends, not run in low-power mode, where no logic reads it
      - untrimmed offset and trim step
+   * - ``detector_noise``
+     - the detector's two input stages, each held at its trip point by its input source, ``.noise``,
+       and one transient for their falling slopes
+     - input noise over each stage's slope, the two added in power
    * - ``dtc``
-     - DTC with every code in counting order in one transient
-     - delay of every code, full scale, end-point step and INL (measure/dtc_inl.py)
+     - DTC through the 48 codes of ``dtc_inl.sampled_codes`` in one transient, the first code twice
+     - delay of every code from a fit (below), full scale, end-point step and INL (measure/dtc_inl.py)
    * - ``dtc_noise``
      - DTC at code 255 with in high and a bench sink that holds the ramp at the restoring inverter's
        trip point, ``.noise``
      - noise over the restoring inverter's falling slope
+   * - ``divider_noise``
+     - cml_div2 fed by the tank's common level, where it rests balanced; a second cml2cmos fed by
+       noiseless sources at cml_div2's output level, its first stage at its trip point; an mmd with its
+       clock held high and a bench current holding its output inverter at the trip point; ``.noise``
+     - output noise of each block at its switching point
+   * - ``divider_chain``
+     - cml_div2 and cml2cmos driven by a 3.7 GHz sine through 100 ohm, loaded as in the top, 4.5 ns
+     - cml_div2's and cml2cmos's first-stage slopes after 2 ns
+   * - ``divider_mmd``
+     - mmd from an ideal 1.85 GHz clock with 30 ps edges, into the DTC, 5.5 ns
+     - slope of the mmd's rising output edge
 
-The oscillator section (``benches/model_oscillator.py``) measures the tuning points in the run's mode.
-Two bands at mid control give the ladder, and the band nearest the middle of the range is measured at
-0.25, 0.6 and 0.95 V for the shape by which the others are predicted. Every band whose predicted curve
-comes within half a band step of 1.80 to 1.89 GHz is then measured at the same three voltages, so each
-curve the model uses is measured at its own three points, and the bands just outside the range that band
-search may count as neighbours are among them. Each point is a 2 ns transient after a start kick. The
-curves between the points are straight, and the gain at each point is the central difference inside and the
-end segment's slope at either end.
+The oscillator section (``benches/model_oscillator.py``) measures the tuning points and the phase noise in
+the run's mode alone. Two bands at mid control give the ladder, and the band nearest the middle of the
+range is measured at 0.25, 0.6 and 0.95 V for the shape by which the others are predicted. Every band whose
+predicted curve comes within half a band step of 1.80 to 1.89 GHz is then measured at 0.6 V, and the bands
+just outside the range that band search may count as neighbours are among them. The lowest and highest of
+these bands are measured at 0.25 and 0.95 V as well. Every other band takes its own point at 0.6 V and the
+swing of 1/f^2 from 0.6 V to each end, interpolated linearly in the code between the measured bands. The
+varactor adds the same capacitance in every band, but its large-signal capacitance follows the band's
+swing, so the swing changes slowly with the code. At tt (schematic, run of d9a0e1a with every band at
+every voltage, and one mismatch sample) the interpolation misses by 81 ppm at most and the end segments'
+gain by 0.5 %, where the reference band's swing alone missed by up to 794 ppm and 5.1 %. A band step is
+about 7600 ppm. Each point is a 2 ns transient after a start kick. The curves between the points are
+straight, and the gain at each point is the central difference inside and the end segment's slope at
+either end.
 
 A phase error is the divider edge's time less the reference edge's, positive when the divider is late, and
 a late divider pumps up. The detector's offset is the phase error at which early turns, and early is high
@@ -71,9 +92,19 @@ gates stay within 0.73 % of each other up to 20 MHz (model bench at tt on the sc
 load is taken at its operating point, with the tank at rest, and the noise takes both slices' gates as one
 node, which weights their resistors by capacitance rather than by tuning gain.
 
-The reference buffer's and the DTC's noise are estimates: ``.noise`` at a fixed bias divided by the slope
-of the edge in a transient takes the noise as stationary through the edge, and the DTC's estimate integrates
-the restoring inverter's wideband noise beyond the bandwidth that a switching edge samples.
+The reference buffer's, the DTC's, the dividers' and the detector's noise are estimates: ``.noise`` at a
+fixed bias divided by the slope of the edge in a transient takes the noise as stationary through the edge,
+and the estimates integrate wideband noise beyond the bandwidth that a switching edge samples. The mmd's
+estimate holds its output inverter and the clocked pull-down that drives it at a steady current, which an
+edge draws only briefly, so its flicker is likely overstated. Its deck adds 1 Gohm from every node to
+ground (``rshunt``), because with the clock held the mmd's dynamic nodes have no path to dc and the
+operating point fails. The mmd's slope comes from an ideal clock, and at tt it is 21.9 V/ns against
+21.4 V/ns in a run of the whole chain from the tank. The cml_div2 and cml2cmos slopes from the 4.5 ns
+chain lie within 1 % of those at 14 ns.
+
+The detector's input noise in the parameters (``detector.input_noise_rms_s``) adds the detector's own to
+the loop's random phase error at the PFD, the largest from the linear model over both ends of every band's
+share and every pump trim code.
 
 Mismatch samples
 ----------------
@@ -81,7 +112,8 @@ Mismatch samples
 In a mismatch sample only the fractional spur row asks, so the bench runs what mismatch moves (pump,
 detector at its middle and end codes, DTC), the filter and the oscillator's tuning curves, which the model
 needs for the loop, and leaves the noise runs and the oscillator's phase noise out. The logic's cold start
-runs at the middle channel alone, for the gain that LMS leaves with that sample's detector and DTC. The pump's currents and offsets all come from one instance, whose output voltage is changed between
+runs at the middle channel alone, for the gain that LMS leaves with that sample's detector and DTC. The
+sample has no noise figures, so its LMS runs with a noiseless detector. The pump's currents and offsets all come from one instance, whose output voltage is changed between
 transients. Different blocks come from different decks and so from different draws of the same seed, which
 is a fair sample since the blocks' devices are independent.
 
@@ -91,6 +123,17 @@ Numerical settings
 The pump's charge per cycle is the small difference of large switching spikes. At ngspice's default
 tolerance it scatters by about 2 fC from cycle to cycle, ten picoseconds' worth, and the charge curve is not
 monotonic; the pump run therefore uses ``reltol=1e-4``, which makes it smooth.
+
+The DTC is an RC ramp onto a binary bank, so its delay is close to an offset, a weight for each bit and a
+smooth bow in the code. The bench measures 48 codes (both ends, each power of two, the code below it and full
+scale less it, and codes 16k and 16k + 7) and fits every code by least squares from an offset, eight bit
+weights and a bow of degree 2 to 4 in the code. At tt on the schematic the fit misses its own codes by
+0.035 ps rms and 0.095 ps at most. Against the run of all 256 codes in counting order (model bench of
+d9a0e1a) it differs by 0.043 ps rms and 0.14 ps at most, apart from code 0, the first edge of that run,
+which came 0.95 ps early. A fit of all 256 codes of that run left 0.07 ps rms. The first edge of the
+48-code run repeats its first code and is dropped. A mismatch sample moves each bit's capacitors and
+switches, which the bit weights follow. The printed INL and DNL are those of the fitted table, and
+``dtc_fit_residual_rms_ps`` and ``dtc_fit_residual_max_ps`` give the fit's miss at the measured codes.
 
 The DTC's delays depend on the time step by a common offset of a few picoseconds and a scatter from code to
 code. These runs were made at tt on the schematic while the bench was designed. Against a run with a 20 ps
