@@ -967,28 +967,13 @@ def block_figures(parameters):
     return lines
 
 
-def loop_jitter_at_pfd(parameters):
-    """The loop's random phase error at the PFD from the linear model, the largest over both ends of
-    every band's share and every pump trim code, since the logic's choice of trim is not known yet."""
-    from model import run as model_run
-    from model.linear import Loop
-    from model.parameters import check
-
-    checked = check(json.loads(json.dumps(parameters)))
-    largest = 0.0
-    for code, low, high in model_run.band_shares(checked):
-        for end in ("low", "high"):
-            nint, fraction = model_run.end_channel(low, high, end, checked.reference_hz)
-            ratio = nint + fraction / model_run.driver.FRACTION_ONE
-            control = checked.bands[code].control(ratio * checked.reference_hz)
-            if control is None:
-                continue
-            kvco = checked.bands[code].gain(control)
-            for trim in range(TRIM_CODES):
-                largest = max(largest, Loop(checked, ratio, kvco, trim, control).pfd_jitter())
-    if not largest > 0:
-        raise BenchError("no share end gives the loop's jitter at the PFD")
-    return largest
+def loop_jitter_at_pfd(path):
+    """The loop's random phase error at the PFD from the linear model on the parameter file."""
+    output = run_printed([sys.executable, "-m", "model.detector_noise", str(path)], "the loop's jitter at the PFD")
+    found = loop.figures(output).get("loop_jitter_at_pfd_s")
+    if found is None or not found > 0:
+        raise BenchError("the linear model gives no loop jitter at the PFD")
+    return found
 
 
 def run_printed(command, what):
@@ -1071,7 +1056,8 @@ def main():
     if "detector" in parameters and not bench.mismatch:
         detector = parameters["detector"]
         detector["jitter_rms_s"] = detector["rms_s"]
-        detector["loop_jitter_rms_s"] = loop_jitter_at_pfd(parameters)
+        path.write_text(json.dumps(parameters, indent=1) + "\n")
+        detector["loop_jitter_rms_s"] = loop_jitter_at_pfd(path)
         detector["input_noise_rms_s"] = float(np.hypot(detector["jitter_rms_s"], detector["loop_jitter_rms_s"]))
         path.write_text(json.dumps(parameters, indent=1) + "\n")
         print(f"detector_jitter_fs = {detector['jitter_rms_s'] * 1e15:.2f}")

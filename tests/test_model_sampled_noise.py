@@ -107,3 +107,16 @@ def test_edge_jitter_entries_are_checked():
     data["detector"]["input_noise_rms_s"] = "wide"
     with pytest.raises(ParameterError):
         check(data)
+
+
+def test_worst_pfd_jitter_covers_every_share_end_and_trim(parameters):
+    from model.detector_noise import worst_pfd_jitter
+    from model.run import band_shares, end_channel
+
+    worst = worst_pfd_jitter(parameters)
+    code, low, high = band_shares(parameters)[0]
+    nint, fraction = end_channel(low, high, "low", parameters.reference_hz)
+    ratio = nint + fraction / 65536
+    control = parameters.bands[code].control(ratio * parameters.reference_hz)
+    one = Loop(parameters, ratio, parameters.bands[code].gain(control), 3, control).pfd_jitter()
+    assert worst >= one > 0
