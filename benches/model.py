@@ -697,6 +697,7 @@ class ModelBench(loop.Bench):
             "cw_mmd_c mmd_c 0 5f",
             self.ties("code", [f"code{bit}" for bit in range(8)], loop.bits(0, 8)),
             "xdtc_c mmd_c div_clk_c code0 code1 code2 code3 code4 code5 code6 code7 vdda 0 dtc",
+            "vmmd_eval xmmd_c.r_eval 0 {vdd}",
             "immd xmmd_c.out_n 0 dc 0 ac 1",
             f".nodeset v(xmmd_c.out_n)={vdd / 2:.3f} v(mmd_c)={vdd / 2:.3f}",
         ])
@@ -707,6 +708,10 @@ class ModelBench(loop.Bench):
             "alter vin_b_p dc=$&div_level",
             "alter vin_b_n dc=$&div_level",
             f"dc immd {-MMD_HOLD_A:.3e} {MMD_HOLD_A:.3e} {MMD_HOLD_A / 100:.3e}",
+            f"meas dc mmd_coarse_a when v(mmd_c)={vdd / 2} cross=1",
+            f"let fine_low = mmd_coarse_a - {MMD_HOLD_A / 100:.3e}",
+            f"let fine_high = mmd_coarse_a + {MMD_HOLD_A / 100:.3e}",
+            "dc immd $&fine_low $&fine_high 2e-8",
             f"meas dc mmd_hold_a when v(mmd_c)={vdd / 2} cross=1",
             "echo mmd_hold_a = $&mmd_hold_a",
             "alter immd dc=$&mmd_hold_a",
