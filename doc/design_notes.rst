@@ -926,6 +926,15 @@ mmd noise deck without an operating point
   ``rshunt=1e9``, whose noise lies far below the transistors'. A copy of the chain with the mmd but
   without the DTC on its output failed the same way.
 
+mmd noise taken on the wrong edge
+  With ``rshunt`` the mmd's floating evaluate node settled at ground, which turns on the output stage's
+  pull-up, and the bench sink that held the output inverter at its trip point drew against that pull-up.
+  The deck thus measured the falling output edge's pull-up, with the node held by an ideal sink at its
+  pull-up's output resistance alone: 1.28 ps per edge at tt and 7.5 ps at slow, most of it below
+  100 kHz. A bench source now holds the evaluate node high, so the clocked pull-down of the rising edge
+  conducts (616 fs at tt and 1.06 ps at slow). At slow the coarse sweep for the hold current also left
+  the output 26 mV off its trip point, and a fine sweep follows it.
+
 Divider chain transient
   The first divider chain deck ran cml_div2, cml2cmos, the mmd and the DTC from a 3.7 GHz tank source for
   14 ns at 1.35 ps, so that one settled mmd edge came after the start, and took 58 CPU s at tt. The
@@ -941,7 +950,7 @@ First edge of the DTC run
 
 Sampled noise below the reference's Nyquist frequency
   Spreading each sampled source's per-edge variance flat over f_ref/2 treats every edge as independent.
-  At tt 14 % of the DTC's variance and 92 % of the mmd's estimate lie below f_ref/2, mostly below 1 MHz,
+  At tt 14 % of the DTC's variance and 71 % of the mmd's estimate lie below f_ref/2, 39 % and 51 % of it below 1 MHz,
   where the loop passes it to the ADC clock. The model keeps the density below f_ref/2 as measured and
   spreads only the rest.
 

@@ -144,8 +144,8 @@ noise above f_ref/2 aliases into the band and is spread flat, σ_x,high^2 / (f_r
 σ_x,high^2 is the per-edge variance above f_ref/2. The measured density below f_ref/2 stays as it
 is, because it is correlated from edge to edge. White alone, σ^2/(f_ref/2), would spread a
 source's flicker over the whole band and understate it inside the loop bandwidth. At tt on the
-schematic 7 % of the reference buffer's σ^2 lies below f_ref/2, 14 % of the DTC's and 92 % of the
-mmd's, and the DTC's and the mmd's share lies mostly below 1 MHz. Above f_ref/2 the density repeats
+schematic 7 % of the reference buffer's σ^2 lies below f_ref/2, 14 % of the DTC's and 71 % of the
+mmd's, and 39 % and 51 % of those shares of the DTC and the mmd lie below 1 MHz. Above f_ref/2 the density repeats
 about each multiple of f_ref. cml_div2 and cml2cmos also clock the mmd, but they are taken outside the loop and
 unfiltered, each white at σ^2 over the ADC clock's Nyquist band, which overstates them inside the
 bandwidth.

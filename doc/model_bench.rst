@@ -57,7 +57,8 @@ Block runs
    * - ``divider_noise``
      - cml_div2 fed by the tank's common level, where it rests balanced; a second cml2cmos fed by
        noiseless sources at cml_div2's output level, its first stage at its trip point; an mmd with its
-       clock held high and a bench current holding its output inverter at the trip point; ``.noise``
+       clock and its evaluate node held high, so that the pull-down of its rising output edge conducts,
+       and a bench current holding its output inverter at the trip point; ``.noise``
      - output noise of each block at its switching point
    * - ``divider_chain``
      - cml_div2 and cml2cmos driven by a 3.7 GHz sine through 100 ohm, loaded as in the top, 4.5 ns
@@ -95,10 +96,13 @@ node, which weights their resistors by capacitance rather than by tuning gain.
 The reference buffer's, the DTC's, the dividers' and the detector's noise are estimates: ``.noise`` at a
 fixed bias divided by the slope of the edge in a transient takes the noise as stationary through the edge,
 and the estimates integrate wideband noise beyond the bandwidth that a switching edge samples. The mmd's
-estimate holds its output inverter and the clocked pull-down that drives it at a steady current, which an
-edge draws only briefly, so its flicker is likely overstated. Its deck adds 1 Gohm from every node to
-ground (``rshunt``), because with the clock held the mmd's dynamic nodes have no path to dc and the
-operating point fails. The mmd's slope comes from an ideal clock, and at tt it is 21.9 V/ns against
+and the DTC's estimates hold a node with an ideal current, so the node's impedance at low frequencies is
+that of the conducting devices alone, and the flicker of a device that an edge turns on only briefly is
+taken at a steady current. Both make the low-frequency part of these estimates likely pessimistic. The
+mmd's deck adds 1 Gohm from every node to ground (``rshunt``), because with the clock held the mmd's
+dynamic nodes have no path to dc and the operating point fails. The shunt pulls the floating evaluate node
+low, which turns on the output's pull-up, so a bench source holds the evaluate node high as it is at a
+rising output edge. The mmd's slope comes from an ideal clock, and at tt it is 21.9 V/ns against
 21.4 V/ns in a run of the whole chain from the tank. The cml_div2 and cml2cmos slopes from the 4.5 ns
 chain lie within 1 % of those at 14 ns.
 
