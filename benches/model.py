@@ -711,7 +711,7 @@ class ModelBench(loop.Bench):
             f"meas dc mmd_coarse_a when v(mmd_c)={vdd / 2} cross=1",
             f"let fine_low = mmd_coarse_a - {MMD_HOLD_A / 100:.3e}",
             f"let fine_high = mmd_coarse_a + {MMD_HOLD_A / 100:.3e}",
-            "dc immd $&fine_low $&fine_high 2e-8",
+            "dc immd $&fine_low $&fine_high 2e-7",
             f"meas dc mmd_hold_a when v(mmd_c)={vdd / 2} cross=1",
             "echo mmd_hold_a = $&mmd_hold_a",
             "alter immd dc=$&mmd_hold_a",
