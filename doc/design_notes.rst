@@ -935,6 +935,12 @@ mmd noise taken on the wrong edge
   conducts (616 fs at tt and 1.06 ps at slow). At slow the coarse sweep for the hold current also left
   the output 26 mV off its trip point, and a fine sweep follows it.
 
+The bench's own name hides the model package
+  benches/model.py runs as a script with benches/ first on the path, so ``from model import run`` inside
+  it found the bench itself, and the full-resolution run stopped after the oscillator section. The loop's
+  jitter at the PFD now comes from ``python3 -m model.detector_noise`` in its own process, as the model
+  and the logic already do.
+
 Divider chain transient
   The first divider chain deck ran cml_div2, cml2cmos, the mmd and the DTC from a 3.7 GHz tank source for
   14 ns at 1.35 ps, so that one settled mmd edge came after the start, and took 58 CPU s at tt. The

@@ -289,3 +289,94 @@ runs that took 48 CPU minutes in the clean-clone run of 774b721, far beyond the 
 planned, mostly through the DTC's 256 codes, the pump's and detector's transients and the oscillator's tuning
 points, which every run repeats. The ``pump_trim`` run came later and took 6.4, 7.8 and 8.3 CPU s at tt, slow and
 fast in full-resolution mode (signoff sim, every core busy).
+
+Run kinds
+~~~~~~~~~
+
+Each run measures only what the rows of its kind read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Rows
+     - Left out
+   * - full resolution
+     - jitter, bandwidth, peaking, frac_spur, coldstart, the monitor rows, unreached_channel_ends
+     - the low-power phase noise
+   * - low power
+     - lowpower_jitter, unreached_channel_ends
+     - the detector, its noise and the logic, the full-resolution phase noise
+   * - mismatch sample
+     - frac_spur_mismatch
+     - every noise run, the phase noise and the detector's input noise; the logic at the middle channel
+       alone
+
+Figures and CPU time before and after the reduction, at tt on the schematic, ``signoff sim -j 2`` with five
+runs (both modes and three samples) two at a time on a shared machine. Before is d9a0e1a, which measured
+all 256 DTC codes, every kept band at every control voltage and the phase noise of both modes in the
+full-resolution run, and had no divider or detector noise. After is 2293404. CPU seconds are those the bench
+prints, ngspice, the logic around the model and the model. The machine's load moved them from
+run to run (the pump run, unchanged, took 38 to 52 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - jitter_ps (random, residue)
+     - 1.171 (0.369, 1.111)
+     - 1.207 (0.522, 1.088)
+   * - lowpower_jitter, ps (random, residue)
+     - 1.680 (0.392, 1.633)
+     - 1.856 (0.540, 1.775)
+   * - bandwidth_mhz, peaking_db
+     - 1.821, 1.069
+     - 1.822, 1.069
+   * - frac_spur_dbc
+     - -41.66
+     - -41.81
+   * - frac_spur_mismatch, dBc, worst of three samples
+     - -41.51
+     - -41.46
+   * - coldstart_us
+     - 135.77
+     - 135.77
+   * - monitor_missed, monitor_false, monitor_cycles
+     - 0, 0, 8191
+     - 0, 0, 8191
+   * - monitor_margin_min
+     - not printed
+     - 17.8 (N = 15.0078, +5.5 %)
+   * - unreached_channel_ends (both modes)
+     - 0, 0
+     - 0, 0
+   * - DTC full scale, ps, INL and DNL, LSB
+     - 817.8, 2.23, 0.82
+     - 816.9, 2.06, 0.79
+   * - full-resolution run, CPU s (ngspice, logic, model)
+     - 402 (319, 52, 32)
+     - 341 (244, 63, 34)
+   * - low-power run, CPU s (ngspice, model)
+     - 322 (295, 27)
+     - 234 (201, 33)
+   * - mismatch samples, CPU s each
+     - 291, 277, 312
+     - 191, 193, 201
+   * - the five runs, user CPU s and wall time
+     - 1605 s, 16 min 22 s
+     - 1164 s, 10 min 31 s
+
+The full-resolution run's ngspice time by block went from 72.7 to 15.9 s for the DTC, from 93.8 to 56.1 s for
+the tuning points and from 33.0 to 20.7 s for the phase noise, and the new noise runs added 49.7 s
+(``divider_noise`` 22.1, whose fine hold sweep has since been cut from 1000 to 100 points, ``divider_chain``
+7.4, ``divider_mmd`` 12.1 and ``detector_noise`` 8.1). The logic's share grew from 52 to 63 s with the
+detector's noise. Under CI's load the same runs take about 1.7 to 2 times these seconds, so the
+full-resolution and low-power runs are still above 6 CPU minutes there and the samples near 5.5.
+
+The random jitter grew through the mmd (0.34 ps at the full-resolution run's worst channel) and the DTC
+(0.19 ps against 0.15 ps before), and the residue moved with the fitted DTC table. At the share end of
+15.09 with the pump at its measured trim code, the random terms at tt are 192 fs for the DTC and 344 fs for
+the mmd as the model takes them, against 131 fs and 123 fs if each per-edge variance were spread flat over
+f_ref/2, and 523 fs against 388 fs in all.
