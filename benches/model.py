@@ -666,14 +666,15 @@ class ModelBench(loop.Bench):
 
     def divider_noise(self):
         """Per-edge jitter of cml_div2, cml2cmos and the mmd, each from .noise at its edge's bias point
-        over the edge's slope in a transient of the chain as in the top.
+        over the edge's slope, cml_div2's and cml2cmos's from a transient of the chain as in the top and
+        the mmd's from the mmd alone on an ideal clock.
 
         With the tank's sources at their common level the symmetric cml_div2 rests at its balanced point,
         where both outputs cross, and cml2cmos's self-biased first stage sits at its trip point. The
         mmd's output inverter is held at its trip point by a bench current into the node that drives it,
-        with the clock high as at its rising edge. Each noise belongs to its own block: the cml2cmos copy
-        is fed by noiseless sources at the divider's output level, and the mmd copy's clock is a source.
-        cml2cmos's later stages switch faster and are left out.
+        with the clock and the evaluate node high as at its rising edge. Each noise belongs to its own
+        block: the cml2cmos copy is fed by noiseless sources at the divider's output level, and the mmd
+        copy's clock is a source. cml2cmos's later stages switch faster and are left out.
         """
         vdd = self.vdd
         noise_body = "\n".join([

@@ -449,7 +449,7 @@ The monitor flags when the covariances of its two windows have one sign, so the 
 of the two decides how far a verdict is from turning. Each case prints both sums
 (``monitor_n14p8000_plus5p5_sum_plus`` and ``_sum_minus``) and its margin (``_margin``), that smaller
 magnitude over 3960^1.5, positive when the verdict is the one asked for and negative otherwise.
-3960^1.5 is the spread of a window's covariance when decisions and regressor signs are uncorrelated,
+3960^1.5 is about the spread of a window's covariance when decisions and regressor signs are uncorrelated,
 so a margin of 3 is about three such spreads. The ±1.5 % cases ask for no flag and the ±5.5 % cases
 for one.
 

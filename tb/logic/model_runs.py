@@ -53,7 +53,7 @@ OBSERVE_TAIL = 256
 CALIBRATION_EDGES = 30000
 # logic_bench.monitor_run gives up on a verdict after this many edges
 MONITOR_EDGES = 12000
-# samples of one correlation window in the monitor; n^1.5 is the spread of its covariance sum
+# samples of one correlation window in the monitor; n^1.5 is about the spread of its covariance sum
 # n sum(ds) - sum(d) sum(s) when decisions and signs are uncorrelated
 MONITOR_SAMPLES = 3960
 
