@@ -954,6 +954,14 @@ First edge of the DTC run
   the early edge belonged to the start of the run. At tt the counting-order table gave a full scale of
   817.8 ps and an INL of 2.23 LSB, and the fitted table gives 816.9 ps and 2.06 LSB.
 
+Low-power residue flattered by the DTC's first edge
+  The low-power run computes the residue at the DTC's true gain, which the model takes from the delay
+  table's end points. The counting-order DTC run's first edge, code 0, came 0.9 ps early at tt and 1.5 ps
+  at slow, which moved the end-point line and lowered the residue near an integer. At slow that table
+  gives 2.33 ps at N = 14.996, and the same table with code 0 taken from a fit of the other 255 codes
+  2.53 ps, with the low-power row at 2.47 and 2.66 ps against its 2.5 ps stretch limit. The 48-code run
+  drops its first edge and gives 2.54 ps, so the row now misses at slow.
+
 Sampled noise below the reference's Nyquist frequency
   Spreading each sampled source's per-edge variance flat over f_ref/2 treats every edge as independent.
   At tt 14 % of the DTC's variance and 71 % of the mmd's estimate lie below f_ref/2, 39 % and 51 % of it below 1 MHz,

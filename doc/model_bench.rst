@@ -380,3 +380,51 @@ The random jitter grew through the mmd (0.34 ps at the full-resolution run's wor
 15.09 with the pump at its measured trim code, the random terms at tt are 192 fs for the DTC and 344 fs for
 the mmd as the model takes them, against 131 fs and 123 fs if each per-edge variance were spread flat over
 f_ref/2, and 523 fs against 388 fs in all.
+
+At slow (schematic, ``signoff sim --samples 0`` of 10bedc6, both modes, 5 min 17 s and 532 user CPU s for the
+two runs) against the CI run of 842d319 on the same code as d9a0e1a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - jitter_ps (random, residue)
+     - 1.265 (0.549, 1.140)
+     - 1.384 (0.838, 1.101)
+   * - lowpower_jitter, ps (random, residue)
+     - 2.390
+     - 2.671 (0.815, 2.543), above its 2.5 ps stretch limit
+   * - bandwidth_mhz, peaking_db
+     - 1.88, 0.93
+     - 1.879, 0.929
+   * - frac_spur_dbc
+     - -41.31
+     - -41.78
+   * - coldstart_us
+     - withheld (14.8004)
+     - withheld (14.8004)
+   * - monitor_missed, monitor_false, monitor_cycles
+     - 0, 0, 8191
+     - 0, 0, 8191
+   * - monitor_margin_min
+     - not printed
+     - 10.5 (N = 14.4286, +1.5 %)
+   * - unreached_channel_ends
+     - 0
+     - 0
+   * - full-resolution run, CPU s (ngspice, logic, model)
+     -
+     - 309 (202, 63, 45)
+   * - low-power run, CPU s (ngspice, model)
+     -
+     - 220 (184, 36)
+
+At slow the mmd adds 0.60 ps and the DTC 0.29 ps to the random jitter, and the detector's input noise is
+1.53 ps. The low-power residue rose from about 2.3 to 2.54 ps through the DTC table's code 0. In the
+counting-order run that code is the first edge and comes 1.5 ps early at slow against a fit of the other
+255 codes. The model takes the DTC's true gain from its end points, so that edge moved the end-point line,
+and the low-power run, which assumes the true gain, saw a smaller residue. The before run's 256-code table
+on the after run's parameters gives a residue of 2.33 ps, and the same table with code 0 replaced by the fit
+of the other codes gives 2.53 ps, against 2.54 ps from the 48-code fit (model.run --jitter-only, slow).
