@@ -428,3 +428,11 @@ counting-order run that code is the first edge and comes 1.5 ps early at slow ag
 and the low-power run, which assumes the true gain, saw a smaller residue. The before run's 256-code table
 on the after run's parameters gives a residue of 2.33 ps, and the same table with code 0 replaced by the fit
 of the other codes gives 2.53 ps, against 2.54 ps from the 48-code fit (model.run --jitter-only, slow).
+
+At fast (schematic, ``signoff sim --samples 0`` of d0d0ccd, both modes, 5 min 17 s and 525 user CPU s) against
+the CI runs of 842d319 and a0f76bd: jitter_ps 1.070 (random 0.354, residue 1.010) against 1.058 (0.293, 1.017),
+lowpower_jitter 1.322 against 1.220 ps, bandwidth 1.799 against 1.81 MHz, peaking 1.239 against 1.24 dB,
+frac_spur -42.51 against -42.46 dBc, coldstart 129.94 against 129.9 us, the monitor 0, 0 and 8190 cycles as
+before, unreached_channel_ends 0 in both modes, and monitor_margin_min 5.96 (N = 15.0078, +5.5 %). The
+detector's input noise is 0.63 ps and the mmd's jitter 0.33 ps an edge. The runs took 309 CPU s at full
+resolution (217 ngspice, 57 logic, 35 model) and 213 s in low-power mode (181, 31).
