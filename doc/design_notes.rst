@@ -1079,6 +1079,54 @@ Cold start just above 1 ppm
   tolerance of 1e-4, which brings the scatter to 0.17 to 0.31 ps. On the two-slice oscillator every
   channel at tt and fast ends within 0.45 ppm, and one channel at slow, 14.8004, still ends at 1.063 ppm.
 
+mmd noise deck without an operating point
+  With its clock held high for ``.noise`` the mmd's dynamic nodes have no path to dc, and the operating
+  point failed through gmin and source stepping with NaN on every node. The divider noise deck now sets
+  ``rshunt=1e9``, whose noise lies far below the transistors'. A copy of the chain with the mmd but
+  without the DTC on its output failed the same way.
+
+mmd noise taken on the wrong edge
+  With ``rshunt`` the mmd's floating evaluate node settled at ground, which turns on the output stage's
+  pull-up, and the bench sink that held the output inverter at its trip point drew against that pull-up.
+  The deck thus measured the falling output edge's pull-up, with the node held by an ideal sink at its
+  pull-up's output resistance alone: 1.28 ps per edge at tt and 7.5 ps at slow, most of it below
+  100 kHz. A bench source now holds the evaluate node high, so the clocked pull-down of the rising edge
+  conducts (616 fs at tt and 1.06 ps at slow). At slow the coarse sweep for the hold current also left
+  the output 26 mV off its trip point, and a fine sweep follows it.
+
+The bench's own name hides the model package
+  benches/model.py runs as a script with benches/ first on the path, so ``from model import run`` inside
+  it found the bench itself, and the full-resolution run stopped after the oscillator section. The loop's
+  jitter at the PFD now comes from ``python3 -m model.detector_noise`` in its own process, as the model
+  and the logic already do.
+
+Divider chain transient
+  The first divider chain deck ran cml_div2, cml2cmos, the mmd and the DTC from a 3.7 GHz tank source for
+  14 ns at 1.35 ps, so that one settled mmd edge came after the start, and took 58 CPU s at tt. The
+  slopes of cml_div2 and cml2cmos settle within 1 % by 2 ns. The chain now stops at 4.5 ns with the mmd's
+  clock gates as a capacitor, and the mmd runs alone from an ideal clock for 5.5 ns, 15 CPU s together.
+
+First edge of the DTC run
+  In the counting-order DTC run the delay of code 0, the run's first edge, sat 0.89 ps below a fit of
+  bit weights and a bow through all 256 codes, while no other code missed it by more than 0.16 ps. A
+  48-code run that repeats its first code and drops that edge puts code 0 within 0.1 ps of the fit, so
+  the early edge belonged to the start of the run. At tt the counting-order table gave a full scale of
+  817.8 ps and an INL of 2.23 LSB, and the fitted table gives 816.9 ps and 2.06 LSB.
+
+Low-power residue flattered by the DTC's first edge
+  The low-power run computes the residue at the DTC's true gain, which the model takes from the delay
+  table's end points. The counting-order DTC run's first edge, code 0, came 0.9 ps early at tt and 1.5 ps
+  at slow, which moved the end-point line and lowered the residue near an integer. At slow that table
+  gives 2.33 ps at N = 14.996, and the same table with code 0 taken from a fit of the other 255 codes
+  2.53 ps, with the low-power row at 2.47 and 2.66 ps against its 2.5 ps stretch limit. The 48-code run
+  drops its first edge and gives 2.54 ps, so the row now misses at slow.
+
+Sampled noise below the reference's Nyquist frequency
+  Spreading each sampled source's per-edge variance flat over f_ref/2 treats every edge as independent.
+  At tt 14 % of the DTC's variance and 71 % of the mmd's estimate lie below f_ref/2, 39 % and 51 % of it below 1 MHz,
+  where the loop passes it to the ADC clock. The model keeps the density below f_ref/2 as measured and
+  spreads only the rest.
+
 Measurement library and sizing tables
 -------------------------------------
 
