@@ -51,9 +51,17 @@ cw_divider_n divider_n vss 6f
 .nodeset v(xdivider.clk_p)=0.5 v(xdivider.clk_n)=0.5
 .ic v(xdivider.m_q)=1.1 v(xdivider.m_qb)=0.8 v(divider_p)=0.8 v(divider_n)=1.1
 
-* A 0.3 pc kick, a bench stimulus outside the cell, starts each run at about
-* 0.15 v, below the settled amplitude, so a live tank grows and a dead one decays.
-ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)
+* A kick, a bench stimulus outside the cell, starts each run below the settled amplitude, so a live
+* tank grows and a dead one decays. In full-resolution mode 0.9 pc starts the tank at about 0.45 v,
+* under the smallest settled amplitude of 0.65 v, and it settles by 1.5 ns. In low-power mode the
+* smallest settled amplitude is near 0.16 v, so the kick stays at 0.3 pc and the window starts later.
+.param kick={15e-3 - lowpower*10e-3}
+ikick tank_n tank_p pulse(0 {kick} 0 10p 10p 50p 1)
+
+* measurement windows
+.param window={1.5e-9 + lowpower*1e-9}
+.csparam start={window}
+.csparam supply_level={vdd}
 
 .control
 set num_threads=1
@@ -79,46 +87,49 @@ let current_sum = 0
 let dead = 0
 let divider_fails = 0
 
+* Each window is 1.6 ns, at least 5.4 periods of the tank and 2.7 of the divider.
+let middle = start + 1.6e-9
+let stop = start + 3.2e-9
+
 let code = 0
 while code < 16
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
+  let b0 = (code - 2*floor(code/2))*supply_level
+  let b1 = (floor(code/2) - 2*floor(code/4))*supply_level
+  let b2 = (floor(code/4) - 2*floor(code/8))*supply_level
+  let b3 = floor(code/8)*supply_level
+  alter vbit0 dc = $&b0
+  alter vbit1 dc = $&b1
+  alter vbit2 dc = $&b2
+  alter vbit3 dc = $&b3
   foreach level 0.25 0.6 0.95
-    alterparam control = $level
-    reset
-    tran 4.9p 7.6n 0 4.9p
+    alter vcontrol dc = $level
+    tran 4.9p $&stop 0 4.9p
 
-    * frequency from 12 periods of the differential zero crossings
+    * frequency from 8 periods of the differential zero crossings
     let vdiff = v(tank_p) - v(tank_n)
-    meas tran swing_early pp vdiff from=4.6n to=6.1n
-    meas tran swing pp vdiff from=6.1n to=7.6n
+    meas tran swing_early pp vdiff from=$&start to=$&middle
+    meas tran swing pp vdiff from=$&middle to=$&stop
     if swing < 0.1 | swing < 0.97*swing_early
       let dead = dead + 1
       let freq = 0
     else
-      meas tran first when vdiff=0 rise=1 td=3.5n
-      meas tran last when vdiff=0 rise=13 td=3.5n
-      let freq = 12/(last - first)/1e9
+      meas tran first when vdiff=0 rise=1 td=$&start
+      meas tran last when vdiff=0 rise=9 td=$&start
+      let freq = 8/(last - first)/1e9
 
-      * divider output, four periods against the tank's twelve
+      * divider output, four periods against the tank's eight
       * A slipped cycle moves the ratio by an eighth. The tolerance is wider than a settled divider needs,
       * because at the slow corner the divider's delay still drifts with the growing tank (0.5 % in band 15).
       let divided = v(divider_p) - v(divider_n)
       let divider_swing = 0
       let divider_first = 0
       let divider_last = 0
-      meas tran divider_swing pp divided from=6.1n to=7.6n
-      meas tran divider_first when divided=0 rise=1 td=4.5n
-      meas tran divider_last when divided=0 rise=5 td=4.5n
+      meas tran divider_swing pp divided from=$&middle to=$&stop
+      meas tran divider_first when divided=0 rise=1 td=$&start
+      meas tran divider_last when divided=0 rise=5 td=$&start
       let divider_ratio = 0
       if divider_last > divider_first
-        let divider_ratio = 12*(divider_last - divider_first)/(4*(last - first))
+        let divider_ratio = 2*(divider_last - divider_first)/(last - first)
       end
       if divider_swing < 0.3 | abs(divider_ratio - 2) > 0.04
         let divider_fails = divider_fails + 1
@@ -135,8 +146,8 @@ while code < 16
     end
 
     * amplitude, dac drop and supply current
-    meas tran centre avg v(tank_ct) from=6.1n to=7.6n
-    meas tran supply avg i(vsupply_a) from=6.1n to=7.6n
+    meas tran centre avg v(tank_ct) from=$&middle to=$&stop
+    meas tran supply avg i(vsupply_a) from=$&middle to=$&stop
     let current_sum = current_sum - supply
     if swing/2 < swing_min
       let swing_min = swing/2
