@@ -2,7 +2,9 @@
 """Band chosen at one end of the temperature range and locked at the other, at this corner's process and supply."""
 
 import os
+import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +15,7 @@ sys.path.append(str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from measure import edges, raw  # noqa: E402
 
 REFERENCE_HZ = 125e6
 ADC_RANGE_HZ = (1.80e9, 1.89e9)
@@ -28,18 +31,78 @@ class DriftError(RuntimeError):
 
 
 class Oscillator(loop.Bench):
-    """The oscillator bench of the loop, run at a temperature of its own."""
+    """The oscillator bench of the loop, run at a temperature of its own.
+
+    The bank and current bits are driven from sources, and the divider from a current source at the
+    bias block's output current, taken from an operating point of the whole oscillator with its load at
+    the same temperature. Both are static in the transient, and the bias block and ten tie cells were
+    two fifths of the devices that each step evaluated.
+    """
 
     def __init__(self, folder, header, netlist, vdd, temperature):
         folder.mkdir(parents=True, exist_ok=True)
         super().__init__(folder, header, netlist, vdd)
         self.temperature = temperature
+        self.bias_current = None
+        self.bias_lock = threading.Lock()
 
     def deck(self, title, body, extra=""):
         if ".control" not in extra:
             raise DriftError("an oscillator deck without a control block cannot take a temperature")
         extra = extra.replace(".control", f".control\noption temp={self.temperature}", 1)
         return super().deck(f"{title} at {self.temperature} C", body, extra)
+
+    def static_inputs(self, band):
+        levels = [(f"band{index}", bit) for index, bit in enumerate(loop.bits(band, 4))]
+        levels += [(f"idac{index}", bit) for index, bit in enumerate(loop.IDAC)]
+        # lowpower keeps its tie cell, because it drives the collapse switch's gate directly and the
+        # tie's output resistance is part of the tank: from a source it ran 340 ppm slower
+        return [f"v{node} {node} 0 {bit * self.vdd:g}" for node, bit in levels] + ["xt_lowpower lowpower vddd 0 sg13g2_tielo"]
+
+    def divider_bias(self):
+        """Current that the bias block sources into cml_div2, at the operating point."""
+        with self.bias_lock:
+            if self.bias_current is None:
+                lines = [self.supplies(), *self.static_inputs(0), "vctrl vctrl 0 0.6"]
+                for line in loop.oscillator_with_load():
+                    if line.startswith("xdiv2 "):
+                        line = line.replace(" ibias_div ", " ibias_sense ")
+                    lines.append(line)
+                lines.append("vsense ibias_div ibias_sense 0")
+                control = "\n".join([".control", "op", "print i(vsense)", ".endc"])
+                log = self.run("divider_bias", self.deck("divider bias", "\n".join(lines), control))
+                found = re.search(r"i\(vsense\)\s*=\s*([-+0-9.eE]+)", log)
+                if not found:
+                    raise DriftError("the operating point printed no divider bias current")
+                self.bias_current = float(found[1])
+                if not 10e-6 < self.bias_current < 200e-6:
+                    raise DriftError(f"the divider bias reads {self.bias_current * 1e6:.1f} uA")
+            return self.bias_current
+
+    def measure_band(self, band, controls):
+        """ADC clock frequency at each control voltage, on the loop bench's kick, run and window."""
+        controls = [volts for volts in controls if (band, round(volts, 4)) not in self.tuning]
+        if not controls:
+            return
+        lines = [self.supplies(), *self.static_inputs(band)]
+        lines += [line for line in loop.oscillator_with_load()
+                  if not line.startswith(("xbias ", "xpre_level ", "xen ", "xload_cp ", "xload_buf "))]
+        lines += [
+            f"idivider vdda ibias_div {self.divider_bias():.6e}",
+            "ikick tank_n tank_p pulse(0 5m 0 10p 10p 50p 1)",
+            f"vctrl vctrl 0 {controls[0]:.4f}",
+        ]
+        name = f"osc_band{band}_{len(self.tuning)}"
+        control = [".control"]
+        for index, volts in enumerate(controls):
+            control += [f"alter vctrl dc={volts:.4f}", "tran 5p 14n", f"write {name}_{index}.raw v(tank_p) v(tank_n)"]
+        control += [".endc"]
+        self.run(name, self.deck(f"oscillator band {band}", "\n".join(lines), "\n".join(control)))
+        for index, volts in enumerate(controls):
+            run = raw.read_raw(self.folder / f"{name}_{index}.raw")
+            tank = run["v(tank_p)"] - run["v(tank_n)"]
+            self.tuning[(band, round(volts, 4))] = edges.frequency(run["time"], tank, 0.0, start=8e-9, stop=14e-9,
+                                                                   swing=loop.TANK_FLOOR) / 2
 
     def curve(self, band):
         self.measure_band(band, CONTROLS)
@@ -137,6 +200,9 @@ def main():
             low, middle, high = (frequency(curves[temperature][band], volts) for volts in CONTROLS)
             print(f"band{band}_{label}c_mid_ghz = {middle / 1e9:.5f}")
             print(f"band{band}_{label}c_reach_pct = {(high - low) / middle * 100:.4f}")
+    for temperature in TEMPERATURES:
+        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
+        print(f"divider_bias_{label}c_ua = {oscillators[temperature].divider_bias() * 1e6:.3f}")
     cpu = sum(sum(oscillator.cpu.values()) for oscillator in oscillators.values())
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"margin_v = {worst_margin:.4f}")
@@ -145,6 +211,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (loop.BenchError, DriftError) as error:
+    except (loop.BenchError, DriftError, edges.EdgeError, raw.RawFileError) as error:
         print(f"band_drift failed: {error}", file=sys.stderr)
         sys.exit(1)
