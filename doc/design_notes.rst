@@ -229,6 +229,39 @@ Two-part varactor tried and not taken (open)
   against 13, the osc bench was not yet run at tt and slow, and the filter it needs has a C1 of 273 pF,
   three times the area planned. The loop keeps the first cut's varactor and filter.
 
+Band drift bench at 33 to 41 CPU minutes a corner
+  Cause: the bench runs about 80 points a corner, each a 14 ns transient read over 8 to 14 ns, and
+  two fifths of the devices evaluated at every step sat in the bias block and in ten tie cells whose
+  nodes do not move.
+  Fix: the bank and current bits are driven from sources, and cml_div2 takes its bias from a current
+  source set to the bias block's output at the operating point (56.0 uA at -40 C and 54.2 uA at
+  125 C at fast, 46.0 and 44.7 uA at slow). Each point reads within 4 ppm of the full deck (fast,
+  -40 C, band 5). The margin at
+  fast went from 0.0593 to 0.0592 V, and the bench's own count of ngspice time from 19.3 to 9.5 CPU
+  minutes, 4.8 minutes of wall time on two cores against 10.8 (signoff sim of d9a0e1a and 0fecf3a, on
+  a machine shared with other work). At slow the margin is 0.2033 V in 7.9 CPU minutes, against
+  0.203 V in the CI run of a0f76bd. The aim of 8 CPU minutes a corner in CI, where the bench took 33
+  and 41, is not met: the 14 ns run that each point needs is left as it was (next notes).
+
+The lowpower line is part of the tank
+  With lowpower driven from a source in place of its tie cell, band 5 at fast and -40 C ran 340 ppm
+  slower at every control voltage (8 to 14 ns window), while the bank and current bits made no
+  difference. The line drives the gates of the collapse switch and the pmos ties directly, so the
+  output resistance of whatever drives it moves the frequency. The band drift bench keeps the tie cell.
+  In the top the line is driven by the logic, and the benches have not compared that driver.
+
+Oscillator frequency still falling when the benches read it
+  In a 30 ns run of band 5 at 0.6 V (fast, -40 C, started at the tank's mean voltage under the swing),
+  the frequency fell 100 ppm a nanosecond at 8 to 14 ns and was still falling at 30 ns, 675 ppm below
+  the reading of the 14 ns runs over 8 to 14 ns. The tank's mean rises about 40 mV once it swings,
+  which the coupling capacitors carry onto the varactor and pair gates, and part of the drift lasts
+  tens of nanoseconds, longer than the 4.4 ns of the varactor gates (not traced to a node). A band
+  drift bench that started each point at the tank's mean
+  and read it over 3 to 6 ns took 7.9 CPU minutes at fast, but its points differed from the 14 ns
+  ones by -490 to +130 ppm, smoothly with the code, and the margin moved from 0.0593 to 0.0648 V, so
+  it was not taken. The loop bench reads its oscillator points with the same 14 ns runs, so its
+  readings carry the same settling.
+
 CML divider and CML-to-CMOS buffer
 ----------------------------------
 
