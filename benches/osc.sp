@@ -53,14 +53,14 @@ cw_divider_n divider_n vss 6f
 
 * A kick, a bench stimulus outside the cell, starts each run below the settled amplitude, so a live
 * tank grows and a dead one decays. In full-resolution mode 0.9 pc starts the tank at about 0.45 v,
-* under the smallest settled amplitude of 0.65 v, and it settles by 1.5 ns. In low-power mode the
-* smallest settled amplitude is near 0.16 v, so the kick stays at 0.3 pc and the window starts later.
+* below its smallest settled amplitude of about 0.7 v at slow. Low-power mode keeps 0.3 pc (about
+* 0.15 v), because its smallest settled amplitude is near 0.16 v.
 .param kick={15e-3 - lowpower*10e-3}
 ikick tank_n tank_p pulse(0 {kick} 0 10p 10p 50p 1)
 
-* measurement windows
-.param window={1.5e-9 + lowpower*1e-9}
-.csparam start={window}
+* The frequency still falls for tens of ns after the start, so the windows begin at 2.5 ns. From
+* 1.5 ns the band reach at fast read 0.04 spacings high.
+.csparam start=2.5e-9
 .csparam supply_level={vdd}
 
 .control
