@@ -229,6 +229,57 @@ Two-part varactor tried and not taken (open)
   against 13, the osc bench was not yet run at tt and slow, and the filter it needs has a C1 of 273 pF,
   three times the area planned. The loop keeps the first cut's varactor and filter.
 
+Oscillator bench spent most of each run on start-up
+  Cause: every run started the tank from a 0.3 pC kick at about 0.15 V and lasted 7.6 ns, with the
+  frequency read over 12 periods from 3.5 ns and the swing compared over 4.6 to 6.1 ns and 6.1 to
+  7.6 ns, and each of the 48 runs of a mode re-read the deck, because the bank bits and the control
+  were set by alterparam and reset.
+  Fix: in full-resolution mode the kick is 0.9 pC, still below every settled swing. Both modes read
+  the frequency over 8 periods from 2.5 ns and compare the swing over two 1.6 ns windows from there,
+  and the bank bits and the control are altered on their sources. Every run is kept, so the stress
+  and divider rows cover the same 48 runs. Started at 1.5 ns, the band reach at fast read 0.04
+  spacings high, because the frequency is still falling (see the last note of this section).
+  The table compares signoff sim runs, one ngspice thread each, of d9a0e1a (before) and 624f793
+  (after, the same deck as 76a5e45 in low-power mode), on the schematic and on a machine shared with
+  other work.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, mode
+       - CPU s
+       - fmin (GHz)
+       - fmax (GHz)
+       - Overlap (MHz)
+       - Reach (spacings)
+       - Thick oxide (V)
+     * - tt, full resolution
+       - 249 / 185
+       - 3.42419 / 3.42415
+       - 3.93883 / 3.93901
+       - 77.28 / 77.33
+       - 1.9474 / 1.9418
+       - 1.5412 / 1.5412
+     * - fast, full resolution
+       - 271 / 199
+       - 3.45605 / 3.45643
+       - 3.91897 / 3.92007
+       - 80.63 / 80.70
+       - 2.2920 / 2.3148
+       - 1.6898 / 1.6899
+     * - slow, low power
+       - 213 / 174
+       - 3.36968 / 3.36949
+       - 3.93163 / 3.93175
+       - 75.96 / 75.77
+       - 1.8675 / 1.8706
+       - 1.3046 / 1.3032
+
+  The thin-oxide stress and the divider failures did not move in any of the three. The earlier
+  window reads each frequency -15 to +72 ppm from before at tt and +96 to +415 ppm at fast in
+  full-resolution mode, and -498 to +31 ppm at slow in low-power mode, where the tank is still
+  growing.
+
 Band drift bench at 33 to 41 CPU minutes a corner
   Cause: the bench runs about 80 points a corner, each a 14 ns transient read over 8 to 14 ns, and
   two fifths of the devices evaluated at every step sat in the bias block and in ten tie cells whose
@@ -236,10 +287,9 @@ Band drift bench at 33 to 41 CPU minutes a corner
   Fix: the bank and current bits are driven from sources, and cml_div2 takes its bias from a current
   source set to the bias block's output at the operating point (56.0 uA at -40 C and 54.2 uA at
   125 C at fast, 46.0 and 44.7 uA at slow). Each point reads within 4 ppm of the full deck (fast,
-  -40 C, band 5). The margin at
-  fast went from 0.0593 to 0.0592 V, and the bench's own count of ngspice time from 19.3 to 9.5 CPU
-  minutes, 4.8 minutes of wall time on two cores against 10.8 (signoff sim of d9a0e1a and 0fecf3a, on
-  a machine shared with other work). At slow the margin is 0.2033 V in 7.9 CPU minutes, against
+  -40 C, band 5). The margin at fast went from 0.0593 to 0.0592 V, and the bench's own count of
+  ngspice time from 19.3 to 9.5 CPU minutes, 4.8 minutes of wall time on two cores against 10.8
+  (signoff sim of d9a0e1a and 0fecf3a, on a machine shared with other work). At slow the margin is 0.2033 V in 7.9 CPU minutes, against
   0.203 V in the CI run of a0f76bd. The aim of 8 CPU minutes a corner in CI, where the bench took 33
   and 41, is not met: the 14 ns run that each point needs is left as it was (next notes).
 
