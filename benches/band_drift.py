@@ -105,7 +105,10 @@ class Oscillator(loop.Bench):
                                                                    swing=loop.TANK_FLOOR) / 2
 
     def curve(self, band):
-        self.measure_band(band, CONTROLS)
+        # A band that the search measured at the middle hold level takes that point in place of 0.6 V.
+        # On the points of d9a0e1a (fast) and 0fecf3a (slow, fast) that moves the margin by 0.02 mV at most.
+        middle = (band, round(HOLD_MIDDLE, 4)) in self.tuning
+        self.measure_band(band, [volts for volts in CONTROLS if not (middle and volts == CONTROLS[1])])
         controls, hertz = super().curve(band)
         if np.any(hertz <= 0):
             raise DriftError(f"band {band} did not oscillate at {self.temperature} C")
