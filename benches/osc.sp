@@ -58,9 +58,10 @@ cw_divider_n divider_n vss 6f
 .param kick={15e-3 - lowpower*10e-3}
 ikick tank_n tank_p pulse(0 {kick} 0 10p 10p 50p 1)
 
-* The frequency still falls for tens of ns after the start, so the windows begin at 2.5 ns. From
-* 1.5 ns the band reach at fast read 0.04 spacings high.
-.csparam start=2.5e-9
+* The frequency still falls for tens of ns after the start, so the windows begin at 2.5 ns, and at
+* 3.5 ns in low-power mode, where the tank is still growing. From 1.5 ns the band reach at fast read
+* 0.04 spacings high, and from 2.5 ns in low-power mode 0.025.
+.csparam start={2.5e-9 + lowpower*1e-9}
 .csparam supply_level={vdd}
 
 .control
