@@ -234,14 +234,17 @@ Oscillator bench spent most of each run on start-up
   frequency read over 12 periods from 3.5 ns and the swing compared over 4.6 to 6.1 ns and 6.1 to
   7.6 ns, and each of the 48 runs of a mode re-read the deck, because the bank bits and the control
   were set by alterparam and reset.
-  Fix: in full-resolution mode the kick is 0.9 pC, still below every settled swing. Both modes read
-  the frequency over 8 periods from 2.5 ns and compare the swing over two 1.6 ns windows from there,
+  Fix: in full-resolution mode the kick is 0.9 pC, still below every settled swing, and the windows
+  start at 2.5 ns. Low-power mode keeps the 0.3 pC kick and starts at 3.5 ns, because its tank is
+  still growing. The frequency is read over 8 periods, the swing is compared over two 1.6 ns windows,
   and the bank bits and the control are altered on their sources. Every run is kept, so the stress
-  and divider rows cover the same 48 runs. Started at 1.5 ns, the band reach at fast read 0.04
-  spacings high, because the frequency is still falling (see the last note of this section).
-  The table compares signoff sim runs, one ngspice thread each, of d9a0e1a (before) and 624f793
-  (after, the same deck as 76a5e45 in low-power mode), on the schematic and on a machine shared with
-  other work.
+  and divider rows cover the same 48 runs. Earlier windows were tried: from 1.5 ns the band reach at
+  fast in full-resolution mode read 0.04 spacings high, and from 2.5 ns in low-power mode 0.025,
+  because the frequency is still falling (see the last note of this section).
+  The table compares signoff sim runs, one ngspice thread each, on the schematic and on a machine
+  shared with other work. The runs before are of d9a0e1a. The runs after have the settings of
+  3c9fa25 in their mode, and the tt run is of 624f793, which has those settings in full-resolution
+  mode.
 
   .. list-table::
      :header-rows: 1
@@ -268,17 +271,25 @@ Oscillator bench spent most of each run on start-up
        - 2.2920 / 2.3148
        - 1.6898 / 1.6899
      * - slow, low power
-       - 213 / 174
-       - 3.36968 / 3.36949
-       - 3.93163 / 3.93175
-       - 75.96 / 75.77
-       - 1.8675 / 1.8706
-       - 1.3046 / 1.3032
+       - 213 / 219
+       - 3.36968 / 3.36960
+       - 3.93163 / 3.93142
+       - 75.96 / 75.89
+       - 1.8675 / 1.8655
+       - 1.3046 / 1.3039
+     * - fast, low power
+       - 284 / 246
+       - 3.44896 / 3.44897
+       - 3.91793 / 3.91809
+       - 84.04 / 84.08
+       - 1.8946 / 1.8993
+       - 1.5149 / 1.5149
 
-  The thin-oxide stress and the divider failures did not move in any of the three. The earlier
-  window reads each frequency -15 to +72 ppm from before at tt and +96 to +415 ppm at fast in
-  full-resolution mode, and -498 to +31 ppm at slow in low-power mode, where the tank is still
-  growing.
+  The thin-oxide stress and the divider failures did not move in any of the four. Each frequency
+  reads -15 to +72 ppm from before at tt and +96 to +415 ppm at fast in full-resolution mode, and
+  -146 to -12 ppm at slow and +3 to +68 ppm at fast in low-power mode. The low-power runs are 6.7 ns
+  long against 7.6 ns, so they gain little, and the slow run's CPU time went up with the load on the
+  machine.
 
 Band drift bench at 33 to 41 CPU minutes a corner
   Cause: the bench runs about 80 points a corner, each a 14 ns transient read over 8 to 14 ns, and
