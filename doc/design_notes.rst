@@ -298,11 +298,47 @@ Band drift bench at 33 to 41 CPU minutes a corner
   Fix: the bank and current bits are driven from sources, and cml_div2 takes its bias from a current
   source set to the bias block's output at the operating point (56.0 uA at -40 C and 54.2 uA at
   125 C at fast, 46.0 and 44.7 uA at slow). Each point reads within 4 ppm of the full deck (fast,
-  -40 C, band 5). The margin at fast went from 0.0593 to 0.0592 V, and the bench's own count of
-  ngspice time from 19.3 to 9.5 CPU minutes, 4.8 minutes of wall time on two cores against 10.8
-  (signoff sim of d9a0e1a and 0fecf3a, on a machine shared with other work). At slow the margin is 0.2033 V in 7.9 CPU minutes, against
-  0.203 V in the CI run of a0f76bd. The aim of 8 CPU minutes a corner in CI, where the bench took 33
-  and 41, is not met: the 14 ns run that each point needs is left as it was (next notes).
+  -40 C, band 5). A band that the search measured at 0.61 V takes that point in place of 0.6 V, which
+  leaves 68 points at fast and moved the margin by 0.02 mV at most when applied to the points of
+  the runs before. The table compares signoff sim runs on the schematic, two decks at a time, on a
+  machine shared with other work; CPU is the bench's own count of ngspice time.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, commit
+       - Margin (V)
+       - Lock voltages (V)
+       - CPU (min)
+       - Wall (min)
+     * - fast, d9a0e1a
+       - 0.0593
+       - 0.3093, 0.8007
+       - 19.3
+       - 10.8
+     * - fast, 0fecf3a
+       - 0.0592
+       - 0.3092, 0.8006
+       - 9.5
+       - 4.8
+     * - fast, 3c9fa25
+       - 0.0592
+       - 0.3092, 0.8006
+       - 9.0
+       - 4.7
+     * - slow, 0fecf3a
+       - 0.2033
+       - 0.7261, 0.4533
+       - 7.9
+       - 4.1
+     * - slow, fb9b663
+       - 0.2033
+       - 0.7261, 0.4533
+       - 6.6
+       - 3.5
+
+  The CI run of a0f76bd gave 0.203 V at slow. The aim of 8 CPU minutes a corner in CI, where the bench
+  took 33 and 41, is not met: the 14 ns run that each point needs is left as it was (next notes).
 
 The lowpower line is part of the tank
   With lowpower driven from a source in place of its tie cell, band 5 at fast and -40 C ran 340 ppm
