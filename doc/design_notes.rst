@@ -229,6 +229,136 @@ Two-part varactor tried and not taken (open)
   against 13, the osc bench was not yet run at tt and slow, and the filter it needs has a C1 of 273 pF,
   three times the area planned. The loop keeps the first cut's varactor and filter.
 
+Oscillator bench spent most of each run on start-up
+  Cause: every run started the tank from a 0.3 pC kick at about 0.15 V and lasted 7.6 ns, with the
+  frequency read over 12 periods from 3.5 ns and the swing compared over 4.6 to 6.1 ns and 6.1 to
+  7.6 ns, and each of the 48 runs of a mode re-read the deck, because the bank bits and the control
+  were set by alterparam and reset.
+  Fix: in full-resolution mode the kick is 0.9 pC, still below every settled swing, and the windows
+  start at 2.5 ns. Low-power mode keeps the 0.3 pC kick and starts at 3.5 ns, because its tank is
+  still growing. The frequency is read over 8 periods, the swing is compared over two 1.6 ns windows,
+  and the bank bits and the control are altered on their sources. Every run is kept, so the stress
+  and divider rows cover the same 48 runs. Earlier windows were tried: from 1.5 ns the band reach at
+  fast in full-resolution mode read 0.04 spacings high, and from 2.5 ns in low-power mode 0.025,
+  because the frequency is still falling (see the last note of this section).
+  The table compares signoff sim runs, one ngspice thread each, on the schematic and on a machine
+  shared with other work. The runs before are of d9a0e1a. The runs after have the settings of
+  3c9fa25 in their mode, and the tt run is of 624f793, which has those settings in full-resolution
+  mode.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, mode
+       - CPU s
+       - fmin (GHz)
+       - fmax (GHz)
+       - Overlap (MHz)
+       - Reach (spacings)
+       - Thick oxide (V)
+     * - tt, full resolution
+       - 249 / 185
+       - 3.42419 / 3.42415
+       - 3.93883 / 3.93901
+       - 77.28 / 77.33
+       - 1.9474 / 1.9418
+       - 1.5412 / 1.5412
+     * - fast, full resolution
+       - 271 / 199
+       - 3.45605 / 3.45643
+       - 3.91897 / 3.92007
+       - 80.63 / 80.70
+       - 2.2920 / 2.3148
+       - 1.6898 / 1.6899
+     * - slow, low power
+       - 213 / 219
+       - 3.36968 / 3.36960
+       - 3.93163 / 3.93142
+       - 75.96 / 75.89
+       - 1.8675 / 1.8655
+       - 1.3046 / 1.3039
+     * - fast, low power
+       - 284 / 246
+       - 3.44896 / 3.44897
+       - 3.91793 / 3.91809
+       - 84.04 / 84.08
+       - 1.8946 / 1.8993
+       - 1.5149 / 1.5149
+
+  The thin-oxide stress and the divider failures did not move in any of the four. Each frequency
+  reads -15 to +72 ppm from before at tt and +96 to +415 ppm at fast in full-resolution mode, and
+  -146 to -12 ppm at slow and +3 to +68 ppm at fast in low-power mode. The low-power runs are 6.7 ns
+  long against 7.6 ns, so they gain little, and the slow run's CPU time went up with the load on the
+  machine.
+
+Band drift bench at 33 to 41 CPU minutes a corner
+  Cause: the bench runs about 80 points a corner, each a 14 ns transient read over 8 to 14 ns, and
+  two fifths of the devices evaluated at every step sat in the bias block and in ten tie cells whose
+  nodes do not move.
+  Fix: the bank and current bits are driven from sources, and cml_div2 takes its bias from a current
+  source set to the bias block's output at the operating point (56.0 uA at -40 C and 54.2 uA at
+  125 C at fast, 46.0 and 44.7 uA at slow). Each point reads within 4 ppm of the full deck (fast,
+  -40 C, band 5). A band that the search measured at 0.61 V takes that point in place of 0.6 V, which
+  leaves 68 points at fast and moved the margin by 0.02 mV at most when applied to the points of
+  the runs before. The table compares signoff sim runs on the schematic, two decks at a time, on a
+  machine shared with other work; CPU is the bench's own count of ngspice time.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, commit
+       - Margin (V)
+       - Lock voltages (V)
+       - CPU (min)
+       - Wall (min)
+     * - fast, d9a0e1a
+       - 0.0593
+       - 0.3093, 0.8007
+       - 19.3
+       - 10.8
+     * - fast, 0fecf3a
+       - 0.0592
+       - 0.3092, 0.8006
+       - 9.5
+       - 4.8
+     * - fast, 3c9fa25
+       - 0.0592
+       - 0.3092, 0.8006
+       - 9.0
+       - 4.7
+     * - slow, 0fecf3a
+       - 0.2033
+       - 0.7261, 0.4533
+       - 7.9
+       - 4.1
+     * - slow, fb9b663
+       - 0.2033
+       - 0.7261, 0.4533
+       - 6.6
+       - 3.5
+
+  The CI run of a0f76bd gave 0.203 V at slow. The aim of 8 CPU minutes a corner in CI, where the bench
+  took 33 and 41, is not met: the 14 ns run that each point needs is left as it was (next notes).
+
+The lowpower line is part of the tank
+  With lowpower driven from a source in place of its tie cell, band 5 at fast and -40 C ran 340 ppm
+  slower at every control voltage (8 to 14 ns window), while the bank and current bits made no
+  difference. The line drives the gates of the collapse switch and the pmos ties directly, so the
+  output resistance of whatever drives it moves the frequency. The band drift bench keeps the tie cell.
+  In the top the line is driven by the logic, and the benches have not compared that driver.
+
+Oscillator frequency still falling when the benches read it
+  In a 30 ns run of band 5 at 0.6 V (fast, -40 C, started at the tank's mean voltage under the swing),
+  the frequency fell 100 ppm a nanosecond at 8 to 14 ns and was still falling at 30 ns, 675 ppm below
+  the reading of the 14 ns runs over 8 to 14 ns. The tank's mean rises about 40 mV once it swings,
+  which the coupling capacitors carry onto the varactor and pair gates, and part of the drift lasts
+  tens of nanoseconds, longer than the 4.4 ns of the varactor gates (not traced to a node). A band
+  drift bench that started each point at the tank's mean
+  and read it over 3 to 6 ns took 7.9 CPU minutes at fast, but its points differed from the 14 ns
+  ones by -490 to +130 ppm, smoothly with the code, and the margin moved from 0.0593 to 0.0648 V, so
+  it was not taken. The loop bench reads its oscillator points with the same 14 ns runs, so its
+  readings carry the same settling.
+
 CML divider and CML-to-CMOS buffer
 ----------------------------------
 
