@@ -371,13 +371,24 @@ into the fixes.
      - sigma^2/(fref/2) for the reference buffer, DTC and divider, with cml_div2 and cml2cmos added outside the
        loop's low-pass.
      - Row jitter.
-     - pending (signoff/pending, sampled_noise)
+     - covered. The reference buffer, DTC and mmd enter as sources sampled once a reference period,
+       and cml_div2 and cml2cmos, now measured on transistors, enter outside the loop. The measured
+       density below fref/2 is kept, since most of it is flicker and correlated from edge to edge (14 %
+       of the DTC's per-edge variance and 71 % of the mmd's at tt), and only the part above fref/2 is
+       folded in as white. At tt the DTC term is 192 fs against 131 fs for pure white, and the jitter row
+       reads 1.207, 1.384 and 1.070 ps at tt, slow and fast (model bench at 2293404, 10bedc6 and d0d0ccd,
+       schematic parameters with the extracted PFD and pump). The low-power stretch row reads 2.671 ps at
+       slow (pending lowpower_jitter_stretch)
    * - S10
      - The model's bang-bang detector is noiseless, so LMS and the monitor verdicts show no noise margin.
      - medium
      - Detector input noise from the loop's random jitter at the PFD and the detector's own.
      - Monitor rows with each case's margin printed.
-     - pending (signoff/pending, monitor_detector_noise)
+     - covered. The detector's input noise is its own measured noise plus the loop's random error at
+       the PFD, drawn with a fixed seed every reference edge, and LMS, the cold start and the monitor run
+       with it. Every monitor case prints its window sums and margin. No verdict is missed or false at
+       any corner, and the smallest margins are 17.8, 10.5 and 5.96 at tt, slow and fast (model bench
+       runs named under S9). Mismatch samples have no noise runs, so their LMS runs noiseless
    * - S11
      - The pump's 14 replica units follow its 14 main units in layout, so their centroids sit 44 to 47 um apart,
        and both rails are 0.5 um metal 1 fed from one end.
