@@ -27,7 +27,8 @@ TRIM_CODES = 8
 
 # pump sweeps: the whole curve at the lock point, the crossing alone at the range's ends
 CURVE_ERRORS = [step * 1e-12 for step in (-60, -40, -20, -10, 0, 10, 20, 40, 60)]
-CROSSING_ERRORS = [step * 1e-12 for step in (-40, -20, -10, 0, 10, 20, 40)]
+# a mismatch sample's static offset reaches about 40 ps at the ends of the range
+CROSSING_ERRORS = [step * 1e-12 for step in (-80, -40, -20, -10, 0, 10, 20, 40, 80)]
 SETTLE_CYCLES = 1
 LONG_ERROR = 2e-9
 FIRST_EDGE = 1e-9

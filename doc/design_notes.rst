@@ -1146,6 +1146,15 @@ Step agreement cannot resolve the near-lock gain (open)
   oscillator's gain. The cause is not found yet. The pump's bias as each run takes it, and the filter and
   control load as the .ac run reduces them, come next.
 
+A mismatch sample beyond the detector trim (open)
+  In the model bench's third mismatch sample at tt the PFD and pump settle +34.2 ps off at 0.6 V
+  (+47.4 and +54.4 ps at 0.25 and 0.95 V), beyond the pump runs' sweep of 40 ps and then beyond the
+  detector trim's reach of about 27 ps, so the cold start ends FAILED (model bench on the tree of
+  40e9863). The sample's up and down currents differ by 5.4 % over the pulsed sweep but by 0.8 % when
+  held, so the offset is the pump's dynamic mismatch across its 405 ps reset pulse. The pump runs now
+  sweep 80 ps at the ends of the range. The trim's reach or the pump's dynamic matching still has to
+  grow.
+
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
   error gives -30.8 dBc against -41.6 dBc at the exact gain (hand-made tt parameters). The spur row is

@@ -349,11 +349,11 @@ into the fixes.
      - An unreached end fails the rows, and cold start and the monitor cover both share ends, a near-integer
        channel and a short-period fraction at every corner, with the 1 ppm averaged over a stated window.
      - Row unreached_channel_ends, and the cold start and monitor rows over the wider channel set.
-     - partly covered. An unreached end fails the bandwidth, peaking and jitter rows, and cold start and
-       the monitor run at every corner on five channels (both ends of a share, within 1/64 of an
-       integer, 3/7 and a retry), with the frequency averaged over 1 us. With the DTC code's shaped
-       rounding and the DTC table's tighter tolerance, one channel near 4/5 still misses 1 ppm at slow
-       (pending coldstart), and the near-integer verdict is late (S15)
+     - covered. An unreached end fails the bandwidth, peaking and jitter rows, and cold start and the
+       monitor run at every corner on five channels (both ends of a share, within 1/64 of an integer,
+       3/7 and a retry), with the frequency averaged over 1 us. Every channel reaches 1 ppm at every
+       corner, the one near 4/5 with 0.901 ppm at slow, and READY comes after 129.7, 133.8 and 138.2 us
+       at tt, slow and fast (model bench in the clean-clone CI run of 40e9863)
    * - S8
      - The jitter row is random jitter alone, while the residue left after the DTC at the worst channel carries
        about 0.82 ps, twice the 0.417 ps reported.
