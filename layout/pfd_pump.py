@@ -477,14 +477,17 @@ def charge_pump(library):
                      + [f"xp_balance_{name}" for name in amplifier_p]
                      + [f"xp_buffer_{name}" for name in amplifier_p])
 
-    # the pfd's edges on the outermost tracks, beside the rows of the switches they drive, and the output
-    # in the middle between the supply tracks
-    tracks = ["dn", "dn_b", "trim0", "trim0_b", "trim1", "trim1_b", "trim2", "trim2_b", "pre", "pre_b",
+    # sink and source on the outermost tracks, so that their risers stay short and their only long
+    # neighbour is the channel's edge, then the pfd's edges beside the rows of the switches they drive, and
+    # the output in the middle between the supply tracks. The switched nodes settle through a switch with
+    # little overdrive at the ends of the output range, so every femtofarad of their wiring shows in the
+    # pump current after an edge, and a swinging neighbour of the replica shows in the balance loop.
+    tracks = ["sink", "dn", "dn_b", "trim0", "trim0_b", "trim1", "trim1_b", "trim2", "trim2_b", "pre", "pre_b",
               "gate_n0", "gate_n1", "gate_n2", "gate_p0", "gate_p1", "gate_p2", "balance_ntail", "buffer_ntail",
               "balance_sum_c", "balance_sum_d", "buffer_sum_c", "buffer_sum_d", "balance_turn", "buffer_turn",
-              "ibias", "replica_sink", "sink", "vss", "pre_ref", "out", "dummy", "replica", "pbias", "vdda",
-              "source", "replica_source", "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a",
-              "buffer_fold_b", "balance_ptail", "buffer_ptail", "balance_zero", "up", "up_b"]
+              "replica_sink", "ibias", "vss", "pre_ref", "dummy", "out", "replica", "pbias", "vdda",
+              "replica_source", "ptail_ref", "balance_fold_a", "balance_fold_b", "buffer_fold_a",
+              "buffer_fold_b", "balance_ptail", "buffer_ptail", "balance_zero", "up", "up_b", "source"]
     ports = ["up", "up_b", "dn", "dn_b", "out", "ibias", "pre", "pre_ref", "trim0", "trim1", "trim2", "vdda", "vss"]
 
     # sink and source arrays one above the other, the nulling resistor and the capacitors beside the rows,
