@@ -77,8 +77,8 @@ xp_balance_load_a balance_fold_a balance_fold_a vdda vdda sg13_lv_pmos w=16u l=1
 xp_balance_load_b balance_fold_b balance_fold_b vdda vdda sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=1.52u ps=14.3u  ; low drop keeps the nmos pair saturated
 xp_balance_push pbias balance_fold_a vdda vdda sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=1.52u ps=14.3u  ; output source, mirrors load_a
 xp_balance_turn balance_turn balance_fold_b vdda vdda sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=1.52u ps=14.3u  ; mirrors load_b
-xn_balance_turn balance_turn balance_turn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate near pbias, so push and pull see equal drains
-xn_balance_pull pbias balance_turn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; output sink, same as its mirror input
+xn_balance_turn balance_turn balance_turn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; gate near pbias at slow, where the source legs are in triode at 0.95 V and the replica's offset shows most
+xn_balance_pull pbias balance_turn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; output sink, same as its mirror input
 xc_balance pbias balance_zero cap_cmim w=37u l=37u  ; 2 pF miller, the replica node is quiet
 xr_balance_zero balance_zero replica vss rppd w=1u l=15u  ; 4 kohm, 1.5/gm of the replica legs at code 0, so the zero stays in the left half plane at every code and corner
 
