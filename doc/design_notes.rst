@@ -648,21 +648,50 @@ Band-search run carrying every measurement pump
   the log shows that the operating point needs dynamic gmin stepping, which is where the rest of the time lies.
   The charge at zero phase error is no longer read in this bench. The PFD bench reads it at code 3, 0.6 V.
 
-Up-down mismatch past 2 % at slow, codes 0 and 7 (open)
-  With every code at every level, the matching row misses at slow: 2.55 % at code 0, 0.25 V, -2.03 % at code 0,
-  0.95 V and -2.53 % at code 7, 0.95 V, against 1.74 % for code 3 (bench charge_pump on the extracted PFD and
-  pump at 7fc560b, slow). At tt and fast the worst is 0.67 and 0.53 %. Static currents on the schematic at slow,
-  with both switches held, match within 0.62 % at every code and level, so the miss comes from the pulse. At
-  code 7, 0.95 V the source legs keep about 0.12 V across them (1.14 V supply, 71 mV in the up switch at 330 uA)
-  and work in triode, so the up current moves by about 0.4 % per mV of out. The replica follows out only through
-  the balance loop, whose crossing there is 1.3 MHz at slow, and cannot follow within a 2 ns pulse, while the 10
-  Ohm in series with the hold lifts out by 3.3 mV. In a transient of the schematic at slow the up current at
-  that point is 324.3 uA with the resistor and 328.8 uA with 1 mOhm, against 332 uA down. In the loop out also
-  moves during every pulse, because the pump drives C2 directly, so the resistor stays and the row stands as
-  missed. At code 0, 0.25 V the extracted pump's up current is still settling in the measurement window (91.5 uA
-  from 0.8 to 1.8 ns into a longer pulse, 89.8 uA one nanosecond later, against 89.2 uA down), while the
-  schematic matches there within 0.2 %. Code 0 at 0.95 V was not looked at apart. More headroom for the source
-  legs at 0.95 V and a replica that follows out during a pulse are the candidates. Neither is made yet.
+Up-down mismatch past 2 % at slow, codes 0 and 7
+  With every code at every level, the matching row missed at slow: 2.55 % at code 0, 0.25 V, -2.03 % at code 0,
+  0.95 V and -2.53 % at code 7, 0.95 V (bench charge_pump on the extracted PFD and pump at 7fc560b). The three
+  points had two causes, taken in the next two notes. With both fixes the row reads 1.817, 0.755 and 0.417 % at
+  slow, tt and fast, worst at code 0, 0.25 V at slow and at code 7, 0.25 V at tt and fast (bench charge_pump at
+  151d182, extracted). Both attempts are recorded in Pump matching at the slow corner, attempts 1 and 2.
+
+Switched nodes slowed by their wiring
+  At code 0 the row missed only with the extracted pump. At slow the switch edge comes 0.56 ns after the
+  reference edge, so the bench's window opens 0.24 ns after it. The switch that is left without overdrive (pmos
+  at 0.25 V, nmos at 0.95 V) lets its source or sink node swing by 57 to 80 mV during the edge, and the node
+  then drains into out through that switch, with a time constant of 0.11 to 0.14 ns in the extracted pump. At
+  the window's start the up current at code 0, 0.25 V was still 18.5 uA high. The extraction gave source and
+  sink 62.5 and 70.4 fF of wiring, most of it from neighbouring tracks
+  (replica_source 15.5 fF, replica_sink 17.9 fF, vdda 23.1 fF, vss 28.9 fF). dummy, which ramps during every up
+  pulse (about 70 mV in 2 ns at code 0), also lay beside replica (14.8 fF) and at code 0, 0.25 V pulled the up
+  current 0.8 % higher late in a pulse. Without those capacitors in a copy of the extracted netlist, code 0 read
+  +0.94 and -0.94 %, as in the schematic. sink and source now take the outermost tracks, and dummy no longer
+  lies beside replica. The wiring is now source 29.3 fF and sink 22.7 fF, and code 0 reads 1.64 and -1.21 % at
+  slow (attempt 1).
+
+Replica below out at slow
+  At code 7, 0.95 V the source legs keep about 0.115 V and change their current by 0.65 % for each mV of drain
+  voltage. The balance amplifier held the replica 1.6 to 2.1 mV below out there at slow, because its nmos turn
+  diode sat about 0.1 V above pbias, so the pull device carried less than its mirror input. During a pulse
+  the main source node then sat above the replica's and the up current fell 0.85 % short, on top of the 1.4 %
+  that the bench's 3.2 mV lift costs. Turn and pull are now 2 um wide (were 1 um, l 2 um). The replica's offset
+  at slow moves from -1.87 to -0.91 mV over codes 0 and 7 and the three levels to +0.07 to +1.06 mV, and code 7
+  at 0.95 V reads -1.74 % (attempt 2). At tt and fast the offset grows to +3.0 and +4.4 mV at most, where the
+  source legs have headroom, and the balance loop's smallest margin is 75.8, 77.0 and 71.0 degrees at tt, slow
+  and fast (bench pump_balance at 151d182, extracted), against 76.9, 78.0 and 73.0 before.
+
+Make-before-break switch drivers
+  Local drivers that turn the incoming switch on before the outgoing one turns off were tried on the schematic
+  at slow (probe deck at codes 0 and 7, not kept), as asymmetric inverters and as cross-coupled nor and nand
+  pairs. Code 0 at 0.25 V rose from +0.99 % to between +1.35 and +4.60 %. The gate edges of the two switches
+  no longer coincide, so the outgoing switch's feedthrough reaches the source node uncancelled and later, and
+  each driver's delay moves the edge closer to the window. Not kept.
+
+Wider up switches and source legs
+  On the schematic at slow (probe deck, not kept), up switches of twice the width (with the replica's switch)
+  took code 7 at 0.95 V from -2.21 to -1.72 % but code 0 at 0.25 V from +0.99 to +1.64 %, because they load the
+  source node, and raised the locked-state noise at 1 MHz by 7 %. Source legs of twice the width as well gave
+  -0.65 % at code 7, but +4.17 % at code 0, 0.25 V and 12 % more noise. Neither is kept.
 
 Layout of the PFD and pump
 --------------------------

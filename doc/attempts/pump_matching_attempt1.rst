@@ -13,12 +13,12 @@ drained into out with a time constant near 0.11 ns, and at the start of the wind
 18.5 uA high. The down switch does the same at 0.95 V, where the sink node fell by 57 mV and drained with a
 time constant near 0.14 ns.
 
-The extracted netlist gave source 62.5 fF and sink 70.4 fF of wiring, about as much again as the devices on
-those nodes. The largest parts came from neighbouring tracks in the channel: source to replica_source 15.5 fF
-and to vdda 23.1 fF, sink to replica_sink 17.9 fF and to vss 28.9 fF. The track beside replica was dummy
-(14.8 fF), which ramps by up to 0.38 V during a pulse, so the replica was dragged by 4 mV and the up current
-rose by another 0.8 % later in the pulse. In a copy of the extracted netlist with every wiring capacitor of
-source and sink removed, codes 0 at both ends read +0.94 and -0.94 %, as in the schematic.
+The extracted netlist gave source 62.5 fF and sink 70.4 fF of wiring. The largest parts came from neighbouring
+tracks in the channel: source to replica_source 15.5 fF and to vdda 23.1 fF, sink to replica_sink 17.9 fF and to
+vss 28.9 fF. The track beside replica was dummy (14.8 fF), which ramps during every up pulse (about 70 mV in 2
+ns at code 0), so at code 0, 0.25 V the replica was dragged down by 4 mV and the up current rose by another 0.8
+% later in the pulse. In a copy of the extracted netlist without the wiring capacitors of source and sink and
+the one between dummy and replica, code 0 read +0.94 % at 0.25 V and -0.94 % at 0.95 V, as in the schematic.
 
 Change
 ------
