@@ -653,7 +653,10 @@ Up-down mismatch past 2 % at slow, codes 0 and 7
   0.95 V and -2.53 % at code 7, 0.95 V (bench charge_pump on the extracted PFD and pump at 7fc560b). The three
   points had two causes, taken in the next two notes. With both fixes the row reads 1.817, 0.755 and 0.417 % at
   slow, tt and fast, worst at code 0, 0.25 V at slow and at code 7, 0.25 V at tt and fast (bench charge_pump at
-  151d182, extracted). Both attempts are recorded in Pump matching at the slow corner, attempts 1 and 2.
+  151d182, extracted). Both attempts are recorded in Pump matching at the slow corner, attempts 1 and 2. Against
+  40e9863 at tt, slow and fast, the locked-state noise at 1 MHz moves by at most 0.03 %, hold_settling is unchanged
+  (1573, 1949 and 1211 ns), and the PFD bench's charge at zero phase error falls from 1.11, 1.76 and 1.55 fC to
+  0.65, 1.10 and 1.25 fC (benches charge_pump_noise, pump_search and pfd, extracted).
 
 Switched nodes slowed by their wiring
   At code 0 the row missed only with the extracted pump. At slow the switch edge comes 0.56 ns after the
