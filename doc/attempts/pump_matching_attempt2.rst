@@ -10,8 +10,8 @@ voltage (DC sweep of one unit). Two things move that drain voltage against the r
 
 - The bench's 10 Ohm lifts out by 3.2 mV during the up pulse. The change in current is about
   lift / (I (r + Ron)), with r the output resistance of the legs in triode (about 470 Ohm) and Ron that of
-  the up switch (about 215 Ohm), so about 1.4 %. With 1 mOhm in place of 10 Ohm, a schematic probe at slow
-  read -0.85 % where the bench's circuit reads -2.21 %.
+  the up switch (about 215 Ohm), so about 1.4 %. A schematic probe at slow read -2.21 % with the 10 Ohm and
+  -0.85 % with 1 mOhm in its place.
 - The balance amplifier holds the replica 1.6 mV (operating point) to 2.1 mV (before the pulse in the
   transient) below out at slow, code 7, 0.95 V. During the pulse the main source node then sits about 1.3 mV
   above the replica's, which costs the remaining 0.85 %. With a 2.1 mV source in series with the
@@ -47,17 +47,17 @@ replica's offset from out at the operating point is:
 These come from an operating point of the pump at codes 0 and 7 and outputs 0.25, 0.6 and 0.95 V with every
 switch off (a probe deck, not kept, on the extracted netlists of both layouts; the extraction adds only
 capacitance, so the schematic reads the same). The wider diode moves the offset up by about 1.8 mV at every
-level and corner. At tt and fast the source legs keep more headroom, so the larger offset costs little there.
-At slow the low end pays for it, because the sink legs keep only about 0.22 V at 0.25 V, and code 0 at 0.25 V
-rises by 0.18 points against attempt 1. ``signoff run signoff/pfd_pump.toml`` passes DRC and LVS on both cells and catches the planted layout
-fault.
+level and corner. At tt and fast the source legs keep more headroom, so the larger offset costs little there. At
+slow the low end pays for it, because the sink legs keep only about 0.22 V at 0.25 V, and code 0 at 0.25 V rises
+by 0.18 points against attempt 1. ``signoff run signoff/pfd_pump.toml`` passes DRC and LVS on both cells and
+catches the planted layout fault.
 
 Figures
 -------
 
 Mismatch in percent of the mean current, from the charge pump bench on the extracted PFD and pump
 (``signoff sim`` of this change on 40e9863). The before columns are the bench runs of 7fc560b, whose pump and
-layout equal those of 40e9863.
+layout equal those of 40e9863 (a run of 40e9863 at slow reads the same 2.554 %).
 
 .. list-table::
    :header-rows: 1
