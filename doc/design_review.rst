@@ -396,12 +396,14 @@ into the fixes.
      - Replica interleaved in the common-centroid order, rails fed from both ends on upper metal, matching at
        codes 0, 3 and 7.
      - Row pump_matching at three codes, DRC and LVS.
-     - partly covered. The replica units sit in the main units' common-centroid order (centroids
-       within 3.1 um of the main ones, 0 um for the whole set, against 43 to 49 um), and both rails run
-       under metal 2 to 4 straps fed from both ends (about 2.2 ohm end to end by hand estimate), with DRC,
-       LVS and extraction clean and the layout fault caught (signoff/pfd_pump.toml at 97fc44d). The
-       matching row now runs at codes 0, 3 and 7 and misses at slow, 2.554 % (charge_pump at 7fc560b,
-       pending pump_matching)
+     - covered. The replica units sit in the main units' common-centroid order (centroids within
+       3.1 um of the main ones, against 43 to 49 um), and both rails run under metal 2 to 4 straps fed
+       from both ends (about 2.2 ohm end to end by hand estimate), with DRC, LVS and extraction clean and
+       the layout fault caught. The matching row runs at codes 0, 3 and 7. It missed at slow with 2.554 %
+       until the switched source and sink nodes moved to the outer tracks and the balance amplifier's
+       turn and pull devices were widened (design notes), and now reads 0.755, 1.817 and 0.417 % at tt,
+       slow and fast (charge_pump at 151d182, extracted PFD and pump, doc/attempts/pump_matching_attempt1
+       and 2)
    * - S12
      - The balance amplifier has a Miller right-half-plane zero near 31 MHz at code 0 and about 30 degrees of
        margin by hand estimate, and no bench checks it.
@@ -409,8 +411,8 @@ into the fixes.
      - A nulling resistor, and a loop-break .ac bench at codes 0, 3 and 7 and outputs 0.25, 0.6 and 0.95 V.
      - A project row of at least 45 degrees at every corner.
      - covered. A nulling resistor sits in series with the Miller capacitor, and the loop-break bench
-       gives at least 76.9, 78.0 and 73.0 degrees at tt, slow and fast over codes 0, 3 and 7 and outputs
-       0.25, 0.6 and 0.95 V (pump_balance at 62f8ba8, extracted pump, row pump_balance_margin). With
+       gives at least 75.8, 77.0 and 71.0 degrees at tt, slow and fast over codes 0, 3 and 7 and outputs
+       0.25, 0.6 and 0.95 V (pump_balance at 151d182, extracted pump, row pump_balance_margin). With
        the resistor shorted, a two-injection measurement gave 31.4 degrees at tt
    * - S13
      - The oscillator carries no estimated wire loads, and 50 fF a side of tank routing lowers every band by about
