@@ -2,6 +2,7 @@
 """Closed loop at one corner: block measurements, the settling run and ten cycles on transistors."""
 
 import argparse
+import copy
 import csv
 import importlib.util
 import json
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, raw, wrdata  # noqa: E402
+from model.parameters import NEAR_LOCK_S  # noqa: E402
 
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -45,6 +47,9 @@ TRIAL_STOP = 24e-9
 TRIAL_SETTLED = 12e-9
 TEN_START_ERROR = 30e-12
 TEN_FLOOR = 15e-12
+REFERENCE_SETTLED_CYCLES = 50
+REFERENCE_BIAS_SPREAD = 0.2e-3
+LOADED_PUMP_ERRORS = [step * 1e-12 for step in (-110, -80, -60, -40, -20, -10, 0, 10, 20, 40, 60, 80, 110)]
 
 CP_TRIM = (1, 1, 0)
 BB_TRIM = (0, 0, 0, 0, 0, 1)
@@ -387,15 +392,48 @@ class Bench:
         """Sine of 0.8 V peak to peak from 50 ohm, at its mean until start and then falling through it,
         so its rising zero crossings fall half a period after start and every period after that.
 
-        Starting at a falling zero crossing keeps the buffer's coupling capacitor centred, and a source
-        that starts later gives every edge the delay that the settling run measured for it. With no
-        start the source stays at its mean through the run.
+        A source that starts later gives every edge the delay that a run started at zero measured for
+        it, as long as neither run presets the buffer's input node. With no start the source stays at
+        its mean through the run.
         """
         start = 1.0 if start is None else start
         return "\n".join([
             f"vref ref_source 0 sin(0 0.4 {REFERENCE_HZ:.6e} {start:.6e} 0 180)",
             "rref ref_source ref_in 50",
         ])
+
+    def reference_bias(self):
+        """The reference buffer's input node at a falling zero crossing of its source, once the coupling
+        capacitor has settled under the sine.
+
+        From the operating point at the source's mean, that node drifts by a few millivolts with a time
+        constant of about 40 ns, and the buffer's delay with it, so the reference edges of a run started
+        there come 10 to 16 ps earlier over its first twenty cycles. Runs that compare the loop with the
+        model preset the node to this value instead.
+        """
+        body = "\n".join([
+            self.supplies(),
+            self.reference(),
+            "xref ref_in ref_clk vdda 0 ref_buffer",
+            "xpfd_load pfd_in ref_clk vddd 0 sg13g2_inv_1",
+            "xbb_load bb_in ref_clk vddd 0 sg13g2_inv_1",
+            "cw_ref ref_clk 0 12f",
+        ])
+        stop = REFERENCE_SETTLED_CYCLES * REFERENCE_PERIOD
+        control = "\n".join([
+            ".control",
+            f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}",
+            "write reference_bias.raw v(xref.gate1) v(ref_clk)",
+            ".endc",
+        ])
+        self.run("reference_bias", self.deck("reference buffer under the sine", body, control))
+        run = raw.read_raw(self.folder / "reference_bias.raw")
+        samples = np.interp(REFERENCE_PERIOD * np.arange(REFERENCE_SETTLED_CYCLES - 3, REFERENCE_SETTLED_CYCLES + 1),
+                            run["time"], run["v(xref.gate1)"])
+        if np.ptp(samples) > REFERENCE_BIAS_SPREAD:
+            raise BenchError(f"the reference buffer's input node still moves by {np.ptp(samples) * 1e3:.2f} mV over "
+                             f"the last three cycles of {REFERENCE_SETTLED_CYCLES}")
+        return float(np.mean(samples)), buffer_delays(run, self.vdd)
 
     def core(self):
         """Reference path, pump, filter, DTC and bias as transistors, as in the top."""
@@ -460,7 +498,8 @@ class Bench:
         names = [f"{prefix}cp_out", f"{prefix}vctrl"] + [f"{prefix}xlf.{node}" for node in self.filter_nodes()]
         return ".ic " + " ".join(f"v({name})={volts:.5f}" for name in names)
 
-    def settle(self, curve, control, vvp, start_phase, stop, release, name):
+    def settle(self, curve, control, vvp, start_phase, stop, release, name, reference_bias=None):
+        """The settling run, with the reference buffer's input node preset to reference_bias if given."""
         body = "\n".join([
             self.supplies(),
             self.core(),
@@ -472,6 +511,7 @@ class Bench:
             self.release(release),
             self.initial_filter(control),
             f".ic v(vtune)={control:.5f}",
+            "" if reference_bias is None else f".ic v(xref.gate1)={reference_bias:.5f}",
         ])
         # the chain's edge turns within one step, so the buffer's crossing follows the step grid: 20 ps
         # keeps the edge within about 0.7 ps rms, where 100 ps let it scatter by 8 ps at slow
@@ -849,6 +889,117 @@ def pump_runs(bench):
     return pump
 
 
+def loaded_pump(bench):
+    """Net charge per cycle against phase error with the pump's output on the settling run's filter and
+    control load, at the charge curve's output voltage and out beyond the settling run's start error.
+
+    The deck is the model bench's pump run with the bias block in place of its ideal bias, and the hold
+    source replaced by the filter through a zero-volt source whose current is the charge. The
+    output then lifts and sags by some millivolts with each pulse, as it does in the settling run.
+    """
+    blocks = model_bench()
+    pump_bench = blocks.ModelBench(bench.folder, bench.header, bench.netlist, bench.vdd)
+    if bench.tune is None:
+        raise BenchError("the loaded pump run needs the control load first")
+    resistance, capacitance = bench.tune
+    volts = blocks.LOCK_VOLTS
+    plan = [0.0] * blocks.SETTLE_CYCLES + LOADED_PUMP_ERRORS
+    points = ["0 0"]
+    for cycle, error in enumerate(plan):
+        start = blocks.FIRST_EDGE + cycle * REFERENCE_PERIOD + error
+        points += [f"{start:.6e} 0", f"{start + blocks.EDGE:.6e} {bench.vdd}",
+                   f"{start + REFERENCE_PERIOD / 4:.6e} {bench.vdd}", f"{start + REFERENCE_PERIOD / 4 + blocks.EDGE:.6e} 0"]
+    body = "\n".join([
+        bench.supplies(),
+        pump_bench.bias(),
+        pump_bench.pump_controls(),
+        f"vref_source ref_source 0 pulse(0 {{vdd}} {blocks.FIRST_EDGE:.6e} {blocks.EDGE:.6e} {blocks.EDGE:.6e} "
+        f"{REFERENCE_PERIOD / 2 - blocks.EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        f"vdiv_source div_source 0 pwl({' '.join(points)})",
+        "xref_a ref_a ref_source vddd 0 sg13g2_inv_1",
+        "xref_b ref ref_a vddd 0 sg13g2_inv_4",
+        "xdiv_a div_a div_source vddd 0 sg13g2_inv_1",
+        "xdiv_b div div_a vddd 0 sg13g2_inv_4",
+        "xrst rst vddd 0 sg13g2_tielo",
+        "xpfd ref div rst up up_b dn dn_b vddd 0 pfd",
+        "xcp up up_b dn dn_b cp_out ibias_cp pre pre_ref cptrim0 cptrim1 cptrim2 vdda 0 charge_pump",
+        "cw_up up 0 3f",
+        "cw_upb up_b 0 3f",
+        "cw_dn dn 0 3f",
+        "cw_dnb dn_b 0 3f",
+        "cw_cp cp_out 0 8f",
+        "vsense cp_out filter_in 0",
+        "xlf filter_in vctrl 0 loop_filter",
+        "cw_vctrl vctrl 0 10f",
+        f"rtune vctrl vtune {resistance:.2f}",
+        f"ctune vtune 0 {capacitance:.4e}",
+        bench.initial_filter(volts) + f" v(filter_in)={volts:.5f} v(vtune)={volts:.5f}",
+        ".ic v(xpfd.y_up)={vdd} v(xpfd.y_dn)={vdd}",
+    ])
+    saved = "v(ref) v(div) v(up) v(dn) i(vsense)"
+    stop = blocks.FIRST_EDGE + len(plan) * REFERENCE_PERIOD
+    control = "\n".join([f"save {saved}", f"tran 5p {stop:.6e} 0 100p", f"write loaded_pump.raw {saved}"])
+    pump_bench.simulate("loaded_pump", body, control, ".option reltol=1e-4")
+    bench.cpu.update({f"step_{name}": seconds for name, seconds in pump_bench.cpu.items()})
+
+    run = raw.read_raw(bench.folder / "loaded_pump.raw")
+    time, level = run["time"], bench.vdd / 2
+    reference = edges.crossings(time, run["v(ref)"], level, "rise")
+    divided = edges.crossings(time, run["v(div)"], level, "rise")
+    if len(reference) != len(plan) or len(divided) != len(plan):
+        raise BenchError(f"the loaded pump run has {len(reference)} reference and {len(divided)} divider edges "
+                         f"for {len(plan)} cycles")
+    measured = divided - reference
+    shift = measured - np.array(plan)
+    if np.max(np.abs(shift - np.median(shift))) > 2e-12:
+        raise BenchError("the loaded pump run places a divider edge more than 2 ps from its plan")
+    sweep = slice(blocks.SETTLE_CYCLES, len(plan))
+    charges = lock.cycle_charges(time, run["i(vsense)"], reference[1:], before=REFERENCE_PERIOD / 2)
+    charges = charges[sweep.start - 1:sweep.stop - 1]
+    errors = measured[sweep]
+    order = np.argsort(errors)
+    return {"phase_error_s": errors[order].tolist(), "charge_c": charges[order].tolist(), "output_v": volts}
+
+
+def step_pump(held, loaded):
+    """The pump section of the step parameters: the model bench's, with the currents beyond the
+    near-lock range fitted to the charge curve taken with the output loaded.
+
+    Beyond NEAR_LOCK_S from the offset the model adds the static current of the side that is on, which
+    the held runs read in the middle of a 2 ns pulse. Pulses of 40 to 110 ps deliver less a picosecond,
+    and the output's lift in the loop lowers them further, so each side's current is fitted to the
+    loaded curve there in the model's own form, from the held runs' near-lock gain and offset, and the
+    tables of the other voltages are scaled with it. The near-lock gain stays the held runs', which the
+    model bench passes on to the loop's other figures.
+    """
+    section = copy.deepcopy(held)
+    index = section["output_v"].index(loaded["output_v"])
+    curve = section["charge_curve"]
+    if abs(curve["output_v"] - loaded["output_v"]) > 1e-9:
+        raise BenchError("the loaded pump curve is not at the held charge curve's output voltage")
+    held_errors = np.asarray(curve["phase_error_s"])
+    near = np.abs(held_errors) <= NEAR_LOCK_S
+    gain = float(np.polyfit(held_errors[near], np.asarray(curve["charge_c"])[near], 1)[0])
+    shifted = np.asarray(loaded["phase_error_s"]) - section["static_offset_s"][index]
+    charges = np.asarray(loaded["charge_c"])
+    currents = {}
+    for side, sign in (("up", 1), ("down", -1)):
+        beyond = sign * shifted > NEAR_LOCK_S
+        if np.count_nonzero(beyond) < 2:
+            raise BenchError(f"the loaded pump curve has fewer than two points beyond the near-lock range on the {side} side")
+        span = shifted[beyond] - sign * NEAR_LOCK_S
+        rest = charges[beyond] - sign * gain * NEAR_LOCK_S
+        currents[side] = float(np.sum(span * rest) / np.sum(span * span))
+        if currents[side] <= 0:
+            raise BenchError(f"the loaded pump's {side} current beyond the near-lock range is not positive")
+        scale = currents[side] / section[f"{side}_by_output_a"][index]
+        section[f"{side}_by_output_a"] = [value * scale for value in section[f"{side}_by_output_a"]]
+        section[f"{side}_a"] = currents[side]
+    section["current_a"] = 0.5 * (currents["up"] + currents["down"])
+    section["loaded_charge_curve"] = dict(loaded)
+    return section
+
+
 def dtc_table(bench):
     """The DTC's delay at every code, from the model bench's own DTC run at this corner."""
     blocks = model_bench()
@@ -909,11 +1060,15 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as beside:
         dtc = beside.submit(dtc_table, bench)
         sweeps = beside.submit(pump_runs, bench)
+        reference_state = beside.submit(bench.reference_bias)
         band, control = bench.choose_band()
         bench.tune = bench.control_load(band, control)
+        loaded = beside.submit(loaded_pump, bench)
         bench.tank_common = bench.common_mode(band, control)
         dtc_delays = dtc.result()
         pump = sweeps.result()
+        reference_bias, free_delays = reference_state.result()
+        pump_curve = loaded.result()
     full_scale = dtc_delays["full_scale_s"]
     code_gain = round(256 * 255 / (full_scale * TARGET_ADC_HZ))
     vvp = bench.compile_logic(code_gain)
@@ -938,29 +1093,31 @@ def main():
     ten_bench.folder.mkdir(exist_ok=True)
 
     # settling run: released just after the first reference edge, with the divider's phase set so the
-    # first compared pair is SETTLE_START_ERROR apart; the PFD is held in the runs that set that phase
+    # first compared pair is SETTLE_START_ERROR apart; the PFD is held in the runs that set that phase.
+    # The settling run presets the reference buffer's input node, and the ten cycles do not, so the
+    # first held run leaves it free and gives the ten cycles their reference's delays
     divider_hz = TARGET_ADC_HZ / RATIO
     release = 0.5 * REFERENCE_PERIOD + RELEASE_AFTER
     start_phase = -math.pi / 2
     with ThreadPoolExecutor(max_workers=1) as beside:
         ten_run = None
         for attempt in range(2):
-            calibration = bench.settle(fitted, chosen, vvp, start_phase, 26e-9, None, f"settle_calibration{attempt}")
+            calibration = bench.settle(fitted, chosen, vvp, start_phase, 26e-9, None, f"settle_calibration{attempt}",
+                                       reference_bias if attempt else None)
             if ten_run is None:
-                start, ten_release, compared = place_reference(divided, estimate, buffer_delays(calibration, vdd),
-                                                               TEN_START_ERROR)
+                opening_delays = buffer_delays(calibration, vdd)
+                start, ten_release, compared = place_reference(divided, estimate, opening_delays, TEN_START_ERROR)
                 ten_run = beside.submit(ten_bench.transistors, band, chosen, vvp, start, ten_release,
                                         compared + 10 * REFERENCE_PERIOD + 0.5e-9, "ten_cycles")
             reference = edge_times(calibration, "v(ref_clk)", vdd)
             first = lock.phase_errors(reference[reference > release], edge_times(calibration, "v(div_clk)", vdd))[0]
             start_phase -= 2 * math.pi * divider_hz * (SETTLE_START_ERROR - first)
 
-        run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle")
+        run = bench.settle(fitted, chosen, vvp, start_phase, SETTLE_STOP, release, "settle", reference_bias)
         deficit = chain_deficit(run, fitted, vdd)
         if abs(deficit) > CHAIN_LIMIT:
             raise BenchError(f"the behavioural chain runs {deficit * 1e6:.0f} ppm from its curve, more than "
                              f"{CHAIN_LIMIT * 1e6:.0f} ppm")
-        delays = buffer_delays(run, vdd)
         reference = edge_times(run, "v(ref_clk)", vdd)
         reference = reference[reference > release]
         errors = lock.phase_errors(reference, edge_times(run, "v(div_clk)", vdd))
@@ -974,15 +1131,16 @@ def main():
             table.writerows(zip(reference - reference[0], errors, controls))
 
         # the model from the same start, over the same window
-        comparison = step_agreement(bench, band, fitted, dtc_delays, pump)
+        comparison = step_agreement(bench, band, fitted, dtc_delays, step_pump(pump, pump_curve))
         ten = ten_run.result()
     bench.cpu.update(ten_bench.cpu)
     print("model against the settling run (model, and schematic with a behavioural oscillator):")
     sys.stdout.write(comparison)
 
-    opening = divided[compared_edge(divided, delays)]
+    # the ten cycles' reference buffer starts from its operating point, as the buffer's own run does
+    opening = divided[compared_edge(divided, opening_delays)]
     expected = (settling_drift(opening + REFERENCE_PERIOD * np.arange(10), excess, time_constant)
-                - np.diff(delays[1:12]))
+                - np.diff(free_delays[1:12]))
     log = read_logic_log(ten_bench.folder / "loop_cosim.log")
     ten_errors, count_error, wrong = ten_cycle_figures(ten, vdd, bench.filter_branches("xtop."), log, offset,
                                                        ten_release)
