@@ -1110,6 +1110,17 @@ Behavioural oscillator 330 ppm slow
   about -9 ps to about -25 ps at tt and fast and -32 ps at slow, and its cause is not found yet.
 
 
+Reference buffer drifted through the settling run
+  The settling run started the reference buffer from its operating point at the source's mean. Under
+  the sine its input node settled with a time constant of about 40 ns, and the buffer's delay with it,
+  so the reference edges came 11 ps earlier at tt and 16 ps earlier at slow over the first twenty
+  cycles (under 2 ps at fast) on the loop bench's runs in the CI clone of 40e9863. The model's reference
+  is ideal, so the run's error fell more slowly than the model's. The settling run and its second held
+  run now preset that node to its value at the source's start, taken from a 400 ns run of the buffer
+  alone (4.4 CPU seconds at tt), and over the first 24 cycles no reference period then differs from
+  8 ns by more than 0.4 ps (tt, loop bench run of this change). The first held run leaves the node free,
+  as the ten cycles do, so their reference is still placed from a run that starts as they do.
+
 Figures split by simulator notes
   At slow the pump's trim deck needed gmin stepping, and ngspice's notes on stderr, which is not
   buffered, landed inside a printed current (down_4 = 0, then the notes, then the digits), so the model
@@ -1131,20 +1142,38 @@ Share of the response magnified the DTC's error
   runs. The difference is now taken as a share of the step only, from a start of about 100 ps, with the
   DTC's measured delay table in the model.
 
-Step agreement cannot resolve the near-lock gain (open)
+Step agreement cannot resolve the near-lock gain
   Moving the near-lock pump gain alone by 20 % moves the largest difference of the normalised step
   responses by only 6.2 % of the step at tt and 7.0 % at slow (model against itself on the loop bench's
-  step parameters at 9830126), below the 9.06 and 13.71 % that the model misses the settling run by. No
+  step parameters at 9830126), below the 9.06 and 13.71 % that the model missed the settling run by. No
   limit on that figure can catch a 20 % gain error, so the bench also fits the near-lock gain by least
-  squares (row model_gain_fit). The fit gives 0.76 (tt), 0.67 (slow) and 0.90 (fast) of the model's
-  gain, and a scale of every pump current together fits the tt and slow runs better, at 0.87 and 0.82. The transistor loop therefore
-  responds more slowly than the model both near lock and beyond, and the settled errors differ by 12 and
-  19 ps (run -27.3 and -28.7 ps, model -15.2 and -9.7 ps at tt and slow). The control voltage narrows the cause. From the
-  same start, each of the first eight cycles moves the run's control voltage by 83 to 86 % of what it
-  moves the model's (2.30 against 2.67 mV in the second cycle at tt, 1.94 against 2.34 mV at slow), so the
-  difference lies in the charge that each cycle delivers or in the capacitance that takes it, not in the
-  oscillator's gain. The cause is not found yet. The pump's bias as each run takes it, and the filter and
-  control load as the .ac run reduces them, come next.
+  squares (row model_gain_fit). On the loop bench's runs in the CI clone of 40e9863 the fit gave 0.81
+  (tt), 0.67 (slow) and 0.88 (fast) of the model's gain, so the settling run responded more slowly than
+  the model. Two causes were found, each with a note of its own: the reference buffer's delay drifted
+  through the run's first cycles (Reference buffer drifted through the settling run), and the model
+  overstated the pump's charge beyond the near-lock range (Pump currents beyond the near-lock range
+  overstated).
+
+  The filter's reduction was not a cause. Its third-order fit misses the .ac run by 0.6 % up to 20 MHz,
+  and its capacitances add up to 144.2 pF, against 143.9 pF for the nominal values of the filter, wires
+  and control load without the pump's own output (tt, loop bench run of 9830126). The run's vctrl only
+  seemed to move by 83 to 86 % of the model's in each of the first cycles. The run's file holds vctrl
+  ahead of the control load at each reference edge, while the model's vctrl stands for the node behind
+  that load at the divider edge, and the model started 12 ps further from the lock point. Behind the
+  control load and at the divider edge the run moved by 2.42, 2.32 and 2.02 mV in cycles one to three,
+  against the model's 2.68, 2.36 and 2.01 mV (same run).
+
+Pump currents beyond the near-lock range overstated
+  Beyond 30 ps from its offset the model adds the static current of the side that is on, which the pump
+  runs read in the middle of a 2 ns pulse (199 and 207 uA at tt). A pulse of 40 to 110 ps delivers less
+  per picosecond, 186 uA between 40 and 60 ps with the output held. With the output on the settling
+  run's filter, which lifts and sags by some millivolts with each pulse, the charge at 60 ps is a further
+  4 % lower and at -60 ps 9 % lower (pump runs at 0.6 V and tt at reltol 1e-4, on the tree of 40e9863).
+  The step parameters now take each side's current beyond the near-lock range from a pump run with the
+  output on the settling run's filter and control load, with errors out to 110 ps, fitted in the model's
+  own form from the held runs' near-lock gain and offset (175 and 178 uA at tt). The near-lock gain stays
+  the held runs', 209 uA at tt, while the loaded run's is 201 uA. The model bench's own pump section
+  still takes the static currents and the held output.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain

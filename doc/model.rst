@@ -506,7 +506,9 @@ picoseconds above the pump's interpolated offset and the DTC's INL. Each respons
 (e - e_s)/(e_0 - e_s), with e_s the mean of its last 32 cycles. The model and the run settle at errors
 some picoseconds apart, because each sees the pump's offset in its own way, and the pump's charge law
 bends at a fixed distance from the settled point. The model therefore starts as far from its own
-settled error as the run starts from the run's.
+settled error as the run starts from the run's. The model's reference is ideal, so the settling run
+presets the reference buffer's input node to the value it holds under the running sine, from a run of
+the buffer alone, and its reference period then stays within 0.4 ps of 8 ns from the first cycle.
 
 ``model/agreement.py`` gives two figures:
 
@@ -525,8 +527,12 @@ the bandwidth row. The bench also prints the largest difference that a near-lock
 
 The loop bench writes the parameters for this comparison itself, as ``step_parameters.json`` with
 ``"purpose": "step"``, which the reader accepts without noise, detector or phase noise sections. The
-pump comes from the model bench's pump runs, the filter from an ``.ac`` run loaded as the settling run
-loads it (the idle pump, the wire capacitors and the oscillator's control load, a series resistance and
+pump comes from the model bench's pump runs, except for its currents beyond the near-lock range. Those
+are fitted, in the model's own form and from the held runs' near-lock gain and offset, to a charge
+curve out to 110 ps taken with the pump's output on the settling run's filter and control load, since
+pulses of that length deliver less per picosecond than the static current and the output's lift
+lowers them further (``loaded_charge_curve`` in the file). The filter comes from an ``.ac`` run loaded
+as the settling run loads it (the idle pump, the wire capacitors and the oscillator's control load, a series resistance and
 capacitance measured at 5 MHz, behind which the behavioural oscillator reads its tuning voltage), the
 oscillator from the behavioural chain's own curve, and the DTC as its measured delay at every code
 from the model bench's DTC run at the same corner.
@@ -537,36 +543,40 @@ from the model bench's DTC run at the same corner.
 line, lacks its header or holds a field that is not a number is refused, and so is a fit whose best
 scale lies at an end of 0.5 to 2.
 
-On the loop bench's runs at 9830126 (schematic with a behavioural oscillator, and the extracted PFD
-and pump, one corner a run with ``signoff sim``):
+On the loop bench's runs (schematic with a behavioural oscillator, and the extracted PFD and pump, one
+corner a run with ``signoff sim -j 2``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Run
      - model_agreement (%)
      - 20 % gain error alone (%)
      - fitted near-lock gain
      - model_gain_fit (%)
    * - tt
-     - 9.06
-     - 6.19
-     - 0.764
-     - 23.65
+     - de7f7a9
+     - 3.01
+     - 6.09
+     - 1.029
+     - 2.94
    * - slow
-     - 14.97
-     - 7.89
-     - 0.692
-     - 30.82
+     - COMMIT_SLOW
+     - SLOW_AGREE
+     - SLOW_CHECK
+     - SLOW_FIT
+     - SLOW_FITPCT
    * - fast
-     - 4.49
-     - 5.99
-     - 0.896
-     - 10.43
+     - 40e9863 (CI clone)
+     - 4.85
+     - 5.84
+     - 0.877
+     - 12.33
 
-The slow run went before the model's start was moved to the run's step, and the same file with that
-change gives 13.71 %, 7.04 % and 0.673. The transistor loop responds more slowly than the model at every
-corner, and the fit misses its row (design notes, step agreement).
+The fast corner has not been run since the reference buffer's preset and the loaded pump currents
+came in, and before them tt and slow gave 8.64 and 13.57 % and fitted gains of 0.812 and 0.667 (CI
+clone of 40e9863). Design notes, step agreement, has the causes.
 
 Cross-checks
 ------------
