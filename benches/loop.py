@@ -407,8 +407,8 @@ class Bench:
         capacitor has settled under the sine.
 
         From the operating point at the source's mean, that node drifts by a few millivolts with a time
-        constant of about 40 ns, and the buffer's delay with it, so the reference edges of a run started
-        there come 10 to 16 ps earlier over its first twenty cycles. Runs that compare the loop with the
+        constant of about 36 ns, and the buffer's delay with it, so the reference edges of a run started
+        there come 11 to 14 ps earlier over its first twenty cycles at tt and slow. Runs that compare the loop with the
         model preset the node to this value instead.
         """
         body = "\n".join([
