@@ -1112,13 +1112,14 @@ Behavioural oscillator 330 ppm slow
 
 Reference buffer drifted through the settling run
   The settling run started the reference buffer from its operating point at the source's mean. Under
-  the sine its input node settled with a time constant of about 40 ns, and the buffer's delay with it,
-  so the reference edges came 11 ps earlier at tt and 16 ps earlier at slow over the first twenty
-  cycles (under 2 ps at fast) on the loop bench's runs in the CI clone of 40e9863. The model's reference
+  the sine its input node settled with a time constant of about 36 ns, and the buffer's delay with it,
+  so the reference edges came 11 ps earlier at tt and 14 ps earlier at slow over the first twenty
+  cycles, and 1.6 ps later at fast, on the loop bench's runs in the CI clone of 40e9863. The model's reference
   is ideal, so the run's error fell more slowly than the model's. The settling run and its second held
   run now preset that node to its value at the source's start, taken from a 400 ns run of the buffer
-  alone (4.4 CPU seconds at tt), and over the first 24 cycles no reference period then differs from
-  8 ns by more than 0.4 ps (tt, loop bench run of this change). The first held run leaves the node free,
+  alone (4.4 CPU seconds at tt). The edges then drift by 1.2 ps (tt) and 0.5 ps (slow) over the first
+  twenty cycles, and no period differs from 8 ns by more than 0.4 and 0.8 ps (loop bench runs of
+  de7f7a9). The first held run leaves the node free,
   as the ten cycles do, so their reference is still placed from a run that starts as they do.
 
 Figures split by simulator notes
@@ -1152,7 +1153,11 @@ Step agreement cannot resolve the near-lock gain
   the model. Two causes were found, each with a note of its own: the reference buffer's delay drifted
   through the run's first cycles (Reference buffer drifted through the settling run), and the model
   overstated the pump's charge beyond the near-lock range (Pump currents beyond the near-lock range
-  overstated).
+  overstated). With both mended the fit gives 1.029 (tt) and 0.957 (slow), and model_agreement 3.01 and
+  3.12 % (loop bench runs of de7f7a9). On the same two runs the
+  model with the held runs' static currents gives 0.916 and 0.783, so the reference buffer's drift and
+  the pump's currents each account for about half of the gap at tt, and for about 40 and 60 % of it at
+  slow.
 
   The filter's reduction was not a cause. Its third-order fit misses the .ac run by 0.6 % up to 20 MHz,
   and its capacitances add up to 144.2 pF, against 143.9 pF for the nominal values of the filter, wires
@@ -1171,9 +1176,17 @@ Pump currents beyond the near-lock range overstated
   4 % lower and at -60 ps 9 % lower (pump runs at 0.6 V and tt at reltol 1e-4, on the tree of 40e9863).
   The step parameters now take each side's current beyond the near-lock range from a pump run with the
   output on the settling run's filter and control load, with errors out to 110 ps, fitted in the model's
-  own form from the held runs' near-lock gain and offset (175 and 178 uA at tt). The near-lock gain stays
-  the held runs', 209 uA at tt, while the loaded run's is 201 uA. The model bench's own pump section
-  still takes the static currents and the held output.
+  own form from the held runs' near-lock gain and offset. That gives 175 and 178 uA at tt and 145 and
+  146 uA at slow, against static currents of 199 and 207 uA and of 179 and 173 uA (loop bench runs of
+  de7f7a9). The near-lock gain stays the held runs', 209 uA at tt, while the loaded run's is 201 uA.
+  The model bench's own pump section still takes the static currents and the held output.
+
+  The settling run's own charge agrees with the loaded curve. Summed over the currents that leave the
+  pump's node into R1, C2 and R3 from half a period before each reference edge, it rises by 188 uA a
+  picosecond of error between 30 and 110 ps and by 191 uA between -45 and -15 ps, where the loaded
+  pump run gives 187 and 188 uA (tt, the settling deck of de7f7a9 run again with those currents saved).
+  The run's charge crosses zero near -13 ps, though, against -3.5 to -4 ps in both pump runs, which
+  moves its lock point but not its response.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain

@@ -508,7 +508,8 @@ some picoseconds apart, because each sees the pump's offset in its own way, and 
 bends at a fixed distance from the settled point. The model therefore starts as far from its own
 settled error as the run starts from the run's. The model's reference is ideal, so the settling run
 presets the reference buffer's input node to the value it holds under the running sine, from a run of
-the buffer alone, and its reference period then stays within 0.4 ps of 8 ns from the first cycle.
+the buffer alone. Its reference edges then drift by about 1 ps over the first twenty cycles, where
+they drifted by 11 to 14 ps at tt and slow.
 
 ``model/agreement.py`` gives two figures:
 
@@ -562,11 +563,11 @@ corner a run with ``signoff sim -j 2``):
      - 1.029
      - 2.94
    * - slow
-     - COMMIT_SLOW
-     - SLOW_AGREE
-     - SLOW_CHECK
-     - SLOW_FIT
-     - SLOW_FITPCT
+     - de7f7a9
+     - 3.12
+     - 7.21
+     - 0.957
+     - 4.34
    * - fast
      - 40e9863 (CI clone)
      - 4.85
