@@ -1154,10 +1154,15 @@ Step agreement cannot resolve the near-lock gain
   through the run's first cycles (Reference buffer drifted through the settling run), and the model
   overstated the pump's charge beyond the near-lock range (Pump currents beyond the near-lock range
   overstated). With both mended the fit gives 1.029 (tt) and 0.957 (slow), and model_agreement 3.01 and
-  3.12 % (loop bench runs of de7f7a9). On the same two runs the
-  model with the held runs' static currents gives 0.916 and 0.783, so the reference buffer's drift and
-  the pump's currents each account for about half of the gap at tt, and for about 40 and 60 % of it at
-  slow.
+  3.12 % (loop bench runs of de7f7a9). On the same two runs the model with the held runs' static
+  currents (the step parameters of the CI clone, which differ only in the pump) gives 0.916 and 0.783,
+  so the reference buffer's drift and the pump's currents each account for about half of the gap at tt,
+  and for about 40 and 60 % of it at slow.
+
+  The settling run's tolerance was not a cause either. The tt settling deck of de7f7a9 at reltol 1e-4
+  in place of 2e-3 took 681 CPU seconds against 340. Its charge per cycle was 0.2 to 0.6 fC lower over
+  the first ten cycles, its errors differed by 0.98 ps rms (2.4 ps at most, the start included, which
+  the held runs at 2e-3 set 2.4 ps apart), and it gave a fit of 0.983 and model_agreement 3.43 %.
 
   The filter's reduction was not a cause. Its third-order fit misses the .ac run by 0.6 % up to 20 MHz,
   and its capacitances add up to 144.2 pF, against 143.9 pF for the nominal values of the filter, wires
@@ -1187,6 +1192,16 @@ Pump currents beyond the near-lock range overstated
   pump run gives 187 and 188 uA (tt, the settling deck of de7f7a9 run again with those currents saved).
   The run's charge crosses zero near -13 ps, though, against -3.5 to -4 ps in both pump runs, which
   moves its lock point but not its response.
+
+Near-lock charge slope of the settling run (open)
+  Within 30 ps of its own zero the settling run's charge rises by 193 uA a picosecond at reltol 2e-3 and
+  by 188 uA at 1e-4, straight to within 0.06 fC rms, and by the same 188 uA beyond (tt, the settling
+  deck of de7f7a9 run again with the pump's output currents saved). The pump runs are steeper near their
+  zero, 209 uA held and 201 uA loaded, with most of the excess between 0 and 10 ps. The model takes the
+  held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does not
+  resolve a difference of this size on these runs. The drivers of the pump runs and the reference
+  buffer and DTC of the settling run give the PFD different edges, which is the first suspect, and the
+  same 11 % would lower the model's bandwidth, which rests on the held runs' gain.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
