@@ -1111,16 +1111,16 @@ Behavioural oscillator 330 ppm slow
 
 
 Reference buffer drifted through the settling run
-  The settling run started the reference buffer from its operating point at the source's mean. Under
-  the sine its input node settled with a time constant of about 36 ns, and the buffer's delay with it,
-  so the reference edges came 11 ps earlier at tt and 14 ps earlier at slow over the first twenty
-  cycles, and 1.6 ps later at fast, on the loop bench's runs in the CI clone of 40e9863. The model's reference
+  The settling run started the reference buffer from its operating point at the source's mean. Under the
+  sine its input node settled with a time constant of about 36 ns, and the buffer's delay with it, so
+  the reference edges came 11 ps earlier at tt and 14 ps earlier at slow over the first twenty cycles,
+  and 1.6 ps later at fast, on the loop bench's runs in the CI clone of 40e9863. The model's reference
   is ideal, so the run's error fell more slowly than the model's. The settling run and its second held
   run now preset that node to its value at the source's start, taken from a 400 ns run of the buffer
   alone (4.4 CPU seconds at tt). The edges then drift by 1.2 ps (tt) and 0.5 ps (slow) over the first
   twenty cycles, and no period differs from 8 ns by more than 0.4 and 0.8 ps (loop bench runs of
-  de7f7a9). The first held run leaves the node free,
-  as the ten cycles do, so their reference is still placed from a run that starts as they do.
+  de7f7a9). The first held run leaves the node free, as the ten cycles do, so their reference is still
+  placed from a run that starts as they do.
 
 Figures split by simulator notes
   At slow the pump's trim deck needed gmin stepping, and ngspice's notes on stderr, which is not
@@ -1159,10 +1159,10 @@ Step agreement cannot resolve the near-lock gain
   so the reference buffer's drift and the pump's currents each account for about half of the gap at tt,
   and for about 40 and 60 % of it at slow.
 
-  The settling run's tolerance was not a cause either. The tt settling deck of de7f7a9 at reltol 1e-4
-  in place of 2e-3 took 681 CPU seconds against 340. Its charge per cycle was 0.2 to 0.6 fC lower over
-  the first ten cycles, its errors differed by 0.98 ps rms (2.4 ps at most, the start included, which
-  the held runs at 2e-3 set 2.4 ps apart), and it gave a fit of 0.983 and model_agreement 3.43 %.
+  The settling run's tolerance was not a cause either. The tt settling deck of de7f7a9 at reltol 1e-4 in
+  place of 2e-3 took 681 CPU seconds against 340. Its charge per cycle was 0.2 to 0.6 fC lower over the
+  first ten cycles, its errors differed by 0.98 ps rms (2.4 ps at most, the start included, which the
+  held runs at 2e-3 set 2.4 ps apart), and it gave a fit of 0.983 and model_agreement 3.43 %.
 
   The filter's reduction was not a cause. Its third-order fit misses the .ac run by 0.6 % up to 20 MHz,
   and its capacitances add up to 144.2 pF, against 143.9 pF for the nominal values of the filter, wires
@@ -1177,29 +1177,30 @@ Pump currents beyond the near-lock range overstated
   Beyond 30 ps from its offset the model adds the static current of the side that is on, which the pump
   runs read in the middle of a 2 ns pulse (199 and 207 uA at tt). A pulse of 40 to 110 ps delivers less
   per picosecond, 186 uA between 40 and 60 ps with the output held. With the output on the settling
-  run's filter, which lifts and sags by some millivolts with each pulse, the charge at 60 ps is a further
-  4 % lower and at -60 ps 9 % lower (pump runs at 0.6 V and tt at reltol 1e-4, on the tree of 40e9863).
-  The step parameters now take each side's current beyond the near-lock range from a pump run with the
-  output on the settling run's filter and control load, with errors out to 110 ps, fitted in the model's
-  own form from the held runs' near-lock gain and offset. That gives 175 and 178 uA at tt and 145 and
-  146 uA at slow, against static currents of 199 and 207 uA and of 179 and 173 uA (loop bench runs of
-  de7f7a9). The near-lock gain stays the held runs', 209 uA at tt, while the loaded run's is 201 uA.
-  The model bench's own pump section still takes the static currents and the held output.
+  run's filter, which lifts and sags by some millivolts with each pulse, the charge at 60 ps is a
+  further 4 % lower and at -60 ps 9 % lower (hand-run pump decks at 0.6 V, tt and reltol 1e-4, on the
+  netlist of the CI clone of 40e9863). The step parameters now take each side's current beyond the
+  near-lock range from a pump run with the output on the settling run's filter and control load, with
+  errors out to 110 ps, fitted in the model's own form from the held runs' near-lock gain and offset.
+  That gives 175 and 178 uA at tt and 145 and 146 uA at slow, against static currents of 199 and 207 uA
+  and of 179 and 173 uA (loop bench runs of de7f7a9). The near-lock gain stays the held runs', 209 uA at
+  tt, while the loaded run's is 204 uA. The model bench's own pump section still takes the static
+  currents and the held output.
 
   The settling run's own charge agrees with the loaded curve. Summed over the currents that leave the
   pump's node into R1, C2 and R3 from half a period before each reference edge, it rises by 188 uA a
-  picosecond of error between 30 and 110 ps and by 191 uA between -45 and -15 ps, where the loaded
-  pump run gives 187 and 188 uA (tt, the settling deck of de7f7a9 run again with those currents saved).
-  The run's charge crosses zero near -13 ps, though, against -3.5 to -4 ps in both pump runs, which
-  moves its lock point but not its response.
+  picosecond of error between 30 and 110 ps and by 191 uA between -45 and -15 ps, where the loaded pump
+  run gives 187 and 188 uA (tt, the settling deck of de7f7a9 run again with those currents saved). The
+  run's charge crosses zero near -13 ps, though, against -3.5 to -4 ps in both pump runs, which moves
+  its lock point but not its response.
 
 Near-lock charge slope of the settling run (open)
   Within 30 ps of its own zero the settling run's charge rises by 193 uA a picosecond at reltol 2e-3 and
   by 188 uA at 1e-4, straight to within 0.06 fC rms, and by the same 188 uA beyond (tt, the settling
   deck of de7f7a9 run again with the pump's output currents saved). The pump runs are steeper near their
-  zero, 209 uA held and 201 uA loaded, with most of the excess between 0 and 10 ps. The model takes the
-  held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does not
-  resolve a difference of this size on these runs. The drivers of the pump runs and the reference
+  zero, 209 uA held and 204 uA loaded, with most of the excess between -10 and 10 ps. The model takes
+  the held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does
+  not resolve a difference of this size on these runs. The drivers of the pump runs and the reference
   buffer and DTC of the settling run give the PFD different edges, which is the first suspect, and the
   same 11 % would lower the model's bandwidth, which rests on the held runs' gain.
 
