@@ -1198,11 +1198,15 @@ Near-lock charge slope of the settling run (open)
   Within 30 ps of its own zero the settling run's charge rises by 193 uA a picosecond at reltol 2e-3 and
   by 188 uA at 1e-4, straight to within 0.06 fC rms, and by the same 188 uA beyond (tt, the settling
   deck of de7f7a9 run again with the pump's output currents saved). The pump runs are steeper near their
-  zero, 209 uA held and 204 uA loaded, with most of the excess between -10 and 10 ps. The model takes
-  the held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does
-  not resolve a difference of this size on these runs. The drivers of the pump runs and the reference
-  buffer and DTC of the settling run give the PFD different edges, which is the first suspect, and the
-  same 11 % would lower the model's bandwidth, which rests on the held runs' gain.
+  zero, 209 uA held and 204 uA loaded, with most of the excess between -10 and 10 ps. The model takes the
+  held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does not
+  resolve a difference of this size on these runs. The PFD's inputs differ. The pump runs drive them
+  from inverters with no other load, while in the settling run they also carry the bbpd, 12 fF of wire
+  each and a buffered rst. The loaded pump deck with those three added gives 193 uA near lock, and with
+  its reference also taken from the reference buffer its charge crosses zero near -13 ps, as the
+  settling run's does (hand-run decks at tt, from the loop bench's loaded pump deck of de7f7a9). The
+  model bench's pump runs, whose near-lock gain sets the model's bandwidth, lack the same loads, and no
+  change is made to them yet.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain

@@ -531,12 +531,12 @@ The loop bench writes the parameters for this comparison itself, as ``step_param
 pump comes from the model bench's pump runs, except for its currents beyond the near-lock range. Those
 are fitted, in the model's own form and from the held runs' near-lock gain and offset, to a charge
 curve out to 110 ps taken with the pump's output on the settling run's filter and control load, since
-pulses of that length deliver less per picosecond than the static current and the output's lift
-lowers them further (``loaded_charge_curve`` in the file). The filter comes from an ``.ac`` run loaded
-as the settling run loads it (the idle pump, the wire capacitors and the oscillator's control load, a series resistance and
-capacitance measured at 5 MHz, behind which the behavioural oscillator reads its tuning voltage), the
-oscillator from the behavioural chain's own curve, and the DTC as its measured delay at every code
-from the model bench's DTC run at the same corner.
+pulses of that length deliver less per picosecond than the static current and the output's lift lowers
+them further (``loaded_charge_curve`` in the file). The filter comes from an ``.ac`` run loaded as the
+settling run loads it (the idle pump, the wire capacitors and the oscillator's control load, a series
+resistance and capacitance measured at 5 MHz, behind which the behavioural oscillator reads its tuning
+voltage), the oscillator from the behavioural chain's own curve, and the DTC as its measured delay at
+every code from the model bench's DTC run at the same corner.
 
 ``python3 -m model.agreement PARAMETERS --measured step_response.csv`` prints both figures
 (``step_mismatch_pct``, ``step_gain_fit``, ``step_gain_fit_error_pct``) for the settling run's file
@@ -569,15 +569,17 @@ corner a run with ``signoff sim -j 2``):
      - 0.957
      - 4.34
    * - fast
-     - 40e9863 (CI clone)
-     - 4.85
-     - 5.84
-     - 0.877
-     - 12.33
+     - de7f7a9
+     - 2.53
+     - 5.95
+     - 0.947
+     - 5.28
 
-The fast corner has not been run since the reference buffer's preset and the loaded pump currents
-came in, and before them tt and slow gave 8.64 and 13.57 % and fitted gains of 0.812 and 0.667 (CI
-clone of 40e9863). Design notes, step agreement, has the causes.
+Before the reference buffer's preset and the loaded pump currents, the three corners gave 8.64, 13.57
+and 4.85 % and fitted gains of 0.812, 0.667 and 0.877 (CI clone of 40e9863). The fit does not resolve
+the 11 % by which the settling run's own charge slope near lock lies below the held runs' gain at tt
+(design notes, near-lock charge slope of the settling run), so a met model_gain_fit does not yet
+confirm the near-lock gain to within its limit.
 
 Cross-checks
 ------------
