@@ -1200,13 +1200,16 @@ Near-lock charge slope of the settling run (open)
   deck of de7f7a9 run again with the pump's output currents saved). The pump runs are steeper near their
   zero, 209 uA held and 204 uA loaded, with most of the excess between -10 and 10 ps. The model takes the
   held runs' 209 uA, 11 % above the run's, yet the fit of the near-lock gain gives 1.029, so it does not
-  resolve a difference of this size on these runs. The PFD's inputs differ. The pump runs drive them
-  from inverters with no other load, while in the settling run they also carry the bbpd, 12 fF of wire
-  each and a buffered rst. The loaded pump deck with those three added gives 193 uA near lock, and with
-  its reference also taken from the reference buffer its charge crosses zero near -13 ps, as the
-  settling run's does (hand-run decks at tt, from the loop bench's loaded pump deck of de7f7a9). The
-  model bench's pump runs, whose near-lock gain sets the model's bandwidth, lack the same loads, and no
-  change is made to them yet.
+  resolve a difference of this size on these runs.
+
+  The pump runs' near-lock gain rests on five single cycles within 20 ps of zero, and it moves with the
+  PFD's input loads, which the pump runs leave out. Added one at a time to the loaded pump deck, the
+  bbpd on both inputs gives 200 uA, 12 fF of wire on each 205 uA and a buffered rst 206 uA, and the
+  three together 193 uA, while every variant gives 187 to 188 uA over the whole 110 ps either side.
+  With its reference also taken from the reference buffer, the deck's charge crosses zero near -13 ps,
+  as the settling run's does (hand-run decks at tt, from the loop bench's loaded pump deck of de7f7a9).
+  The model bench's pump runs, whose near-lock gain sets the model's bandwidth, are made the same way,
+  and no change is made to them yet.
 
 Near-integer spurs follow the DTC gain
   At fraction 1/256 the residue's sawtooth (488 kHz) lies inside the loop bandwidth, and a 2 % gain
