@@ -1205,7 +1205,7 @@ Near-lock charge slope of the settling run (open)
   The pump runs' near-lock gain rests on five single cycles within 20 ps of zero, and it moves with the
   PFD's input loads, which the pump runs leave out. Added one at a time to the loaded pump deck, the
   bbpd on both inputs gives 200 uA, 12 fF of wire on each 205 uA and a buffered rst 206 uA, and the
-  three together 193 uA, while every variant gives 187 to 188 uA over the whole 110 ps either side.
+  three together 193 uA, while every variant gives 188 uA over -110 to 60 ps.
   With its reference also taken from the reference buffer, the deck's charge crosses zero near -13 ps,
   as the settling run's does (hand-run decks at tt, from the loop bench's loaded pump deck of de7f7a9).
   The model bench's pump runs, whose near-lock gain sets the model's bandwidth, are made the same way,
