@@ -335,12 +335,15 @@ into the fixes.
      - A start of about 100 ps, each response taken from its own settled value, the difference as a share of the
        step, the DTC's delay table in the model, and a self-check that a 20 % gain error fails.
      - Row model_agreement at every corner.
-     - partly covered. The settling run starts about 100 ps off, each response is taken from its own
-       settled value, the model starts as far from its settled error as the run, and the model takes
-       the DTC's measured table. Row model_agreement is met with 9.06, 13.71 and 4.49 % at tt, slow and
-       fast (loop bench on the tree of 9830126). A 20 % near-lock gain error alone moves that figure by
-       only 6.0 to 7.0 %, so it cannot fail that row, and the project row model_gain_fit fits the gain
-       instead. It finds 0.764, 0.673 and 0.896 of the model's gain and misses (pending model_gain_fit)
+     - covered. The settling run starts about 100 ps off, each response is taken from its own settled
+       value, the model starts as far from its settled error as the run, and the model takes the DTC's
+       measured table. A 20 % near-lock gain error alone moves model_agreement by only 6.0 to 7.0 % of the
+       step, so it cannot fail that row, and the project row model_gain_fit fits the near-lock gain by
+       least squares instead (at most 10 %). With the reference buffer preset to its settled bias and the
+       pump's charge beyond 30 ps taken on the loop's own filter, the loop bench gives model_agreement 3.01,
+       3.12 and 2.53 % and model_gain_fit 2.94, 4.34 and 5.28 % at tt, slow and fast (loop bench at
+       de7f7a9). The pump's charge slope near lock in the model is 11 % above the settling run's own
+       (pending near_lock_slope)
    * - S7
      - Rows are taken over the share ends that are reached, and cold start and the monitor ran on four channels
        that happen to be reachable. The C1 voltage wobbles past 1 ppm at each residue wrap of a near-integer
