@@ -23,85 +23,89 @@ and Icarus Verilog, with kit buffers driving the analog control inputs.
 
 ## Results
 
-The figures below come from the clean-clone CI runs of a0f76bd and 842d319 or from `signoff sim signoff/icefield.toml BENCH`
-runs of each bench on the tree of the commit named in the last column, in which the PFD and charge pump are
-extracted from their drawn layout (capacitance only) and every other block is its schematic, or from the
-phase-domain model fed by those block runs at the same corner, as the last column says. Rows that name no
-commit come from earlier runs and were not rerun for this change. The corners are tt (1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and
-fast (ff, 1.26 V, -40 C, passives bcs). CPU times are for one corner, measured with the machine's eight cores busy.
+The figures below come from the clean-clone CI run of 4943b13, in which the PFD and charge pump are extracted
+from their drawn layout (capacitance only) and every other block is its schematic, or from the phase-domain model
+fed by those block runs at the same corner, as the last column says. The corners are tt (1.20 V, 25 C), slow (ss,
+1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs).
 
-| Row | Limit | tt | slow | fast | Source, bench, CPU time a corner |
+| Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.424 / 3.415 | 3.389 / 3.370 | 3.456 / 3.449 | schematic, osc at 9b8cff7, 17 to 18 CPU min (both modes) |
-| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 3.939 / 3.927 | 3.948 / 3.932 | 3.919 / 3.918 | schematic, osc at 9b8cff7 |
-| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 72.1 / 76.0 | 80.6 / 84.0 | schematic, osc at 9b8cff7 |
-| largest thin-oxide / thick-oxide voltage in the oscillator (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.409 | 1.313 / 1.690 | schematic, osc at 9b8cff7 |
-| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc at 9b8cff7 |
-| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | at least 1.45 / 1.85 | 1.95 / 2.09 | 1.76 / 1.87 | 2.29 / 1.89 | schematic, osc at 9b8cff7 (doc/attempts/band_reach_attempt7.rst) |
-| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc, 6 min |
-| DTC delay difference between code orders (ps) | at most 2.5 | 1.0 | 1.1 | 1.0 | schematic, dtc |
-| power, full resolution (mW) | at most 90 | 20.43 | | | extracted PFD and pump, schematic elsewhere, power in the CI run of a0f76bd |
-| power, low power, stretch (mW) | at most 45 | 11.90 | | | extracted PFD and pump, power in the CI run of a0f76bd |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 48.2 | 52.2 | 42.8 | extracted PFD and pump with a behavioural oscillator behind the measured control load, loop in the CI run of a0f76bd, 33 to 39 CPU min |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of a0f76bd |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of a0f76bd |
-| ten cycles: first and smallest error from the lock point (ps) | | 64.6, 56.5 | 70.7, 62.6 | 62.8, 56.7 | extracted PFD and pump, loop in the CI run of a0f76bd |
-| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 12.45 | **23.28** | 9.90 | model and extracted PFD and pump, loop in the CI run of a0f76bd (pending) |
-| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution: random and residue after the DTC, total (ps) | at most 1.5 | 0.369, 1.111, 1.171 | 0.549, 1.140, 1.265 | 0.293, 1.017, 1.058 | model estimate from simulated device noise and the cycle model's residue, model in the CI run of 842d319 |
-| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | 1.82 | 1.88 | 1.81 | model, model in the CI run of a0f76bd |
-| closed-loop peaking (dB) | at most 1.5 | 1.07 | 0.93 | 1.24 | model, model in the CI run of a0f76bd |
-| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -41.66 | -41.31 | -42.46 | model with the logic's LMS gain, model in the CI run of a0f76bd |
-| worst fractional spur over three mismatch samples (dBc) | at most -35 | -41.51 | | | model, model in the CI run of a0f76bd, three samples at tt |
-| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 135.8 | **withheld** | 129.9 | model with the RTL, model in the CI run of a0f76bd (pending: 1.063 ppm at 14.8004 at slow) |
-| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of a0f76bd, and model_runs at 2bd2f31 |
-| monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8190 | model with the RTL, model in the CI run of 842d319, near-integer channel |
-| rms jitter in low-power mode, stretch: total (ps) | at most 2.5 | 1.680 | 2.390 | 1.220 | model, model in the CI run of 842d319, with no LMS gain error |
-| logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 | | | RTL in Icarus with the model, tb/logic/run.py at 47dbc79, 256 checks, 2 to 3 min |
-| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | extracted, pfd in the CI run of a0f76bd, 4 to 5 min |
-| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2 in the CI run of a0f76bd, 15 s |
-| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd in the CI run of a0f76bd, 7 to 8 min |
-| up and down pump current mismatch (%) | at most 2 | 0.53 | 1.50 | 0.56 | extracted, charge_pump in the CI run of a0f76bd |
-| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd in the CI run of a0f76bd, 4 to 5 min |
-| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd in the CI run of a0f76bd |
-| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias in the CI run of a0f76bd, 1 min |
-| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model in the CI run of a0f76bd |
-| hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias at 02bb212 |
-| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1601 | 2037 | 1220 | extracted pump, schematic filter and bias, charge_pump in the CI run of a0f76bd, 15 min |
-| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 | | 0.203 | 0.059 | schematic, band_drift in the CI run of a0f76bd, 33 and 41 CPU min |
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.424 / 3.415 | 3.390 / 3.370 | 3.456 / 3.449 | schematic, osc in the CI run of 4943b13 |
+| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 3.939 / 3.927 | 3.947 / 3.931 | 3.920 / 3.918 | schematic, osc in the CI run of 4943b13 |
+| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 71.8 / 75.9 | 80.7 / 84.1 | schematic, osc in the CI run of 4943b13 |
+| largest thin-oxide / thick-oxide voltage in the oscillator, either mode (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.408 | 1.313 / 1.690 | schematic, osc in the CI run of 4943b13 |
+| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc in the CI run of 4943b13 |
+| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | at least 1.45 / 1.85 | 1.94 / 2.09 | 1.77 / 1.87 | 2.31 / 1.90 | schematic, osc in the CI run of 4943b13 |
+| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc in the CI run of 4943b13 |
+| DTC delay difference between code orders (ps) | at most 2.5 | 0.73 | 0.23 | 0.15 | schematic, dtc in the CI run of 4943b13 |
+| power, full resolution / low power (mW) | at most 90 / 45 (stretch) | 20.40 / 11.90 |  |  | extracted PFD and pump, schematic elsewhere, power in the CI run of 4943b13 |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 33.3 | 35.4 | 27.9 | extracted PFD and pump with a behavioural oscillator behind the measured control load, loop in the CI run of 4943b13 |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of 4943b13 |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of 4943b13 |
+| ten cycles: first and smallest error from the lock point (ps) |  | 54.7, 46.2 | 57.4, 49.1 | 50.4, 44.5 | extracted PFD and pump, loop in the CI run of 4943b13 |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 3.42 | 3.88 | 1.87 | model and extracted PFD and pump, loop in the CI run of 4943b13 |
+| near-lock pump gain that fits the settling run best, distance from the model's (%) | at most 10 (project) | 0.86 | 6.39 | 1.17 | model and extracted PFD and pump, loop in the CI run of 4943b13 |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution: random and residue after the DTC, total (ps) | at most 1.5 | 0.524, 1.059, 1.182 | 0.841, 1.131, 1.409 | 0.353, 1.017, 1.077 | model estimate from simulated device noise and the cycle model's residue, model in the CI run of 4943b13 |
+| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | 1.79 | 1.91 | 1.82 | model, model in the CI run of 4943b13 |
+| closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.92 | 1.23 | model, model in the CI run of 4943b13 |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -42.05 | -41.47 | -42.40 | model with the logic's LMS gain, model in the CI run of 4943b13 |
+| fractional spur of three mismatch samples (dBc) | at most -35 | -40.94, -42.08, no value |  |  | model, model in the CI run of 4943b13, three samples at tt (pending) |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 129.7 | 133.8 | 138.2 | model with the RTL, model in the CI run of 4943b13 |
+| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of 4943b13 |
+| monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8191 | model with the RTL, model in the CI run of 4943b13 |
+| rms jitter in low-power mode, stretch: total (ps) | at most 2.5 | 1.854 | 2.669 | 1.322 | model, model in the CI run of 4943b13 |
+| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | extracted, pfd in the CI run of 4943b13 |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2 in the CI run of 4943b13 |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd in the CI run of 4943b13 |
+| up and down pump current mismatch at trim codes 0, 3 and 7 (%) | at most 2 | 0.76 | 1.82 | 0.42 | extracted, charge_pump in the CI run of 4943b13 |
+| pump balance loop phase margin, codes 0, 3 and 7, outputs 0.25 to 0.95 V (deg) | at least 45 (project) | 75.8 | 77.0 | 71.0 | extracted, pump_balance in the CI run of 4943b13 |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd in the CI run of 4943b13 |
+| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd in the CI run of 4943b13 |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias in the CI run of 4943b13 |
+| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model in the CI run of 4943b13 |
+| hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias in the CI run of 4943b13 |
+| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1573 | 1949 | 1211 | extracted pump, schematic filter and bias, pump_search in the CI run of 4943b13 |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 |  | 0.203 | 0.059 | schematic, band_drift in the CI run of 4943b13 |
+| logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 |  |  | RTL in Icarus with the model, logic in the CI run of 4943b13 |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
 pump trim that the logic's own loop-gain measurement chooses there. An end that its band does not reach, or where
 that measurement finds no sign change, fails those rows. The oscillator's varactor is two PMOS slices whose gates
 follow vctrl through their bias resistors, so the gates are the loop filter's third pole and the node the model
-reads. Its gain at the lock points is 77 to 105 MHz/V at the ADC clock. The oscillator's phase noise at 1 MHz
-from the ADC clock is -127.7, -125.6 and -128.2 dBc/Hz in full-resolution mode and -122.2, -119.7 and
--119.8 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.1, 181.0 and 181.4 and of 181.4, 180.1 and
-177.9 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates from simulated sensitivities
-and device noise, from the model bench in the CI run of a0f76bd.
+reads. Its gain at the share ends is 76 to 89 MHz/V at the ADC clock. The oscillator's phase noise at 1 MHz
+from the ADC clock is -127.7, -125.6 and -128.2 dBc/Hz in full-resolution mode and -122.8, -120.3 and
+-122.6 dBc/Hz in low-power mode (tt, slow, fast), with FoM of 182.1, 181.0 and 181.4 and of 182.0, 180.7 and
+180.7 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates from simulated sensitivities
+and device noise, from the model bench in the CI run of 4943b13.
 
-CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 842d319, which adds the monitor's verdict near an
-integer, the div_clk reset and the total jitter row, passed with SIGNOFF OPEN for both configurations in 76
-minutes and 481 CPU minutes, with 41 of 47 items met and both planted faults caught.
+CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 4943b13 passed with SIGNOFF OPEN for both
+configurations in 28 minutes and 189 CPU minutes, with nothing else on the machine. 44 of 49 items of
+`signoff/icefield.toml` were met, and both planted faults were caught. The items not met are the reference spur
+and the three flow rows, which have no bench yet, and the fractional spur over mismatch samples, whose third sample
+fails to calibrate (signoff/pending). signoff started the loop bench 7 minutes into the run. Its wall and CPU
+time a run were:
 
-CI of a0f76bd passed with SIGNOFF OPEN for both
-configurations in 77 minutes and 452 CPU minutes, with two single-core helper runs beside it for part of the
-time. 40 of 47 items of `signoff/icefield.toml` were met, and both planted faults were caught. The loop bench
-took 35, 33 and 39 CPU minutes (tt, slow, fast), the band drift bench 33 and 41 (slow, fast), the model bench 8
-to 11 a run, and the oscillator bench 12 to 13 minutes of wall time a mode. signoff started the loop bench 26
-minutes into the run and the band drift bench 48 minutes in, after the benches whose rows come first, and the
-last 16 minutes ran the band drift bench alone. This is further above the 35 minutes and 240 CPU minutes aimed
-at than before (pending row ci_time).
+| Bench | Runs | Wall time a run (min) | CPU time a run (min) |
+|---|---|---|---|
+| osc | 6 | 3.0 to 3.6 | about the wall time, one ngspice each |
+| dtc | 3 | 2.3 to 2.6 | about the wall time |
+| model | 9 | 3.0 to 5.9 | 2.8 to 4.0 |
+| power | 2 | 4.1 to 4.2 | about the wall time |
+| loop | 3 | 15.8 to 17.6 | 20.5 to 22.9 (two ngspice runs side by side) |
+| logic | 1 | 2.0 | 1.5 |
+| band_drift | 2 | 4.6 to 6.3 | 7.0 to 9.3 (two ngspice runs side by side) |
+| charge_pump | 3 | 5.7 to 6.6 | about the wall time |
+| mmd | 3 | 2.8 to 3.0 | about the wall time |
+| bbpd | 3 | 2.3 to 2.7 | about the wall time |
+| pfd | 3 | 2.0 to 2.2 | about the wall time |
+| pump_search, pump_balance, bias, cml_div2 | 3 each | 0.2 to 0.7 | about the wall time |
 
-CI of 6ed94d6, with the schematic PFD and pump, passed with
-SIGNOFF OPEN in 57 minutes and 285 CPU minutes: 35 of 41 rows met, the model's agreement with the settling run at
-11.91, 14.88 and 4.86 %, and the planted logic fault caught. The run of ab6255d, with the extracted PFD and pump,
-took 64 minutes and 359 CPU minutes with two simulations of another bench beside it. It met the same rows except the
-model's agreement at tt and slow (20.25 and 20.76 %), which is now pending, and `signoff/pfd_pump.toml` passed DRC,
-LVS, extraction and its layout fault. In that run the loop bench took 43 (tt), 38 (slow) and 48 (fast) CPU minutes
-and started about 20 minutes in, after the oscillator, DTC, model and power benches whose rows come first, and the
-model bench 7 to 9 CPU minutes a run. Both runs are above the 35 minutes and 240 CPU minutes aimed at (pending row
-ci_time).
+The clean-clone runs before it took 27 minutes and 184 CPU minutes (40e9863, nothing else on the machine,
+SIGNOFF FAIL because the third mismatch sample stopped in its pump runs, whose sweep e252c3b widened), 37 minutes
+and 187 CPU minutes (e252c3b, with two analysis jobs of two ngspice runs each beside it) and 29 minutes and 181
+CPU minutes (f94179f, with one such job beside it for most of the run). On two cores the same work would take
+about 95 minutes.
 
 ![phase noise by source](doc/phase_noise.png)
 
