@@ -4,7 +4,7 @@ CONFIG := signoff/icefield.toml
 CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures area clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -69,6 +69,10 @@ layout:
 # doc/pfd_layout.png and doc/charge_pump_layout.png from the built gds
 layout-pictures: layout
 	$(PYTHON_EXE) layout/pictures.py
+
+# doc/area_table.rst, the datasheet's area by block, from the netlists and the drawn cells
+area: layout
+	$(PYTHON_EXE) doc/area.py
 
 clean:
 	rm -rf build
