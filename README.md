@@ -21,6 +21,9 @@ Every block is a hand-written ngspice subcircuit of the kit's devices in `circui
 is the top. The modulator and the DTC code logic are SystemVerilog in `rtl/`, run inside ngspice through d_cosim
 and Icarus Verilog, with kit buffers driving the analog control inputs.
 
+The datasheet for integration, with both modes, pins, the register map, the start-up sequence, calibration, the
+monitor, power and area by block, is doc/datasheet.rst.
+
 ## Results
 
 The figures below come from the clean-clone CI run of 4943b13, in which the PFD and charge pump are extracted
