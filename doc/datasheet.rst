@@ -655,8 +655,8 @@ from transistors.
 Bit    STATUS
 =====  ====================================================================================
 0      lock
-1      loss of lock, held until the sequence is started again
-2      ready: READY with lock and no loss of lock
+1      loss of lock, held until the sequence returns to IDLE, BAND or RETRY
+2      ready, which is READY with lock and no loss of lock
 3      calibration failed
 4      monitor busy, from the request until the offset is removed (and through the return
        of a near-integer channel's fraction)
@@ -730,10 +730,10 @@ A channel whose fraction lies within 1024/65536 (1/64) of an integer gives the D
 to cancel. Such a channel is calibrated 1/64 further from the integer, and RETURN restores its own
 fraction for 512 cycles before READY.
 
-From the table, a start reaches READY in 13,612 cycles (108.9 us) when lock comes in its first
-four windows and the first band is kept, and in 14,782 cycles (118.3 us) when the neighbour is
-counted. A retry adds 2644 cycles (21.2 us), for up to about 139 us (Logic, section Start-up
-sequence). The cold start figures, from reset until both READY and the frequency within 1 ppm with
+By the sequencer's own counts (Logic, section Start-up sequence), a start reaches READY in
+13,612 cycles (108.9 us) when lock comes in its first four windows and the first band is kept, and
+in 14,782 cycles (118.3 us) when the neighbour is counted. A retry adds 2644 cycles (21.2 us), for
+up to about 139 us. The cold start figures, from reset until both READY and the frequency within 1 ppm with
 the gain within 2 % of its frozen value, are 129.7 us at tt, 133.8 us at slow and 138.2 us at fast
 (model with the RTL, model bench in the CI run of 4943b13).
 
