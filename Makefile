@@ -4,7 +4,7 @@ CONFIG := signoff/icefield.toml
 CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures area clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -71,6 +71,7 @@ layout-pictures: layout
 	$(PYTHON_EXE) layout/pictures.py
 
 # doc/area_table.rst, the datasheet's area by block, from the netlists and the drawn cells
+.PHONY: area
 area: layout
 	$(PYTHON_EXE) doc/area.py
 
