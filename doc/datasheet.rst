@@ -374,10 +374,10 @@ transistors, the model's agreement and the logic. The run column names the bench
 
 Rows not met, or not run in this tree:
 
-- The reference spur has no bench in this tree. A bench is being built beside this work, and its
-  slow-corner figure over five mismatch samples goes into the row when it lands.
-- The OpenROAD flow of the logic is not in this tree, so its setup slack, hold slack and routing
-  rows, the logic's routed area and its power report are missing.
+- The reference spur has no bench in this tree yet. Its row takes the bench's figure at slow over
+  five mismatch samples once the bench is in.
+- The OpenROAD flow of the logic is not in this tree yet, so its setup slack, hold slack and
+  routing rows, the logic's routed area and its power report are missing.
 - The fractional spur with mismatch gives no value for the third sample. That sample's
   calibration ends in FAILED with the detector trim at an end code (STATUS bits 15:0 read 0x0609:
   lock, calibration failed, gain settled, trim at an end code), because its PFD and pump settle
