@@ -146,7 +146,7 @@ Not met or not built yet, each with its reason, is in `signoff/pending`: the ban
 the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
 drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
 recorded in doc/attempts but is not in the loop yet), the reference spur bench, the OpenROAD flow, the datasheet,
-the crossings, the two planted circuit faults, the repairs of the second review that are not built, and CI's time.
+the crossings, the repairs of the second review that are not built, and CI's time.
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
 extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
@@ -161,6 +161,27 @@ schematics in LVS (`signoff run signoff/pfd_pump.toml --only drc,lvs,pex` at 894
 ![PFD layout](doc/pfd_layout.png)
 
 ![charge pump layout](doc/charge_pump_layout.png)
+
+Four planted faults, each a slip that a designer could make, are patches that signoff applies to a copy of the
+project, and each must fail the item named below.
+
+| Fault | Patch | Slip | Fails |
+|---|---|---|---|
+| lms_wrong_edge | tb/faults/logic/lms_wrong_edge.patch | the regressor pairs each detector decision with the next edge's residue | logic_bench |
+| pump_unit_left_out | tb/faults/layout/pump_unit_left_out.patch | the pump's common-centroid order one unit short | LVS of charge_pump (signoff/pfd_pump.toml) |
+| filter_c1_half | tb/faults/circuit/filter_c1_half.patch | the loop filter's c1 plates sized for sixteen while eight are drawn, so c1 is half its value | peaking |
+| bias_start_load_off | tb/faults/circuit/bias_start_load_off.patch | the gate of the bias block's start-up load on vdda, so the load is off | bias_startup |
+
+Halving c1 moves the filter's zero up an octave towards the crossover. With the patch applied to a copy of
+1293f9a, `signoff sim signoff/icefield.toml model --corner C -j 1 --samples 0 --at lowpower=0` gives a peaking of
+2.43, 1.84 and 2.81 dB (tt, slow, fast, model) against 1.08, 0.92 and 1.23 dB on the clean tree at 1293f9a,
+while the bandwidth stays inside its limits (1.77, 1.84 and 1.74 MHz). The jitter row also misses at slow
+(1.60 ps). Each of the three model runs took 5.1 to 5.5 CPU minutes with other runs on the machine,
+about 16 CPU minutes for the fault. With the start-up load off, the bias bench's outputs stay below 1 uA of their
+50 uA to the end of its 20 us run at every corner (schematic, startup_ok 0), where the clean tree settles 1.17,
+1.43 and 1.01 us after the ramp starts (tt, slow, fast), in 17 to 28 CPU seconds a corner. `signoff run
+signoff/icefield.toml --only faults -j 2` at f0e74fb also gave startup_ok 0 at all three corners for this fault,
+but it was stopped before the model fault, since with --only it first reruns the clean rows itself.
 
 Targets of the plan that the first-cut blocks do not meet yet, with no locked row on them:
 
