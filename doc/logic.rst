@@ -170,14 +170,14 @@ writes rtl/gain_table.svh, which regs and pump_trim include.
 Code    Oscillator gain (MHz/V)    Total at or
                                    below
 ======  =========================  ============
-0       81.8 and above             245
-1       61.7 to 81.8               308
-2       48.9 to 61.7               372
-3       40.9 to 48.9               424
-4       34.9 to 40.9               479
-5       30.6 to 34.9               528
-6       27.2 to 30.6               577
-7       below 27.2                 above 577
+0       127.3 and above            207
+1       96.4 to 127.3              254
+2       76.0 to 96.4               312
+3       63.6 to 76.0               368
+4       54.2 to 63.6               428
+5       47.6 to 54.2               480
+6       42.1 to 47.6               535
+7       below 42.1                 above 535
 ======  =========================  ============
 
 These come from the model on the model's hand-made parameters (tests/cases/parameters_tt.json),
@@ -399,10 +399,10 @@ Address  Name           Access  Fields (reset value)
                                 zone (512, in 2^-16 of an ADC period)
 0x09     REPLICA        rw      [15:0] a1 (-31644), [31:16] a2 (15271)
 0x0a     MONITOR        rw      [11:0] minimum active cycles of a monitor window (1024)
-0x0c     PUMP_TABLE0    rw      [10:0] threshold 0 (245), [26:16] threshold 1 (308)
-0x0d     PUMP_TABLE1    rw      [10:0] threshold 2 (372), [26:16] threshold 3 (424)
-0x0e     PUMP_TABLE2    rw      [10:0] threshold 4 (479), [26:16] threshold 5 (528)
-0x0f     PUMP_TABLE3    rw      [10:0] threshold 6 (577)
+0x0c     PUMP_TABLE0    rw      [10:0] threshold 0 (207), [26:16] threshold 1 (254)
+0x0d     PUMP_TABLE1    rw      [10:0] threshold 2 (312), [26:16] threshold 3 (368)
+0x0e     PUMP_TABLE2    rw      [10:0] threshold 4 (428), [26:16] threshold 5 (480)
+0x0f     PUMP_TABLE3    rw      [10:0] threshold 6 (535)
 0x10     STATUS         r       see below
 0x11     MONITOR_PLUS   r       covariance of the +3.5 % window, signed
 0x12     MONITOR_MINUS  r       covariance of the -3.5 % window, signed
