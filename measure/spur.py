@@ -95,3 +95,61 @@ def worst_spur(phase, sample_rate, min_offset, max_offset=None):
         raise SpurError(f"no bins between {min_offset:.4g} and {max_offset:.4g} Hz")
     k = np.flatnonzero(band)[np.argmax(level[band])]
     return float(offsets[k]), float(level[k])
+
+
+def cycle_phasors(time, values, frequency, start, cycles, points_per_cycle=256):
+    """Complex amplitude of the tone at frequency in each of cycles whole periods from start, and the
+    drift (units per second) that was taken out first.
+
+    The drift is the slope of a straight line through the periods' means, so a ramp under a periodic
+    ripple is removed exactly and a sinusoid alone is left as it is.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise SpurError("time and values need the same shape and at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SpurError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SpurError("time is not strictly increasing")
+    if not frequency > 0:
+        raise SpurError("tone frequency must be positive")
+    if int(cycles) != cycles or cycles < 2:
+        raise SpurError(f"{cycles} periods, at least two whole ones are needed")
+    period = 1 / frequency
+    if start < time[0] or start + cycles * period > time[-1] * (1 + 1e-12):
+        raise SpurError(f"{cycles} periods from {start:.4g} s run outside the waveform "
+                        f"({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    offsets = np.arange(points_per_cycle) / points_per_cycle * period
+    grid = start + np.arange(cycles)[:, None] * period + offsets[None, :]
+    uniform = np.interp(grid, time, values)
+    centres = start + (np.arange(cycles) + 0.5) * period
+    drift = np.polyfit(centres, uniform.mean(axis=1), 1)[0]
+    uniform -= drift * (grid - start)
+    phasor = np.exp(-2j * np.pi * frequency * offsets)
+    return 2 * (uniform * phasor).mean(axis=1), float(drift)
+
+
+def periodicity_error(phasors):
+    """Largest change of the phasor from one period to the next, as a fraction of their mean's size."""
+    phasors = np.asarray(phasors, dtype=complex)
+    if phasors.ndim != 1 or phasors.size < 2:
+        raise SpurError("periodicity needs the phasors of two periods or more")
+    if not np.all(np.isfinite(phasors)):
+        raise SpurError("phasors hold values that are not finite")
+    mean = abs(np.mean(phasors))
+    if mean == 0:
+        raise SpurError("the tone is zero, so its periodicity is undefined")
+    return float(np.max(np.abs(np.diff(phasors))) / mean)
+
+
+def largest(values):
+    """Index and value of the largest of several finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise SpurError("no values to pick the largest from")
+    if not np.all(np.isfinite(values)):
+        raise SpurError("values hold entries that are not finite")
+    index = int(np.argmax(values))
+    return index, float(values[index])

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.spur import SpurError, fm_spur_dbc, phase_spectrum_dbc, tone_amplitude, worst_spur
+from measure.spur import (SpurError, cycle_phasors, fm_spur_dbc, largest, periodicity_error, phase_spectrum_dbc,
+                           tone_amplitude, worst_spur)
 
 REF = 125e6
 
@@ -68,3 +69,69 @@ def test_bad_inputs_fail():
         tone_amplitude(time, phase[:-1], 1e6)
     with pytest.raises(SpurError):
         fm_spur_dbc(-1e-3, 90e6, REF)
+
+
+def ripple(time, amplitude, drift=0.0, phase=0.4):
+    return 0.6 + drift * time + amplitude * np.sin(2 * np.pi * REF * time + phase) + 0.3 * amplitude * np.sin(4 * np.pi * REF * time)
+
+
+def test_cycle_phasors_under_a_ramp():
+    time = np.sort(np.random.default_rng(5).uniform(0, 100e-9, 40000))
+    phasors, drift = cycle_phasors(time, ripple(time, 30e-6, drift=1e-3 / 8e-9), REF, 4e-9, 10)
+    assert drift == pytest.approx(1e-3 / 8e-9, rel=1e-3)
+    assert np.abs(phasors) == pytest.approx(np.full(10, 30e-6), rel=2e-3)
+    # sin(x + 0.4) is a cosine at 0.4 - 90 degrees, the phasor's angle at the start of each period
+    expected = 0.4 - np.pi / 2 + 2 * np.pi * REF * 4e-9
+    assert np.angle(phasors * np.exp(-1j * expected)) == pytest.approx(np.zeros(10), abs=2e-3)
+
+
+def test_cycle_phasors_of_a_tone_alone():
+    time = np.linspace(0, 100e-9, 20001)
+    phasors, drift = cycle_phasors(time, ripple(time, 60e-6), REF, 8e-9, 8)
+    assert abs(drift) < 1e-3
+    assert np.abs(phasors) == pytest.approx(np.full(8, 60e-6), rel=1e-3)
+
+
+def test_periodicity():
+    steady = np.full(6, 30e-6 * np.exp(0.3j))
+    assert periodicity_error(steady) == pytest.approx(0.0, abs=1e-12)
+    growing = steady.copy()
+    growing[-1] *= 1.1
+    assert periodicity_error(growing) == pytest.approx(3e-6 / abs(np.mean(growing)), rel=1e-9)
+    time = np.linspace(0, 100e-9, 20001)
+    settling = ripple(time, 30e-6) + 2e-3 * np.exp(-time / 30e-9)
+    phasors, _ = cycle_phasors(time, settling, REF, 8e-9, 10)
+    assert periodicity_error(phasors) > 0.2
+    phasors, _ = cycle_phasors(time, ripple(time, 30e-6), REF, 8e-9, 10)
+    assert periodicity_error(phasors) < 1e-3
+
+
+def test_largest_in_both_orders():
+    assert largest([-96.0, -81.0]) == (1, -81.0)
+    assert largest([-81.0, -96.0]) == (0, -81.0)
+    assert largest([88e6, 107e6, 51e6]) == (1, 107e6)
+
+
+def test_bad_ripple_inputs_fail():
+    time = np.linspace(0, 100e-9, 20001)
+    values = ripple(time, 30e-6)
+    with pytest.raises(SpurError):
+        cycle_phasors(time, values, REF, 8e-9, 12)
+    with pytest.raises(SpurError):
+        cycle_phasors(time[:5000], values[:5000], REF, 8e-9, 8)
+    broken = values.copy()
+    broken[7000] = np.nan
+    with pytest.raises(SpurError):
+        cycle_phasors(time, broken, REF, 8e-9, 8)
+    with pytest.raises(SpurError):
+        cycle_phasors(time[::-1], values, REF, 8e-9, 8)
+    with pytest.raises(SpurError):
+        cycle_phasors(time, values, REF, 8e-9, 1)
+    with pytest.raises(SpurError):
+        periodicity_error([30e-6])
+    with pytest.raises(SpurError):
+        periodicity_error([30e-6, np.nan])
+    with pytest.raises(SpurError):
+        largest([])
+    with pytest.raises(SpurError):
+        largest([-90.0, np.nan])
