@@ -34,8 +34,8 @@ EDGE = 40e-12
 RELEASE = 0.5 * PERIOD + loop.RELEASE_AFTER
 DTC_DELAY_GUESS = 1.2e-9
 
-# one compared cycle that aligns the edges, SEARCH cycles that each move the divider edge by their own
-# net charge, and the rest with the edge held, the last HOLD of them read
+# one compared cycle that aligns the edges, SEARCH cycles that move the divider edge by their own net
+# charge, and the rest, the last HOLD of them read
 CYCLES = 10
 SEARCH = 4
 HOLD = 6
@@ -51,7 +51,11 @@ OPTIONS = ".option reltol=1e-4 trtol=1"
 # the spur by 0.8 and 1.6 dB
 PERIODIC_LIMIT = 0.1
 RESIDUAL_LIMIT = 0.2
-GATE_LIMIT = 0.05
+
+# The series pair is read at 5 MHz and passed 4 to 5 % more of vctrl at the reference than the hv
+# slice's gate in the first mismatch samples, so the ripple is scaled to the gate; a pair 10 % off
+# would no longer stand for the network's one pole.
+GATE_LIMIT = 0.1
 
 
 class SpurBench(loop.model_bench().ModelBench):
@@ -103,8 +107,9 @@ class SpurBench(loop.model_bench().ModelBench):
 
     def ripple(self, control, load, reference_bias, delay):
         """The transient: the divider's edge aligned with the reference's at the PFD in the first compared
-        cycle, moved in each of the next SEARCH cycles by its net charge over SLOPE_GUESS, as the loop
-        would move it, and then held."""
+        cycle and then moved as the loop would move it. Each cycle it follows the last reference period,
+        since the reference buffer's delay still drifts by up to 0.3 ps a cycle after its preset, and in
+        each of the first SEARCH cycles it also moves by the cycle's net charge over SLOPE_GUESS."""
         branches = self.filter_branches("")
         saved = " ".join(["v(ref_clk) v(div_clk) v(up) v(dn) v(cp_out) v(vctrl) v(vtune)"]
                          + [vector for vector, _ in branches])
@@ -124,22 +129,24 @@ class SpurBench(loop.model_bench().ModelBench):
             "let delay = delay + ref_edge - div_edge",
             f"alter @vdiv_source[pulse] = [ 0 {self.vdd} $&delay {shape} ]",
         ]
-        for cycle in range(1, SEARCH + 1):
+        for cycle in range(1, CYCLES):
             lines += [
                 "delete all",
                 f"stop when time > {delay + PAUSE_AFTER + cycle * PERIOD:.6e}",
                 "resume",
+                f"meas tran ref_last when v(ref_clk)={level} rise={cycle}",
                 f"meas tran ref_edge when v(ref_clk)={level} rise={cycle + 1}",
-                f"let window_start = ref_edge - {PERIOD / 2:.4e}",
-                f"let window_stop = ref_edge + {PERIOD / 2:.4e}",
+                f"let delay = delay + ref_edge - ref_last - {PERIOD:.6e}",
             ]
-            lines += [f"meas tran q{index} integ {vector} from=$&window_start to=$&window_stop"
-                      for index, (vector, _) in enumerate(branches)]
-            lines += [
-                f"let charge = {charge}",
-                f"let delay = delay - charge / {SLOPE_GUESS:.4e}",
-                f"alter @vdiv_source[pulse] = [ 0 {self.vdd} $&delay {shape} ]",
-            ]
+            if cycle <= SEARCH:
+                lines += [
+                    f"let window_start = ref_edge - {PERIOD / 2:.4e}",
+                    f"let window_stop = ref_edge + {PERIOD / 2:.4e}",
+                ]
+                lines += [f"meas tran q{index} integ {vector} from=$&window_start to=$&window_stop"
+                          for index, (vector, _) in enumerate(branches)]
+                lines += [f"let charge = {charge}", f"let delay = delay - charge / {SLOPE_GUESS:.4e}"]
+            lines.append(f"alter @vdiv_source[pulse] = [ 0 {self.vdd} $&delay {shape} ]")
         lines += ["delete all", "resume"]
         lines.append(f"write ripple.raw {saved}")
         self.simulate("ripple", self.body(control, load, reference_bias, delay),
@@ -275,11 +282,12 @@ def main():
     # compared cycle aligns it
     run, branches = bench.ripple(control, load, reference_bias, 0.5 * PERIOD - DTC_DELAY_GUESS)
     found = analyse(run, branches, vdd)
-    amplitude = abs(np.mean(found["phasors"]))
+    tuning_node = abs(np.mean(found["phasors"]))
+    amplitude = tuning_node * low_slice / pair
     periodicity = spur.periodicity_error(found["phasors"])
 
     # the residual charge comes each cycle at the edge, so its tone would stand beside the ripple's
-    residual_share = 2 * abs(found["residual"]) * REFERENCE_HZ * transimpedance / amplitude
+    residual_share = 2 * abs(found["residual"]) * REFERENCE_HZ * transimpedance / tuning_node
     level = spur.fm_spur_dbc(amplitude, gain, REFERENCE_HZ)
 
     cpu_after = resource.getrusage(resource.RUSAGE_SELF)
@@ -306,6 +314,7 @@ def main():
     print(f"residual_share = {residual_share:.4f}")
     print(f"drift_uv_per_cycle = {found['drift'] * PERIOD * 1e6:.3f}")
     print(f"transimpedance_ohm = {transimpedance:.1f}")
+    print(f"tuning_node_125mhz_uv = {tuning_node * 1e6:.4f}")
     print(f"ripple_125mhz_uv = {amplitude * 1e6:.4f}")
     print(f"periodicity_error = {periodicity:.4f}")
     print(f"ref_spur_dbc = {level:.2f}")
