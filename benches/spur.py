@@ -47,9 +47,11 @@ MAX_STEP = "200p"
 # edge by about 0.5 ps, and the ripple's tone by 6 % and 5 degrees from one period to the next.
 OPTIONS = ".option reltol=1e-4 trtol=1"
 
-# a tone that changes by 10 % a period, or a residual whose tone is a fifth of the ripple's, moves
-# the spur by 0.8 and 1.6 dB
-PERIODIC_LIMIT = 0.1
+# The simulator's scatter of 0.1 to 0.25 ps on the divider edge moved the tone by 4 to 14 % from one
+# period to the next in the mismatch samples at slow, where a ripple still settling after the search
+# changed by half; a fifth moves the spur by 1.6 dB, as does a residual whose tone is a fifth of the
+# ripple's.
+PERIODIC_LIMIT = 0.2
 RESIDUAL_LIMIT = 0.2
 
 # The series pair is read at 5 MHz and passed 4 to 5 % more of vctrl at the reference than the hv

@@ -97,12 +97,13 @@ def worst_spur(phase, sample_rate, min_offset, max_offset=None):
     return float(offsets[k]), float(level[k])
 
 
-def cycle_phasors(time, values, frequency, start, cycles, points_per_cycle=256):
+def cycle_phasors(time, values, frequency, start, cycles, order=3, points_per_cycle=256):
     """Complex amplitude of the tone at frequency in each of cycles whole periods from start, and the
-    drift (units per second) that was taken out first.
+    drift (units per second) at the middle of them.
 
-    The drift is the slope of a straight line through the periods' means, so a ramp under a periodic
-    ripple is removed exactly and a sinusoid alone is left as it is.
+    The drift is a polynomial of the given order through the periods' means. It is taken out before the
+    phasors, since the change of a drift's slope from one period to the next would otherwise show as a
+    tone of about that change over pi. A sinusoid alone has equal means and is left as it is.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -114,8 +115,8 @@ def cycle_phasors(time, values, frequency, start, cycles, points_per_cycle=256):
         raise SpurError("time is not strictly increasing")
     if not frequency > 0:
         raise SpurError("tone frequency must be positive")
-    if int(cycles) != cycles or cycles < 2:
-        raise SpurError(f"{cycles} periods, at least two whole ones are needed")
+    if int(cycles) != cycles or cycles < 2 or cycles <= order:
+        raise SpurError(f"{cycles} periods, more than the drift's order {order} and at least two are needed")
     period = 1 / frequency
     if start < time[0] or start + cycles * period > time[-1] * (1 + 1e-12):
         raise SpurError(f"{cycles} periods from {start:.4g} s run outside the waveform "
@@ -124,11 +125,14 @@ def cycle_phasors(time, values, frequency, start, cycles, points_per_cycle=256):
     offsets = np.arange(points_per_cycle) / points_per_cycle * period
     grid = start + np.arange(cycles)[:, None] * period + offsets[None, :]
     uniform = np.interp(grid, time, values)
-    centres = start + (np.arange(cycles) + 0.5) * period
-    drift = np.polyfit(centres, uniform.mean(axis=1), 1)[0]
-    uniform -= drift * (grid - start)
+
+    # periods' means against their centres, in periods from the middle to keep the fit well scaled
+    middle = start + cycles * period / 2
+    centres = (np.arange(cycles) + 0.5 - cycles / 2)
+    drift = np.polynomial.Polynomial.fit(centres, uniform.mean(axis=1), order, domain=[-1, 1], window=[-1, 1])
+    uniform -= drift((grid - middle) / period)
     phasor = np.exp(-2j * np.pi * frequency * offsets)
-    return 2 * (uniform * phasor).mean(axis=1), float(drift)
+    return 2 * (uniform * phasor).mean(axis=1), float(drift.deriv()(0.0) / period)
 
 
 def periodicity_error(phasors):

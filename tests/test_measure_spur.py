@@ -99,11 +99,23 @@ def test_periodicity():
     growing[-1] *= 1.1
     assert periodicity_error(growing) == pytest.approx(3e-6 / abs(np.mean(growing)), rel=1e-9)
     time = np.linspace(0, 100e-9, 20001)
-    settling = ripple(time, 30e-6) + 2e-3 * np.exp(-time / 30e-9)
-    phasors, _ = cycle_phasors(time, settling, REF, 8e-9, 10)
-    assert periodicity_error(phasors) > 0.2
+    growing = 0.6 + 30e-6 * (1 - 0.8 * np.exp(-time / 20e-9)) * np.sin(2 * np.pi * REF * time)
+    phasors, _ = cycle_phasors(time, growing, REF, 8e-9, 10)
+    assert periodicity_error(phasors) > 0.15
     phasors, _ = cycle_phasors(time, ripple(time, 30e-6), REF, 8e-9, 10)
     assert periodicity_error(phasors) < 1e-3
+
+
+def test_cycle_phasors_under_a_decaying_drift():
+    # a straight line through the means would leave the change of the drift's slope as a tone of 20 %
+    time = np.linspace(0, 100e-9, 40001)
+    values = ripple(time, 30e-6) + 1e-3 * np.exp(-time / 52e-9)
+    phasors, drift = cycle_phasors(time, values, REF, 40e-9, 6)
+    assert np.abs(phasors) == pytest.approx(np.full(6, 30e-6), rel=5e-3)
+    assert periodicity_error(phasors) < 0.01
+    assert drift == pytest.approx(-1e-3 / 52e-9 * np.exp(-64e-9 / 52e-9), rel=0.02)
+    phasors, _ = cycle_phasors(time, values, REF, 40e-9, 6, order=1)
+    assert periodicity_error(phasors) > 0.05
 
 
 def test_largest_in_both_orders():
@@ -127,6 +139,8 @@ def test_bad_ripple_inputs_fail():
         cycle_phasors(time[::-1], values, REF, 8e-9, 8)
     with pytest.raises(SpurError):
         cycle_phasors(time, values, REF, 8e-9, 1)
+    with pytest.raises(SpurError):
+        cycle_phasors(time, values, REF, 8e-9, 3)
     with pytest.raises(SpurError):
         periodicity_error([30e-6])
     with pytest.raises(SpurError):
