@@ -696,6 +696,79 @@ Wider up switches and source legs
   source node, and raised the locked-state noise at 1 MHz by 7 %. Source legs of twice the width as well gave
   -0.65 % at code 7, but +4.17 % at code 0, 0.25 V and 12 % more noise. Neither is kept.
 
+Reference spur bench
+~~~~~~~~~~~~~~~~~~~~
+
+The spur bench (``benches/spur.py``) holds the PFD and pump at their own lock point between the reference buffer
+and the DTC. A 0.8 V peak-to-peak sine from 50 ohm drives the reference buffer, and a pulse source through a kit
+buffer drives the DTC at code 128. The detector loads both PFD inputs, the bias block feeds the pump, and the
+filter's output is loaded by the oscillator's control network, as the series pair that the loop bench reads from
+the oscillator at rest at 5 MHz. The pump runs at trim code 7, every unit on, which gives the largest current
+and the most switched units of any code, so with the largest oscillator gain it bounds the spur of whatever code
+the logic's trim picks. No offset trim is applied.
+
+The filter is preset at the control voltage where the highest channel (1.89 GHz) meets the curve of the band
+that band search keeps for it. In one transient the first compared cycle aligns the divider's edge with the
+reference's at the PFD, the next four move it by their own net charge over 300 uA, and every later cycle moves
+it by the deviation of the last reference period, as the loop follows a slow drift of the reference. The
+ripple's 125 MHz phasor is taken at the tuning node in each of the last six periods, after a cubic through the
+periods' means is removed, and is scaled to the hv slice's gate by the two transfers at 125 MHz from an .ac run
+of the oscillator at rest. The gain is the largest slope between neighbouring points 0.1 V apart from 0.25 to
+0.95 V on that band, from 2 ns oscillator points as the model bench takes them. The varactor is the same in
+every band and its gain grows about as the cube of the frequency, so the band of the highest channel bounds
+every band that a channel uses, and the pump's range holds every lock point. A run fails when the phasor changes
+by more than a fifth from one period to the next, when the tone of the residual net charge exceeds a fifth of
+the ripple's, or when the series pair and the gate differ by more than 10 % at 125 MHz.
+
+At slow the five mismatch samples give -99.14 to -90.04 dBc against the limit of -45 dBc, with a largest gain of
+107.3 to 107.8 MHz/V between 0.65 and 0.75 V on band 3, 25.7 to 73.2 uV at 125 MHz on the hv slice's gate, lock
+offsets from -23.5 to +7.3 ps, residual charges of -0.13 to +0.05 fC a cycle (tones 1.4 to 6.9 % of the
+ripple's) and period-to-period changes of 2.2 to 13.9 %. Both configurations give the same figures, since their
+netlists are the same, and a sample takes 1.9 to 2.3 CPU minutes, 1.2 to 1.8 of them in the transient (``signoff
+sim`` of the spur bench at slow in both configurations at 0967226).
+
+Reference edges 86 ps apart at the default tolerance
+  The first transients ran without a reltol option, at ngspice's default of 1e-3. The reference buffer's edges,
+  sampled from the sine at steps of up to 200 ps, moved by up to 86 ps from one period to the next, and one run
+  stopped on a time step too small at ref_in. Every deck of the bench now runs at reltol 1e-4.
+
+Divider edge scattered by 0.5 ps
+  At reltol 1e-4 with the default trtol, the steps through the DTC's ramp and the pump's pulses moved the
+  divider edge by about 0.5 ps from one period to the next with its source held. At code 7 that is 0.2 fC of net
+  charge, and the ripple's tone moved by 6 % and 5 degrees a period. With trtol=1 the edge moves by 0.1 to 0.25
+  ps, at about 8 CPU seconds a cycle against 3.4 (nominal slow, schematic of the rest, extracted PFD and pump).
+  The tone then moves by 4 to 14 % a period in the mismatch samples at slow, the most where the ripple is
+  smallest, and the periodicity limit is a fifth.
+
+Forced time points
+  A source of zero value with corners every 20 ps over each edge and pulse forces the same time points in every
+  period, and it held the tone within 1 % a period. Every corner restarts the time step, so the run took 860
+  time points a cycle and 187 CPU seconds for 16 cycles. Not kept.
+
+Divider edge moved by the charge in every cycle
+  With the charge feedback kept on through the read window, the bench's own loop answered the simulator's edge
+  scatter with a two-period alternation of 0.3 ps, and the tone changed by 17 % a period. The charge now moves
+  the edge in the four search cycles only.
+
+Reference buffer drifting after its preset
+  The buffer's coupling node is preset from the reference_bias run of the loop bench, and with the divider held
+  after the search the reference periods still came 0.26 ps long at first and 0.06 ps long ten cycles later
+  (slow, mismatch sample 4, signoff sim at c62c42d). The residual net charge grew to -0.24 fC, a tone 22 % of
+  the ripple's, and the phasor changed by 11 % a period. The divider edge now follows the last reference period
+  in every cycle.
+
+Tone from a decaying drift
+  The filter's slow mode (R1 against the 7 pF of C2, C3 and the gates, about 50 ns) still settles through the
+  read window after the search's first charges. A straight line through the periods' means left the change of
+  its slope from one period to the next, which shows as a tone of about that change over pi, and in mismatch
+  sample 4 at slow the phasor grew from 18 to 33 uV over nine periods while vctrl's moved by 6 % (signoff sim at
+  5cafabd). A cubic through the means is removed now, and the last six of those periods read 25.6 to 28.4 uV.
+
+Series pair against the gate at 125 MHz
+  The control load's series pair, read at 5 MHz on band 3, passes 0.262 to 0.264 of vctrl to the tuning node at
+  125 MHz, where the hv slice's gate takes 0.250 to 0.252 (slow, nominal and mismatch samples). The ripple is
+  scaled by the ratio of the two, and the lv slice's gate takes 0.246 to 0.247.
+
 Layout of the PFD and pump
 --------------------------
 

@@ -50,6 +50,7 @@ fed by those block runs at the same corner, as the last column says. The corners
 | closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.92 | 1.23 | model, model in the CI run of 4943b13 |
 | worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -42.05 | -41.47 | -42.40 | model with the logic's LMS gain, model in the CI run of 4943b13 |
 | fractional spur of three mismatch samples (dBc) | at most -35 | -40.94, -42.08, no value |  |  | model, model in the CI run of 4943b13, three samples at tt (pending) |
+| reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc) | at most -45 |  | -90.04 |  | extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain at slow (107.8 MHz/V), spur by `signoff sim` at 0967226 in both configurations (five samples each, -99.14 to -90.04 dBc) |
 | cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 129.7 | 133.8 | 138.2 | model with the RTL, model in the CI run of 4943b13 |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of 4943b13 |
 | monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8191 | model with the RTL, model in the CI run of 4943b13 |
@@ -101,6 +102,10 @@ time a run were:
 | pfd | 3 | 2.0 to 2.2 | about the wall time |
 | pump_search, pump_balance, bias, cml_div2 | 3 each | 0.2 to 0.7 | about the wall time |
 
+The spur bench was added after that run. It makes one ngspice run at a time and took 1.9 to 2.3 CPU minutes a
+sample, 1.2 to 1.8 of them in its transient (`signoff sim` of the spur bench at slow, five samples in each
+configuration, two at a time, at 0967226), so its ten runs add about 21 CPU minutes to CI.
+
 The clean-clone runs before it took 27 minutes and 184 CPU minutes (40e9863, nothing else on the machine,
 SIGNOFF FAIL because the third mismatch sample stopped in its pump runs, whose sweep e252c3b widened), 37 minutes
 and 187 CPU minutes (e252c3b, with two analysis jobs of two ngspice runs each beside it) and 29 minutes and 181
@@ -145,7 +150,7 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth at tt, cold start on
 the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
 drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
-recorded in doc/attempts but is not in the loop yet), the reference spur bench, the OpenROAD flow, the datasheet,
+recorded in doc/attempts but is not in the loop yet), the OpenROAD flow, the datasheet,
 the crossings, the two planted circuit faults, the repairs of the second review that are not built, and CI's time.
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
@@ -161,6 +166,16 @@ schematics in LVS (`signoff run signoff/pfd_pump.toml --only drc,lvs,pex` at 894
 ![PFD layout](doc/pfd_layout.png)
 
 ![charge pump layout](doc/charge_pump_layout.png)
+
+The drawn cells against their schematics at tt, from `signoff sim signoff/icefield.toml pfd --corner tt` and
+the same for charge_pump, each with and without `--schematic`, at 1293f9a:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| reset pulse: the shorter of the up and down pulses at zero phase error (ps) | 404.1 | 204.4 |
+| up and down pulses at zero phase error (ps) | 404.1, 458.2 | 204.4, 223.4 |
+| worst up and down mismatch over codes 0, 3 and 7 at 0.25, 0.6 and 0.95 V (%) | +0.755 (code 7, 0.25 V) | -0.283 (code 7, 0.95 V) |
+| charge at zero phase error, code 3, 0.6 V (fC) | 0.653 | 1.834 |
 
 Targets of the plan that the first-cut blocks do not meet yet, with no locked row on them:
 
