@@ -724,8 +724,14 @@ At slow the five mismatch samples give -99.14 to -90.04 dBc against the limit of
 107.3 to 107.8 MHz/V between 0.65 and 0.75 V on band 3, 25.7 to 73.2 uV at 125 MHz on the hv slice's gate, lock
 offsets from -23.5 to +7.3 ps, residual charges of -0.13 to +0.05 fC a cycle (tones 1.4 to 6.9 % of the
 ripple's) and period-to-period changes of 2.2 to 13.9 %. Both configurations give the same figures, since their
-netlists are the same, and a sample takes 1.9 to 2.3 CPU minutes, 1.2 to 1.8 of them in the transient (``signoff
-sim`` of the spur bench at slow in both configurations at 0967226).
+netlists are the same, and a sample takes 1.9 to 2.3 CPU minutes, 1.2 to 1.8 of them in the transient
+(``signoff sim`` of the spur bench at slow in both configurations at 0967226).
+
+Without mismatch the bench gives -96.29 dBc at slow. With the schematic PFD and pump in place of the extracted
+cells the five samples give -96.85 to -91.26 dBc, with lock offsets from -35.1 to -10.5 ps
+(``signoff sim signoff/icefield.toml spur --corner slow`` with ``--samples 0``, and with ``--schematic``, at
+0967226). A first cut run by hand on the schematic cells gave -81.1 dBc; its deck was not kept, so the 10 dB
+between the two is not traced.
 
 Reference edges 86 ps apart at the default tolerance
   The first transients ran without a reltol option, at ngspice's default of 1e-3. The reference buffer's edges,

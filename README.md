@@ -50,7 +50,7 @@ fed by those block runs at the same corner, as the last column says. The corners
 | closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.92 | 1.23 | model, model in the CI run of 4943b13 |
 | worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -42.05 | -41.47 | -42.40 | model with the logic's LMS gain, model in the CI run of 4943b13 |
 | fractional spur of three mismatch samples (dBc) | at most -35 | -40.94, -42.08, no value |  |  | model, model in the CI run of 4943b13, three samples at tt (pending) |
-| reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc) | at most -45 |  | -90.04 |  | extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain at slow (107.8 MHz/V), spur by `signoff sim` at 0967226 in both configurations (five samples each, -99.14 to -90.04 dBc) |
+| reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc) | at most -45 |  | -90.04 |  | extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain at slow (107.8 MHz/V), spur by `signoff sim` at 0967226 in both configurations (five samples each, -99.14 to -90.04 dBc; -96.29 dBc without mismatch) |
 | cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 129.7 | 133.8 | 138.2 | model with the RTL, model in the CI run of 4943b13 |
 | monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of 4943b13 |
 | monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8191 | model with the RTL, model in the CI run of 4943b13 |
