@@ -52,6 +52,9 @@ REFERENCE_BIAS_SPREAD = 0.2e-3
 LOADED_PUMP_ERRORS = [step * 1e-12 for step in (-110, -80, -60, -40, -20, -10, 0, 10, 20, 40, 60, 80, 110)]
 
 CP_TRIM = (1, 1, 0)
+
+# root buffer of the logic's ref_clk tree, on the reference buffer's output beside the PFD and detector
+LOGIC_CLOCK_LOAD = "xload_logic load_logic ref_clk vddd 0 sg13g2_buf_1"
 BB_TRIM = (0, 0, 0, 0, 0, 1)
 IDAC = (0, 0, 0, 1, 0, 1)
 
@@ -417,6 +420,7 @@ class Bench:
             "xref ref_in ref_clk vdda 0 ref_buffer",
             "xpfd_load pfd_in ref_clk vddd 0 sg13g2_inv_1",
             "xbb_load bb_in ref_clk vddd 0 sg13g2_inv_1",
+            LOGIC_CLOCK_LOAD,
             "cw_ref ref_clk 0 12f",
         ])
         stop = REFERENCE_SETTLED_CYCLES * REFERENCE_PERIOD
@@ -450,6 +454,7 @@ class Bench:
             "xpre pre vddd 0 sg13g2_tielo",
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], CP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(6)], BB_TRIM),
+            LOGIC_CLOCK_LOAD,
             "cw_ref ref_clk 0 12f",
             "cw_div div_clk 0 12f",
             "cw_up up 0 3f",
@@ -584,7 +589,7 @@ class Bench:
         if self.tank_common is None:
             raise BenchError("the whole deck needs the tank's mean voltage first")
         ports = " ".join([
-            "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early",
+            "ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early ref_clk",
             " ".join(f"code{index}" for index in range(8)), "swallow0 swallow1",
             " ".join(f"band{index}" for index in range(4)), "lowpower",
             " ".join(f"idac{index}" for index in range(6)),
@@ -601,6 +606,7 @@ class Bench:
             "cw_adc_n clk_adc_n 0 0.3p",
             "cadc_in_p adc_in_p 0 20f",
             "cadc_in_n adc_in_n 0 20f",
+            LOGIC_CLOCK_LOAD,
             self.oscillator_controls(band),
             "xen en vddd 0 sg13g2_tiehi",
             "xpre pre vddd 0 sg13g2_tielo",
@@ -618,7 +624,7 @@ class Bench:
             self.divider_state("xtop.xmmd", "xtop.mmd_out"),
         ])
         branches = " ".join(vector for vector, _ in self.filter_branches("xtop."))
-        saved = ("v(xtop.ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1)"
+        saved = ("v(ref_clk) v(div_clk) v(xtop.mmd_out) v(tank_p) v(tank_n) v(early) v(swallow0) v(swallow1)"
                  f" v(xtop.vctrl) {branches}")
         control_lines = "\n".join([
             ".control",
@@ -748,7 +754,7 @@ def ten_cycle_figures(run, vdd, branches, log, offset, release):
     the sum of the filter's input branches, so what the filter passes on to the oscillator's control
     input and takes back later is counted where it leaves the pump.
     """
-    reference = edge_times(run, "v(xtop.ref_clk)", vdd)
+    reference = edge_times(run, "v(ref_clk)", vdd)
     reference = reference[reference > release]
     divided = edge_times(run, "v(div_clk)", vdd)
     divider = edge_times(run, "v(xtop.mmd_out)", vdd)
@@ -858,7 +864,7 @@ def whole_settling(bench, vdd, stop):
     calibration = bench.settle(curve, control, vvp, -math.pi / 2, 26e-9, None, "whole_calibration")
     start, release, _ = place_reference(divided, 0.0, buffer_delays(calibration, vdd), SETTLE_START_ERROR)
     run = bench.transistors(band, control, vvp, start, release, stop, "whole_settling")
-    reference = edge_times(run, "v(xtop.ref_clk)", vdd)
+    reference = edge_times(run, "v(ref_clk)", vdd)
     errors = lock.phase_errors(reference[reference > release], edge_times(run, "v(div_clk)", vdd))
     with open(bench.folder / "whole_settling.csv", "w", newline="") as stream:
         csv.writer(stream).writerows([["cycle", "phase_error_s"], *enumerate(errors)])

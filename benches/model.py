@@ -424,6 +424,7 @@ class ModelBench(loop.Bench):
             "cw_out ref_clk 0 20f",
             "xload_pfd load_pfd ref_clk vddd 0 sg13g2_inv_1",
             "xload_bbpd load_bbpd ref_clk vddd 0 sg13g2_inv_1",
+            loop.LOGIC_CLOCK_LOAD,
         ])
         control = "\n".join([
             "op",

@@ -15,7 +15,7 @@ vsupply_d vddd 0 {vdd}
 vsupply_o vddo 0 {vdd}
 
 * ip with coil and adc clock loads
-xtop ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
+xtop ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early ref_clk
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
 + cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pre_level0 pre_level1 pfd_rst en
@@ -57,6 +57,7 @@ xpre_level0 pre_level0 vddd 0 sg13g2_tielo
 xpre_level1 pre_level1 vddd 0 sg13g2_tielo
 xpfd_rst pfd_rst vddd 0 sg13g2_tielo
 xen en vddd 0 sg13g2_tiehi
+xload_logic load_logic ref_clk vddd 0 sg13g2_buf_1
 vmode mode_in 0 {lowpower*vdd}
 xmode lowpower mode_in vddd 0 sg13g2_buf_1
 

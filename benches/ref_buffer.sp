@@ -18,6 +18,7 @@ xdut ref_in ref_clk vdda 0 ref_buffer
 cw_out ref_clk 0 20f
 xload_pfd load_pfd ref_clk vddd 0 sg13g2_inv_1
 xload_bbpd load_bbpd ref_clk vddd 0 sg13g2_inv_1
+xload_logic load_logic ref_clk vddd 0 sg13g2_buf_1
 
 .option method=trap
 

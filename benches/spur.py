@@ -95,6 +95,7 @@ class SpurBench(loop.model_bench().ModelBench):
             self.ties("trim", ["cptrim0", "cptrim1", "cptrim2"], PUMP_TRIM),
             self.ties("bb", [f"bbtrim{index}" for index in range(6)], loop.BB_TRIM),
             self.release(RELEASE),
+            loop.LOGIC_CLOCK_LOAD,
             "cw_ref ref_clk 0 12f",
             "cw_div div_clk 0 12f",
             "cw_up up 0 3f",

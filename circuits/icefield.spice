@@ -1,4 +1,4 @@
-.subckt icefield ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early
+.subckt icefield ref_in clk_adc_p clk_adc_n tank_p tank_n tank_ct div_clk early ref_clk
 + code0 code1 code2 code3 code4 code5 code6 code7 swallow0 swallow1
 + band0 band1 band2 band3 lowpower idac0 idac1 idac2 idac3 idac4 idac5
 + cptrim0 cptrim1 cptrim2 bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 pre pre_level0 pre_level1 pfd_rst en

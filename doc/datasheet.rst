@@ -120,9 +120,9 @@ vss                ground     0 V                                         every 
 The register interface runs in the ref_clk domain, which is the reference buffer's output. The SoC
 must drive reg_write, reg_address and reg_write_data synchronously to ref_clk, and rst_n must be
 held low while ref_clk runs, since the register block resets synchronously. The logic bench and
-reset test hold rst_n low for eight reference cycles. Note that ``circuits/icefield.spice`` keeps
-ref_clk internal and has no port for it yet, so the logic's ref_clk cannot be connected from the
-top as it stands. The closed-loop benches build their own flattened deck instead.
+reset test hold rst_n low for eight reference cycles. The top brings ref_clk out as a port for the
+logic's clock tree. It is the node that the PFD and the detector compare, so it carries one root
+buffer and nothing else, as the benches load it (one sg13g2_buf_1).
 
 The analog top and the logic connect as follows. Every logic output is a flip-flop output with no
 gate after it (checked on the synthesised netlist by the logic bench). In the benches each
@@ -132,7 +132,7 @@ of the routed logic's output cells.
 ===================  ==================  ==========  ========  =============================================
 icefield_logic port  icefield port       Direction   Clock     Function
 ===================  ==================  ==========  ========  =============================================
-ref_clk              ref_clk (internal)  to logic    ref_clk   reference from ref_buffer, 125 MHz
+ref_clk              ref_clk             to logic    ref_clk   reference from ref_buffer, 125 MHz
 div_clk              div_clk             to logic    div_clk   DTC output, the edge that the PFD sees
 early                early               to logic    div_clk   bang-bang decision, held for 4 ns either side
                                                                of the next div_clk edge
