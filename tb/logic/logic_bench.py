@@ -280,7 +280,9 @@ class Case:
                 self.fractions_seen.add(value(dut.dut.fraction_div))
             return state in (fw.STATE_READY, fw.STATE_FAILED)
 
+        # ready follows the state one reference cycle later, so the status is read a few edges on
         await self.loop.run(finished, limit)
+        await self.loop.run(None, 4)
         return status_now(dut)
 
     def gain(self):
