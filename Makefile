@@ -4,7 +4,7 @@ CONFIG := signoff/icefield.toml
 CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
+.PHONY: setup check test signoff loop sizing tb logic flow cosim whole-settle osc-idac layout layout-pictures clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,6 +27,11 @@ tb:
 # logic bench around the model and the reset test
 logic: setup
 	$(PYTHON) tb/logic/run.py
+
+# the logic through the stock OpenROAD flow in build/flow; NUM_CORES sets its threads
+NUM_CORES ?= 2
+flow:
+	$(PYTHON) flow/run.py --out build/flow --cores $(NUM_CORES)
 
 # logic of the power bench, at the channel that the loop bench locks (N = 14.8)
 cosim:
