@@ -40,3 +40,6 @@ export USE_FILL = 1
 
 # abc's target, div_clk's shortest period; the platform reads no period from this sdc
 export ABC_CLOCK_PERIOD_IN_PS = 6380
+
+# per-corner slack, area and power beside the flow's own final report
+export POST_FINAL_REPORT_TCL = $(ICEFIELD_ROOT)/flow/final_report.tcl
