@@ -4,7 +4,7 @@ CONFIG := signoff/icefield.toml
 CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic flow cosim whole-settle osc-idac layout layout-pictures clean
+.PHONY: setup check test signoff loop sizing tb logic flow flow-picture cosim whole-settle osc-idac layout layout-pictures clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -32,6 +32,10 @@ logic: setup
 NUM_CORES ?= 2
 flow:
 	$(PYTHON) flow/run.py --out build/flow --cores $(NUM_CORES)
+
+# doc/logic_layout.png from the flow's final picture in build/flow
+flow-picture:
+	$(PYTHON) -c "from PIL import Image; Image.open('build/flow/reports/ihp-sg13g2/icefield_logic/base/final_all.webp.png').convert('RGB').resize((480, 480), Image.LANCZOS).quantize(colors=64).save('doc/logic_layout.png', optimize=True)"
 
 # logic of the power bench, at the channel that the loop bench locks (N = 14.8)
 cosim:

@@ -965,6 +965,39 @@ multiplier into the code register. That is 1.70 ns of slack at 8 ns and about
 periods by the change in DTC delay from one edge to the next, so the flow's
 constraint should use the shortest period, about 7 ns, rather than 8 ns.
 
+Converter product longer than div_clk's shortest period
+  The first run of the stock OpenROAD flow with the slow Liberty (1.08 V, 125 C) and the 5 %
+  derate timed the path from the LMS gain through the monitor's offset adder, the 16 by 16 product,
+  the leftover's add and the clip at 11.65 ns against the 6.38 ns period at synthesis, and -5.75 ns
+  of slack after the clock tree. The offset gain is now registered, and the converter takes the
+  residue one edge ahead (the modulator's next accumulator value), reduces the partial products to
+  a sum and a carry row at that edge, and adds them with the leftover at the next. The code is the
+  same function of the residue as before, and the gain reaches it two edges later. ``make -C tb
+  test``, the reset test and the logic bench passed on the change (commit 214ccc6).
+
+Regressor recursion longer than div_clk's shortest period
+  The running mean, x0 and the second difference lay in the same cycle as the recursion, and the
+  dead-zone compare came after the clip: -2.64 ns of slack at synthesis. x0 is now taken from the
+  values that residue_paired and the mean take at the same edge, the difference is held one edge so
+  that the recursion runs one edge behind its input, a2 y2 is formed one edge early from y1, and
+  active and negative come from y1 one edge later, with the decision held two edges to stay paired.
+  The filter's arithmetic and its pairing with the decision are unchanged, and the logic bench passed
+  on it. The products were written as Booth rows reduced in a carry-save tree, but abc maps the
+  whole cone again, so the path stayed at 8.36 ns at synthesis (8.37 ns before). Keeping the tree's
+  levels with keep attributes gave 25,400 cells and 8.75 ns. Not fixed: after the clock tree the
+  recursion still misses by about 3.3 ns (Place and route in doc/logic.rst).
+
+Gray count's top bit merged with the binary count
+  Synthesis merges the top bit of the edge counter's Gray code with the top bit of its binary count,
+  so an exception from the Gray flops missed edge_crossing.first[11] and timed it as a synchronous
+  path to ref_clk. The constraint now names only the receiver's first stage.
+
+Status read in the cycle that READY was entered
+  The bench stops a calibration case when the state reads READY, but ready follows the state one
+  reference cycle later. With the converter's gain two edges later, lms_gain_step_band7_high_end
+  read the status inside that cycle and missed ready. The bench now reads the status four divider
+  edges after the state.
+
 Regressor synthesis took over 8 minutes
   With all five coefficients of the loop replica as registers, the 16 by 18 and 16 by 22 bit
   multipliers kept yosys's mapping busy for over 8 minutes. The numerator is now fixed at the error

@@ -48,7 +48,12 @@ left over from the previous edge, takes the integer part of the sum as the code 
 new fraction for the next edge. The rounding error of each edge then lies between -1 and +1
 code, but its running sum stays within one code, so the error is first-order shaped and has
 no slow drift inside the loop bandwidth. A sum beyond code 255 gives 255 and clears the
-leftover. While the sequencer holds the modulator, both are in reset, so swallow is Nint
+leftover. The product is formed over two edges, because one period of div_clk at its
+shortest is too short for it at the slow corner. At the edge before the code is taken, the
+converter takes the value that the accumulator takes at that edge, multiplies it by the
+gain in use and keeps the partial products as a sum and a carry row. At the next edge it
+adds them with the leftover. The gain in use (the frozen gain with the monitor's offset) is
+itself registered, so a new gain reaches the code two edges after LMS sets it. While the sequencer holds the modulator, both are in reset, so swallow is Nint
 less 14, the code is 0 and the leftover is empty.
 
 Regressor, LMS and detector trim
@@ -61,7 +66,10 @@ subtracts a running mean of the residue (time constant 256 cycles) and passes th
 difference through a second-order replica of the loop's error transfer. A type II loop's
 error transfer has a double zero at dc, so the numerator is fixed at (1 - 1/z)^2 and the
 two pole coefficients a1 and a2 are registers with 14 fractional bits. A cycle whose
-filtered regressor lies within the dead zone is not active.
+filtered regressor lies within the dead zone is not active. The filter runs one edge behind
+its input and the dead-zone compare one edge behind the filter, so active, the regressor's
+sign and the decision leave the regressor two edges after the decision is read, still
+paired. This keeps the subtractions and compares out of the recursion's cycle.
 
 ``lms`` adds the step to the gain on every active cycle where the decision and the sign
 of the regressor agree (the edge is early and the residue above its mean), and subtracts
@@ -432,6 +440,108 @@ Bit    STATUS field
 20:16  sequencer state (0 IDLE to 17 FAILED, in the order of the start-up table, with
        MONITOR_RUN 15 and MONITOR_RETURN 16; code 14 is not used)
 =====  ===========================================================
+
+Place and route
+---------------
+
+The logic is taken through the kit's stock OpenROAD flow for ihp-sg13g2 by
+``make flow`` (``python3 flow/run.py``), which runs the flow in build/flow, or in the run
+folder that signoff gives the flow bench. flow/config.mk reads the SystemVerilog through
+yosys's read_slang and times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty in one session. Note that the slow Liberty's supply lies below the 1.14 V of the
+project's slow corner. The core is placed at 45 % utilisation, the clock tree keeps to the
+Liberty's fanout of 8 (clusters of 8, a buffer every 100 um from the root), and the tracks
+lie on the cells' 0.48 by 0.42 um grid. Timing is repaired after the clock tree with the SDC
+read again, so its port budgets count from the registers' mean clock arrival. Fill cells
+carry no decaps. flow/final_report.tcl adds each corner's worst slack, the cell count, the
+areas and the power to the flow's final report, and measure/flow_report.py reads them.
+
+Constraints
+~~~~~~~~~~~
+
+flow/icefield_logic.sdc derates every cell and net delay by 5 %, early and late, so setup
+and hold both see it. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF.
+
+=================================  ==========================  ==================================
+Constraint                         Value                       Reason
+=================================  ==========================  ==================================
+ref_clk                            8 ns                        125 MHz reference
+div_clk                            6.38 ns                     modulus 14 at 1.89 GHz (7.407 ns)
+                                                               less the DTC's full scale at slow
+                                                               (1.023 ns) between two edges
+clock uncertainty                  0.1 ns setup, 0.05 ns hold
+reg_write, reg_address,            2.0 ns max, 0 min after     host clocked by ref_clk
+reg_write_data                     ref_clk
+reg_read_data                      2.0 ns max, 0 min           read by the host on ref_clk
+early                              4.8 ns max, 3.5 min after   the detector's latch opens on
+                                   div_clk                     ref_clk's falling edge, which in
+                                                               lock lies 3.6 to 4.4 ns after the
+                                                               div_clk edge (duty cycle 45 to
+                                                               55 %), plus 0.08 to 0.3 ns
+                                                               through the latch and 0.1 ns of
+                                                               phase error
+band, idac, lowpower, cp_trim,     3.0 ns max, 0 min           settled within 5 ns of ref_clk
+pre, pre_level, pfd_rst, bias_en,
+ready
+code, swallow, bb_trim             1.38 ns max, 0 min          settled within 5 ns of div_clk
+=================================  ==========================  ==================================
+
+The two clocks are unrelated outside lock, so no crossing is timed as a synchronous path.
+Each kind of crossing is held to one shortest div_clk period (6.38 ns) of data path by
+set_max_delay -ignore_clock_latency, and its hold check is removed.
+
+==========================================  ==================================================
+Crossing                                    Why one period of data path holds
+==========================================  ==================================================
+rst_n                                       asserted at once, released through two flops in
+                                            each domain
+oscillator_on to the div_clk reset pair     the same, into div_clk
+requests, status bits, readback handshake   two-flop synchronisers
+edge count into band search and lock        Gray code, so a skew below one div_clk period
+detection                                   reads the old or the new count
+readback word (gain and bb_trim)            held from before its acknowledge crosses
+Nint, fraction, replica poles, dead zone,   written only while the sequencer holds the
+initial gain, LMS steps, minimum active     modulator; the fraction is taken on its
+cycles, trim override                       synchronised toggle
+loop-gain total, monitor covariances        read only after their done bit has crossed
+==========================================  ==================================================
+
+Results
+~~~~~~~
+
+The figures below come from ``python3 flow/run.py --out build/flow --cores 2`` at commit
+51049c9 (RTL of commit 214ccc6), whose final report step was run again with
+flow/final_report.tcl in place (commit 2bf8955). They are taken on the routed layout with
+the flow's OpenRCX extraction. Power is the routed block's with both clocks at 125 MHz, as
+in lock, and every input toggling once in ten clock cycles (activity 0.1), propagated
+through the logic by OpenSTA. The run took 36.0 minutes and 69.4 CPU minutes.
+
+=======================================  ==============  ==============
+Figure                                   slow            fast
+=======================================  ==============  ==============
+worst setup slack (ns)                   -2.683          0.406
+worst hold slack (ns)                    0.194           0.047
+power (mW)                               16.3            25.1
+=======================================  ==============  ==============
+
+The block holds 20,709 cells (fill excluded) in 260,397 um2 of cell area, on a core of
+495,756 um2 (die 548,718 um2). Detailed routing ends with no DRC violation and no antenna
+violation.
+
+Setup misses at the slow corner on 167 endpoints. The worst are the regressor's
+recursion (35 endpoints, -2.68 ns), band search's comparison of the window count with the
+target (12, -2.62 ns), the monitor's covariance and verdict (29, -2.10 ns), the converter's
+two product stages (56, -1.27 ns), the detector trim loop (9, -1.20 ns) and the gain
+measurement (21, -0.82 ns). The recursion, a 16 by 22 bit product, a 40-bit sum and the clip
+in one cycle, cannot meet 6.38 ns at that corner by repair alone, since the one-edge
+recursion leaves no place for a register. A two-step look-ahead of the filter, which makes
+it a two-cycle recursion, and a register stage after each of the other long sums are needed.
+
+.. image:: logic_layout.png
+   :width: 480
+
+The picture is the flow's final_all image of that run, scaled down by ``make
+flow-picture``.
 
 Verification
 ------------
