@@ -81,7 +81,8 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        flow slack row.
      - partly covered. The ten-cycle run prints each decision, the logic pairs each decision with its edge's
        residue, and the planted fault ``lms_wrong_edge`` that pairs it with the next edge fails the logic bench
-       (CI run of e3eb550). The flow's slack row is pending
+       (CI run of e3eb550). The flow's SDC gives early 3.5 to 4.8 ns after div_clk, and the row
+       logic_setup_slack is pending at -2.683 ns at the slow Liberty (flow run of 51049c9)
    * - 7
      - A thin-oxide varactor at a coupling ratio of 0.85 sees 1.43 V (1.47 V at 1.26 V supply), above the 1.32 V
        allowed.

@@ -67,6 +67,9 @@ fed by those block runs at the same corner, as the last column says. The corners
 | vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1573 | 1949 | 1211 | extracted pump, schematic filter and bias, pump_search in the CI run of 4943b13 |
 | band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 |  | 0.203 | 0.059 | schematic, band_drift in the CI run of 4943b13 |
 | logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 |  |  | RTL in Icarus with the model, logic in the CI run of 4943b13 |
+| logic setup slack after routing, the flow's slow and fast Liberty with a 5 % derate (ns) | at least 0 |  | -2.683 | 0.406 | extracted layout (OpenRCX), flow run of 51049c9 with the final report of 2bf8955, not CI |
+| logic hold slack after routing (ns) | at least 0 |  | 0.194 | 0.047 | extracted layout (OpenRCX), flow run of 51049c9, not CI |
+| logic routing: detailed-router DRC and antenna violations | 0 | 0 |  |  | routed layout, flow run of 51049c9, not CI |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
@@ -100,6 +103,9 @@ time a run were:
 | bbpd | 3 | 2.3 to 2.7 | about the wall time |
 | pfd | 3 | 2.0 to 2.2 | about the wall time |
 | pump_search, pump_balance, bias, cml_div2 | 3 each | 0.2 to 0.7 | about the wall time |
+
+The flow bench came after that run. On its own, with two cores, it took 36.0 minutes and 69.4 CPU minutes
+(`python3 flow/run.py --cores 2` at 51049c9), which is more than the whole run can spare (signoff/pending).
 
 The clean-clone runs before it took 27 minutes and 184 CPU minutes (40e9863, nothing else on the machine,
 SIGNOFF FAIL because the third mismatch sample stopped in its pump runs, whose sweep e252c3b widened), 37 minutes
@@ -145,7 +151,7 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth at tt, cold start on
 the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
 drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
-recorded in doc/attempts but is not in the loop yet), the reference spur bench, the OpenROAD flow, the datasheet,
+recorded in doc/attempts but is not in the loop yet), the reference spur bench, the logic's setup timing at the flow's slow corner and the flow's CPU time, the datasheet,
 the crossings, the two planted circuit faults, the repairs of the second review that are not built, and CI's time.
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
@@ -189,7 +195,8 @@ make check    # the Python and logic tests beside signoff run on both configurat
 ```
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make sizing` (gm/ID and delay tables), `make tb` (the
-modulator's testbench, the reset test and synthesis), `make logic` (the cocotb logic bench around the model),
+modulator's testbench, the reset test and synthesis), `make logic` (the cocotb logic bench around the model), `make flow` (the logic through the
+stock OpenROAD flow on ihp-sg13g2 in build/flow, described in doc/logic.rst),
 `make osc-idac` (the oscillator's current sweep) and `make whole-settle` (the settling run with every block as
 transistors, outside CI). The logic bench needs cocotb, which `make setup` installs from requirements.txt.
 
@@ -200,6 +207,7 @@ transistors, outside CI). The logic bench needs cocotb, which `make setup` insta
 | circuits/ | one subcircuit a block, and icefield.spice as the top |
 | benches/ | ngspice decks, the loop bench, the coil model and the logic co-simulation wrapper |
 | rtl/, tb/ | SystemVerilog, its testbenches, the cocotb logic bench (tb/logic) and planted faults |
+| flow/ | the OpenROAD flow's configuration, the logic's SDC and the script that runs the flow and reads its reports |
 | model/ | the phase-domain model: linear loop, cycle-by-cycle loop, oscillator phase noise, agreement |
 | sizing/ | the gm/ID and inverter delay sweep and its generated tables |
 | measure/ | edge, lock, DTC INL, power, jitter and spur measurements, with tests in tests/ |
