@@ -705,6 +705,12 @@ In the run of ``python3 tb/logic/run.py`` at commit 509380b, all 260 checks pass
 (failures = 0, unknown_outputs = 0), in 188 s of CPU, of which the netlist checks took about
 20 s.
 
+In the run of ``python3 tb/logic/run.py`` on the converter and regressor of commit 214ccc6,
+which form the product over two edges and pipeline the regressor, all checks passed
+(failures = 0, unknown_outputs = 0) in 301 s of CPU, with the flow running beside it. The
+planted faults were rebased on that RTL and are still caught (``pytest
+tests/test_logic_bench.py`` at commit 5e73f77).
+
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
 Cold start, LMS and the monitor). There firmware writes DIVIDER, then REPLICA, then CONTROL with
