@@ -1,3 +1,4 @@
+# signoff's at_mean_arrival counts port budgets from the registers' mean clock arrival once the tree is built
 source $::env(SIGNOFF_SDC_TCL)
 
 # clocks
