@@ -992,6 +992,15 @@ Gray count's top bit merged with the binary count
   so an exception from the Gray flops missed edge_crossing.first[11] and timed it as a synchronous
   path to ref_clk. The constraint now names only the receiver's first stage.
 
+Timing repair ground on a hopeless path
+  With TNS_END_PERCENT at 100, repair after the clock tree worked for over five minutes on the
+  converter's path at -5.27 ns without gain. It is now 5, so only the worst endpoints are worked on.
+
+Flow too long for CI's share (open)
+  The logic maps to about 20,700 cells, and the whole flow on two cores took 36.0 minutes and 69.4 CPU
+  minutes, most of it in detailed routing (five iterations from 5,300 violations to none), against
+  about 15 core-minutes planned. It stays in signoff/pending (flow_time).
+
 Status read in the cycle that READY was entered
   The bench stops a calibration case when the state reads READY, but ready follows the state one
   reference cycle later. With the converter's gain two edges later, lms_gain_step_band7_high_end
