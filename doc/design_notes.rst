@@ -998,8 +998,8 @@ Timing repair ground on a hopeless path
 
 Flow too long for CI's share (open)
   The logic maps to about 20,700 cells, and the whole flow on two cores took 36.0 minutes and 69.4 CPU
-  minutes, most of it in detailed routing (five iterations from 5,300 violations to none), against
-  about 15 core-minutes planned. It stays in signoff/pending (flow_time).
+  minutes, of which detailed routing took 25.8 minutes (from 6,042 violations to none in five
+  iterations, then a second pass of four), against about 15 core-minutes planned. It stays in signoff/pending (flow_time).
 
 Status read in the cycle that READY was entered
   The bench stops a calibration case when the state reads READY, but ready follows the state one
