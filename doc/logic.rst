@@ -514,7 +514,9 @@ The figures below come from ``python3 flow/run.py --out build/flow --cores 2`` a
 flow/final_report.tcl in place (commit 2bf8955). They are taken on the routed layout with
 the flow's OpenRCX extraction. Power is the routed block's with both clocks at 125 MHz, as
 in lock, and every input toggling once in ten clock cycles (activity 0.1), propagated
-through the logic by OpenSTA. The run took 36.0 minutes and 69.4 CPU minutes.
+through the logic by OpenSTA. The run took 36.0 minutes and 69.4 CPU minutes. The flow
+bench under signoff (``signoff sim signoff/icefield.toml flow --corner tt`` at commit ea7a836)
+gave the same figures in 34.6 minutes and 66.5 CPU minutes.
 
 =======================================  ==============  ==============
 Figure                                   slow            fast
