@@ -4,7 +4,7 @@ CONFIG := signoff/icefield.toml
 CONFIGS := signoff/icefield.toml signoff/pfd_pump.toml
 CORNER ?= tt
 
-.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac layout layout-pictures clean
+.PHONY: setup check test signoff loop sizing tb logic cosim whole-settle osc-idac crossings layout layout-pictures clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -59,6 +59,23 @@ whole-settle: setup cosim
 # oscillator swing and current at each dac code, both modes
 osc-idac:
 	signoff sim $(CONFIG) osc_idac --corner $(CORNER)
+
+# each block's shortest bench at the four crossing corners, outside CI, two runs at a time; the configuration
+# is generated into build/ so that CI, which runs every configuration in signoff/, never picks it up
+CROSSING_BENCHES := osc charge_pump dtc mmd bbpd pfd ref_buffer cml2cmos cml_div2 loop_filter bias
+CROSSINGS := build/crossings
+
+crossings: layout
+	mkdir -p $(CROSSINGS)
+	corners=$$($(PYTHON) benches/crossings.py --out $(CROSSINGS)/icefield_crossings.toml $(CROSSING_BENCHES)) && \
+	signoff validate $(CROSSINGS)/icefield_crossings.toml && \
+	{ signoff sim $(CROSSINGS)/icefield_crossings.toml $(CROSSING_BENCHES) --corner $$corners -j 2 \
+	    --out $(CROSSINGS)/run > $(CROSSINGS)/run.log 2>&1; status=$$?; \
+	  { echo "# crossings at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	    echo; echo "signoff sim exit status $$status"; echo; \
+	    echo '```'; cat $(CROSSINGS)/run.log; echo '```'; echo; \
+	    cat $(CROSSINGS)/run/spec/table.md || status=1; } > $(CROSSINGS)/summary.md; \
+	  cat $(CROSSINGS)/summary.md; exit $$status; }
 
 # the drawn pfd and charge_pump in build/gds, with KLayout's python and the kit's pcells
 layout:
