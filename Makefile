@@ -67,12 +67,15 @@ CROSSINGS := build/crossings
 
 crossings: layout
 	mkdir -p $(CROSSINGS)
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'); \
 	corners=$$($(PYTHON) benches/crossings.py --out $(CROSSINGS)/icefield_crossings.toml $(CROSSING_BENCHES)) && \
 	signoff validate $(CROSSINGS)/icefield_crossings.toml && \
-	{ signoff sim $(CROSSINGS)/icefield_crossings.toml $(CROSSING_BENCHES) --corner $$corners -j 2 \
+	{ /usr/bin/time -f "signoff sim: %e s wall, %U s user, %S s system" -o $(CROSSINGS)/time.log \
+	    signoff sim $(CROSSINGS)/icefield_crossings.toml $(CROSSING_BENCHES) --corner $$corners -j 2 \
 	    --out $(CROSSINGS)/run > $(CROSSINGS)/run.log 2>&1; status=$$?; \
-	  { echo "# crossings at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	  { echo "# crossings at $$commit"; \
 	    echo; echo "signoff sim exit status $$status"; echo; \
+	    cat $(CROSSINGS)/time.log; echo; \
 	    echo '```'; cat $(CROSSINGS)/run.log; echo '```'; echo; \
 	    cat $(CROSSINGS)/run/spec/table.md || status=1; } > $(CROSSINGS)/summary.md; \
 	  cat $(CROSSINGS)/summary.md; exit $$status; }
