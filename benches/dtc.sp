@@ -57,7 +57,7 @@ let rev = vector(256)
 * A control-mode meas hands its result on with seven digits, so each delay is measured as one
 * trig-targ interval. Two edge times near 2 us would each be rounded to 1 ps.
 save in out vdda
-tran 2p 1281.5n 0 20p
+tran 1p 1281.5n 0 10p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256
@@ -72,7 +72,7 @@ alterparam order=1
 alterparam change=4.2n
 reset
 save in out vdda
-tran 2p 1281.5n 0 20p
+tran 1p 1281.5n 0 10p
 let half = v(vdda)[0] / 2
 let k = 0
 while k < 256

@@ -359,6 +359,22 @@ Oscillator frequency still falling when the benches read it
   it was not taken. The loop bench reads its oscillator points with the same 14 ns runs, so its
   readings carry the same settling.
 
+Band reach at the crossings (open)
+  The crossing runs (make crossings at e518341) read a band reach of 0.958 spacings in
+  full-resolution mode and 0.914 in low-power mode at ss, -40 C and 1.14 V, and 1.406 in low-power
+  mode at ff, 125 C and 1.14 V, against rows of 1.45 and 1.85. The varactor's transition lies near vdda less the PMOS threshold, and the locked
+  corners pair the slow process with the hot end and the fast process with the cold end, whose
+  threshold shifts partly cancel. At the crossings they add. A small-signal C-V at 3.7 GHz of one
+  slice of each kind (hand run, control swept 0.2 to 1.0 V, no tank swing) puts the midpoint of
+  the hv slice at 0.40 V at ss and -40 C, against 0.54 V at slow and 0.57 V at tt, and that of the
+  lv slice at 0.65 V against 0.74 and 0.79 V. At ss and -40 C the 0.6 V frequency therefore lies
+  near the top of each band (band 2 reaches 0.96 spacings above it and 2.41 below). At ff, 125 C
+  and 1.14 V the midpoints are 0.66 and 0.83 V, and in low-power mode band 11 reaches 32 MHz below
+  its 0.6 V frequency and 70 MHz above. The band drift bench at slow already takes ss from -40 to
+  125 C at 1.14 V and met its row with 0.203 V in the CI run of 4943b13. A varactor bias that
+  follows the PMOS threshold would centre the transition, but it changes the oscillator and every
+  row that reads it, so the case is listed in signoff/pending.
+
 CML divider and CML-to-CMOS buffer
 ----------------------------------
 
@@ -430,6 +446,16 @@ Stale figures after a failed run
   load failed its operating point and still printed plausible worst-case figures. The benches now
   clear all plots before each case, build each pass flag only from vectors of the new run, and
   print the worst-case figures only when all cases were measured.
+
+ADC clock duty at the slow process and cold end (open)
+  At ss, -40 C and 1.14 V the ADC clock's duty reads 40.7 to 42.3 % in full-resolution mode and
+  45.6 to 46.1 % in low-power mode, with 48 ps of skew between the phases, against 49.4 to 51.6 %
+  and 10 ps or less at the other crossings (make crossings at e518341). A hand run of the same deck
+  at 3.78 GHz and full swing shows the amplifier's differential output at 49.8 % duty, while the
+  self-biased inverter swings only from 0.28 to 0.99 V and the second stage from 0.03 to 1.04 V
+  (0.16 to 1.05 V and 0.01 to 1.14 V at slow). With both devices near threshold at 1.14 V and
+  -40 C, the first two inverters no longer reach the rails within a half period, and their unequal
+  edges move the duty. No row holds the duty, and the buffer is not changed yet (signoff/pending).
 
 Multi-modulus divider
 ---------------------
@@ -546,6 +572,19 @@ Bench
   measure changed). At the slow corner the run takes 154 against 240 CPU s, the full
   scale reads 1023.02 against 1023.08 ps, the code history 0.225 against 0.281 ps and
   the INL 2.39 against 2.45 LSB.
+
+Code history at the slow process and cold end
+  The crossing run at ss, -40 C and 1.14 V (make crossings at e518341) read a code history of
+  2.769 ps against the 2.5 ps row. The differences were scattered over the codes (82, 121, 83, 218
+  and 232 worst) with a mean of 0.34 ps. A hand run that applied the bit-reversed code 1.5 ns before
+  the edge in place of 0.8 ns read 2.686 ps, so the late code was not the cause. With a 10 ps step
+  limit in place of 20 ps the same deck read 0.14 ps and the full scale 1034.15 against 1034.17 ps,
+  so the figure was the step's error on the slower ramp and restoring edge at that corner. Both
+  transients now take a 10 ps limit, and the row dtc_code_history_cold holds the slow corner at
+  -40 C. Each run takes about 270 CPU s against 140 to 155 s. The full scale now reads 818.01,
+  1023.07 and 649.07 ps, the code history 0.089, 0.214 and 0.070 ps and the INL 2.32, 2.45 and
+  2.07 LSB at tt, slow and fast, and at the slow corner at -40 C 1034.2 ps, 0.14 ps and 3.74 LSB
+  (signoff sim of the dtc bench on the schematic, at the commit that made the change).
 
 PFD, charge pump and loop filter
 --------------------------------

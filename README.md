@@ -146,7 +146,8 @@ Not met or not built yet, each with its reason, is in `signoff/pending`: the ban
 the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
 drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
 recorded in doc/attempts but is not in the loop yet), the reference spur bench, the OpenROAD flow, the datasheet,
-the crossings, the two planted circuit faults, the repairs of the second review that are not built, and CI's time.
+the oscillator's band reach and the ADC clock's duty at the crossing corners (doc/crossings.rst), the two planted
+circuit faults, the repairs of the second review that are not built, and CI's time.
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
 extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
@@ -190,7 +191,8 @@ make check    # the Python and logic tests beside signoff run on both configurat
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make sizing` (gm/ID and delay tables), `make tb` (the
 modulator's testbench, the reset test and synthesis), `make logic` (the cocotb logic bench around the model),
-`make osc-idac` (the oscillator's current sweep) and `make whole-settle` (the settling run with every block as
+`make osc-idac` (the oscillator's current sweep), `make crossings` (each block's shortest bench at
+the four crossing corners, outside CI, doc/crossings.rst) and `make whole-settle` (the settling run with every block as
 transistors, outside CI). The logic bench needs cocotb, which `make setup` installs from requirements.txt.
 
 ## Layout
