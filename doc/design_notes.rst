@@ -371,7 +371,9 @@ Band reach at the crossings (open)
   near the top of each band (band 2 reaches 0.96 spacings above it and 2.41 below). At ff, 125 C
   and 1.14 V the midpoints are 0.66 and 0.83 V, and in low-power mode band 11 reaches 32 MHz below
   its 0.6 V frequency and 70 MHz above. The band drift bench at slow already takes ss from -40 to
-  125 C at 1.14 V and met its row with 0.203 V in the CI run of 4943b13. A varactor bias that
+  125 C at 1.14 V and met its row with 0.203 V in the CI run of 4943b13, and at ff and 1.14 V it
+  met the row with 0.1915 V (signoff sim with --at vdd=1.14 at 177a9b3). It runs full-resolution
+  mode only. A varactor bias that
   follows the PMOS threshold would centre the transition, but it changes the oscillator and every
   row that reads it, so the case is listed in signoff/pending.
 
@@ -584,7 +586,7 @@ Code history at the slow process and cold end
   -40 C. Each run takes about 270 CPU s against 140 to 155 s. The full scale now reads 818.01,
   1023.07 and 649.07 ps, the code history 0.089, 0.214 and 0.070 ps and the INL 2.32, 2.45 and
   2.07 LSB at tt, slow and fast, and at the slow corner at -40 C 1034.2 ps, 0.14 ps and 3.74 LSB
-  (signoff sim of the dtc bench on the schematic, at the commit that made the change).
+  (signoff sim of the dtc bench on the schematic at 177a9b3).
 
 PFD, charge pump and loop filter
 --------------------------------
