@@ -457,7 +457,10 @@ ADC clock duty at the slow process and cold end (open)
   self-biased inverter swings only from 0.28 to 0.99 V and the second stage from 0.03 to 1.04 V
   (0.16 to 1.05 V and 0.01 to 1.14 V at slow). With both devices near threshold at 1.14 V and
   -40 C, the first two inverters no longer reach the rails within a half period, and their unequal
-  edges move the duty. No row holds the duty, and the buffer is not changed yet (signoff/pending).
+  edges move the duty. In the same hand run a second copy of each first-stage inverter raised the
+  duty only to 41.8 %, and a second copy of each second-stage inverter lowered it to 34.8 %, so
+  resizing one stage does not mend it. No row holds the duty, and the buffer is not changed yet
+  (signoff/pending).
 
 Multi-modulus divider
 ---------------------

@@ -38,8 +38,9 @@ tested, the rest is on the pending list), or pending (not built yet, listed in `
        it or more, for 1.3 dB worst case with about 90 pF at 200 uA.
      - Model rows bandwidth and peaking at every corner, and the crossings run.
      - partly covered. Peaking is met at every corner (at most 1.29 dB at fast), and the bandwidth is met at slow
-       and fast and missed at tt (2.40 MHz) in the clean-clone CI run of e3eb550 (pending bandwidth). The crossings
-       run is pending
+       and fast and missed at tt (2.40 MHz) in the clean-clone CI run of e3eb550 (pending bandwidth). With tt
+       transistors and the passives at wcs and bcs the model gives 0.93 and 1.30 dB and 1.90 and 1.79 MHz
+       (doc/crossings.rst)
    * - 3
      - Two 4096-cycle monitor windows already take 8192 cycles, and the synchronisers add about six, so the
        verdict came late.
