@@ -27,6 +27,10 @@ PCELLS = {
 }
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
+# die of the routed logic, from python3 flow/run.py --cores 2 at 51049c9 (make flow); the flow is
+# not run here, since it takes about 69 CPU minutes
+ROUTED_LOGIC_UM2 = 548_718
+
 
 class AreaError(ValueError):
     pass
@@ -156,8 +160,8 @@ def table(footprints, drawn, area, factor, filter_pf):
         source = "drawn" if block in drawn else "estimate"
         rows.append((block, str(parts["devices"]), f"{parts['mim_um2']:,.0f}", f"{parts['passive_um2']:,.0f}",
                      f"{parts['transistor_um2']:,.0f}", f"{area[block]:,.0f}", source))
-    rows.append(("icefield_logic", "", "", "", "", "not in this tree", "routed"))
-    rows.append(("total, logic left out", "", "", "", "", f"{sum(area.values()):,.0f}", ""))
+    rows.append(("icefield_logic", "", "", "", "", f"{ROUTED_LOGIC_UM2:,.0f}", "routed"))
+    rows.append(("total", "", "", "", "", f"{sum(area.values()) + ROUTED_LOGIC_UM2:,.0f}", ""))
     widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
 

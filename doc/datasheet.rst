@@ -235,13 +235,14 @@ transistors, the model's agreement and the logic. The run column names the bench
      - 0.353, 1.017, 1.077
      - model estimate from simulated device noise, and the cycle model's residue
      - model
-   * - reference spur at the ADC clock, untrimmed, five mismatch samples (dBc)
+   * - reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc)
      - at most -45, slow only
      -
-     - not yet run in this tree
+     - -90.04
      -
-     - extracted PFD and pump with the oscillator's gain
-     - spur bench, not in this tree
+     - extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain measured at
+       slow (107.8 MHz/V), ``signoff sim`` at 0967226 in both configurations
+     - spur
    * - worst fractional spur, fractions 1/256 to 1/2, after LMS (dBc)
      - at most -35
      - -42.05
@@ -350,34 +351,34 @@ transistors, the model's agreement and the logic. The run column names the bench
      -
      - RTL in Icarus with the model, no corner
      - logic
-   * - worst setup slack at slow and fast with a 5 % derate (ns)
+   * - worst setup slack with a 5 % derate, slow and fast Liberty (ns)
      - at least 0
-     - not yet run in this tree
      -
-     -
-     - routed logic
-     - OpenROAD flow, not in this tree
-   * - worst hold slack at slow and fast with a 5 % derate (ns)
+     - -2.683
+     - 0.406
+     - routed logic, ``python3 flow/run.py --cores 2`` at 51049c9 (RTL of 214ccc6), outside CI
+     - flow (make flow)
+   * - worst hold slack with a 5 % derate, slow and fast Liberty (ns)
      - at least 0
-     - not yet run in this tree
      -
-     -
-     - routed logic
-     - OpenROAD flow, not in this tree
+     - 0.194
+     - 0.047
+     - routed logic, the same run
+     - flow (make flow)
    * - router DRC and antenna violations after detailed routing
      - 0
-     - not yet run in this tree
+     - 0
      -
      -
-     - routed logic
-     - OpenROAD flow, not in this tree
+     - routed logic, the same run
+     - flow (make flow)
 
 Rows not met, or not run in this tree:
 
-- The reference spur has no bench in this tree yet. Its row takes the bench's figure at slow over
-  five mismatch samples once the bench is in.
-- The OpenROAD flow of the logic is not in this tree yet, so its setup slack, hold slack and
-  routing rows, the logic's routed area and its power report are missing.
+- The logic misses setup by 2.683 ns at the flow's slow Liberty (1.08 V, 125 C), on the
+  regressor's recursion, band search's window comparison, the monitor's covariance and the
+  converter's product (doc/logic.rst). Hold and routing are met. The flow takes 69 CPU minutes,
+  so CI does not run it and its three rows are judged from ``make flow``.
 - The fractional spur with mismatch gives no value for the third sample. That sample's
   calibration ends in FAILED with the detector trim at an end code (STATUS bits 15:0 read 0x0609:
   lock, calibration failed, gain settled, trim at an end code), because its PFD and pump settle
@@ -844,7 +845,7 @@ pfd                                vddd    0.077             0.077
 bbpd                               vddd    0.063             0.066
 loop_filter                        none    0                 0
 analog blocks                              20.176            11.672
-icefield_logic                     vddd    not in this tree  not in this tree
+icefield_logic (routed, see text)  vddd    16.3 to 25.1      16.3 to 25.1
 bench cells (ADC load inverters    vddo,   0.227             0.227
 and tie cells)                     vddd
 power bench total                          20.403            11.898
@@ -852,8 +853,12 @@ power bench total                          20.403            11.898
 
 The bench's total, which the power rows judge, includes the ADC's two sg13g2_inv_16 load
 inverters on vddo (0.223 mW) and the tie cells and code buffers on vddd, which are not part of
-the IP. The logic's power will come from the routed block's power report, which is not in this
-tree. In the power bench the modulator runs as RTL in d_cosim and draws nothing. By supply, the
+the IP. The logic's power is the routed block's power report (``python3 flow/run.py --cores 2``
+at 51049c9), with both clocks at 125 MHz and every input toggling once in ten cycles, propagated
+by OpenSTA: 16.3 mW at the slow Liberty and 25.1 mW at the fast one. The flow reports no typical
+corner. With the logic, the IP draws about 36 to 46 mW in full-resolution mode and 28 to 37 mW in
+low-power mode, inside the 90 mW limit and the 45 mW stretch. The logic alone is five to eight
+times its 3 mW budget in the plan. In the power bench the modulator runs as RTL in d_cosim and draws nothing. By supply, the
 bench draws 12.74, 0.26 and 4.00 mA from vdda, vddd and vddo in full-resolution mode, and 5.65,
 0.26 and 4.00 mA in low-power mode.
 
@@ -869,7 +874,9 @@ footprints. Transistor footprints are multiplied by the factor that the drawn PF
 together, which is their area less the footprints of their capacitors and resistors, over the
 footprints of their transistors (9.57, against 9.40 for the PFD alone and 9.58 for the pump alone).
 The loop filter's 138.5 pF of cap_cmim at 1.5 fF/um2 is 92,300 um2 of plate, and 94,600 um2 with
-the pcells' edges. The logic's area will be the routed block's, which is not in this tree. The
+the pcells' edges. The logic's area is the routed block's: 20,709 cells in 260,397 um2 of cell
+area on a core of 495,756 um2 at 45 % utilisation (die 548,718 um2, ``python3 flow/run.py
+--cores 2`` at 51049c9), about ten times the 0.05 mm2 that the plan gives it. The
 table is generated by ``make area`` (doc/area.py).
 
 .. include:: area_table.rst
@@ -877,7 +884,7 @@ table is generated by ``make area`` (doc/area.py).
 The factor comes from cells of small transistors, so it is likely high for the oscillator, whose
 current DAC and pair are a few wide devices that fill most of their own footprint. With its
 transistors at their footprints alone, the oscillator would take 31,400 um2 instead of
-152,000 um2, and the total would be about 172,000 um2. MIM is counted beside the devices, not
+152,000 um2, and the analog blocks would take about 172,000 um2 in place of 292,800 um2. MIM is counted beside the devices, not
 over them.
 
 Plots
