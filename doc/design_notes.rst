@@ -1166,6 +1166,15 @@ Pump trim from the gain count widened the bandwidth
   share. The register block now resets with the pump override set at code 3, and the count's choice is
   left to firmware. A trim from the gain near the lock voltage, or a flat gain, is still needed.
 
+Reference clock not brought out of the top
+  The logic's ref_clk domain is clocked by the reference buffer's output, but the top kept that node
+  internal, so the routed logic could not be connected to it from circuits/icefield.spice. Found by
+  reading the top's ports against the logic's. The top now has a ref_clk port, and every bench that
+  drives the reference path loads it with one sg13g2_buf_1 as the root of the logic's clock tree,
+  beside the PFD and detector inputs. The loop bench at tt with the port (signoff sim at cf1420b) gave
+  a lock error of 32.4 ps, model agreement of 3.88 % and no count or sign error, and the power bench
+  20.40 and 11.90 mW.
+
 Power bench
 -----------
 
