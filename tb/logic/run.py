@@ -58,8 +58,11 @@ def simulate(test_module, results, build=BUILD, extra_env=None, only=None):
 
 
 def run_cocotb(only=None):
+    # a selection builds apart, so a test's run never shares a folder with a whole bench beside it
+    build = BUILD / "only" if only else BUILD
+    build.mkdir(parents=True, exist_ok=True)
     checks = {}
-    for entry in simulate("logic_bench", BUILD / "results.jsonl", only=only):
+    for entry in simulate("logic_bench", build / "results.jsonl", build=build, only=only):
         checks[entry["name"]] = entry
     if only:
         return list(checks.values())
