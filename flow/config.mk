@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 
 # sources in the order of tb/Makefile's LOGIC; read_slang takes the SystemVerilog
 export VERILOG_FILES = $(addprefix $(ICEFIELD_ROOT)/rtl/, sync2.sv gray_counter.sv gray_receiver.sv dsm.sv \
-	carry_save_sum.sv dtc_code.sv regressor.sv lms.sv trim_loop.sv monitor.sv band_search.sv lock_detect.sv gain_step.sv \
+	dtc_code.sv regressor.sv lms.sv trim_loop.sv monitor.sv band_search.sv lock_detect.sv gain_step.sv \
 	pump_trim.sv sequencer.sv regs.sv readback.sv icefield_logic.sv)
 export VERILOG_INCLUDE_DIRS = $(ICEFIELD_ROOT)/rtl
 export SYNTH_HDL_FRONTEND = slang

@@ -7,7 +7,6 @@ module dsm (
     input  logic        step_request,
     input  logic        step_down,
     output logic [15:0] accumulator,
-    output logic [15:0] accumulator_next,
     output logic [1:0]  swallow,
     output logic        stepped
 );
@@ -20,9 +19,6 @@ module dsm (
     logic [1:0]  next;
 
     assign sum  = {1'b0, accumulator} + {1'b0, fraction};
-
-    // the value that the accumulator takes at this edge, so the converter can start a product early
-    assign accumulator_next = run ? sum[15:0] : fraction;
     assign base = (nint > 4'd14) ? 2'd1 : 2'd0;
     assign next = base + {1'b0, sum[16]};
 
@@ -35,10 +31,10 @@ module dsm (
             accumulator <= '0;
             swallow     <= '0;
         end else if (!run) begin
-            accumulator <= accumulator_next;
+            accumulator <= fraction;
             swallow     <= base;
         end else begin
-            accumulator <= accumulator_next;
+            accumulator <= sum[15:0];
             if (stepped)
                 swallow <= step_down ? next - 1'b1 : next + 1'b1;
             else

@@ -76,7 +76,6 @@ module icefield_logic (
 
     // div_clk side
     logic [15:0]        accumulator;
-    logic [15:0]        accumulator_next;
     logic [15:0]        gain;
     logic [15:0]        gain_used;
     logic               gain_clipped;
@@ -360,16 +359,12 @@ module icefield_logic (
 
     assign gain_offset = 16'((32'(gain) * 32'd9) >> 8);
 
-    // registered so that the converter's product starts from a flop
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n)
-            gain_used <= '0;
-        else
-            case (monitor_offset)
-                2'd1:    gain_used <= gain + gain_offset;
-                2'd2:    gain_used <= gain - gain_offset;
-                default: gain_used <= gain;
-            endcase
+    always_comb begin
+        case (monitor_offset)
+            2'd1:    gain_used = gain + gain_offset;
+            2'd2:    gain_used = gain - gain_offset;
+            default: gain_used = gain;
+        endcase
     end
 
     dsm modulator (
@@ -381,7 +376,6 @@ module icefield_logic (
         .step_request (step_request),
         .step_down    (step_down),
         .accumulator  (accumulator),
-        .accumulator_next (accumulator_next),
         .swallow      (swallow),
         .stepped      (stepped)
     );
@@ -390,7 +384,7 @@ module icefield_logic (
         .clk     (div_clk),
         .rst_n   (div_rst_n),
         .run     (modulator_run_div),
-        .residue (accumulator_next),
+        .residue (accumulator),
         .gain    (gain_used),
         .code    (code)
     );

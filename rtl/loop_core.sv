@@ -9,7 +9,6 @@ module loop_core (
 );
 
     logic [15:0] accumulator;
-    logic [15:0] accumulator_next;
 
     dsm modulator (
         .clk          (div_clk),
@@ -20,7 +19,6 @@ module loop_core (
         .step_request (1'b0),
         .step_down    (1'b0),
         .accumulator  (accumulator),
-        .accumulator_next (accumulator_next),
         .swallow      (swallow),
         .stepped      ()
     );
@@ -29,7 +27,7 @@ module loop_core (
         .clk     (div_clk),
         .rst_n   (1'b1),
         .run     (rst_n),
-        .residue (accumulator_next),
+        .residue (accumulator),
         .gain    (gain),
         .code    (code)
     );

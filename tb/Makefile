@@ -1,5 +1,5 @@
-CORE = ../rtl/dsm.sv ../rtl/carry_save_sum.sv ../rtl/dtc_code.sv ../rtl/loop_core.sv
-LOGIC = ../rtl/sync2.sv ../rtl/gray_counter.sv ../rtl/gray_receiver.sv ../rtl/dsm.sv ../rtl/carry_save_sum.sv ../rtl/dtc_code.sv \
+CORE = ../rtl/dsm.sv ../rtl/dtc_code.sv ../rtl/loop_core.sv
+LOGIC = ../rtl/sync2.sv ../rtl/gray_counter.sv ../rtl/gray_receiver.sv ../rtl/dsm.sv ../rtl/dtc_code.sv \
 	../rtl/regressor.sv ../rtl/lms.sv ../rtl/trim_loop.sv ../rtl/monitor.sv ../rtl/band_search.sv \
 	../rtl/lock_detect.sv ../rtl/gain_step.sv ../rtl/pump_trim.sv ../rtl/sequencer.sv ../rtl/regs.sv ../rtl/readback.sv \
 	../rtl/icefield_logic.sv

@@ -246,8 +246,6 @@ module dsm_tb;
         int seed;
         int vectors;
         bit known;
-        longint previous_residue;
-        longint previous_gain;
 
         unit_rst_n = 1'b0;
         #(1000.0) unit_clk = 1'b1;
@@ -258,8 +256,6 @@ module dsm_tb;
         check("converter reset", known && unit_code == 8'd0, $sformatf("code %b", unit_code));
 
         unit_rst_n = 1'b1;
-        previous_residue = unit_residue;
-        previous_gain = unit_gain;
         errors = 0;
         overflows = 0;
         leftover = 0;
@@ -280,21 +276,17 @@ module dsm_tb;
             endcase
             #(1000.0) unit_clk = 1'b1;
             #(1000.0) unit_clk = 1'b0;
-
-            // the converter takes residue and gain one edge ahead of the code they make
-            sum = shaped_sum(previous_residue, previous_gain, leftover);
+            sum = shaped_sum(unit_residue, unit_gain, leftover);
             expected = sum_code(sum);
             leftover = sum_leftover(sum);
             if (sum >= 65536)
                 overflows++;
             if (unit_code !== 8'(expected)) begin
                 if (errors < 3)
-                    $display("      vector %0d residue %0d gain %0d: code %0d, expected %0d", i - 1,
-                             previous_residue, previous_gain, unit_code, expected);
+                    $display("      vector %0d residue %0d gain %0d: code %0d, expected %0d", i, unit_residue,
+                             unit_gain, unit_code, expected);
                 errors++;
             end
-            previous_residue = unit_residue;
-            previous_gain = unit_gain;
             vectors++;
         end
         check("converter shaped rounding and clip", errors == 0 && vectors == 20000 && overflows > 0,

@@ -13,4 +13,4 @@ mkdir -p "$out"
 iverilog -g2012 -Wall -Wno-timescale -s loop_cosim "$@" \
     -o "$out/loop_cosim.vvp" \
     "$root/benches/cosim/loop_cosim.v" \
-    "$root/rtl/dsm.sv" "$root/rtl/carry_save_sum.sv" "$root/rtl/dtc_code.sv" "$root/rtl/loop_core.sv"
+    "$root/rtl/dsm.sv" "$root/rtl/dtc_code.sv" "$root/rtl/loop_core.sv"

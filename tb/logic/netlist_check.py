@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic" / "netlist"
 
-SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "carry_save_sum", "dtc_code", "regressor", "lms", "trim_loop",
+SOURCES = ["sync2", "gray_counter", "gray_receiver", "dsm", "dtc_code", "regressor", "lms", "trim_loop",
            "monitor", "band_search", "lock_detect", "gain_step", "pump_trim", "sequencer", "regs", "readback",
            "icefield_logic"]
 

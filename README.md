@@ -157,12 +157,12 @@ offset and the DTC's error can decide the sign. The 1.2 us settling run with eve
 
 ![tuning ranges](doc/tuning_curves.png)
 
-Not met or not built yet, each with its reason, is in `signoff/pending`: the bandwidth at tt, cold start on
-the widened channel set, the monitor's verdict on a near-integer channel, the model's agreement at slow, the band
-drift and the bands' reach with the first-cut varactor (a two-slice PMOS varactor that reaches its shares is
-recorded in doc/attempts but is not in the loop yet), the logic's setup timing at the flow's slow corner and the
-flow's CPU time, which keeps the flow out of CI, the oscillator's band reach and the ADC clock's duty at the
-crossing corners (doc/crossings.rst), the repairs of the second review that are not built, and CI's time.
+Not met or not built yet, each with its reason, is in `signoff/pending`: the fractional spur of the third mismatch
+sample, whose PFD and pump offset lies beyond the detector trim's reach; the logic's setup timing at the flow's slow
+corner, and the flow's CPU time, which keeps the flow out of CI so that its three rows are judged from `make flow`;
+the oscillator's band reach and the ADC clock's duty at the crossing corners (doc/crossings.rst); the low-power
+stretch jitter at slow; and three findings on the model and the oscillator benches (near_lock_slope,
+osc_frequency_drift, lowpower_line_driver).
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
 extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
@@ -171,8 +171,8 @@ schematics in LVS (`signoff run signoff/pfd_pump.toml --only drc,lvs,pex` at 894
 
 | Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
-| pfd | 48.78 x 20.15 | 983 | 148.5 |
-| charge_pump | 296.56 x 43.91 | 13,020 | 872.1 |
+| pfd | 48.78 x 24.65 | 1,202 | 160.1 |
+| charge_pump | 299.56 x 46.30 | 13,871 | 915.1 |
 
 ![PFD layout](doc/pfd_layout.png)
 
@@ -220,6 +220,7 @@ Targets of the plan that the first-cut blocks do not meet yet, with no locked ro
 | vco | low-power mode at a quarter of the current | 3.3 mA against 10.3 mA (dac code 56 against 40) |
 | vco | tank swing about 1.6 V differential | about 0.7 V peak differential at tt |
 | loop_filter | values for the measured oscillator gain | designed for 45 MHz/V at the ADC clock; the gain at the ends of the bands' shares runs 30 to 67 MHz/V (model bench) |
+| logic | 0.05 mm2 and 3 mW | 20,709 cells on a 0.55 mm2 die (0.26 mm2 of cells at 45 % utilisation), 16.3 mW at the flow's slow Liberty and 25.1 mW at its fast one, from `python3 flow/run.py --cores 2` at 51049c9 (routed) |
 
 ## Set-up and use
 
