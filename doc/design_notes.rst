@@ -1096,7 +1096,11 @@ Converter product longer than div_clk's shortest period
   residue one edge ahead (the modulator's next accumulator value), reduces the partial products to
   a sum and a carry row at that edge, and adds them with the leftover at the next. The code is the
   same function of the residue as before, and the gain reaches it two edges later. ``make -C tb
-  test``, the reset test and the logic bench passed on the change (commit 214ccc6).
+  test``, the reset test and the logic bench passed on the change (commit 214ccc6). Not kept: with
+  the gain two edges late, cold start at 14 + 52454/65536 ended at 1.032 ppm at slow in the
+  clean-clone CI run of 4edd68a, against 0.764 ppm with the one-edge converter on the same model
+  parameters, so the converter and regressor went back to their one-edge form (c1d65e5). The path
+  is open (signoff/pending, logic_setup_slack).
 
 Regressor recursion longer than div_clk's shortest period
   The running mean, x0 and the second difference lay in the same cycle as the recursion, and the
@@ -1108,7 +1112,8 @@ Regressor recursion longer than div_clk's shortest period
   on it. The products were written as Booth rows reduced in a carry-save tree, but abc maps the
   whole cone again, so the path stayed at 8.36 ns at synthesis (8.37 ns before). Keeping the tree's
   levels with keep attributes gave 25,400 cells and 8.75 ns. Not fixed: after the clock tree the
-  recursion still misses by about 3.3 ns (Place and route in doc/logic.rst).
+  recursion still misses by about 3.3 ns (Place and route in doc/logic.rst). The pipelined
+  regressor went back with the converter (c1d65e5).
 
 Gray count's top bit merged with the binary count
   Synthesis merges the top bit of the edge counter's Gray code with the top bit of its binary count,

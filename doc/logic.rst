@@ -48,12 +48,7 @@ left over from the previous edge, takes the integer part of the sum as the code 
 new fraction for the next edge. The rounding error of each edge then lies between -1 and +1
 code, but its running sum stays within one code, so the error is first-order shaped and has
 no slow drift inside the loop bandwidth. A sum beyond code 255 gives 255 and clears the
-leftover. The product is formed over two edges, because one period of div_clk at its
-shortest is too short for it at the slow corner. At the edge before the code is taken, the
-converter takes the value that the accumulator takes at that edge, multiplies it by the
-gain in use and keeps the partial products as a sum and a carry row. At the next edge it
-adds them with the leftover. The gain in use (the frozen gain with the monitor's offset) is
-itself registered, so a new gain reaches the code two edges after LMS sets it. While the sequencer holds the modulator, both are in reset, so swallow is Nint
+leftover. While the sequencer holds the modulator, both are in reset, so swallow is Nint
 less 14, the code is 0 and the leftover is empty.
 
 Regressor, LMS and detector trim
@@ -66,10 +61,7 @@ subtracts a running mean of the residue (time constant 256 cycles) and passes th
 difference through a second-order replica of the loop's error transfer. A type II loop's
 error transfer has a double zero at dc, so the numerator is fixed at (1 - 1/z)^2 and the
 two pole coefficients a1 and a2 are registers with 14 fractional bits. A cycle whose
-filtered regressor lies within the dead zone is not active. The filter runs one edge behind
-its input and the dead-zone compare one edge behind the filter, so active, the regressor's
-sign and the decision leave the regressor two edges after the decision is read, still
-paired. This keeps the subtractions and compares out of the recursion's cycle.
+filtered regressor lies within the dead zone is not active.
 
 ``lms`` adds the step to the gain on every active cycle where the decision and the sign
 of the regressor agree (the edge is early and the residue above its mean), and subtracts
@@ -510,7 +502,8 @@ Results
 ~~~~~~~
 
 The figures below come from ``python3 flow/run.py --out build/flow --cores 2`` at commit
-51049c9 (RTL of commit 214ccc6), whose final report step was run again with
+51049c9 on a trial RTL (commit 214ccc6) that formed the converter's product over two div_clk
+edges and pipelined the regressor, whose final report step was run again with
 flow/final_report.tcl in place (commit 2bf8955). They are taken on the routed layout with
 the flow's OpenRCX extraction. Power is the routed block's with both clocks at 125 MHz, as
 in lock, and every input toggling once in ten clock cycles (activity 0.1), propagated
@@ -538,6 +531,13 @@ measurement (21, -0.82 ns). The recursion, a 16 by 22 bit product, a 40-bit sum 
 in one cycle, cannot meet 6.38 ns at that corner by repair alone, since the one-edge
 recursion leaves no place for a register. A two-step look-ahead of the filter, which makes
 it a two-cycle recursion, and a register stage after each of the other long sums are needed.
+
+The trial RTL is not kept. With the gain reaching the code two edges after LMS sets it, cold
+start at 14 + 52454/65536 ended at 1.032 ppm at slow, against 0.764 ppm with the one-edge
+converter on the same parameters (``python3 tb/logic/model_runs.py`` on the slow parameter file
+of the clean-clone CI run of 4edd68a), past the cold-start row's 1 ppm. The kept RTL has not
+been through the flow, and its setup slack at slow is worse than the figure above. Any register
+stage added for timing must be run through the model's cold start at every corner first.
 
 .. image:: logic_layout.png
    :width: 480
@@ -707,11 +707,9 @@ In the run of ``python3 tb/logic/run.py`` at commit 509380b, all 260 checks pass
 (failures = 0, unknown_outputs = 0), in 188 s of CPU, of which the netlist checks took about
 20 s.
 
-In the run of ``python3 tb/logic/run.py`` on the converter and regressor of commit 214ccc6,
-which form the product over two edges and pipeline the regressor, all checks passed
-(failures = 0, unknown_outputs = 0) in 301 s of CPU, with the flow running beside it. The
-planted faults were rebased on that RTL and are still caught (``pytest
-tests/test_logic_bench.py`` at commit 5e73f77).
+In the run of ``python3 tb/logic/run.py`` on the trial converter and regressor of commit
+214ccc6, which is not kept (Place and route), all checks passed (failures = 0,
+unknown_outputs = 0) in 301 s of CPU.
 
 ``python3 tb/logic/model_runs.py PARAMETERS`` closes the same loop from reset without any
 override, for the cold start, LMS and monitor figures of a corner (Phase-domain model, section
