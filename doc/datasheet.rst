@@ -356,7 +356,7 @@ transistors, the model's agreement and the logic. The run column names the bench
      -
      - -2.683
      - 0.406
-     - routed logic, ``python3 flow/run.py --cores 2`` at 51049c9 (RTL of 214ccc6), outside CI
+     - routed trial RTL (214ccc6, not kept), ``python3 flow/run.py --cores 2`` at 51049c9, outside CI
      - flow (make flow)
    * - worst hold slack with a 5 % derate, slow and fast Liberty (ns)
      - at least 0
@@ -377,7 +377,9 @@ Rows not met, or not run in this tree:
 
 - The logic misses setup by 2.683 ns at the flow's slow Liberty (1.08 V, 125 C), on the
   regressor's recursion, band search's window comparison, the monitor's covariance and the
-  converter's product (doc/logic.rst). Hold and routing are met. The flow takes 69 CPU minutes,
+  converter's product (doc/logic.rst). Hold and routing are met. These figures come from a trial
+  RTL with a pipelined converter and regressor, which is not kept because it moved cold start at
+  slow past 1 ppm. The kept RTL has not been through the flow, and its setup slack is worse. The flow takes 69 CPU minutes,
   so CI does not run it and its three rows are judged from ``make flow``.
 - The fractional spur with mismatch gives no value for the third sample. That sample's
   calibration ends in FAILED with the detector trim at an end code (STATUS bits 15:0 read 0x0609:
