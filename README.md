@@ -26,54 +26,55 @@ monitor, power and area by block, is doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 4943b13, in which the PFD and charge pump are extracted
+The figures below come from the clean-clone CI run of c1d65e5, in which the PFD and charge pump are extracted
 from their drawn layout (capacitance only) and every other block is its schematic, or from the phase-domain model
 fed by those block runs at the same corner, as the last column says. The corners are tt (1.20 V, 25 C), slow (ss,
 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.424 / 3.415 | 3.390 / 3.370 | 3.456 / 3.449 | schematic, osc in the CI run of 4943b13 |
-| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 3.939 / 3.927 | 3.947 / 3.931 | 3.920 / 3.918 | schematic, osc in the CI run of 4943b13 |
-| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 71.8 / 75.9 | 80.7 / 84.1 | schematic, osc in the CI run of 4943b13 |
-| largest thin-oxide / thick-oxide voltage in the oscillator, either mode (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.408 | 1.313 / 1.690 | schematic, osc in the CI run of 4943b13 |
-| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc in the CI run of 4943b13 |
-| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | at least 1.45 / 1.85 | 1.94 / 2.09 | 1.77 / 1.87 | 2.31 / 1.90 | schematic, osc in the CI run of 4943b13 |
-| DTC full scale (ps) | at least 600 | 817 | 1023 | 648 | schematic, dtc in the CI run of 4943b13 |
-| DTC delay difference between code orders (ps) | at most 2.5 | 0.73 | 0.23 | 0.15 | schematic, dtc in the CI run of 4943b13 |
-| power, full resolution / low power (mW) | at most 90 / 45 (stretch) | 20.40 / 11.90 |  |  | extracted PFD and pump, schematic elsewhere, power in the CI run of 4943b13 |
-| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 33.3 | 35.4 | 27.9 | extracted PFD and pump with a behavioural oscillator behind the measured control load, loop in the CI run of 4943b13 |
-| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of 4943b13 |
-| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of 4943b13 |
-| ten cycles: first and smallest error from the lock point (ps) |  | 54.7, 46.2 | 57.4, 49.1 | 50.4, 44.5 | extracted PFD and pump, loop in the CI run of 4943b13 |
-| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 3.42 | 3.88 | 1.87 | model and extracted PFD and pump, loop in the CI run of 4943b13 |
-| near-lock pump gain that fits the settling run best, distance from the model's (%) | at most 10 (project) | 0.86 | 6.39 | 1.17 | model and extracted PFD and pump, loop in the CI run of 4943b13 |
-| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution: random and residue after the DTC, total (ps) | at most 1.5 | 0.524, 1.059, 1.182 | 0.841, 1.131, 1.409 | 0.353, 1.017, 1.077 | model estimate from simulated device noise and the cycle model's residue, model in the CI run of 4943b13 |
-| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | 1.79 | 1.91 | 1.82 | model, model in the CI run of 4943b13 |
-| closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.92 | 1.23 | model, model in the CI run of 4943b13 |
-| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -42.05 | -41.47 | -42.40 | model with the logic's LMS gain, model in the CI run of 4943b13 |
-| fractional spur of three mismatch samples (dBc) | at most -35 | -40.94, -42.08, no value |  |  | model, model in the CI run of 4943b13, three samples at tt (pending) |
-| reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc) | at most -45 |  | -90.04 |  | extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain at slow (107.8 MHz/V), spur by `signoff sim` at 0967226 in both configurations (five samples each, -99.14 to -90.04 dBc; -96.29 dBc without mismatch) |
-| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 129.7 | 133.8 | 138.2 | model with the RTL, model in the CI run of 4943b13 |
-| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of 4943b13 |
-| monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8191 | model with the RTL, model in the CI run of 4943b13 |
-| rms jitter in low-power mode, stretch: total (ps) | at most 2.5 | 1.854 | 2.669 | 1.322 | model, model in the CI run of 4943b13 |
-| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | extracted, pfd in the CI run of 4943b13 |
-| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2 in the CI run of 4943b13 |
-| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd in the CI run of 4943b13 |
-| up and down pump current mismatch at trim codes 0, 3 and 7 (%) | at most 2 | 0.76 | 1.82 | 0.42 | extracted, charge_pump in the CI run of 4943b13 |
-| pump balance loop phase margin, codes 0, 3 and 7, outputs 0.25 to 0.95 V (deg) | at least 45 (project) | 75.8 | 77.0 | 71.0 | extracted, pump_balance in the CI run of 4943b13 |
-| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd in the CI run of 4943b13 |
-| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd in the CI run of 4943b13 |
-| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias in the CI run of 4943b13 |
-| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model in the CI run of 4943b13 |
-| hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias in the CI run of 4943b13 |
-| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1573 | 1949 | 1211 | extracted pump, schematic filter and bias, pump_search in the CI run of 4943b13 |
-| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 |  | 0.203 | 0.059 | schematic, band_drift in the CI run of 4943b13 |
-| logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 |  |  | RTL in Icarus with the model, logic in the CI run of 4943b13 |
-| logic setup slack after routing, the flow's slow and fast Liberty with a 5 % derate (ns) | at least 0 |  | -2.683 | 0.406 | extracted layout (OpenRCX), flow run of 51049c9 with the final report of 2bf8955, not CI |
-| logic hold slack after routing (ns) | at least 0 |  | 0.194 | 0.047 | extracted layout (OpenRCX), flow run of 51049c9, not CI |
-| logic routing: detailed-router DRC and antenna violations | 0 | 0 |  |  | routed layout, flow run of 51049c9, not CI |
+| lowest oscillator frequency, full / low power (GHz) | at most 3.60 | 3.424 / 3.415 | 3.390 / 3.370 | 3.456 / 3.449 | schematic, osc in the CI run of c1d65e5 |
+| highest oscillator frequency, full / low power (GHz) | at least 3.78 | 3.939 / 3.927 | 3.947 / 3.931 | 3.920 / 3.918 | schematic, osc in the CI run of c1d65e5 |
+| smallest overlap of adjacent bank codes, full / low power (MHz) | at least 1 | 77.3 / 81.5 | 71.8 / 75.9 | 80.7 / 84.1 | schematic, osc in the CI run of c1d65e5 |
+| largest thin-oxide / thick-oxide voltage in the oscillator, either mode (V) | at most 1.32 / 3.6 | 1.252 / 1.541 | 1.196 / 1.408 | 1.313 / 1.690 | schematic, osc in the CI run of c1d65e5 |
+| oscillator runs that cml_div2 does not divide, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, osc in the CI run of c1d65e5 |
+| smallest band reach either side of the 0.6 V frequency, full / low power (band spacings) | at least 1.45 / 1.85 | 1.94 / 2.09 | 1.77 / 1.87 | 2.31 / 1.90 | schematic, osc in the CI run of c1d65e5 |
+| DTC full scale (ps) | at least 600 | 818 | 1023 | 649 | schematic, dtc in the CI run of c1d65e5 |
+| DTC delay difference between code orders (ps) | at most 2.5 | 0.09 | 0.21 | 0.07 | schematic, dtc in the CI run of c1d65e5 |
+| DTC delay difference between code orders, slow process at -40 C (ps) | at most 2.5 (project) |  | 0.14 |  | schematic, dtc in the CI run of c1d65e5 |
+| power, full resolution / low power (mW) | at most 90 / 45 (stretch) | 20.40 / 11.90 |  |  | extracted PFD and pump, schematic elsewhere, power in the CI run of c1d65e5 |
+| lock: largest phase error over the last 32 cycles of the settling run (ps) | at most 100 | 32.4 | 33.1 | 26.8 | extracted PFD and pump with a behavioural oscillator behind the measured control load, loop in the CI run of c1d65e5 |
+| lock: divider periods that differ from the modulus issued, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of c1d65e5 |
+| lock: cycles whose pump charge does not oppose the phase error, ten cycles on transistors | 0 | 0 | 0 | 0 | extracted PFD and pump, loop in the CI run of c1d65e5 |
+| ten cycles: first and smallest error from the lock point (ps) |  | 52.0, 43.6 | 55.1, 47.4 | 49.2, 43.4 | extracted PFD and pump, loop in the CI run of c1d65e5 |
+| model against the settling run: largest difference of the phase-step responses (%) | at most 20 | 3.88 | 3.22 | 2.51 | model and extracted PFD and pump, loop in the CI run of c1d65e5 |
+| near-lock pump gain that fits the settling run best, distance from the model's (%) | at most 10 (project) | 3.53 | 4.88 | 3.46 | model and extracted PFD and pump, loop in the CI run of c1d65e5 |
+| rms jitter at the ADC clock, 10 kHz to 100 MHz, full resolution: random and residue after the DTC, total (ps) | at most 1.5 | 0.524, 1.059, 1.182 | 0.841, 1.131, 1.409 | 0.352, 1.033, 1.092 | model estimate from simulated device noise and the cycle model's residue, model in the CI run of c1d65e5 |
+| closed-loop bandwidth, the share end nearest or furthest beyond a limit, with the logic's trim (MHz) | 1.0 to 2.0 | 1.79 | 1.91 | 1.82 | model, model in the CI run of c1d65e5 |
+| closed-loop peaking (dB) | at most 1.5 | 1.08 | 0.92 | 1.23 | model, model in the CI run of c1d65e5 |
+| worst fractional spur, 1/256 to 1/2, after LMS (dBc) | at most -35 | -42.05 | -41.47 | -42.23 | model with the logic's LMS gain, model in the CI run of c1d65e5 |
+| fractional spur of three mismatch samples (dBc) | at most -35 | -40.94, -42.08, no value |  |  | model, model in the CI run of c1d65e5, three samples at tt |
+| reference spur at the ADC clock, untrimmed, worst of five mismatch samples (dBc) | at most -45 |  | -90.06 |  | extracted PFD and pump, schematic elsewhere, with the oscillator's largest gain measured at slow, spur in the CI run of c1d65e5 (five samples, -99.17 to -90.06 dBc, the same in both configurations) |
+| cold start to 1 ppm with the DTC gain within 2 % (us) | at most 150 | 129.7 | 133.8 | 138.2 | model with the RTL, model in the CI run of c1d65e5 |
+| monitor: errors above 5 % missed, errors below 2 % flagged | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model in the CI run of c1d65e5 |
+| monitor: reference cycles from request to verdict | at most 8192 | 8191 | 8191 | 8191 | model with the RTL, model in the CI run of c1d65e5 |
+| rms jitter in low-power mode, stretch: total (ps) | at most 2.5 | 1.854 | 2.669 | 1.322 | model, model in the CI run of c1d65e5 |
+| PFD rst holds both flops and the first pair after it pumps as unheld | 1 | 1 | 1 | 1 | extracted, pfd in the CI run of c1d65e5 |
+| CML divider divides at 3.4, 3.7 and 4.0 GHz at both swings | 1 | 1 | 1 | 1 | schematic, cml_div2 in the CI run of c1d65e5 |
+| multi-modulus divider count errors at 1.89 and 2.27 GHz | 0 | 0 | 0 | 0 | schematic, mmd in the CI run of c1d65e5 |
+| up and down pump current mismatch at trim codes 0, 3 and 7 (%) | at most 2 | 0.76 | 1.82 | 0.42 | extracted, charge_pump in the CI run of c1d65e5 |
+| pump balance loop phase margin, codes 0, 3 and 7, outputs 0.25 to 0.95 V (deg) | at least 45 (project) | 75.8 | 77.0 | 71.0 | extracted, pump_balance in the CI run of c1d65e5 |
+| bang-bang detector wrong decisions, and early held through the next edge | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, bbpd in the CI run of c1d65e5 |
+| smaller reach of the detector's six-bit trim either side of zero (ps) | at least 17 | 24.6 | 33.8 | 18.4 | schematic, bbpd in the CI run of c1d65e5 |
+| bias start-up on a 1 us supply ramp | 1 | 1 | 1 | 1 | schematic, bias in the CI run of c1d65e5 |
+| share ends of 1.80 to 1.89 GHz that the band chosen does not reach, full / low power | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model, model in the CI run of c1d65e5 |
+| hold levels from the bias block (V) | 0.35 to 0.85 | 0.379, 0.607, 0.824 | 0.380, 0.609, 0.826 | 0.379, 0.607, 0.823 | schematic, bias in the CI run of c1d65e5 |
+| vctrl within 2 mV after a step between hold levels (ns) | at most 4096 | 1573 | 1949 | 1211 | extracted pump, schematic filter and bias, pump_search in the CI run of c1d65e5 |
+| band chosen at one temperature extreme and locked at the other: margin to 0.25 or 0.95 V (V) | at least 0.05 |  | 0.203 | 0.059 | schematic, band_drift in the CI run of c1d65e5 |
+| logic bench failures, and outputs unknown after reset with div_clk stopped while idac is 0 | 0, 0 | 0, 0 |  |  | RTL in Icarus with the model, logic in the CI run of c1d65e5 |
+| logic setup slack after routing, the flow's slow and fast Liberty with a 5 % derate (ns) | at least 0 |  | -2.683 | 0.406 | extracted layout (OpenRCX), flow run of 51049c9 on the trial RTL of 214ccc6, which is not kept with the final report of 2bf8955, not CI |
+| logic hold slack after routing (ns) | at least 0 |  | 0.194 | 0.047 | extracted layout (OpenRCX), flow run of 51049c9 on the trial RTL of 214ccc6, which is not kept, not CI |
+| logic routing: detailed-router DRC and antenna violations | 0 | 0 |  |  | routed layout, flow run of 51049c9 on the trial RTL of 214ccc6, which is not kept, not CI |
 
 Band search keeps the band whose reach between the 0.38 and 0.82 V hold levels puts the target nearest its
 middle, and the model takes the bandwidth, peaking and jitter rows at both ends of every band's share, with the
@@ -86,41 +87,36 @@ from the ADC clock is -127.7, -125.6 and -128.2 dBc/Hz in full-resolution mode a
 180.7 dBc/Hz (equation 3 of the power-scalable DCO reference), all model estimates from simulated sensitivities
 and device noise, from the model bench in the CI run of 4943b13.
 
-CI (`.ci/run` on a clean clone, 8 cores, times by `time`) of 4943b13 passed with SIGNOFF OPEN for both
-configurations in 28 minutes and 189 CPU minutes, with nothing else on the machine. 44 of 49 items of
-`signoff/icefield.toml` were met, and both planted faults were caught. The items not met are the reference spur
-and the three flow rows, which have no bench yet, and the fractional spur over mismatch samples, whose third sample
-fails to calibrate (signoff/pending). signoff started the loop bench 7 minutes into the run. Its wall and CPU
-time a run were:
+CI (`.ci/run` on a clean clone, 8 cores, with shared/ beside it and nothing else on the machine, timed by
+`/usr/bin/time`) of c1d65e5 passed with SIGNOFF OPEN for signoff/icefield.toml and SIGNOFF PASS for
+signoff/pfd_pump.toml in 32.0 minutes and 187 CPU minutes. 46 of 50 spec items of `signoff/icefield.toml` were met,
+and its three planted faults were caught (510 s, run after the rows); the layout fault of the drawn cells was
+caught by LVS, and 416 tests passed. The items not met are the three flow rows, which CI does not run, and the
+fractional spur over mismatch samples, whose third sample fails to calibrate (signoff/pending). The run before it,
+of 4edd68a, took 41.8 minutes and 222 CPU minutes and failed on cold start at slow, with a trial pipelining of the
+converter that is not kept (doc/logic.rst, Place and route). Wall time a run, from the run folders' file times,
+and the CPU time that the commands print:
 
 | Bench | Runs | Wall time a run (min) | CPU time a run (min) |
 |---|---|---|---|
-| osc | 6 | 3.0 to 3.6 | about the wall time, one ngspice each |
-| dtc | 3 | 2.3 to 2.6 | about the wall time |
-| model | 9 | 3.0 to 5.9 | 2.8 to 4.0 |
-| power | 2 | 4.1 to 4.2 | about the wall time |
-| loop | 3 | 15.8 to 17.6 | 20.5 to 22.9 (two ngspice runs side by side) |
-| logic | 1 | 2.0 | 1.5 |
-| band_drift | 2 | 4.6 to 6.3 | 7.0 to 9.3 (two ngspice runs side by side) |
-| charge_pump | 3 | 5.7 to 6.6 | about the wall time |
-| mmd | 3 | 2.8 to 3.0 | about the wall time |
-| bbpd | 3 | 2.3 to 2.7 | about the wall time |
-| pfd | 3 | 2.0 to 2.2 | about the wall time |
-| pump_search, pump_balance, bias, cml_div2 | 3 each | 0.2 to 0.7 | about the wall time |
+| osc | 6 | 4.4 to 4.9 | about the wall time, one ngspice each |
+| dtc | 4 | 3.8 to 5.8 | about the wall time |
+| model | 9 | 2.2 to 4.5 | 2.1 to 3.1 (ngspice runs; the logic around the model adds 1 to 3) |
+| power | 2 | 2.5 to 2.6 | about the wall time |
+| loop | 3 | 11.1 to 12.0 | 14.2 to 16.0 (two ngspice runs side by side) |
+| logic | 1 | 1.8 | 1.3 |
+| band_drift | 2 | 4.0 to 5.5 | two ngspice runs side by side |
+| charge_pump | 3 | 4.0 to 4.2 | about the wall time |
+| spur, each configuration | 5 and 5 | 1.8 to 3.7 | 1.7 to 2.1 |
+| mmd | 3 | 2.0 to 2.3 | about the wall time |
+| bbpd | 3 | 1.7 to 1.9 | about the wall time |
+| pfd | 3 | 1.4 to 1.6 | about the wall time |
+| pump_search, pump_balance, bias, cml_div2 | 3 each | 0.1 to 0.5 | about the wall time |
 
-The spur bench was added after that run. It makes one ngspice run at a time and took 1.9 to 2.3 CPU minutes a
-sample, 1.2 to 1.8 of them in its transient (`signoff sim` of the spur bench at slow, five samples in each
-configuration, two at a time, at 0967226), so its ten runs add about 21 CPU minutes to CI.
-
-The flow bench came after that run too. On its own, with two cores, it took 36.0 minutes and 69.4 CPU minutes
+The flow bench is not in that run. On its own, with two cores, it took 36.0 minutes and 69.4 CPU minutes
 (`python3 flow/run.py --cores 2` at 51049c9), more than the whole run can spare, so CI does not run it
-(`make flow` does, and signoff/pending gives its figures).
-
-The clean-clone runs before it took 27 minutes and 184 CPU minutes (40e9863, nothing else on the machine,
-SIGNOFF FAIL because the third mismatch sample stopped in its pump runs, whose sweep e252c3b widened), 37 minutes
-and 187 CPU minutes (e252c3b, with two analysis jobs of two ngspice runs each beside it) and 29 minutes and 181
-CPU minutes (f94179f, with one such job beside it for most of the run). On two cores the same work would take
-about 95 minutes.
+(`make flow` does, and signoff/pending gives its figures). On two cores the CI run above would take about
+95 minutes.
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -166,7 +162,7 @@ osc_frequency_drift, lowpower_line_driver).
 
 The PFD and charge pump are drawn (layout/pfd_pump.py, from the kit's PCells), and every bench simulates their
 extracted netlists, with capacitance only. The kit's DRC deck finds nothing in either cell, both match their
-schematics in LVS (`signoff run signoff/pfd_pump.toml --only drc,lvs,pex` at 8945a84), and the planted layout fault
+schematics in LVS (the clean-clone CI run of c1d65e5), and the planted layout fault
 (tb/faults/layout/pump_unit_left_out.patch, the pump's common-centroid order one unit short) is caught by LVS.
 
 | Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
