@@ -743,6 +743,8 @@ the gain within 2 % of its frozen value, are 129.7 us at tt, 133.8 us at slow an
 Firmware's start-up:
 
 #. Hold rst_n low for at least eight ref_clk cycles with the reference running, then release it.
+   Then wait at least three ref_clk cycles before the first write, because the registers leave
+   reset through a two-flop synchroniser and drop any earlier write.
 #. Write DIVIDER with Nint and the fraction of the channel (N = Nint + fraction/65536, from 14.40
    to 15.12).
 #. Write REPLICA with the poles of the channel's loop error transfer. The reset values are the

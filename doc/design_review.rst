@@ -449,3 +449,10 @@ into the fixes.
      - Reading at review.
      - covered. The statuses of the first table and of this one are restated from the logic bench, the
        benches named in each row and the clean-clone CI run of 4943b13
+   * - S17
+     - A register write on the first or second ref_clk edge after rst_n rises is dropped, so the start
+       runs on the reset channel.
+     - medium
+     - Firmware waits three ref_clk cycles.
+     - Reading at review.
+     - covered. Datasheet, section Start-up sequence
